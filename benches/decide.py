@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# decide.py    Trimmed threshold, then PRBS7 at 5 mV beyond it
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+sys.path.insert(0, ".")
+from uvea import bench, measure
+
+OVERDRIVE = 5e-3
+BITS      = 127
+SPAN      = 20e-3
+
+
+def main():
+    corner = bench.Corner.from_env()
+
+    # trimmed code, the one of 15 and 16 nearer zero
+    thresholds, searched = bench.search(corner, "search", {15: 0.0, 16: 0.0}, SPAN)
+    code, threshold = min(thresholds.items(), key=lambda item: (abs(item[1]), item[0]))
+
+    # PRBS7 either side of the threshold
+    pattern = measure.prbs7(BITS)
+    plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
+            for bit in [0] * bench.WARMUP + list(pattern)]
+    record = bench.run_cycles(corner, "prbs", plan)
+    decisions = record.decisions[bench.WARMUP:]
+    errors = measure.count_errors(decisions, pattern)
+
+    waves = record.waves
+    start = bench.edge_time(bench.WARMUP) - bench.INPUT_LEAD
+    stop = bench.edge_time(len(plan)) - bench.INPUT_LEAD
+    window = (waves["time"] >= start) & (waves["time"] <= stop)
+    worst, changes = measure.decision_time(waves["time"][window], waves["v(clk)"][window],
+                                           waves["v(q)"][window], waves["v(qb)"][window],
+                                           corner.vdd)
+    current = measure.average(waves["time"], -waves["i(vdd)"], start, stop)
+
+    bench.report({
+        "errors": errors,
+        "decision_time_ns": worst * 1e9,
+        "power_mw": current * corner.vdd * 1e3,
+        "threshold_mv": threshold * 1e3,
+        "code": code,
+        "changes": changes,
+        "cycles": searched + len(plan),
+    })
+
+
+if __name__ == "__main__":
+    main()

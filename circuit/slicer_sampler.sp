@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* slicer_sampler.sp    Charge-integrating input sampler
+* ----------------------------------------------------------------------------
+
+.subckt slicer_sampler inp inn win ckp ntail intp intn vdd vss
+
+* input pair, two halves a side for the common-centroid layout
+* gm/ID near 13 S/A at Itail/2, L=0.2 for matching
+xpa    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail switch and PTAT tail, 32 units of the bias mirror
+xsw    cs    win   tl   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail  tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+
+* precharge and equaliser
+xprp   intp  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprn   intn  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* integration capacitors, bottom plate to vss
+xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* wire estimates
+cw_intp intp vss 3f
+cw_intn intn vss 3f
+cw_cs   cs   vss 2f
+
+.ends slicer_sampler

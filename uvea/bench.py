@@ -1,0 +1,282 @@
+# ----------------------------------------------------------------------------
+# bench.py    Whole-slice transient testbench and threshold search
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from uvea import measure
+
+PERIOD       = 2e-9
+EDGE         = 30e-12
+PREROLL      = 10e-9
+INPUT_LEAD   = 0.9e-9
+PD_LEAD      = 0.8e-9
+TRIM_LEAD    = 0.7e-9
+FF_SAMPLE    = 1.2e-9
+SOURCE_OHMS  = 50
+DRIVER_OHMS  = 1000
+TRIM_BITS    = 5
+WARMUP       = 3
+STEP         = 20e-12
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to the end or wrote no waveforms."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    vcm: float
+    header: str
+    netlist: str
+    folder: str
+    seed: str = ""
+
+    @classmethod
+    def from_env(cls):
+        try:
+            return cls(name=os.environ["SIGNOFF_CORNER"],
+                       vdd=float(os.environ["SIGNOFF_VDD"]),
+                       temp=float(os.environ["SIGNOFF_TEMP"]),
+                       vcm=float(os.environ["SIGNOFF_VCM"]),
+                       header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"],
+                       folder=os.environ["SIGNOFF_DIR"],
+                       seed=os.environ.get("SIGNOFF_SEED", ""))
+        except KeyError as missing:
+            raise BenchError(f"environment variable {missing} is not set") from None
+
+
+@dataclass
+class Cycle:
+    vd: float
+    code: int
+    pd: int = 0
+
+
+@dataclass
+class Record:
+    waves: dict
+    edges: np.ndarray
+    decisions: list = field(default_factory=list)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def edge_time(index):
+    return PREROLL + index * PERIOD
+
+
+def _pwl(points):
+    text = []
+    for time, value in points:
+        text.append(f"{time:.6e} {value:.6f}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def _steps(values, lead, initial):
+    """PWL points that hold each cycle's value from its lead time on."""
+    points = [(0.0, initial)]
+    previous = initial
+    for index, value in enumerate(values):
+        if value == previous:
+            continue
+        start = edge_time(index) - lead
+        points.append((start, previous))
+        points.append((start + EDGE, value))
+        previous = value
+    return points
+
+
+def slice_deck(corner, cycles, title, stop=None, extra=""):
+    vdd, vcm = corner.vdd, corner.vcm
+    stop = stop or edge_time(len(cycles)) + FF_SAMPLE + 0.2e-9
+    vp = [vcm + c.vd / 2 for c in cycles]
+    vn = [vcm - c.vd / 2 for c in cycles]
+    pd = [vdd * c.pd for c in cycles]
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {_root()}/circuit/slicer_core.sp",
+        f".include {_root()}/circuit/slicer.sp",
+        ".option num_threads=1",
+        "",
+        "* supplies, the load flip-flops on their own",
+        f"vdd    vdd   0 {vdd}",
+        f"vddff  vddff 0 {vdd}",
+        "",
+        "* clock, 30 ps edges through the driver impedance",
+        f"vclk   clks  0 pulse(0 {vdd} {PREROLL - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        f"rclk   clks  clk {SOURCE_OHMS}",
+        f"vffck  ffck  0 pulse(0 {vdd} {PREROLL - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        "",
+        "* data from a 50 ohm source per side",
+        f"vinp   inps  0 {_pwl(_steps(vp, INPUT_LEAD, vp[0]))}",
+        f"vinn   inns  0 {_pwl(_steps(vn, INPUT_LEAD, vn[0]))}",
+        f"rinp   inps  inp {SOURCE_OHMS}",
+        f"rinn   inns  inn {SOURCE_OHMS}",
+        "",
+        "* power-down and trim from CMOS drivers",
+        f"vpd    pds   0 {_pwl(_steps(pd, PD_LEAD, pd[0]))}",
+        f"rpd    pds   pd {DRIVER_OHMS}",
+    ]
+    for bit in range(TRIM_BITS):
+        levels = [vdd * ((c.code >> bit) & 1) for c in cycles]
+        lines.append(f"vtrim{bit} trims{bit} 0 {_pwl(_steps(levels, TRIM_LEAD, levels[0]))}")
+        lines.append(f"rtrim{bit} trims{bit} trim{bit} {DRIVER_OHMS}")
+    lines += [
+        "",
+        "* slice",
+        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 q qb vdd 0 slicer",
+        "",
+        "* load flip-flops, q read back, qb for a balanced load",
+        "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
+        "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
+        extra,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)",
+        f"tran {STEP:.3e} {stop:.6e}",
+        "wrdata waves.dat v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _root():
+    return os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_deck(corner, name, text):
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "deck.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    waves = os.path.join(folder, "waves.dat")
+    if os.path.exists(waves):
+        os.remove(waves)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}")
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            raise BenchError(f"ngspice: {line.strip()} in {folder}")
+    return measure.read_wrdata(waves)
+
+
+def run_cycles(corner, name, cycles, extra=""):
+    """Simulates the slice over the given cycles and reads each decision
+    from the load flip-flop one cycle later."""
+    padded = list(cycles) + [cycles[-1]]
+    waves = run_deck(corner, name, slice_deck(corner, padded, name, extra=extra))
+    times = np.array([edge_time(index + 1) + FF_SAMPLE for index in range(len(cycles))])
+    decisions = measure.sample(waves["time"], waves["v(qff)"], times, corner.vdd)
+    edges = np.array([edge_time(index) for index in range(len(cycles))])
+    return Record(waves=waves, edges=edges, decisions=list(decisions))
+
+
+# ----------------------------------------------------------------------------
+# Threshold search
+# ----------------------------------------------------------------------------
+
+def search(corner, name, centres, span, tolerance=0.1e-3, levels=8, rounds=8):
+    """Thresholds at several trim codes, searched side by side in one run a
+    round. centres maps code to the predicted threshold."""
+    brackets = {code: (centre - span, centre + span) for code, centre in centres.items()}
+    inclusive = {code: True for code in centres}
+    settled = set()
+    cycles_run = 0
+    for round_index in range(rounds):
+        open_codes = [code for code, (low, high) in brackets.items()
+                      if code not in settled and (inclusive[code] or high - low > tolerance)]
+        if not open_codes:
+            break
+        plan, owner = [], []
+        first = open_codes[0]
+        for _ in range(WARMUP):
+            plan.append(Cycle(vd=0.0, code=first))
+            owner.append(None)
+        trial_levels = {}
+        for code in open_codes:
+            low, high = brackets[code]
+            if inclusive[code]:
+                values = np.linspace(low, high, levels)
+            else:
+                values = low + (high - low) * np.arange(1, levels + 1) / (levels + 1)
+            trial_levels[code] = values
+            for value in values:
+                plan.append(Cycle(vd=float(value), code=code))
+                owner.append(code)
+        record = run_cycles(corner, f"{name}_round{round_index}", plan)
+        cycles_run += len(plan)
+        for code in open_codes:
+            picks = [i for i, who in enumerate(owner) if who == code]
+            values = trial_levels[code]
+            decisions = [record.decisions[i] for i in picks]
+            low, high = brackets[code]
+            try:
+                measure.threshold(values, decisions)
+            except measure.MeasureError as error:
+                width = high - low
+                if error.side == "below":
+                    if inclusive[code]:
+                        brackets[code] = (low - 2 * width, low)
+                    else:
+                        brackets[code] = (low, float(min(values)))
+                    continue
+                if error.side == "above":
+                    if inclusive[code]:
+                        brackets[code] = (high, high + 2 * width)
+                    else:
+                        brackets[code] = (float(max(values)), high)
+                    continue
+                zero = max(v for v, d in zip(values, decisions) if d == 0)
+                one = min(v for v, d in zip(values, decisions) if d == 1)
+                if zero - one > 2 * tolerance:
+                    raise
+                # A crossing blurred by less than the resolution, from the
+                # residual memory of the previous decision, is taken whole.
+                brackets[code] = (float(one), float(zero))
+                inclusive[code] = False
+                settled.add(code)
+                continue
+            zero = max(v for v, d in zip(values, decisions) if d == 0)
+            one = min(v for v, d in zip(values, decisions) if d == 1)
+            brackets[code] = (float(zero), float(one))
+            inclusive[code] = False
+    unresolved = [code for code, (low, high) in brackets.items()
+                  if code not in settled and (inclusive[code] or high - low > tolerance)]
+    if unresolved:
+        raise BenchError(f"threshold search did not converge at codes {unresolved}")
+    thresholds = {code: (low + high) / 2 for code, (low, high) in brackets.items()}
+    return thresholds, cycles_run
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -22,10 +22,10 @@ xd3n   dly   d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xd3p   dly   d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * window driver, NOR of ckg and dly
-xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * latch clock
 xcksn  cks   d2    vss  vss  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -1,0 +1,13 @@
+# Signal-path design failures
+
+## 1. DAC side switches held the integration nodes at vdd
+
+The first DAC chose each group's side with static PMOS switches and steered the group to vdd through a window-gated PMOS on the group node. Outside the window that PMOS connected the chosen integration node to vdd, so the nodes recharged during regeneration (they rose from 1.35 V back towards 1.75 V within 0.5 ns in the scratch core deck at tt) and the StrongArm decided on moving inputs. The fix gates both side switches with NAND(win, bit) and turns the vdd switch on only once both side switches are open. Each group also has a twin node with off units, steered to the other side by the same gates, so each integration node sees one switching device a group at every code.
+
+## 2. SR latch loading gave several millivolts of hysteresis
+
+The first SR latch pulled its nodes up with PMOS devices gated straight by outp and outn and pulled them down through diode devices into the falling StrongArm output. The gate charge of a PMOS depends on its drain voltage once it turns on, and the diode devices conducted while both StrongArm outputs fell together, so the StrongArm was loaded differently in the two latch states. The decide bench at tt read a threshold of +2.9 mV when approached from below and under -2.1 mV from above, and a PRBS7 at 5 mV beyond the threshold stuck at one level (57 errors). The fix places one inverter on each StrongArm output, which is reset to the same state every cycle, and drives the latch from the inverters. An up and down sweep in 0.5 mV steps then flipped at the same level both ways.
+
+## 3. Slow rising latch node
+
+With the inverters in place the rising latch node was pulled up only through a pass device and a diode-connected device, which reached 0.9 V about 180 ps after the falling node, so the later of q and qb came 0.72 ns after the clock at tt. Cross-coupled PMOS pull-ups, ratioed against W=2 pull-downs, now finish the rising node, and the NAND clock gate and the window NOR were widened because ckg fell in 100 ps. The scratch core deck at tt then gave the later output 0.51 ns after the clock.

@@ -2,6 +2,7 @@
 # decide.py    Trimmed threshold, then PRBS7 at 5 mV beyond it
 # ----------------------------------------------------------------------------
 
+import resource
 import sys
 
 import numpy as np
@@ -46,6 +47,7 @@ def main():
         "code": code,
         "changes": changes,
         "cycles": searched + len(plan),
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     })
 
 

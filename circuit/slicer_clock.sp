@@ -8,7 +8,7 @@
 
 .subckt slicer_clock clk pd ckg vdd vss
 
-* set pulse, NOR of pd and clk
+* set pulse, NOR of pd and clk, minimum size off the clock path
 xsna   set   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnb   set   clk   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xspa   sm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -24,7 +24,8 @@ xfnb   enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xfpa   fm    set   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfpb   enb   en    fm   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* clock gate, NAND of clk and en
+* clock gate, NAND of clk and en, the one gate in the clock path, wide since
+* ckg drives the window NOR, the delay chain and the precharge inverter
 xgna   ckg   clk   gm   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgnb   gm    en    vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpa   ckg   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -31,7 +31,8 @@ xsv0na  sv0   sp0   sv0m  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xsv0nb  sv0m  sn0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsv0pa  sv0   sp0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsv0pb  sv0   sn0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* unit sinks on ndac, separate for independent mismatch
+* unit sinks on ndac, separate for independent mismatch, 2.4 uA/um at
+* Vov 0.2 V (nfet L=2 table at tt)
 xu0_0   g0    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
 * twin node units, held off
 xd0_0   d0    vss   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58

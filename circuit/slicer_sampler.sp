@@ -4,23 +4,26 @@
 
 .subckt slicer_sampler inp inn win ckp ntail intp intn vdd vss
 
-* input pair, two halves a side for the common-centroid layout
-* gm/ID near 13 S/A at Itail/2, L=0.2 for matching
+* input pair, two halves a side for the common-centroid layout. Itail/2 over
+* W=8 is 10 uA/um, where the tables give gm/ID of 14.2 S/A at tt and 12.2 at
+* ss_hot (nfet L=0.2), above the 13 S/A floor at all but the hot corners.
 xpa    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail switch and PTAT tail, 32 units of the bias mirror
+* tail switch, and the PTAT tail as 32 units of the bias mirror at 5 uA each
+* (Vov 0.13 V at tt in the nfet L=0.5 table at Vds 0.3 V)
 xsw    cs    win   tl   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail  tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 
-* precharge and equaliser
+* precharge and equaliser, back to vdd within the 1 ns low phase
 xprp   intp  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprn   intn  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* integration capacitors, bottom plate to vss
+* integration capacitors, bottom plate to vss, 9 um2 of MIM so that the
+* window drops the nodes by about 0.45 V
 xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

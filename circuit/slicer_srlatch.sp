@@ -40,14 +40,14 @@ xkbn   b     a     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0
 xrst   b     pd    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffers, NOR with pd so q and qb are low in power-down
-xqna   q     a     vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xqnb   q     pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xqpa   qm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xqpb   q     a     qm   vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xbna   qb    b     vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xbnb   qb    pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xbpa   bm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xbpb   qb    b     bm   vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xqna   q     a     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqnb   q     pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqpa   qm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xqpb   q     a     qm   vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xbna   qb    b     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbnb   qb    pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbpa   bm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xbpb   qb    b     bm   vdd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * wire estimates
 cw_sp   sp   vss 1f

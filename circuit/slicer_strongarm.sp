@@ -5,7 +5,7 @@
 .subckt slicer_strongarm cks intp intn outp outn vdd vss
 
 * tail, wide so the outputs leave reset within 0.1 ns of cks
-xtail  tail  cks   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail  tail  cks   vss  vss  sky130_fd_pr__nfet_01v8 w=6       l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair on the integration nodes, minimum L for speed, its offset is
 * divided by the integration gain

@@ -3,38 +3,53 @@
 * ----------------------------------------------------------------------------
 
 * ckg is low while the gated clock is high. The window opens one NOR after
-* ckg falls and closes when the delayed copy dly rises. cks is taken from the
-* same tap as dly, so the latch clock leads the end of the window by about one
+* ckg falls and closes when the delayed copy dly rises. winb is its
+* complement for the DAC, made in parallel from ckp and d4. cks is taken from the
+* tap that drives dly, so the latch clock leads the end of the window by about one
 * NOR delay.
 
-.subckt slicer_window ckg ntail ckp win cks vdd vss
+.subckt slicer_window ckg ntail ckp win winb cks vdd vss
 
-* precharge release, sized to the three precharge gates
-xckpn  ckp   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xckpp  ckp   ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* precharge release, sized to the three precharge gates and the DAC window
+* NAND
+xckpn  ckp   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckpp  ckp   ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay chain, unit inverters, about 0.13 ns to dly at tt
+* delay chain, five inverters, about 0.17 ns to dly at tt, so the window
+* reaches full swing between its edges, d3 and d4 wider for the taps
 xd1n   d1    ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1p   d1    ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd2n   d2    d1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd2p   d2    d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd3n   dly   d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd3p   dly   d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd3n   d3    d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xd3p   d3    d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4p   d4    d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd5n   dly   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * window driver, NOR of ckg and dly, wide series PMOS for the rising edge
 * into the tail switch and the ten DAC side gates
-xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1       l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1       l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* latch clock from the d2 tap, sized for the StrongArm tail and resets
-xcksn  cks   d2    vss  vss  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xcksp  cks   d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* DAC window, NAND of ckp and d4, so it falls with the rising edge of win
+* without loading win
+xbna   winb  ckp   bm   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnb   bm    d4    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbpb   winb  d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* latch clock from the d4 tap, sized for the StrongArm tail and resets
+xcksn  cks   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1.3     l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xcksp  cks   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.6     l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * wire estimates
 cw_win  win  vss 3f
 cw_cks  cks  vss 3f
 cw_ckp  ckp  vss 2f
+cw_winb winb vss 3f
 
 .ends slicer_window

@@ -1,0 +1,45 @@
+# Bias design failures
+
+## 1. Mirror ratios from wider devices
+
+The first mirror made each ratio from one wider PMOS of the same W/L (W=4 to 9.6 at L=2). The outputs came out 13% below their ratios at every corner, because the kit's threshold carries a narrow-width term, so devices of different width do not match. Every branch is now a count of identical units, and the ratios hold to 0.2%.
+
+## 2. Long nfet rejected at -40 C
+
+A weak pull-down of W=0.42 L=20 stopped the operating point at ss_cold with "Pclm is not positive" in the BSIM4 parameter check of its model bin. No nfet in the bias is longer than 8 um, and the weak pull-down itself was dropped (failure 3).
+
+## 3. Always-on weak pull-down in the start-up
+
+A start-up whose injector was held on by a weak pull-down against a mirror sense left 3.7 uA flowing into ngate at tt, because an nfet of W=0.42 at full gate drive still carries 2 to 4 uA even at L=16. No practical length brings it to a negligible current, so the detector was changed to one that is off at the operating point.
+
+## 4. Diode between the two gates
+
+A PMOS diode from pgate to ngate as the start-up stopped conducting once the gates were a threshold apart, about 1 V short of the operating point. The loop then crept out of the zero-current state at nanoamperes and was not up at the end of the supply ramp, nor 300 ns after release. The kick now lasts until the mirror itself conducts.
+
+## 5. Latched start-up flipped at low supply
+
+A latch that cut the start-up's pull-down after the first start decided at about 0.5 V of the ramp, where the pd inverter cannot pull pdb up because the PMOS threshold is near 1 V. The weak pull-down was therefore off, the latch came up in its off state, and the bias never started. The detector now uses no logic level that needs the supply above a PMOS threshold.
+
+## 6. Detector on pgate alone
+
+An inverter on pgate worked at every corner but drew 0.65 uA at ff_hot, where pgate sits 0.9 V above vss at the operating point. Moving the source of its nfet to ngate removed that current, but with W=0.42 L=8 it fired only at 1.68 V of the ramp at ss_cold, because in the zero-current state at cold pgate sits near vdd/2 and only 0.6 V above ngate. mng is now W=1 L=0.5, strong enough at 0.6 V and still off at the 0.28 V that it sees at the operating point at ff_hot.
+
+## 7. Slow release
+
+With PMOS units of W=2 L=2, multiplier devices of L=1 and a kick into ngate alone, the mirrors took 90 to 200 ns to settle to 2% after release. pgate, at 0.5 pF, could only be discharged through mn2, which r0 limits to about 20 uA. The kick now pulls pgate down directly, the PMOS units are W=1 L=1 and the multiplier devices L=0.5, which gives 32 to 43 ns.
+
+## 8. Trapezoidal ringing in the startup bench
+
+The release figure read 360 ns at tt although every node had settled. Trapezoidal integration left a 4% point-to-point ripple on the currents of the drain sources, and the 2% window read it. The bench integrates with Gear.
+
+## 9. Failed measure voided the run
+
+A `meas ... when ... cross=last` for an overshoot that never happened found nothing, and signoff voided the run because other figures used it. Settling is now taken from vector masks over the waveform, which cannot fail, and every average is preset so that a failed one shows as negative.
+
+## 10. Broken loop under mismatch
+
+The loop bench first copied the closed bias's pgate into the broken copy. Under mismatch the two instances differ, the copy sat more than 1 mV off its own point, and two of three samples were rejected. The source is now iterated on the copy until its pgate equals the driven gate.
+
+## 11. Starved clamp
+
+An early sizing fed the node vgs with less current than rb needed at ss_cold, so mn4 carried nothing there and the node became a PTAT voltage. The step then fell to 1.99 mV at ss_cold. The feed is now 2 I0 and mn4 is W=4 L=1, which keeps 0.66 uA or more in mn4 at every corner.

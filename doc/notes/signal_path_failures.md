@@ -11,3 +11,15 @@ The first SR latch pulled its nodes up with PMOS devices gated straight by outp 
 ## 3. Slow rising latch node
 
 With the inverters in place the rising latch node was pulled up only through a pass device and a diode-connected device, which reached 0.9 V about 180 ps after the falling node, so the later of q and qb came 0.72 ns after the clock at tt. Cross-coupled PMOS pull-ups, ratioed against W=2 pull-downs, now finish the rising node, and the NAND clock gate and the window NOR were widened because ckg fell in 100 ps. The scratch core deck at tt then gave the later output 0.51 ns after the clock.
+
+## 4. DAC charge arrived after the decision
+
+With side gates made by one NAND a group from a window that peaked at 1.55 V, the side switches closed 0.1 to 0.2 ns into the window and the MSB group node sat 0.1 V below vdd, so at tt the DAC moved the threshold by only 0.8 mV a code and the 15 to 16 step was negative. Three changes fixed it. The delay chain has five inverters, so the window reaches full swing. The window block makes winb in parallel with win from ckp and d4, and every window switch is on winb. The vdd path of each group has one device on win and one on win2, so it opens before the side path closes and closes only after the side path has opened again. A scratch search at tt then gave thresholds of -38.6 mV at code 0 and +38.7 mV at code 31.
+
+## 5. MSB switch size sets the mid-scale step
+
+The switches of the 16-unit group set how closely its node follows the integration node. At W=0.84 the 15 to 16 step was -0.26 mV (non-monotonic), at W=1.68 it was 3.2 mV (over the specification's 3 mV), and at W=1.26 it is 2.0 mV against 2.6 mV for the LSB, in the same scratch search at tt. This step must be checked at every corner by the trim bench.
+
+## 6. Active power over the limit
+
+With the full-swing window and the real bias the decide bench at tt read 0.514 mW. A supply split at tt gave 192 uW in the window block, 102 uW in the DAC and 63 uW in the StrongArm. Narrower DAC switches, a W=2 tail switch, a W=6 StrongArm tail, a W=4 window NOR and lighter output buffers brought the decide bench at tt to 0.465 mW.

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, ".")
-from uvea import bench, measure
+from uvea import bench, measure, sweeps
 
 OVERDRIVE = 5e-3
 BITS      = 127
@@ -19,7 +19,10 @@ def main():
     corner = bench.Corner.from_env()
 
     # trimmed code, the one of 15 and 16 nearer zero
-    thresholds, searched = bench.search(corner, "search", {15: 0.0, 16: 0.0}, SPAN)
+    search = sweeps.Search([15, 16], offset_error=SPAN)
+    runs = sweeps.Slice(corner, "search")
+    sweeps.run_search(search, runs)
+    thresholds, searched = search.thresholds(), runs.cycles
     code, threshold = min(thresholds.items(), key=lambda item: (abs(item[1]), item[0]))
 
     # PRBS7 either side of the threshold

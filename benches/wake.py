@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, ".")
-from uvea import bench, measure
+from uvea import bench, measure, sweeps
 
 CODE       = 31
 CENTRE     = 35e-3
@@ -44,7 +44,11 @@ def main():
     corner = bench.Corner.from_env()
 
     # threshold at code 31
-    thresholds, searched = bench.search(corner, "search", {CODE: CENTRE}, SPAN)
+    search = sweeps.Search([CODE], offset=CENTRE - sweeps.DESIGN_STEP * (CODE - sweeps.MIDDLE),
+                           offset_error=SPAN)
+    runs = sweeps.Slice(corner, "search")
+    sweeps.run_search(search, runs)
+    thresholds, searched = search.thresholds(), runs.cycles
     threshold = thresholds[CODE]
 
     # PRBS7 through entry, power-down and release

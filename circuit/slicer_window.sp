@@ -25,13 +25,13 @@ xd3n   d3    d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0
 xd3p   d3    d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4p   d4    d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd5n   dly   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd5n   dly   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * window driver, NOR of ckg and dly, wide series PMOS for the rising edge
 * into the tail switch and the ten DAC side gates
-xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1       l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1       l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# mismatch.py    Untrimmed threshold and trimmed residual of one sample
+# ----------------------------------------------------------------------------
+
+import sys
+
+sys.path.insert(0, ".")
+from uvea import bench, measure, sweeps
+
+OFFSET_SPAN = 20e-3
+STEP_SPAN   = 0.5e-3
+
+
+def main():
+    corner = bench.Corner.from_env()
+
+    # codes 15 and 16, then the predicted best code and its neighbours
+    search = sweeps.Search([15, 16], offset_error=OFFSET_SPAN, step_error=STEP_SPAN)
+    slice_runs = sweeps.Slice(corner, "mismatch")
+    sweeps.run_search(search, slice_runs, advance=sweeps.BestCode())
+    thresholds = search.thresholds()
+
+    codes = sorted(thresholds)
+    index, residual = measure.best_code([thresholds[code] for code in codes])
+
+    bench.report({
+        "offset_mv":   (thresholds[15] + thresholds[16]) / 2 * 1e3,
+        "residual_mv": abs(residual) * 1e3,
+        "best_code":   codes[index],
+        "cycles":      slice_runs.cycles,
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -23,3 +23,7 @@ The switches of the 16-unit group set how closely its node follows the integrati
 ## 6. Active power over the limit
 
 With the full-swing window and the real bias the decide bench at tt read 0.514 mW. A supply split at tt gave 192 uW in the window block, 102 uW in the DAC and 63 uW in the StrongArm. Narrower DAC switches, a W=2 tail switch, a W=6 StrongArm tail, a W=4 window NOR and lighter output buffers brought the decide bench at tt to 0.465 mW.
+
+## 7. Four stages to the later output
+
+With NOR2 output buffers on the latch nodes, the output that fell waited for its latch node to rise through the cross-coupled pull-up, four stages after the StrongArm output. A scratch core deck at ss_cold with 10 mV inputs read that output 0.70 ns after the clock, 0.35 ns after the StrongArm output. The buffers are now NOR3 gates that also take the opposite inverter output, so the falling output follows the inverter directly, and the pass-device pull-ups of the latch were removed. The same deck then read 0.57 ns, and the decide bench at ss_cold 0.579 ns.

@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from uvea.measure import TRIM_CODES, MeasureError
+from uvea.measure import _scalar as _number
 
 DESIGN_STEP = 2.25e-3
 MIDDLE      = (TRIM_CODES - 1) / 2
@@ -322,16 +323,6 @@ def _code(value):
     if not 0 <= value < TRIM_CODES:
         raise MeasureError(f"trim code {value} is outside 0 to {TRIM_CODES - 1}")
     return int(value)
-
-
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is not finite")
-    return number
 
 
 def _positive_vector(name, values, zero=False):

@@ -32,8 +32,8 @@ xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 * into the tail switch and the ten DAC side gates
 xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=4       l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.5        l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=3.5        l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * DAC window, NAND of ckp and d4, so it falls with the rising edge of win
 * without loading win
@@ -43,8 +43,8 @@ xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0
 xbpb   winb  d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * latch clock from the d4 tap, sized for the StrongArm tail and resets
-xcksn  cks   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1.3     l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xcksp  cks   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.6     l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xcksn  cks   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1        l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcksp  cks   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2        l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_win  win  vss 3f

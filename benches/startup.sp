@@ -19,7 +19,7 @@ Xbias     pd ntail ndac vddbias 0 slicer_bias
 * ----------------------------------------------------------------------------
 * Sampler tail stand-in
 * ----------------------------------------------------------------------------
-* 20 tail units, as in the sampler, feed the input pair with its window switch closed, so the
+* 23 tail units, as in the sampler, feed the input pair with its window switch closed, so the
 * tail drains sit where the pair puts them (0.3 to 0.4 V).
 
 Xtail00  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,6 +42,9 @@ Xtail16  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 Xtail17  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail18  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail19  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail20  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail21  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail22  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, 2 x W=4 per side, drains held at 1.0 V
 Xinp1     drainp   vcmin    tail  0  sky130_fd_pr__nfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -115,7 +118,7 @@ let ikick = abs(@m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id])
 let istart = ikick + abs(@m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id])
 let gmpair = @m.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xinn2.msky130_fd_pr__nfet_01v8[gm]
 let idgm = itail / gmpair
-let itail_design = 100e-6
+let itail_design = 115e-6
 let iu_design = 1.25e-6
 
 * settled values before power-down

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`slicer_bias` is a beta multiplier on res_high_po. The diode mn1 and the eight degenerated units mn2a to mn2h run at the same current I0, so r0 carries n kT/q ln 8, and a PMOS mirror of identical units feeds both branches and every output. Four units (2 I0) drive one tail unit as a diode, which sets `ntail` for the 20 tail units of the sampler, so Itail is PTAT over the resistance. Four units (2 I0) feed the node `vgs`, where rb and the diode mn4 share the current, and the copy mn5 takes the diode current out of five units (2.5 I0) that feed `ndac`. The DAC reference diode (four DAC units) therefore carries the current of rb plus 0.5 I0, a voltage flat in temperature over rb. This is the Vflat of the Slicer architecture, section 5.2, and it is made from the multiplier's own current with no second loop. Its weights are fitted in the trim tracking note.
+`slicer_bias` is a beta multiplier on res_high_po. The diode mn1 and the eight degenerated units mn2a to mn2h run at the same current I0, so r0 carries n kT/q ln 8, and a PMOS mirror of identical units feeds both branches and every output. Four units (2 I0) drive one tail unit as a diode, which sets `ntail` for the 23 tail units of the sampler, so Itail is PTAT over the resistance. Four units (2 I0) feed the node `vgs`, where rb and the diode mn4 share the current, and the copy mn5 takes the diode current out of five units (2.5 I0) that feed `ndac`. The DAC reference diode (four DAC units) therefore carries the current of rb plus 0.5 I0, a voltage flat in temperature over rb. This is the Vflat of the Slicer architecture, section 5.2, and it is made from the multiplier's own current with no second loop. Its weights are fitted in the trim tracking note.
 
 The start-up branch pulls `pgate` down while the bias is in its zero-current state and lets go as soon as the mirror conducts. With pd high every branch is cut, the gates of both mirrors are clamped, and `ntail` and `ndac` are held at vss.
 
@@ -15,11 +15,11 @@ The ports are listed below.
 | Port | Direction | Function |
 |---|---|---|
 | pd | input | CMOS, power-down while high |
-| ntail | output | gate of the 20 tail units (nfet_01v8, W=1 L=0.5), Itail/20 each |
+| ntail | output | gate of the 23 tail units (nfet_01v8, W=1 L=0.5), Itail/23 each |
 | ndac | output | gate of the 31 DAC units (nfet_01v8, W=0.5 L=2), Iu each |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
-The currents in this note were measured by the startup deck while its tail stand-in still had 32 units. The sampler now has 20, so Itail is 20/32 of the figures given, and Iu is unchanged.
+The currents in this note were measured by the startup deck while its tail stand-in still had 32 units. The sampler now has 23, so Itail is 23/32 of the figures given, and Iu is unchanged.
 
 ## 3. Sizes
 
@@ -31,7 +31,7 @@ The devices and the reason for each size are listed below. Currents are at tt.
 | mn2a to mn2h | 8 units as mn1 | 2.70 uA, gm/ID 23.6 S/A | ratio 8, 77 mV across r0 at tt |
 | r0 | res_high_po w=0.69 l=59.3 | 28.5 kohm | sets I0 |
 | mp1, mp2, mp3, mp4, mp5 | 2, 2, 4, 4, 5 units of pfet W=1 L=1 | I0/2 per unit, VSG 1.13 V | identical units keep the ratios exact |
-| mn3 | one tail unit | 5.39 uA | same device as the load, so Itail = 20 x 2 I0 less the drain-voltage difference |
+| mn3 | one tail unit | 5.39 uA | same device as the load, so Itail = 23 x 2 I0 less the drain-voltage difference |
 | rb | res_high_po w=0.69 l=364.4 | 172 kohm, 3.56 uA | same width as r0, so the ratio holds at every corner |
 | mn4, mn5 | nfet W=4 L=1 | 1.84 uA (0.66 to 3.55 uA over the corners) | clamp on `vgs` and its copy, never starved at ss_cold |
 | mn6a to mn6d | four DAC units | 4.86 uA | ratio 31 to 4 against the DAC |

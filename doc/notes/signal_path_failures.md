@@ -27,3 +27,15 @@ With the full-swing window and the real bias the decide bench at tt read 0.514 m
 ## 7. Four stages to the later output
 
 With NOR2 output buffers on the latch nodes, the output that fell waited for its latch node to rise through the cross-coupled pull-up, four stages after the StrongArm output. A scratch core deck at ss_cold with 10 mV inputs read that output 0.70 ns after the clock, 0.35 ns after the StrongArm output. The buffers are now NOR3 gates that also take the opposite inverter output, so the falling output follows the inverter directly, and the pass-device pull-ups of the latch were removed. The same deck then read 0.57 ns, and the decide bench at ss_cold 0.579 ns.
+
+## 8. Thresholds that depended on the next input
+
+The first whole run of the sign-off gave no threshold on 18 of 30 mismatch samples, because decisions near the threshold were not monotonic over about 1.5 mV. A sample that decided 1 at a level during a run of alternating inputs decided 0 at the same level in the last cycle of the run, where no later input step followed, so the decision depended on where ngspice placed its time steps. With the default relative tolerance of 1e-3 the node error is about 1 mV, as large as the signal on the integration nodes near the threshold. The configuration now sets reltol=1e-4 for every simulation, which made the decisions of that sample independent of the input history and of the cycle's place in the run, at 1.46 times the CPU time (decide bench at tt, 177 s against 121 s).
+
+## 9. StrongArm outputs carried the previous decision
+
+A comparison of every node at the start of a cycle after a decision of 1 and after a decision of 0 showed outp and outn 2.3 mV apart, in the direction of the previous decision, because cks falls about 0.2 ns after clk and the W=0.5 reset devices had only 0.8 ns. Equalisers between outp and outn and between the inner nodes, on cks, brought the difference under 0.2 mV in the same comparison.
+
+## 10. Trim step over 3 mV at the slow corners
+
+The first whole run gave a largest step of 3.87 mV at ss_cold and 3.42 mV at ss_hot, against 2.67 mV at ff_cold, because the share of the DAC charge that arrives before the decision differs between corners more than the static tracking of the bias predicts. The tail was raised from 20 to 23 units, which lowers every step by about 13%. The trim bench then gave a largest step of 2.91 mV at ss_hot and a range of 34.7 mV each way at ff_cold. The spread between corners is still about 20%, against the 12% of the plan.

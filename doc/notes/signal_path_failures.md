@@ -39,3 +39,7 @@ A comparison of every node at the start of a cycle after a decision of 1 and aft
 ## 10. Trim step over 3 mV at the slow corners
 
 The first whole run gave a largest step of 3.87 mV at ss_cold and 3.42 mV at ss_hot, against 2.67 mV at ff_cold, because the share of the DAC charge that arrives before the decision differs between corners more than the static tracking of the bias predicts. The tail was raised from 20 to 23 units, which lowers every step by about 13%. The trim bench then gave a largest step of 2.91 mV at ss_hot and a range of 34.7 mV each way at ff_cold. The spread between corners is still about 20%, against the 12% of the plan.
+
+## 11. Trimmed offset just over the limit on one sample
+
+With the 23-unit tail the mismatch bench over 30 samples at tt gave an offset sigma of 7.55 mV and a largest residual of 1.533 mV (sample 10) against the specification's 1.5 mV, with the next worst at 1.15 mV. A tail of 25 units, which shrinks every step by about 8%, gave 7.63 mV and 1.565 mV (sample 27, whose step between codes 13 and 14 is over 3 mV), so the step size is not the cause. The DAC units are nfet W=0.5 L=2, whose current mismatches by about 5% against the 1.25% that the plan's DNL budget needs, so some codes of some samples have steps near 3 mV. The tail stays at 23 units and the row stays open. The fix is a larger DAC unit, together with the DAC reference units of the bias, whose larger drain capacitance must then be checked against the DAC timing.

@@ -58,3 +58,7 @@ The bench holds the DAC drains at 1.2 V and the tail drains where the pair puts 
 Across the whole range Iu/Itail moves by less than 3%, so the tracking holds for drains anywhere in those windows.
 
 Mismatch is not part of this study. Eight fixed-seed samples at tt put the step between 2.08 and 2.69 mV, mostly through the single tail reference unit, as the bias design note records.
+
+## 5. Step on transistors
+
+The tracking above predicts the step from the static currents. On transistors the step is set by the charge that each path delivers before the StrongArm decides, and the DAC's share of it depends on its switch timing. The first revisions of the DAC delivered about a third of the predicted charge. After the window and DAC timing was fixed (signal-path failure notes 4 and 5) the tail was set by the trim bench instead of the static ratio, first to 20 units and then to 23, so that the largest step stays under the specification's 3 mV at both slow corners. The step measured on transistors is about 20% larger at the slow corners than at the fast ones, against the 1.7% that the static prediction gives, so the dynamic share of the DAC charge, not the bias, now limits the tracking.

@@ -25,7 +25,8 @@ in ``signoff/pending``.
        SR latch crossing both NANDs gave 0.82 ns before extraction.
      - serious
      - One NAND clock gate and one NOR window driver, an SR latch whose
-       nodes switch together, the figure timed on the later of q and qb.
+       falling output follows its input inverter directly, the figure timed
+       on the later of q and qb.
      - decide bench at every corner (decision_time), delay-table budget in
        the clock and SR latch design notes
    * - R2

@@ -46,31 +46,31 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 q qb 
 
 ## 2. Results
 
-The table gives every row of the specification with its limit and the figure of the whole sign-off run (`.ci/run` on a clean clone, 2026-12-19, started 05:25 UTC), the worst over the corners that the row names. Every figure comes from the schematic with junction areas and labelled wire estimates. No layout is drawn yet, and the error model is not built yet.
+The table gives every row of the specification with its bench, its limit and the figure of the whole sign-off run (`.ci/run` on a clean clone, 2026-12-19, started 05:25 UTC), the worst over the corners that the row names. Every figure comes from the schematic with junction areas and labelled wire estimates. No layout is drawn yet, and the error model is not built yet.
 
-| Row | Limit | Figure | Corner of the figure | From |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 of 127 | tt | schematic |
-| function_corners | 0 errors | 0 of 127 at each corner | all five | schematic |
-| decision_time | 0.8 ns or less | 0.600 ns (tt 0.460) | ss_hot | schematic |
-| offset_sigma | 8 mV or less | 7.55 mV over 30 samples | tt | schematic |
-| trim_range_down | 30 mV or more | 34.77 mV | ff_cold | schematic |
-| trim_range_up | 30 mV or more | 34.71 mV | ff_cold | schematic |
-| trim_monotonic | 1 | 1 | all five | schematic |
-| trim_step_min | 0.5 mV or more | 1.21 mV | ss_cold | schematic |
-| trim_step_max | 3 mV or less | 2.94 mV | ss_cold | schematic |
-| trimmed_offset | 1.5 mV or less on every sample | 1.533 mV on sample 10, not met | tt | schematic |
-| wake_time | 100 ns or less | 19.97 ns | ss_cold | schematic |
-| pd_outputs_low | 0.1 V or less | 4.0 mV | ff_hot | schematic |
-| pd_current | 2 uA or less | 1.62 uA | ff_hot | schematic |
-| active_power | 0.5 mW or less | 0.472 mW | tt | schematic |
-| bias_startup | 11000 ns or less | 8314 ns | ss_cold | schematic |
-| bias_loop_gain | 0.8 or less | 0.361 | ss_cold | schematic |
-| model_threshold | 0.5 mV or less | not built | | model |
-| input_noise (stretch) | 0.8 mV rms or less | 0.782 mV rms, an estimate from .noise | ff_hot | schematic |
-| sensitivity (stretch) | 20 mVppd or less | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | |
-| flow_routing, flow setup and hold slacks | 0 violations, slack 0 or more | not built | | |
+| Row | Bench | Limit | Figure | Corner of the figure | From |
+|---|---|---|---|---|---|
+| function_typical | decide | 0 errors | 0 of 127 | tt | schematic |
+| function_corners | decide | 0 errors | 0 of 127 at each corner | all five | schematic |
+| decision_time | decide | 0.8 ns or less | 0.600 ns (tt 0.460) | ss_hot | schematic |
+| offset_sigma | mismatch | 8 mV or less | 7.55 mV over 30 samples | tt | schematic |
+| trim_range_down | trim | 30 mV or more | 34.77 mV | ff_cold | schematic |
+| trim_range_up | trim | 30 mV or more | 34.71 mV | ff_cold | schematic |
+| trim_monotonic | trim | 1 | 1 | all five | schematic |
+| trim_step_min | trim | 0.5 mV or more | 1.21 mV | ss_cold | schematic |
+| trim_step_max | trim | 3 mV or less | 2.94 mV | ss_cold | schematic |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.533 mV on sample 10, not met | tt | schematic |
+| wake_time | wake | 100 ns or less | 19.97 ns | ss_cold | schematic |
+| pd_outputs_low | wake | 0.1 V or less | 4.0 mV | ff_hot | schematic |
+| pd_current | pdcurrent | 2 uA or less | 1.62 uA | ff_hot | schematic |
+| active_power | decide | 0.5 mW or less | 0.472 mW | tt | schematic |
+| bias_startup | startup | 11000 ns or less | 8314 ns | ss_cold | schematic |
+| bias_loop_gain | loop | 0.8 or less | 0.361 | ss_cold | schematic |
+| model_threshold | trim | 0.5 mV or less | not built | | model |
+| input_noise (stretch) | noise | 0.8 mV rms or less | 0.782 mV rms, an estimate from .noise | ff_hot | schematic |
+| sensitivity (stretch) | trim | 20 mVppd or less | not built | | model |
+| logic_bench, logic_reset | logic | 0 | not built | | |
+| flow_routing, flow setup and hold slacks | flow | 0 violations, slack 0 or more | not built | | |
 
 The rows that are not met or not built, and the parts still to come (the calibration controller, the error model, the drawn core and their planted faults), are listed with their reasons in `signoff/pending`, which CI prints. The one planted fault so far (`tests/faults/bias_startup_open.patch`, a start-up pull-down on a misspelled net) is caught by the bias_startup row.
 

@@ -5,7 +5,6 @@
 import resource
 import sys
 
-import numpy as np
 
 sys.path.insert(0, ".")
 from uvea import bench, measure, sweeps

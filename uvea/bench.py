@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.py    Whole-slice transient testbench and threshold search
+# bench.py    Whole-slice transient testbench
 # ----------------------------------------------------------------------------
 
 import os

@@ -5,7 +5,7 @@
 .subckt slicer_sampler inp inn win ckp ntail intp intn vdd vss
 
 * input pair, two halves a side for the common-centroid layout. Itail/2 over
-* W=8 is about 6 uA/um, where the tables give gm/ID of 16 to 17 S/A at tt
+* W=8 is about 7 uA/um, where the tables give gm/ID of 15 to 16 S/A at tt
 * (nfet L=0.2), in moderate inversion at every corner.
 xpa    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -42,14 +42,10 @@ NODES       = [f"v({CORE}.win)", f"v({CORE}.cks)", f"v({CORE}.intp)", f"v({CORE}
 def core_deck(corner, inputs):
     """Core and bias clocked on ckg, one input a cycle, code CODE throughout."""
     vdd, vcm = corner.vdd, corner.vcm
-    steps = [(0.0, inputs[0])]
-    for index, value in enumerate(inputs[1:], 1):
-        start = bench.edge_time(index) - bench.INPUT_LEAD
-        steps += [(start, inputs[index - 1]), (start + bench.EDGE, value)]
 
     def side(sign):
-        return "pwl(" + " ".join(f"{time:.6e} {vcm + sign * value / 2:.6f}"
-                                 for time, value in steps) + ")"
+        levels = [vcm + sign * value / 2 for value in inputs]
+        return bench.pwl(bench.steps(levels, bench.INPUT_LEAD, levels[0]))
 
     saved = " ".join(NODES)
     start = bench.PREROLL - bench.EDGE / 2

@@ -76,14 +76,14 @@ def edge_time(index):
     return PREROLL + index * PERIOD
 
 
-def _pwl(points):
+def pwl(points):
     text = []
     for time, value in points:
         text.append(f"{time:.6e} {value:.6f}")
     return "pwl(" + " ".join(text) + ")"
 
 
-def _steps(values, lead, initial):
+def steps(values, lead, initial):
     """PWL points that hold each cycle's value from its lead time on."""
     points = [(0.0, initial)]
     previous = initial
@@ -123,18 +123,18 @@ def slice_deck(corner, cycles, title, stop=None, extra=""):
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         "",
         "* data from a 50 ohm source per side",
-        f"vinp   inps  0 {_pwl(_steps(vp, INPUT_LEAD, vp[0]))}",
-        f"vinn   inns  0 {_pwl(_steps(vn, INPUT_LEAD, vn[0]))}",
+        f"vinp   inps  0 {pwl(steps(vp, INPUT_LEAD, vp[0]))}",
+        f"vinn   inns  0 {pwl(steps(vn, INPUT_LEAD, vn[0]))}",
         f"rinp   inps  inp {SOURCE_OHMS}",
         f"rinn   inns  inn {SOURCE_OHMS}",
         "",
         "* power-down and trim from CMOS drivers",
-        f"vpd    pds   0 {_pwl(_steps(pd, PD_LEAD, pd[0]))}",
+        f"vpd    pds   0 {pwl(steps(pd, PD_LEAD, pd[0]))}",
         f"rpd    pds   pd {DRIVER_OHMS}",
     ]
     for bit in range(TRIM_BITS):
         levels = [vdd * ((c.code >> bit) & 1) for c in cycles]
-        lines.append(f"vtrim{bit} trims{bit} 0 {_pwl(_steps(levels, TRIM_LEAD, levels[0]))}")
+        lines.append(f"vtrim{bit} trims{bit} 0 {pwl(steps(levels, TRIM_LEAD, levels[0]))}")
         lines.append(f"rtrim{bit} trims{bit} trim{bit} {DRIVER_OHMS}")
     lines += [
         "",

@@ -30,7 +30,8 @@ PAIR        = ["xpa", "xpb", "xna", "xnb"]
 CORE        = "xcore"
 CORE_FILE   = "circuit/slicer_core.sp"
 KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "inp", "inn", "intp", "intn", "win", "winb",
-               "ckp", "cks", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "trim4"}
+               "ckp", "cks", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "trim4",
+               "trimh"}
 NODES       = [f"v({CORE}.win)", f"v({CORE}.cks)", f"v({CORE}.intp)", f"v({CORE}.intn)",
                f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"]
 
@@ -52,6 +53,7 @@ def core_deck(corner, inputs):
     high = bench.PERIOD / 2 - bench.EDGE
     bits = [f"vtrim{bit} trims{bit} 0 {vdd * ((CODE >> bit) & 1)}\n"
             f"rtrim{bit} trims{bit} trim{bit} {bench.DRIVER_OHMS}" for bit in range(5)]
+    bits.append("vtrimh trimh 0 0")
     return "\n".join([
         "* noise window",
         f".include {corner.header}",
@@ -70,7 +72,7 @@ def core_deck(corner, inputs):
         f"rinn   inns  inn {bench.SOURCE_OHMS}",
         *bits,
         instance(corner, "xbias", "slicer_bias", {"vss": "0"}),
-        "xcore  ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 outp outn vdd 0 slicer_core",
+        "xcore  ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd 0 slicer_core",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -133,6 +135,7 @@ def window(corner):
         "held_n": level(f"v({CORE}.intn)", middle),
         "latch_window": float(falls[0]) - decides,
         "latch_input": (level(f"v({CORE}.intp)", decides) + level(f"v({CORE}.intn)", decides)) / 2,
+        "lead": closes - decides,
     }
 
 
@@ -183,6 +186,7 @@ def _deck(corner, title, body, output, source, vectors):
 def sampler_noise(corner, held_p, held_n):
     """Input-referred density of everything that feeds the integration nodes."""
     bits = [f"vtrim{bit} trim{bit} 0 {corner.vdd * ((CODE >> bit) & 1)}" for bit in range(5)]
+    bits.append("vtrimh trimh 0 0")
     ground = {"vss": "0"}
     body = [
         instance(corner, "xbias", "slicer_bias", ground),
@@ -300,6 +304,8 @@ def main():
         "integration_ps":  integration * 1e12,
         "latch_window_ps": timing["latch_window"] * 1e12,
         "gain":            gain,
+        "drop_v":          corner.vdd - timing["latch_input"],
+        "cks_lead_ps":     timing["lead"] * 1e12,
         "capacitance_ff":  capacitance * 1e15,
     })
 

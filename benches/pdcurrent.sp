@@ -31,14 +31,16 @@ vtrim1 trims1 0      0
 vtrim2 trims2 0      0
 vtrim3 trims3 0      0
 vtrim4 trims4 0      {vdd}
+vtrimh trimsh 0      0
 rtrim0 trims0 trim0  1k
 rtrim1 trims1 trim1  1k
 rtrim2 trims2 trim2  1k
 rtrim3 trims3 trim3  1k
 rtrim4 trims4 trim4  1k
+rtrimh trimsh trimh  1k
 
 * slice
-xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 q qb vdd 0 slicer
+xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer
 
 * load flip-flops
 xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1

@@ -7,7 +7,8 @@ import sys
 sys.path.insert(0, ".")
 from uvea import bench, measure, sweeps
 
-ENDS = (0, 15, 16, 31)
+ENDS   = (0, 15, 16, 31)
+MIDDLE = (15, 16)
 
 
 def main():
@@ -21,6 +22,14 @@ def main():
     values = [thresholds[code] for code in range(measure.TRIM_CODES)]
     figures = measure.trim_figures(values)
 
+    # half-step unit at the middle codes, searched from the plain thresholds
+    below, above = thresholds[MIDDLE[0]], thresholds[MIDDLE[1]]
+    half = sweeps.Search(MIDDLE, offset=(below + above) / 2 + (above - below) / 2,
+                         step=above - below, offset_error=1.5e-3, step_error=0.5e-3)
+    half_runs = sweeps.Slice(corner, "trimh", half=1)
+    sweeps.run_search(half, half_runs)
+    raised = half.thresholds()
+
     report = {
         "range_down_mv": figures["range_down"] * 1e3,
         "range_up_mv":   figures["range_up"] * 1e3,
@@ -28,10 +37,16 @@ def main():
         "step_min_mv":   figures["step_min"] * 1e3,
         "step_max_mv":   figures["step_max"] * 1e3,
         "untrimmed_mv":  figures["untrimmed"] * 1e3,
+        "step_mean_mv":  (values[-1] - values[0]) / (len(values) - 1) * 1e3,
+        "step_mid_mv":   (above - below) * 1e3,
+        "threshold_15h_mv": raised[MIDDLE[0]] * 1e3,
+        "threshold_16h_mv": raised[MIDDLE[1]] * 1e3,
+        "half_15_mv":    (raised[MIDDLE[0]] - below) * 1e3,
+        "half_16_mv":    (raised[MIDDLE[1]] - above) * 1e3,
     }
     for code, value in enumerate(values):
         report[f"threshold_{code}_mv"] = value * 1e3
-    report["cycles"] = slice_runs.cycles
+    report["cycles"] = slice_runs.cycles + half_runs.cycles
     bench.report(report)
 
 

@@ -47,8 +47,8 @@ xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 
 * integration capacitors, bottom plate to vss, 4 um2 of MIM so that the
 * window drops the nodes by about 0.45 V
-xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * wire estimates
 cw_intp intp vss 3f

@@ -4,9 +4,9 @@
 
 * ckg is low while the gated clock is high. The window opens one NOR after
 * ckg falls and closes when the delayed copy dly rises. winb is its
-* complement for the DAC, made in parallel from ckp and d4. cks is taken from the
-* tap that drives dly, so the latch clock leads the end of the window by about one
-* NOR delay.
+* complement for the DAC, made in parallel from ckp and d4. cks comes from d3
+* through a long-channel stage that matches the delay of dly and the window
+* NOR, so the latch fires as the window ends and the whole window counts.
 
 .subckt slicer_window ckg ntail ckp win winb cks vdd vss
 
@@ -23,28 +23,30 @@ xd2n   d2    d1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xd2p   d2    d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd3n   d3    d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xd3p   d3    d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4p   d4    d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xd4p   d4    d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xd5n   dly   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * window driver, NOR of ckg and dly, wide series PMOS for the rising edge
-* into the tail switch and the ten DAC side gates
-xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=2       l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.5        l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=3.5        l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* into the tail switch and the twelve DAC vdd-path gates
+xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * DAC window, NAND of ckp and d4, so it falls with the rising edge of win
 * without loading win
-xbna   winb  ckp   bm   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbnb   bm    d4    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xbpb   winb  d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbna   winb  ckp   bm   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbnb   bm    d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpb   winb  d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch clock from the d4 tap, sized for the StrongArm tail and resets
-xcksn  cks   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1        l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcksp  cks   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2        l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch clock, L=0.35 first stage to line cks up with the end of the window
+xcsbn  cksb  d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcsbp  cksb  d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcksn  cks   cksb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcksp  cks   cksb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_win  win  vss 3f

@@ -59,6 +59,7 @@ class Cycle:
     vd: float
     code: int
     pd: int = 0
+    half: int = 0
 
 
 @dataclass
@@ -136,10 +137,13 @@ def slice_deck(corner, cycles, title, stop=None, extra=""):
         levels = [vdd * ((c.code >> bit) & 1) for c in cycles]
         lines.append(f"vtrim{bit} trims{bit} 0 {pwl(steps(levels, TRIM_LEAD, levels[0]))}")
         lines.append(f"rtrim{bit} trims{bit} trim{bit} {DRIVER_OHMS}")
+    half = [vdd * c.half for c in cycles]
+    lines.append(f"vtrimh trimsh 0 {pwl(steps(half, TRIM_LEAD, half[0]))}")
+    lines.append(f"rtrimh trimsh trimh {DRIVER_OHMS}")
     lines += [
         "",
         "* slice",
-        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 q qb vdd 0 slicer",
+        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer",
         "",
         "* load flip-flops, q read back, qb for a balanced load",
         "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",

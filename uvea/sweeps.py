@@ -204,15 +204,17 @@ def run_search(search, decide, rounds=ROUNDS, advance=None):
 
 
 class Slice:
-    """Decides the trials of a round on the whole slice, one ngspice run a round.
+    """Decides the trials of a round on the whole slice, one ngspice run a round,
+    with trimh at half throughout.
 
     The trials run in order of rising input, after warm-up cycles at the first
     of them, because the slice keeps a small share of the previous input.
     """
 
-    def __init__(self, corner, name):
+    def __init__(self, corner, name, half=0):
         self.corner = corner
         self.name = name
+        self.half = half
         self.cycles = 0
         self.runs = 0
 
@@ -220,7 +222,8 @@ class Slice:
         from uvea import bench
 
         order = sorted(range(len(trials)), key=lambda index: (trials[index][1], trials[index][0]))
-        cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0]) for index in order]
+        cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0], half=self.half)
+                  for index in order]
         plan = [cycles[0]] * bench.WARMUP + cycles
         record = bench.run_cycles(self.corner, f"{self.name}_round{self.runs}", plan)
         self.cycles += len(plan)

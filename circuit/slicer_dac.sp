@@ -171,7 +171,4 @@ xsdh    dh    winb  sdh   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xgph    sgh   tbh   intp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdnh    sdh   tbh   intn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-cw_win2 win2 vss 3f
-
 .ends slicer_dac

@@ -50,9 +50,4 @@ xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* wire estimates
-cw_intp intp vss 3f
-cw_intn intn vss 3f
-cw_cs   cs   vss 2f
-
 .ends slicer_sampler

@@ -29,9 +29,4 @@ xrdn   dn    cks   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 xeqo   outp  cks   outn vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeqd   dp    cks   dn   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-cw_outp outp vss 2f
-cw_outn outn vss 2f
-cw_tail tail vss 1f
-
 .ends slicer_strongarm

@@ -48,10 +48,4 @@ xcsbp  cksb  d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0
 xcksn  cks   cksb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcksp  cks   cksb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_win  win  vss 3f
-cw_cks  cks  vss 3f
-cw_ckp  ckp  vss 2f
-cw_winb winb vss 3f
-
 .ends slicer_window

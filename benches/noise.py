@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # ngspice has no periodic noise analysis and its devices are silent in a
-# transient, so the figure is an estimate. The sampler, DAC and bias are held
+# transient, so the figure is an estimate. The core's blocks are included as
+# schematics, because the integration nodes must be held apart from the latch,
+# so the figure is a schematic estimate even where the core is drawn. The sampler, DAC and bias are held
 # at their operating point halfway through the integration, and their .noise
 # current into the integration nodes is averaged over the integration. The
 # precharge kT/C and the StrongArm's own .noise over its input phase are
@@ -28,7 +30,8 @@ LATCH_HOLD  = 0.75
 STEP        = 5e-12
 PAIR        = ["xpa", "xpb", "xna", "xnb"]
 CORE        = "xcore"
-CORE_FILE   = "circuit/slicer_core.sp"
+SCHEMATIC   = ["circuit/slicer_core.sp", "circuit/slicer_window.sp", "circuit/slicer_sampler.sp",
+               "circuit/slicer_dac.sp", "circuit/slicer_strongarm.sp"]
 KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "inp", "inn", "intp", "intn", "win", "winb",
                "ckp", "cks", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "trim4",
                "trimh"}
@@ -58,7 +61,7 @@ def core_deck(corner, inputs):
         "* noise window",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {os.path.abspath(CORE_FILE)}",
+        *schematic_includes(),
         ".option num_threads=1",
         f"vdd    vdd   0 {vdd}",
         "vpd    pd    0 0",
@@ -143,12 +146,24 @@ def window(corner):
 # .noise decks
 # ----------------------------------------------------------------------------
 
+def schematic_includes():
+    return [f".include {os.path.abspath(path)}" for path in SCHEMATIC]
+
+
+def netlist_text(corner):
+    texts = []
+    for path in [corner.netlist] + SCHEMATIC:
+        with open(path) as handle:
+            texts.append(handle.read())
+    return "\n".join(texts)
+
+
 def instance(corner, name, cell, nodes):
-    """Instance line of cell with its ports read from the netlist, each port on
-    the node of its own name unless nodes says otherwise."""
-    with open(corner.netlist) as handle:
-        found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]+)$", handle.read(),
-                          re.MULTILINE | re.IGNORECASE)
+    """Instance line of cell with its ports read from the netlist or the core's
+    schematics, each port on the node of its own name unless nodes says
+    otherwise."""
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]+)$", netlist_text(corner),
+                      re.MULTILINE | re.IGNORECASE)
     if found is None:
         raise measure.MeasureError(f"{cell} is not in the netlist")
     ports = found.group(1).split()
@@ -164,6 +179,7 @@ def _deck(corner, title, body, output, source, vectors):
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        *schematic_includes(),
         ".option num_threads=1",
         f"vdd    vdd   0 {corner.vdd}",
         *body,
@@ -256,8 +272,7 @@ def _check_log(corner, name, resistors):
     # resistor in the summary must show thermal noise.
     if not resistors:
         return
-    with open(corner.netlist) as handle:
-        listed = re.findall(r"sky130_fd_pr__res_\w+", handle.read())
+    listed = re.findall(r"sky130_fd_pr__res_\w+", netlist_text(corner))
     values = [float(value) for value in
               re.findall(r"^inoise_total_r\.\S+_thermal\s*=\s*(\S+)", log, re.MULTILINE)]
     if listed and (not values or min(values) <= 0):
@@ -292,8 +307,8 @@ def main():
                                   timing["latch_window"]) / gain
 
     total = math.sqrt(sampler ** 2 + precharge ** 2 + latch_rms ** 2)
-    print("Estimate from .noise at the operating point halfway through the integration, "
-          "not a periodic noise analysis.")
+    print("Schematic estimate from .noise at the operating point halfway through the "
+          "integration, not a periodic noise analysis.")
     bench.report({
         "input_mv":        total * 1e3,
         "sampler_mv":      sampler * 1e3,

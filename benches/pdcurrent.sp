@@ -3,7 +3,6 @@ slicer power-down supply current, clock running
 * pdcurrent.sp    Power-down supply current with the clock running
 * ----------------------------------------------------------------------------
 
-.include circuit/slicer_core.sp
 .include circuit/slicer.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option num_threads=1

@@ -102,3 +102,126 @@ in ``signoff/pending``.
      - minor
      - The choice is exercised in the model-based logic bench.
      - logic bench, pending until the controller exists
+
+Second round
+============
+
+After the first cut the plan was read again against the built slice and the
+changed plan (the half-step unit on trimh, the calibration handshake and the
+extracted core in the slice benches). The findings are numbered on from the
+first round. The second round reused the number R12 for the controller's
+retrim after wake-up, which is entered here as R12b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12b
+     - A lane trimmed to code 22 wakes with 5 mV data, the controller's wait
+       ends at 128 ns, the code goes to 16 and the votes count data.
+     - serious
+     - Calibration runs only on a start request, busy shows it, the stored
+       code survives power-down, and pd during a calibration restores the
+       code held before it.
+     - logic bench cases, pending until the controller exists
+   * - R13
+     - With 0.6 mV of noise both vote counts around zero are unanimous in
+       about 45% of calibrations, and a fixed tie rule keeps 1.8 mV.
+     - serious
+     - One unit on trimh with a twin, and a final trial at t(k) + u with 256
+       votes.
+     - trim bench (threshold_15h_mv, threshold_16h_mv at every corner); the
+       logic bench's calibrated residual is pending
+   * - R14
+     - With the core extracted only in its own row, a slice of 0.70 ns on the
+       schematic could take 0.90 ns drawn and still pass.
+     - serious
+     - slicer.toml lists slicer_core with its layout, and every whole-slice
+       bench simulates the core extracted in the same run.
+     - decide bench (decision_time, active_power) on the extracted core
+   * - R15
+     - With pd low through the supply ramp, a bias stuck at leakage settles
+       to its own final value near 10 us and meets 11 us.
+     - serious
+     - The startup deck finds its running operating point itself, times
+       settling to 5% of it, keeps the floor of half the design currents and
+       prints a failure figure when neither is reached.
+     - startup deck (bias_startup), fault bias_startup_open
+   * - R16
+     - A lone trimh unit loses more charge to its window switch than it
+       delivers, and its capacitance adds about 0.5 mV of offset with trimh
+       low.
+     - serious
+     - A twin node with the same switches on the other integration node, both
+       side switches closed only while trimh is high.
+     - trim bench (threshold_15h_mv, threshold_16h_mv, half_15_mv,
+       half_16_mv at every corner)
+   * - R17
+     - The final trial's boundary is t(k) + u, so the calibrated residual is
+       the larger of u and s - u, 1.82 mV for a 2.94 mV step.
+     - serious
+     - Every step at tt 2.6 mV or less on every seed, through DAC units of
+       about 1.5% current mismatch, cascoded groups and a matched 16-unit
+       group.
+     - mismatch bench (residual_mv, the steps beside the best code); the
+       logic bench's residual on per-seed thresholds is pending
+   * - R18
+     - At power-up with pd high a synchronous reset never acts, and a pd edge
+       during a calibration is never seen by the gated logic.
+     - serious
+     - Asynchronous reset, pd synchronised on the free-running clock, abort on
+       the first edge that sees it.
+     - Icarus reset test and logic bench, pending until the controller exists
+   * - R19
+     - With slicer_core drawn as one cell, the noise bench can no longer hold
+       the integration nodes, and the model's DAC runs would be schematic.
+     - minor
+     - The noise bench includes the schematic blocks and labels its figure a
+       schematic estimate, and the model takes its runs from the extracted
+       core.
+     - noise bench label; model_threshold is pending
+   * - R20
+     - 0.472 mW on the schematic leaves about 17 fF of full-swing wiring at
+       500 MHz for extraction.
+     - minor
+     - The schematic comes down before the core is drawn, through a lighter
+       window block, minimum DAC switches behind the cascodes and a smaller
+       clock gate.
+     - decide bench (active_power) on the extracted core, power split in the
+       power note
+
+Checks of the first cut
+=======================
+
+Three checks were run on the first cut by decks outside the project and are
+covered inside it as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The common-mode drop at the rising latch clock was 0.19 V and the gain
+       2.2 to 2.6, because the latch clock rose 25 ps before the window ended
+       and the DAC group nodes loaded the integration nodes.
+     - Cascoded DAC groups with minimum switches, a 1 um2 MIM, and a latch
+       clock lined up with the end of the window.
+     - noise bench (gain, drop_v, cks_lead_ps at every corner)
+   * - The 15 to 16 step was 1.21 mV at ss_cold against a mean step of
+       2.58 mV, because the 16-unit group delivered a smaller share of its
+       charge before the decision.
+     - The cascode holds every group's unit drains still, so each group
+       delivers the same share of its charge.
+     - trim bench (step_mid_mv against step_mean_mv at every corner)
+   * - The mean step ran from 2.24 to 2.71 mV over the corners, 19% apart,
+       against a static prediction of 1.7%.
+     - As above, the dynamic share of the DAC charge no longer depends on the
+       group node's own capacitance.
+     - trim bench (step_mean_mv at every corner)

@@ -108,7 +108,6 @@ def slice_deck(corner, cycles, title, stop=None, extra=""):
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {_root()}/circuit/slicer_core.sp",
         f".include {_root()}/circuit/slicer.sp",
         ".option num_threads=1",
         "",

@@ -22,12 +22,21 @@ def main():
 
     codes = sorted(thresholds)
     index, residual = measure.best_code([thresholds[code] for code in codes])
+    best = codes[index]
+
+    # steps on either side of the best code, where the calibration must land
+    beside = [abs(thresholds[high] - thresholds[low])
+              for low, high in ((best - 1, best), (best, best + 1))
+              if low in thresholds and high in thresholds]
+    if not beside:
+        raise measure.MeasureError(f"best code {best} has no searched neighbour")
 
     bench.report({
-        "offset_mv":   (thresholds[15] + thresholds[16]) / 2 * 1e3,
-        "residual_mv": abs(residual) * 1e3,
-        "best_code":   codes[index],
-        "cycles":      slice_runs.cycles,
+        "offset_mv":      (thresholds[15] + thresholds[16]) / 2 * 1e3,
+        "residual_mv":    abs(residual) * 1e3,
+        "best_code":      best,
+        "step_beside_mv": max(beside) * 1e3,
+        "cycles":         slice_runs.cycles,
     })
 
 

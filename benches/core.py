@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# core.py    Core resolve time at its best trim code
+# ----------------------------------------------------------------------------
+
+# The evaluation starts on the falling edge of ckg. The clock gate is a NAND,
+# so ckg falls when clk rises, and the window, the precharge release and cks
+# all follow that edge. The rising ckg starts the reset, so the delay is taken
+# from the falling one.
+
+import os
+import resource
+import sys
+
+sys.path.insert(0, ".")
+from uvea import bench, core, measure, sweeps
+
+OVERDRIVE   = 5e-3
+OFFSET_SPAN = 20e-3
+STEP_SPAN   = 0.5e-3
+PATTERN     = [1, 0, 1, 0, 0, 1, 1, 0]
+FINE_STEP   = 5e-12
+D_PIN       = 1.7e-15        # sky130_fd_sc_hd__dfxtp_1 D pin, kit Liberty at tt
+CIRCUIT     = "circuit"
+VECTORS     = ["v(ckg)", "v(outp)", "v(outn)"]
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def _ports(path, cell):
+    return core.subcircuit(path, cell)[0]
+
+
+def core_deck(corner, cycles, title, step=None):
+    """Core driven through the schematic clock gate and bias, loaded by the
+    schematic SR latch, one Cycle a clock period."""
+    vdd, vcm = corner.vdd, corner.vcm
+    stop = bench.edge_time(len(cycles)) - bench.EDGE
+    root = os.path.abspath(CIRCUIT)
+    files = {cell: os.path.join(root, f"{cell}.sp")
+             for cell in ("slicer_clock", "slicer_bias", "slicer_srlatch")}
+
+    nodes = {name: name for name in ["clk", "pd", "ckg", "inp", "inn", "ntail", "ndac",
+                                     "outp", "outn", "q", "qb", "vdd", "trimh"]}
+    nodes.update({f"trim{bit}": f"trim{bit}" for bit in range(bench.TRIM_BITS)})
+    nodes["vss"] = "0"
+
+    vp = [vcm + cycle.vd / 2 for cycle in cycles]
+    vn = [vcm - cycle.vd / 2 for cycle in cycles]
+    pd = [vdd * cycle.pd for cycle in cycles]
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *[f".include {path}" for path in files.values()],
+        ".option num_threads=1",
+        "",
+        f"vdd    vdd   0 {vdd}",
+        "",
+        "* clock, 30 ps edges through the driver impedance",
+        f"vclk   clks  0 pulse(0 {vdd} {bench.PREROLL - bench.EDGE / 2:.6e} {bench.EDGE:.3e} "
+        f"{bench.EDGE:.3e} {bench.PERIOD / 2 - bench.EDGE:.6e} {bench.PERIOD:.6e})",
+        f"rclk   clks  clk {bench.SOURCE_OHMS}",
+        "",
+        "* data from a 50 ohm source per side",
+        f"vinp   inps  0 {bench.pwl(bench.steps(vp, bench.INPUT_LEAD, vp[0]))}",
+        f"vinn   inns  0 {bench.pwl(bench.steps(vn, bench.INPUT_LEAD, vn[0]))}",
+        f"rinp   inps  inp {bench.SOURCE_OHMS}",
+        f"rinn   inns  inn {bench.SOURCE_OHMS}",
+        "",
+        "* power-down and trim from CMOS drivers",
+        f"vpd    pds   0 {bench.pwl(bench.steps(pd, bench.PD_LEAD, pd[0]))}",
+        f"rpd    pds   pd {bench.DRIVER_OHMS}",
+    ]
+    for bit in range(bench.TRIM_BITS):
+        levels = [vdd * ((cycle.code >> bit) & 1) for cycle in cycles]
+        lines.append(f"vtrim{bit} trims{bit} 0 "
+                     f"{bench.pwl(bench.steps(levels, bench.TRIM_LEAD, levels[0]))}")
+        lines.append(f"rtrim{bit} trims{bit} trim{bit} {bench.DRIVER_OHMS}")
+    half = [vdd * cycle.half for cycle in cycles]
+    lines.append(f"vtrimh trimsh 0 {bench.pwl(bench.steps(half, bench.TRIM_LEAD, half[0]))}")
+    lines.append(f"rtrimh trimsh trimh {bench.DRIVER_OHMS}")
+
+    saved = " ".join(VECTORS)
+    tran = f"tran {bench.STEP:.3e} {stop:.6e}"
+    if step is not None:
+        tran += f" 0 {step:.3e}"
+    lines += [
+        "",
+        "* core, clock gate and bias",
+        core.instance("xclock", "slicer_clock", _ports(files["slicer_clock"], "slicer_clock"),
+                      nodes),
+        core.instance("xbias", "slicer_bias", _ports(files["slicer_bias"], "slicer_bias"), nodes),
+        core.instance("xcore", "slicer_core", _ports(corner.netlist, "slicer_core"), nodes),
+        "",
+        "* SR latch load, each output on a flip-flop D pin",
+        core.instance("xsr", "slicer_srlatch", _ports(files["slicer_srlatch"], "slicer_srlatch"),
+                      nodes),
+        f"cdq    q     0 {D_PIN:.3e}",
+        f"cdqb   qb    0 {D_PIN:.3e}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved}",
+        tran,
+        f"wrdata waves.dat {saved}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, name, cycles, step=None):
+    """Waveforms and the StrongArm's evaluations, one a cycle.
+
+    A decision is the side to which the outputs first part by half the
+    supply. Near the threshold at the slow corners that can come after ckg
+    rises, while the latch is still clocked, so no fixed read time is used.
+    """
+    waves = bench.run_deck(corner, name, core_deck(corner, cycles, name, step))
+    found = core.evaluations(waves["time"], waves["v(ckg)"], waves["v(outp)"],
+                             waves["v(outn)"], corner.vdd)
+    if len(found) != len(cycles):
+        raise measure.MeasureError(f"{len(found)} evaluations in {len(cycles)} cycles")
+    for index, (start, _, _) in enumerate(found):
+        if abs(start - bench.edge_time(index)) > bench.PERIOD / 4:
+            raise measure.MeasureError(f"evaluation {index} starts at {start:g} s")
+    return waves, found
+
+
+class Core:
+    """Decides the trials of a round on the core, one ngspice run a round,
+    in order of rising input after warm-up cycles."""
+
+    def __init__(self, corner, name):
+        self.corner = corner
+        self.name = name
+        self.cycles = 0
+        self.runs = 0
+
+    def __call__(self, trials):
+        order = sorted(range(len(trials)), key=lambda index: (trials[index][1], trials[index][0]))
+        cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0]) for index in order]
+        plan = [cycles[0]] * bench.WARMUP + cycles
+        _, found = simulate(self.corner, f"{self.name}_round{self.runs}", plan)
+        decided = [decision for _, _, decision in found]
+        self.cycles += len(plan)
+        self.runs += 1
+        decisions = [None] * len(trials)
+        for position, index in enumerate(order):
+            decisions[index] = decided[bench.WARMUP + position]
+        return decisions
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = bench.Corner.from_env()
+
+    # codes 15 and 16, then the best code and its neighbours
+    search = sweeps.Search([15, 16], offset_error=OFFSET_SPAN, step_error=STEP_SPAN)
+    runs = Core(corner, "search")
+    sweeps.run_search(search, runs, advance=sweeps.BestCode())
+    thresholds = search.thresholds()
+    codes = sorted(thresholds)
+    index, threshold = measure.best_code([thresholds[code] for code in codes])
+    code = codes[index]
+
+    # both signs at 5 mV beyond the best code's threshold
+    bits = [0] * bench.WARMUP + PATTERN
+    plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
+            for bit in bits]
+    waves, found = simulate(corner, "resolve", plan, step=FINE_STEP)
+    errors = measure.count_errors([decision for _, _, decision in found[bench.WARMUP:]], PATTERN)
+    if errors:
+        raise measure.MeasureError(f"{errors} wrong decisions at 5 mV beyond the threshold")
+
+    start = bench.edge_time(bench.WARMUP) - bench.INPUT_LEAD
+    window = waves["time"] >= start
+    worst, count = core.resolve_time(waves["time"][window], waves["v(ckg)"][window],
+                                     waves["v(outp)"][window], waves["v(outn)"][window],
+                                     corner.vdd)
+    if count != len(PATTERN):
+        raise measure.MeasureError(f"{count} evaluations timed, {len(PATTERN)} driven")
+
+    bench.report({
+        "resolve_ns":   worst * 1e9,
+        "best_code":    code,
+        "threshold_mv": threshold * 1e3,
+        "offset_mv":    (thresholds[15] + thresholds[16]) / 2 * 1e3,
+        "cycles":       runs.cycles + len(plan),
+        "cpu_s":        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+    })
+
+
+if __name__ == "__main__":
+    main()

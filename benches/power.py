@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# power.py    Supply power of each block of the slice
+# ----------------------------------------------------------------------------
+
+# The slice testbench's deck is kept whole, except that the slice is opened
+# into its blocks and each block gets its own supply source. The core's blocks
+# are included from their schematics, so the split stays a schematic figure
+# once the configuration lists the drawn core.
+
+import os
+import re
+import resource
+import sys
+
+sys.path.insert(0, ".")
+from uvea import bench, core, measure
+
+# near the code-16 threshold of the schematic at tt
+CODE        = 16
+THRESHOLD   = 0.5e-3
+OVERDRIVE   = 5e-3
+BITS        = 127
+CIRCUIT     = "circuit"
+TOP         = "slicer"
+OPENED      = "slicer_core"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def _replace(text, pattern, replacement, count):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != count:
+        raise bench.BenchError(f"slice deck holds {len(found)} lines like {pattern!r}, "
+                               f"expected {count}")
+    if isinstance(replacement, str):
+        return re.sub(pattern, lambda _: replacement, text, flags=re.MULTILINE)
+    return re.sub(pattern, replacement, text, flags=re.MULTILINE)
+
+
+def block_deck(corner, cycles, title):
+    """Slice deck with each block on its own supply, and the names of the
+    blocks' supply sources."""
+    text = bench.slice_deck(corner, cycles, title)
+    root = os.path.abspath(CIRCUIT)
+    opened = os.path.join(root, f"{OPENED}.sp")
+    blocks = sorted({cell for _, _, cell in core.subcircuit(opened, OPENED)[1]})
+    with open(corner.netlist) as handle:
+        netlist = handle.read()
+    for cell in blocks:
+        if re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE):
+            raise measure.MeasureError(f"the netlist already defines {cell}, which the power "
+                                       f"bench takes from {CIRCUIT}/")
+
+    # slice opened into its blocks, on the nodes of the testbench
+    found = re.findall(rf"^xdut\s+(.*)\s+{TOP}$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise bench.BenchError(f"slice deck holds {len(found)} instances of {TOP}")
+    path = os.path.join(root, f"{TOP}.sp")
+    ports = core.subcircuit(path, TOP)[0]
+    wired = found[0].split()
+    if len(wired) != len(ports):
+        raise bench.BenchError(f"{TOP} has {len(ports)} ports, the deck wires {len(wired)}")
+    nodes = dict(zip(ports, wired))
+    supply = nodes["vdd"]
+    leaves = core.flatten(path, TOP, nodes, {OPENED: opened})
+
+    sources, lines = [], []
+    for name, connected, cell in leaves:
+        block = cell.removeprefix("slicer_")
+        source = f"vdd_{block}"
+        if source in sources:
+            raise bench.BenchError(f"two instances of {cell} in the slice")
+        sources.append(source)
+        lines.append(f"{source} {source} 0 {corner.vdd}")
+        wired = [source if node == supply else node for node in connected]
+        lines.append(" ".join([name] + wired + [cell]))
+
+    includes = "\n".join(f".include {os.path.join(root, cell)}.sp" for cell in blocks)
+    text = _replace(text, rf"^\.include \S*/circuit/{TOP}\.sp$", includes, 1)
+    text = _replace(text, rf"^{supply}\s+{supply}\s+0\s+\S+$\n", "", 1)
+    text = _replace(text, rf"^xdut\s+.*\s+{TOP}$", "\n".join(lines), 1)
+    currents = " ".join(f"i({source})" for source in sources)
+    text = _replace(text, rf"^((save|wrdata) .*) i\({supply}\)",
+                    lambda found: f"{found.group(1)} {currents}", 2)
+    return text, sources
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = bench.Corner.from_env()
+
+    pattern = measure.prbs7(BITS)
+    plan = [bench.Cycle(vd=THRESHOLD + (OVERDRIVE if bit else -OVERDRIVE), code=CODE)
+            for bit in [0] * bench.WARMUP + list(pattern)]
+    padded = plan + [plan[-1]]
+    text, sources = block_deck(corner, padded, "power")
+    waves = bench.run_deck(corner, "power", text)
+
+    # decisions from the load flip-flop, one cycle late
+    times = [bench.edge_time(index + 1) + bench.FF_SAMPLE for index in range(len(plan))]
+    decisions = measure.sample(waves["time"], waves["v(qff)"], times, corner.vdd)
+    errors = measure.count_errors(decisions[bench.WARMUP:], pattern)
+    if errors:
+        raise measure.MeasureError(f"{errors} wrong decisions, so the fixed threshold is "
+                                   f"not within {OVERDRIVE * 1e3:g} mV of the slice's")
+
+    start = bench.edge_time(bench.WARMUP) - bench.INPUT_LEAD
+    stop = bench.edge_time(len(plan)) - bench.INPUT_LEAD
+    figures = {}
+    for source in sources:
+        current = measure.average(waves["time"], -waves[f"i({source})"], start, stop)
+        figures[source.removeprefix("vdd_") + "_uw"] = current * corner.vdd * 1e6
+    figures["total_mw"] = sum(figures.values()) * 1e-3
+    figures["cycles"] = len(padded)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    print("Split of the schematic blocks, each on its own supply.")
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    main()

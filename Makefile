@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables plots slice unit check cpu clean
+.PHONY: all tables plots slice unit check cpu clean power match
 
 all: tables
 
@@ -24,17 +24,39 @@ plots: tables
 # Main job and tests
 # ----------------------------------------------------------------------------
 
-slice:
+slice: layout
 	signoff sim signoff/slicer.toml decide --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-check: tables unit
+check: tables layout unit
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
 	done
 
+# ----------------------------------------------------------------------------
+# Design figures outside the sign-off
+# ----------------------------------------------------------------------------
+
+power:
+	signoff sim benches/design.toml power --corner tt --out build/design/power
+
+match:
+	signoff sim benches/design.toml vtmatch --corner tt --samples 30 --out build/design/vtmatch
+
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/slicer_core.py build/layout/slicer_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/slicer_core.gds doc/plots/core_layout.png

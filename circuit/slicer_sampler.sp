@@ -12,7 +12,7 @@ xpb    intn  inp   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.
 xna    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb    intp  inn   cs   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail switch, and the PTAT tail as 27 units of the bias mirror at 5 uA each,
+* tail switch, and the PTAT tail as 23 units of the bias mirror at 5 uA each,
 * which sets the trim step near 2.2 mV at tt.
 * The units are the bias's tail reference device, W=3 L=1.5, whose 1.7 mV of
 * threshold sigma keeps Iu/Itail within about 5% from seed to seed.
@@ -40,10 +40,6 @@ xtail19 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0
 xtail20 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtail21 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtail22 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtail23 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtail24 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtail25 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtail26 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * precharge and equaliser, back to vdd within the 1 ns low phase
 xprp   intp  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 
 * ckg is low while the gated clock is high. The window opens one NOR after
-* ckg falls and closes when the delayed copy dly rises. winb is its
-* complement for the DAC, made in parallel from ckp and d4. cks comes from d3
+* ckg falls and closes when the delayed copy dly rises. winb is the DAC's
+* window, made in parallel from ckp and dlyb, so it opens one stage after win
+* and closes one stage after it, past the decision. cks comes from d3
 * through a long-channel stage that matches the delay of dly and the window
 * NOR, so the latch fires as the window ends and the whole window counts.
 
@@ -35,12 +36,16 @@ xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0
 xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* DAC window, NAND of ckp and d4, so it falls with the rising edge of win
-* without loading win
+* window end copy for the DAC
+xdbn   dlyb  dly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdbp   dlyb  dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* DAC window, NAND of ckp and dlyb, so it falls just after the rising edge
+* of win without loading win
 xbna   winb  ckp   bm   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbnb   bm    d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xbnb   bm    dlyb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpb   winb  d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpb   winb  dlyb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch clock, L=0.35 first stage to line cks up with the end of the window
 xcsbn  cksb  d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -24,8 +24,8 @@ Vinject   pmirroro pmid     dc 0 ac 1
 * gate load that the break moved off pgate, mp1a and mp1b with their drains
 * held at the closed ngate
 Engate    ngatec   0        xclosed.xloop.ngate 0 1
-Xloada    ngatec   pgateo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xloadb    ngatec   pgateo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xloada    ngatec   pgateo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xloadb    ngatec   pgateo   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Measurement

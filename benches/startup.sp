@@ -1,4 +1,4 @@
-slicer_bias start-up from a supply ramp, power-down and release
+slicer_bias start-up from a supply ramp, power-down, release and restart
 * ----------------------------------------------------------------------------
 * startup.sp    Bias start-up and power-down testbench
 * ----------------------------------------------------------------------------
@@ -6,45 +6,58 @@ slicer_bias start-up from a supply ramp, power-down and release
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* The supply ramps from zero with pd low. pd rises at 13 us for the leakage
-* figure and falls at 15 us for the release figures.
+* The supply ramps from zero with pd low, and the operating point before the
+* transient sees the full supply. pd rises at 13 us for the leakage figure
+* and falls at 15 us for the release figures.
 
-Vsupply   vdd      0        pwl(0 0 10u {vdd})
+Vsupply   vdd      0        dc {vdd} pwl(0 0 10u {vdd})
 Vbias     vdd      vddbias  0
-Vpd       pdsrc    0        pwl(0 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
+Vpd       pdsrc    0        dc 0 pwl(0 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
 Rpd       pdsrc    pd       100
 
 Xbias     pd ntail ndac vddbias 0 slicer_bias
 
 * ----------------------------------------------------------------------------
+* Zero-state clamp
+* ----------------------------------------------------------------------------
+* From 15.5 to 16 us, with pd low, the switches hold both mirror gates at
+* their zero-current levels, so the restart after 16 us shows the start-up
+* branch acting without a pd edge.
+
+Vclamp    clamp    0        dc 0 pwl(0 0 15.5u 0 15.5001u 1 16u 1 16.0001u 0)
+Sclampp   xbias.pgate       vddbias  clamp  0  clampswitch
+Sclampn   xbias.xloop.ngate 0        clamp  0  clampswitch
+.model clampswitch sw vt=0.5 vh=0.1 ron=100 roff=1e13
+
+* ----------------------------------------------------------------------------
 * Sampler tail stand-in
 * ----------------------------------------------------------------------------
-* 23 tail units, as in the sampler, feed the input pair with its window switch closed, so the
-* tail drains sit where the pair puts them (0.3 to 0.4 V).
+* 23 tail units (W=3 L=1.5), as in the sampler, feed the input pair with
+* its window switch closed, so the tail drains sit where the pair puts them.
 
-Xtail00  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail01  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail02  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail03  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail04  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail05  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail06  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail07  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail08  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail09  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail10  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail11  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail12  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail13  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail14  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail15  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail16  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail17  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail18  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail19  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail20  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail21  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail22  tail   ntail  0     0  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail00  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail01  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail02  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail03  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail04  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail05  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail06  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail07  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail08  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail09  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail10  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail11  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail12  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail13  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail14  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail15  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail16  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail17  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail18  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail19  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail20  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail21  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail22  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair, 2 x W=4 per side, drains held at 1.0 V
 Xinp1     drainp   vcmin    tail  0  sky130_fd_pr__nfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,39 +71,51 @@ Vcm       vcmin    0        {vcm}
 * ----------------------------------------------------------------------------
 * DAC stand-in
 * ----------------------------------------------------------------------------
+* 32 DAC units (W=0.42 L=5), the 31 of the code and the one on trimh,
+* with their drains at 0.95 V, where the group cascodes of the DAC hold them.
 
-Xdac00   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac01   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac02   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac03   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac04   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac05   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac06   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac07   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac08   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac09   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac10   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac11   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac12   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac13   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac14   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac15   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac16   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac17   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac18   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac19   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac20   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac21   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac22   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac23   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac24   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac25   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac26   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac27   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac28   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac29   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac30   dacout ndac   0     0  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Vdac      dacout   0        1.2
+Xdac00   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac01   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac02   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac03   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac04   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac05   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac06   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac07   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac08   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac09   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac10   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac11   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac12   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac13   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac14   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac15   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac16   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac17   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac18   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac19   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac20   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac21   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac22   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac23   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac24   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac25   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac26   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac27   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac28   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac29   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac30   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac31   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Vdac      dacout   0        0.95
+
+* ----------------------------------------------------------------------------
+* Running point
+* ----------------------------------------------------------------------------
+* The guesses sit near the running state at tt, so the operating point is
+* the running one even where the start-up branch is broken.
+
+.nodeset v(xbias.pgate)={vdd-1.23} v(xbias.xloop.ngate)=0.62 v(xbias.xloop.degen)=0.076
+.nodeset v(ntail)=0.71 v(ndac)=0.93 v(xbias.xloop.vgs)=0.58
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -102,17 +127,26 @@ Vdac      dacout   0        1.2
 
 .control
 set num_threads=1
+
+* running point at the full supply
+op
+let itail_run = -i(vdrainp) - i(vdrainn)
+let iu_run = -i(vdac) / 32
+set itail_run = "$&itail_run"
+set iu_run = "$&iu_run"
+
 save v(vdd) i(vbias) i(vdrainp) i(vdrainn) i(vdac) v(ntail) v(ndac)
 save v(xbias.xloop.degen) v(xbias.xloop.vgs) v(tail)
 save @m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id] @m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id]
 save @m.xinp1.msky130_fd_pr__nfet_01v8[gm] @m.xinp2.msky130_fd_pr__nfet_01v8[gm]
 save @m.xinn1.msky130_fd_pr__nfet_01v8[gm] @m.xinn2.msky130_fd_pr__nfet_01v8[gm]
-tran 1n 15.4u
+tran 1n 16.4u
 
-* currents, with the design values that the failure test uses
-let tend = 15.4e-6
+* currents and design values
+let itail_run = $itail_run
+let iu_run = $iu_run
 let itail = -i(vdrainp) - i(vdrainn)
-let iu = -i(vdac) / 31
+let iu = -i(vdac) / 32
 let ibias = i(vbias)
 let ikick = abs(@m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id])
 let istart = ikick + abs(@m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id])
@@ -120,8 +154,9 @@ let gmpair = @m.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xinp2.msky130_fd_pr__nfe
 let idgm = itail / gmpair
 let itail_design = 115e-6
 let iu_design = 1.25e-6
+let fail_time = 1e-3
 
-* settled values before power-down
+* averages before power-down, preset so that a failed one reads negative
 let itail_end = -1
 let iu_end = -1
 let ibias_end = -1
@@ -130,6 +165,7 @@ let idgm_end = -1
 let vptat_end = -1
 let vgs_end = -1
 let vtail_end = -1
+let vdd_end = -1
 meas tran itail_end avg itail from=12.5u to=13u
 meas tran iu_end avg iu from=12.5u to=13u
 meas tran ibias_end avg ibias from=12.5u to=13u
@@ -138,30 +174,39 @@ meas tran idgm_end avg idgm from=12.5u to=13u
 meas tran vptat_end avg v(xbias.xloop.degen) from=12.5u to=13u
 meas tran vgs_end avg v(xbias.xloop.vgs) from=12.5u to=13u
 meas tran vtail_end avg v(tail) from=12.5u to=13u
+meas tran vdd_end avg v(vdd) from=12.5u to=13u
 
-* settling from the start of the ramp, the later of Itail and Iu
+* ramp settling to 5% of the running point, the later of Itail and Iu
 let before = time le 13u
-let itail_off = abs(itail - itail_end) gt 0.05 * abs(itail_end)
-let iu_off = abs(iu - iu_end) gt 0.05 * abs(iu_end)
+let itail_off = abs(itail - itail_run) gt 0.05 * itail_run
+let iu_off = abs(iu - iu_run) gt 0.05 * iu_run
 let settle = max(vecmax(time * itail_off * before), vecmax(time * iu_off * before))
-
-* kick during the ramp
 let ramp_kick = vecmax(ikick * before)
 
-* A loop that never started must not read as settled.
-if itail_end < 0.5 * itail_design
-  let settle = tend
+* A bias that ends off its running point, or a running point under half
+* the design currents, fails far beyond the limit.
+if settle ge 12.999e-6
+  let settle = fail_time
 end
-if iu_end < 0.5 * iu_design
-  let settle = tend
+if itail_run lt 0.5 * itail_design
+  let settle = fail_time
+end
+if iu_run lt 0.5 * iu_design
+  let settle = fail_time
+end
+if itail_end lt 0.5 * itail_design
+  let settle = fail_time
+end
+if iu_end lt 0.5 * iu_design
+  let settle = fail_time
 end
 
 * leakage after 1.5 us in power-down
 let ipd = -1
 meas tran ipd avg ibias from=14.5u to=15u
 
-* release: settling to 2%, the later of Itail and Iu, and the kick
-let after = time ge 15u
+* release, settling to 2% of the values before power-down
+let after = (time ge 15u) * (time lt 15.5u)
 let itail_rel = abs(itail - itail_end) gt 0.02 * abs(itail_end)
 let iu_rel = abs(iu - iu_end) gt 0.02 * abs(iu_end)
 let release = max(vecmax(time * itail_rel * after), vecmax(time * iu_rel * after)) - 15u
@@ -169,27 +214,40 @@ let kick_peak = vecmax(ikick * after)
 let kick_on = ikick gt 0.1 * kick_peak
 let kick = vecmax(time * kick_on * after) - 15u
 
+* restart from the zero-current state with pd low
+let clamped = (time ge 15.7u) * (time lt 16u)
+let zero_kick = vecmin(ikick * clamped + 1 * (1 - clamped))
+let restarted = time ge 16u
+let itail_re = abs(itail - itail_end) gt 0.02 * abs(itail_end)
+let iu_re = abs(iu - iu_end) gt 0.02 * abs(iu_end)
+let restart = max(vecmax(time * itail_re * restarted), vecmax(time * iu_re * restarted)) - 16u
+if restart ge 0.399e-6
+  let restart = fail_time
+end
+
 let settle_ns = settle * 1e9
 let startup_ua = istart_end * 1e6
-let itail_ua = itail_end * 1e6
-let iu_ua = iu_end * 1e6
+let itail_ua = itail_run * 1e6
+let iu_ua = iu_run * 1e6
+let iu_ratio_pct = 100 * iu_run / itail_run
 let idgm_mv = idgm_end * 1e3
 let step_mv = 4 * iu_end / itail_end * idgm_end * 1e3
 let vptat_mv = vptat_end * 1e3
 let vgs_mv = vgs_end * 1e3
 let pair_source_v = vtail_end
 let ramp_kick_ua = ramp_kick * 1e6
-let vdd_end = -1
-meas tran vdd_end avg v(vdd) from=12.5u to=13u
 let bias_uw = ibias_end * vdd_end * 1e6
 let pd_leak_ua = ipd * 1e6
 let release_ns = release * 1e9
 let kick_ua = kick_peak * 1e6
 let kick_ns = kick * 1e9
+let zero_kick_ua = zero_kick * 1e6
+let restart_ns = restart * 1e9
 echo "settle_ns = $&settle_ns"
 echo "startup_ua = $&startup_ua"
 echo "itail_ua = $&itail_ua"
 echo "iu_ua = $&iu_ua"
+echo "iu_ratio_pct = $&iu_ratio_pct"
 echo "idgm_mv = $&idgm_mv"
 echo "step_mv = $&step_mv"
 echo "vptat_mv = $&vptat_mv"
@@ -201,6 +259,8 @@ echo "release_ns = $&release_ns"
 echo "kick_ua = $&kick_ua"
 echo "kick_ns = $&kick_ns"
 echo "ramp_kick_ua = $&ramp_kick_ua"
+echo "zero_kick_ua = $&zero_kick_ua"
+echo "restart_ns = $&restart_ns"
 .endc
 
 .end

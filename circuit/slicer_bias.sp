@@ -10,7 +10,7 @@
 
 .subckt slicer_bias_loop pd ntail ndac vdd vss pgate pmirror
 
-* multiplier diode, W/L 10, gm/ID 21 at tt and I0 = 2.7 uA
+* multiplier diode, W/L 10, gm/ID 21 at tt and I0 = 2.6 uA
 Xmn1     ngate     ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * degenerated side, 8 units, n kT/q ln 8 across r0
@@ -23,28 +23,29 @@ Xmn2f    pgate     ngate   degen   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.4
 Xmn2g    pgate     ngate   degen   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xmn2h    pgate     ngate   degen   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 28.5 kohm, I0 = 2.7 uA from 77 mV at tt
-Xr0      degen     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=59.3
+* 29.2 kohm, I0 = 2.6 uA from 76 mV at tt
+Xr0      degen     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=60.7
 
 * ----------------------------------------------------------------------------
 * PMOS mirror
 * ----------------------------------------------------------------------------
-* Every branch is a number of identical units (W=1 L=1, I0/2 each). Wider
+* Every branch is a number of identical units (W=1 L=2, I0/2 each). Wider
 * devices of the same W/L put the ratios 13% off through the narrow-width
-* threshold term.
+* threshold term. L=2 halves the current mismatch of a unit against L=1.
+* Longer units slow the pole of pgate, which sets the release time of Itail.
 
 * multiplier branches, 2 units each
-Xmp1a    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp1b    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp2a    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp2b    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp1a    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp1b    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp2a    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp2b    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail reference, 4 units (2 I0) into one tail unit
-Xmp3a    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3b    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3c    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3d    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn3     ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail reference, 4 units (2 I0) into one tail unit of the sampler's size
+Xmp3a    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3b    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3c    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3d    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmn3     ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Flat voltage and DAC reference
@@ -55,48 +56,49 @@ Xmn3     ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.2
 * corners in the trim tracking note.
 
 * PTAT feed of the flat node, 4 units (2 I0)
-Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp4d    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp4d    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 172 kohm, same width as r0 so that the ratio holds at every corner
-Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=364.4
+* 152 kohm, same width as r0 so that the ratio holds at every corner
+Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=322
 
-* gate-source clamp and its copy, 0.7 to 3.6 uA over the corners
-Xmn4     vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn5     ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate-source clamp and its copy, 0.34 to 3.1 uA over the corners, W/L 4
+* at 16 um2 for a threshold sigma of 0.9 mV
+Xmn4     vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn5     ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC reference feed, 5 units (2.5 I0)
-Xmp5a    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5b    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5c    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5d    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5e    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5a    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5b    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5c    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5d    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5e    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC reference diode, 4 DAC units carrying 4 Iu
-Xmn6a    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmn6b    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmn6c    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmn6d    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmn6a    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6b    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6c    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6d    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
 * mng compares pgate with ngate and mpsen senses the mirror current. In
-* the zero-current state pgate sits about 0.6 V or more above ngate, mng
+* the zero-current state pgate sits about 0.9 V or more above ngate, mng
 * wins, start is high and mnj pulls pgate down. At the operating point pgate
-* is at most 0.3 V above ngate, so mng is off and mpsen holds startn at vdd
+* is at most 0.15 V above ngate, so mng is off and mpsen holds startn at vdd
 * with no static current. pd clamps pgate to vdd and ngate to vss, so start is
 * already high when pd falls and the kick begins with the release. mnx
 * opens the path while pd is high.
 
-* pgate pull-down, about 160 uA for 2 to 3 ns
+* pgate pull-down, about 160 uA for 2 to 5 ns
 Xmnj     pgate     start   startpull vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xmnx     startpull pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * mirror sense of one unit against the zero-state detector
-Xmpsen   startn    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmpsen   startn    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmng     startn    pgate   ngate   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick polarity for mnj
@@ -121,9 +123,9 @@ Xmsd     ndac      pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * Wire estimates
 * ----------------------------------------------------------------------------
 
-* wire estimate, ntail across the 32 tail units
+* wire estimate, ntail across the 23 tail units and mn3
 cw_ntail  ntail  vss  20f
-* wire estimate, ndac across the 31 DAC units
+* wire estimate, ndac across the 32 DAC units and mn6
 cw_ndac   ndac   vss  20f
 * wire estimate
 cw_pgate  pgate  vss  5f

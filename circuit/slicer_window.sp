@@ -47,9 +47,9 @@ xbnb   bm    dlyb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0
 xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbpb   winb  dlyb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch clock, L=0.35 first stage to line cks up with the end of the window
-xcsbn  cksb  d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcsbp  cksb  d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* latch clock, L=0.3 first stage to line cks up with the end of the window
+xcsbn  cksb  d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcsbp  cksb  d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcksn  cks   cksb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcksp  cks   cksb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -15,11 +15,9 @@ The ports are listed below.
 | Port | Direction | Function |
 |---|---|---|
 | pd | input | CMOS, power-down while high |
-| ntail | output | gate of the 23 tail units (nfet_01v8, W=1 L=0.5), Itail/23 each |
-| ndac | output | gate of the 31 DAC units (nfet_01v8, W=0.5 L=2), Iu each |
+| ntail | output | gate of the 23 tail units (nfet_01v8, W=3 L=1.5), Itail/23 each |
+| ndac | output | gate of the 32 DAC units (nfet_01v8, W=0.42 L=5), Iu each |
 | vdd, vss | supply | 1.71 to 1.89 V |
-
-The currents in this note were measured by the startup deck while its tail stand-in still had 32 units. The sampler now has 23, so Itail is 23/32 of the figures given, and Iu is unchanged.
 
 ## 3. Sizes
 
@@ -27,99 +25,135 @@ The devices and the reason for each size are listed below. Currents are at tt.
 
 | Devices | Size | Bias at tt | Reason |
 |---|---|---|---|
-| mn1 | nfet W=5 L=0.5 | 2.70 uA, gm/ID 20.6 S/A | weak to moderate inversion (gm/ID 17 to 24 over the corners), small gate area for the release time |
-| mn2a to mn2h | 8 units as mn1 | 2.70 uA, gm/ID 23.6 S/A | ratio 8, 77 mV across r0 at tt |
-| r0 | res_high_po w=0.69 l=59.3 | 28.5 kohm | sets I0 |
-| mp1, mp2, mp3, mp4, mp5 | 2, 2, 4, 4, 5 units of pfet W=1 L=1 | I0/2 per unit, VSG 1.13 V | identical units keep the ratios exact |
-| mn3 | one tail unit | 5.39 uA | same device as the load, so Itail = 23 x 2 I0 less the drain-voltage difference |
-| rb | res_high_po w=0.69 l=364.4 | 172 kohm, 3.56 uA | same width as r0, so the ratio holds at every corner |
-| mn4, mn5 | nfet W=4 L=1 | 1.84 uA (0.66 to 3.55 uA over the corners) | clamp on `vgs` and its copy, never starved at ss_cold |
-| mn6a to mn6d | four DAC units | 4.86 uA | ratio 31 to 4 against the DAC |
-| mnj, mnx | nfet W=1.4 L=0.5 | off | kick of about 160 uA (section 5) |
-| mpsen, mng | pfet W=1 L=1, nfet W=1 L=0.5 | off | zero-state detector (section 5) |
+| mn1 | nfet W=5 L=0.5 | 2.60 uA | weak to moderate inversion, small gate area for the release time |
+| mn2a to mn2h | 8 units as mn1 | 2.60 uA | ratio 8, 76 mV across r0 at tt |
+| r0 | res_high_po w=0.69 l=60.7 | 29.2 kohm | sets I0 and with it Itail |
+| mp1, mp2, mp3, mp4, mp5 | 2, 2, 4, 4, 5 units of pfet W=1 L=2 | I0/2 per unit, VSG 1.23 V | identical units keep the ratios exact, L=2 for matching |
+| mn3 | one tail unit, nfet W=3 L=1.5 | 5.2 uA | same device as the 23 loads, 1.7 mV of threshold sigma |
+| rb | res_high_po w=0.69 l=322 | 152 kohm, 3.8 uA | same width as r0, sets Iu |
+| mn4, mn5 | nfet W=8 L=2 | 1.42 uA (0.34 to 3.1 uA over the corners) | clamp on `vgs` and its copy, W/L 4 at 16 um2 |
+| mn6a to mn6d | four DAC units, nfet W=0.42 L=5 | 5.0 uA | ratio 32 to 4 against the DAC |
+| mnj, mnx | nfet W=1.4 L=0.5 | off | kick of about 160 uA (section 6) |
+| mpsen, mng | one PMOS unit, nfet W=1 L=0.5 | off | zero-state detector (section 6) |
 | mpl, mnl, mpi, mni | inverters, L=0.5 | off | kick polarity and pdb |
 | msp, msn, mst, msd | W=0.42 L=0.5 | off | power-down clamps of pgate, ngate, ntail and ndac |
 
-The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The multiplier devices and the PMOS units are kept small because the capacitance of `pgate` sets the release time (section 5).
+The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=1 L=2, which halves their current mismatch against L=1 at twice the gate area. Longer units, and larger multiplier devices, slow the release (section 6 and the bias failures note).
 
-The operating point of the bias alone at each corner is given below. It comes from an ngspice operating point of `slicer_bias` with the sign-off model includes of the corner and no load, and the Itail, Iu and power columns from the startup bench.
+rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed.
 
-| Corner | I0 (uA) | Itail (uA) | Iu (uA) | VSG of the mirror (V) | Vds of mn2 (V) | Power (uW) |
-|---|---|---|---|---|---|---|
-| tt | 2.70 | 160.5 | 1.264 | 1.128 | 0.595 | 41.3 |
-| ss_cold | 2.01 | 117.5 | 1.141 | 1.215 | 0.433 | 29.2 |
-| ss_hot | 2.76 | 163.8 | 1.132 | 1.044 | 0.574 | 40.0 |
-| ff_cold | 2.73 | 161.4 | 1.452 | 1.206 | 0.619 | 43.9 |
-| ff_hot | 3.69 | 221.7 | 1.443 | 1.044 | 0.751 | 59.3 |
+## 4. Operating point
 
-The power is the bias's own supply current times vdd, loads apart. It is 41.3 uW at tt against the 40 uW of the Slicer architecture, section 5.3.
+The operating point at each corner is given below. Itail, Iu and the power come from the startup bench (signoff sim, 2026-12-19, 07:41 UTC). I0, the VSG of the mirror, the Vds of mn2 and the current of mn4 come from an operating point of `slicer_bias` with the same loads, run through signoff sim on a scratch deck the same morning.
 
-## 4. Loop gain
+| Corner | I0 (uA) | Itail (uA) | Iu (uA) | VSG (V) | Vds of mn2 (V) | mn4 (uA) | Power (uW) | Predicted step (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.60 | 115.8 | 1.251 | 1.230 | 0.495 | 1.42 | 39.8 | 2.808 |
+| ss_cold | 1.94 | 85.5 | 1.121 | 1.286 | 0.362 | 0.34 | 28.2 | 2.805 |
+| ss_hot | 2.65 | 118.3 | 1.098 | 1.164 | 0.456 | 2.14 | 38.5 | 2.786 |
+| ff_cold | 2.63 | 116.6 | 1.456 | 1.291 | 0.535 | 0.71 | 42.3 | 2.821 |
+| ff_hot | 3.55 | 158.8 | 1.421 | 1.177 | 0.620 | 3.07 | 57.0 | 2.847 |
 
-The loop testbench breaks the loop at the gate of mp1a and mp1b. In a copy of the bias (`slicer_bias_loop`) that gate is driven by a source, the copy's own `pgate` carries a replica of the gate load that the break removed, and the source is iterated from the closed bias's `pgate` until the copy sits at its own closed-loop point. The gain is the small-signal ratio of the copy's `pgate` to the source at 1 Hz. A DC step of 1 mV on the source gives the same figure to four digits at ss_cold.
+The power is the bias's own supply current times vdd, loads apart. It is 39.8 uW at tt against the 40 uW of the Slicer architecture, section 5.3. The predicted step is 4 (Iu/Itail) (ID/gm) of the bench's input-pair stand-in, so it spreads by 2.2% over the corners. The step on transistors is the trim bench's.
 
-The gain at each corner is given below (loop bench, schematic). The phase is 0 at every corner, so the feedback is positive, as expected.
+## 5. Loop gain
+
+The loop testbench breaks the loop at the gate of mp1a and mp1b. In a copy of the bias (`slicer_bias_loop`) that gate is driven by a source, the copy's own `pgate` carries a replica of the gate load that the break removed, and the source is iterated from the closed bias's `pgate` until the copy sits at its own closed-loop point. The gain is the small-signal ratio of the copy's `pgate` to the source at 1 Hz.
+
+The gain at each corner is given below (loop bench, signoff sim, 2026-12-19, 07:42 UTC). The phase is 0 at every corner, so the feedback is positive, as expected.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain | 0.350 | 0.361 | 0.344 | 0.357 | 0.342 |
+| gain | 0.351 | 0.362 | 0.345 | 0.358 | 0.344 |
 
-Weak inversion puts the gain near 1/(1 + ln 8) with some body effect. The loop has its dominant pole near 20 MHz at ss_cold, at `pgate`.
+Weak inversion puts the gain near 1/(1 + ln 8) with some body effect.
 
-## 5. Start-up
+## 6. Start-up and release
 
-mng compares `pgate` with `ngate`, and mpsen, one mirror unit, opposes it. In the zero-current state `pgate` sits 0.6 V or more above `ngate` at every corner (0.67 V at ss_cold and 0.78 V at ff_cold with the start-up removed), so mng holds `startn` low, `start` is high and mnj pulls `pgate` down. At the operating point `pgate` is at most 0.28 V above `ngate` (ff_hot), mng is off and mpsen holds `startn` at vdd, so the branch draws no static current. pd clamps `pgate` to vdd and `ngate` to vss, which is the zero-current state, so `start` is already high at release and the kick begins with the falling edge of pd. mnx keeps the kick path open while pd is high.
+mng compares `pgate` with `ngate`, and mpsen, one mirror unit, opposes it. In the zero-current state at full supply `pgate` sits 0.88 V or more above `ngate` (0.89 V at tt, 0.94 V at ss_cold and 1.06 V at ff_cold with the start-up branch cut), so mng holds `startn` low, `start` is high and mnj pulls `pgate` down. At the operating point `pgate` is at most 0.15 V above `ngate` (ff_hot), mng is off and mpsen holds `startn` at vdd, so the branch draws no static current. pd clamps `pgate` to vdd and `ngate` to vss, which is the zero-current state, so `start` is already high at release and the kick begins with the falling edge of pd. mnx keeps the kick path open while pd is high.
 
-A detector on `pgate` alone was tried first and failed, because at cold the zero-current state leaves `pgate` near vdd/2 during the supply ramp. The bias failures note records this.
+The detector acts on the state of the gates and not on the pd edge. In the startup bench, with pd low, the switches of the testbench hold both gates at their zero-current levels from 15.5 to 16 us. mnj then carries the kick current throughout, and the bias restarts when the switches open.
 
-The capacitance of the gate nodes at the operating point was read from an AC impedance at 1 GHz (ngspice, sign-off model includes). It is 0.119 to 0.130 pF on `pgate` and 0.073 to 0.077 pF on `ngate` over tt, ss_cold and ff_hot. The Slicer architecture, section 5.3, and finding R7 of the Design review of the slicer plan ask for at least 2 uA per 0.1 pF at release, about 20 ns long. The kick is far stronger and shorter, because it stops as soon as the mirror conducts.
+The capacitance of the gate lines at the operating point was read from an AC impedance at 1 GHz (scratch deck through signoff sim, tt, ss_cold and ff_hot). It is 0.216 to 0.228 pF on `pgate`, 0.448 to 0.456 pF on `ndac` and 0.644 to 0.651 pF on `ntail`.
 
-The release figures below come from the startup bench (pd high from 13 to 15 us, released with a 0.1 ns edge through 100 ohm). The kick is the current of mnj, its length is the time until it falls below a tenth of its peak, and the settling time is the later of Itail and Iu to within 2% of their values before power-down.
+The figures below come from the startup bench (signoff sim, 2026-12-19, 07:41 UTC). pd is high from 13 to 15 us and is released with a 0.1 ns edge through 100 ohm. The kick is the current of mnj, its length is the time until it falls below a tenth of its peak, and the release and restart times run to the later of Itail and Iu within 2% of their values before power-down.
 
-| Corner | Kick peak (uA) | Per 0.1 pF of pgate (uA) | Kick length (ns) | Settled to 2% (ns) | Branch current after settling (uA) |
-|---|---|---|---|---|---|
-| tt | 162.7 | 131 | 2.07 | 37.9 | 1.2e-7 |
-| ss_cold | 162.3 | 125 | 2.17 | 33.1 | 1.4e-10 |
-| ss_hot | 107.1 | 86 | 2.88 | 42.9 | 4.6e-6 |
-| ff_cold | 249.4 | 200 | 1.42 | 32.5 | 6.4e-10 |
-| ff_hot | 161.2 | 135 | 1.97 | 35.6 | 1.6e-4 |
+| Corner | Kick peak (uA) | Kick length (ns) | Release to 2% (ns) | Kick with the gates held (uA) | Restart to 2% (ns) | Branch current after settling (uA) |
+|---|---|---|---|---|---|---|
+| tt | 163.3 | 3.37 | 99.8 | 168.5 | 99.5 | 1.1e-7 |
+| ss_cold | 164.2 | 3.56 | 104.0 | 169.9 | 105.5 | 1.4e-10 |
+| ss_hot | 107.0 | 4.65 | 115.1 | 109.8 | 108.5 | 4.0e-6 |
+| ff_cold | 252.2 | 2.41 | 88.2 | 261.0 | 88.8 | 6.3e-10 |
+| ff_hot | 162.0 | 3.33 | 91.1 | 166.8 | 90.9 | 1.9e-5 |
 
-The branch current after settling is the current of mnj and mng together, averaged from 12.5 to 13 us.
+The kick is 72 uA or more per 0.1 pF of `pgate`, against the 2 uA of the Slicer architecture, section 5.3. The mirrors take 88 to 115 ns to settle to 2%, against the 50 ns of the same section, so that target is not met. `ndac` settles last. It starts from vss and approaches its level with a time constant of about 16 ns at tt (the bench's waveform), the capacitance of 36 gates of the W=0.42 L=5 unit over the transconductance of the four-unit reference. With the earlier W=0.5 L=2 unit the same bench released in 37.6 ns. Itail also overshoots by up to 20% at tt while `pgate` recovers from the kick with a time constant of about 20 ns. The wake bench on the schematic, with this bias and the W=0.42 L=5 DAC, gave a wake time of 52.0 ns at tt and 54.0 ns at ss_cold against the specification's 100 ns (signoff sim with --schematic, 2026-12-19, runs started at 07:36 and 07:43 UTC).
 
-On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up, so its peak during the ramp is only 0.55 to 5.0 uA. A 50 ns supply step, run once on a copy of the startup bench at ss_cold, ss_hot and ff_hot and not kept, gave kicks of 30 to 59 uA and settling within 72 ns of the step.
+On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up, so its peak during the ramp is only 0.60 to 3.0 uA.
 
-## 6. Power-down and leakage
+## 7. Power-down and leakage
 
 With pd high, msp holds `pgate` at vdd, so every PMOS unit has zero gate drive, msn, mst and msd hold `ngate`, `ntail` and `ndac` at vss, and mnx opens the kick path. The leakage is the bias's own supply current in the startup bench, averaged from 14.5 to 15 us, 1.5 us after pd rises, with the loads on their own sources.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| leakage (nA) | 0.084 | 0.074 | 0.33 | 0.076 | 0.53 |
+| leakage (nA) | 0.088 | 0.076 | 0.33 | 0.083 | 0.54 |
 
-The budget at ff_hot is 0.6 uA for the bias with its start-up branch, of the specification's 2 uA for the slice, so no switch needs a long channel or a stack. The figure is the kit's model leakage of off devices at zero gate drive.
+The pdcurrent bench on the schematic gave 1.632 uA for the whole slice at ff_hot, against the specification's 2 uA and the 1.4 uA budget of the Slicer architecture, section 5.3 (signoff sim with --schematic, 2026-12-19, 07:49 UTC). The bias's share is below 0.001 uA.
 
-## 7. Mismatch
+## 8. Mismatch
 
-Eight fixed-seed mismatch samples of the startup bench at tt (signoff sim with 8 samples) gave the spread below.
+The trim step scales with Iu/Itail, so the bias sets the seed-to-seed spread of the step. Thirty fixed-seed mismatch samples of the startup bench at tt gave the spread below (signoff sim with 30 samples, 2026-12-19, 07:53 UTC).
 
-| Figure | Nominal | Lowest | Highest |
+| Figure | Mean | Sigma | Lowest | Highest |
+|---|---|---|---|---|
+| Iu/Itail (%) | 1.091 | 5.3% | 0.973 | 1.181 |
+| Itail (uA) | 114.8 | 5.3% | 105.9 | 127.8 |
+| Iu (uA) | 1.250 | 2.9% | 1.172 | 1.346 |
+| predicted step (mV) | 2.83 | 4.1% | 2.56 | 3.01 |
+| settle_ns | 8090 | 0.25% | 8051 | 8122 |
+| release to 2% (ns) | 100.3 | 3.4% | 93.2 | 107.1 |
+| power (uW) | 39.7 | 3.6% | 37.3 | 42.4 |
+
+Start-up and settling hold on every sample. The same 30 seeds on the earlier sizes gave 12.3% sigma of Iu/Itail, from an operating point of the bias with the same loads (scratch deck through signoff sim, 30 samples, the same morning). The spread is 5.3% against the aim of about 3%, and the predicted step reaches 3.01 mV on one seed, above the 2.6 mV that every seed needs at tt (Slicer architecture, section 5.2).
+
+The contributions below were found from the sensitivity of Iu/Itail to a 1 mV gate offset on each group, at the nominal tt operating point, times the kit's threshold sigma of one device divided by the root of the group's count. The kit models mismatch as a threshold shift only, 3.356 mV um for the nfet with narrow and short device terms and 5.856 mV um for the pfet. The budget gives 4.3% in all, and it gave 11.0% for the earlier sizes, which the earlier samples (12%) confirm.
+
+| Group | Threshold sigma (mV) | Share of sigma(Iu/Itail) (%) |
+|---|---|---|
+| mn3, tail reference | 1.73 | 2.19 |
+| mp2, multiplier diode | 4.14 | 1.75 |
+| mp5, DAC feed | 4.14 | 1.62 |
+| mn1, multiplier diode | 2.46 | 1.59 |
+| mp3, tail feed | 4.14 | 1.41 |
+| mp4, feed of vgs | 4.14 | 1.22 |
+| mn6, DAC reference | 3.70 | 0.88 |
+| mp1, mn2, mn4, mn5, tail and DAC loads | | 0.32 to 0.63 each |
+
+About 3%, the aim, would need PMOS units of L=4 and a tail unit of W=4 L=2. Both were simulated and both slowed the release to 150 to 240 ns, through the pole of `pgate` and the charge of `ntail`, so the sizes above are the compromise (bias failures note, entries 12 and 13).
+
+## 9. DAC unit
+
+The DAC unit was chosen with the unitmatch bench, 64 separate instances of each candidate size at 1.26 uA from one diode per size, with their drains at 0.95 V. The spread is the sigma over the mean of the 64 currents of one sample, and the figure is the root mean square over 30 fixed-seed samples (signoff sim with 30 samples, tt, 2026-12-19, 07:04 UTC). The gate voltage is that of the diode at ss_cold (signoff sim, ss_cold, the same morning).
+
+| Unit | Gate area (um2) | Current spread (%) | Gate voltage at ss_cold (V) |
 |---|---|---|---|
-| Itail (uA) | 160.5 | 131.0 | 184.0 |
-| Iu (uA) | 1.264 | 1.217 | 1.360 |
-| predicted step (mV) | 2.27 | 2.08 | 2.69 |
-| settle_ns | 7982 | 7892 | 8085 |
-| release to 2% (ns) | 37.9 | 35.2 | 40.9 |
+| W=0.5 L=4 | 2.00 | 2.26 | 0.905 |
+| W=0.42 L=5 | 2.10 | 1.82 | 0.973 |
+| W=0.5 L=5 | 2.50 | 1.73 | 0.939 |
+| W=0.42 L=6 | 2.52 | 1.51 | 1.010 |
+| W=0.5 L=6 | 3.00 | 1.41 | 0.970 |
+| W=0.42 L=8 | 3.36 | 1.10 | 1.072 |
 
-Start-up and settling hold on every sample, and three loop samples gave 0.355 to 0.362. The spread of Itail is about 12% in one sigma. By the kit's threshold-mismatch coefficients it comes mostly from the single tail unit mn3 (about 7 mV of threshold sigma, near 8% of current) and from the PMOS units of W=1 L=1 (about 5% between mp3 and mp2). It scales the trim step of every code of a seed together. A reference of four tail units in a two by two array and PMOS units of four times the area should roughly halve it, which has not been simulated. The larger units would slow the release, which would then need a second kick on `ngate`.
+The earlier unit, W=0.5 L=2, gave 4.7 to 4.9% in two samples. W=0.42 L=5 is the smallest area within 2%. W=0.42 L=6 meets 1.5% but takes 136 ns to release `ndac` at tt against 103 ns for L=5, in the startup bench with the earlier bias sizes.
 
-## 8. Verification
+## 10. Verification
 
 The rows and faults that cover the bias are listed below.
 
 | Check | Bench | Figure | Result at the five corners |
 |---|---|---|---|
-| bias_startup | startup | settle_ns, at most 11000 ns | 7753 to 8312 ns |
-| bias_loop_gain | loop | gain, at most 0.8 | 0.342 to 0.361 |
-| bias_startup_open fault | startup | settle_ns | 15400 ns at ss_cold and ff_cold, so the row fails. At tt, ss_hot and ff_hot the multiplier creeps out of its zero-current state on leakage during the ramp (9806, 7784 and 7780 ns), and after release it never restarts at any corner |
+| bias_startup | startup | settle_ns, at most 11000 ns | 7815 to 8477 ns |
+| bias_loop_gain | loop | gain, at most 0.8 | 0.344 to 0.362 |
+| bias_startup_open fault | startup | settle_ns | 1000000 ns at tt, ss_cold and ff_cold, so the row fails. At ss_hot and ff_hot the multiplier creeps out of its zero-current state on leakage during the ramp (10026 and 8501 ns), and after release it never restarts at any corner |
 
-The startup bench prints settle_ns as the whole simulated length (15400 ns) when Itail or Iu ends below half of its design value (160 uA and 1.25 uA), so a bias that never started cannot pass. It integrates with Gear, because trapezoidal ringing put a 4% point-to-point ripple on the source currents that the settling windows read.
+The startup bench first takes an operating point at the full supply, with node guesses near the running state at tt and the same loads, and reads the running Itail and Iu from it. The transient then ramps the supply from zero with pd low, and settle_ns is the last time before 13 us at which Itail or Iu lies more than 5% from its running value. The bench prints settle_ns as 1000000 ns when either current is still off at 13 us, or when the running point or the average from 12.5 to 13 us lies below half of the design currents (115 uA and 1.25 uA), so a bias stuck at leakage fails even where it has settled to its own level. The fault figures above are from the startup bench on a patched copy of the bias (signoff sim, 2026-12-19, 07:39 UTC). The bench integrates with Gear, because trapezoidal ringing put a 4% point-to-point ripple on the source currents that the settling windows read.

@@ -43,3 +43,27 @@ The loop bench first copied the closed bias's pgate into the broken copy. Under 
 ## 11. Starved clamp
 
 An early sizing fed the node vgs with less current than rb needed at ss_cold, so mn4 carried nothing there and the node became a PTAT voltage. The step then fell to 1.99 mV at ss_cold. The feed is now 2 I0 and mn4 is W=4 L=1, which keeps 0.66 uA or more in mn4 at every corner.
+
+## 12. Reference mismatch from single small devices
+
+Eight mismatch samples of the startup bench gave about 12% sigma of Itail, and the budget of section 8 of the bias design note put 8.3% of sigma(Iu/Itail) on the single tail reference mn3 (W=1 L=0.5, 7.2 mV of threshold sigma) and 2.6 to 3.4% on each PMOS group of W=1 L=1 units. The tail unit, in the bias and in the sampler, is now W=3 L=1.5 and the PMOS unit W=1 L=2, with mn4 and mn5 at W=8 L=2, which brings the spread to the figure of section 8.
+
+## 13. Long mirror units slowed the release
+
+PMOS units of W=1 L=3 and L=4, with tail units up to W=4 L=2, would have brought sigma(Iu/Itail) to 2.8 to 3.5%, but the mirrors then took 155 to 240 ns to settle to 2% after release at tt. `pgate` took 100 ns or more to recover from the kick, because the gate capacitance of the longer units grows faster than the transconductance of mp2, and `ntail`, with 16 times the gate area of the earlier tail unit, charges only from mp3. The units were held at L=2 and W=3 L=1.5.
+
+## 14. Larger multiplier devices slowed ngate
+
+mn1 and mn2 at W=10 L=1 halve the multiplier's share of the spread, but 0.5 pF on `ngate`, charged by the two units of mp1, stretched the release to 215 to 223 ns at tt. A multiplier of 2 and 16 units of W=5 L=0.5 stayed in its zero-current state at ss_cold together with PMOS units of W=0.5 L=2, which the startup bench reported as 1000000 ns. Its cause was not traced. The multiplier keeps one and eight units of W=5 L=0.5.
+
+## 15. DAC unit of L=6 and the ndac release
+
+W=0.42 L=6 was first taken as the DAC unit for its 1.51% spread. With four of them as the reference, `ndac` took 136 ns to settle to 2% after release at tt, against 38 ns with the earlier W=0.5 L=2, because the gate capacitance per unit grows with L and its transconductance falls. The unit is now W=0.42 L=5 (103 ns with the earlier bias sizes). Coupling capacitors of 0.10 and 0.15 pF from pdb to `ndac` and `ntail`, and a weaker kick, changed the release by 10 ns or less, and they were not kept. The 50 ns target stays open (bias design note, section 6).
+
+## 16. Start-up row passed with a dead bias
+
+The startup bench took the settling time against the bias's own value at the end of the ramp. A bias stuck at leakage settles to its own level near 10 us and so met the 11 us limit. The bench now takes the running point from an operating point at the full supply with the same loads, times settling to 5% of it, keeps the floor of half the design currents, and prints 1000000 ns when either is not reached.
+
+## 17. Variable names in the unitmatch bench
+
+The measurement loop read `@m.xs$s.xg$g.xu$u...` as one ngspice variable named `s.xg`, because a variable name may hold dots, and every lookup failed. The names are written as `@m.xs{$s}.xg{$g}.xu{$u}...`.

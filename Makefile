@@ -44,7 +44,7 @@ power:
 	signoff sim benches/design.toml power --corner tt --out build/design/power
 
 match:
-	signoff sim benches/design.toml vtmatch --corner tt --samples 30 --out build/design/vtmatch
+	signoff sim benches/design.toml vtmatch unitmatch --corner tt --samples 30 --out build/design/match
 
 clean:
 	rm -rf build

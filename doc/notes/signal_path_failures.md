@@ -43,3 +43,21 @@ The first whole run gave a largest step of 3.87 mV at ss_cold and 3.42 mV at ss_
 ## 11. Trimmed offset just over the limit on one sample
 
 With the 23-unit tail the mismatch bench over 30 samples at tt gave an offset sigma of 7.55 mV and a largest residual of 1.533 mV (sample 10) against the specification's 1.5 mV, with the next worst at 1.15 mV. A tail of 25 units, which shrinks every step by about 8%, gave 7.63 mV and 1.565 mV (sample 27, whose step between codes 13 and 14 is over 3 mV), so the step size is not the cause. The DAC units are nfet W=0.5 L=2, whose current mismatches by about 5% against the 1.25% that the plan's DNL budget needs, so some codes of some samples have steps near 3 mV. The tail stays at 23 units and the row stays open. The fix is a larger DAC unit, together with the DAC reference units of the bias, whose larger drain capacitance must then be checked against the DAC timing.
+
+## 12. DAC group nodes on the integration nodes
+
+The first cut reached an integration gain of only 2.3 to 2.8, because every DAC group node, with the drains of its units, hung on an integration node through the window. The noise bench at tt read 43 fF on each node. A cascode nfet with its gate at vdd now sits between each group's units and its switches, and the switches of the three small groups went to minimum width. The node capacitance fell to 36.8 fF and the gain rose to 2.99 (noise bench, tt, signoff sim of 2026-12-19). A 1 um2 MIM in place of 4 um2 then gave 30.3 fF and a gain of 3.62 in the same bench.
+
+## 13. Latch clock ahead of the window end
+
+cks was taken from the d4 tap and rose 22 to 32 ps before the window closed, so about a sixth of the integration came after the decision. cks now comes from d3 through a first stage of L=0.3, which lines it up with the end of the window at every corner. The noise bench read the gain as 4.0 to 5.7 and the common-mode drop at cks as 0.44 to 0.48 V over the five corners (signoff sim of 2026-12-19, before the bias rework), and decide at ss_hot read 0.610 ns.
+
+## 14. Large groups short of charge behind the cascodes
+
+With one W=0.42 L=0.15 cascode per group, the 8 and 16 unit groups delivered about 20% less charge per unit by the decision than the small groups, so the 15 to 16 step was 0.61 of the mean step at tt and 0.40 at ss_cold (four-code threshold search on the slice, scratch copies of the DAC). The cascodes of the large groups ran at eight times the current density of the LSB's, so their sources moved with the group node and the unit drains took back part of the charge, and their switches dropped more. Each cascode is now as wide as its group's units need at one density (0.42 um a unit, L=0.5), and the switches of groups 3 and 4 are 0.7 and 1.4 um wide. The trim bench then gave a 15 to 16 step within 7% of the mean step at every corner.
+
+Two other attempts were measured on the way and not kept. A tail of 27 units cut the mean step to 1.76 mV at tt and the 15 to 16 ratio to 0.69 (0.40 at ss_cold), because the faster drop of the integration nodes made the cascode loss larger. A DAC window that opened with the precharge, so that the group nodes settled before the integration, halved the 15 to 16 step (ratios of 0.50 to 0.58 at tt, ss_hot and ff_cold).
+
+## 15. Slow vdd-path driver
+
+While the DAC was rewritten, the win2 inverter was drawn at half its old width by mistake. It then took about 120 ps to close the vdd paths after the window, so the group nodes of groups 3 and 4 floated down to 0.73 V and their cascodes left saturation until the next precharge. The inverter is back at nfet W=0.84 and pfet W=1.68.

@@ -21,3 +21,21 @@ The devices of one group and the reason for each size are listed below.
 | side switches xgpK, xgnK, xdpK, xdnK | as the vdd path | static, set while clk is low |
 | bit buffers | two inverters, nfet W=0.42, pfet W=0.84 | static |
 | half-step group | one unit, the same switches as group 0, and xkgh, xkdh (pfet W=0.42) | keeps the unit on vdd while trimh is low |
+
+## 3. Steps on the schematic
+
+The trim bench gave the figures below on the schematic slice (`signoff sim signoff/slicer.toml trim --schematic`, one corner a run, 2026-12-19 from 08:47 UTC). The half step is the threshold with trimh high less the threshold with trimh low, at codes 15 and 16.
+
+| Corner | Range down, up (mV) | Steps (mV) | Mean step (mV) | 15 to 16 step (mV) | Half step at 15, 16 (mV) |
+|---|---|---|---|---|---|
+| tt | 36.13, 36.27 | 2.23 to 2.53 | 2.34 | 2.53 | 1.15, 1.15 |
+| ss_cold | 35.25, 35.25 | 2.17 to 2.46 | 2.27 | 2.34 | 1.06, 1.21 |
+| ss_hot | 41.82, 41.96 | 2.60 to 2.91 | 2.70 | 2.91 | 1.34, 1.34 |
+| ff_cold | 30.77, 30.84 | 1.89 to 2.19 | 1.99 | 1.97 | 0.95, 1.10 |
+| ff_hot | 37.28, 37.28 | 2.31 to 2.60 | 2.41 | 2.34 | 1.21, 1.29 |
+
+The 15 to 16 step lies within 8% of the mean step at every corner, and the half step u is 0.47 to 0.50 of the mean step. The mean step still spreads from 1.99 to 2.70 mV, 30% of its mean against the 12% of the Slicer architecture, section 5.2, while the static tracking of the bias predicts 2.2%. The spread follows the window length (92 ps at ff_cold, 179 ps at ss_hot) and the temperature, so the dynamic share of the DAC charge, which starts one gate after the tail, still depends on the corner. Three changes were measured against it (signal-path failure notes, section 14) and none brought it under 12%. The range at ff_cold keeps only 0.8 mV over the specification's 30 mV, after the DAC reference was raised by 7% (rb from 152 to 141 kohm).
+
+## 4. Steps over mismatch
+
+The mismatch bench over 30 samples at tt on the schematic (`signoff sim ... mismatch --schematic --samples 30`, 2026-12-19 08:25 UTC) gave an offset sigma of 5.72 mV, a largest residual at the best code of 1.448 mV (sample 24) and a larger step beside the best code of 2.16 to 3.60 mV. Six samples have a step over 2.8 mV beside their best code, against the 2.6 mV that a calibration by the half step needs on every sample (Slicer architecture, section 5.2). The unit mismatch alone (1.82%) puts the 15 to 16 step's sigma near 5% of a step, so the largest steps also carry the seed-to-seed spread of Iu/Itail (5.3%, bias note) and the switch and cascode mismatch of the large groups, which this note does not split.

@@ -217,11 +217,15 @@ covered inside it as follows.
    * - The 15 to 16 step was 1.21 mV at ss_cold against a mean step of
        2.58 mV, because the 16-unit group delivered a smaller share of its
        charge before the decision.
-     - The cascode holds every group's unit drains still, so each group
-       delivers the same share of its charge.
+     - Cascodes sized with the group current at L=0.5 and wider switches in
+       the two large groups, so each group delivers the same share of its
+       charge; the 15 to 16 step is within 8% of the mean step at every
+       corner on the schematic.
      - trim bench (step_mid_mv against step_mean_mv at every corner)
    * - The mean step ran from 2.24 to 2.71 mV over the corners, 19% apart,
        against a static prediction of 1.7%.
-     - As above, the dynamic share of the DAC charge no longer depends on the
-       group node's own capacitance.
-     - trim bench (step_mean_mv at every corner)
+     - Not fixed. The cascoded groups follow one another, but the mean step
+       still spreads 30% over the corners, with the window length and the
+       temperature, because the DAC starts one gate after the tail. Three
+       attempts are in the signal-path failure notes, section 14.
+     - trim bench (step_mean_mv at every corner), DAC note section 3

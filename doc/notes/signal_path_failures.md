@@ -61,3 +61,7 @@ Two other attempts were measured on the way and not kept. A tail of 27 units cut
 ## 15. Slow vdd-path driver
 
 While the DAC was rewritten, the win2 inverter was drawn at half its old width by mistake. It then took about 120 ps to close the vdd paths after the window, so the group nodes of groups 3 and 4 floated down to 0.73 V and their cascodes left saturation until the next precharge. The inverter is back at nfet W=0.84 and pfet W=1.68.
+
+## 16. Faster window opening, DAC left behind
+
+The window NOR carries the tail switch and the twelve vdd-path gates of the DAC, so it opens the window 125 ps after ckg falls at ss_cold on the schematic, and about 100 ps later than that with the first extracted core. A second NOR for the DAC's vdd paths, with the tail's NOR on its own and a three-inverter chain to keep the window at 124 ps at tt, opened the window earlier. The DAC window, which comes from ckp through a NAND, then started a full gate after the tail, and the mean step fell to 1.72 mV at tt and 1.40 mV at ff_cold, a range of 21.7 mV (four-code search on the slice). The change was taken back. The DAC window and the tail window start one gate apart by their polarity, so their start can only be matched by sizing, which the single NOR does.

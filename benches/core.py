@@ -113,7 +113,7 @@ def core_deck(corner, cycles, title, step=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, cycles, step=None):
+def simulate(corner, name, cycles, step=None, unresolved=False):
     """Waveforms and the StrongArm's evaluations, one a cycle.
 
     A decision is the side to which the outputs first part by half the
@@ -122,7 +122,7 @@ def simulate(corner, name, cycles, step=None):
     """
     waves = bench.run_deck(corner, name, core_deck(corner, cycles, name, step))
     found = core.evaluations(waves["time"], waves["v(ckg)"], waves["v(outp)"],
-                             waves["v(outn)"], corner.vdd)
+                             waves["v(outn)"], corner.vdd, unresolved=unresolved)
     if len(found) != len(cycles):
         raise measure.MeasureError(f"{len(found)} evaluations in {len(cycles)} cycles")
     for index, (start, _, _) in enumerate(found):
@@ -145,7 +145,9 @@ class Core:
         order = sorted(range(len(trials)), key=lambda index: (trials[index][1], trials[index][0]))
         cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0]) for index in order]
         plan = [cycles[0]] * bench.WARMUP + cycles
-        _, found = simulate(self.corner, f"{self.name}_round{self.runs}", plan)
+        # A trial within microvolts of the threshold may not resolve before
+        # the reset at the slow corners. Its sign still brackets the search.
+        _, found = simulate(self.corner, f"{self.name}_round{self.runs}", plan, unresolved=True)
         decided = [decision for _, _, decision in found]
         self.cycles += len(plan)
         self.runs += 1

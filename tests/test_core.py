@@ -156,6 +156,25 @@ def test_evaluations_count_a_decision_after_ckg_rises():
     assert found[0][1:] == (pytest.approx(1.10 * NANO, abs=PICO), 0)
 
 
+def test_evaluations_take_the_sign_of_an_unresolved_cycle():
+    # outn droops by 0.3 V in the second cycle and never parts by half the
+    # supply, so the strict reading refuses and the search reading takes the
+    # sign where the outputs come furthest apart.
+    time, ckg, outp, outn = core_waves([0.30 * NANO, 0.30 * NANO, 0.30 * NANO],
+                                       ["outp", "outn", "outp"])
+    second = (time > FIRST + PERIOD - EDGE) & (time < FIRST + 2 * PERIOD - EDGE)
+    outn[second] = np.maximum(outn[second], VDD - 0.3)
+    with pytest.raises(MeasureError):
+        evaluations(time, ckg, outp, outn, VDD)
+    found = evaluations(time, ckg, outp, outn, VDD, unresolved=True)
+    assert [decision for _, _, decision in found] == [0, 1, 0]
+    assert found[1][1] == np.inf
+    assert found[0][1] == pytest.approx(0.30 * NANO, abs=PICO)
+    outp[second], outn[second] = outn[second].copy(), outp[second].copy()
+    found = evaluations(time, ckg, outp, outn, VDD, unresolved=True)
+    assert found[1][2] == 0
+
+
 # ----------------------------------------------------------------------------
 # Subcircuit files
 # ----------------------------------------------------------------------------

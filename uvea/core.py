@@ -17,13 +17,15 @@ _ENDS   = re.compile(r"\.ends\b", re.IGNORECASE)
 # StrongArm outputs
 # ----------------------------------------------------------------------------
 
-def evaluations(t, ckg, outp, outn, vdd):
+def evaluations(t, ckg, outp, outn, vdd, unresolved=False):
     """Each evaluation of the StrongArm as (start, delay, decision).
 
     An evaluation starts on a falling ckg edge and ends when |outp - outn|
     first reaches vdd/2. Its decision is 1 where outn fell and 0 where outp
     fell. Every falling edge must find the outputs in reset and see them part
-    before the next falling edge, or before the end of the record.
+    before the next falling edge, or before the end of the record. With
+    unresolved set, an evaluation whose outputs never part takes the sign of
+    outp - outn where they come furthest apart, with an infinite delay.
     """
     time, clock, plus, minus = measure._waveform(t, ckg, outp, outn)
     vdd = measure._scalar("vdd", vdd, positive=True)
@@ -41,6 +43,12 @@ def evaluations(t, ckg, outp, outn, vdd):
         if np.interp(start, time, apart) >= half:
             raise MeasureError(f"evaluation at {start:g} s: outputs not in reset")
         inside = parted[(parted > start) & (parted < end)]
+        if inside.size == 0 and unresolved:
+            span = (time > start) & (time < end)
+            difference = (plus - minus)[span]
+            widest = difference[np.argmax(np.abs(difference))]
+            found.append((float(start), np.inf, int(widest > 0)))
+            continue
         if inside.size == 0:
             raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
         sign = np.interp(inside[0], time, plus - minus)

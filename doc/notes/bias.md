@@ -40,7 +40,7 @@ The devices and the reason for each size are listed below. Currents are at tt.
 
 The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=1 L=2, which halves their current mismatch against L=1 at twice the gate area. Longer units, and larger multiplier devices, slow the release (section 6 and the bias failures note).
 
-rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed.
+rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed. rb was then shortened again, from l=322 to l=300 (141 kohm), which raises Iu by about 7%, because the trim range of the slice at ff_cold was 29.6 mV on transistors (DAC note, section 3). The other figures of this note were taken before that last change, and mn4's share at ss_cold is smaller still.
 
 ## 4. Operating point
 

@@ -1,5 +1,7 @@
 # Trim step tracking
 
+The figures of sections 2 to 4 were taken with the first cut of the bias (32 tail units of W=1 L=0.5, DAC units of W=0.5 L=2, drains at 1.2 V). The bias note gives the static prediction of the present bias, and the DAC note the steps on transistors.
+
 ## 1. Design
 
 The input-referred trim step is (4 Iu / Itail) x (ID/gm) of the input pair (Slicer architecture, section 5.2). The bias gives the tail 2 I0 into one tail unit, so Itail is close to 64 I0 = 64 Vptat / r0, with Vptat the multiplier's n kT/q ln 8 across r0. The DAC reference diode of four DAC units carries 4 Iu = 0.5 I0 + Vgs / rb, where Vgs is the voltage of the node `vgs` that rb shares with the clamp diode mn4. With Vflat = 4 Iu rb this reads

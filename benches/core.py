@@ -35,7 +35,7 @@ def _ports(path, cell):
 def core_deck(corner, cycles, title, step=None):
     """Core driven through the schematic clock gate and bias, loaded by the
     schematic SR latch, one Cycle a clock period."""
-    vdd, vcm = corner.vdd, corner.vcm
+    vdd = corner.vdd
     stop = bench.edge_time(len(cycles)) - bench.EDGE
     root = os.path.abspath(CIRCUIT)
     files = {cell: os.path.join(root, f"{cell}.sp")
@@ -46,9 +46,6 @@ def core_deck(corner, cycles, title, step=None):
     nodes.update({f"trim{bit}": f"trim{bit}" for bit in range(bench.TRIM_BITS)})
     nodes["vss"] = "0"
 
-    vp = [vcm + cycle.vd / 2 for cycle in cycles]
-    vn = [vcm - cycle.vd / 2 for cycle in cycles]
-    pd = [vdd * cycle.pd for cycle in cycles]
     lines = [
         f"* {title}",
         f".include {corner.header}",
@@ -58,29 +55,8 @@ def core_deck(corner, cycles, title, step=None):
         "",
         f"vdd    vdd   0 {vdd}",
         "",
-        "* clock, 30 ps edges through the driver impedance",
-        f"vclk   clks  0 pulse(0 {vdd} {bench.PREROLL - bench.EDGE / 2:.6e} {bench.EDGE:.3e} "
-        f"{bench.EDGE:.3e} {bench.PERIOD / 2 - bench.EDGE:.6e} {bench.PERIOD:.6e})",
-        f"rclk   clks  clk {bench.SOURCE_OHMS}",
-        "",
-        "* data from a 50 ohm source per side",
-        f"vinp   inps  0 {bench.pwl(bench.steps(vp, bench.INPUT_LEAD, vp[0]))}",
-        f"vinn   inns  0 {bench.pwl(bench.steps(vn, bench.INPUT_LEAD, vn[0]))}",
-        f"rinp   inps  inp {bench.SOURCE_OHMS}",
-        f"rinn   inns  inn {bench.SOURCE_OHMS}",
-        "",
-        "* power-down and trim from CMOS drivers",
-        f"vpd    pds   0 {bench.pwl(bench.steps(pd, bench.PD_LEAD, pd[0]))}",
-        f"rpd    pds   pd {bench.DRIVER_OHMS}",
+        *bench.sources(corner, cycles),
     ]
-    for bit in range(bench.TRIM_BITS):
-        levels = [vdd * ((cycle.code >> bit) & 1) for cycle in cycles]
-        lines.append(f"vtrim{bit} trims{bit} 0 "
-                     f"{bench.pwl(bench.steps(levels, bench.TRIM_LEAD, levels[0]))}")
-        lines.append(f"rtrim{bit} trims{bit} trim{bit} {bench.DRIVER_OHMS}")
-    half = [vdd * cycle.half for cycle in cycles]
-    lines.append(f"vtrimh trimsh 0 {bench.pwl(bench.steps(half, bench.TRIM_LEAD, half[0]))}")
-    lines.append(f"rtrimh trimsh trimh {bench.DRIVER_OHMS}")
 
     saved = " ".join(VECTORS)
     tran = f"tran {bench.STEP:.3e} {stop:.6e}"

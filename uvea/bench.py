@@ -98,29 +98,24 @@ def steps(values, lead, initial):
     return points
 
 
-def slice_deck(corner, cycles, title, stop=None, extra=""):
+def sources(corner, cycles, load_clock=False):
+    """Clock, data, power-down and trim sources of the slice testbench, one
+    Cycle a clock period, each through its real source impedance, with the
+    load flip-flops' own clock where load_clock is set."""
     vdd, vcm = corner.vdd, corner.vcm
-    stop = stop or edge_time(len(cycles)) + FF_SAMPLE + 0.2e-9
     vp = [vcm + c.vd / 2 for c in cycles]
     vn = [vcm - c.vd / 2 for c in cycles]
     pd = [vdd * c.pd for c in cycles]
     lines = [
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {_root()}/circuit/slicer.sp",
-        ".option num_threads=1",
-        "",
-        "* supplies, the load flip-flops on their own",
-        f"vdd    vdd   0 {vdd}",
-        f"vddff  vddff 0 {vdd}",
-        "",
         "* clock, 30 ps edges through the driver impedance",
         f"vclk   clks  0 pulse(0 {vdd} {PREROLL - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         f"rclk   clks  clk {SOURCE_OHMS}",
-        f"vffck  ffck  0 pulse(0 {vdd} {PREROLL - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+    ]
+    if load_clock:
+        lines.append(f"vffck  ffck  0 pulse(0 {vdd} {PREROLL - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+    lines += [
         "",
         "* data from a 50 ohm source per side",
         f"vinp   inps  0 {pwl(steps(vp, INPUT_LEAD, vp[0]))}",
@@ -139,6 +134,25 @@ def slice_deck(corner, cycles, title, stop=None, extra=""):
     half = [vdd * c.half for c in cycles]
     lines.append(f"vtrimh trimsh 0 {pwl(steps(half, TRIM_LEAD, half[0]))}")
     lines.append(f"rtrimh trimsh trimh {DRIVER_OHMS}")
+    return lines
+
+
+def slice_deck(corner, cycles, title, stop=None, extra=""):
+    vdd = corner.vdd
+    stop = stop or edge_time(len(cycles)) + FF_SAMPLE + 0.2e-9
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {_root()}/circuit/slicer.sp",
+        ".option num_threads=1",
+        "",
+        "* supplies, the load flip-flops on their own",
+        f"vdd    vdd   0 {vdd}",
+        f"vddff  vddff 0 {vdd}",
+        "",
+        *sources(corner, cycles, load_clock=True),
+    ]
     lines += [
         "",
         "* slice",

@@ -107,30 +107,14 @@ def simulate(corner, name, cycles, step=None, unresolved=False):
     return waves, found
 
 
-class Core:
-    """Decides the trials of a round on the core, one ngspice run a round,
-    in order of rising input after warm-up cycles."""
+class Core(sweeps.Slice):
+    """Decides the trials of a round on the core, from the StrongArm outputs."""
 
-    def __init__(self, corner, name):
-        self.corner = corner
-        self.name = name
-        self.cycles = 0
-        self.runs = 0
-
-    def __call__(self, trials):
-        order = sorted(range(len(trials)), key=lambda index: (trials[index][1], trials[index][0]))
-        cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0]) for index in order]
-        plan = [cycles[0]] * bench.WARMUP + cycles
+    def decide(self, name, plan):
         # A trial within microvolts of the threshold may not resolve before
         # the reset at the slow corners. Its sign still brackets the search.
-        _, found = simulate(self.corner, f"{self.name}_round{self.runs}", plan, unresolved=True)
-        decided = [decision for _, _, decision in found]
-        self.cycles += len(plan)
-        self.runs += 1
-        decisions = [None] * len(trials)
-        for position, index in enumerate(order):
-            decisions[index] = decided[bench.WARMUP + position]
-        return decisions
+        _, found = simulate(self.corner, name, plan, unresolved=True)
+        return [decision for _, _, decision in found]
 
 
 # ----------------------------------------------------------------------------

@@ -218,6 +218,12 @@ class Slice:
         self.cycles = 0
         self.runs = 0
 
+    def decide(self, name, plan):
+        """Decisions of every cycle of the plan, from one ngspice run."""
+        from uvea import bench
+
+        return bench.run_cycles(self.corner, name, plan).decisions
+
     def __call__(self, trials):
         from uvea import bench
 
@@ -225,12 +231,12 @@ class Slice:
         cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0], half=self.half)
                   for index in order]
         plan = [cycles[0]] * bench.WARMUP + cycles
-        record = bench.run_cycles(self.corner, f"{self.name}_round{self.runs}", plan)
+        decided = self.decide(f"{self.name}_round{self.runs}", plan)
         self.cycles += len(plan)
         self.runs += 1
         decisions = [None] * len(trials)
         for position, index in enumerate(order):
-            decisions[index] = record.decisions[bench.WARMUP + position]
+            decisions[index] = decided[bench.WARMUP + position]
         return decisions
 
 

@@ -39,3 +39,7 @@ The 15 to 16 step lies within 8% of the mean step at every corner, and the half 
 ## 4. Steps over mismatch
 
 The mismatch bench over 30 samples at tt on the schematic (`signoff sim ... mismatch --schematic --samples 30`, 2026-12-19 08:25 UTC) gave an offset sigma of 5.72 mV, a largest residual at the best code of 1.448 mV (sample 24) and a larger step beside the best code of 2.16 to 3.60 mV. Six samples have a step over 2.8 mV beside their best code, against the 2.6 mV that a calibration by the half step needs on every sample (Slicer architecture, section 5.2). The unit mismatch alone (1.82%) puts the 15 to 16 step's sigma near 5% of a step, so the largest steps also carry the seed-to-seed spread of Iu/Itail (5.3%, bias note) and the switch and cascode mismatch of the large groups, which this note does not split.
+
+## 5. On the drawn core
+
+The first drawn core does not hold the trim rows. With its extraction in the slice (a copy of the slice configuration with the layout, 2026-12-19 09:22 UTC), the trim bench at ss_hot gave steps of 0.63 to 11.23 mV with a 15 to 16 step of 8.56 mV, and at ff_cold steps of -0.25 to 11.81 mV, not monotonic. The extraction of that layout puts 0.92 fF more on g2 than on its twin d2, 0.69 fF more on g3 than on d3 and 0.56 fF less on gh than on dh, and the side-switch nodes of the half-step group and of group 4 differ by 0.26 and 0.29 fF. Every group node follows its integration node down by about 0.45 V in the window, so a difference of 0.9 fF moves about 0.4 fC, more than the 0.6 fC that the four units of group 2 deliver. The real and twin nodes of each group must therefore be drawn as mirror images with the same wiring, to within a few hundredths of a femtofarad, before the slice benches can take the extracted core.

@@ -22,10 +22,11 @@ def main():
     values = [thresholds[code] for code in range(measure.TRIM_CODES)]
     figures = measure.trim_figures(values)
 
-    # half-step unit at the middle codes, searched from the plain thresholds
+    # half-step unit at the middle codes, predicted half a step above the
+    # plain thresholds, so the line passes code 15.5 at the code-16 threshold
     below, above = thresholds[MIDDLE[0]], thresholds[MIDDLE[1]]
-    half = sweeps.Search(MIDDLE, offset=(below + above) / 2 + (above - below) / 2,
-                         step=above - below, offset_error=1.5e-3, step_error=0.5e-3)
+    half = sweeps.Search(MIDDLE, offset=above, step=above - below,
+                         offset_error=1.5e-3, step_error=0.5e-3)
     half_runs = sweeps.Slice(corner, "trimh", half=1)
     sweeps.run_search(half, half_runs)
     raised = half.thresholds()

@@ -502,6 +502,15 @@ class Layout:
         for y in ys:
             via2(self.canvas, x, y, net)
 
+    def riser(self, net, x, ys):
+        """A met4 line at x joining via2 and via3 stacks on the met2 tracks at ys."""
+        self.canvas.rect("met4", x - 170, min(ys) - 170, x + 170, max(ys) + 170, net)
+        for y in ys:
+            via2(self.canvas, x, y, net)
+            via3(self.canvas, x, y, net)
+            # the met3 between the two vias needs its minimum area
+            self.canvas.rect("met3", x - 170, y - 360, x + 170, y + 360, net)
+
     def unplaced(self):
         return sorted(name for name, device in self.devices.items() if device.kind in "np" and name not in self.placed)
 
@@ -594,7 +603,7 @@ def strongarm(layout, y):
 # ----------------------------------------------------------------------------
 # Pair row: dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xsw, gates below.
 # Precharge row, flipped above: xprp | xeq | xprn. Tail row below the pair.
-# intp and intn meet every row on the met3 lines at x = -920 and +920.
+# intp and intn meet every row on the met3 lines at x = -1380 and +1380.
 
 INT_X = 1380   # apart from the cks line on x = 0 by more than a micron
 MIM_X = 5700    # inner capm edges, clear of the met3 lines inside by the capm halo
@@ -602,8 +611,8 @@ MIM_X = 5700    # inner capm edges, clear of the met3 lines inside by the capm h
 
 def tail(layout, y, tl_x, ntail_x):
     """The tail units in two facing rows with aligned columns, each source and drain strap
-    running through both. tl reaches the switch on a met3 line at tl_x, ntail joins the two
-    gate bars on one at ntail_x."""
+    running through both. tl leaves on a met3 line at tl_x, ntail joins the two gate bars
+    on one at ntail_x."""
     names = sorted((name for name in layout.devices if re.fullmatch(r"xsampler\.xtail\d+", name)),
                    key=lambda name: int(name[len("xsampler.xtail"):]))
     first = (len(names) + 1) // 2
@@ -711,30 +720,9 @@ def sampler(layout, y):
 
 LI_PITCH = 440      # li tracks in the band, wide enough for staggered poly pads
 
-WINDOW_PLANS = [  # one plan for each topology of the window the circuit has had
-    # winv, a second NOR, drives the DAC's vdd paths; win drives the tail switch alone
-    ([  # (n fingers, p fingers, left column nets of the n and p strips), left to right
-        (["xwindow.xckpn"], ["xwindow.xckpp"], ("vss", "vdd")),
-        (["xwindow.xcsbn"], ["xwindow.xcsbp"], ("xwindow.cksb", "xwindow.cksb")),
-        (["xwindow.xcksn"], ["xwindow.xcksp"], ("vss", "vdd")),
-        (["xwindow.xd1n"], ["xwindow.xd1p"], ("xwindow.d1", "xwindow.d1")),
-        (["xwindow.xvna", "xwindow.xvnb"], ["xwindow.xvpb", "xwindow.xvpa"], ("winv", "winv")),
-        (["xwindow.xwna", "xwindow.xwnb"], ["xwindow.xwpb", "xwindow.xwpa"], ("win", "win")),
-        (["xwindow.xd2n"], ["xwindow.xd2p"], ("vss", "vdd")),
-        (["xwindow.xd5n"], ["xwindow.xd5p"], ("xwindow.dly", "xwindow.dly")),
-        (["xwindow.xdbn"], ["xwindow.xdbp"], ("vss", "vdd")),
-        (["xwindow.xbna", "xwindow.xbnb"], ["xwindow.xbpa", "xwindow.xbpb"], ("winb", "winb")),
-        (["xdac.xw2n"], ["xdac.xw2p"], ("win2", "win2")),
-    ],
-    # exits on met3: (device, terminal, direction, where the via stack sits). The
-    # terminal is 0 for the drain, 2 for the source; li exits sit on that column
-    # over the band, which holds no met1 there.
-    {"win2": ("xdac.xw2n", 0, "down", "drain"), "winb": ("xwindow.xbna", 0, "down", "drain"),
-     "winv": ("xwindow.xvnb", 0, "down", "drain"), "win": ("xwindow.xwna", 0, "up", "drain"),
-     "cks": ("xwindow.xcksn", 0, "up", "drain"), "ckp": ("xwindow.xckpn", 2, "up", "li"),
-     "ckg": ("xwindow.xd1n", 2, "up", "li")}),
+WINDOW_PLANS = [  # (pairs, exits) of the window and the win2 driver
     # five inverters to dly, one NOR for win into the tail switch and the DAC
-    ([
+    ([  # (n fingers, p fingers, left column nets of the n and p strips), left to right
         (["xwindow.xckpn"], ["xwindow.xckpp"], ("vss", "vdd")),
         (["xwindow.xcsbn"], ["xwindow.xcsbp"], ("xwindow.cksb", "xwindow.cksb")),
         (["xwindow.xcksn"], ["xwindow.xcksp"], ("vss", "vdd")),
@@ -748,6 +736,9 @@ WINDOW_PLANS = [  # one plan for each topology of the window the circuit has had
         (["xwindow.xbna", "xwindow.xbnb"], ["xwindow.xbpa", "xwindow.xbpb"], ("winb", "winb")),
         (["xdac.xw2n"], ["xdac.xw2p"], ("win2", "win2")),
     ],
+    # exits on met3: (device, terminal, direction, where the via stack sits). The
+    # terminal is 0 for the drain, 2 for the source; li exits sit on that column
+    # over the band, which holds no met1 there.
     {"win2": ("xdac.xw2n", 0, "down", "drain"), "winb": ("xwindow.xbna", 0, "down", "drain"),
      "win": ("xwindow.xwna", 0, "down", "drain"),
      "cks": ("xwindow.xcksn", 0, "up", "drain"), "ckp": ("xwindow.xckpn", 2, "up", "li"),
@@ -913,7 +904,7 @@ def window(layout, x0, y, mirror=False):
             for net, column in zip(strip.columns, strip.column_x):
                 if net == rail:
                     stack.band_strap(column, net, min(toward, low + 60), max(toward, high - 60))
-                elif not net.endswith((".wm", ".vm", ".bm")):
+                elif not net.endswith((".wm", ".bm")):
                     drains[net].append((column, strip.kind))
 
     # li tracks for every input, packed left edge first
@@ -999,10 +990,11 @@ def window(layout, x0, y, mirror=False):
 # ----------------------------------------------------------------------------
 # Units at the bottom in four pairs of rows, each row dummy | OL IL | IR OR |
 # dummy, with the groups placed about the centre line as UNIT_ROWS gives.
-# Above them, one column a group: cascode and twin cascode, the vdd paths and
-# window switches (S1), the side switches (S2) and the bit buffers. Groups right
-# of the centre line are drawn mirrored. Each group keeps a free met3 slot at
-# GROUP_SLOT for the lines that pass it.
+# Above them, one column a group: cascode and twin cascode, the bit buffers, the
+# side switches (S2) and on top the vdd paths and window switches (S1), whose
+# clock bars face the window. The cascode drains g and d rise to S1 on met4.
+# Groups right of the centre line are drawn mirrored. Each group keeps a free met3
+# slot at GROUP_SLOT for the lines that pass it.
 
 GROUPS       = ["h", "0", "1", "2", "3", "4"]
 GROUP_X      = {"h": -9930, "0": -6610, "1": -3290, "2": 240, "3": 3560, "4": 6880}
@@ -1136,7 +1128,7 @@ def place(row, group, offset, width, stems, start, levels=None):
 
 
 def dac_switches(layout, y):
-    """Cascodes, S1, S2 and bit buffers from the cascode row origin y up; returns the tracks the caller joins."""
+    """Cascodes at y, bit buffers, S2 and S1 above them; returns the tracks the caller joins."""
     def widest(*stems):
         return max(layout.devices[dac_name(stem, group)].w for stem in stems for group in GROUPS
                    if dac_name(stem, group) in layout.devices)
@@ -1163,19 +1155,24 @@ def dac_switches(layout, y):
             spans[net] = (min(xs) - 185, max(xs) + 185)
     order = assign_tracks(spans)
     node_y = {net: cascode_vss + TRACK * (index + 1) for net, index in order.items()}
-    s1_y = max(node_y.values()) + 1840
-    s1 = layout.row("p", s1_y)
+    # The stack is laid out from S1 up and then turned over, so that the buffers sit on
+    # the cascode channel and the S1 clock bars face the window.
+    s1_y = 0
     channel = [s1_y + DIFF_Y + widest("sg", "vg", "hg", "hd", "vd", "sd") + 205 + TRACK * index for index in range(6)]
     s2_y = channel[4] + 300 + DIFF_Y + widest("gp", "gn", "dn", "dp")
-    s2 = layout.row("p", s2_y, flip=True)
     buffer_y = s2_y + 1840
-    buffers_n = layout.row("n", buffer_y)
     local = [buffer_y + DIFF_Y + widest("tb", "b") + 205 + TRACK * index for index in range(4)]
     buffer_p_y = local[3] + 360 + DIFF_Y + widest("tbp", "bp")
-    buffers_p = layout.row("p", buffer_p_y, flip=True)
+    turn = max(node_y.values()) + 920 + buffer_p_y + TRACK
+    s1 = layout.row("p", turn - s1_y, flip=True)
+    channel = [turn - at for at in channel]
+    s2 = layout.row("p", turn - s2_y)
+    buffers_n = layout.row("n", turn - buffer_y, flip=True)
+    local = [turn - at for at in local]
+    buffers_p = layout.row("p", turn - buffer_p_y)
 
-    # win2 sits between the vdd-path clock (win or winv), which moves with it, and an empty
-    # level below which lies winb, which moves the other way
+    # win2 sits between win, which moves with it, and an empty level beyond which lies
+    # winb, which moves the other way
     s1_levels = {vdd_clock(layout.devices): 0, layout.net("win2"): 1, "winb": 3, "xdac.bh": 0}
     for group in GROUPS:
         c, g, d = dac_net("c", group), dac_net("g", group), dac_net("d", group)
@@ -1222,11 +1219,11 @@ def dac_switches(layout, y):
         cascodes.route(c, at)
         lands[c] = at
         s1_height = max(strip.w for strip in s1.strips if g in strip.columns)
-        s1_at = s1_y + DIFF_Y + snap(s1_height / 2)
+        s1_at = s1.edge(DIFF_Y + snap(s1_height / 2))
         for net, offset in ((g, 605), (d, 2445)):
             cascodes.route(net, node_y[net], [group_x(group, offset)])
             s1.route(net, s1_at, only=[group_x(group, offset)])
-            layout.vertical(net, group_x(group, offset), [node_y[net], s1_at])
+            layout.riser(net, group_x(group, offset), [node_y[net], s1_at])
     tracks["cascode_gate"] = cascodes.gates("vdd", span=[right + TAP + 300])
 
     # channel between S1 and S2
@@ -1245,7 +1242,7 @@ def dac_switches(layout, y):
         tracks[net] = s1.gates(layout.net(net), span=[right + TAP + 300])
     bh = s1.gates("xdac.bh")
 
-    # S2 gates and the bit buffers above them
+    # S2 gates and the bit buffers below them
     buffers_n.route("vss", local[0])
     buffers_p.route("vdd", local[3])
     trims = {}
@@ -1272,15 +1269,15 @@ def dac_switches(layout, y):
             s2_b = s2.gates(b, span=[x_b])
             layout.vertical(b, x_b, [s2_b, local[2]])
     return {"rows": (cascodes, s1, s2, buffers_n, buffers_p), "tracks": tracks, "lands": lands, "trims": trims, "plan": plan,
-            "left": left - 300, "right": right + TAP + 300, "top": buffers_p.level_y(1)}
+            "left": left - 300, "right": right + TAP + 300, "top": s1.level_y(3)}
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# From the bottom: DAC units, cascodes, S1, S2 and bit buffers, a level of met3
-# jogs, the tail units, the window, the input pair, the precharge row and the
-# StrongArm. intp and intn run on met3 at x = -920 and +920 from the latch
+# From the bottom: tail units, DAC units, cascodes, bit buffers, S2 and S1, a
+# level of met3 jogs, the window, the input pair, the precharge row and the
+# StrongArm. intp and intn run on met3 at x = -1380 and +1380 from the latch
 # down to the jog level and then at the DAC slots x = -1765 and +1765.
 
 CIRCUITS = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
@@ -1289,9 +1286,10 @@ DAC_CLOCKS = ["winb", "win2"]   # and the vdd-path clock
 
 
 def vdd_clock(devices):
-    """The net on the DAC's vdd-path gates: win, or winv where the window has a copy for them."""
+    """The net on the DAC's vdd-path gates."""
     return devices["xdac.xhg0"].nets[1]
 DAC_SLOTS  = [group_x("3", GROUP_SLOT), group_x("4", GROUP_SLOT)]
+TAIL_SLOT  = group_x("3", GROUP_SLOT)
 INT_SLOT = {"intp": group_x("1", GROUP_SLOT), "intn": group_x("2", GROUP_SLOT)}
 NTAIL_X  = -2300         # joins the two gate bars of the tail, clear of the clock and int lines
 NDAC_X   = -1500         # joins the unit gate bands, clear of the c lines
@@ -1311,13 +1309,13 @@ def draw_core(files):
         layout.vertical(dac_net("c", group), c_line(group, plan), ys + [dac["lands"][dac_net("c", group)]])
     layout.vertical("ndac", NDAC_X, array["bands"])
 
-    # tail units above the jog level, the window between them and the input pair
+    # tail units below the unit array, the window just above the jog level
     jog = dac["top"] + 920
-    tail_y = jog + 920
     tail_w = devices["xsampler.xtail0"].w
-    tail_top = tail_y + 2 * DIFF_Y + 2 * tail_w + DIFF_SP
+    tail_top = array["bands"][0] - 1380
+    tail_y = tail_top - (2 * DIFF_Y + 2 * tail_w + DIFF_SP)
     n_high = max(devices[name].w for item in window_plan(devices)[0] for name in item[0] if name in devices)
-    window_y = tail_top + 920 + n_high + 530
+    window_y = jog + 920 + n_high + 530
     block = window(layout, WINDOW_X, window_y)
     # A clock that leaves the window right of the DAC rows drops straight to S1, one
     # above them jogs to the nearest free slot on its left.
@@ -1349,8 +1347,18 @@ def draw_core(files):
     pair_y = block["top"] + 920
     parts = sampler(layout, pair_y)
     switch = parts["switch"]
-    units = tail(layout, tail_y, switch.column_x[1], NTAIL_X)
-    layout.vertical("xsampler.tl", switch.column_x[1], [units["tl"], pair_y + 920])
+
+    # tl from the switch down the group 3 slot, and through the unit array between
+    # the g2 and d3 columns
+    tl_low = snap((group_x("2", 605) + group_x("3", 2445)) / 2)
+    units = tail(layout, tail_y, tl_low, NTAIL_X)
+    tl_x = switch.column_x[1]
+    layout.vertical("xsampler.tl", tl_x, [pair_y + 920], reach=[jog])
+    canvas.rect("met3", tl_x - 170, jog - 185, TAIL_SLOT + 170, jog + 185, "xsampler.tl")
+    tl_jog = dac["tracks"]["cascode_vss"]
+    layout.vertical("xsampler.tl", TAIL_SLOT, [], reach=[jog, tl_jog])
+    canvas.rect("met3", tl_low - 170, tl_jog - 185, TAIL_SLOT + 170, tl_jog + 185, "xsampler.tl")
+    layout.vertical("xsampler.tl", tl_low, [units["tl"]], reach=[tl_jog])
     latch_y = pair_y + 4600 + 1380
     latch = strongarm(layout, latch_y)
 
@@ -1363,13 +1371,12 @@ def draw_core(files):
         layout.vertical(net, INT_SLOT[net], [dac["tracks"][net]], reach=[jog])
 
     # clocks from the window, cks run back to the centre line just above it
-    # A mirror image of the jog, on the intp side, keeps the coupling of cks into intp and
-    # intn equal.
+    # The cks track runs as far past the intp line as past the intn line, so that the
+    # two crossings match.
     x, at, _ = block["exits"]["cks"]
     over = block["vdd"]
     layout.vertical("cks", x, [at, over])
-    layout.vertical("cks", -x, [over], reach=[at])
-    canvas.rect("met2", -x - 185, over - 140, x + 185, over + 140, "cks")
+    canvas.rect("met2", -INT_X - 640, over - 140, x + 185, over + 140, "cks")
     layout.vertical("cks", 0, [over, latch["cks"]])
     x, at, _ = block["exits"]["ckp"]
     pre = parts["pre"]

@@ -4,29 +4,29 @@
 
 The core (window, sampler, trim DAC and StrongArm) is drawn as one flat cell, `slicer_core`, by one gdstk script, `layout/slicer_core.py`. The script reads every device size from the five circuit files at run time and places each device by its instance name, so a change of width, length or unit count needs no second entry. It stops with an error if a device of the circuit is not drawn, if a port has no label, or if two shapes of different nets on one layer come closer than that layer's spacing. `make layout` writes `build/layout/slicer_core.gds` and `make layout-plot` redraws `doc/plots/core_layout.png`.
 
-Devices are drawn as strips of fingers on one diffusion. Every source and drain column has its own contact column, li strap and met1 strap, and the straps run vertically to horizontal met2 tracks. Gates of one net in a run of fingers share a poly bar, and runs next to each other sit on different bar levels, 460 nm apart. Rows of strips are joined by met3 lines, and the MIM top plates are reached on met4.
+Devices are drawn as strips of fingers on one diffusion. Every source and drain column has its own contact column, li strap and met1 strap, and the straps run vertically to horizontal met2 tracks. Gates of one net in a run of fingers share a poly bar, and runs next to each other sit on different bar levels, 460 nm apart. Rows of strips are joined by met3 lines. The MIM top plates and the cascode drains of the DAC, which rise over the bit buffers and S2 to S1, are on met4.
 
 ## 2. Floorplan
 
-The rows follow from the bottom up as the table lists. The core is 38.4 um wide and 66.1 um tall (2538 um2), the unit array setting the width.
+The rows follow from the bottom up as the table lists. The core is 38.4 um wide and 67.0 um tall (2573 um2), the unit array setting the width. The rows that carry the switching nets and the integration nodes (S1, the window, the input pair and the StrongArm) lie next to one another, and the rows whose nodes move little (tail units, DAC units and cascodes) lie further out.
 
 | Rows | Contents | Notes |
 |---|---|---|
+| tail | 27 tail units in two facing rows of 14 and 13 fingers with aligned columns | every strap runs through both rows, tl rises in the group 3 slot and through the unit array between the g2 and d3 lines |
 | DAC units | 32 units in eight rows of four, a dummy at each row end, a tap column on the centre line | four pairs of facing rows, one ndac gate band between each pair |
-| cascodes | cascode and twin cascode of each group, folded in fingers of at most 1.68 um, packed in group order | g and d on channel tracks out to the S1 columns |
-| S1 | vdd paths and window switches of each group, `sg g vg vdd vd d sd`, one column of 3.32 um a group | gate levels win, win2, an empty level, winb |
-| S2 | side switches of each group, `intp sg intn` and `intn sd intp` | intp and intn on end columns only |
-| bit buffers | both inverters of each group, n below and p above one channel | trim labels on their met3 lines |
-| jogs | met3 bridges from the intp, intn and window lines to the DAC slots | |
-| tail | 27 tail units in two facing rows of 14 and 13 fingers with aligned columns | every strap runs through both rows |
-| window | one row of CMOS pairs with shared poly, gate contacts on five li tracks in the band | right of the intn line, its exits clear of the tail line at x = 4.13 um and of the MIM at x = 5.7 um |
+| cascodes | cascode and twin cascode of each group, folded in fingers of at most 1.68 um, packed in group order | g and d on channel tracks, then on met4 up to S1 |
+| bit buffers | both inverters of each group, p below and n above one channel | trim labels on their met3 lines |
+| S2 | side switches of each group, `intp sg intn` and `intn sd intp` | gate bars face the buffers, intp and intn on end columns only |
+| S1 | vdd paths and window switches of each group, `sg g vg vdd vd d sd`, one column of 3.32 um a group | gate levels win, win2, an empty level and winb, from the diffusion up towards the window |
+| jogs | met3 bridges of intp, intn and tl | |
+| window | one row of CMOS pairs with shared poly, gate contacts on five li tracks in the band | right of the intn line, its exits clear of the tl line at x = 4.13 um and of the MIM at x = 5.7 um |
 | input pair | `dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xsw` | vss, intp, cs, intn, vss tracks over the diffusion |
 | precharge | `xprp | xeq | xprn`, MIM capacitors outward of x = -5.7 and +5.7 um | |
 | StrongArm | n row `xnp | xinp xinp xtail xtail xinn xinn | xnn`, p row `xpp | resets | xpn`, one channel between them | channel tracks tail, vss, dp and dn, outn, outp, dp and dn again, vdd |
 
-The window's circuit changed topology while it was drawn, so the script holds one placement plan per topology, and uses the plan whose devices are exactly those of the circuit: the five-inverter chain with one NOR for win, and the shorter chain with a second NOR for winv. The DAC's vdd-path clock, win or winv, is read from the circuit too. The plan in use on the final build is the five-inverter one, in the order `ckp | cksb | cks | d1 d2 d3 d4 dly | win NOR | dlyb | winb NAND | win2`.
+The DAC switch stack is laid out from S1 upwards and then turned over, so that the S1 clock tracks lie directly below the window. win, winb and win2 drop 4 to 5 um to them, against about 24 um past the tail, the bit buffers and S2 in the first cut. The window order is `ckp | cksb | cks | d1 d2 d3 d4 dly | win NOR | dlyb | winb NAND | win2`.
 
-Groups are ordered h, 0, 1, 2, 3, 4 from left to right, and the groups right of the centre line are drawn mirrored. Each group keeps one free met3 slot 1.525 um from its edge, through which the intp and intn lines and the window outputs reach S2 and S1.
+Groups are ordered h, 0, 1, 2, 3, 4 from left to right, and the groups right of the centre line are drawn mirrored. Each group keeps one free met3 slot 1.525 um from its edge, through which the intp and intn lines reach S2 (groups 1 and 2) and tl passes the DAC rows (group 3).
 
 ## 3. Grid
 
@@ -51,54 +51,78 @@ The DAC units are placed about the centre line as the table shows. Each row is r
 
 Every unit has a diffusion of its own, all in the same orientation within a half, so every unit sees the same neighbours. The MSB group takes the outer positions in four rows and the inner positions in the other four.
 
-intp and intn are drawn as mirror images about x = 0: their met3 lines at -1.38 and +1.38 um, the precharge, MIM and latch connections, and the jogs to the DAC slots at -1.765 and +1.765 um. cks rises on x = 0 between them. The StrongArm's input pair, cross-coupled pairs and reset strip are mirror images too, and a second dp and dn track above the outputs gives outp and outn the same neighbours. Three measures keep the two nodes' loads equal:
+intp and intn are drawn as mirror images about x = 0: their met3 lines at -1.38 and +1.38 um, the precharge, MIM and latch connections, and the jogs to the DAC slots at -1.765 and +1.765 um. cks rises on x = 0 between them. The StrongArm's input pair, cross-coupled pairs and reset strip are mirror images too, and a second dp and dn track above the outputs gives outp and outn the same neighbours. Two measures keep the two nodes' loads equal:
 - the side switches are drawn with intp and intn on end columns only;
-- the cks jog from the window has a mirror-image stub on the intp side;
-- the tail's bias line is joined on both sides.
+- the cks track from the window reaches 640 nm past the intp line, so that it crosses both lines alike.
 
 ## 5. Extraction
 
-The table gives the wiring capacitance of the key nets in the netlist that `signoff extract signoff/core.toml slicer_core` wrote on 2026-12-19 from the final layout, with the five-inverter window. Each figure is the sum of every extracted capacitor that touches the net, coupling capacitors included.
+The table gives the wiring capacitance of the key nets in the netlists that `signoff extract signoff/core.toml slicer_core` wrote on 2026-12-19, for the first cut of the floorplan (09:10 UTC) and for the present one (09:46 UTC, run x4). Each figure is the sum of every extracted capacitor that touches the net, coupling capacitors included. The last column gives the target of each net.
 
-| Net | Wiring (fF) |
-|---|---|
-| intp | 16.6 |
-| intn | 17.5 |
-| win | 13.0 |
-| winb | 13.6 |
-| win2 | 12.1 |
-| cks | 7.5 |
-| ckp | 7.2 |
-| outp | 5.4 |
-| outn | 5.5 |
-| ckg | 3.4 |
-| all wiring (slicer_core.wiring_fF) | 305.0 |
+| Net | First cut (fF) | Present (fF) | Target (fF) |
+|---|---|---|---|
+| win | 13.0 | 10.8 | 5 or less |
+| winb | 13.6 | 10.2 | 5 or less |
+| win2 | 12.1 | 9.7 | 5 or less |
+| cks | 7.5 | 6.9 | 4 or less |
+| ckp | 7.2 | 7.2 | 4 or less |
+| ckg | 3.4 | 3.4 | 3 or less |
+| d1, d2, d3, d4 | 1.6, 1.5, 2.9, 1.8 | 1.6, 1.5, 2.9, 1.8 | 1.5 or less each |
+| dly, dlyb, cksb | 2.9, 1.8, 1.6 | 2.9, 1.8, 1.6 | 1.5 or less each |
+| switching nets together | 70.8 | 62.3 | 35 or less |
+| intp | 16.6 | 14.9 | 8 or less |
+| intn | 17.5 | 15.6 | 8 or less, within 2% of intp |
+| outp | 5.4 | 5.4 | 3 or less |
+| outn | 5.5 | 5.5 | 3 or less |
+| tl | 16.1 | 23.1 | |
+| all wiring (slicer_core.wiring_fF) | 305.0 | 314.0 | |
 
-The clock nets of the DAC carry most of the switching wiring. Each of win, win2 and winb reaches twelve gates across the 21 um of the S1 row, and most of their load is the poly of those gates and the coupling between neighbouring fingers.
+The coupling between the DAC clocks fell from 3.7 to 2.7 fF for winb and win2 and from 0.8 to 0.3 fF for win and winb, and stayed at 2.7 fF for win and win2, which move in the same direction. intn carries 4.4% more than intp, mostly from the ckp line, which passes under the met4 strap of the intn capacitor. A ckp stub under the intp strap brought the difference to 3.6% for 0.7 fF more on ckp and was not kept. tl gained 7 fF with the 23 um line down to the tail units.
+
+Most of what remains on the DAC clocks lies in S1 itself. Each of win, win2 and winb reaches twelve gates spread over the 20 um of the S1 row on one met2 track, and the winb fingers reach the far gate level past the win2 bars. Other level orders, a fifth level that keeps every clock track two levels from the next, and a vdd track on the empty level were tried. Each changed the sum of the three nets by less than 0.5 fF or raised it, because the coupling they remove reappears on the nearer supply or on the longer fingers. The integration nodes keep their S2 track across the same 20 um, about 4 fF each of coupling to the sg and sd nodes of the twelve S2 strips, and 1.9 fF each beside cs in the input pair.
 
 ## 6. Checks run
 
-The table lists what was run on the final layout, each from a clean build of the script.
+The table lists what was run on the present layout on 2026-12-19, each from a clean build of the script.
 
 | Check | Command | Result |
 |---|---|---|
 | DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex` | 0 errors |
 | LVS, netgen | same run | match |
-| extraction, capacitance only | same run | slicer_core.wiring_fF 305.0, area 2537.9 um2 |
+| extraction, capacitance only | same run | area 2573.2 um2 |
 | planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults` | caught by lvs |
 
 Each primitive (nfet and pfet strips with one strap per finger, gate contacts, taps, the MIM capacitor, via1 to via3) and each block (StrongArm, sampler, window, DAC) was first drawn as a test cell of its own and passed the same three checks with a configuration of its own before the core was assembled.
 
-The table gives the decide bench, run with `signoff sim signoff/slicer.toml decide` on 2026-12-19, on the schematic and on the extracted core. The columns marked final are the final layout with the five-inverter window (runs decide_tt6_sch, decide_tt7 and decide_ssc5). The winv columns are the layout drawn for the winv window, which the circuit files held for a while that morning (runs decide_tt6 and decide_ssc4).
+The slice configuration simulates the core's schematic in every whole-slice bench. The decide bench was therefore run on the extracted core with a copy of that configuration whose core cell names the drawn layout, one corner a run. The table gives the schematic (run decide_tt6_sch), the first cut (runs decide_tt7, decide_ssc5 and d_ssh0) and the present layout (runs d_tt2, d_ssc2 and d_ssh2).
 
-| Figure | Schematic, tt, final | Extracted, tt, final | Extracted, ss_cold, final | Extracted, tt, winv | Extracted, ss_cold, winv |
-|---|---|---|---|---|---|
-| errors | 0 | 0 | 0 | 0 | 0 |
-| decision_time_ns (at most 0.8) | 0.458 | 0.647 | 0.880 | 0.574 | 0.743 |
-| power_mw (at most 0.5) | 0.448 | 0.590 | 0.502 | 0.598 | 0.513 |
-| threshold_mv at the chosen code | -1.26 (code 15) | -0.29 (code 15) | -0.64 (code 15) | +0.41 (code 15) | -0.03 (code 15) |
+| Figure | Schematic, tt | First cut, tt | First cut, ss_cold | First cut, ss_hot | Present, tt | Present, ss_cold | Present, ss_hot |
+|---|---|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision_time_ns (at most 0.8) | 0.458 | 0.647 | 0.880 | 0.860 | 0.643 | 0.841 | 0.850 |
+| power_mw (at most 0.5) | 0.448 | 0.590 | 0.502 | 0.545 | 0.583 | 0.498 | 0.538 |
+| threshold_mv at the chosen code | -1.26 (code 15) | -0.29 (code 15) | -0.64 (code 15) | -0.73 (code 15) | +1.72 (code 15) | +1.37 (code 15) | +1.19 (code 15) |
 
-With the final layout, the extracted core misses the active power at tt by 90 uW, and the decision time at ss_cold by 80 ps. The winv window met the decision time at ss_cold but drew 0.598 mW at tt. The layout adds about 0.14 mW at tt to the schematic. Most of that is the three DAC clocks, about 39 fF together, with cks, ckp and ckg adding 18 fF.
+The present layout misses the decision time at ss_cold by 41 ps and at ss_hot by 50 ps, and the active power at tt by 83 uW. Against the first cut it gained 39 ps at ss_cold, 10 ps at ss_hot and 4 ps at tt, and 7 uW at tt.
+
+To find which wiring costs the most, the prbs deck of the decide bench at ss_cold (run d_ssc2) was cut to 60 ns, which holds eight decision changes, and run with ngspice on the schematic core, on the extracted core, and on the extracted core with the capacitors of the named nets removed (runs sens, 2026-12-19). The table gives cks as the delay from the clk edge to its rise, the decision time as the worst of the eight changes, and the supply power over the run.
+
+| Core | cks (ps) | Decision time (ps) | Power (mW) |
+|---|---|---|---|
+| schematic | 304 | 603 | 0.376 |
+| extracted | 458 | 837 | 0.494 |
+| without the wiring of outp and outn | 455 | 749 | 0.483 |
+| without outp, outn, dp, dn and the latch tail | 454 | 739 | 0.477 |
+| without cks | 420 | 799 | 0.477 |
+| without cksb | 424 | 797 | 0.488 |
+| without d3 | 402 | 836 | 0.468 |
+| without ckg | 436 | 820 | 0.481 |
+| without dly | 457 | 869 | 0.480 |
+| without ckg, d1, d2, d3, cksb and cks | 305 | 849 | 0.424 |
+| without win, winb and win2 | 455 | 836 | 0.460 |
+| without intp and intn | 452 | 854 | 0.489 |
+
+The StrongArm's outputs and the latch clock path set the decision time: 11 fF on outp and outn cost 89 ps, and the 1.6 fF on cksb, which the L = 0.3 um stage drives, cost 40 ps. The wiring of the delay chain costs more power than its charge accounts for (26 uW for the 2.9 fF on d3, 70 uW for the 18 fF from ckg to cks). The likely cause is the slower edges of the small chain inverters, through which the stages after them conduct, but that current was not measured apart. The DAC clocks cost 34 uW and no decision time. Removing the wiring of dly or of the whole chain makes the decision slower, since the window then ends earlier against cks and less charge is integrated, so the chain's two branches must be trimmed together.
 
 ## 7. Design failures met while drawing
 
@@ -117,4 +141,8 @@ With the final layout, the extracted core misses the active power at tt by 90 uW
 13. **Systematic offset from the side switches.** The first S2 strip, `intp sg intn sd intp`, gave intp two end columns and intn one shared column in every group, about 1.7 fF more junction on intp. The decide bench at tt read -5.2 mV against -0.3 mV on the schematic. The side switches are now two strips per group with both nodes on end columns. The cks jog and the tail's bias line were mirrored, and the window moved clear of the intn line. The same bench then read +4.1 mV against -1.2 mV on the schematic of that day, and intn still carries 0.6 fF more wiring than intp, mostly where its S2 straps cross the sg and sd track.
 14. **Sizes that moved while drawing.** The DAC units went from L = 6 to L = 5, the switches of groups 3 and 4 widened, the cascodes grew with the group current, the tail became 27 units of W = 3 L = 1.5, and the window gained the dlyb inverter. Each change stopped the script or failed LVS. Row heights now follow the widest strip of each row, and cascodes are folded and packed.
 15. **Window exits between the tail line and the MIM.** Once the window sat between the tail and the input pair, the tail's met3 line at x = 4.13 um and the right MIM's bottom plate from x = 5.56 um crossed its exits. ckp leaves at the left end, x = 3.145 um, below the MIM. cks leaves right of the tail line and goes only as far as the window's vdd rail. The winv topology needed a fifth li track.
-16. **A change of topology under the script.** The window went from five inverters to a shorter chain with winv and back again within the hour, and the planted fault's build failed on the circuit of the moment. The script now holds one plan per topology and picks the plan by the devices it finds.
+16. **A change of topology under the script.** The window went from five inverters to a shorter chain with winv and back again within the hour, and the planted fault's build failed on the circuit of the moment. The script held one plan per topology until the circuit settled on five inverters. The winv plan has been removed, and the script stops with an error when the window's devices match no plan.
+17. **tl line across the DAC rows.** With the tail below the unit array, the tl line at the switch column (x = 4.13 um) ran into the d3, tb3 and b3 lines and then into the c4 line of the unit array. It now takes the group 3 slot down to the cascode vss track and crosses there to x = 3.425 um, between the g2 and d3 lines.
+18. **met3 area in stacked vias.** The met4 risers of g and d stack via3 on via2, and the met3 between them, 340 by 370 nm, was under the 0.24 um2 minimum (met3.6, 24 places in KLayout and 72 in Magic). That met3 is now 720 nm tall.
+19. **Deeper S1 gate levels.** winb on level 5 put its met1 gate pads on the g and d straps that cross the S1 gate levels, which the script's spacing guard refused. A row 460 nm taller with the clocks on levels 0, 2 and 4 cleared it but saved less than 0.5 fF over the three clocks, so the four levels were kept.
+20. **A vss track between the outputs.** A vss track between outn and outp in the StrongArm channel brought their coupling from 1.55 to 1.05 fF but raised the sums of outp and outn by 0.15 and 0.35 fF, because only part of their coupling lies between the two tracks. The channel was left as it was.

@@ -20,7 +20,7 @@ The gain is 3.87 or more and the drop lies between 0.438 and 0.471 V at every co
 
 ## 3. Offset by source
 
-The threshold spread of each device kind in the offset path was read from the kit's mismatch models with the vtmatch deck (`make match`, eight separate devices of each kind in each of 30 samples at tt, 2026-12-19 07:20 UTC). The input-referred share of each source follows from it, the StrongArm's divided by the integration gain at tt.
+The threshold spread of each device kind in the offset path was read from the kit's mismatch models with the vtmatch deck (`make match`, eight separate devices of each kind in each of 30 samples at tt, 2026-12-19 10:13 UTC). Each figure is the root mean square of the 30 samples' sigmas. The input-referred share of each source follows from it, the StrongArm's divided by the integration gain at tt.
 
 | Source | Device | Threshold sigma | Input-referred sigma |
 |---|---|---|---|

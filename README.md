@@ -47,7 +47,34 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-RESULTS
+The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 10:14 UTC, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says whether the figure comes from the schematic or from the extracted layout. The slice's rows are figures of the schematic slice, with junction areas and the wire estimates of the blocks outside the core, because the drawn core does not yet hold them (section 3). The error model and the calibration controller are not built yet.
+
+| Row | Bench | Limit | Figure | Corner of the figure | From |
+|---|---|---|---|---|---|
+| function_typical | decide | 0 errors | 0 of 127 | tt | schematic |
+| function_corners | decide | 0 errors | 0 of 127 at each corner | all five | schematic |
+| decision_time | decide | 0.8 ns or less | 0.610 ns (tt 0.459) | ss_hot | schematic |
+| offset_sigma | mismatch | 8 mV or less | 5.72 mV over 30 samples | tt | schematic |
+| trim_range_down | trim | 30 mV or more | 30.77 mV | ff_cold | schematic |
+| trim_range_up | trim | 30 mV or more | 30.84 mV | ff_cold | schematic |
+| trim_monotonic | trim | 1 | 1 | all five | schematic |
+| trim_step_min | trim | 0.5 mV or more | 1.89 mV | ff_cold | schematic |
+| trim_step_max | trim | 3 mV or less | 2.91 mV | ss_hot | schematic |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.448 mV on sample 24 | tt | schematic |
+| wake_time | wake | 100 ns or less | 77.97 ns | ss_hot | schematic |
+| pd_outputs_low | wake | 0.1 V or less | 4.1 mV | ff_hot | schematic |
+| pd_current | pdcurrent | 2 uA or less | 1.63 uA | ff_hot | schematic |
+| active_power | decide | 0.5 mW or less | 0.448 mW | tt | schematic |
+| bias_startup | startup | 11000 ns or less | 8477 ns | ss_cold | schematic |
+| bias_loop_gain | loop | 0.8 or less | 0.362 | ss_cold | schematic |
+| core_resolve (core) | core | 0.8 ns or less | 0.710 ns (tt 0.537) | ss_hot | extracted |
+| model_threshold | trim | 0.5 mV or less | not built | | model |
+| input_noise (stretch) | noise | 0.8 mV rms or less | 0.716 mV rms, a schematic estimate from .noise | ff_hot | schematic |
+| sensitivity (stretch) | trim | 20 mVppd or less | not built | | model |
+| logic_bench, logic_reset | logic | 0 | not built | | |
+| flow_routing, flow setup and hold slacks | flow | 0 violations, slack 0 or more | not built | | |
+
+The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, and the mismatch bench the larger step beside each sample's best code. The rows that are not met or not built, the parts still to come (the calibration controller, the error model, the drawn core in the slice and their planted faults) and two design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, and `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core.
 
 ## 3. Layout
 
@@ -55,7 +82,7 @@ The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one g
 
 ![core layout](doc/plots/core_layout.png)
 
-LAYOUTSTATUS
+The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS, and its extraction meets the core's own row (core_resolve) at every corner. It does not yet hold the slice's rows. With its extraction in the slice, the decide bench reads 0.583 mW and 0.643 ns at tt, and 0.841 and 0.850 ns at ss_cold and ss_hot, against 0.5 mW and 0.8 ns (design runs of 2026-12-19 on a copy of the slice configuration with the layout). The first cut's real and twin DAC nodes also differ by up to 0.92 fF, which made the trim steps on the extracted core range from 0.63 to 11.2 mV at ss_hot. The slice's configuration therefore still simulates the core's schematics, and `signoff/pending` lists the drawn core in the slice as open (slicer_core_in_slice).
 
 ## 4. Getting started
 
@@ -78,7 +105,19 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 5. Simulation time
 
-CPUTABLE
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice cost 2.17 s of CPU at tt (decide, 390 s for 180 cycles). The table gives each bench's cycle count in that run and its cost at that rate. The drawn core's bench simulates the core and bias alone, so its cost is its own.
+
+| Bench | Runs | Cycles a run | CPU a run |
+|---|---|---|---|
+| decide | 5 corners | 180 | 339 to 429 s (measured) |
+| trim | 5 corners | 226 to 235 | about 490 to 510 s |
+| mismatch | tt, 30 samples | 60 to 108, 2329 in all | about 5050 s in all |
+| wake | 5 corners | 256 | about 555 s |
+| core (drawn core) | 5 corners | 85 to 100 | 209 to 256 s (measured) |
+| noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
+| faults | startup deck at 5 corners, LVS of the core | bias alone, layout | not derived |
+
+At that rate the whole run comes to about 230 CPU-minutes, and CI took 1922 s on 8 cores, a little over the 30 minutes aimed at. On 2 cores, where two runs share the machine, a cycle should cost less than under the 8-way load of this run, so the run should take 80 to 120 minutes, at the edge of the 120 minutes allowed. The 2-core figure is derived from the CPU time, not measured, and the mismatch bench is the first place to save time.
 
 ## 6. Repository
 

@@ -10,19 +10,19 @@ Power is booked to the supply through which it enters. A driver pays for the gat
 
 ## 2. Split at tt
 
-The table gives each block's average supply power against the budget of the Slicer architecture, section 5.3. The figures come from the power bench at tt (signoff sim of 2026-12-19, 131 cycles, 130 s of CPU), on the schematic.
+The table gives each block's average supply power against the budget of the Slicer architecture, section 5.3. The figures come from the power bench at tt (`make power`, 2026-12-19 10:46 UTC, 131 cycles, 158 s of CPU), on the schematic of the circuit files that the sign-off run of the README used.
 
 | Budget line | Block | Power | Line total | Budget |
 |---|---|---|---|---|
-| clock gate, window and clock buffers | slicer_clock | 36.6 uW | 172.7 uW | 150 uW |
-| | slicer_window | 136.1 uW | | |
-| sampler | slicer_sampler | 18.3 uW | 18.3 uW | 30 uW |
-| DAC, its bit buffers and win2 | slicer_dac | 44.1 uW | 44.1 uW | 80 uW |
-| StrongArm | slicer_strongarm | 57.1 uW | 57.1 uW | 60 uW |
-| SR latch, buffers and flip-flop input, bias | slicer_srlatch | 42.8 uW | 84.1 uW | 100 uW |
-| | slicer_bias | 41.3 uW | | |
-| schematic total | | | 376.3 uW | 420 uW |
+| clock gate, window and clock buffers | slicer_clock | 36.6 uW | 185.1 uW | 150 uW |
+| | slicer_window | 148.5 uW | | |
+| sampler | slicer_sampler | 21.5 uW | 21.5 uW | 30 uW |
+| DAC, its bit buffers and win2 | slicer_dac | 101.9 uW | 101.9 uW | 80 uW |
+| StrongArm | slicer_strongarm | 56.9 uW | 56.9 uW | 60 uW |
+| SR latch, buffers and flip-flop input, bias | slicer_srlatch | 42.9 uW | 82.7 uW | 100 uW |
+| | slicer_bias | 39.8 uW | | |
+| schematic total | | | 448.1 uW | 420 uW |
 
-The total agrees with the decide bench's power_mw of 0.376 mW at tt (signoff sim with the schematic core of 2026-12-19), which measures the one slice supply over its own PRBS7 at its trimmed threshold on the same circuit files, to better than 0.1%.
+The total agrees with the decide bench's power_mw of 0.448 mW at tt in the sign-off run. It is 28 uW over its 420 uW line. The DAC's static current is 32 units of 1.25 uA, about 72 uW, and most of the rest of the DAC line and of the window line is the charge of the 36 clocked switch gates of the DAC (a window switch and two vdd-path devices on every real and twin group node), which the twins need so that each integration node sees the same switching at every code. The window block and the DAC are therefore where power must be found, together with the drawn core's wiring, which the first two cuts put at about 62 to 71 fF on the switching nets (layout note).
 
-The schematic total is 44 uW under its 420 uW line. The clock gate and the window block exceed their line by 23 uW, and the window block alone draws 36% of the slice, while the DAC, the sampler and the SR latch with the bias are under theirs. The window block is therefore the place to recover power if the extracted wiring takes more than its 50 uW.
+An earlier run of the same bench (130 s of CPU, before the DAC reference of the bias was rebuilt with the larger DAC unit) gave 376.3 uW, because the DAC units then carried about a third of their design current.

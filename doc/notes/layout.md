@@ -12,7 +12,7 @@ The rows follow from the bottom up as the table lists. The core is 38.4 um wide 
 
 | Rows | Contents | Notes |
 |---|---|---|
-| tail | 27 tail units in two facing rows of 14 and 13 fingers with aligned columns | every strap runs through both rows, tl rises in the group 3 slot and through the unit array between the g2 and d3 lines |
+| tail | 23 tail units in two facing rows of 12 and 11 fingers with aligned columns | every strap runs through both rows, tl rises in the group 3 slot and through the unit array between the g2 and d3 lines |
 | DAC units | 32 units in eight rows of four, a dummy at each row end, a tap column on the centre line | four pairs of facing rows, one ndac gate band between each pair |
 | cascodes | cascode and twin cascode of each group, folded in fingers of at most 1.68 um, packed in group order | g and d on channel tracks, then on met4 up to S1 |
 | bit buffers | both inverters of each group, p below and n above one channel | trim labels on their met3 lines |
@@ -139,7 +139,7 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 11. **mcon enclosure at li exits.** A 260 nm met1 pad left 45 nm of enclosure on both long sides (met1.5). The pad is 290 nm wide.
 12. **Opposite clocks side by side.** winb and win2, which switch in opposite directions, were on adjacent S1 gate levels with 3.35 fF between them. An empty level between them brought that to 2.5 fF.
 13. **Systematic offset from the side switches.** The first S2 strip, `intp sg intn sd intp`, gave intp two end columns and intn one shared column in every group, about 1.7 fF more junction on intp. The decide bench at tt read -5.2 mV against -0.3 mV on the schematic. The side switches are now two strips per group with both nodes on end columns. The cks jog and the tail's bias line were mirrored, and the window moved clear of the intn line. The same bench then read +4.1 mV against -1.2 mV on the schematic of that day, and intn still carries 0.6 fF more wiring than intp, mostly where its S2 straps cross the sg and sd track.
-14. **Sizes that moved while drawing.** The DAC units went from L = 6 to L = 5, the switches of groups 3 and 4 widened, the cascodes grew with the group current, the tail became 27 units of W = 3 L = 1.5, and the window gained the dlyb inverter. Each change stopped the script or failed LVS. Row heights now follow the widest strip of each row, and cascodes are folded and packed.
+14. **Sizes that moved while drawing.** The DAC units went from L = 6 to L = 5, the switches of groups 3 and 4 widened, the cascodes grew with the group current, the tail became units of W = 3 L = 1.5 (27 of them for a while, 23 now), and the window gained the dlyb inverter. Each change stopped the script or failed LVS. Row heights now follow the widest strip of each row, and cascodes are folded and packed.
 15. **Window exits between the tail line and the MIM.** Once the window sat between the tail and the input pair, the tail's met3 line at x = 4.13 um and the right MIM's bottom plate from x = 5.56 um crossed its exits. ckp leaves at the left end, x = 3.145 um, below the MIM. cks leaves right of the tail line and goes only as far as the window's vdd rail. The winv topology needed a fifth li track.
 16. **A change of topology under the script.** The window went from five inverters to a shorter chain with winv and back again within the hour, and the planted fault's build failed on the circuit of the moment. The script held one plan per topology until the circuit settled on five inverters. The winv plan has been removed, and the script stops with an error when the window's devices match no plan.
 17. **tl line across the DAC rows.** With the tail below the unit array, the tl line at the switch column (x = 4.13 um) ran into the d3, tb3 and b3 lines and then into the c4 line of the unit array. It now takes the group 3 slot down to the cascode vss track and crosses there to x = 3.425 um, between the g2 and d3 lines.

@@ -268,6 +268,20 @@ def strip_width(fingers, l):
     return 2 * END + fingers * l + (fingers - 1) * GAP
 
 
+def fingers(layout, names, kind):
+    """The devices of a strip, one entry a finger, with their common finger
+    width and length."""
+    devices = [layout.take(name, kind) for name in names]
+    counts = defaultdict(int)
+    for device in devices:
+        counts[device.name] += 1
+    widths = {snap(device.w / counts[device.name]) for device in devices}
+    lengths = {device.l for device in devices}
+    if len(widths) != 1 or len(lengths) != 1:
+        raise ValueError(f"strip of {names} mixes finger widths {widths} or lengths {lengths}")
+    return devices, widths.pop(), lengths.pop()
+
+
 class Row:
     """Strips of one kind on a common diffusion edge. Gate bars lie on the near side of the frame origin
     (levels 0, 1 ... at 460 nm steps) and the met1 straps run away from it to the met2 tracks."""
@@ -297,14 +311,7 @@ class Row:
             count, w, l = dummy
             strip = Strip(self.kind, w, l, [self.rail] * (count + 1), [self.rail] * count, x)
         else:
-            devices = [self.layout.take(name, self.kind) for name in names]
-            counts = defaultdict(int)
-            for device in devices:
-                counts[device.name] += 1
-            widths = {snap(device.w / counts[device.name]) for device in devices}
-            lengths = {device.l for device in devices}
-            if len(widths) != 1 or len(lengths) != 1:
-                raise ValueError(f"strip of {names} mixes finger widths {widths} or lengths {lengths}")
+            devices, width, length = fingers(self.layout, names, self.kind)
             columns, gates = [start], []
             for device in devices:
                 drain, gate, source = device.nets[:3]
@@ -315,7 +322,7 @@ class Row:
                 else:
                     raise ValueError(f"{device.name} does not continue the strip {names} at {columns[-1]}")
                 gates.append(gate)
-            strip = Strip(self.kind, widths.pop(), lengths.pop(), columns, gates, x, devices)
+            strip = Strip(self.kind, width, length, columns, gates, x, devices)
         self.draw(strip, levels or {})
         self.strips.append(strip)
         return strip
@@ -789,14 +796,7 @@ class Stack:
     def pair(self, x, n_names, p_names, starts):
         strips = []
         for kind, names, start in (("n", n_names, starts[0]), ("p", p_names, starts[1])):
-            devices = [self.layout.take(name, kind) for name in names]
-            counts = defaultdict(int)
-            for device in devices:
-                counts[device.name] += 1
-            widths = {snap(device.w / counts[device.name]) for device in devices}
-            lengths = {device.l for device in devices}
-            if len(widths) != 1 or len(lengths) != 1:
-                raise ValueError(f"strip of {names} mixes finger widths or lengths")
+            devices, width, length = fingers(self.layout, names, kind)
             columns, gates = [start], []
             for device in devices:
                 drain, gate, source = device.nets[:3]
@@ -804,7 +804,7 @@ class Stack:
                     raise ValueError(f"{device.name} does not continue the strip at {columns[-1]}")
                 columns.append(source if columns[-1] == drain else drain)
                 gates.append(gate)
-            strips.append(Strip(kind, widths.pop(), lengths.pop(), columns, gates, x, devices))
+            strips.append(Strip(kind, width, length, columns, gates, x, devices))
         n, p = strips
         if n.gates != p.gates or n.l != p.l:
             raise ValueError(f"the n and p strips at {x} differ in their gates")

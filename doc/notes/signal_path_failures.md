@@ -65,3 +65,7 @@ While the DAC was rewritten, the win2 inverter was drawn at half its old width b
 ## 16. Faster window opening, DAC left behind
 
 The window NOR carries the tail switch and the twelve vdd-path gates of the DAC, so it opens the window 125 ps after ckg falls at ss_cold on the schematic, and about 100 ps later than that with the first extracted core. A second NOR for the DAC's vdd paths, with the tail's NOR on its own and a three-inverter chain to keep the window at 124 ps at tt, opened the window earlier. The DAC window, which comes from ckp through a NAND, then started a full gate after the tail, and the mean step fell to 1.72 mV at tt and 1.40 mV at ff_cold, a range of 21.7 mV (four-code search on the slice). The change was taken back. The DAC window and the tail window start one gate apart by their polarity, so their start can only be matched by sizing, which the single NOR does.
+
+## 17. Core bench trial that never resolved
+
+The first sign-off of the drawn core failed the core bench at ss_cold: one threshold-search trial lay so close to the threshold that the extracted StrongArm's outputs never parted by half the supply before the next evaluation, and the bench stopped with a measurement error. During the search a trial now takes the sign of outp - outn where the outputs come furthest apart, because that sign is all the bracket needs. The resolve time at 5 mV beyond the threshold is still timed strictly, and a cycle that does not resolve there still fails the bench. The core bench then gave 0.707 ns at ss_cold on the same layout (signoff sim, 2026-12-19).

@@ -1013,6 +1013,13 @@ def group_x(group, offset):
     return GROUP_X[group] + offset
 
 
+# Balance stubs (nm of met4 below the riser) on the lighter of each group's real
+# and twin node, so that g with sg and d with sd carry the same capacitance to
+# the nets that do not follow the integration nodes, within 0.02 fF. The lengths
+# come from extraction runs of this layout (layout note, section 5).
+BALANCE = {"xdac.dh": 11650, "xdac.g0": 2100, "xdac.g1": 1200,
+           "xdac.d2": 6000, "xdac.d3": 2650, "xdac.d4": 10300}
+
 CASCODE_FINGER = 1680   # widest cascode finger, larger cascodes are folded
 
 
@@ -1224,6 +1231,10 @@ def dac_switches(layout, y):
             cascodes.route(net, node_y[net], [group_x(group, offset)])
             s1.route(net, s1_at, only=[group_x(group, offset)])
             layout.riser(net, group_x(group, offset), [node_y[net], s1_at])
+            # balance stub: the riser goes on down over the cascode row and the unit array
+            if net in BALANCE:
+                x = group_x(group, offset)
+                layout.canvas.rect("met4", x - 170, node_y[net] - 170 - BALANCE[net], x + 170, node_y[net], net)
     tracks["cascode_gate"] = cascodes.gates("vdd", span=[right + TAP + 300])
 
     # channel between S1 and S2

@@ -994,10 +994,12 @@ def window(layout, x0, y, mirror=False):
 # side switches (S2) and on top the vdd paths and window switches (S1), whose
 # clock bars face the window. The cascode drains g and d rise to S1 on met4.
 # Groups right of the centre line are drawn mirrored. Each group keeps a free met3
-# slot at GROUP_SLOT for the lines that pass it.
+# slot at GROUP_SLOT for the lines that pass it. The half-step group stands
+# 4.2 um apart from group 0, whose real node it otherwise coupled by 0.95 fF more
+# than the twin.
 
 GROUPS       = ["h", "0", "1", "2", "3", "4"]
-GROUP_X      = {"h": -9930, "0": -6610, "1": -3290, "2": 240, "3": 3560, "4": 6880}
+GROUP_X      = {"h": -14130, "0": -6610, "1": -3290, "2": 240, "3": 3560, "4": 6880}
 MIRRORED     = {"2", "3", "4"}
 GROUP_WIDTH  = 3050
 GROUP_SLOT   = 1525
@@ -1015,10 +1017,12 @@ def group_x(group, offset):
 
 # Balance stubs (nm of met4 below the riser) on the lighter of each group's real
 # and twin node, so that g with sg and d with sd carry the same capacitance to
-# the nets that do not follow the integration nodes, within 0.02 fF. The lengths
-# come from extraction runs of this layout (layout note, section 5).
-BALANCE = {"xdac.dh": 11650, "xdac.g0": 2100, "xdac.g1": 1200,
-           "xdac.d2": 6000, "xdac.d3": 2650, "xdac.d4": 10300}
+# the nets that do not follow the integration nodes, within 0.02 fF. For groups
+# 0 to 4 the half-step unit's nodes count among those nets, since they rest on
+# their vdd paths while trimh is low. The lengths come from extraction runs of
+# this layout (layout note, section 5).
+BALANCE = {"xdac.d0": 7750, "xdac.g1": 1250, "xdac.d2": 6500, "xdac.d3": 2600, "xdac.d4": 10350,
+           "xdac.dh": 8900}
 
 CASCODE_FINGER = 1680   # widest cascode finger, larger cascodes are folded
 

@@ -143,10 +143,12 @@ retrim after wake-up, which is entered here as R12b.
      - serious
      - slicer.toml lists slicer_core with its layout, and every whole-slice
        bench simulates the core extracted in the same run.
-     - Open. The drawn core is signed off on its own (core.toml: drc, lvs,
-       pex, core_resolve), but its extraction misses slice rows that the
-       schematic meets, so the slice benches still simulate the schematic
-       core; listed as slicer_core_in_slice in signoff/pending
+     - slicer.toml lists slicer_core with its layout, so every whole-slice
+       bench but noise simulates the extraction of the same run; the core is
+       also signed off on its own (core.toml). On the extraction the slice
+       misses decision_time at the slow corners and active_power, both in
+       signoff/pending with three recorded attempts (signal-path failure
+       notes, section 18)
    * - R15
      - With pd low through the supply ramp, a bias stuck at leakage settles
        to its own final value near 10 us and meets 11 us.
@@ -195,9 +197,10 @@ retrim after wake-up, which is entered here as R12b.
      - The schematic comes down before the core is drawn, through a lighter
        window block, minimum DAC switches behind the cascodes and a smaller
        clock gate.
-     - decide bench (active_power) on the schematic core, power split in the
-       power note; the extracted core reads 0.590 mW and is listed with
-       slicer_core_in_slice
+     - decide bench (active_power) on the extracted core, power split of the
+       schematic in the power note; the extraction adds about 130 uW and the
+       row stays open in signoff/pending (signal-path failure notes,
+       section 18)
 
 Checks of the first cut
 =======================

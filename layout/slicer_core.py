@@ -995,8 +995,8 @@ def window(layout, x0, y, mirror=False):
 # clock bars face the window. The cascode drains g and d rise to S1 on met4.
 # Groups right of the centre line are drawn mirrored. Each group keeps a free met3
 # slot at GROUP_SLOT for the lines that pass it. The half-step group stands
-# 4.2 um apart from group 0, whose real node it otherwise coupled by 0.95 fF more
-# than the twin.
+# 4.47 um from group 0, whose real node it coupled by 1.30 fF more than the twin
+# at 270 nm.
 
 GROUPS       = ["h", "0", "1", "2", "3", "4"]
 GROUP_X      = {"h": -14130, "0": -6610, "1": -3290, "2": 240, "3": 3560, "4": 6880}

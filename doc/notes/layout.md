@@ -81,6 +81,35 @@ The coupling between the DAC clocks fell from 3.7 to 2.7 fF for winb and win2 an
 
 Most of what remains on the DAC clocks lies in S1 itself. Each of win, win2 and winb reaches twelve gates spread over the 20 um of the S1 row on one met2 track, and the winb fingers reach the far gate level past the win2 bars. Other level orders, a fifth level that keeps every clock track two levels from the next, and a vdd track on the empty level were tried. Each changed the sum of the three nets by less than 0.5 fF or raised it, because the coupling they remove reappears on the nearer supply or on the longer fingers. The integration nodes keep their S2 track across the same 20 um, about 4 fF each of coupling to the sg and sd nodes of the twelve S2 strips, and 1.9 fF each beside cs in the input pair.
 
+### Real and twin nodes of the DAC
+
+Every DAC group has a real node g (the cascode drain, with its current) and a twin node d (an off cascode), and the window switches and side switches repeat behind each as sg and sd. With the bit high, g and sg hang on intp and d and sd on intn, and the other way round with the bit low. Both follow the integration nodes down by about 0.45 V in the window, so any difference between the real and the twin side in capacitance to a net that does not follow them moves charge from one integration node to the other at every code change of that group. The table gives (g + sg) less (d + sd) in capacitance to such nets, from the extraction of each layout (`signoff extract`, then a sum over the extracted capacitors, 2026-12-19). The half-step group's nodes rest on their vdd paths while trimh is low, so for groups 0 to 4 they count among the quiet nets; the half-step group itself is given for trimh high.
+
+| Group | Second cut (fF) | Balanced (fF) | Present, compensated (fF) |
+|---|---|---|---|
+| 0 | +1.221 | +0.019 | -0.215 |
+| 1 | -0.053 | -0.002 | +0.135 |
+| 2 | +0.376 | -0.012 | +0.307 |
+| 3 | +0.181 | +0.004 | +0.686 |
+| 4 | +0.785 | +0.007 | +1.303 |
+| h (trimh high) | +0.981 | -0.003 | +0.015 |
+
+In the second cut the half-step group stood 270 nm from group 0, and g0 carried 1.30 fF more coupling to the half-step nodes than d0 did, so the LSB delivered about half its weight (trim bench at ss_hot, first balanced layout: 0 to 1 step 1.49 mV against 3.1 mV a unit in the other groups). The half-step group now stands 4.47 um from group 0, which leaves 0.23 fF of that difference, and a met4 stub below the riser of the lighter node brings each group within 0.02 fF (the Balanced column).
+
+The balanced layout then read a 15 to 16 step of 4.50 mV against a mean step of 3.05 mV at ss_hot (trim bench, 2026-12-19 11:47 UTC). Threshold searches at codes 0, 1, 15, 16 and 31 on copies of that extraction with groups of capacitors removed (scratch runs outside the project, the slice testbench of `uvea.bench`, ss_hot) located it:
+
+| Extraction | 15 to 16 step (mV) | Mean step (mV) |
+|---|---|---|
+| complete | 4.39 | 3.04 |
+| without any wiring | 2.90 | 2.92 |
+| without the wiring of g, d, sg and sd | 2.53 | 3.04 |
+| without the wiring of the DAC's nets | 2.53 | 2.94 |
+| without the wiring of intp and intn | 2.90 | 3.12 |
+| without the clocks' wiring | 4.17 | 2.79 |
+| without the c nodes' wiring | 5.81 | 3.09 |
+
+The excess is 1.35 mV at ss_hot, 1.53 mV at tt and 1.51 mV at ff_cold (same searches). The wiring of a group node is about 3.4 to 4.7 fF whatever the group's size, against device capacitance that grows with it, and the real node starts the window below the twin by the vdd path's drop (26 mV in group 0, 115 mV in group 4 at ss_hot, read from the slice's waveforms). The likely cause is that this wiring does not scale with the drop as the devices do, so the two no longer cancel as they do on the schematic and the large groups deliver more charge per unit; no run isolated that mechanism. The charge is taken back by leaving each group's real node heavier than its twin by the amounts of the Present column, found by threshold searches at ss_hot and ff_cold, since a heavier real node lowers a group's weight by about 1.1 mV per fF at ss_hot. The half-step group's offset on group 0 is 0.23 fF larger with trimh high than with it low, about 0.25 mV on the half step at code 15.
+
 ## 6. Checks run
 
 The table lists what was run on the present layout on 2026-12-19, each from a clean build of the script.
@@ -94,7 +123,7 @@ The table lists what was run on the present layout on 2026-12-19, each from a cl
 
 Each primitive (nfet and pfet strips with one strap per finger, gate contacts, taps, the MIM capacitor, via1 to via3) and each block (StrongArm, sampler, window, DAC) was first drawn as a test cell of its own and passed the same three checks with a configuration of its own before the core was assembled.
 
-The slice configuration simulates the core's schematic in every whole-slice bench. The decide bench was therefore run on the extracted core with a copy of that configuration whose core cell names the drawn layout, one corner a run. The table gives the schematic (run decide_tt6_sch), the first cut (runs decide_tt7, decide_ssc5 and d_ssh0) and the present layout (runs d_tt2, d_ssc2 and d_ssh2).
+The slice configuration now lists the drawn core, so every whole-slice bench but noise simulates its extraction. Before that change the decide bench was run on the extracted core with a copy of the configuration whose core cell named the drawn layout, one corner a run. The table gives the schematic (run decide_tt6_sch), the first cut (runs decide_tt7, decide_ssc5 and d_ssh0) and the second cut (runs d_tt2, d_ssc2 and d_ssh2); the third attempt and the present layout are in the second table and in the signal-path failure notes, section 18.
 
 | Figure | Schematic, tt | First cut, tt | First cut, ss_cold | First cut, ss_hot | Present, tt | Present, ss_cold | Present, ss_hot |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +132,17 @@ The slice configuration simulates the core's schematic in every whole-slice benc
 | power_mw (at most 0.5) | 0.448 | 0.590 | 0.502 | 0.545 | 0.583 | 0.498 | 0.538 |
 | threshold_mv at the chosen code | -1.26 (code 15) | -0.29 (code 15) | -0.64 (code 15) | -0.73 (code 15) | +1.72 (code 15) | +1.37 (code 15) | +1.19 (code 15) |
 
-The present layout misses the decision time at ss_cold by 41 ps and at ss_hot by 50 ps, and the active power at tt by 83 uW. Against the first cut it gained 39 ps at ss_cold, 10 ps at ss_hot and 4 ps at tt, and 7 uW at tt.
+The second cut missed the decision time at ss_cold by 41 ps and at ss_hot by 50 ps, and the active power at tt by 83 uW. Against the first cut it gained 39 ps at ss_cold, 10 ps at ss_hot and 4 ps at tt, and 7 uW at tt.
+
+The present layout, with the balance and compensation stubs of section 5 and rb at 163 kohm, gave the figures below in the decide bench on the slice configuration (`signoff sim signoff/slicer.toml decide`, one corner a run, 2026-12-19: tt and ss_hot at 12:24 UTC with rb at 160 kohm and the first compensation, ss_cold at 12:38 UTC on the present circuit). The sign-off run of the README gives every corner on the present circuit.
+
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| errors | 0 | 0 | 0 |
+| decision_time_ns (at most 0.8) | 0.644 | 0.840 | 0.851 |
+| power_mw (at most 0.5 at tt) | 0.580 | 0.495 | 0.535 |
+
+The drawn core therefore misses decision_time at both slow corners and active_power at tt after three attempts, and both rows stand in signoff/pending with these figures.
 
 To find which wiring costs the most, the prbs deck of the decide bench at ss_cold (run d_ssc2) was cut to 60 ns, which holds eight decision changes, and run with ngspice on the schematic core, on the extracted core, and on the extracted core with the capacitors of the named nets removed (runs sens, 2026-12-19). The table gives cks as the delay from the clk edge to its rise, the decision time as the worst of the eight changes, and the supply power over the run.
 
@@ -146,3 +185,6 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 18. **met3 area in stacked vias.** The met4 risers of g and d stack via3 on via2, and the met3 between them, 340 by 370 nm, was under the 0.24 um2 minimum (met3.6, 24 places in KLayout and 72 in Magic). That met3 is now 720 nm tall.
 19. **Deeper S1 gate levels.** winb on level 5 put its met1 gate pads on the g and d straps that cross the S1 gate levels, which the script's spacing guard refused. A row 460 nm taller with the clocks on levels 0, 2 and 4 cleared it but saved less than 0.5 fF over the three clocks, so the four levels were kept.
 20. **A vss track between the outputs.** A vss track between outn and outp in the StrongArm channel brought their coupling from 1.55 to 1.05 fF but raised the sums of outp and outn by 0.15 and 0.35 fF, because only part of their coupling lies between the two tracks. The channel was left as it was.
+21. **Real and twin DAC nodes unequal.** The first cut put up to 0.92 fF more on a group's real node than on its twin, and the trim bench at ss_hot on its extraction read steps of 0.63 to 11.2 mV. The second cut left the same differences, with steps of 1.33 to 4.78 mV and a half step of 0.03 mV at code 16 (trim bench at ss_hot, 2026-12-19 11:27 UTC, a copy of the slice configuration with the layout). Each group's lighter node now has a met4 balance stub below its riser (section 5).
+22. **Half-step nodes taken for moving nodes.** The first balance counted the half-step group's nodes with the nodes that follow the integration nodes. While trimh is low they rest on their vdd paths, and g0 carried 1.3 fF more coupling to them than d0, so the LSB gave 1.49 mV against about 3.1 mV a unit (trim bench at ss_hot, 11:37 UTC). The half-step group moved 4.2 um away from group 0 and the balance counts its nodes as quiet for groups 0 to 4.
+23. **Large groups heavy on the extraction.** With every group balanced, the 15 to 16 step read 4.50 mV against a mean of 3.05 mV at ss_hot, which threshold searches on stripped copies of the extraction traced to the wiring of the group nodes (section 5). The real nodes of groups 1 to 4 are left heavier than their twins by amounts found by threshold searches, and rb was lengthened from 141 to 163 kohm, since the extracted core's steps came out about 10% larger than the schematic's.

@@ -69,3 +69,25 @@ The window NOR carries the tail switch and the twelve vdd-path gates of the DAC,
 ## 17. Core bench trial that never resolved
 
 The first sign-off of the drawn core failed the core bench at ss_cold: one threshold-search trial lay so close to the threshold that the extracted StrongArm's outputs never parted by half the supply before the next evaluation, and the bench stopped with a measurement error. During the search a trial now takes the sign of outp - outn where the outputs come furthest apart, because that sign is all the bracket needs. The resolve time at 5 mV beyond the threshold is still timed strictly, and a cycle that does not resolve there still fails the bench. The core bench then gave 0.707 ns at ss_cold on the same layout (signoff sim, 2026-12-19).
+
+## 18. Decision time and power of the extracted core, third attempt
+
+The first two cuts of the drawn core missed decision_time at the slow corners (0.880 and 0.841 ns at ss_cold, 0.860 and 0.850 ns at ss_hot) and active_power at tt (0.590 and 0.583 mW), layout note, section 6. The third attempt changed the circuit around the fixed floorplan. Each variant was redrawn by the layout script, extracted, and run in a 54 ns deck of the slice testbench (24 decisions of a PRBS-like pattern at 5 mV beyond the threshold at code 15) at ss_hot, some also at ss_cold and tt; the decision time is the worst over the decision changes of that deck, which reads within 10 ps of the decide bench. These decks and the scripts that wrote them were run outside the project and are not committed. Figures marked with a star come from copies of the extraction with device widths or capacitors scaled in the netlist, not from a redrawn layout.
+
+| Variant | ss_hot (ps) | ss_cold (ps) | Power at ss_hot (mW) |
+|---|---|---|---|
+| balanced layout, no change | 858 | 844 | 0.544 |
+| cks inverter twice as wide | 870 | | 0.556 |
+| window NOR series pfets 2.5 to 4 um | 866 | | 0.572 |
+| NOR pfets 4 um, d1 and d2 twice as wide | 816 | | 0.573 |
+| the same and the latch clock stage at L = 0.2 um | 782 | 765 | 0.570 |
+| NOR pfets 3.2 um, d1 and d2 twice as wide, latch clock stage L = 0.25 um | 791 | 783 | 0.557 |
+| SR input inverters 0.65/1.3 um | 870 | | 0.540 |
+| SR output pfets 4.5 um | 859 | 848 | 0.550 |
+| StrongArm cross-coupled pair 1.5 times as wide (*) | 844 | | 0.551 |
+| StrongArm tail and input pair 1.5 times as wide (*) | 840 | | 0.560 |
+| outp and outn wiring halved (*) | 817 | | 0.537 |
+
+The StrongArm and SR latch variants gain 15 to 40 ps between them, not the 60 to 80 ps needed with margin. Only the window variants reach 0.8 ns, by starting the window earlier and firing the latch earlier against its end, and every such variant moved the trim steps out of their limits, because it changes how much of the DAC's charge, which starts one gate after the tail's, counts by the decision. The full trim bench on the 782 ps variant (a copy of the project with the change, 2026-12-19) read a range of 25.65 mV at ff_cold, under the specification's 30 mV, with a 15 to 16 step of 4.65 mV against a mean of 2.29 mV at ss_hot; threshold searches on the 791 ps variant read a mean step of 1.94 mV at ff_cold (a range of about 30.1 mV) and 2.73 mV at ss_hot, a 40% spread. A shorter delay chain alone (d1 and d2 twice as wide) read 834 ps and raised the mean step at ss_hot to 3.49 mV.
+
+Power did not come down in any variant. The extraction adds about 76 fF of wiring to the nets that switch every cycle (the window's clocks and chain, ckp, cks, the StrongArm's outputs, inner nodes and tail) and about 30 fF of integration-node wiring that swings by the window's drop. At C V^2 f alone that is about 120 and 12 uW, against the 131 uW by which the decide bench's power at tt rises from the schematic to the extraction (0.448 to 0.580 mW). The schematic itself spends 0.448 mW against the 0.42 mW of the architecture's split, 72 uW of it the DAC's static current, which the twins and vdd paths need at all times. The row stays open with three recorded attempts (layout note, section 6): meeting it needs a floorplan whose switching wiring is about a third of the present one, or a DAC with fewer clocked gates, and meeting decision_time needs the window retimed together with the DAC's window, with the trim steps checked at every corner after each change.

@@ -82,7 +82,7 @@ The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one g
 
 ![core layout](doc/plots/core_layout.png)
 
-The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS, and its extraction meets the core's own row (core_resolve) at every corner. It does not yet hold the slice's rows. With its extraction in the slice, the decide bench reads 0.583 mW and 0.643 ns at tt, and 0.841 and 0.850 ns at ss_cold and ss_hot, against 0.5 mW and 0.8 ns (design runs of 2026-12-19 on a copy of the slice configuration with the layout). The first cut's real and twin DAC nodes also differ by up to 0.92 fF, which made the trim steps on the extracted core range from 0.63 to 11.2 mV at ss_hot. The slice's configuration therefore still simulates the core's schematics, and `signoff/pending` lists the drawn core in the slice as open (slicer_core_in_slice).
+The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS, and its extraction meets the core's own row (core_resolve) at every corner. `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. Each DAC group's real and twin nodes carry met4 balance stubs, and the larger groups' real nodes are left slightly heavier to take back the extra charge of their node wiring (layout note, section 5). On the extraction the slice holds every trim row, but misses decision_time at the slow corners and active_power at tt, which stand in `signoff/pending` with three recorded attempts (layout note, section 6, and signal-path failure notes, section 18).
 
 ## 4. Getting started
 

@@ -26,7 +26,7 @@ The rows follow from the bottom up as the table lists. The core is 38.4 um wide 
 
 The DAC switch stack is laid out from S1 upwards and then turned over, so that the S1 clock tracks lie directly below the window. win, winb and win2 drop 4 to 5 um to them, against about 24 um past the tail, the bit buffers and S2 in the first cut. The window order is `ckp | cksb | cks | d1 d2 d3 d4 dly | win NOR | dlyb | winb NAND | win2`.
 
-Groups are ordered h, 0, 1, 2, 3, 4 from left to right, and the groups right of the centre line are drawn mirrored. Each group keeps one free met3 slot 1.525 um from its edge, through which the intp and intn lines reach S2 (groups 1 and 2) and tl passes the DAC rows (group 3).
+Groups are ordered h, 0, 1, 2, 3, 4 from left to right, with the half-step group 4.47 um left of group 0 (section 5), and the groups right of the centre line are drawn mirrored. Each group keeps one free met3 slot 1.525 um from its edge, through which the intp and intn lines reach S2 (groups 1 and 2) and tl passes the DAC rows (group 3).
 
 ## 3. Grid
 

@@ -61,10 +61,10 @@ Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 
 Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp4d    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 163 kohm, same width as r0 so that the ratio holds at every corner; its
+* 143 kohm, same width as r0 so that the ratio holds at every corner; its
 * length sets Iu, for a trim step under 3 mV at ss_hot and a range over 30 mV
 * at ff_cold on the extracted core
-Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=347
+Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=305
 
 * gate-source clamp and its copy, 0.34 to 3.1 uA over the corners, W/L 4
 * at 16 um2 for a threshold sigma of 0.9 mV

@@ -16,12 +16,14 @@
 xckpn  ckp   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckpp  ckp   ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay chain, five inverters, about 0.17 ns to dly at tt, so the window
-* reaches full swing between its edges, d3 and d4 wider for the taps
-xd1n   d1    ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1p   d1    ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd2n   d2    d1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2p   d2    d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* delay chain, five inverters, so the window reaches full swing between its
+* edges, d3 and d4 wider for the taps. d1 and d2 at L=0.2 lengthen the window
+* by about 70 ps on the extracted core, whose integration nodes carry about
+* 15 fF of wiring each, for an integration gain near 4 at tt
+xd1n   d1    ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1p   d1    ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd2n   d2    d1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2p   d2    d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd3n   d3    d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xd3p   d3    d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88

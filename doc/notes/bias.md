@@ -30,7 +30,7 @@ The devices and the reason for each size are listed below. Currents are at tt.
 | r0 | res_high_po w=0.69 l=60.7 | 29.2 kohm | sets I0 and with it Itail |
 | mp1, mp2, mp3, mp4, mp5 | 2, 2, 4, 4, 5 units of pfet W=1 L=2 | I0/2 per unit, VSG 1.23 V | identical units keep the ratios exact, L=2 for matching |
 | mn3 | one tail unit, nfet W=3 L=1.5 | 5.2 uA | same device as the 23 loads, 1.7 mV of threshold sigma |
-| rb | res_high_po w=0.69 l=347 | 163 kohm | same width as r0, sets Iu |
+| rb | res_high_po w=0.69 l=305 | 143 kohm | same width as r0, sets Iu |
 | mn4, mn5 | nfet W=8 L=2 | 1.42 uA (0.34 to 3.1 uA over the corners) | clamp on `vgs` and its copy, W/L 4 at 16 um2 |
 | mn6a to mn6d | four DAC units, nfet W=0.42 L=5 | 5.0 uA | ratio 32 to 4 against the DAC |
 | mnj, mnx | nfet W=1.4 L=0.5 | off | kick of about 160 uA (section 6) |
@@ -40,7 +40,7 @@ The devices and the reason for each size are listed below. Currents are at tt.
 
 The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=1 L=2, which halves their current mismatch against L=1 at twice the gate area. Longer units, and larger multiplier devices, slow the release (section 6 and the bias failures note).
 
-rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed. rb was then shortened again, from l=322 to l=300 (141 kohm), which raises Iu by about 7%, because the trim range of the slice at ff_cold was 29.6 mV on transistors (DAC note, section 3). With the drawn core in the slice the extraction's trim steps came out about 10% larger than the schematic's, and rb went to l=347 (163 kohm), which lowered the mean step at ss_hot by about 9% in threshold searches on the extraction (DAC note, section 5). The other figures of this note were taken at l=322 or l=300; the sign-off run of the README gives the bias rows at l=347.
+rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed. rb was then shortened again, from l=322 to l=300 (141 kohm), which raises Iu by about 7%, because the trim range of the slice at ff_cold was 29.6 mV on transistors (DAC note, section 3). With the drawn core in the slice, rb went first to l=347 (163 kohm), because the extraction's trim steps came out about 10% larger than the schematic's, and then to l=305 (143 kohm), when a longer window lowered the steps again (DAC note, section 5, and signal-path failure notes, section 19). The other figures of this note were taken at l=322 or l=300; the sign-off run of the README gives the bias rows at l=305.
 
 ## 4. Operating point
 

@@ -87,12 +87,12 @@ Every DAC group has a real node g (the cascode drain, with its current) and a tw
 
 | Group | Second cut (fF) | Balanced (fF) | Present, compensated (fF) |
 |---|---|---|---|
-| 0 | +1.221 | +0.019 | -0.215 |
+| 0 | +1.221 | +0.019 | -0.212 |
 | 1 | -0.053 | -0.002 | +0.135 |
 | 2 | +0.376 | -0.012 | +0.307 |
-| 3 | +0.181 | +0.004 | +0.686 |
-| 4 | +0.785 | +0.007 | +1.303 |
-| h (trimh high) | +0.981 | -0.003 | +0.015 |
+| 3 | +0.181 | +0.004 | +0.422 |
+| 4 | +0.785 | +0.007 | +1.025 |
+| h (trimh high) | +0.981 | -0.003 | -0.756 |
 
 In the second cut the half-step group stood 270 nm from group 0, and g0 carried 1.30 fF more coupling to the half-step nodes than d0 did, so the LSB delivered about half its weight (trim bench at ss_hot, first balanced layout: 0 to 1 step 1.49 mV against 3.1 mV a unit in the other groups). The half-step group now stands 4.47 um from group 0, which leaves 0.23 fF of that difference, and a met4 stub below the riser of the lighter node brings each group within 0.02 fF (the Balanced column).
 
@@ -108,7 +108,7 @@ The balanced layout then read a 15 to 16 step of 4.50 mV against a mean step of 
 | without the clocks' wiring | 4.17 | 2.79 |
 | without the c nodes' wiring | 5.81 | 3.09 |
 
-The excess is 1.35 mV at ss_hot, 1.53 mV at tt and 1.51 mV at ff_cold (same searches). The wiring of a group node is about 3.4 to 4.7 fF whatever the group's size, against device capacitance that grows with it, and the real node starts the window below the twin by the vdd path's drop (26 mV in group 0, 115 mV in group 4 at ss_hot, read from the slice's waveforms). The likely cause is that this wiring does not scale with the drop as the devices do, so the two no longer cancel as they do on the schematic and the large groups deliver more charge per unit; no run isolated that mechanism. The charge is taken back by leaving each group's real node heavier than its twin by the amounts of the Present column, found by threshold searches at ss_hot and ff_cold, since a heavier real node lowers a group's weight by about 1.1 mV per fF at ss_hot. The half-step group's offset on group 0 is 0.23 fF larger with trimh high than with it low, about 0.25 mV on the half step at code 15.
+The excess is 1.35 mV at ss_hot, 1.53 mV at tt and 1.51 mV at ff_cold (same searches). The wiring of a group node is about 3.4 to 4.7 fF whatever the group's size, against device capacitance that grows with it, and the real node starts the window below the twin by the vdd path's drop (26 mV in group 0, 115 mV in group 4 at ss_hot, read from the slice's waveforms). The likely cause is that this wiring does not scale with the drop as the devices do, so the two no longer cancel as they do on the schematic and the large groups deliver more charge per unit; no run isolated that mechanism. The charge is taken back by leaving each group's real node heavier than its twin by the amounts of the Present column, found by threshold searches and trim benches at ss_hot, tt and ff_cold, since a heavier real node lowers a group's weight by about 1.1 mV per fF at ss_hot. The amounts depend on the window's timing and were set again after the window was lengthened (signal-path failure notes, section 19). The half-step group's twin is left 0.76 fF heavier, which raised the half step from about a third of the mean step to 0.38 to 0.48 of it in the trim bench at tt, ss_hot and ff_cold (a copy of the project before the window change, 2026-12-19 12:59 UTC). The half-step group's offset on group 0 is 0.23 fF larger with trimh high than with it low, about 0.25 mV on the half step at code 15.
 
 ## 6. Checks run
 

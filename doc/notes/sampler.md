@@ -31,3 +31,7 @@ The threshold spread of each device kind in the offset path was read from the ki
 | precharge | pfet W=1 L=0.15 | 14.30 mV | small, both nodes are precharged to vdd |
 
 The input pair and the StrongArm inputs alone give sqrt(5.6^2 + 2.4^2) = 6.1 mV. The cross-coupled devices add a share that depends on when they take over from the inputs, which this split does not resolve, so the 30-seed total of the mismatch bench is the figure of record.
+
+## 4. On the drawn core
+
+The figures above are from the schematic core before d1 and d2 of the delay chain went to L = 0.2 um. On the extraction each integration node carries about 15 fF of wiring (layout note, section 5), and with the shorter chain the gain at the latch clock was about 3.0 at tt and the offset sigma over 30 samples 8.50 mV. The longer chain raised the gain at tt by 29% on the extraction (signal-path failure notes, section 19). The noise bench still reads the schematic core and labels its figure a schematic estimate; it does not measure the extracted core's gain.

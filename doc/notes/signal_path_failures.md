@@ -91,3 +91,7 @@ The first two cuts of the drawn core missed decision_time at the slow corners (0
 The StrongArm and SR latch variants gain 15 to 40 ps between them, not the 60 to 80 ps needed with margin. Only the window variants reach 0.8 ns, by starting the window earlier and firing the latch earlier against its end, and every such variant moved the trim steps out of their limits, because it changes how much of the DAC's charge, which starts one gate after the tail's, counts by the decision. The full trim bench on the 782 ps variant (a copy of the project with the change, 2026-12-19) read a range of 25.65 mV at ff_cold, under the specification's 30 mV, with a 15 to 16 step of 4.65 mV against a mean of 2.29 mV at ss_hot; threshold searches on the 791 ps variant read a mean step of 1.94 mV at ff_cold (a range of about 30.1 mV) and 2.73 mV at ss_hot, a 40% spread. A shorter delay chain alone (d1 and d2 twice as wide) read 834 ps and raised the mean step at ss_hot to 3.49 mV.
 
 Power did not come down in any variant. The extraction adds about 76 fF of wiring to the nets that switch every cycle (the window's clocks and chain, ckp, cks, the StrongArm's outputs, inner nodes and tail) and about 30 fF of integration-node wiring that swings by the window's drop. At C V^2 f alone that is about 120 and 12 uW, against the 131 uW by which the decide bench's power at tt rises from the schematic to the extraction (0.448 to 0.580 mW). The schematic itself spends 0.448 mW against the 0.42 mW of the architecture's split, 72 uW of it the DAC's static current, which the twins and vdd paths need at all times. The row stays open with three recorded attempts (layout note, section 6): meeting it needs a floorplan whose switching wiring is about a third of the present one, or a DAC with fewer clocked gates, and meeting decision_time needs the window retimed together with the DAC's window, with the trim steps checked at every corner after each change.
+
+## 19. Offset sigma on the extracted core
+
+With the drawn core in the slice the mismatch bench over 30 samples at tt read an offset sigma of 8.50 mV against the specification's 8 mV (2026-12-19 12:38 UTC, rb at 163 kohm), against 5.72 mV on the schematic. The integration nodes carry about 15 fF of wiring each, so the gain at the latch clock fell to about 3.0 at tt (15.2 mV at the latch's inputs for 5 mV at the slice's, scratch deck of section 18), against 4.4 on the schematic, and the StrongArm's own offset counts for more at the input. Taking the pair's 5.6 mV as it is, the StrongArm's share must fall by about a fifth. Starting the window earlier (window NOR pfets at 3.2 or 4 um) raised the gain but cut the mean trim step by 15 to 28% and left it 35 to 36% apart between ss_hot and ff_cold (threshold searches on the extraction). Lengthening the window at both ends, with d1 and d2 of the delay chain at L = 0.2 um, raised the gain by 29% at tt (19.6 mV for 5 mV) and kept that spread near 30%, at 41 ps more decision time at ss_hot and about 14 uW. rb went to 143 kohm to bring the range back over 30 mV at ff_cold, and the compensation stubs were set again (layout note, section 5). The mismatch bench then read 7.00 mV, with the largest residual at 1.590 mV on sample 16, whose 15 to 16 step of 3.18 mV lies across zero, against 1.5 mV. Group 4's real node was made 0.2 fF heavier to lower the 15 to 16 step by about 0.2 mV at every corner.

@@ -1020,14 +1020,14 @@ def group_x(group, offset):
 # capacitance to the nets that do not follow the integration nodes. For groups
 # 0 to 4 the half-step nodes count among those nets, since they rest on their
 # vdd paths while trimh is low. The real node is left heavier than its twin by
-# -0.21, 0.14, 0.31, 0.42 and 1.03 fF in groups 0 to 4,
+# -0.21, 0.14, 0.31, 0.46 and 0.91 fF in groups 0 to 4,
 # which takes back the extra charge that each group's node wiring delivers
 # through the window on the extracted core (1.3 to 1.5 mV at the 15 to 16
 # step without it). The half-step twin is left 0.76 fF heavier for the same
 # reason, which brings the half step near half a step. The lengths come from
 # extraction runs and threshold searches of this layout (layout note,
 # section 5).
-BALANCE = {"xdac.d0": 9800, "xdac.g1": 2950, "xdac.d2": 2200, "xdac.g3": 4000, "xdac.g4": 3800,
+BALANCE = {"xdac.d0": 9800, "xdac.g1": 2950, "xdac.d2": 2200, "xdac.g3": 4000, "xdac.g4": 2000,
            "xdac.dh": 17000}
 
 CASCODE_FINGER = 1680   # widest cascode finger, larger cascodes are folded

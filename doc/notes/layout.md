@@ -90,8 +90,8 @@ Every DAC group has a real node g (the cascode drain, with its current) and a tw
 | 0 | +1.221 | +0.019 | -0.212 |
 | 1 | -0.053 | -0.002 | +0.135 |
 | 2 | +0.376 | -0.012 | +0.307 |
-| 3 | +0.181 | +0.004 | +0.422 |
-| 4 | +0.785 | +0.007 | +1.025 |
+| 3 | +0.181 | +0.004 | +0.462 |
+| 4 | +0.785 | +0.007 | +0.905 |
 | h (trimh high) | +0.981 | -0.003 | -0.756 |
 
 In the second cut the half-step group stood 270 nm from group 0, and g0 carried 1.30 fF more coupling to the half-step nodes than d0 did, so the LSB delivered about half its weight (trim bench at ss_hot, first balanced layout: 0 to 1 step 1.49 mV against 3.1 mV a unit in the other groups). The half-step group now stands 4.47 um from group 0, which leaves 0.23 fF of that difference, and a met4 stub below the riser of the lighter node brings each group within 0.02 fF (the Balanced column).

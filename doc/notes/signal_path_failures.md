@@ -90,7 +90,7 @@ The first two cuts of the drawn core missed decision_time at the slow corners (0
 
 The StrongArm and SR latch variants gain 15 to 40 ps between them, not the 60 to 80 ps needed with margin. Only the window variants reach 0.8 ns, by starting the window earlier and firing the latch earlier against its end, and every such variant moved the trim steps out of their limits, because it changes how much of the DAC's charge, which starts one gate after the tail's, counts by the decision. The full trim bench on the 782 ps variant (a copy of the project with the change, 2026-12-19) read a range of 25.65 mV at ff_cold, under the specification's 30 mV, with a 15 to 16 step of 4.65 mV against a mean of 2.29 mV at ss_hot; threshold searches on the 791 ps variant read a mean step of 1.94 mV at ff_cold (a range of about 30.1 mV) and 2.73 mV at ss_hot, a 40% spread. A shorter delay chain alone (d1 and d2 twice as wide) read 834 ps and raised the mean step at ss_hot to 3.49 mV.
 
-Power did not come down in any variant. The extraction adds about 76 fF of wiring to the nets that switch every cycle (the window's clocks and chain, ckp, cks, the StrongArm's outputs, inner nodes and tail) and about 30 fF of integration-node wiring that swings by the window's drop. At C V^2 f alone that is about 120 and 12 uW, against the 131 uW by which the decide bench's power at tt rises from the schematic to the extraction (0.448 to 0.580 mW). The schematic itself spends 0.448 mW against the 0.42 mW of the architecture's split, 72 uW of it the DAC's static current, which the twins and vdd paths need at all times. The row stays open with three recorded attempts (layout note, section 6): meeting it needs a floorplan whose switching wiring is about a third of the present one, or a DAC with fewer clocked gates, and meeting decision_time needs the window retimed together with the DAC's window, with the trim steps checked at every corner after each change.
+Power did not come down in any variant. The extraction adds about 76 fF of wiring to the nets that switch every cycle (the window's clocks and chain, ckp, cks, the StrongArm's outputs, inner nodes and tail) and about 30 fF of integration-node wiring that swings by the window's drop. At C V^2 f alone that is about 120 and 12 uW, against the 131 uW by which the decide bench's power at tt rises from the schematic to the extraction (0.448 to 0.580 mW, before the window was lengthened in section 19, after which it reads 0.599 mW). The schematic itself spends 0.448 mW against the 0.42 mW of the architecture's split, 72 uW of it the DAC's static current, which the twins and vdd paths need at all times. The row stays open with three recorded attempts (layout note, section 6): meeting it needs a floorplan whose switching wiring is about a third of the present one, or a DAC with fewer clocked gates, and meeting decision_time needs the window retimed together with the DAC's window, with the trim steps checked at every corner after each change.
 
 ## 19. Offset sigma on the extracted core
 

@@ -44,14 +44,4 @@ The mismatch bench over 30 samples at tt on the schematic (`signoff sim ... mism
 
 The first drawn core did not hold the trim rows. With its extraction in the slice (a copy of the slice configuration with the layout, 2026-12-19 09:22 UTC), the trim bench at ss_hot gave steps of 0.63 to 11.23 mV with a 15 to 16 step of 8.56 mV, and at ff_cold steps of -0.25 to 11.81 mV, not monotonic, because that layout put up to 0.92 fF more on a group's real node than on its twin. Every group node follows its integration node down by about 0.45 V in the window, so such a difference moves charge from one integration node to the other at every code change of the group.
 
-The present layout balances each group's real and twin nodes with met4 stubs, keeps the half-step group away from the LSB group, and leaves the real nodes of the larger groups slightly heavier to take back the extra charge that their node wiring delivers on the extraction (layout note, section 5, and its design failures 21 to 23). The extraction's steps came out about 10% larger than the schematic's, so rb went from 141 to 163 kohm. The trim bench on the extracted core then gave the figures below (`signoff sim signoff/slicer.toml trim`, one corner a run, 2026-12-19: tt, ss_cold and ff_hot from 12:38 UTC in the project; ss_hot and ff_cold from 12:31 UTC in a copy of the project with the same circuit and layout).
-
-| Corner | Range down, up (mV) | Steps (mV) | Mean step (mV) | 15 to 16 step (mV) | Half step at 15, 16 (mV) |
-|---|---|---|---|---|---|
-| tt | 36.54, 36.87 | 2.25 to 2.73 | 2.37 | 2.73 | 0.79, 0.79 |
-| ss_cold | 38.76, 39.39 | 2.29 to 2.86 | 2.52 | 2.86 | 1.01, 0.86 |
-| ss_hot | 41.00, 41.43 | 2.45 to 2.84 | 2.66 | 2.76 | 1.11, 0.88 |
-| ff_cold | 32.02, 32.31 | 1.88 to 2.41 | 2.08 | 2.41 | 0.71, 0.56 |
-| ff_hot | 35.28, 35.36 | 2.02 to 2.63 | 2.28 | 2.25 | 0.71, 0.63 |
-
-Every step lies between the specification's 0.5 and 3 mV and the threshold rises with every code at each corner. The 15 to 16 step lies within 16% of the mean step, inside the 20% of the held-out check. The mean step spreads from 2.08 to 2.66 mV, 25% of its mean, still against the 12% of the Slicer architecture, section 5.2 (slicer_step_spread in signoff/pending). The half step u is 0.27 to 0.42 of the mean step, under the half that the calibration's final trial expects (0.47 to 0.50 on the schematic); the one-unit groups read light on the extraction, as group 0 did before its compensation.
+The present layout balances each group's real and twin nodes with met4 stubs, keeps the half-step group away from the LSB group, and leaves the real nodes of the larger groups slightly heavier to take back the extra charge that their node wiring delivers on the extraction (layout note, section 5, and its design failures 21 to 23). The window was lengthened for the offset sigma (signal-path failure notes, section 19) and rb set to 143 kohm for the range at ff_cold. The sign-off run of the README gives the trim figures at every corner. Two limits pull against each other on the extraction: a lighter group 4 raises the 15 to 16 step at ss_cold, where it reads 0.79 of the mean step, but puts the trimmed residual of one sample over 1.5 mV at tt (signoff/pending, slicer_step_mid). The mean step spreads about 30% over the corners, still against the 12% of the Slicer architecture, section 5.2 (slicer_step_spread).

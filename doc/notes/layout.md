@@ -134,15 +134,14 @@ The slice configuration now lists the drawn core, so every whole-slice bench but
 
 The second cut missed the decision time at ss_cold by 41 ps and at ss_hot by 50 ps, and the active power at tt by 83 uW. Against the first cut it gained 39 ps at ss_cold, 10 ps at ss_hot and 4 ps at tt, and 7 uW at tt.
 
-The present layout, with the balance and compensation stubs of section 5 and rb at 163 kohm, gave the figures below in the decide bench on the slice configuration (`signoff sim signoff/slicer.toml decide`, one corner a run, 2026-12-19: tt and ss_hot at 12:24 UTC with rb at 160 kohm and the first compensation, ss_cold at 12:38 UTC on the present circuit). The sign-off run of the README gives every corner on the present circuit.
+With the balance and compensation stubs of section 5 and before the window was lengthened, the decide bench on the slice configuration (`signoff sim signoff/slicer.toml decide`, one corner a run, 2026-12-19, tt and ss_hot at 12:24 UTC, ss_cold at 12:38 UTC) read the first row of the table below. The second row is the present circuit, with d1 and d2 at L = 0.2 um for the offset sigma (signal-path failure notes, section 19), from the same bench at 13:43 UTC; the sign-off run of the README gives every corner.
 
-| Figure | tt | ss_cold | ss_hot |
+| Layout and circuit | tt: decision_time_ns, power_mw | ss_cold: decision_time_ns, power_mw | ss_hot: decision_time_ns, power_mw |
 |---|---|---|---|
-| errors | 0 | 0 | 0 |
-| decision_time_ns (at most 0.8) | 0.644 | 0.840 | 0.851 |
-| power_mw (at most 0.5 at tt) | 0.580 | 0.495 | 0.535 |
+| stubs, short window | 0.644, 0.580 | 0.840, 0.495 | 0.851, 0.535 |
+| stubs, long window (present) | 0.673, 0.599 | 0.869, 0.513 | 0.892, 0.551 |
 
-The drawn core therefore misses decision_time at both slow corners and active_power at tt after three attempts, and both rows stand in signoff/pending with these figures.
+Every run had 0 errors. The drawn core therefore misses decision_time at both slow corners and active_power at tt after three attempts, and both rows stand in signoff/pending with these figures.
 
 To find which wiring costs the most, the prbs deck of the decide bench at ss_cold (run d_ssc2) was cut to 60 ns, which holds eight decision changes, and run with ngspice on the schematic core, on the extracted core, and on the extracted core with the capacitors of the named nets removed (runs sens, 2026-12-19). The table gives cks as the delay from the clk edge to its rise, the decision time as the worst of the eight changes, and the supply power over the run.
 

@@ -47,34 +47,34 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 10:14 UTC, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says whether the figure comes from the schematic or from the extracted layout. The slice's rows are figures of the schematic slice, with junction areas and the wire estimates of the blocks outside the core, because the drawn core does not yet hold them (section 3). The error model and the calibration controller are not built yet.
+The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 14:18 UTC, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block. The error model and the calibration controller are not built yet.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
-| function_typical | decide | 0 errors | 0 of 127 | tt | schematic |
-| function_corners | decide | 0 errors | 0 of 127 at each corner | all five | schematic |
-| decision_time | decide | 0.8 ns or less | 0.610 ns (tt 0.459) | ss_hot | schematic |
-| offset_sigma | mismatch | 8 mV or less | 5.72 mV over 30 samples | tt | schematic |
-| trim_range_down | trim | 30 mV or more | 30.77 mV | ff_cold | schematic |
-| trim_range_up | trim | 30 mV or more | 30.84 mV | ff_cold | schematic |
-| trim_monotonic | trim | 1 | 1 | all five | schematic |
-| trim_step_min | trim | 0.5 mV or more | 1.89 mV | ff_cold | schematic |
-| trim_step_max | trim | 3 mV or less | 2.91 mV | ss_hot | schematic |
-| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.448 mV on sample 24 | tt | schematic |
-| wake_time | wake | 100 ns or less | 77.97 ns | ss_hot | schematic |
-| pd_outputs_low | wake | 0.1 V or less | 4.1 mV | ff_hot | schematic |
-| pd_current | pdcurrent | 2 uA or less | 1.63 uA | ff_hot | schematic |
-| active_power | decide | 0.5 mW or less | 0.448 mW | tt | schematic |
-| bias_startup | startup | 11000 ns or less | 8477 ns | ss_cold | schematic |
-| bias_loop_gain | loop | 0.8 or less | 0.362 | ss_cold | schematic |
-| core_resolve (core) | core | 0.8 ns or less | 0.710 ns (tt 0.537) | ss_hot | extracted |
+| function_typical | decide | 0 errors | 0 of 127 | tt | extracted core |
+| function_corners | decide | 0 errors | 0 of 127 at each corner | all five | extracted core |
+| decision_time | decide | 0.8 ns or less | 0.891 ns, NOT met (ss_cold 0.869, tt 0.673) | ss_hot | extracted core |
+| offset_sigma | mismatch | 8 mV or less | 7.00 mV over 30 samples | tt | extracted core |
+| trim_range_down | trim | 30 mV or more | 30.84 mV | ff_cold | extracted core |
+| trim_range_up | trim | 30 mV or more | 31.18 mV | ff_cold | extracted core |
+| trim_monotonic | trim | 1 | 1 | all five | extracted core |
+| trim_step_min | trim | 0.5 mV or more | 1.72 mV | ff_cold | extracted core |
+| trim_step_max | trim | 3 mV or less | 2.82 mV | ss_hot | extracted core |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.336 mV on sample 16 | tt | extracted core |
+| wake_time | wake | 100 ns or less | 87.97 ns | ss_hot | extracted core |
+| pd_outputs_low | wake | 0.1 V or less | 4.0 mV | ff_hot | extracted core |
+| pd_current | pdcurrent | 2 uA or less | 1.58 uA | ff_hot | extracted core |
+| active_power | decide | 0.5 mW or less | 0.599 mW, NOT met | tt | extracted core |
+| bias_startup | startup | 11000 ns or less | 8477 ns | ss_cold | schematic (bias alone) |
+| bias_loop_gain | loop | 0.8 or less | 0.362 | ss_cold | schematic (bias alone) |
+| core_resolve (core) | core | 0.8 ns or less | 0.746 ns (tt 0.563) | ss_hot | extracted core |
 | model_threshold | trim | 0.5 mV or less | not built | | model |
-| input_noise (stretch) | noise | 0.8 mV rms or less | 0.716 mV rms, a schematic estimate from .noise | ff_hot | schematic |
+| input_noise (stretch) | noise | 0.8 mV rms or less | 0.648 mV rms, a schematic estimate from .noise | ff_hot | schematic |
 | sensitivity (stretch) | trim | 20 mVppd or less | not built | | model |
 | logic_bench, logic_reset | logic | 0 | not built | | |
 | flow_routing, flow setup and hold slacks | flow | 0 violations, slack 0 or more | not built | | |
 
-The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, and the mismatch bench the larger step beside each sample's best code. The rows that are not met or not built, the parts still to come (the calibration controller, the error model, the drawn core in the slice and their planted faults) and two design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, and `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core.
+decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). The rows that are not met or not built, the parts still to come (the calibration controller, the error model and their planted faults) and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, and `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core.
 
 ## 3. Layout
 
@@ -105,19 +105,19 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 5. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice cost 2.17 s of CPU at tt (decide, 390 s for 180 cycles). The table gives each bench's cycle count in that run and its cost at that rate. The drawn core's bench simulates the core and bias alone, so its cost is its own.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 0.97 to 1.42 s of CPU (decide, 175 to 255 s for 180 cycles; 1.23 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at the tt rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 180 | 339 to 429 s (measured) |
-| trim | 5 corners | 226 to 235 | about 490 to 510 s |
-| mismatch | tt, 30 samples | 60 to 108, 2329 in all | about 5050 s in all |
-| wake | 5 corners | 256 | about 555 s |
-| core (drawn core) | 5 corners | 85 to 100 | 209 to 256 s (measured) |
+| decide | 5 corners | 180 | 175 to 255 s (measured) |
+| trim | 5 corners | 226 to 252 | about 280 to 310 s |
+| mismatch | tt, 30 samples | 2492 in all | about 3070 s in all |
+| wake | 5 corners | 256 | about 315 s |
+| core (drawn core) | 5 corners | 85 | 77 to 89 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | faults | startup deck at 5 corners, LVS of the core | bias alone, layout | not derived |
 
-At that rate the whole run comes to about 230 CPU-minutes, and CI took 1922 s on 8 cores, a little over the 30 minutes aimed at. On 2 cores, where two runs share the machine, a cycle should cost less than under the 8-way load of this run, so the run should take 80 to 120 minutes, at the edge of the 120 minutes allowed. The 2-core figure is derived from the CPU time, not measured, and the mismatch bench is the first place to save time.
+At that rate the whole run comes to about 130 CPU-minutes, and CI took 1467 s on 8 cores. On 2 cores the run should take about 65 to 75 minutes, inside the 120 minutes allowed; that figure is derived from the CPU time, not measured.
 
 ## 6. Repository
 

@@ -45,3 +45,15 @@ The mismatch bench over 30 samples at tt on the schematic (`signoff sim ... mism
 The first drawn core did not hold the trim rows. With its extraction in the slice (a copy of the slice configuration with the layout, 2026-12-19 09:22 UTC), the trim bench at ss_hot gave steps of 0.63 to 11.23 mV with a 15 to 16 step of 8.56 mV, and at ff_cold steps of -0.25 to 11.81 mV, not monotonic, because that layout put up to 0.92 fF more on a group's real node than on its twin. Every group node follows its integration node down by about 0.45 V in the window, so such a difference moves charge from one integration node to the other at every code change of the group.
 
 The present layout balances each group's real and twin nodes with met4 stubs, keeps the half-step group away from the LSB group, and leaves the real nodes of the larger groups slightly heavier to take back the extra charge that their node wiring delivers on the extraction (layout note, section 5, and its design failures 21 to 23). The window was lengthened for the offset sigma (signal-path failure notes, section 19) and rb set to 143 kohm for the range at ff_cold. The sign-off run of the README gives the trim figures at every corner. Two limits pull against each other on the extraction: a lighter group 4 raises the 15 to 16 step at ss_cold, where it reads 0.79 of the mean step, but puts the trimmed residual of one sample over 1.5 mV at tt (signoff/pending, slicer_step_mid). The mean step spreads about 30% over the corners, still against the 12% of the Slicer architecture, section 5.2 (slicer_step_spread).
+
+The sign-off run of the README (2026-12-19, started 14:18 UTC) gave these trim figures on the extracted core.
+
+| Corner | Range down, up (mV) | Steps (mV) | Mean step (mV) | 15 to 16 step (mV) | Half step at 15, 16 (mV) |
+|---|---|---|---|---|---|
+| tt | 35.10, 35.60 | 1.93 to 2.59 | 2.28 | 2.17 | 1.27, 1.12 |
+| ss_cold | 34.63, 35.05 | 1.78 to 2.57 | 2.25 | 1.78 | 1.15, 1.23 |
+| ss_hot | 40.40, 40.81 | 2.31 to 2.82 | 2.62 | 2.44 | 1.49, 1.41 |
+| ff_cold | 30.84, 31.18 | 1.72 to 2.26 | 2.00 | 1.99 | 1.11, 0.96 |
+| ff_hot | 35.69, 35.89 | 2.04 to 2.60 | 2.31 | 2.26 | 1.32, 1.09 |
+
+Every step lies between the specification's 0.5 and 3 mV, and the threshold rises with every code at each corner. The 15 to 16 step is 0.93 to 1.00 of the mean step at four corners and 0.79 at ss_cold, and the half step u is 0.47 to 0.57 of the mean step. The mismatch bench in the same run gave an offset sigma of 7.00 mV, a largest residual of 1.336 mV (sample 16) and a larger step beside the best code of 2.06 to 3.15 mV, 8 of 30 samples over 2.6 mV.

@@ -18,7 +18,7 @@ xckpp  ckp   ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 
 * delay chain, five inverters, so the window reaches full swing between its
 * edges, d3 and d4 wider for the taps. d1 and d2 at L=0.2 lengthen the window
-* by about 70 ps on the extracted core, whose integration nodes carry about
+* by about 45 ps at tt on the extracted core, whose integration nodes carry about
 * 15 fF of wiring each, for an integration gain near 4 at tt
 xd1n   d1    ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd1p   d1    ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.244 as=0.244 pd=2.26 ps=2.26

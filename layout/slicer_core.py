@@ -1245,6 +1245,8 @@ def dac_switches(layout, y):
             if net in BALANCE:
                 x = group_x(group, offset)
                 layout.canvas.rect("met4", x - 170, node_y[net] - 170 - BALANCE[net], x + 170, node_y[net], net)
+    if unknown := sorted(set(BALANCE) - {dac_net(stem, group) for group in GROUPS for stem in ("g", "d")}):
+        raise ValueError(f"balance stubs on nets that are no group node: {unknown}")
     tracks["cascode_gate"] = cascodes.gates("vdd", span=[right + TAP + 300])
 
     # channel between S1 and S2

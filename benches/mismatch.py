@@ -37,6 +37,7 @@ def main():
         "best_code":      best,
         "step_beside_mv": max(beside) * 1e3,
         "cycles":         slice_runs.cycles,
+        **{f"threshold_{code}_mv": thresholds[code] * 1e3 for code in codes},
     })
 
 

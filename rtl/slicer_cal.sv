@@ -43,18 +43,32 @@ module slicer_cal (
         end
 
     // start request, held through power-down
-    logic   request, accept, running;
+    logic   request, request_next, deferred, accept, running;
     state_t state;
 
     assign accept = (state == IDLE) && request && !pd_sync && !gate_off;
 
-    always_ff @(posedge clk or posedge reset)
-        if (reset)
-            request <= 1'b0;
-        else if (accept)
-            request <= 1'b0;
+    // A request that has waited through power-down stays set until its search
+    // begins, so pd during the wait that follows release restarts the wait at
+    // the next release instead of dropping busy.
+    always_comb
+        if (state == TRIAL)
+            request_next = 1'b0;
+        else if (accept && !deferred)
+            request_next = 1'b0;
         else if (start && !running)
-            request <= 1'b1;
+            request_next = 1'b1;
+        else
+            request_next = request;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            request  <= 1'b0;
+            deferred <= 1'b0;
+        end else begin
+            request  <= request_next;
+            deferred <= request_next && (deferred || pd_sync || gate_off);
+        end
 
     // ------------------------------------------------------------------------
     // Clock gate

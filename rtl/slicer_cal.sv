@@ -28,19 +28,24 @@ module slicer_cal (
     // Free-running clock domain
     // ------------------------------------------------------------------------
 
-    // pd synchroniser, and the gate closed one cycle after the edge that sees it
-    logic pd_meta, pd_sync, gate_off;
+    // pd synchroniser, and the gate closed one cycle after the edge that sees
+    // it. The stages hold "awake" so that reset clears them, because the kit's
+    // set flip-flops are too slow for the gate enable at the slow corner.
+    logic awake_meta, awake_sync, gate_on, pd_sync, gate_off;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            pd_meta  <= 1'b1;
-            pd_sync  <= 1'b1;
-            gate_off <= 1'b1;
+            awake_meta <= 1'b0;
+            awake_sync <= 1'b0;
+            gate_on    <= 1'b0;
         end else begin
-            pd_meta  <= pd;
-            pd_sync  <= pd_meta;
-            gate_off <= pd_sync;
+            awake_meta <= !pd;
+            awake_sync <= awake_meta;
+            gate_on    <= awake_sync;
         end
+
+    assign pd_sync  = !awake_sync;
+    assign gate_off = !gate_on;
 
     // start request, held through power-down
     logic   request, request_next, deferred, accept, running;
@@ -77,7 +82,7 @@ module slicer_cal (
     logic gclk;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .GATE (!gate_off),
+        .GATE (gate_on),
         .CLK  (clk),
         .GCLK (gclk)
     );
@@ -95,27 +100,28 @@ module slicer_cal (
     assign running = (state != IDLE);
     assign busy    = running || request;
 
-    // vote window of the trial in progress
-    logic [8:0] votes;
-    logic       last_vote, counted, above;
+    // Vote window of the trial in progress. Its flags are set one edge ahead,
+    // and the last vote picks between majorities taken on the votes before it,
+    // so q passes only two multiplexers to the code register.
+    logic [8:0] window_end, half_votes;
+    logic       counted, last_vote, at_half, over_half, above;
 
-    assign votes     = (phase == FINAL) ? 9'(FINAL_VOTES) : 9'(SEARCH_VOTES);
-    assign last_vote = (count == 9'(DISCARD) + votes - 9'd1);
-    assign counted   = (count >= 9'(DISCARD));
+    assign window_end = (phase == FINAL) ? 9'(DISCARD + FINAL_VOTES - 2) : 9'(DISCARD + SEARCH_VOTES - 2);
+    assign half_votes = (phase == FINAL) ? 9'(FINAL_VOTES / 2) : 9'(SEARCH_VOTES / 2);
+    assign at_half    = (ones >= half_votes);
+    assign over_half  = (ones > half_votes);
+    assign above      = q ? at_half : over_half;
 
-    // majority of ones, the last vote included: zero input lies above the threshold
-    logic [8:0] total;
-    assign total = ones + 9'(q);
-    assign above = (total > (votes >> 1));
+    // next codes of the search, with the trial's bit kept or cleared
+    logic [4:0] next_kept, next_cleared, result_up;
 
-    // the trial's bit is kept while the threshold lies below zero
-    logic [4:0] kept;
-    assign kept = above ? code : result;
-
-    // next search code with bit b set on the result so far
     function automatic logic [4:0] with_bit(logic [4:0] value, logic [2:0] index);
         return value | (5'd1 << index);
     endfunction
+
+    assign next_kept    = with_bit(code, bit_index - 3'd1);
+    assign next_cleared = with_bit(result, bit_index - 3'd1);
+    assign result_up    = (result == 5'd31) ? result : result + 5'd1;
 
     always_ff @(posedge gclk or posedge reset)
         if (reset) begin
@@ -127,13 +133,17 @@ module slicer_cal (
             bit_index <= 3'd4;
             count     <= 9'd0;
             ones      <= 9'd0;
+            counted   <= 1'b0;
+            last_vote <= 1'b0;
             half      <= 1'b0;
         end else if (pd_sync) begin
             // abandon, back to the code held before start
             if (running)
                 code <= saved;
-            state <= IDLE;
-            half  <= 1'b0;
+            state     <= IDLE;
+            counted   <= 1'b0;
+            last_vote <= 1'b0;
+            half      <= 1'b0;
         end else begin
             case (state)
                 IDLE:
@@ -145,7 +155,9 @@ module slicer_cal (
                         code <= load_code;
                     end
 
-                WAIT:
+                WAIT: begin
+                    counted   <= 1'b0;
+                    last_vote <= 1'b0;
                     if (count == 9'(WAIT_CYCLES - 1)) begin
                         state     <= TRIAL;
                         phase     <= SEARCH;
@@ -157,32 +169,35 @@ module slicer_cal (
                     end else begin
                         count <= count + 9'd1;
                     end
+                end
 
-                TRIAL:
+                TRIAL: begin
+                    last_vote <= (count == window_end);
+                    counted   <= (count == 9'(DISCARD - 1)) || (counted && !last_vote);
+
                     if (!last_vote) begin
                         count <= count + 9'd1;
                         if (counted)
-                            ones <= total;
+                            ones <= ones + 9'(q);
                     end else begin
                         count <= 9'd0;
                         ones  <= 9'd0;
                         case (phase)
-                            SEARCH: begin
+                            SEARCH:
+                                // the trial's bit stays while the threshold lies below zero
                                 if (bit_index != 3'd0) begin
-                                    result    <= kept;
+                                    result    <= above ? code : result;
                                     bit_index <= bit_index - 3'd1;
-                                    code      <= with_bit(kept, bit_index - 3'd1);
-                                end else if (kept == 5'd0) begin
-                                    result <= 5'd0;
-                                    phase  <= ZERO;
-                                    code   <= 5'd0;
+                                    code      <= above ? next_kept : next_cleared;
+                                end else if (!above && result == 5'd0) begin
+                                    phase <= ZERO;
+                                    code  <= 5'd0;
                                 end else begin
-                                    result <= kept;
+                                    result <= above ? code : result;
                                     phase  <= FINAL;
-                                    code   <= kept;
+                                    code   <= above ? code : result;
                                     half   <= 1'b1;
                                 end
-                            end
 
                             ZERO:
                                 if (above) begin
@@ -194,15 +209,13 @@ module slicer_cal (
 
                             default: begin
                                 // zero above t(k) + u takes k + 1, saturated at 31
-                                if (above && result != 5'd31)
-                                    code <= result + 5'd1;
-                                else
-                                    code <= result;
+                                code  <= above ? result_up : result;
                                 half  <= 1'b0;
                                 state <= IDLE;
                             end
                         endcase
                     end
+                end
 
                 default:
                     state <= IDLE;
@@ -210,18 +223,28 @@ module slicer_cal (
         end
 
     // ------------------------------------------------------------------------
-    // Outputs on the falling edge
+    // Outputs, passed while the clock is low
     // ------------------------------------------------------------------------
 
-    // The code and trimh change while the integration nodes are precharged,
-    // so the steering edges never land in a regeneration.
-    always_ff @(negedge gclk or posedge reset)
-        if (reset) begin
-            trim  <= RESET_CODE;
-            trimh <= 1'b0;
-        end else begin
-            trim  <= code;
-            trimh <= half;
-        end
+    // The code and trimh reach the slice through latches that are open while
+    // the controller's clock is low, so they change on the falling edge, while
+    // the integration nodes are precharged, and no flip-flop path is left with
+    // half a period. Bit 4 is held inverted, because the reset code is 16 and
+    // the latches reset low.
+    logic [5:0] held_in, held;
+
+    assign held_in = {half, !code[4], code[3:0]};
+
+    for (genvar index = 0; index < 6; index++) begin : output_latch
+        sky130_fd_sc_hd__dlrtn_1 latch (
+            .D       (held_in[index]),
+            .GATE_N  (gclk),
+            .RESET_B (!reset),
+            .Q       (held[index])
+        );
+    end
+
+    assign trim  = {!held[4], held[3:0]};
+    assign trimh = held[5];
 
 endmodule

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables plots slice unit check cpu clean power match
+.PHONY: all tables plots slice unit check cpu clean power match model-check flow calsim
 
 all: tables
 
@@ -45,6 +45,19 @@ power:
 
 match:
 	signoff sim benches/design.toml vtmatch unitmatch --corner tt --samples 30 --out build/design/match
+
+model-check:
+	signoff sim benches/design.toml modelcheck --corner tt -j 1 --out build/work/model-check
+
+# ----------------------------------------------------------------------------
+# Calibration controller
+# ----------------------------------------------------------------------------
+
+flow:
+	$(PYTHON) benches/flow.py
+
+calsim: layout
+	signoff sim benches/calsim.toml calsim --corner tt -j 1 --out build/work/calsim
 
 clean:
 	rm -rf build

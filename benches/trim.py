@@ -1,15 +1,327 @@
 # ----------------------------------------------------------------------------
-# trim.py    Threshold at every trim code
+# trim.py    Threshold at every trim code, and the error model
 # ----------------------------------------------------------------------------
 
+import os
+import re
+import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, ".")
-from uvea import bench, measure, sweeps
+from uvea import bench, measure, model, noise, sweeps
 
 ENDS   = (0, 15, 16, 31)
 MIDDLE = (15, 16)
 
+# block runs of the model
+BALANCED     = (0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24, 31)
+FIRST        = (0, 15, 16, 31)
+SWING        = 3e-3
+LEAD         = 5e-3
+AMPLITUDES   = (2e-3, 5e-3, 10e-3)
+LATCH_DROP   = 0.74
+MIDDLE_ERROR = 0.6e-3
+STEP_ERROR   = 0.2e-3
+CORE         = "xdut.xcore"
+
+
+# ----------------------------------------------------------------------------
+# Block deck
+# ----------------------------------------------------------------------------
+
+def latch_nodes(corner):
+    """StrongArm inner nodes as ngspice names them, flat in an extraction
+    and hierarchical in the schematic."""
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    if re.search(r"^\.subckt\s+slicer_core\s", text, re.MULTILINE | re.IGNORECASE) is None:
+        raise measure.MeasureError(f"{corner.netlist} does not define slicer_core")
+    if re.search(r"\bxlatch_dp\b", text):
+        return f"v({CORE}.xlatch_dp)", f"v({CORE}.xlatch_dn)"
+    return f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"
+
+
+def block_deck(corner, cycles, title):
+    """The slice testbench of the trim search, saving the integration nodes,
+    the latch clock and the StrongArm's inner nodes as well."""
+    inner = latch_nodes(corner)
+    saved = " ".join(["v(clk)", "v(q)", "v(qb)", "v(qff)", f"v({CORE}.intp)", f"v({CORE}.intn)",
+                      f"v({CORE}.cks)", *inner])
+    stop = bench.edge_time(len(cycles)) + bench.FF_SAMPLE + 0.2e-9
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {bench._root()}/circuit/slicer.sp",
+        ".option num_threads=1",
+        "",
+        "* supplies, the load flip-flops on their own",
+        f"vdd    vdd   0 {corner.vdd}",
+        f"vddff  vddff 0 {corner.vdd}",
+        "",
+        *bench.sources(corner, cycles, load_clock=True),
+        "",
+        "* slice",
+        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer",
+        "",
+        "* load flip-flops, q read back, qb for a balanced load",
+        "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
+        "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved}",
+        f"tran {bench.STEP:.3e} {stop:.6e}",
+        f"wrdata waves.dat {saved}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Readings of the integration nodes
+# ----------------------------------------------------------------------------
+
+class Readings:
+    """One block run, a state (code, input) a cycle after warm-up cycles at
+    the first state, with the differential voltage of the integration nodes
+    read in every cycle at the StrongArm's own sampling moment.
+
+    The DAC keeps steering current into the integration nodes for about
+    165 ps after the input pair's window has closed, and the StrongArm still
+    integrates that charge until its cross-coupled pair takes over. The
+    moment is therefore taken when the mean of the inner nodes has fallen
+    LATCH_DROP below the supply, which is the gate-source voltage of the
+    cross-coupled NMOS while the outputs are still high. At that moment, 30
+    to 70 ps after cks rises, six searched codes read alike at their
+    thresholds within 0.3 mV input-referred at all five corners. Read at
+    cks, the DAC's weights come out about 16% light.
+    """
+
+    def __init__(self, corner, name, states, tail=()):
+        self.corner = corner
+        self.states = [(sweeps._code(code), measure._scalar("input", value))
+                       for code, value in list(states) + list(tail)]
+        self.read = len(self.states) - len(tail)
+        if self.read == 0:
+            raise measure.MeasureError(f"{name} has no state to read")
+        plan = [self.states[0]] * bench.WARMUP + self.states
+        cycles = [bench.Cycle(vd=value, code=code) for code, value in plan]
+        waves = bench.run_deck(corner, name, block_deck(corner, cycles + [cycles[-1]], name))
+        self.waves = waves
+        self.cycles = len(cycles)
+
+        time, half = waves["time"], corner.vdd / 2
+        inner = latch_nodes(corner)
+        mean = (waves[inner[0]] + waves[inner[1]]) / 2
+        rises = measure.crossings(time, waves[f"v({CORE}.cks)"], half, "rise")
+        falls = measure.crossings(time, mean, corner.vdd - LATCH_DROP, "fall")
+        difference = waves[f"v({CORE}.intp)"] - waves[f"v({CORE}.intn)"]
+        self.delays, self.voltages = [], []
+        for index in range(bench.WARMUP, len(plan)):
+            start = bench.edge_time(index)
+            clock = rises[(rises > start) & (rises < start + bench.PERIOD / 2)]
+            if clock.size != 1:
+                raise measure.MeasureError(f"{name}: cks rises {clock.size} times in cycle {index}")
+            moment = falls[(falls > clock[0]) & (falls < clock[0] + bench.PERIOD / 2)]
+            if moment.size == 0:
+                raise measure.MeasureError(f"{name}: the StrongArm's inner nodes never fall "
+                                           f"in cycle {index}")
+            self.delays.append(float(moment[0] - clock[0]))
+            self.voltages.append(float(np.interp(moment[0], time, difference)))
+
+    def voltage(self, code, value):
+        """Reading of the last state (code, value) before the tail."""
+        found = [voltage for (state, level), voltage
+                 in zip(self.states[:self.read], self.voltages[:self.read])
+                 if state == code and abs(level - value) < 1e-9]
+        if not found:
+            raise measure.MeasureError(f"no state at code {code} and {value * 1e3:.3f} mV")
+        return found[-1]
+
+    def decision_time(self, position):
+        """Delay from the clock pin to the later of q and qb in the state at
+        position, which must change the decision."""
+        start = bench.edge_time(bench.WARMUP + position) - bench.PERIOD / 4
+        span = (self.waves["time"] >= start) & (self.waves["time"] < start + bench.PERIOD)
+        delay, _ = measure.decision_time(self.waves["time"][span], self.waves["v(clk)"][span],
+                                         self.waves["v(q)"][span], self.waves["v(qb)"][span],
+                                         self.corner.vdd)
+        return delay
+
+
+def balance(corner, name, predicted, codes, gain_codes, tail=()):
+    """Readings at each code's predicted threshold, with the gain codes also
+    SWING either side of it, in order of rising input, then the tail states.
+
+    The slice keeps a share of the previous cycle, which at the ends of the
+    trim range moves a reading by up to 0.3 mV after a long jump of the
+    input. A state more than LEAD from the one before it is therefore led in
+    by a cycle of its own, as the trim search's trials are led by their
+    neighbours.
+    """
+    states = [(code, predicted[code]) for code in codes]
+    states += [(code, predicted[code] + sign * SWING) for code in gain_codes for sign in (-1, 1)]
+    states.sort(key=lambda state: (state[1], state[0]))
+    led = []
+    for state in states:
+        if led and abs(state[1] - led[-1][1]) > LEAD:
+            led.append(state)
+        led.append(state)
+    return Readings(corner, name, led, tail)
+
+
+def fit_nodes(readings, predicted, codes, gain_codes):
+    """Small-signal gain, the input pair's bend, each code's own voltage on
+    the nodes, and the transfer values that the integration nodes alone
+    imply, g(t(k)) = -own(k) / A."""
+    inputs = [predicted[code] for code in gain_codes]
+    local = [model.gain(predicted[code] - SWING, readings.voltage(code, predicted[code] - SWING),
+                        predicted[code] + SWING, readings.voltage(code, predicted[code] + SWING))
+             for code in gain_codes]
+    if len(gain_codes) >= 3:
+        gain, bend = model.input_bend(inputs, local)
+    else:
+        gain, bend = float(np.mean(local)), (0.0, 0.0)
+
+    # the code's own voltage, with the input pair's share taken off
+    own = {code: readings.voltage(code, predicted[code])
+           - gain * float(model.transfer(predicted[code], bend)) for code in codes}
+    implied = {code: -voltage / gain for code, voltage in own.items()}
+    return gain, bend, own, implied
+
+
+# ----------------------------------------------------------------------------
+# Model from block runs
+# ----------------------------------------------------------------------------
+
+def first_prediction(implied):
+    """Threshold at every balanced code, interpolated in each half of the
+    range between the codes of the first run."""
+    predicted = {}
+    for code in BALANCED:
+        low, high = (0, 15) if code <= 15 else (16, 31)
+        share = (code - low) / (high - low)
+        predicted[code] = implied[low] + share * (implied[high] - implied[low])
+    return predicted
+
+
+def fit_blocks(corner, middle=True, noise_parts=True):
+    """Parameters of the model from block runs of its own.
+
+    The first run reads the codes of FIRST on the design line. The second
+    reads every balanced code at the threshold that the first predicts, so
+    that the nodes are nearly balanced where they are read, and the codes of
+    FIRST also SWING either side of it. Their local gains give the
+    small-signal gain and the input pair's bend, without which the end
+    codes at ss_cold came out 0.5 mV short, and the delivered voltages
+    follow by least squares. A search at codes 15 and 16 adds the StrongArm's own offset,
+    which the nodes cannot show, and decision times are taken beyond the
+    searched code-16 threshold.
+    """
+    line = {code: sweeps.DESIGN_STEP * (code - sweeps.MIDDLE) for code in range(measure.TRIM_CODES)}
+    first = balance(corner, "model_design", line, FIRST, gain_codes=(15,))
+    _, _, _, rough = fit_nodes(first, line, FIRST, gain_codes=(15,))
+    predicted = first_prediction(rough)
+
+    # decision times, the sign alternating so that every decision changes
+    tail = [(16, predicted[16] - AMPLITUDES[0])]
+    tail += [(16, predicted[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
+    second = balance(corner, "model_balanced", predicted, BALANCED, gain_codes=FIRST, tail=tail)
+    gain, bend, own, implied = fit_nodes(second, predicted, BALANCED, gain_codes=FIRST)
+    delivered, middle_voltage = model.delivered_voltages(list(own), list(own.values()))
+    found = {
+        "gain": gain,
+        "bend": bend,
+        "delivered": delivered,
+        "nodes_offset": float(model.inverse_transfer(-middle_voltage / gain, bend)[0]),
+        "implied": implied,
+        "moment": float(np.mean(second.delays)),
+        "cycles": first.cycles + second.cycles,
+    }
+    if not middle:
+        return found
+
+    # The StrongArm's own offset, which the nodes cannot show, from the
+    # searched middle codes. It adds to the transfer value of every code.
+    nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
+    search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
+                           offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
+    runs = sweeps.Slice(corner, "model_middle")
+    sweeps.run_search(search, runs)
+    searched = search.thresholds()
+    shift = np.mean([float(model.transfer(searched[code], bend)) - implied[code] for code in MIDDLE])
+    found["latch_offset"] = float(shift)
+    found["offset"] = float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0])
+    found["cycles"] += runs.cycles
+
+    # decision times beyond the searched code-16 threshold
+    amplitudes, times = [], []
+    for position in range(second.read + 1, len(second.states)):
+        _, value = second.states[position]
+        amplitudes.append(abs(value - searched[16]))
+        times.append(second.decision_time(position))
+    found["start"], found["tau"] = model.regeneration(amplitudes, times, gain, corner.vdd / 2)
+
+    if noise_parts:
+        schematic = noise.schematic_corner(corner, os.path.join(corner.folder, "model_noise"))
+        parts = noise.estimate(schematic)
+        found["sigma"] = model.noise_sigma([parts["sampler"], parts["precharge"], parts["latch"]])
+    return found
+
+
+def model_report(corner, found, transistors):
+    """Figures of the model, and its agreement with the transistors'
+    thresholds where they are given."""
+    slice_model = model.Model({
+        "offset": found["offset"],
+        "delivered": found["delivered"],
+        "gain": found["gain"],
+        "bend": found["bend"],
+        "sigma": found["sigma"],
+        "start": found["start"],
+        "tau": found["tau"],
+        "reference": corner.vdd / 2,
+    })
+    report = {}
+    if transistors is not None:
+        error, code = model.largest_error(slice_model.thresholds, transistors)
+        report["model_error_mv"] = error * 1e3
+        report["model_error_code"] = code
+    report["model_sensitivity_mvpp"] = slice_model.sensitivity() * 1e3
+    report["model_residual_mv"] = slice_model.residual * 1e3
+    report["model_offset_mv"] = found["offset"] * 1e3
+    report["model_latch_offset_mv"] = found["latch_offset"] * 1e3
+    for group, weight in enumerate(slice_model.weights):
+        report[f"model_weight_{group}_mv"] = weight * 1e3
+    for group, voltage in enumerate(found["delivered"]):
+        report[f"model_delivered_{group}_mv"] = voltage * 1e3
+    report["model_gain"] = found["gain"]
+    report["model_bend_2_per_v"] = found["bend"][0]
+    report["model_bend_3_per_v2"] = found["bend"][1]
+    report["model_moment_ps"] = found["moment"] * 1e12
+    report["model_tau_ps"] = found["tau"] * 1e12
+    report["model_start_ps"] = found["start"] * 1e12
+    report["model_decision_5mv_ns"] = slice_model.decision_time(5e-3) * 1e9
+    report["model_slowest_uv"] = slice_model.slowest * 1e6
+    report["model_noise_mv"] = found["sigma"] * 1e3
+    for code, value in enumerate(slice_model.thresholds):
+        report[f"model_threshold_{code}_mv"] = value * 1e3
+    if transistors is not None:
+        for code, value in enumerate(slice_model.thresholds - np.asarray(transistors)):
+            report[f"model_difference_{code}_mv"] = value * 1e3
+    report["model_cycles"] = found["cycles"]
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     corner = bench.Corner.from_env()
@@ -31,6 +343,12 @@ def main():
     sweeps.run_search(half, half_runs)
     raised = half.thresholds()
 
+    # model from its own block runs, compared with the thresholds above
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    found = fit_blocks(corner)
+    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used
+    print(noise.LABEL.replace("Schematic estimate", "model_noise_mv is a schematic estimate"))
+
     report = {
         "range_down_mv": figures["range_down"] * 1e3,
         "range_up_mv":   figures["range_up"] * 1e3,
@@ -48,6 +366,8 @@ def main():
     for code, value in enumerate(values):
         report[f"threshold_{code}_mv"] = value * 1e3
     report["cycles"] = slice_runs.cycles + half_runs.cycles
+    report.update(model_report(corner, found, values))
+    report["model_cpu_s"] = model_cpu
     bench.report(report)
 
 

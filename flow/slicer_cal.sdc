@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# slicer_cal.sdc    Timing constraints of the calibration controller
+# ----------------------------------------------------------------------------
+
+set period 2.0
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+create_clock -name clk -period $period [get_ports clk]
+
+# 5% on cells and nets, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ----------------------------------------------------------------------------
+# Drivers and loads
+# ----------------------------------------------------------------------------
+
+set link_inputs [get_ports {start load load_code[*]}]
+set async_inputs [get_ports {reset pd}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $link_inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $async_inputs
+
+# q comes straight from the slice's load flip-flop, so that cell drives it
+# and its clock-to-Q counts in the arrival.
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -from_pin CLK -pin Q [get_ports q]
+
+set_load 0.010 [get_ports {trim[*] trimh}]
+set_load 0.010 [get_ports busy]
+
+# ----------------------------------------------------------------------------
+# Port delays
+# ----------------------------------------------------------------------------
+
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# start, load and load_code come from the link logic on clk
+set_input_delay {*}$outside -max 0.80 $link_inputs
+set_input_delay {*}$outside -min 0.05 $link_inputs
+
+# q leaves the load flip-flop (dfxtp_1) on the rising edge of clk. The
+# driving cell adds only the load's share of its delay, so the delays hold
+# its unloaded clock-to-Q, 0.57 ns at the slow corner and 0.17 ns at the fast.
+set_input_delay {*}$outside -max 0.60 [get_ports q]
+set_input_delay {*}$outside -min 0.15 [get_ports q]
+
+# busy goes to the link logic on clk
+set_output_delay {*}$outside -max 0.80 [get_ports busy]
+set_output_delay {*}$outside -min 0.00 [get_ports busy]
+
+# trim and trimh leave registers on the falling edge, so the half period
+# after it is theirs. They must be settled 0.2 ns before the next rising
+# edge, which covers the slice's bit buffers ahead of its side switches.
+set_output_delay {*}$outside -max 0.20 [get_ports {trim[*] trimh}]
+set_output_delay {*}$outside -min 0.00 [get_ports {trim[*] trimh}]
+
+# ----------------------------------------------------------------------------
+# Asynchronous inputs
+# ----------------------------------------------------------------------------
+
+# reset is released while pd holds the clock gate closed, so it is a reset
+# recovery path with no clock relation at the port. pd passes the two-stage
+# synchroniser. Both keep a one-period bound on their wiring and no hold.
+# The zero input delay only gives the bound a start.
+set_input_delay 0 -clock clk $async_inputs
+set_max_delay $period -ignore_clock_latency -from $async_inputs
+set_false_path -hold -from $async_inputs

@@ -6,7 +6,7 @@
 
 The search is a successive approximation from the MSB down. Each of the five trials sets one more bit on the result so far and keeps it when the majority of 16 votes says that the threshold lies below zero (q high at zero input). When the search ends at code 0, one more trial at code 0 tells whether the crossing lies below the whole range, in which case code 0 is stored at once. Otherwise the result k is the lower code of the crossing, and a final trial at code k with trimh high and 256 votes asks whether zero lies below or above t(k) + u. Below, k is stored, above, k + 1, saturated at 31. The residual of the stored code is then bounded by the larger of u and s - u, where s is the step from k to k + 1.
 
-The code and trimh are registered on the falling edge of the controller's clock, while the slice's integration nodes are precharged, so the steering edges never land in a regeneration. A decision made at one rising edge is held by the SR latch and reaches the controller through the load flip-flop two edges later, so the first two votes after every change of code or trimh are discarded.
+The code and trimh reach the slice through latches (sky130_fd_sc_hd__dlrtn_1) that are open while the controller's clock is low, so they change on the falling edge, while the slice's integration nodes are precharged, and the steering edges never land in a regeneration. A falling-edge flip-flop fed from the rising-edge code register would have left half a period for its clock-to-Q and setup, 1.1 ns at the slow corner. A decision made at one rising edge is held by the SR latch and reaches the controller through the load flip-flop two edges later, so the first two votes after every change of code or trimh are discarded.
 
 ## 2. Ports
 
@@ -30,7 +30,7 @@ The controller responds to the events below.
 
 | Event | Response |
 |---|---|
-| reset | code 16, trimh low, busy low, idle, the clock gate closed |
+| reset | code 16, trimh low, busy low, idle, the clock gate closed, with pd high and no clock |
 | start with pd low | busy high, a 64-cycle wait, then the search |
 | start with pd high | held with busy high, and acted on at release |
 | pd rises | at the first edge of the controller's clock that sees the synchronised pd, any calibration is abandoned, the code held before start is restored, trimh and busy go low; the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) closes one cycle later |
@@ -66,3 +66,12 @@ benches/logic.py compiles and runs both with Icarus and the kit's functional mod
 ## 5. Design failures
 
 1. A held start was lost at a second power-down. The request was cleared when its wait began, so a pd during the wait after release dropped busy and no calibration ran at the next release. A link waiting on busy would have gone on with the old code. A request that has waited through power-down now stays set until its search begins (the `deferred` flip-flop).
+2. Setup slack at the slow corner. Through the stock flow on sky130_fd_sc_hd with the 2.0 ns clock and the 5% derate, the controller misses setup at ss_100C_1v60 (the slow library nearest the slice's slow corners, at 1.60 V), while routing, hold at both corners and setup at ff_n40C_1v95 are met. At that corner the reset flip-flops take 0.81 to 0.88 ns from clock to Q and the OR3 and OR4 gates 0.8 to 0.9 ns, so a 2.0 ns period leaves about three gate levels between flip-flops, while the vote counter, its majority and the search step took six or seven. Three attempts are recorded, each with the flow bench.
+
+   | Attempt | Change | Worst setup slack at ss_100C_1v60 |
+   |---|---|---|
+   | 1 | first cut, with the kit's adder map and without it | -4.60 ns, -2.50 ns |
+   | 2 | synchroniser held as "awake" so that no set flip-flop drives the gate enable, vote flags set one edge ahead, the majority taken on the votes before the last one, output latches open while the clock is low in place of falling-edge flip-flops | -2.007 ns (kept) |
+   | 3 | controller on every other edge of clk, behind a tick gate and the power-down gate in cascade | -2.37 ns, with hold misses of -0.69 ns, because the two gates in cascade put the controller's clock 1.7 ns behind the clk registers that the port delays are referred to |
+
+   The row stays open. Meeting it needs either paths of about three levels at full rate (counters as shift registers with their compares registered one edge ahead, and the next code chosen from registered candidates) or a half-rate controller whose clock tree is balanced with the free-running registers.

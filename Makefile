@@ -73,3 +73,12 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/slicer_core.gds doc/plots/core_layout.png
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, from the sign-off run in build/signoff/slicer
+# ----------------------------------------------------------------------------
+
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) -m uvea.plot_datasheet build/signoff/slicer doc/plots

@@ -1,0 +1,51 @@
+# Error model note
+
+## 1. Design
+
+The error model (uvea/model.py) gives the slice's threshold at every trim code, its input-referred noise, its decision time against input amplitude and, from these, its bit error rate against input amplitude. Its parameters come from block runs that the trim bench makes at each corner in the same run as its threshold search, on the same netlist (the drawn core's extraction with the schematic bias, clock gate and SR latch). The trim bench then compares the model's thresholds with the transistors' at all 32 codes (model_threshold) and prints the sensitivity at an error rate of 1e-12 (the stretch row sensitivity).
+
+### 1.1 Threshold
+
+Each DAC group i takes a differential voltage V_i off the integration nodes when its bit is set, and the integration gain A turns an input v into a differential voltage A g(v) at the moment the StrongArm samples, where g(v) = v + a v^2 + b v^3 is the input pair's transfer relative to its small-signal gain. The threshold t(k) at code k, with bits b_i(k), then solves
+
+g(t(k)) = g(t_u) + sum_i w_i (b_i(k) - 1/2),    w_i = V_i / A,
+
+where t_u is the untrimmed threshold, midway between codes 15 and 16. With a = b = 0 this is t(k) = t_u + sum_i w_i (b_i(k) - 1/2).
+
+### 1.2 Noise, decision time and error rate
+
+The noise sigma is the root sum of squares of the sampler's, the precharge's and the StrongArm's input-referred parts, each from .noise at the integration operating point over the window (the noise bench's method, uvea/noise.py). ngspice has no periodic noise analysis, so sigma is an estimate, and because the integration nodes must be held apart from the latch it is taken on the core's schematics.
+
+The decision time at an input v beyond the threshold is t_d(v) = t_0 + tau ln(V_ref / (A v)), with V_ref half the supply, and tau and t_0 fitted to the decision times of three amplitudes. The load flip-flop samples q one period after the decision's edge, so a decision that takes longer than 2.0 ns less the flip-flop's largest D setup (0.301 ns, from the kit's ss_n40C_1v76 Liberty of sky130_fd_sc_hd__dfxtp_1) is wrong. The slowest amplitude decided in time is v_slow = (V_ref / A) exp(-(T - t_0) / tau).
+
+For an NRZ input of Vpp peak to peak differential, with the threshold r away from zero, the error rate is
+
+BER(Vpp) = 1/2 [Q((Vpp/2 - r - v_slow) / sigma) + Q((Vpp/2 + r - v_slow) / sigma)].
+
+The residual r is half the model's own largest step at that corner, the worst that a step-wise calibration leaves. The sensitivity is the Vpp at which BER falls to 1e-12, found by bisection between 0 and 0.6 V.
+
+## 2. Block runs
+
+The trim bench makes three block runs at each corner, each a transient of the whole slice with the same sources and loads as its threshold search.
+
+| Run | States | What it gives |
+|---|---|---|
+| first | codes 0, 15, 16 and 31 on the design line, 11 cycles | a predicted threshold at every code |
+| balanced | codes 0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31 at their predicted thresholds, codes 0, 15, 16 and 31 also 3 mV either side, then three cycles at 2, 5 and 10 mV beyond the code-16 threshold, 31 cycles | V_i by least squares over the twelve codes, A and the bend (a, b) from the local gains, tau and t_0 |
+| middle | a threshold search at codes 15 and 16, about 24 cycles | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
+
+The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen 0.74 V below the supply, 30 to 70 ps after cks rises, which is the moment at which the cross-coupled pair takes over. The codes are set at their predicted thresholds so that the nodes are nearly balanced when they are read. The noise parts come from two .noise runs on the core's schematics. The block runs take 66 to 68 cycles at a corner.
+
+The model is fitted on these runs alone. The middle run's thresholds at codes 15 and 16 are its own search, not the trim bench's, and the other 30 codes of the comparison enter the model nowhere.
+
+## 3. Fast test and planted fault
+
+benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about 45 s of CPU) makes the same block runs, fits the model and fails with "model DAC weight error" when the model's own thresholds are not monotonic, a step lies outside 0.5 to 3 mV, or a group's weight is more than 5% off its binary share of the five groups. On the clean design every group lies within 1.0% of its share. The planted fault tests/faults/dac_group3_seven_units.patch leaves one unit out of the 8-unit group, and the fast test fails on it with a step of -0.05 mV at the 7 to 8 transition and group 3 at 0.905 of its binary weight.
+
+## 4. Design failures
+
+1. Read at the rising cks, the DAC weights came out about 16% light, because the DAC keeps steering current into the integration nodes for about 165 ps after the input pair's window closes and the StrongArm still integrates that charge. The nodes are read at the latch's own sampling moment instead.
+2. Readings far from balance were off by up to 0.4 mV, because the latch's kickback is not linear once it regenerates. The second run sets every code at its predicted threshold.
+3. After a long jump of the input, readings moved by up to 0.3 mV, because the slice keeps a small share of the previous cycle. A lead-in cycle is placed before every jump of more than 5 mV.
+4. Single-group code changes added up to a 15 to 16 step of 2.56 mV against 2.17 mV on the transistors. The weights are fitted by least squares over twelve codes about the middle.
+5. A linear model ended 0.63 mV short at code 30 at ss_cold (trim bench at ss_cold, first model), because the steps are about 2% larger at the top of the range than at the bottom. The input pair's bend a v^2 + b v^3, fitted from the local gains at codes 0, 15, 16 and 31, brought that corner to 0.287 mV.

@@ -8,8 +8,9 @@ Design review
 The plan of the slice was reviewed against the specification before any
 design work, and each finding below was fixed in the plan. The table gives the
 failing case, its severity, the fix and the test or run that covers it. Rows of
-the calibration logic stay pending until the controller exists, and are listed
-in ``signoff/pending``.
+the calibration logic are covered by the calibration testbench around a slice
+model (``tests/logic/slicer_cal_tb.sv``, the logic_bench row) and the Icarus
+reset test (logic_reset).
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,8 @@ in ``signoff/pending``.
      - serious
      - The window generator is inside slicer_core, whose only clock input is
        ckg.
-     - slicer_core port list; the core bench and row come with the drawn core
-       (pending)
+     - slicer_core port list; core bench on the drawn core (core_resolve in
+       signoff/core.toml)
    * - R3
      - A DAC stopped by a window switch loses most of its unit charge, giving a
        6.8 mV step at the 15 to 16 transition and a 15 mV range.
@@ -63,7 +64,9 @@ in ``signoff/pending``.
      - serious
      - pd reaches slicer_cal, which gates its clock, abandons a trial and
        waits 64 cycles.
-     - logic bench (logic_bench), pending until the controller exists
+     - logic bench cases abort during the wait, each search trial, the code-0
+       trial and the final trial (gated clock stopped one cycle after the abort
+       edge, code restored), and start at release (logic_bench)
    * - R7
      - A 0.1 uA start-up branch cannot restart the multiplier within the wake
        limit at ss_cold.
@@ -90,18 +93,22 @@ in ``signoff/pending``.
      - minor
      - The code changes on the falling edge and two votes after a change are
        discarded.
-     - logic bench, pending until the controller exists
+     - logic bench cases edge (code and trimh change only on falling edges)
+       and discard (the two stale decisions after every change inverted, no
+       calibration moves), on a slice model with the latency of the real path
+       (logic_bench); the output latches open while the clock is low
    * - R11
      - The search never tries code 0, and code 31 can wrap.
      - minor
      - One extra trial at code 0 and a result that saturates at 31.
-     - logic bench cases at +34.6 and -34.6 mV, pending until the controller
-       exists
+     - logic bench offset cases at +34.6, -34.6, +40, -40 and +33.1 mV,
+       ending at codes 0, 31, 0, 31 and 1 (logic_bench)
    * - R12
      - The final choice by vote count needs noise.
      - minor
      - The choice is exercised in the model-based logic bench.
-     - logic bench, pending until the controller exists
+     - logic bench cases tie and samples, with 0.6 and 0.65 mV rms of seeded
+       noise (logic_bench); fault cal_final_inverted
 
 Second round
 ============
@@ -128,15 +135,16 @@ retrim after wake-up, which is entered here as R12b.
      - Calibration runs only on a start request, busy shows it, the stored
        code survives power-down, and pd during a calibration restores the
        code held before it.
-     - logic bench cases, pending until the controller exists
+     - logic bench cases keep (release without start keeps the code), held
+       and abort (logic_bench); whole-circuit run ``make calsim`` at tt
    * - R13
      - With 0.6 mV of noise both vote counts around zero are unanimous in
        about 45% of calibrations, and a fixed tie rule keeps 1.8 mV.
      - serious
      - One unit on trimh with a twin, and a final trial at t(k) + u with 256
        votes.
-     - trim bench (threshold_15h_mv, threshold_16h_mv at every corner); the
-       logic bench's calibrated residual is pending
+     - trim bench (threshold_15h_mv, threshold_16h_mv at every corner); logic
+       bench case tie, thresholds of -1.0 and +1.8 mV keep the smaller
    * - R14
      - With the core extracted only in its own row, a slice of 0.70 ns on the
        schematic could take 0.90 ns drawn and still pass.
@@ -173,15 +181,18 @@ retrim after wake-up, which is entered here as R12b.
      - Every step at tt 2.6 mV or less on every seed, through DAC units of
        about 1.5% current mismatch, cascoded groups and a matched 16-unit
        group.
-     - mismatch bench (residual_mv, the steps beside the best code); the
-       logic bench's residual on per-seed thresholds is pending
+     - mismatch bench (residual_mv, the steps beside the best code); logic
+       bench case samples, the stored code within max(u, s - u) of zero on the
+       per-code thresholds of the 30 mismatch samples at tt, with the residual
+       against 1.5 mV (residual_worst_mv, residual_over)
    * - R18
      - At power-up with pd high a synchronous reset never acts, and a pd edge
        during a calibration is never seen by the gated logic.
      - serious
      - Asynchronous reset, pd synchronised on the free-running clock, abort on
        the first edge that sees it.
-     - Icarus reset test and logic bench, pending until the controller exists
+     - Icarus reset test with pd high and no clock, the clock resting low and
+       resting high (logic_reset); logic bench cases reset, abort and held
    * - R19
      - With slicer_core drawn as one cell, the noise bench can no longer hold
        the integration nodes, and the model's DAC runs would be schematic.
@@ -189,7 +200,8 @@ retrim after wake-up, which is entered here as R12b.
      - The noise bench includes the schematic blocks and labels its figure a
        schematic estimate, and the model takes its runs from the extracted
        core.
-     - noise bench label; model_threshold is pending
+     - noise bench label; the trim bench's block runs on the extracted core
+       (model_threshold)
    * - R20
      - 0.472 mW on the schematic leaves about 17 fF of full-swing wiring at
        500 MHz for extraction.
@@ -201,6 +213,13 @@ retrim after wake-up, which is entered here as R12b.
        schematic in the power note; the extraction adds about 130 uW and the
        row stays open in signoff/pending (signal-path failure notes,
        section 18)
+   * - minor
+     - A start request while pd is high would be lost, so a link that waits for
+       busy would go on with the reset code.
+     - minor
+     - The request is held with busy high and acted on at release, also across
+       a second power-down during the wait.
+     - logic bench case held (logic_bench)
 
 Checks of the first cut
 =======================

@@ -37,7 +37,7 @@ The controller responds to the events below.
 | pd falls | the clock gate opens two cycles after the synchroniser sees it; a held start begins its 64-cycle wait, and without one the stored code is kept |
 | pd during the wait of a held start | the request stays held, and the wait starts again at the next release |
 
-Only the synchroniser, the request flip-flops and the gate's enable run on the free-running clock. Every other register is on the gated clock, so the controller draws only their clock load in power-down.
+Only the synchroniser, the request flip-flops, the gate's enable and their copies (nine flip-flops) run on the free-running clock. Every other register is on the gated clock, so the controller draws only their clock load in power-down.
 
 ## 4. Verification
 
@@ -73,5 +73,11 @@ benches/logic.py compiles and runs both with Icarus and the kit's functional mod
    | 1 | first cut, with the kit's adder map and without it | -4.60 ns, -2.50 ns |
    | 2 | synchroniser held as "awake" so that no set flip-flop drives the gate enable, vote flags set one edge ahead, the majority taken on the votes before the last one, output latches open while the clock is low in place of falling-edge flip-flops | -2.007 ns (kept) |
    | 3 | controller on every other edge of clk, behind a tick gate and the power-down gate in cascade | -2.37 ns, with hold misses of -0.69 ns, because the two gates in cascade put the controller's clock 1.7 ns behind the clk registers that the port delays are referred to |
+   | 4 | edge counter as a 9-bit XNOR shift register with its span ends compared two edges ahead, votes in two small Johnson counters with registered near-half, at-half and over-half outcomes, registered pick flags for the next code, q, load and start through at most two kit multiplexers, kit flip-flop copies to cut the fan-out of the busy and request controls, the code held with bit 4 inverted; six flow runs from -0.74 to -0.59 ns | -0.589 ns (kept) |
 
-   The row stays open. Meeting it needs either paths of about three levels at full rate (counters as shift registers with their compares registered one edge ahead, and the next code chosen from registered candidates) or a half-rate controller whose clock tree is balanced with the free-running registers.
+   The row stays open with attempt 4, whose worst path runs from a pick flag through four gates to the `moving` register. Every register-to-register path has about 0.7 ns for logic once clock-to-Q (0.8 to 1.0 ns), setup (about 0.3 ns) and the derate are taken, and 95 endpoints still need three or four gates and a fan-out buffer. The clock-gate enable misses by 0.29 to 0.37 ns on its own, because the balanced tree puts the enable flip-flop about 1.1 ns behind the gate's clock pin. Meeting the row needs either a half-rate controller whose tree is balanced with the free-running registers or clock gates placed near the leaves.
+
+   Attempt 4 costs area and clock load. The synthesised controller grew from 3014 to 5914 um2 (49 to 147 flip-flops), and the free-running domain from 5 to 9 flip-flops, which stay clocked in power-down. Yosys merges duplicate flip-flops written in the RTL even with a keep attribute, so the copies are instances of the kit's sky130_fd_sc_hd__dfrtp_1.
+3. Duplicate flip-flops written in the RTL to cut fan-out were merged by Yosys, keep attribute or not. The copies are instances of the kit's flip-flop.
+4. A copy of the synchroniser's first stage could resolve a changing pd differently from the original, so that two halves of the controller would disagree about power-down. Only the second stage is copied.
+5. The minimum input delay of 0.05 ns on load and load_code led hold repair to insert delay buffers of 0.35 to 0.5 ns on those inputs, which took setup margin from their paths.

@@ -1,6 +1,6 @@
 # uvea-slicer
 
-uvea-slicer is the data slicer of a wireline SerDes receiver in SKY130. A charge-integrating sampler turns the differential input into a voltage difference on two precharged integration nodes during a fixed window after each rising clock edge, a StrongArm latch regenerates it, and an SR latch holds the decision for the cycle and drives the downstream flip-flop. A 5-bit current-steering DAC with cascoded groups injects into the integration nodes to trim the offset, with one more unit on trimh for the calibration's half-step trial, and a beta-multiplier bias with power-down feeds the sampler tail and the DAC. The slice runs at 500 MHz from 1.71 to 1.89 V and -40 to 100 C, and every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
+uvea-slicer is the data slicer of a wireline SerDes receiver in SKY130. A charge-integrating sampler turns the differential input into a voltage difference on two precharged integration nodes during a fixed window after each rising clock edge, a StrongArm latch regenerates it, and an SR latch holds the decision for the cycle and drives the downstream flip-flop. A 5-bit current-steering DAC with cascoded groups injects into the integration nodes to trim the offset, with one more unit on trimh for the calibration's half-step trial, and a beta-multiplier bias with power-down feeds the sampler tail and the DAC. The slice runs at 500 MHz from 1.71 to 1.89 V and -40 to 100 C, and every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The calibration controller slicer_cal (SystemVerilog on sky130_fd_sc_hd) finds the trim code nearest zero offset on request, and a Python error model gives the threshold at every code, the noise, the decision time and the error rate from block runs. The datasheet is `doc/datasheet.md`.
 
 ```
  pd ──────────────┬───────────────────────────────────────────────┐
@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 14:18 UTC, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block. The error model and the calibration controller are not built yet.
+The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 18:10 UTC on commit 0e358c4, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
@@ -68,13 +68,18 @@ The table gives every row of the specification with its bench, its limit and its
 | bias_startup | startup | 11000 ns or less | 8477 ns | ss_cold | schematic (bias alone) |
 | bias_loop_gain | loop | 0.8 or less | 0.362 | ss_cold | schematic (bias alone) |
 | core_resolve (core) | core | 0.8 ns or less | 0.746 ns (tt 0.563) | ss_hot | extracted core |
-| model_threshold | trim | 0.5 mV or less | not built | | model |
+| model_threshold | trim | 0.5 mV or less | 0.287 mV at code 30 (tt 0.230) | ss_cold | model against extracted core |
 | input_noise (stretch) | noise | 0.8 mV rms or less | 0.648 mV rms, a schematic estimate from .noise | ff_hot | schematic |
-| sensitivity (stretch) | trim | 20 mVppd or less | not built | | model |
-| logic_bench, logic_reset | logic | 0 | not built | | |
-| flow_routing, flow setup and hold slacks | flow | 0 violations, slack 0 or more | not built | | |
+| sensitivity (stretch) | trim | 20 mVppd or less | 11.50 mVppd (8.85 to 11.50) | ff_hot | model |
+| logic_bench | logic | 0 failures | 0 | no corner | logic |
+| logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
+| flow_routing | flow | 0 violations | 0 | no corner | logic |
+| flow_setup_slow | flow | 0 ns or more | -0.589 ns, NOT met | ss_100C_1v60 | logic |
+| flow_hold_slow | flow | 0 ns or more | 0.506 ns | ss_100C_1v60 | logic |
+| flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
+| flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
 
-decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). The rows that are not met or not built, the parts still to come (the calibration controller, the error model and their planted faults) and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, and `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core.
+decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). flow_setup_slow stands in `signoff/pending` with four recorded attempts (calibration controller note, section 5). The rows that are not met and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
 
 ## 3. Layout
 
@@ -84,9 +89,17 @@ The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one g
 
 The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS, and its extraction meets the core's own row (core_resolve) at every corner. `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. Each DAC group's real and twin nodes carry met4 balance stubs, and the larger groups' real nodes are left slightly heavier to take back the extra charge of their node wiring (layout note, section 5). On the extraction the slice holds every trim row, but misses decision_time at the slow corners and active_power at tt, which stand in `signoff/pending` with three recorded attempts (layout note, section 6, and signal-path failure notes, section 18).
 
-## 4. Getting started
+## 4. Calibration and error model
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its code changes on the falling edge through latches, pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.462 mV with no sample over 1.5 mV. `flow/` takes it through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences and the attempts at the slow corner's setup slack.
+
+The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes about 480 cycles and 660 to 920 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run of 2026-12-19 on the committed controller stored code 14, whose threshold is -0.046 mV.
+
+The error model (`uvea/model.py`, error model note) takes its parameters from three block runs that the trim bench makes at each corner on the extracted core, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
+
+## 5. Getting started
+
+The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The slice is simulated at the typical corner, with its threshold search and a PRBS7 at 5 mV beyond the trimmed threshold, by
 
@@ -101,25 +114,27 @@ The unit tests and the whole sign-off on every configuration in `signoff/` run b
 make check
 ```
 
-which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice and `signoff/core.toml` the drawn core. `make tables` writes the gm/ID and delay tables under `build/tables`, `python3 -m uvea.budget build/tables` prints the decision-time budget of the clock path and the SR latch, `make plots` redraws `doc/plots/gmid.png`, `make power` prints the supply power of each block at tt, and `make match` runs the device-matching decks of the design notes.
+which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice and `signoff/core.toml` the drawn core. `make tables` writes the gm/ID and delay tables under `build/tables`, `python3 -m uvea.budget build/tables` prints the decision-time budget of the clock path and the SR latch, `make plots` redraws `doc/plots/gmid.png`, `make power` prints the supply power of each block at tt, `make match` runs the device-matching decks of the design notes, `make model-check` runs the error model's fast test, `make flow` the controller's flow, `make calsim` the calibration of the transistor slice, and `make datasheet-plots` redraws the datasheet's curves from the sign-off run in `build/signoff/slicer`.
 
-## 5. Simulation time
+## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 0.97 to 1.42 s of CPU (decide, 175 to 255 s for 180 cycles; 1.23 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at the tt rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 0.98 to 1.22 s of CPU (decide, 177 to 220 s for 180 cycles; 1.11 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at the tt rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 180 | 175 to 255 s (measured) |
-| trim | 5 corners | 226 to 252 | about 280 to 310 s |
-| mismatch | tt, 30 samples | 2492 in all | about 3070 s in all |
-| wake | 5 corners | 256 | about 315 s |
-| core (drawn core) | 5 corners | 85 | 77 to 89 s (measured) |
+| decide | 5 corners | 180 | 177 to 220 s (measured) |
+| trim | 5 corners | 226 to 252, and 66 to 68 for the model's block runs | about 250 to 280 s for the search, 88 to 98 s for the block runs and their .noise (measured) |
+| mismatch | tt, 30 samples | 2492 in all | about 2770 s in all |
+| wake | 5 corners | 256 | about 285 s |
+| core (drawn core) | 5 corners | 85 | 85 to 96 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
-| faults | startup deck at 5 corners, LVS of the core | bias alone, layout | not derived |
+| logic | once | Icarus, about 1 s | |
+| flow | once | synthesis to routing and two timing sessions, 193 s on 2 cores | |
+| faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice (about 45 s each), the logic bench | | not derived |
 
-At that rate the whole run comes to about 130 CPU-minutes, and CI took 1467 s on 8 cores. On 2 cores the run should take about 65 to 75 minutes, inside the 120 minutes allowed; that figure is derived from the CPU time, not measured.
+At that rate the whole run comes to about 145 CPU-minutes, and CI took 1383 s on 8 cores. On 2 cores the run should take about 75 to 85 minutes, inside the 120 minutes allowed; that figure is derived from the CPU time, not measured.
 
-## 6. Repository
+## 7. Repository
 
 The files are laid out as follows.
 
@@ -127,8 +142,10 @@ The files are laid out as follows.
 |---|---|
 | circuit/ | the blocks, one hand-written SPICE subcircuit a file |
 | layout/ | the gdstk script of the drawn core and its plot |
+| rtl/ | the calibration controller |
+| flow/ | the controller's OpenROAD flow settings, constraints and timing script |
 | benches/ | ngspice decks and Python command benches of the sign-off rows, and the design decks of `benches/design.toml` |
-| uvea/ | measurement, testbench, search, sizing-table and budget code |
+| uvea/ | measurement, testbench, search, error model, noise, sizing-table, budget and plotting code |
 | tests/ | unit tests, their cases under tests/cases/, planted faults under tests/faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
-| doc/ | the design-review table, design and failure notes, plots |
+| doc/ | the datasheet, the design-review table, design and failure notes, plots |

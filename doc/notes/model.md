@@ -49,3 +49,17 @@ benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about
 3. After a long jump of the input, readings moved by up to 0.3 mV, because the slice keeps a small share of the previous cycle. A lead-in cycle is placed before every jump of more than 5 mV.
 4. Single-group code changes added up to a 15 to 16 step of 2.56 mV against 2.17 mV on the transistors. The weights are fitted by least squares over twelve codes about the middle.
 5. A linear model ended 0.63 mV short at code 30 at ss_cold (trim bench at ss_cold, first model), because the steps are about 2% larger at the top of the range than at the bottom. The input pair's bend a v^2 + b v^3, fitted from the local gains at codes 0, 15, 16 and 31, brought that corner to 0.287 mV.
+
+## 5. Results
+
+The table gives the model's agreement and its figures at each corner from the sign-off run (`.ci/run` on a clean clone, 2026-12-19, started 18:10 UTC, commit 0e358c4). The error is the largest difference between the model's threshold and the trim bench's over the 32 codes.
+
+| Corner | Largest error (code) | A | w_0 | tau | Noise (estimate) | Residual | Sensitivity at 1e-12 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.230 mV (0) | 3.53 | 2.37 mV | 33.8 ps | 0.563 mV | 1.21 mV | 10.24 mVppd |
+| ss_cold | 0.287 mV (30) | 4.48 | 2.31 mV | 64.1 ps | 0.464 mV | 1.21 mV | 8.85 mVppd |
+| ss_hot | 0.198 mV (16) | 3.55 | 2.68 mV | 45.6 ps | 0.584 mV | 1.40 mV | 10.91 mVppd |
+| ff_cold | 0.131 mV (30) | 3.52 | 2.06 mV | 24.7 ps | 0.518 mV | 1.08 mV | 9.34 mVppd |
+| ff_hot | 0.163 mV (31) | 3.05 | 2.40 mV | 20.5 ps | 0.648 mV | 1.25 mV | 11.50 mVppd |
+
+The model's decision time at 5 mV beyond the threshold is 0.671, 0.872, 0.890, 0.513 and 0.553 ns in the order of the table, against 0.673, 0.869, 0.891, 0.516 and 0.555 ns from the decide bench, which the model does not see. The slowest amplitude decided within the period is under 0.02 uV at every corner, so the error rate is set by the noise and the residual. The block runs cost 88 to 98 s of CPU a corner. The trim bench's threshold search resolves each threshold to about 0.1 mV and reads the same code up to 0.27 mV apart when it reaches it in another order (error model study, scratch searches at tt and ss_cold), which bounds the agreement that any model can show.

@@ -166,22 +166,9 @@ def calibration_deck(corner, image, cycles=CYCLES):
     lines += [
         f"rtrimh trimsh trimh {bench.DRIVER_OHMS}",
         "",
-        "* slice",
-        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer",
+        *bench.slice_lines("q to the controller"),
         "",
-        "* load flip-flops, q to the controller, qb for a balanced load",
-        "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
-        "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {saved}",
-        f"tran {bench.STEP:.3e} {stop:.6e}",
-        f"wrdata waves.dat {saved}",
-        "quit",
-        ".endc",
-        ".end",
+        *bench.transient_lines(saved, stop),
     ]
     return "\n".join(lines) + "\n"
 

@@ -49,38 +49,7 @@ def block_deck(corner, cycles, title):
     inner = latch_nodes(corner)
     saved = " ".join(["v(clk)", "v(q)", "v(qb)", "v(qff)", f"v({CORE}.intp)", f"v({CORE}.intn)",
                       f"v({CORE}.cks)", *inner])
-    stop = bench.edge_time(len(cycles)) + bench.FF_SAMPLE + 0.2e-9
-    lines = [
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {bench._root()}/circuit/slicer.sp",
-        ".option num_threads=1",
-        "",
-        "* supplies, the load flip-flops on their own",
-        f"vdd    vdd   0 {corner.vdd}",
-        f"vddff  vddff 0 {corner.vdd}",
-        "",
-        *bench.sources(corner, cycles, load_clock=True),
-        "",
-        "* slice",
-        "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer",
-        "",
-        "* load flip-flops, q read back, qb for a balanced load",
-        "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
-        "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {saved}",
-        f"tran {bench.STEP:.3e} {stop:.6e}",
-        f"wrdata waves.dat {saved}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return bench.slice_deck(corner, cycles, title, saved=saved)
 
 
 # ----------------------------------------------------------------------------

@@ -22,6 +22,7 @@ DRIVER_OHMS  = 1000
 TRIM_BITS    = 5
 WARMUP       = 3
 STEP         = 20e-12
+SAVED        = "v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)"
 
 
 class BenchError(RuntimeError):
@@ -137,7 +138,7 @@ def sources(corner, cycles, load_clock=False):
     return lines
 
 
-def slice_deck(corner, cycles, title, stop=None, extra=""):
+def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED):
     vdd = corner.vdd
     stop = stop or edge_time(len(cycles)) + FF_SAMPLE + 0.2e-9
     lines = [
@@ -153,27 +154,35 @@ def slice_deck(corner, cycles, title, stop=None, extra=""):
         "",
         *sources(corner, cycles, load_clock=True),
     ]
-    lines += [
-        "",
+    lines += ["", *slice_lines("q read back"), extra, "", *transient_lines(saved, stop)]
+    return "\n".join(lines) + "\n"
+
+
+def slice_lines(q_role):
+    """The slice and its two load flip-flops, on the bench's own nets."""
+    return [
         "* slice",
         "xdut   inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh q qb vdd 0 slicer",
         "",
-        "* load flip-flops, q read back, qb for a balanced load",
+        f"* load flip-flops, {q_role}, qb for a balanced load",
         "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
         "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
-        extra,
-        "",
+    ]
+
+
+def transient_lines(saved, stop):
+    """Control block of one transient that writes the saved vectors."""
+    return [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)",
+        f"save {saved}",
         f"tran {STEP:.3e} {stop:.6e}",
-        "wrdata waves.dat v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)",
+        f"wrdata waves.dat {saved}",
         "quit",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def _root():

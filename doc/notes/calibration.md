@@ -81,3 +81,4 @@ benches/logic.py compiles and runs both with Icarus and the kit's functional mod
 3. Duplicate flip-flops written in the RTL to cut fan-out were merged by Yosys, keep attribute or not. The copies are instances of the kit's flip-flop.
 4. A copy of the synchroniser's first stage could resolve a changing pd differently from the original, so that two halves of the controller would disagree about power-down. Only the second stage is copied.
 5. The minimum input delay of 0.05 ns on load and load_code led hold repair to insert delay buffers of 0.35 to 0.5 ns on those inputs, which took setup margin from their paths.
+6. Open hazard: the step and span-end flags read the synchroniser's first stage (awake_meta) so that no step falls on the edge before an abort, which the timing of attempt 4 needs. A first stage that resolves late leaves those flags only the rest of the period, about 1 ns less their gates, to settle, against a full period for the second stage. A wrong flag lasts one edge, because the abort at the next edge restores the code and clears the flags. It stays as it is until the controller is restructured for the slow corner, and a version that reads only the second stage must give the abort priority at a step edge.

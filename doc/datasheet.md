@@ -66,7 +66,7 @@ The decide bench searches the trim code nearest zero, then drives a PRBS7 at 5 m
 | supply power (mW) | 0.5 or less at tt | 0.599 | 0.513 | 0.551 | 0.652 | 0.713 | extracted |
 | core alone, ckg to decision (ns) | 0.8 or less | 0.563 | 0.699 | 0.746 | 0.434 | 0.476 | extracted |
 
-The decision time misses 0.8 ns at both slow corners and the power misses 0.5 mW at tt. Both met the limits on the schematic (0.610 ns at ss_hot, 0.448 mW at tt), and the extraction adds about 75 fF of switching wiring. They are open items (section 10).
+The decision time misses 0.8 ns at both slow corners and the power misses 0.5 mW at tt. Both met the limits on the schematic (0.610 ns at ss_hot and 0.448 mW at tt, decide bench on the schematic, signal-path failure notes, section 18), and the extraction adds about 75 fF of switching wiring. They are open items (section 10).
 
 ### 4.2 Trim
 

@@ -61,6 +61,8 @@ The per-code thresholds of the samples are in tests/cases/cal_thresholds.csv, wr
 
 The reset test (tests/logic/slicer_cal_reset_tb.sv) holds pd high with no clock, asserts reset with the clock resting low and resting high and q unknown, and counts every unknown output bit during and after reset, with the clock then running and after release.
 
+`make calsim` (benches/calsim.py) runs the controller in ngspice's d_cosim with Icarus against the transistor slice at tt. Two workarounds are needed there. d_cosim loses a reset edge at time zero on some always blocks, so the reset pulse runs from 1 to 4 ns, and the XSPICE bridges' default 1 ns delays are replaced by 1 ps on the inputs and 0.3 ns on the controller's outputs for its clock-to-Q. XSPICE also forces trtol to 1, so a cycle costs about 1.6 s of CPU rather than the 1.2 s of the plain slice.
+
 benches/logic.py compiles and runs both with Icarus and the kit's functional models and prints failures and reset_unknown for the logic_bench and logic_reset rows. The planted fault tests/faults/cal_final_inverted.patch inverts the final choice and must be caught by logic_bench.
 
 ## 5. Design failures

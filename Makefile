@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables plots slice unit check cpu clean power match model-check flow calsim
+.PHONY: all tables plots slice unit check cpu clean power power-extracted match model-check flow calsim
 
 all: tables
 
@@ -42,6 +42,10 @@ check: tables layout unit
 
 power:
 	signoff sim benches/design.toml power --corner tt --out build/design/power
+
+power-extracted: layout
+	signoff sim benches/design.toml power_extracted --corner tt -D core_layout=build/layout/slicer_core.gds \
+	    --out build/design/power_extracted
 
 match:
 	signoff sim benches/design.toml vtmatch unitmatch --corner tt --samples 30 --out build/design/match

@@ -22,6 +22,7 @@ FINE_STEP   = 5e-12
 D_PIN       = 1.7e-15        # sky130_fd_sc_hd__dfxtp_1 D pin, kit Liberty at tt
 CIRCUIT     = "circuit"
 VECTORS     = ["v(ckg)", "v(outp)", "v(outn)"]
+CLOCK_NETS  = ["win", "winb", "cks"]
 
 
 # ----------------------------------------------------------------------------
@@ -32,7 +33,7 @@ def _ports(path, cell):
     return core.subcircuit(path, cell)[0]
 
 
-def core_deck(corner, cycles, title, step=None):
+def core_deck(corner, cycles, title, step=None, saved=VECTORS):
     """Core driven through the schematic clock gate and bias, loaded by the
     schematic SR latch, one Cycle a clock period."""
     vdd = corner.vdd
@@ -58,7 +59,7 @@ def core_deck(corner, cycles, title, step=None):
         *bench.sources(corner, cycles),
     ]
 
-    saved = " ".join(VECTORS)
+    saved = " ".join(saved)
     tran = f"tran {bench.STEP:.3e} {stop:.6e}"
     if step is not None:
         tran += f" 0 {step:.3e}"
@@ -89,14 +90,21 @@ def core_deck(corner, cycles, title, step=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, cycles, step=None, unresolved=False):
+def clock_vectors(corner):
+    """Vectors of the window and latch clocks inside the core, named as the
+    configuration's netlist holds them."""
+    return [f"v(xcore.{core.net_name(corner.netlist, 'slicer_core', net)})"
+            for net in CLOCK_NETS]
+
+
+def simulate(corner, name, cycles, step=None, unresolved=False, saved=VECTORS):
     """Waveforms and the StrongArm's evaluations, one a cycle.
 
     A decision is the side to which the outputs first part by half the
     supply. Near the threshold at the slow corners that can come after ckg
     rises, while the latch is still clocked, so no fixed read time is used.
     """
-    waves = bench.run_deck(corner, name, core_deck(corner, cycles, name, step))
+    waves = bench.run_deck(corner, name, core_deck(corner, cycles, name, step, saved))
     found = core.evaluations(waves["time"], waves["v(ckg)"], waves["v(outp)"],
                              waves["v(outn)"], corner.vdd, unresolved=unresolved)
     if len(found) != len(cycles):
@@ -123,6 +131,7 @@ class Core(sweeps.Slice):
 
 def main():
     corner = bench.Corner.from_env()
+    clocks = clock_vectors(corner)
 
     # codes 15 and 16, then the best code and its neighbours
     search = sweeps.Search([15, 16], offset_error=OFFSET_SPAN, step_error=STEP_SPAN)
@@ -137,7 +146,7 @@ def main():
     bits = [0] * bench.WARMUP + PATTERN
     plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
             for bit in bits]
-    waves, found = simulate(corner, "resolve", plan, step=FINE_STEP)
+    waves, found = simulate(corner, "resolve", plan, step=FINE_STEP, saved=VECTORS + clocks)
     errors = measure.count_errors([decision for _, _, decision in found[bench.WARMUP:]], PATTERN)
     if errors:
         raise measure.MeasureError(f"{errors} wrong decisions at 5 mV beyond the threshold")
@@ -150,13 +159,26 @@ def main():
     if count != len(PATTERN):
         raise measure.MeasureError(f"{count} evaluations timed, {len(PATTERN)} driven")
 
+    # window and latch clocks over the same evaluations
+    timing, count = core.worst_clock_timing(
+        waves["time"][window], waves["v(ckg)"][window],
+        *[waves[vector][window] for vector in clocks],
+        waves["v(outp)"][window], waves["v(outn)"][window], corner.vdd)
+    if count != len(PATTERN):
+        raise measure.MeasureError(f"{count} windows timed, {len(PATTERN)} driven")
+
     bench.report({
-        "resolve_ns":   worst * 1e9,
-        "best_code":    code,
-        "threshold_mv": threshold * 1e3,
-        "offset_mv":    (thresholds[15] + thresholds[16]) / 2 * 1e3,
-        "cycles":       runs.cycles + len(plan),
-        "cpu_s":        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "resolve_ns":       worst * 1e9,
+        "window_start_ns":  timing["window_start"] * 1e9,
+        "window_ns":        timing["window"] * 1e9,
+        "dac_window_ns":    timing["dac_window"] * 1e9,
+        "dac_window_ratio": timing["dac_window_ratio"],
+        "latch_ns":         timing["latch"] * 1e9,
+        "best_code":        code,
+        "threshold_mv":     threshold * 1e3,
+        "offset_mv":        (thresholds[15] + thresholds[16]) / 2 * 1e3,
+        "cycles":           runs.cycles + len(plan),
+        "cpu_s":            resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     })
 
 

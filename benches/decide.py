@@ -12,15 +12,16 @@ from uvea import bench, measure, sweeps
 OVERDRIVE = 5e-3
 BITS      = 127
 SPAN      = 20e-3
+ROUNDS    = sweeps.ROUNDS + 3 * measure.TRIM_CODES // 2
 
 
 def main():
     corner = bench.Corner.from_env()
 
-    # trimmed code, the one of 15 and 16 nearer zero
+    # trimmed code, searched outwards from 15 and 16 to the one nearest zero
     search = sweeps.Search([15, 16], offset_error=SPAN)
     runs = sweeps.Slice(corner, "search")
-    sweeps.run_search(search, runs)
+    sweeps.run_search(search, runs, rounds=ROUNDS, advance=sweeps.Outward())
     thresholds, searched = search.thresholds(), runs.cycles
     code, threshold = min(thresholds.items(), key=lambda item: (abs(item[1]), item[0]))
 

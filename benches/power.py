@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 # The slice testbench's deck is kept whole, except that the slice is opened
-# into its blocks and each block gets its own supply source. The core's blocks
-# are included from their schematics, so the split stays a schematic figure
-# once the configuration lists the drawn core.
+# into its blocks and each block gets its own supply source. Where the bench
+# does not list slicer_core, the core's blocks are included from their
+# schematics and the core is opened too. Where it does, the core is kept whole
+# as the configuration's netlist gives it, which is the extraction once a
+# layout is listed, because the flat extraction cannot be split.
 
 import os
 import re
@@ -13,12 +15,13 @@ import resource
 import sys
 
 sys.path.insert(0, ".")
-from uvea import bench, core, measure
+from uvea import bench, core, measure, sweeps
 
 # near the code-16 threshold of the schematic at tt
 CODE        = 16
 THRESHOLD   = 0.5e-3
 OVERDRIVE   = 5e-3
+SPAN        = 20e-3
 BITS        = 127
 CIRCUIT     = "circuit"
 TOP         = "slicer"
@@ -39,19 +42,44 @@ def _replace(text, pattern, replacement, count):
     return re.sub(pattern, replacement, text, flags=re.MULTILINE)
 
 
+def _defines(netlist, cell):
+    return re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def netlist_core(corner):
+    """None where the configuration's netlist leaves the core out, else
+    "schematic" or "extraction" by whether it holds the core's blocks."""
+    try:
+        with open(corner.netlist) as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise bench.BenchError(f"cannot read the netlist: {error}") from None
+    if not _defines(netlist, OPENED):
+        return None
+    blocks = {cell for _, _, cell in core.subcircuit(corner.netlist, OPENED)[1]}
+    return "schematic" if any(_defines(netlist, cell) for cell in blocks) else "extraction"
+
+
+def core_blocks():
+    opened = os.path.join(os.path.abspath(CIRCUIT), f"{OPENED}.sp")
+    return sorted({cell for _, _, cell in core.subcircuit(opened, OPENED)[1]})
+
+
 def block_deck(corner, cycles, title):
     """Slice deck with each block on its own supply, and the names of the
     blocks' supply sources."""
     text = bench.slice_deck(corner, cycles, title)
     root = os.path.abspath(CIRCUIT)
-    opened = os.path.join(root, f"{OPENED}.sp")
-    blocks = sorted({cell for _, _, cell in core.subcircuit(opened, OPENED)[1]})
-    with open(corner.netlist) as handle:
-        netlist = handle.read()
-    for cell in blocks:
-        if re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE):
-            raise measure.MeasureError(f"the netlist already defines {cell}, which the power "
-                                       f"bench takes from {CIRCUIT}/")
+    expand, blocks = {}, []
+    if netlist_core(corner) is None:
+        expand = {OPENED: os.path.join(root, f"{OPENED}.sp")}
+        blocks = core_blocks()
+        with open(corner.netlist) as handle:
+            netlist = handle.read()
+        for cell in blocks:
+            if _defines(netlist, cell):
+                raise measure.MeasureError(f"the netlist already defines {cell}, which the "
+                                           f"power bench takes from {CIRCUIT}/")
 
     # slice opened into its blocks, on the nodes of the testbench
     found = re.findall(rf"^xdut\s+(.*)\s+{TOP}$", text, re.MULTILINE)
@@ -64,7 +92,7 @@ def block_deck(corner, cycles, title):
         raise bench.BenchError(f"{TOP} has {len(ports)} ports, the deck wires {len(wired)}")
     nodes = dict(zip(ports, wired))
     supply = nodes["vdd"]
-    leaves = core.flatten(path, TOP, nodes, {OPENED: opened})
+    leaves = core.flatten(path, TOP, nodes, expand)
 
     sources, lines = [], []
     for name, connected, cell in leaves:
@@ -93,9 +121,19 @@ def block_deck(corner, cycles, title):
 
 def main():
     corner = bench.Corner.from_env()
+    whole = netlist_core(corner)
+
+    # The fixed threshold holds for the schematic only, so a whole core is
+    # searched at the same code first.
+    threshold, searched = THRESHOLD, 0
+    if whole is not None:
+        search = sweeps.Search([CODE], offset_error=SPAN)
+        runs = sweeps.Slice(corner, "search")
+        sweeps.run_search(search, runs)
+        threshold, searched = search.thresholds()[CODE], runs.cycles
 
     pattern = measure.prbs7(BITS)
-    plan = [bench.Cycle(vd=THRESHOLD + (OVERDRIVE if bit else -OVERDRIVE), code=CODE)
+    plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=CODE)
             for bit in [0] * bench.WARMUP + list(pattern)]
     padded = plan + [plan[-1]]
     text, sources = block_deck(corner, padded, "power")
@@ -106,7 +144,7 @@ def main():
     decisions = measure.sample(waves["time"], waves["v(qff)"], times, corner.vdd)
     errors = measure.count_errors(decisions[bench.WARMUP:], pattern)
     if errors:
-        raise measure.MeasureError(f"{errors} wrong decisions, so the fixed threshold is "
+        raise measure.MeasureError(f"{errors} wrong decisions, so the threshold is "
                                    f"not within {OVERDRIVE * 1e3:g} mV of the slice's")
 
     start = bench.edge_time(bench.WARMUP) - bench.INPUT_LEAD
@@ -116,10 +154,19 @@ def main():
         current = measure.average(waves["time"], -waves[f"i({source})"], start, stop)
         figures[source.removeprefix("vdd_") + "_uw"] = current * corner.vdd * 1e6
     figures["total_mw"] = sum(figures.values()) * 1e-3
-    figures["cycles"] = len(padded)
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    print("Split of the schematic blocks, each on its own supply.")
+    # core as one block beside the others
+    if whole is None:
+        parts = [cell.removeprefix("slicer_") + "_uw" for cell in core_blocks()]
+        figures["core_uw"] = sum(figures[part] for part in parts)
+        print("Split of the schematic blocks, each on its own supply, core_uw the sum of the "
+              "core's blocks.")
+    else:
+        figures["threshold_mv"] = threshold * 1e3
+        print(f"Split with the core whole, its {whole} from the configuration's netlist, "
+              f"each block on its own supply.")
+    figures["cycles"] = searched + len(padded)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bench.report(figures)
 
 

@@ -7,7 +7,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from uvea.core import evaluations, flatten, instance, resolve_time, subcircuit
+from uvea.core import (clock_timing, evaluations, flatten, instance, net_name, resolve_time,
+                       subcircuit, worst_clock_timing)
 from uvea.measure import MeasureError
 
 VDD     = 1.8
@@ -176,6 +177,153 @@ def test_evaluations_take_the_sign_of_an_unresolved_cycle():
 
 
 # ----------------------------------------------------------------------------
+# Window and latch clocks
+# ----------------------------------------------------------------------------
+
+TIMING = {"window_start": 0.10 * NANO, "window": 0.25 * NANO, "dac_window": 0.30 * NANO,
+          "latch": 0.20 * NANO}
+CKS     = 0.33 * NANO
+OUTPUTS = 100e-12
+
+
+def edge(level, at, width=EDGE):
+    """Corners of a ramp to level whose midpoint lies at at."""
+    return [(at - width / 2, VDD - level), (at + width / 2, level)]
+
+
+def clock_waves(cycles):
+    """ckg, win, winb, cks, outp and outn over one cycle a period, each cycle
+    a dict of the times in TIMING, with outn falling unless its "side" is
+    "outp". winb falls "dac_fall" after win rises (30 ps unless given), cks
+    rises at "cks" (CKS unless given), and every crossing lies at the
+    midpoint of its ramp."""
+    stop = FIRST + len(cycles) * PERIOD
+    time = np.arange(0, stop + GRID / 2, GRID)
+    ckg, cks = [(0, VDD)], [(0, 0)]
+    win, winb = [(0, 0)], [(0, VDD)]
+    plus, minus = [(0, VDD)], [(0, VDD)]
+    for index, cycle in enumerate(cycles):
+        start = FIRST + index * PERIOD
+        opened = start + cycle["window_start"]
+        fired = start + cycle.get("cks", CKS)
+        ckg += edge(0, start) + edge(VDD, start + PERIOD / 2)
+        win += edge(VDD, opened) + edge(0, opened + cycle["window"])
+        winb += (edge(0, opened + cycle.get("dac_fall", 30 * PICO))
+                 + edge(VDD, opened + cycle["dac_window"]))
+        cks += edge(VDD, fired) + edge(0, start + PERIOD / 2 + 50 * PICO)
+        moving, steady = (plus, minus) if cycle.get("side") == "outp" else (minus, plus)
+        moving += (edge(0, fired + cycle["latch"], OUTPUTS)
+                   + edge(VDD, start + 0.6 * PERIOD, OUTPUTS))
+        steady += [(start + 0.6 * PERIOD + OUTPUTS, VDD)]
+    for wave in (ckg, cks, win, winb, plus, minus):
+        wave.append((stop, wave[-1][1]))
+    return time, *[ramps(time, wave) for wave in (ckg, win, winb, cks, plus, minus)]
+
+
+def test_clock_timing_known_answer():
+    found = clock_timing(*clock_waves([TIMING]), VDD)
+    assert len(found) == 1
+    for name, value in TIMING.items():
+        assert found[0][name] == pytest.approx(value, abs=PICO), name
+    assert found[0]["dac_window_ratio"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_clock_timing_takes_either_output():
+    cycles = [dict(TIMING, latch=0.18 * NANO), dict(TIMING, latch=0.26 * NANO, side="outp")]
+    found = clock_timing(*clock_waves(cycles), VDD)
+    assert [cycle["latch"] for cycle in found] == pytest.approx([0.18 * NANO, 0.26 * NANO],
+                                                               abs=PICO)
+
+
+def test_clock_timing_starts_from_the_falling_ckg_edge():
+    # Timed from the rising edge, every window would start a period late.
+    time, ckg, *rest = clock_waves([TIMING, TIMING])
+    with pytest.raises(MeasureError):
+        clock_timing(time, VDD - ckg, *rest, VDD)
+
+
+def test_clock_timing_ends_the_dac_window_on_the_rising_winb():
+    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+    found = clock_timing(time, ckg, win, VDD - winb, cks, outp, outn, VDD)
+    assert found[0]["dac_window"] == pytest.approx(30 * PICO, abs=PICO)
+
+
+LATE   = {"window_start": 0.14 * NANO, "window": 0.30 * NANO, "dac_window": 0.36 * NANO,
+          "latch": 0.28 * NANO}
+SHORT  = {"window_start": 0.10 * NANO, "window": 0.30 * NANO, "dac_window": 0.21 * NANO,
+          "latch": 0.20 * NANO}
+WIDE   = {"window_start": 0.12 * NANO, "window": 0.24 * NANO, "dac_window": 0.312 * NANO,
+          "latch": 0.22 * NANO}
+NARROW = {"window_start": 0.09 * NANO, "window": 0.30 * NANO, "dac_window": 0.27 * NANO,
+          "latch": 0.19 * NANO}
+
+
+@pytest.mark.parametrize("cycles", [[TIMING, LATE], [LATE, TIMING]],
+                         ids=["worst last", "worst first"])
+def test_worst_clock_timing_takes_the_largest(cycles):
+    worst, count = worst_clock_timing(*clock_waves(cycles), VDD)
+    assert count == 2
+    for name in TIMING:
+        assert worst[name] == pytest.approx(LATE[name], abs=PICO), name
+
+
+@pytest.mark.parametrize("cycles, ratio", [([TIMING, SHORT], 0.7), ([SHORT, TIMING], 0.7),
+                                           ([WIDE, NARROW], 1.3), ([NARROW, WIDE], 1.3)],
+                         ids=["low last", "low first", "high first", "high last"])
+def test_worst_clock_timing_takes_the_ratio_farthest_from_one(cycles, ratio):
+    # 1.2 against 0.7, and 1.3 against 0.9
+    worst, _ = worst_clock_timing(*clock_waves(cycles), VDD)
+    assert worst["dac_window_ratio"] == pytest.approx(ratio, abs=0.01)
+
+
+def test_clock_timing_refuses_a_missing_or_extra_edge():
+    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING, TIMING])
+    for broken in (np.zeros(time.size), np.full(time.size, VDD)):
+        with pytest.raises(MeasureError):
+            clock_timing(time, ckg, broken, winb, cks, outp, outn, VDD)
+        with pytest.raises(MeasureError):
+            clock_timing(time, ckg, win, winb, broken, outp, outn, VDD)
+    glitch = win.copy()
+    glitch[(time > FIRST + 0.5 * NANO) & (time < FIRST + 0.55 * NANO)] = VDD
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, glitch, winb, cks, outp, outn, VDD)
+    with pytest.raises(MeasureError):
+        clock_timing(time, np.full(time.size, VDD), win, winb, cks, outp, outn, VDD)
+
+
+def test_clock_timing_refuses_edges_out_of_order():
+    early = dict(TIMING, dac_fall=-0.08 * NANO, dac_window=-0.04 * NANO)
+    with pytest.raises(MeasureError):
+        clock_timing(*clock_waves([early]), VDD)
+    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, VDD - win, winb, cks, outp, outn, VDD)
+    # cks after the outputs have parted
+    with pytest.raises(MeasureError):
+        clock_timing(*clock_waves([dict(TIMING, cks=0.6 * NANO, latch=-0.2 * NANO)]), VDD)
+
+
+def test_clock_timing_refuses_outputs_that_never_part():
+    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, win, winb, cks, outp, outp, VDD)
+
+
+def test_clock_timing_refuses_damaged_input():
+    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+    broken = win.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, broken, winb, cks, outp, outn, VDD)
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, win, winb[:-1], cks, outp, outn, VDD)
+    with pytest.raises(MeasureError):
+        clock_timing(time, ckg, win, winb, cks, outp, outn, "1.8 V")
+    with pytest.raises(MeasureError):
+        worst_clock_timing(time, ckg, win, winb, None, outp, outn, VDD)
+
+
+# ----------------------------------------------------------------------------
 # Subcircuit files
 # ----------------------------------------------------------------------------
 
@@ -263,3 +411,72 @@ def test_slice_flattens_to_its_blocks():
                             "slicer_dac", "slicer_strongarm", "slicer_srlatch"])
     for _, nodes, cell in leaves:
         assert len(nodes) == len(subcircuit(CIRCUIT / f"{cell}.sp", cell)[0]), cell
+
+
+# ----------------------------------------------------------------------------
+# Net names
+# ----------------------------------------------------------------------------
+
+HIERARCHICAL = """\
+.subckt core ckg OUT vdd vss
+xwindow ckg WIN cks vdd vss window
+xlatch  cks WIN OUT vdd vss latch
+.ends core
+.subckt window ckg win cks vdd vss
+xd1 dly ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xw  win dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xc  cks dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends window
+"""
+
+FLAT = """\
+.subckt core ckg out vdd vss
+X0 xwindow_dly ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 win xwindow_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 cks vss 1.2f
+.ends core
+"""
+
+
+@pytest.mark.parametrize("text, net, name", [
+    (HIERARCHICAL, "win", "win"),
+    (HIERARCHICAL, "xwindow.win", "win"),
+    (HIERARCHICAL, "xwindow.dly", "xwindow.dly"),
+    (HIERARCHICAL, "cks", "cks"),
+    (FLAT, "win", "win"),
+    (FLAT, "xwindow.dly", "xwindow_dly"),
+    (FLAT, "cks", "cks"),
+], ids=["own net", "port followed", "inner net", "own net cks", "flat own net", "flat inner net",
+        "flat net on a capacitor"])
+def test_net_name_in_either_netlist(tmp_path, text, net, name):
+    assert net_name(write(tmp_path, text), "core", net) == name
+
+
+@pytest.mark.parametrize("text, net", [
+    (HIERARCHICAL, "wim"),
+    (HIERARCHICAL, "xwindow.d9"),
+    (HIERARCHICAL, "xlatch.dp"),
+    (FLAT, "xwindow.d9"),
+    (FLAT, "xwindow.win"),
+    (FLAT, "dly"),
+], ids=["no such net", "no such inner net", "undefined instance cell", "flat no such net",
+        "flat port of an instance", "flat inner net by its own name"])
+def test_net_name_refuses_a_net_in_neither_form(tmp_path, text, net):
+    with pytest.raises(MeasureError):
+        net_name(write(tmp_path, text), "core", net)
+
+
+def test_net_name_refuses_a_missing_cell(tmp_path):
+    with pytest.raises(MeasureError):
+        net_name(write(tmp_path, FLAT), "slicer_core", "win")
+    with pytest.raises(MeasureError):
+        net_name(tmp_path / "absent.spice", "core", "win")
+
+
+def test_net_name_finds_the_core_clocks(tmp_path):
+    cells = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
+    text = "\n".join((CIRCUIT / f"{cell}.sp").read_text() for cell in cells)
+    path = write(tmp_path, text)
+    assert [net_name(path, "slicer_core", net) for net in ("win", "winb", "cks")] == \
+        ["win", "winb", "cks"]
+    assert net_name(path, "slicer_core", "xwindow.dly") == "xwindow.dly"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from uvea.measure import TRIM_CODES, MeasureError
-from uvea.sweeps import (BestCode, Search, boxcar_rms, ktc_rms, predicted_code,
+from uvea.sweeps import (BestCode, Outward, Search, boxcar_rms, ktc_rms, predicted_code,
                          run_search)
 
 MILLI = 1e-3
@@ -161,6 +161,91 @@ def test_best_code_at_the_end_of_the_range():
     code, found = best_of(truth)
     assert code == 0
     assert 1 in found
+
+
+# ----------------------------------------------------------------------------
+# Outward
+# ----------------------------------------------------------------------------
+
+def outward_of(truth, step_error=0.5 * MILLI):
+    search = Search([15, 16], offset_error=20 * MILLI)
+    oracle = Oracle(truth)
+    run_search(search, oracle, rounds=64, advance=Outward(step_error=step_error))
+    found = search.thresholds()
+    code = min(found, key=lambda code: (abs(found[code]), code))
+    return code, found, oracle
+
+
+@pytest.mark.parametrize("offset, best, codes", [(7 * MILLI, 12, range(12, 17)),
+                                                 (-7 * MILLI, 19, range(15, 20))],
+                         ids=["below", "above"])
+def test_outward_known_answer(offset, best, codes):
+    # zero lies at code 12.39 or 18.61, so the search stops one code past it
+    truth = binary_thresholds(offset, STEP)
+    code, found, _ = outward_of(truth)
+    assert code == best
+    assert sorted(found) == list(codes)
+    assert abs(found[code] - truth[code]) <= 0.05 * MILLI
+
+
+def test_outward_stays_at_the_middle_codes():
+    # 15 and 16 lie either side of zero
+    _, found, oracle = outward_of(binary_thresholds(1 * MILLI, STEP))
+    assert sorted(found) == [15, 16]
+    assert oracle.rounds == 4
+
+
+def test_outward_catches_a_step_off_by_two():
+    # the same offset reaches zero two codes earlier at twice the step
+    assert outward_of(binary_thresholds(3 * MILLI, STEP / 2))[0] == 13
+    assert outward_of(binary_thresholds(3 * MILLI, STEP))[0] == 14
+    assert outward_of(binary_thresholds(3 * MILLI, 2 * STEP))[0] == 15
+
+
+def test_outward_checks_the_code_past_a_nearer_end():
+    # code 15 is the nearer, and 14 lies on the other side of zero
+    code, found, _ = outward_of(binary_thresholds(3 * MILLI, 2 * STEP))
+    assert code == 15
+    assert sorted(found) == [14, 15, 16]
+
+
+def test_outward_stops_at_the_ends_of_the_range():
+    code, found, _ = outward_of(binary_thresholds(50 * MILLI, STEP))
+    assert code == 0
+    assert sorted(found) == list(range(0, 17))
+    code, found, _ = outward_of(binary_thresholds(-50 * MILLI, STEP))
+    assert code == TRIM_CODES - 1
+    assert sorted(found) == list(range(15, TRIM_CODES))
+
+
+def test_outward_stops_before_a_falling_step():
+    # the largest group falls short, so code 16 lies below code 15 and both
+    # lie below zero. Code 15 is the nearer but zero does not lie below it.
+    truth = binary_thresholds(-1 * MILLI, STEP, weights=(1, 1, 1, 1, 0.9))
+    assert truth[16] < truth[15] < 0
+    code, found, _ = outward_of(truth)
+    assert (code, sorted(found)) == (15, [15, 16])
+
+
+def test_outward_costs_two_rounds_a_code():
+    _, _, near = outward_of(binary_thresholds(1 * MILLI, STEP))
+    _, _, far = outward_of(binary_thresholds(7 * MILLI, STEP))
+    assert far.rounds - near.rounds == 2 * 3
+    assert far.trials - near.trials <= 10 * 3
+
+
+def test_outward_waits_for_the_search():
+    search = Search([15, 16])
+    Outward()(search)
+    assert search.codes == [15, 16]
+
+
+@pytest.mark.parametrize("step, step_error", [(0.0, 0.5 * MILLI), (-STEP, 0.5 * MILLI),
+                                              (STEP, -0.5 * MILLI), ("x", 0.5 * MILLI),
+                                              (STEP, math.nan), (None, 0.5 * MILLI)])
+def test_outward_refuses_garbled_input(step, step_error):
+    with pytest.raises(MeasureError):
+        Outward(step, step_error)
 
 
 # ----------------------------------------------------------------------------

@@ -63,6 +63,80 @@ def resolve_time(t, ckg, outp, outn, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Window and latch clocks
+# ----------------------------------------------------------------------------
+
+TIMES = ("window_start", "window", "dac_window", "latch")
+
+
+def _once(times, start, end, what):
+    inside = times[(times > start) & (times < end)]
+    if inside.size != 1:
+        raise MeasureError(f"evaluation at {start:g} s: {what} {inside.size} times")
+    return float(inside[0])
+
+
+def clock_timing(t, ckg, win, winb, cks, outp, outn, vdd):
+    """Window and latch timing of each evaluation, from a falling ckg edge to
+    the next, as a dict of times (window_start, window, dac_window, latch)
+    and dac_window_ratio, every crossing taken at vdd/2.
+
+    The window runs from the rising to the falling edge of win, and the DAC's
+    from the rising edge of win to the rising edge of winb. The latch time
+    runs from the rising edge of cks until |outp - outn| reaches vdd/2.
+    """
+    time, clock, tail, dac, latch, plus, minus = measure._waveform(t, ckg, win, winb, cks,
+                                                                   outp, outn)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    half = vdd / 2
+
+    starts = measure.crossings(time, clock, half, "fall")
+    if starts.size == 0:
+        raise MeasureError("ckg has no falling edge")
+    opens = measure.crossings(time, tail, half, "rise")
+    closes = measure.crossings(time, tail, half, "fall")
+    dac_closes = measure.crossings(time, dac, half, "rise")
+    fires = measure.crossings(time, latch, half, "rise")
+    apart = np.abs(plus - minus)
+    parted = measure.crossings(time, apart, half, "rise")
+
+    ends = np.append(starts[1:], np.inf)
+    found = []
+    for start, end in zip(starts, ends):
+        opened = _once(opens, start, end, "win rises")
+        closed = _once(closes, start, end, "win falls")
+        dac_closed = _once(dac_closes, start, end, "winb rises")
+        fired = _once(fires, start, end, "cks rises")
+        if closed <= opened:
+            raise MeasureError(f"evaluation at {start:g} s: win falls before it rises")
+        if dac_closed <= opened:
+            raise MeasureError(f"evaluation at {start:g} s: winb rises before win")
+        if np.interp(fired, time, apart) >= half:
+            raise MeasureError(f"evaluation at {start:g} s: outputs apart before cks rises")
+        resolved = parted[(parted > fired) & (parted < end)]
+        if resolved.size == 0:
+            raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
+        found.append({
+            "window_start":     opened - float(start),
+            "window":           closed - opened,
+            "dac_window":       dac_closed - opened,
+            "dac_window_ratio": (dac_closed - opened) / (closed - opened),
+            "latch":            float(resolved[0]) - fired,
+        })
+    return found
+
+
+def worst_clock_timing(t, ckg, win, winb, cks, outp, outn, vdd):
+    """Largest of each time over the evaluations in the record, the ratio
+    farthest from 1, and the number of evaluations."""
+    found = clock_timing(t, ckg, win, winb, cks, outp, outn, vdd)
+    worst = {name: max(cycle[name] for cycle in found) for name in TIMES}
+    worst["dac_window_ratio"] = max((cycle["dac_window_ratio"] for cycle in found),
+                                    key=lambda ratio: abs(ratio - 1))
+    return worst, len(found)
+
+
+# ----------------------------------------------------------------------------
 # Subcircuit files
 # ----------------------------------------------------------------------------
 
@@ -151,3 +225,36 @@ def flatten(path, cell, nodes, expand, prefix=""):
         leaves += flatten(expand[child], child, dict(zip(inner, wired)), expand,
                           f"{prefix}{name}_")
     return leaves
+
+
+def net_name(path, cell, net):
+    """Name below an instance of cell of a net that cell's schematic calls
+    net, its own (win) or one inside an instance (xwindow.dly), as the netlist
+    at path holds it. A hierarchical netlist follows the instance's ports and
+    keeps the dot, a flat extraction joins the names with an underscore."""
+    ports, instances, devices = subcircuit(path, cell)
+    nodes = {name.lower() for name in ports}
+    for _, connected, _ in instances:
+        nodes.update(name.lower() for name in connected)
+    for line in devices:
+        nodes.update(word.lower() for word in line.split()[1:] if "=" not in word)
+
+    wanted = net.lower()
+    if "." not in wanted:
+        if wanted in nodes:
+            return wanted
+        raise MeasureError(f"{cell} in {path} has no net {net}")
+
+    name, inner = wanted.split(".", 1)
+    for instance_name, connected, child in instances:
+        if instance_name.lower() != name:
+            continue
+        child_ports = [port.lower() for port in subcircuit(path, child)[0]]
+        if inner in child_ports:
+            return connected[child_ports.index(inner)].lower()
+        return f"{name}.{net_name(path, child, inner)}"
+
+    flat = wanted.replace(".", "_")
+    if flat in nodes:
+        return flat
+    raise MeasureError(f"{cell} in {path} holds net {net} neither as {wanted} nor as {flat}")

@@ -290,6 +290,46 @@ class BestCode:
                 search.add(neighbour)
 
 
+class Outward:
+    """Adds the next code outwards, within 0 to 31, while the least threshold
+    magnitude lies at an end of the searched codes and every searched
+    threshold has the same sign. The thresholds rise with the code, so zero
+    then lies beyond that end.
+
+    The new code is predicted with the step beside the end, or with the design
+    step where that step does not rise, to within step_error.
+    """
+
+    def __init__(self, step=DESIGN_STEP, step_error=0.5e-3):
+        self.step = _number("step", step)
+        self.step_error = _number("step_error", step_error)
+        if self.step <= 0 or self.step_error < 0:
+            raise MeasureError("step must be positive and step_error not negative")
+
+    def __call__(self, search):
+        if not search.done:
+            return
+        thresholds = search.thresholds()
+        codes = sorted(thresholds)
+        code = min(codes, key=lambda code: (abs(thresholds[code]), code))
+        if code == codes[-1] and all(value < 0 for value in thresholds.values()):
+            direction = 1
+        elif code == codes[0] and all(value > 0 for value in thresholds.values()):
+            direction = -1
+        else:
+            return
+        if not 0 <= code + direction < TRIM_CODES:
+            return
+
+        inner = code - direction
+        slope = 0.0
+        if inner in thresholds:
+            slope = (thresholds[code] - thresholds[inner]) / (code - inner)
+        search.step = slope if slope > 0 else self.step
+        search.step_error = self.step_error
+        search.add(code + direction)
+
+
 # ----------------------------------------------------------------------------
 # Noise over a window
 # ----------------------------------------------------------------------------

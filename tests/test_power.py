@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_power.py    Block split of the power bench's deck
+# ----------------------------------------------------------------------------
+
+import pathlib
+import re
+
+import pytest
+
+from benches import power
+from uvea import bench
+from uvea.measure import MeasureError
+
+CIRCUIT = pathlib.Path(__file__).parent.parent / "circuit"
+CYCLES  = [bench.Cycle(vd=5e-3, code=16), bench.Cycle(vd=-5e-3, code=16)]
+OTHERS  = ["slicer_bias", "slicer_clock", "slicer_srlatch"]
+BLOCKS  = ["slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
+
+FLAT_CORE = """\
+.subckt slicer_core ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
+X0 outp ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 win vss 1.2f
+.ends slicer_core
+"""
+
+
+def corner_with(folder, cells, extra=""):
+    text = "\n".join((CIRCUIT / f"{cell}.sp").read_text() for cell in cells) + extra
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    return bench.Corner(name="tt", vdd=1.8, temp=27, vcm=1.2, header="header.spice",
+                        netlist=str(netlist), folder=str(folder))
+
+
+def supplies(text):
+    return re.findall(r"^(vdd_\w+) vdd_\w+ 0 1.8$", text, re.MULTILINE)
+
+
+def test_schematic_core_is_opened(tmp_path):
+    corner = corner_with(tmp_path, OTHERS)
+    assert power.netlist_core(corner) is None
+    text, sources = power.block_deck(corner, CYCLES, "power")
+    assert sorted(sources) == sorted(f"vdd_{cell.removeprefix('slicer_')}"
+                                     for cell in OTHERS + BLOCKS)
+    assert supplies(text) == sources
+    for cell in BLOCKS:
+        assert f"circuit/{cell}.sp" in text
+    assert "circuit/slicer.sp" not in text
+    assert re.search(r"^vdd\s", text, re.MULTILINE) is None
+
+
+def test_extracted_core_is_kept_whole(tmp_path):
+    corner = corner_with(tmp_path, OTHERS, FLAT_CORE)
+    assert power.netlist_core(corner) == "extraction"
+    text, sources = power.block_deck(corner, CYCLES, "power")
+    assert sources == ["vdd_bias", "vdd_clock", "vdd_core", "vdd_srlatch"]
+    assert re.search(r"^xcore ckg .* vdd_core 0 slicer_core$", text, re.MULTILINE)
+    assert "circuit/" not in text.replace(str(corner.netlist), "")
+    saved = re.search(r"^save (.*)$", text, re.MULTILINE).group(1)
+    assert saved.endswith("i(vdd_bias) i(vdd_clock) i(vdd_core) i(vdd_srlatch)")
+
+
+def test_schematic_core_in_the_netlist_is_kept_whole(tmp_path):
+    corner = corner_with(tmp_path, OTHERS + ["slicer_core"] + BLOCKS)
+    assert power.netlist_core(corner) == "schematic"
+    _, sources = power.block_deck(corner, CYCLES, "power")
+    assert "vdd_core" in sources and "vdd_window" not in sources
+
+
+def test_netlist_with_loose_blocks_is_refused(tmp_path):
+    # a block of the core defined twice would run on the netlist's copy
+    corner = corner_with(tmp_path, OTHERS + ["slicer_window"])
+    with pytest.raises(MeasureError):
+        power.block_deck(corner, CYCLES, "power")
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    corner = corner_with(tmp_path, OTHERS)
+    corner.netlist = str(tmp_path / "absent.spice")
+    with pytest.raises(bench.BenchError):
+        power.netlist_core(corner)

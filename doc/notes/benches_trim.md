@@ -24,9 +24,9 @@ Two levels of one code that contradict each other (a 0 above a 1) by up to 0.5 m
 
 ## 2. Trim bench
 
-`benches/trim.py` starts codes 0, 15, 16 and 31, and every other code follows once its neighbours bracket it. It prints the locked figures from `measure.trim_figures` (range_down_mv, range_up_mv, monotonic, step_min_mv, step_max_mv), with untrimmed_mv, threshold_CODE_mv for each code 0 to 31, and cycles. The model figures of the trim rows are not printed, because the model does not exist yet.
+`benches/trim.py` starts codes 0, 15, 16 and 31, and every other code follows once its neighbours bracket it. It prints the locked figures from `measure.trim_figures` (range_down_mv, range_up_mv, monotonic, step_min_mv, step_max_mv), with untrimmed_mv, threshold_CODE_mv for each code 0 to 31, and cycles. It also prints the error model's figures, model_error_mv and model_sensitivity_mvpp (error model note).
 
-At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions it met, and 246 in 6 runs in the run of section 5. The cycles above 200 go to the ladders of codes 0 and 31, which assume nothing about the step, and to codes whose prediction misses by more than the DNL allowance. On noise-free slice models with offsets of -2 to 2.5 mV, steps of 0.6 to 2.9 mV and group weights 0.5% to 2% off, the search takes 197 to 248 cycles and 5 to 7 runs, and recovers every threshold to 0.05 mV. It does not depend on the step being close to the design step, because the ends and the middle are found first with ladders.
+At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions it met, and 246 in 6 runs in the run of section 6. The cycles above 200 go to the ladders of codes 0 and 31, which assume nothing about the step, and to codes whose prediction misses by more than the DNL allowance. On noise-free slice models with offsets of -2 to 2.5 mV, steps of 0.6 to 2.9 mV and group weights 0.5% to 2% off, the search takes 197 to 248 cycles and 5 to 7 runs, and recovers every threshold to 0.05 mV. It does not depend on the step being close to the design step, because the ends and the middle are found first with ladders.
 
 ## 3. Mismatch bench
 
@@ -34,7 +34,7 @@ At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions
 
 A sample keeps its mismatch draw across the runs of one bench run. This was checked in two ways at tt with `signoff sim ... --samples 2` on a scratch bench. First, the model threshold and drain current of four devices (two input-pair halves, a StrongArm input and a DAC unit) were printed from two decks of one sample whose stimuli differ, and they agree to every printed digit, while the two samples differ by up to 10 mV in threshold voltage. Second, the threshold at code 15 was searched twice in one sample with different ladders, and the two results (5.129 and 5.174 mV) agree within the resolution. An identical deck run twice gives identical waveforms.
 
-At tt a sample took 66 to 136 cycles, and 74 to 107 in 5 to 8 runs in the run of section 5. That is above the 40 to 80 aimed at, because codes 15 and 16 are found from 20 mV either side and the best code adds up to three more codes. On noise-free models with an offset sigma of 6 mV it takes 80 cycles on average with the design step and about 150 with a step of 0.63 mV, where the first predicted code is far off and the search has to extend.
+At tt a sample took 66 to 136 cycles, and 74 to 107 in 5 to 8 runs in the run of section 6. That is above the 40 to 80 aimed at, because codes 15 and 16 are found from 20 mV either side and the best code adds up to three more codes. On noise-free models with an offset sigma of 6 mV it takes 80 cycles on average with the design step and about 150 with a step of 0.63 mV, where the first predicted code is far off and the search has to extend.
 
 ## 4. Noise bench
 
@@ -56,7 +56,34 @@ The noise runs use the Sparse solver, because KLU gives wrong `.noise` results, 
 
 The sampler, DAC, bias and StrongArm are instantiated with their ports read from the netlist by name, so a new port on a leaf cell is picked up, and a port that the bench does not know how to drive fails the bench. The bench takes 7 simulated cycles and three ngspice runs.
 
-## 5. Results at tt
+## 5. Decide, core and power benches
+
+`benches/decide.py` searches codes 15 and 16 as the mismatch bench does, and then adds the next code outwards for as long as the code of least threshold magnitude is an end of the searched codes and every searched threshold has the same sign (`uvea.sweeps.Outward`). The thresholds rise with the code, so zero then lies beyond that end. A new code is predicted from the step beside the end with an error of 0.5 mV and costs two rounds of about 8 trials, or 14 cycles with the warm-up. The search stops at code 0 or 31, and the bench allows 64 rounds. It prints the chosen code as code, and the trim bench prints the untrimmed threshold (the mean of codes 15 and 16) as untrimmed_mv.
+
+The core bench prints the figures below beside resolve_ns, each taken over the 8 evaluations on which resolve_ns is timed, with every crossing at half supply. No row judges them, but the bench fails if any of them cannot be measured.
+
+| Figure | Start | End | Worst |
+|---|---|---|---|
+| window_start_ns | ckg falling | win rising | largest |
+| window_ns | win rising | win falling | largest |
+| dac_window_ns | win rising | winb rising | largest |
+| dac_window_ratio | dac_window_ns over window_ns of one evaluation | | farthest from 1 |
+| latch_ns | cks rising | outp and outn half a supply apart | largest |
+
+win, winb and cks are nets of slicer_core, so they are named xcore.win, xcore.winb and xcore.cks in the schematic and in the flat extraction alike. The bench looks each one up in the netlist of the run and fails if it is missing. A net inside an instance would be xwindow.dly in the schematic and xwindow_dly in the extraction, and `uvea.core.net_name` accepts either form. Every evaluation must show exactly one rising and one falling edge of win, one rising edge of winb after the rising win and one rising edge of cks with the outputs still in reset.
+
+The power bench has two entries in the design configuration, which are listed below.
+
+| Bench | Core | Figures |
+|---|---|---|
+| power | opened into its four blocks from their schematics | bias_uw, clock_uw, window_uw, sampler_uw, dac_uw, strongarm_uw, srlatch_uw, total_mw, and core_uw as the sum of the core's four blocks |
+| power_extracted | one block, as the netlist of the run gives it | bias_uw, clock_uw, core_uw, srlatch_uw, total_mw, threshold_mv |
+
+The extraction is one flat subcircuit, so power_extracted cannot split the core. It first searches the threshold at code 16 with an offset error of 20 mV, because the fixed 0.5 mV of the power entry holds for the schematic only, and prints it as threshold_mv. `make power-extracted` builds the layout and sets the design configuration's core_layout to build/layout/slicer_core.gds, the layout that the slice's sign-off configuration lists, so the extraction is the one that the slice is signed off on. Without core_layout, power_extracted runs the schematic core as one block.
+
+On the present drawn core at tt the core bench read the window 0.149 ns after the falling ckg, 0.215 ns long, the DAC window 0.381 ns long (a ratio of 1.77) and the latch 0.201 ns from cks to its outputs apart, beside a resolve time of 0.563 ns (`signoff sim signoff/core.toml core --corner tt`, 2026-12-19, 85 cycles). power_extracted read 0.599 mW in all, 470 uW of it in the extracted core, 44.5 uW in the clock gate, 44.0 uW in the SR latch and 39.8 uW in the bias, and power read 0.457 mW with 338 uW in the core's schematic blocks (the same day, `make power-extracted` and `make power` with their own output folders).
+
+## 6. Results at tt
 
 The figures below come from one run of each command at tt on 2026-12-19, from 03:33 to 03:43 UTC, with the real bias and the circuit files as they stood at 03:32 UTC, which are also the committed ones. No other corner was run. The configuration was a scratch file (build/scratch/benches_trim.toml) with the cell lists of the sign-off configuration, seven leaf cells and the load flip-flop for trim and mismatch and five leaf cells for noise. The commands and their wall times are listed below.
 
@@ -105,38 +132,38 @@ The noise bench gave the figures below.
 
 The total is close to the 0.6 mV budget of Slicer architecture, section 5.1, and its split is similar (0.5, 0.3 and 0.15 mV there). It is higher mainly because the integration ends at `cks`, after 125 ps, with a gain of 2.4 rather than 4 or more. The noise figures were repeated with the final bench code, with a copy of the committed window as the window cell, and agree to every digit. A run on the window revised at 03:43 UTC gave 0.736 mV with a window of 193 ps, an integration of 119 ps and a gain of 2.23.
 
-## 6. Failures met
+## 7. Failures met
 
-### 6.1 A step of a third of the predicted one on earlier circuits
+### 7.1 A step of a third of the predicted one on earlier circuits
 
 With the bias stand-in and the first DAC, the trim bench measured a step of 0.63 mV at tt (1.22 mV from 15 to 16), and with the real bias and the first revision of the DAC 0.81 mV, a range of about 12.5 mV each way. Trim step tracking, section 2, predicts 2.27 mV at tt from the current ratio. The DAC and window revisions of 03:16 to 03:21 UTC brought the step to 2.06 to 2.61 mV, which shows that the early figure came from the DAC's charge delivery and timing, not from the bias.
 
-### 6.2 The latch decides before the window closes
+### 7.2 The latch decides before the window closes
 
-At tt, `cks` rose about 110 ps before `win` fell on the first window and still 92 ps before it in the run of section 5 (Slicer architecture, section 4, allows 40 ps). At the moment the StrongArm takes its decision the integration gain was 1.5 to 3 (2.4 in section 5), not the 4 or more of Slicer architecture, section 5.1, so the StrongArm's own offset and noise weigh more. The noise bench integrates up to `cks` for this reason, and its estimate rises with any further shift of `cks`.
+At tt, `cks` rose about 110 ps before `win` fell on the first window and still 92 ps before it in the run of section 6 (Slicer architecture, section 4, allows 40 ps). At the moment the StrongArm takes its decision the integration gain was 1.5 to 3 (2.4 in section 6), not the 4 or more of Slicer architecture, section 5.1, so the StrongArm's own offset and noise weigh more. The noise bench integrates up to `cks` for this reason, and its estimate rises with any further shift of `cks`.
 
-### 6.3 Decisions that depend on the previous cycle
+### 7.3 Decisions that depend on the previous cycle
 
 At the ends of the trim range the slice repeats its previous decision over a band of inputs. With the bias stand-in at tt, code 30 gave 9.575 mV after some preceding cycles and 9.825 mV after others, and code 31 a band of more than 0.3 mV. Within the band, decisions are not even monotonic in the input. A threshold there is known only to about half the band, and the search takes contradictions of up to 0.5 mV whole.
 
-With mismatch the effect is much larger. On the circuits of 03:05 UTC with the bias stand-in, sample 1 at tt gave a threshold at code 15 of -1 mV after a cycle at +30 mV and +9 mV after a cycle at -30 mV, and sample 2 3.5 and 6.5 mV. At a constant input the decision of sample 1 followed a pattern of period three, and its StrongArm outputs stayed near 0.85 V for about 150 ps before resolving. The mismatch bench fails for such a sample with a contradiction wider than 0.5 mV, which is the correct outcome, because the sample has no threshold to 0.1 mV. The cause lies in the StrongArm and its timing (section 6.2) and is left to its design. On the circuits of section 5 the three samples resolved without such a contradiction.
+With mismatch the effect is much larger. On the circuits of 03:05 UTC with the bias stand-in, sample 1 at tt gave a threshold at code 15 of -1 mV after a cycle at +30 mV and +9 mV after a cycle at -30 mV, and sample 2 3.5 and 6.5 mV. At a constant input the decision of sample 1 followed a pattern of period three, and its StrongArm outputs stayed near 0.85 V for about 150 ps before resolving. The mismatch bench fails for such a sample with a contradiction wider than 0.5 mV, which is the correct outcome, because the sample has no threshold to 0.1 mV. The cause lies in the StrongArm and its timing (section 7.2) and is left to its design. On the circuits of section 6 the three samples resolved without such a contradiction.
 
-### 6.4 A step of -0.3 mV from code 15 to 16
+### 7.4 A step of -0.3 mV from code 15 to 16
 
-On the circuits of 03:25 UTC, where the DAC's switches had been made narrower, the trim bench gave +0.15 mV at code 15 and -0.15 mV at code 16, so monotonic 0 and step_min_mv -0.30, while the range was 37.2 mV each way. The largest group then delivered less than the other four together. The DAC revision of 03:32 UTC, with wider switches in the largest group, gave the monotonic result of section 5.
+On the circuits of 03:25 UTC, where the DAC's switches had been made narrower, the trim bench gave +0.15 mV at code 15 and -0.15 mV at code 16, so monotonic 0 and step_min_mv -0.30, while the range was 37.2 mV each way. The largest group then delivered less than the other four together. The DAC revision of 03:32 UTC, with wider switches in the largest group, gave the monotonic result of section 6.
 
-### 6.5 Timestep too small at a 2 ps step
+### 7.5 Timestep too small at a 2 ps step
 
 The noise bench's transient of the whole slice first used a maximum step of 2 ps, and ngspice stopped at the first clock edge with a timestep too small at `vtrim4#branch`. A maximum step of 5 ps runs and resolves the window edges to about 1 ps, so the bench uses 5 ps.
 
-### 6.6 Noise bench cells
+### 7.6 Noise bench cells
 
 The sign-off configuration gives the noise bench only the bias, window, sampler, DAC and StrongArm, so its first transient of the whole slice could not run there. The transient now covers the core and the bias alone (section 4).
 
-### 6.7 A run broken by a circuit change
+### 7.7 A run broken by a circuit change
 
 A mismatch run failed with "Too many parameters for subcircuit type slicer_dac", because slicer_core.sp changed its DAC instance while the run was in progress. `bench.slice_deck` includes slicer_core.sp and slicer.sp from the working tree, while the leaf cells come from the copy that signoff makes at the start of the run. The run was repeated once the circuits had settled.
 
-### 6.8 First search schedules
+### 7.8 First search schedules
 
 A bisection from the design prediction took about 300 cycles and 10 runs on the noise-free models, and about 390 cycles when the step was far from 2.25 mV, because the codes far from the middle were galloping towards a wrong prediction. Starting the ends and the middle first and holding the other codes until their neighbours predict them to 0.4 mV brought it to about 200 cycles in 5 or 6 runs at any step.

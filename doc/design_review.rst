@@ -255,3 +255,104 @@ covered inside it as follows.
        temperature, because the DAC starts one gate after the tail. Three
        attempts are in the signal-path failure notes, section 14.
      - trim bench (step_mean_mv at every corner), DAC note section 3
+
+Third round
+===========
+
+The slice on the first drawn core was measured at ss_hot and tt by decks
+outside the project, and the plan's answer was read by one reviewer who had no
+part in it. Most fixes change the DAC's clocking, the window and the floorplan
+together. A first attempt at them was simulated and drawn but did not meet the
+trim range, the systematic offset or the power on its extraction, so it is not
+in the project (signal-path failure notes, section 20). Until a redrawn core
+lands, the rows below that depend on it say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss_hot the window opened 217 ps after the clock edge and lasted
+       300 ps, and q crossed at 0.892 ns, because each integration node moved
+       33 to 46 fF and the window NOR drove the tail switch and twelve DAC
+       gates.
+     - serious
+     - Every step budgeted on the extraction, 24 fF a node, the DAC's group
+       nodes below shared cascodes, the floorplan of the Slicer architecture,
+       section 8.
+     - decide at every corner (decision_time, in signoff/pending); the core
+       bench prints window_start_ns, window_ns and latch_ns at every corner;
+       the redrawn core is not built yet
+   * - R22
+     - 448 uW on the schematic and about 150 uW of wiring and slow chain
+       edges gave 0.599 mW at tt.
+     - serious
+     - The schematic comes down to about 340 uW before the redraw, every line
+       of the split counted with its wiring.
+     - decide (active_power, in signoff/pending); the power bench prints the
+       split of the schematic and of the extracted slice; the lower schematic
+       is not built yet
+   * - R23
+     - The DAC window trailed the tail's by a gate, and the mean step spread
+       27% over the corners on the extraction.
+     - serious
+     - The DAC's window starts on win and its length lies within 2% of the
+       tail window's at all five corners.
+     - trim bench (step spread, slicer_step_spread in signoff/pending); the
+       core bench prints dac_window_ns and dac_window_ratio at every corner;
+       the reclocked DAC is not built yet
+   * - R24
+     - Summing nodes behind the window switches would move about 41 fF with
+       the integration nodes at ss_hot.
+     - serious
+     - One shared cascode per side, whose drain alone is switched.
+     - mismatch bench (offset_sigma); not built yet
+   * - R25
+     - The drain with more current entered the window lower by its vdd path's
+       drop, 115 mV on group 4 at ss_hot.
+     - minor
+     - An equaliser between the two drains while the vdd paths conduct.
+     - trim bench (step spread); not built yet
+   * - R26
+     - The drawn core's thresholds at codes 15 and 16 were +2.21 and
+       +4.39 mV at tt, a systematic offset of about 3.3 mV, with intn 4.4%
+       heavier than intp.
+     - serious
+     - A 0.5 mV budget at every corner, intn within 0.4% of intp.
+     - the trim bench prints untrimmed_mv at every corner;
+       slicer_offset_systematic in signoff/pending
+   * - R27
+     - The wake bench read 50 to 88 ns on the drawn core, and after a 2 us
+       sleep at code 31 the slice still erred 84 ns after release at ss_hot.
+     - serious
+     - The bias settles within 50 ns of release, and wake is held to 60 ns at
+       every corner.
+     - wake at every corner (wake_time, met against 100 ns); the startup
+       bench prints release_ns; three release boosts missed 50 ns (bias
+       failures note, entry 18), slicer_wake_release in signoff/pending
+   * - R28
+     - The clock gate's enable missed setup by 0.29 to 0.37 ns at the slow
+       library, and a divided clock put the controller's clock 1.7 ns late.
+     - serious
+     - One balanced full-rate tree with a copied enable register and two-cycle
+       constraints on the datapath.
+     - flow bench (flow_setup_slow, in signoff/pending), logic bench; the
+       half-rate controller is not built yet
+   * - minor
+     - The tail node falls to vss between windows and its 23 fF of wiring took
+       about 0.15 V of the drop.
+     - minor
+     - The tail array beside its switch, tl at 5 fF of wiring.
+     - layout note's extraction table; not built yet
+   * - minor
+     - The decide bench chose between codes 15 and 16 only, while the nominal
+       drawn core's best code was 14 at tt.
+     - minor
+     - The bench searches outwards from 15 and 16 while zero lies beyond the
+       searched codes.
+     - decide bench (code printed at every corner)

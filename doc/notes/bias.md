@@ -76,17 +76,17 @@ The detector acts on the state of the gates and not on the pd edge. In the start
 
 The capacitance of the gate lines at the operating point was read from an AC impedance at 1 GHz (scratch deck through signoff sim, tt, ss_cold and ff_hot). It is 0.216 to 0.228 pF on `pgate`, 0.448 to 0.456 pF on `ndac` and 0.644 to 0.651 pF on `ntail`.
 
-The figures below come from the startup bench (signoff sim, 2026-12-19, 07:41 UTC). pd is high from 13 to 15 us and is released with a 0.1 ns edge through 100 ohm. The kick is the current of mnj, its length is the time until it falls below a tenth of its peak, and the release and restart times run to the later of Itail and Iu within 2% of their values before power-down.
+The figures below come from the startup bench at the five corners (signoff sim, 2026-12-19, run started 20:56 UTC, output folder `final_startup`), with rb at l=305. pd is high from 13 to 15 us and is released with a 0.1 ns edge through 100 ohm. The kick is the current of mnj, its length is the time until it falls below a tenth of its peak, and the release and restart times run to the later of Itail and Iu within 2% of their values before power-down.
 
 | Corner | Kick peak (uA) | Kick length (ns) | Release to 2% (ns) | Kick with the gates held (uA) | Restart to 2% (ns) | Branch current after settling (uA) |
 |---|---|---|---|---|---|---|
-| tt | 163.3 | 3.37 | 99.8 | 168.5 | 99.5 | 1.1e-7 |
-| ss_cold | 164.2 | 3.56 | 104.0 | 169.9 | 105.5 | 1.4e-10 |
-| ss_hot | 107.0 | 4.65 | 115.1 | 109.8 | 108.5 | 4.0e-6 |
-| ff_cold | 252.2 | 2.41 | 88.2 | 261.0 | 88.8 | 6.3e-10 |
-| ff_hot | 162.0 | 3.33 | 91.1 | 166.8 | 90.9 | 1.9e-5 |
+| tt | 163.3 | 3.40 | 99.3 | 168.5 | 100.4 | 1.1e-7 |
+| ss_cold | 164.2 | 3.57 | 104.1 | 169.9 | 105.4 | 1.4e-10 |
+| ss_hot | 107.0 | 4.64 | 113.0 | 109.8 | 108.6 | 4.0e-6 |
+| ff_cold | 252.2 | 2.39 | 88.6 | 261.0 | 88.9 | 6.3e-10 |
+| ff_hot | 162.0 | 3.31 | 91.1 | 166.8 | 90.9 | 1.9e-5 |
 
-The kick is 72 uA or more per 0.1 pF of `pgate`, against the 2 uA of the Slicer architecture, section 5.3. The mirrors take 88 to 115 ns to settle to 2%, against the 50 ns of the same section, so that target is not met. `ndac` settles last. It starts from vss and approaches its level with a time constant of about 16 ns at tt (the bench's waveform), the capacitance of 36 gates of the W=0.42 L=5 unit over the transconductance of the four-unit reference. With the earlier W=0.5 L=2 unit the same bench released in 37.6 ns. Itail also overshoots by up to 20% at tt while `pgate` recovers from the kick with a time constant of about 20 ns. The wake bench on the schematic, with this bias and the W=0.42 L=5 DAC, gave a wake time of 52.0 ns at tt and 54.0 ns at ss_cold against the specification's 100 ns (signoff sim with --schematic, 2026-12-19, runs started at 07:36 and 07:43 UTC).
+The kick is 72 uA or more per 0.1 pF of `pgate`, against the 2 uA of the Slicer architecture, section 5.3. The mirrors take 88.6 to 113.0 ns to settle to 2%, against the 50 ns of the same section, so that target is not met. In the release-only scratch deck of the bias failures note, entry 18, Itail settles last at tt, ss_cold, ff_cold and ff_hot and Iu at ss_hot. `ndac` starts from vss and approaches its level with a time constant of about 16 ns at tt (the bench's waveform), the capacitance of 36 gates of the W=0.42 L=5 unit over the transconductance of the four-unit reference. With the earlier W=0.5 L=2 unit the same bench released in 37.6 ns. Itail is held back by `pgate` as well. Its pole is about 19 ns (0.21 pF of mirror gates on the two diode units of mp2, slowed by the loop gain of 0.35), and Itail moves about 7% for each 10 mV on `pgate`, so `pgate` must land within about 25 mV of its level in the first 10 ns to bring Itail within 2% by 50 ns. A weaker kick, switched copies of the `ntail` and `ndac` references, and switched copies of the multiplier core during a 30 ns pulse after release did not bring the release under 50 ns at every corner, and the bias was left unchanged (bias failures note, entry 18). Itail also overshoots by up to 20% at tt while `pgate` recovers from the kick with a time constant of about 20 ns. The wake bench on the schematic, with this bias and the W=0.42 L=5 DAC, gave a wake time of 52.0 ns at tt and 54.0 ns at ss_cold against the specification's 100 ns (signoff sim with --schematic, 2026-12-19, runs started at 07:36 and 07:43 UTC).
 
 On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up, so its peak during the ramp is only 0.60 to 3.0 uA.
 

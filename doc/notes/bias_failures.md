@@ -67,3 +67,13 @@ The startup bench took the settling time against the bias's own value at the end
 ## 17. Variable names in the unitmatch bench
 
 The measurement loop read `@m.xs$s.xg$g.xu$u...` as one ngspice variable named `s.xg`, because a variable name may hold dots, and every lookup failed. The names are written as `@m.xs{$s}.xg{$g}.xu{$u}...`.
+
+## 18. Release boosts that did not reach 50 ns
+
+Three changes were tried to bring the release to 2% within 50 ns at every corner. None did, and the bias was left as it was. Every figure below comes from a release-only scratch deck made from the startup bench's netlist (the same loads, corner models and options, pd high for 2 us from the running point, then released), run directly in ngspice on 2026-12-19, and not through signoff. The timing pulse of attempts 2 and 3 was an ideal source held high through power-down and for 30 ns after release, to find out whether any boost would do before a timer of res_high_po and cap_mim_m3_1 was drawn. On the unchanged bias the same deck gives 89.0 to 113.4 ns.
+
+1. A weaker kick, mnj at W=0.42 and W=0.7 instead of 1.4, to reduce the undershoot of `pgate`. The release was 83 to 131 ns and 87 to 122 ns over the five corners, worse at ss_hot than today. `pgate` still fell 0.2 V or more below its level, because the kick ends only when `ngate` has risen, and with less kick `ntail` and `ndac` charged more slowly.
+2. Switched copies of the `ntail` and `ndac` references (four mirror units with one tail unit, and five units with four DAC units and a copy of mn5), their gates joined to the running nodes through transmission gates during the pulse and parked at the rail after it. With one ndac copy and the kick at W=0.42, Iu settled in 32.0 ns at tt, but Itail took 96.6 ns, and with two copies Itail or Iu overshot by 2.1 to 2.8 times while `pgate` was still low. The copies' gates add about 10 fF a unit to `pgate`, so the loop settled more slowly.
+3. The same copies together with one or two switched copies of the multiplier core (mp1, mp2, mn1, mn2 and a second r0), so that `pgate` has more diode transconductance during the pulse. The best sizes gave 49.8 ns (Itail) and 72.0 ns (Iu) at tt, but 102 to 169 ns at ss_cold and ss_hot. A change of the kick width from 0.42 to 0.7 moved Itail at tt from 49.8 to 94.1 ns, so none of these sizes was robust. When the pulse ended `pgate` stepped by 40 to 55 mV, from the channel charge of the copies and because the boosted loop had not yet reached the running level.
+
+The cause is the pole of `pgate`. Its 19 mirror-unit gates (about 0.21 pF) are driven by the two diode units of mp2 (17.9 uS at tt), and the positive loop gain of 0.35 slows that pole to about 19 ns. Itail moves 7% for each 10 mV on `pgate`, so `pgate` must be within about 3 mV by 45 ns, which needs a landing within about 25 mV of its level in the first 10 ns. The kick does not land that closely, and `ndac` adds a pole of about 19 ns of its own (0.46 pF on 24.7 uS). A boost will need to land `pgate` on a reference of the loop's own current and fade out without moving `pgate`, and this was not found. The release stays at 88.6 to 113.0 ns (bias design note, section 6).

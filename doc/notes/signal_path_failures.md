@@ -95,3 +95,24 @@ Power did not come down in any variant. The extraction adds about 76 fF of wirin
 ## 19. Offset sigma on the extracted core
 
 With the drawn core in the slice the mismatch bench over 30 samples at tt read an offset sigma of 8.50 mV against the specification's 8 mV (2026-12-19 12:38 UTC, rb at 163 kohm), against 5.72 mV on the schematic. The integration nodes carry about 15 fF of wiring each, so the gain at the latch clock fell to about 3.0 at tt (15.2 mV at the latch's inputs for 5 mV at the slice's, scratch deck of section 18), against 4.4 on the schematic, and the StrongArm's own offset counts for more at the input. Taking the pair's 5.6 mV as it is, the StrongArm's share must fall by about a fifth. Starting the window earlier (window NOR pfets at 3.2 or 4 um) raised the gain but cut the mean trim step by 15 to 28% and left it 35 to 36% apart between ss_hot and ff_cold (threshold searches on the extraction). Lengthening the window at both ends, with d1 and d2 of the delay chain at L = 0.2 um, raised the gain by 29% at tt (19.6 mV for 5 mV) and kept that spread near 30%, at 41 ps more decision time at ss_hot and about 14 uW. rb went to 143 kohm to bring the range back over 30 mV at ff_cold, and the compensation stubs were set again (layout note, section 5). The mismatch bench then read 7.00 mV, with the largest residual at 1.590 mV on sample 16, whose 15 to 16 step of 3.18 mV lies across zero, against 1.5 mV. Group 4's real node was made 0.2 fF heavier to lower the 15 to 16 step by about 0.2 mV at every corner.
+
+## 20. Shared-cascode DAC and a shorter window, first attempt on the schematic
+
+The fourth attempt at decision_time and active_power changes the DAC's clocking and the window (Slicer architecture, sections 4, 5.2 and 5.3). The groups join one summing node per side through static NMOS side switches, one cascode per side carries that node's current, and only the two cascode drains are switched. It was simulated on the schematic at tt in a scratch deck outside the project, the slice testbench of `uvea.bench` run through `signoff sim` with the core's schematics and wire estimates added to the netlist (8 fF on each integration node, 5 fF on win and tl, 4 fF on winb, ckp and cks, 3 fF on outp and outn, 1.5 fF on each chain node, 2026-12-19 from 21:05 UTC). Two cycles at each of codes 0, 15, 16 and 31 with zero input, and at code 16 with 4 mV either way, gave the integration gain and the input-referred step from the integration nodes at the rising cks. Its circuit files and layout script are not in the project. The failures met on the way were these.
+
+1. **Cascode gate from a pfet diode.** One DAC unit into a pfet diode (W=0.42 L=2) put the shared cascodes' gate at 0.48 V, because pfet_01v8 needs about 1.0 V of gate-source voltage at 1.26 uA (1.37 V at this size, 1.0 V at W=2 L=0.5, operating points at tt). The summing nodes sat at 0 V and the DAC was off. A W=4 L=0.15 diode gives 0.99 V at -40 C and 1.32 V at 100 C, which leaves the cold summing node near 0.1 V. The cascode gates are at vdd, and the cascodes are narrow (W=1 L=0.5), so that their gate-source voltage of about 0.7 to 1.0 V holds the summing nodes at 0.63 to 1.06 V.
+2. **The old window on the lighter nodes.** With the group nodes off the integration nodes, each node carries about 13 fF on the schematic, and the old 193 ps window dropped them by 1.5 V, so the input pair and the latch's inputs left saturation (gain 0.34). A delay chain of three inverters brought the window to about 130 ps.
+3. **The tail's charge.** The tail switch delivers about 30 to 38 fC a window to both nodes together against about 17 fC from Itail over the window, because tl falls to vss between windows and its drain capacitance (23 units of W=3 L=1.5) is charged from the integration nodes at every opening. The DAC's share per code step is therefore about 0.7% of the integration charge, and the input-referred step is 1.30 to 1.46 mV at tt in every variant below, a range of about 20 to 22 mV against the specification's 30 mV. Raising Iu by about 1.5 times (rb near 95 kohm or a three-unit DAC reference) or holding tl near its running level between windows is needed, and either changes the bias or the tail.
+4. **DAC window from NAND(ckp, d2).** With the three-stage chain sped up, d2 fell about 40 ps after ckp rose, so winb was a runt and the step fell to 0.29 mV. A window switch drive can rise only an odd number of stages after the falling ckg and win falls an even number, so winb either ends a stage early or a stage late. winb is now NAND(ckp, dlyb), one stage behind win at both edges, and the vdd paths have a second device on w2 = NOT winb, with the equaliser on w2, so that no vdd path conducts while a window switch does (seven clocked gates).
+5. **Window switch lagging its node.** A W=0.84 pfet window switch, with winb falling 46 ps after win, left the drain of the side with no current at 1.52 V while its integration node was at 1.30 V at cks, since pfet_01v8 at about 1.3 V with its body at vdd conducts through about 8 kohm (7 mV at 1 uA, 0.27 V at 40 uA, operating points at tt). That drain's own charge then stays out of the differential, and the step fell to 0.42 mV. W=2 switches and a NAND that falls 23 ps after win restored 1.30 mV.
+
+The best variant at tt with the wire estimates opens the window 71 ps after the clock edge, fires cks 86 ps into the window with a common-mode drop of 0.50 V and a gain of 3.83, and parts the StrongArm's outputs by half the supply about 230 to 260 ps after cks for 4 mV. It draws 534 uW with the wire estimates and 428 uW without them, against the 342 uW that the Slicer architecture, section 5.3, asks of the schematic, because the wider clock gate, ckp driver, NOR and NAND that the faster edges need cost more than the 29 DAC gates saved.
+
+The layout script drew a first cut of this circuit in the floorplan of the Slicer architecture, section 8, clean in DRC and LVS through `signoff run signoff/core.toml --only drc,lvs,pex` (2438 um2). Its extraction carried 7.5 and 7.7 fF of wiring on intp and intn, 54.9 fF on the switching nets against 35 fF, 5.4 fF on each StrongArm output and 16.5 fF on tl. The slice on that extraction read the figures below at tt (`signoff sim signoff/slicer.toml decide` and the scratch deck above, 2026-12-19 from 21:07 UTC).
+
+| Extracted attempt at tt | Figure |
+|---|---|
+| decide bench, MIM 1 um, rb 143 kohm | 1.470 ns, 0.586 mW, 0 errors |
+| scratch deck, MIM 1.8 um, rb 110 kohm | drop 0.53 V and gain 3.58 at cks, step 1.41 mV, 4.3 mV of untrimmed offset (integration-node difference at cks over the gain, codes 15 and 16), 631 uW after the second cycle |
+
+The extraction's window ran 148 ps with cks 108 ps into it, against 127 and 86 ps on the schematic with estimates, and the outputs took 250 to 450 ps after cks to part at that common mode. The attempt misses the trim range by about a third, the systematic offset by eight times and the power by a quarter on the extraction, so it was not taken into sign-off. Each of these needs its own change before the next attempt: a larger DAC unit current or a tail node held near its running level (failure 3), a symmetric kick from winb and ckp into the two drains and integration nodes, and shorter switching wiring from a window whose wide devices are folded.

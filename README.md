@@ -47,13 +47,13 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 18:10 UTC on commit 0e358c4, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 21:26 UTC on commit 155414e, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
 | function_typical | decide | 0 errors | 0 of 127 | tt | extracted core |
 | function_corners | decide | 0 errors | 0 of 127 at each corner | all five | extracted core |
-| decision_time | decide | 0.8 ns or less | 0.891 ns, NOT met (ss_cold 0.869, tt 0.673) | ss_hot | extracted core |
+| decision_time | decide | 0.8 ns or less | 0.891 ns, NOT met (ss_cold 0.868, tt 0.673) | ss_hot | extracted core |
 | offset_sigma | mismatch | 8 mV or less | 7.00 mV over 30 samples | tt | extracted core |
 | trim_range_down | trim | 30 mV or more | 30.84 mV | ff_cold | extracted core |
 | trim_range_up | trim | 30 mV or more | 31.18 mV | ff_cold | extracted core |
@@ -79,7 +79,7 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
 
-decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). flow_setup_slow stands in `signoff/pending` with four recorded attempts (calibration controller note, section 5). The rows that are not met and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
+decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). The core bench also prints, at every corner, the window's start after the falling ckg (0.118 to 0.211 ns), its length (0.155 to 0.301 ns), the DAC window's length against the tail's (1.64 to 1.99 times) and the latch time from cks (0.153 to 0.267 ns), and the trim bench the nominal die's untrimmed threshold (+2.84 to +3.63 mV). The decide bench takes code 14 at every corner. flow_setup_slow stands in `signoff/pending` with four recorded attempts (calibration controller note, section 5). The rows that are not met and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
 
 ## 3. Layout
 
@@ -118,21 +118,21 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 0.98 to 1.22 s of CPU (decide, 177 to 220 s for 180 cycles; 1.11 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at the tt rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.2 to 3.0 s of CPU (decide, 459 to 624 s for 194 to 208 cycles; 2.6 s a cycle at tt). That is about 2.3 times the cost of the earlier run of 18:10 UTC on the same decks (1.11 s a cycle at tt), and the core bench, whose deck did not change, took 204 to 224 s against 85 to 96 s there, so the machine set the difference. The table gives each bench's cycle count in the run of section 2 and, where the bench does not print its CPU time, its cost at that run's tt rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 180 | 177 to 220 s (measured) |
-| trim | 5 corners | 226 to 252, and 66 to 68 for the model's block runs | about 250 to 280 s for the search, 88 to 98 s for the block runs and their .noise (measured) |
-| mismatch | tt, 30 samples | 2492 in all | about 2770 s in all |
-| wake | 5 corners | 256 | about 285 s |
-| core (drawn core) | 5 corners | 85 | 85 to 96 s (measured) |
+| decide | 5 corners | 194 to 208 (the best code is searched outwards from 15 and 16) | 459 to 624 s (measured) |
+| trim | 5 corners | 226 to 252, and 66 to 68 for the model's block runs | about 590 to 660 s for the search, 154 to 190 s for the block runs and their .noise (measured) |
+| mismatch | tt, 30 samples | 2492 in all | about 6500 s in all |
+| wake | 5 corners | 256 | about 670 s |
+| core (drawn core) | 5 corners | 85 | 204 to 224 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | logic | once | Icarus, about 1 s | |
-| flow | once | synthesis to routing and two timing sessions, 193 s on 2 cores | |
-| faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice (about 45 s each), the logic bench | | not derived |
+| flow | once | synthesis to routing and two timing sessions | not measured in this run |
+| faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | not derived |
 
-At that rate the whole run comes to about 145 CPU-minutes, and CI took 1383 s on 8 cores. On 2 cores the run should take about 75 to 85 minutes, inside the 120 minutes allowed; that figure is derived from the CPU time, not measured.
+CI took 2776 s on 8 cores in that run, over the 30 minutes aimed at, and 1383 s in the run of 18:10 UTC. At this run's rate a run on 2 cores would take about 170 to 190 minutes, over the 120 minutes allowed, and at the earlier run's rate about 75 to 85 minutes. Both figures are derived from the CPU time, not measured.
 
 ## 7. Repository
 

@@ -115,4 +115,4 @@ The layout script drew a first cut of this circuit in the floorplan of the Slice
 | decide bench, MIM 1 um, rb 143 kohm | 1.470 ns, 0.586 mW, 0 errors |
 | scratch deck, MIM 1.8 um, rb 110 kohm | drop 0.53 V and gain 3.58 at cks, step 1.41 mV, 4.3 mV of untrimmed offset (integration-node difference at cks over the gain, codes 15 and 16), 631 uW after the second cycle |
 
-The extraction's window ran 148 ps with cks 108 ps into it, against 127 and 86 ps on the schematic with estimates, and the outputs took 250 to 450 ps after cks to part at that common mode. The attempt misses the trim range by about a third, the systematic offset by eight times and the power by a quarter on the extraction, so it was not taken into sign-off. Each of these needs its own change before the next attempt: a larger DAC unit current or a tail node held near its running level (failure 3), a symmetric kick from winb and ckp into the two drains and integration nodes, and shorter switching wiring from a window whose wide devices are folded.
+The extraction's window ran 148 ps with cks 108 ps into it, against 127 and 86 ps on the schematic with estimates, and the outputs took 250 to 450 ps after cks to part at that common mode. The attempt misses the trim range by about a third, the systematic offset by eight times and the power by a quarter on the extraction, so it was not taken into sign-off. Two more scratch runs on that extraction located the causes. The integration nodes part by 12 mV at code 16 with no input within the first 70 ps around the opening of the window, from 40 ps before win rises, when ckp rises and the precharge devices turn off, so most of the offset is the precharge release and the ckp wiring, which runs right of the centre line with the window, the tail switch and tl; the cascode drains also enter the window 5 to 7 mV apart, because the W=0.42 equaliser does not pull them together against the vdd paths' drops. At ss_hot the same extraction opened the window 97 ps after the clock edge, fired cks 53 ps before win fell and let winb rise 142 ps after it, so the integration nodes kept falling through the regeneration, and the outputs parted 435 ps after cks for 27 mV at the latch's inputs, against about 270 ps on the first drawn core. A shorter rb does not raise the step: the DAC reference carries 0.5 I0 plus rb's share of the 2 I0 feed of the flat node, so Iu cannot pass 2.5 I0 / 4, about 1.6 uA at tt, and rb at 55 kohm gave a step of 1.53 mV against 1.41 mV at 110 kohm. Each of these needs its own change before the next attempt: a larger DAC unit current through the reference's unit count or the feed ratios, or a tail node held near its running level (failure 3), a ckp line and precharge drawn as mirror images about the centre line with the window and tail placed symmetrically, a stronger drain equaliser, and shorter switching wiring from a window whose wide devices are folded.

@@ -262,10 +262,11 @@ Third round
 The slice on the first drawn core was measured at ss_hot and tt by decks
 outside the project, and the plan's answer was read by one reviewer who had no
 part in it. Most fixes change the DAC's clocking, the window and the floorplan
-together. A first attempt at them was simulated and drawn but did not meet the
-trim range, the systematic offset or the power on its extraction, so it is not
-in the project (signal-path failure notes, section 20). Until a redrawn core
-lands, the rows below that depend on it say so.
+together. Two attempts at them were simulated and drawn. The first did not
+meet the trim range, the systematic offset or the power on its extraction, and
+the second met the decision time but not the trim steps at a lower power, so
+neither is in the project (signal-path failure notes, sections 20 and 21).
+Until a redrawn core lands, the rows below that depend on it say so.
 
 .. list-table::
    :header-rows: 1

@@ -116,3 +116,28 @@ The layout script drew a first cut of this circuit in the floorplan of the Slice
 | scratch deck, MIM 1.8 um, rb 110 kohm | drop 0.53 V and gain 3.58 at cks, step 1.41 mV, 4.3 mV of untrimmed offset (integration-node difference at cks over the gain, codes 15 and 16), 631 uW after the second cycle |
 
 The extraction's window ran 148 ps with cks 108 ps into it, against 127 and 86 ps on the schematic with estimates, and the outputs took 250 to 450 ps after cks to part at that common mode. The attempt misses the trim range by about a third, the systematic offset by eight times and the power by a quarter on the extraction, so it was not taken into sign-off. Two more scratch runs on that extraction located the causes. The integration nodes part by 12 mV at code 16 with no input within the first 70 ps around the opening of the window, from 40 ps before win rises, when ckp rises and the precharge devices turn off, so most of the offset is the precharge release and the ckp wiring, which runs right of the centre line with the window, the tail switch and tl; the cascode drains also enter the window 5 to 7 mV apart, because the W=0.42 equaliser does not pull them together against the vdd paths' drops. At ss_hot the same extraction opened the window 97 ps after the clock edge, fired cks 53 ps before win fell and let winb rise 142 ps after it, so the integration nodes kept falling through the regeneration, and the outputs parted 435 ps after cks for 27 mV at the latch's inputs, against about 270 ps on the first drawn core. A shorter rb does not raise the step: the DAC reference carries 0.5 I0 plus rb's share of the 2 I0 feed of the flat node, so Iu cannot pass 2.5 I0 / 4, about 1.6 uA at tt, and rb at 55 kohm gave a step of 1.53 mV against 1.41 mV at 110 kohm. Each of these needs its own change before the next attempt: a larger DAC unit current through the reference's unit count or the feed ratios, or a tail node held near its running level (failure 3), a ckp line and precharge drawn as mirror images about the centre line with the window and tail placed symmetrically, a stronger drain equaliser, and shorter switching wiring from a window whose wide devices are folded.
+
+## 21. Shared-cascode DAC, second attempt: the window ends on cks
+
+The second attempt at the shared-cascode topology kept its DAC and floorplan and changed the window. The NOR that drives the tail switch takes cks instead of the end of a delay chain, so win falls one NOR delay after the latch clock at every corner, and dlyb, the end of the DAC window, is an inverter on cks. Two chain inverters (d2 and dly) left the circuit. Every figure below comes from scratch decks outside the project (the probe decks of section 20, the threshold at codes 0 to 31 from the integration-node difference at cks over the gain at code 16) and from the project's decide, trim and power benches through `signoff sim`, run on 2026-12-19 from 23:10 UTC. Neither the circuit files nor the layout of this attempt are in the project.
+
+| Variant | Run | Decision time | Power at tt |
+|---|---|---|---|
+| first attempt (section 20) | decide, schematic, ss_hot | 0.746 ns | |
+| window on cks, NOR pull-down W=6, DAC reference of three units | decide, schematic, ss_hot and tt | 0.554 ns ss_hot, 0.459 ns tt | 0.511 mW |
+| the same, drawn (2557 um2, DRC and LVS clean) | decide, extracted, ss_hot, ss_cold, tt | 0.638, 0.689, 0.484 ns | 0.626 mW |
+| lighter window, side switches scaled, two reference units (below) | decide, extracted, tt and ss_cold | 0.489 ns tt, 0.717 ns ss_cold, threshold search failed at ss_hot | 0.549 mW |
+
+The window on cks fixed the latch. In the first attempt the integration nodes kept falling for 49 ps after cks at ss_hot and reached 0.8 V, so the StrongArm took about 400 ps from cks for 4 mV, with a regeneration time constant near 120 ps. With the window on cks the outputs part 0.20 to 0.25 ns after cks on the schematic. Both slow corners of the drawn core then met the specification's 0.8 ns and the issue's 0.70 ns target, and the tt power split on the schematic (power bench) read 511 uW: window 185, DAC 109, clock gate 55, StrongArm 50, SR latch 43, bias 40 and sampler 30 uW. Narrower window devices (NOR 1.5, 3, 3 and 4 um, cks 2/4, cksb 1/2, ckp 1.5/3, the DAC window NAND 2 and 1.5 um, d1 0.5/1) brought the window to 134 uW and the clock gate to 46 uW, 452 uW in all. The attempt failed on the trim, as the entries below show.
+
+1. **Group 4 on a lower node.** The trim bench at ss_hot on the schematic read a 15 to 16 step of 1.16 mV against a mean of 2.45 mV (step_min_mv and step_mid_mv, with step_max_mv at 3.22 mV against 3 mV and model_threshold at 1.33 mV against 0.5 mV). An operating point showed why: the side switches were all W=0.42, so group 4's 25 uA dropped 0.26 V across its switch and its units sat at 0.45 V against 0.68 V for group 0, and gave 1.545 uA each against 1.607 uA. Side switches whose width follows the group's current (0.42 to 6.72 um) made the 15 to 16 step 3.47 mV against neighbours of 3.38 to 3.48 mV in the probe at ss_hot.
+
+2. **The tail node's charge sets the DAC's share.** The DAC's step per unit current fell with the window. The tail node charges from the integration nodes at every opening (section 20, failure 3), and with the latch fired 80 to 100 ps into the window that charge is most of the integration. In the first attempt's probe at tt the tail switch passed 32 fC in the 86 ps from the opening to cks, about 370 uA on average against an Itail of 115 uA. The input-referred step is then about 4 Iu / (gm/ID x I_avg), so a shorter window raises the DAC current needed for the same step. At tt this attempt needed 1.84 uA a unit for a step of about 2.0 mV, where the landed core gives 2.25 mV with 1.29 uA (operating points of the slice at code 16), and the DAC drew 109 uW on the power bench.
+
+3. **The gain follows the tail node.** The gain at cks was 4.56 at ff_cold and 2.61 at ss_hot, because the tail node's charge and its rate depend on the pair's threshold and the switch's drive. With the DAC reference of section 20 (2.5 I0 feed, three units) the probe's steps spread from 1.97 mV at ff_cold to 3.40 mV at ss_hot, a ratio of 1.73 against the 1.55 that the limits of 1.94 and 3 mV allow. A feed of 1.5 I0 against a 2 I0 flat feed into two reference units, so that the DAC current carries a negative share of I0, cut the spread to 1.72 to 2.34 mV (ratio 1.36). Reference units of L=6.2 raised the mean steps by about 1.25 times, to 2.09 to 2.90 mV on the schematic, but the end steps at ss_cold grew to 4 to 6 mV (failure 4).
+
+4. **Drains entering the window low.** At ss_cold the drain that carries 31 units sat at 0.86 V before the window, with intn at 1.75 V, because the two W=0.84 vdd-path pfets in series drop 0.85 V at 57 uA there and the W=0.42 equaliser cannot hold the drains together. The charge that intn gave up to that drain made the end steps 4 to 6 mV in the probe at ss_cold, against 2.9 mV in the middle. A W=2 equaliser behind a 1/2 um w2 inverter brought the end steps at ss_cold to 1.36 to 1.96 mV, and it also showed that about 38% of the step at tt had come from that drop, since the step fell from 2.65 to 1.65 mV at the same current. Without the drop the DAC needs about 1.6 times its current, about 65 uW more. W=2 vdd-path pfets instead, which load win, lowered the gain at tt from 3.33 to 2.33.
+
+5. **Late decisions near the threshold.** The last variant, drawn and extracted, failed the decide bench's threshold search at ss_hot (code 15 decided 0 at +5.44 mV and 1 at +1.76 mV) and the trim bench's at ss_cold. A probe on that extraction at ss_cold parted the StrongArm's outputs 780 ps after the clock edge for 2 mV, with 2.2 mV between the integration nodes at cks, and win fell 48 ps after cks there. The likely cause is the lighter NOR, which lets the nodes fall further after cks, so trials near the threshold resolve after the load flip-flop has sampled. The earlier variant with the W=6 pull-down passed the decide bench's search on its extraction at ss_hot, ss_cold and tt, and the trim bench's on the schematic at ss_hot.
+
+No variant met the decision time, the step limits and the range at every corner, and a power under the landed core's 0.599 mW together. A short window leaves the integration to the tail node's charge, so the DAC's unit current and its static power grow as the window shrinks. The unit arrays conduct at all times, so that current cannot be gated. The trade is set by the average integration current, and the plan's 24 fF a node (Slicer architecture, section 5.1) with a tail node to match is what would lower it. The third attempt needs that integration node, with the input pair and its offset kept, before the DAC is sized again.

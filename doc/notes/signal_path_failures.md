@@ -119,7 +119,7 @@ The extraction's window ran 148 ps with cks 108 ps into it, against 127 and 86 p
 
 ## 21. Shared-cascode DAC, second attempt: the window ends on cks
 
-The second attempt at the shared-cascode topology kept its DAC and floorplan and changed the window. The NOR that drives the tail switch takes cks instead of the end of a delay chain, so win falls one NOR delay after the latch clock at every corner, and dlyb, the end of the DAC window, is an inverter on cks. Two chain inverters (d2 and dly) left the circuit. Every figure below comes from scratch decks outside the project (the probe decks of section 20, the threshold at codes 0 to 31 from the integration-node difference at cks over the gain at code 16) and from the project's decide, trim and power benches through `signoff sim`, run on 2026-12-19 from 23:10 UTC. Neither the circuit files nor the layout of this attempt are in the project.
+The second attempt at the shared-cascode topology kept its DAC and floorplan and changed the window. The NOR that drives the tail switch takes cks instead of the end of a delay chain, so win falls one NOR delay after the latch clock at every corner, and dlyb, the end of the DAC window, is an inverter on cks. Two chain inverters (d2 and dly) left the circuit. Every figure below comes from scratch decks outside the project (the probe decks of section 20, the threshold at codes 0 to 31 from the integration-node difference at cks over the gain at code 16) and from the project's decide, trim and power benches through `signoff sim`, run from 23:10 UTC on 2026-12-19 to 00:15 UTC on 2026-12-20. Neither the circuit files nor the layout of this attempt are in the project.
 
 | Variant | Run | Decision time | Power at tt |
 |---|---|---|---|
@@ -127,6 +127,8 @@ The second attempt at the shared-cascode topology kept its DAC and floorplan and
 | window on cks, NOR pull-down W=6, DAC reference of three units | decide, schematic, ss_hot and tt | 0.554 ns ss_hot, 0.459 ns tt | 0.511 mW |
 | the same, drawn (2557 um2, DRC and LVS clean) | decide, extracted, ss_hot, ss_cold, tt | 0.638, 0.689, 0.484 ns | 0.626 mW |
 | lighter window, side switches scaled, two reference units (below) | decide, extracted, tt and ss_cold | 0.489 ns tt, 0.717 ns ss_cold, threshold search failed at ss_hot | 0.549 mW |
+
+The layout script drew the window's new device list in the floorplan of section 20, clean in DRC and LVS through `signoff run signoff/core.toml --only drc,lvs,pex`. A layout pass on it (window order, the cks route near the centre line, each DAC clock on one met2 track) took the switching nets from 56.5 to 54.7 fF against 35 fF. About 26 fF of that sum is coupling between switching nets, counted on both, mostly li tracks under other nets' drain straps in the window's gate band, and folding the window's wide devices added more straps and pads than it saved (59.0 fF against 58.2 fF unfolded at that stage). tl kept 17 fF, most of it the tail array's own straps.
 
 The window on cks fixed the latch. In the first attempt the integration nodes kept falling for 49 ps after cks at ss_hot and reached 0.8 V, so the StrongArm took about 400 ps from cks for 4 mV, with a regeneration time constant near 120 ps. With the window on cks the outputs part 0.20 to 0.25 ns after cks on the schematic. Both slow corners of the drawn core then met the specification's 0.8 ns and the issue's 0.70 ns target, and the tt power split on the schematic (power bench) read 511 uW: window 185, DAC 109, clock gate 55, StrongArm 50, SR latch 43, bias 40 and sampler 30 uW. Narrower window devices (NOR 1.5, 3, 3 and 4 um, cks 2/4, cksb 1/2, ckp 1.5/3, the DAC window NAND 2 and 1.5 um, d1 0.5/1) brought the window to 134 uW and the clock gate to 46 uW, 452 uW in all. The attempt failed on the trim, as the entries below show.
 
@@ -140,4 +142,10 @@ The window on cks fixed the latch. In the first attempt the integration nodes ke
 
 5. **Late decisions near the threshold.** The last variant, drawn and extracted, failed the decide bench's threshold search at ss_hot (code 15 decided 0 at +5.44 mV and 1 at +1.76 mV) and the trim bench's at ss_cold. A probe on that extraction at ss_cold parted the StrongArm's outputs 780 ps after the clock edge for 2 mV, with 2.2 mV between the integration nodes at cks, and win fell 48 ps after cks there. The likely cause is the lighter NOR, which lets the nodes fall further after cks, so trials near the threshold resolve after the load flip-flop has sampled. The earlier variant with the W=6 pull-down passed the decide bench's search on its extraction at ss_hot, ss_cold and tt, and the trim bench's on the schematic at ss_hot.
 
-No variant met the decision time, the step limits and the range at every corner, and a power under the landed core's 0.599 mW together. A short window leaves the integration to the tail node's charge, so the DAC's unit current and its static power grow as the window shrinks. The unit arrays conduct at all times, so that current cannot be gated. The trade is set by the average integration current, and the plan's 24 fF a node (Slicer architecture, section 5.1) with a tail node to match is what would lower it. The third attempt needs that integration node, with the input pair and its offset kept, before the DAC is sized again.
+6. **Half the tail.** With 12 tail units, a 1 um MIM and the tail switch at W=1, 1.5 and 2, the step per unit current rose by 1.2 to 1.6 times at tt, but the gain fell to 1.95 at ss_hot with W=1, and with W=2 the drop of about 0.6 V left the latch 1174 ps after the edge at ss_cold for 4 mV. W=1.5 gave a gain of 2.76 to 4.95 and still 636 ps at ss_cold, since the StrongArm's kickback is a larger share of the lighter node's charge.
+
+7. **The process spread.** With the strong equaliser of failure 4 on the first tail, the probe's steps were 1.32 mV at ff_hot, 1.53 at ff_cold, 1.78 at tt, 1.84 at ss_hot and 2.31 at ss_cold, with gains of 4.50 at ff_cold and 2.51 at ss_hot. At the same unit current the fast corners give about half the step of the slow ones, because the tail node's charge and its rate at the opening follow the pair's threshold and the switch's drive. No choice of the DAC reference's feeds removes a spread that follows the process, since the bias currents track temperature and the resistor, not the threshold.
+
+8. **Tail switch below the tail units.** With the switch between the tail units' sources and vss, so that the tail node no longer falls between windows, the drop at cks was 0.09 to 0.15 V over the corners and the gain under 0.2. The units' steady 115 uA carries about a quarter of the charge that this window needs, so that arrangement needs about four times the tail current, and the units' gate-source capacitance would then couple every edge of the switch into ntail.
+
+No variant met the decision time, the step limits and the range at every corner, and a power under the landed core's 0.599 mW together. A short window leaves the integration to the tail node's charge, so the DAC's unit current and its static power grow as the window shrinks. The unit arrays conduct at all times, so that current cannot be gated. The trade is set by the average integration current, and the plan's 24 fF a node (Slicer architecture, section 5.1) with a tail node to match is what would lower it. The third attempt needs that integration node, with the input pair and its offset kept, and an integration charge at cks that does not follow the process, before the DAC is sized again.

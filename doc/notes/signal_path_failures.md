@@ -148,6 +148,6 @@ The window on cks fixed the latch. In the first attempt the integration nodes ke
 
 8. **Tail switch below the tail units.** With the switch between the tail units' sources and vss, so that the tail node no longer falls between windows, the drop at cks was 0.09 to 0.15 V over the corners and the gain under 0.2. The units' steady 115 uA carries about a quarter of the charge that this window needs, so that arrangement needs about four times the tail current, and the units' gate-source capacitance would then couple every edge of the switch into ntail.
 
-9. **A compact tail.** Eight tail units of W=3 L=0.5, mirrored from a W=0.42 L=0.5 reference, carry about three times a unit's current with 8/23 of the array's drain capacitance (schematic only, with the strong equaliser of failure 4), and the drop at cks at tt was 0.34 V against 0.42 V. The probe's gain fell to 2.19 at ss_hot and 3.71 at ff_cold, and the steps still spread from 1.56 mV at ff_hot to 2.67 mV at ss_cold, a ratio of 1.71. The step per unit current is 1.86 times as large at ss_cold as at ff_cold, where I0 is 26% lower at ss_cold and the window to cks lasts 81 ps there against 61 ps at ff_cold.
+9. **A compact tail.** Eight tail units of W=3 L=0.5, mirrored from a W=0.42 L=0.5 reference, are set by that ratio to about 2.6 times the tail current with 8/23 of the array's drain capacitance (schematic only, with the strong equaliser of failure 4), and the drop at cks at tt was 0.34 V against 0.42 V. The probe's gain fell to 2.19 at ss_hot and 3.71 at ff_cold, and the steps still spread from 1.56 mV at ff_hot to 2.67 mV at ss_cold, a ratio of 1.71. The step per unit current is 1.86 times as large at ss_cold as at ff_cold, where I0 is 26% lower at ss_cold and the window to cks lasts 81 ps there against 61 ps at ff_cold.
 
 No variant met the decision time, the step limits and the range at every corner, and a power under the landed core's 0.599 mW together. A short window leaves the integration to the tail node's charge, so the DAC's unit current and its static power grow as the window shrinks. The unit arrays conduct at all times, so that current cannot be gated. The trade is set by the average integration current, and the plan's 24 fF a node (Slicer architecture, section 5.1) with a tail node to match is what would lower it. The third attempt therefore needs the integration carried by the tail current itself: the switch below the tail units (failure 8), a tail of about four times today's current from shorter units, so that their gate charge stays small against ntail's decoupling, a window starved from ntail, so that tail current times window holds over the corners (failure 9 shows that the compact tail alone leaves the spread), and the 24 fF node with the input pair and its offset kept. The DAC is sized again only after that.

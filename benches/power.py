@@ -42,22 +42,20 @@ def _replace(text, pattern, replacement, count):
     return re.sub(pattern, replacement, text, flags=re.MULTILINE)
 
 
-def _defines(netlist, cell):
-    return re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE) is not None
+def netlist_cells(corner):
+    if not os.path.isfile(corner.netlist):
+        raise bench.BenchError(f"cannot read the netlist {corner.netlist}")
+    return core.defined(corner.netlist)
 
 
 def netlist_core(corner):
     """None where the configuration's netlist leaves the core out, else
     "schematic" or "extraction" by whether it holds the core's blocks."""
-    try:
-        with open(corner.netlist) as handle:
-            netlist = handle.read()
-    except OSError as error:
-        raise bench.BenchError(f"cannot read the netlist: {error}") from None
-    if not _defines(netlist, OPENED):
+    cells = netlist_cells(corner)
+    if OPENED not in cells:
         return None
-    blocks = {cell for _, _, cell in core.subcircuit(corner.netlist, OPENED)[1]}
-    return "schematic" if any(_defines(netlist, cell) for cell in blocks) else "extraction"
+    blocks = {cell.lower() for _, _, cell in core.subcircuit(corner.netlist, OPENED)[1]}
+    return "schematic" if blocks & cells else "extraction"
 
 
 def core_blocks():
@@ -74,10 +72,9 @@ def block_deck(corner, cycles, title):
     if netlist_core(corner) is None:
         expand = {OPENED: os.path.join(root, f"{OPENED}.sp")}
         blocks = core_blocks()
-        with open(corner.netlist) as handle:
-            netlist = handle.read()
+        cells = netlist_cells(corner)
         for cell in blocks:
-            if _defines(netlist, cell):
+            if cell.lower() in cells:
                 raise measure.MeasureError(f"the netlist already defines {cell}, which the "
                                            f"power bench takes from {CIRCUIT}/")
 

@@ -7,8 +7,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from uvea.core import (clock_timing, evaluations, flatten, instance, net_name, resolve_time,
-                       subcircuit, worst_clock_timing)
+from uvea.core import (clock_timing, defined, evaluations, flatten, instance, net_name,
+                       resolve_time, subcircuit, worst_clock_timing)
 from uvea.measure import MeasureError
 
 VDD     = 1.8
@@ -383,6 +383,17 @@ def test_subcircuit_refuses(tmp_path, text):
 def test_subcircuit_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         subcircuit(tmp_path / "absent.sp", "top")
+
+
+def test_defined_lists_every_subcircuit_in_lower_case(tmp_path):
+    path = write(tmp_path, ".SUBCKT Top a\n+ b\nxone a b leaf\n.ends\n* .subckt commented a\n"
+                           ".subckt leaf a b\nr1 a b 1k\n.ends\n", "a.sp")
+    assert defined(path) == {"top", "leaf"}
+
+
+def test_defined_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        defined(tmp_path / "absent.sp")
 
 
 def test_flatten_refuses_loose_devices_and_wrong_counts(tmp_path):

@@ -155,6 +155,17 @@ def _logical_lines(text):
     return lines
 
 
+def defined(path):
+    """Names, in lower case, of the subcircuits that the SPICE file at path
+    defines."""
+    try:
+        with open(path) as handle:
+            lines = _logical_lines(handle.read())
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    return {found.group(1).lower() for line in lines if (found := _SUBCKT.match(line))}
+
+
 def subcircuit(path, cell):
     """(ports, instances, devices) of cell in the SPICE file at path, each
     instance as (name, nodes, subcircuit) and each other device as its line."""

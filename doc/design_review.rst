@@ -262,11 +262,14 @@ Third round
 The slice on the first drawn core was measured at ss_hot and tt by decks
 outside the project, and the plan's answer was read by one reviewer who had no
 part in it. Most fixes change the DAC's clocking, the window and the floorplan
-together. Two attempts at them were simulated and drawn. The first did not
-meet the trim range, the systematic offset or the power on its extraction, and
-the second met the decision time but not the trim steps at a lower power, so
-neither is in the project (signal-path failure notes, sections 20 and 21).
-Until a redrawn core lands, the rows below that depend on it say so.
+together. Three attempts at them were simulated and drawn. The first did not
+meet the trim range, the systematic offset or the power on its extraction, the
+second met the decision time but not the trim steps at a lower power, and the
+third met the decision time and tracked the trim step within 5% over the
+corners, but drew more power than the present core and lost its threshold
+searches to code changes on the extraction, so none is in the project
+(signal-path failure notes, sections 20 to 22). Until a redrawn core lands,
+the rows below that depend on it say so.
 
 .. list-table::
    :header-rows: 1

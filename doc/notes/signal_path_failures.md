@@ -151,3 +151,43 @@ The window on cks fixed the latch. In the first attempt the integration nodes ke
 9. **A compact tail.** Eight tail units of W=3 L=0.5, mirrored from a W=0.42 L=0.5 reference, are set by that ratio to about 2.6 times the tail current with 8/23 of the array's drain capacitance (schematic only, with the strong equaliser of failure 4), and the drop at cks at tt was 0.34 V against 0.42 V. The probe's gain fell to 2.19 at ss_hot and 3.71 at ff_cold, and the steps still spread from 1.56 mV at ff_hot to 2.67 mV at ss_cold, a ratio of 1.71. The step per unit current is 1.86 times as large at ss_cold as at ff_cold, where I0 is 26% lower at ss_cold and the window to cks lasts 81 ps there against 61 ps at ff_cold.
 
 No variant met the decision time, the step limits and the range at every corner, and a power under the landed core's 0.599 mW together. A short window leaves the integration to the tail node's charge, so the DAC's unit current and its static power grow as the window shrinks. The unit arrays conduct at all times, so that current cannot be gated. The trade is set by the average integration current, and the plan's 24 fF a node (Slicer architecture, section 5.1) with a tail node to match is what would lower it. The third attempt therefore needs the integration carried by the tail current itself: the switch below the tail units (failure 8), a tail of about four times today's current from shorter units, so that their gate charge stays small against ntail's decoupling, a window starved from ntail, so that tail current times window holds over the corners (failure 9 shows that the compact tail alone leaves the spread), and the 24 fF node with the input pair and its offset kept. The DAC is sized again only after that.
+
+## 22. Shared-cascode DAC, third attempt: integration carried by the tail current
+
+The third attempt at the shared-cascode topology changed how the sampler integrates, as section 21 asked. The tail units stood between two switches on win, one between the pair's source and the units and one between the units and vss, so the nodes tl and ts held their last values between windows instead of falling to vss, and the integrating current was the tail current itself. Eight units (W=3 L=0.5, from 2 I0 into a W=0.42 L=0.5 diode) carried about 150 uA in the window, and an nfet of W=10 L=5 on ntail held the mirror against the units' gate charge at the switch edges. The MIM capacitors were gone. The latch clock's falling stage was starved by a copy of the tail unit on ntail, so the window lasted a fixed multiple of C / Itail, and the tail charge to cks was 28 to 29 fC at every corner on the schematic. A second NOR of ckg and cks, vg, turned the DAC's vdd paths off before winb opened the window switches, with winb one inverter behind vg. The equaliser was two series pairs in opposite order on w2 and vg, the window switches were W=6, the side switches 0.42 to 1.68 um, and the DAC reference was fitted again (3.5 I0 of feed against 3 I0 into the flat node, rb of l=338, six reference units). The layout script drew it in the floorplan of section 20, DRC and LVS clean, 2529 um2, with intp and intn at 8.00 and 8.05 fF of wiring, tl at 5.46 fF and 57.0 fF on the switching nets.
+
+Every figure below comes from `signoff sim` runs of the project's benches on that extraction, or from the probe decks of section 20 (one ngspice thread a run, 2026-12-20 from 02:05 to 04:00 UTC). Neither the circuit files nor the layout of this attempt are in the project.
+
+| Run | Corner | Figure |
+|---|---|---|
+| decide, extracted (runs df and dk) | ss_cold, ss_hot, tt, ff_cold, ff_hot | 0.710 to 0.720, 0.684, 0.538, 0.443, 0.445 ns, 0 errors |
+| decide, extracted (run df) | tt | 0.625 mW |
+| power bench, schematic | tt | 504 uW, window 222, DAC 69, StrongArm 55, clock gate 51, bias 49, SR latch 43, sampler 15 |
+| probe decks, extracted (runs e_b6) | five corners | mean steps 2.13 to 2.23 mV, a spread of 4.6%, every step 1.40 to 2.36 mV |
+| mismatch, extracted, 30 samples (run mm_ext) | tt | 28 samples gave an offset sigma of 5.95 mV and residuals up to 1.201 mV, 2 failed their search |
+| wake, extracted (run wk_ssh) | ss_hot | 77.97 ns |
+| noise (run nz_tt) | tt | 0.597 mV rms |
+
+The attempt met the decision time at every corner and tracked the trim step far better than the landed core, but it drew 0.625 mW at tt against the landed core's 0.599 mW, and its threshold searches failed on the extraction. Its failures are listed below.
+
+1. **Integration after the window.** With one switch below the units, the units kept drawing from the pair's source after the window closed until ts had charged to the units' cut-off, and the integration nodes fell another 0.19 V after cks at tt. A second switch above the units stopped that flow.
+
+2. **ntail pulled by the tail units.** With the switch below the units, ts fell about 0.2 V at each opening and the units' gate-source capacitance pulled ntail down by 0.1 V at tt, so the tail current sagged through the window. The decoupling nfet cut the dip to 25 mV.
+
+3. **Window switches too narrow.** With W=2 window switches a drain carrying 31 units sat 0.26 V below its integration node at ff_cold, and most of the DAC's differential charge stayed on the drains rather than reaching intp and intn by cks. The share that reached them followed the PMOS drive, so the probe's mean steps spread from 1.09 mV at ss_cold to 1.77 mV at ff_cold. W=6 switches left only the temperature term, which the refit of the reference then removed.
+
+4. **Equaliser on through the opening.** With the equaliser on w2 alone it stayed on for the first 30 to 50 ps of the window. One series device on vg turned it off at the opening, but a single series pair put its middle node on one drain only and read an offset of 11 mV at ff_cold. Two series pairs in opposite order fixed it.
+
+5. **Charge of the side switches.** The group-scaled side switches of section 21 (up to W=6.72) put several femtocoulombs on the summing nodes at every code change, and the decide bench's search on the schematic at ss_hot failed (code 15 decided 0 at -0.34 mV and 1 at -0.86 mV). Side switches of W=0.42 to 1.68, with the unit current near 1 uA, removed it on the schematic.
+
+6. **The DAC window from a NAND.** A DAC window made as a NAND of ckp and cksb ended before cks at the slow corners (winb rose 26 ps before cks at ss_hot), and the steps fell to 1.31 mV at ss_cold against 2.26 mV at ff_cold. A tail gated by ckp below and cksb above, without a window NOR, throttled the tail current through the whole window, since cksb starts to fall as the window opens. Both were dropped.
+
+7. **Integration nodes too low for the latch.** On the first extraction at ss_cold, and on the schematic without wire loads there, the integration nodes fell from about 1.15 V at cks to 0.85 V within 50 ps, because the tail still conducts for one NOR delay after cks and the StrongArm's tail pulls its input gates down as it turns on. The StrongArm's inputs were then too low to regenerate before the clock fell (decide at ss_cold: the decision never changes). A shorter window and faster vg, winb and cks stages brought the drop at cks to 0.43 to 0.46 V at the slow corners.
+
+8. **A summing node with no group.** At codes 0 and 31 every group sits on one summing node, and the other floated under its cascode. The trim bench's search at ff_hot failed at code 31 (0 at +34.47 mV and 1 at +32.03 mV). A keeper unit on each summing node cured the float, but with W=0.42 L=5 keepers the first window after a change from code 16 to 31 still read a node difference 7 mV smaller than the windows after it, because sn, left with 1 uA, took about 2.7 ns to reach its new level. Keepers of L=1.25 let that search pass at ff_hot.
+
+9. **Power-down current.** The faster window stages put the power-down current at ff_hot at 2.12 uA against 2 uA, mostly through the off PMOS devices of the cks inverter (350 nA), the vg NOR (345 nA), the window NOR (235 nA), the ckp inverter (200 nA), the SR latch's input inverters and the DAC's w2 inverter (an operating point of the pdcurrent deck). Narrower vg, w2 and SR latch devices brought it to 1.82 uA, but with them and the stronger keepers the decision time at ss_cold rose to 0.789 ns (0.861 ns with the cks pull-up narrowed too), against 0.720 ns before.
+
+10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction couples trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF. Wider cascodes, narrower side switches and larger keepers did not change the error. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28), so the mismatch rows could not be signed.
+
+The attempt meets the decision time and the step tracking, but not the power, and its extraction does not yet hold the threshold searches that the trim and mismatch rows need. A fourth circuit of this topology would need the trim and bit-buffer lines shielded from sp, sn and ndac, and a power cut of about 130 uW from the window and the DAC together, which the window stages that the decision time needs at ss_cold do not leave. This was the topology's third recorded attempt.

@@ -156,7 +156,7 @@ No variant met the decision time, the step limits and the range at every corner,
 
 The third attempt at the shared-cascode topology changed how the sampler integrates, as section 21 asked. The tail units stood between two switches on win, one between the pair's source and the units and one between the units and vss, so the nodes tl and ts held their last values between windows instead of falling to vss, and the integrating current was the tail current itself. Eight units (W=3 L=0.5, from 2 I0 into a W=0.42 L=0.5 diode) carried about 150 uA in the window, and an nfet of W=10 L=5 on ntail held the mirror against the units' gate charge at the switch edges. The MIM capacitors were gone. The latch clock's falling stage was starved by a copy of the tail unit on ntail, so the window lasted a fixed multiple of C / Itail, and the tail charge to cks was 28 to 29 fC at every corner on the schematic. A second NOR of ckg and cks, vg, turned the DAC's vdd paths off before winb opened the window switches, with winb one inverter behind vg. The equaliser was two series pairs in opposite order on w2 and vg, the window switches were W=6, the side switches 0.42 to 1.68 um, and the DAC reference was fitted again (3.5 I0 of feed against 3 I0 into the flat node, rb of l=338, six reference units). The layout script drew it in the floorplan of section 20, DRC and LVS clean, 2529 um2, with intp and intn at 8.00 and 8.05 fF of wiring, tl at 5.46 fF and 57.0 fF on the switching nets.
 
-Every figure below comes from `signoff sim` runs of the project's benches on that extraction, or from the probe decks of section 20 (one ngspice thread a run, 2026-12-20 from 02:05 to 04:00 UTC). Neither the circuit files nor the layout of this attempt are in the project.
+Every figure below comes from `signoff sim` runs of the project's benches on that extraction, or from the probe decks of section 20 (one ngspice thread a run, 2026-12-20 from 02:05 to 04:15 UTC). Neither the circuit files nor the layout of this attempt are in the project.
 
 | Run | Corner | Figure |
 |---|---|---|
@@ -188,6 +188,6 @@ The attempt met the decision time at every corner and tracked the trim step far 
 
 9. **Power-down current.** The faster window stages put the power-down current at ff_hot at 2.12 uA against 2 uA, mostly through the off PMOS devices of the cks inverter (350 nA), the vg NOR (345 nA), the window NOR (235 nA), the ckp inverter (200 nA), the SR latch's input inverters and the DAC's w2 inverter (an operating point of the pdcurrent deck). Narrower vg, w2 and SR latch devices brought it to 1.82 uA, but with them and the stronger keepers the decision time at ss_cold rose to 0.789 ns (0.861 ns with the cks pull-up narrowed too), against 0.720 ns before.
 
-10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction coupled trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF, but guard lines that cut every coupling of the trim and bit-buffer lines to sp, sn and ndac to 0.018 fF or less left the error as it was (4.9 mV at the nodes for 15 to 16). Wider cascodes, narrower side switches and larger keepers did not change it either. On copies of the extraction with groups of capacitors removed (probe runs dr, 2026-12-20 04:10 UTC), the error vanished only when the capacitors on the group nodes c0 to c4 went (0.1 to 0.2 mV), and removing those on the bit-buffer lines changed its sign. The group node of a group that moves towards sp floats for one buffer delay, because its side switch to sn opens before the one to sp closes, and its units discharge it meanwhile. A make-before-break drive of the side switches (two NAND2 and an inverter a bit, at L=0.5), wired into a copy of the extraction, made the error larger (7 to 8 mV at the nodes), so the float alone does not explain it, and the mechanism was not found. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28), so the mismatch rows could not be signed.
+10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction coupled trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF, but guard lines that cut every coupling of the trim and bit-buffer lines to sp, sn and ndac to 0.018 fF or less left the error as it was (4.9 mV at the nodes for 15 to 16). Wider cascodes, narrower side switches and larger keepers did not change it either. On copies of the extraction with groups of capacitors removed (probe runs dr), the error vanished only when the capacitors on the group nodes c0 to c4 went (0.1 to 0.2 mV), and removing those on the bit-buffer lines changed its sign. The group node of a group that moves towards sp floats for one buffer delay, because its side switch to sn opens before the one to sp closes, and its units discharge it meanwhile. A make-before-break drive of the side switches (two NAND2 and an inverter a bit, at L=0.5), wired into a copy of the extraction, made the error larger (7 to 8 mV at the nodes), so the float alone does not explain it, and the mechanism was not found. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28, run mm_ext before the keepers), so the mismatch rows could not be signed.
 
-The attempt meets the decision time and the step tracking, but not the power, and its extraction does not yet hold the threshold searches that the trim and mismatch rows need. A fourth circuit of this topology would need the trim and bit-buffer lines shielded from sp, sn and ndac, and a power cut of about 130 uW from the window and the DAC together, which the window stages that the decision time needs at ss_cold do not leave. This was the topology's third recorded attempt.
+The attempt meets the decision time and the step tracking, but not the power, and its extraction does not yet hold the threshold searches that the trim and mismatch rows need. A further circuit of this topology would need the group nodes' code-change error found and removed, and a power cut of about 130 uW from the window and the DAC together, which the window stages that the decision time needs at ss_cold do not leave. This was the topology's third recorded attempt.

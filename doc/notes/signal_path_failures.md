@@ -188,6 +188,6 @@ The attempt met the decision time at every corner and tracked the trim step far 
 
 9. **Power-down current.** The faster window stages put the power-down current at ff_hot at 2.12 uA against 2 uA, mostly through the off PMOS devices of the cks inverter (350 nA), the vg NOR (345 nA), the window NOR (235 nA), the ckp inverter (200 nA), the SR latch's input inverters and the DAC's w2 inverter (an operating point of the pdcurrent deck). Narrower vg, w2 and SR latch devices brought it to 1.82 uA, but with them and the stronger keepers the decision time at ss_cold rose to 0.789 ns (0.861 ns with the cks pull-up narrowed too), against 0.720 ns before.
 
-10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction coupled trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF, but guard lines that cut every coupling of the trim and bit-buffer lines to sp, sn and ndac to 0.018 fF or less left the error as it was (4.9 mV at the nodes for 15 to 16). Wider cascodes, narrower side switches and larger keepers did not change it either. On copies of the extraction with groups of capacitors removed (probe runs dr), the error vanished only when the capacitors on the group nodes c0 to c4 went (0.1 to 0.2 mV), and removing those on the bit-buffer lines changed its sign. The group node of a group that moves towards sp floats for one buffer delay, because its side switch to sn opens before the one to sp closes, and its units discharge it meanwhile. A make-before-break drive of the side switches (two NAND2 and an inverter a bit, at L=0.5), wired into a copy of the extraction, made the error larger (7 to 8 mV at the nodes), so the float alone does not explain it, and the mechanism was not found. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28, run mm_ext before the keepers), so the mismatch rows could not be signed.
+10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction coupled trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF, but guard lines that cut every coupling of the trim and bit-buffer lines to sp, sn and ndac to 0.018 fF or less left the error as it was (4.9 mV at the nodes for 15 to 16). Wider cascodes, narrower side switches and larger keepers did not change it either. On copies of the extraction with groups of capacitors removed (probe runs dr), the error vanished only when the capacitors on the group nodes c0 to c4 went (0.1 to 0.2 mV), and removing those on the bit-buffer lines changed its sign. The group node of a group that moves towards sp floats for one buffer delay, because its side switch to sn opens before the one to sp closes, and its units discharge it meanwhile. A make-before-break drive of the side switches (two NAND2 and an inverter a bit, at L=0.5), wired into a copy of the extraction, made the error larger (7 to 8 mV at the nodes), so the float alone does not explain it. Guard lines that cut the group nodes' coupling to the trim and bit-buffer lines to 0.05 to 0.09 fF, and to each other by about two thirds, halved the error (2.6 mV at the nodes for 15 to 16, 1.5 mV for 16 to 15, run m3h), and with those the error no longer changed when only the couplings were removed, but it still vanished when every capacitor on the group nodes went, most of which is their 15 to 32 fF to vss. The mechanism was not found. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28, run mm_ext before the keepers), so the mismatch rows could not be signed.
 
 The attempt meets the decision time and the step tracking, but not the power, and its extraction does not yet hold the threshold searches that the trim and mismatch rows need. A further circuit of this topology would need the group nodes' code-change error found and removed, and a power cut of about 130 uW from the window and the DAC together, which the window stages that the decision time needs at ss_cold do not leave. This was the topology's third recorded attempt.

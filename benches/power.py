@@ -48,10 +48,12 @@ def netlist_cells(corner):
     return core.defined(corner.netlist)
 
 
-def netlist_core(corner):
+def netlist_core(corner, cells=None):
     """None where the configuration's netlist leaves the core out, else
-    "schematic" or "extraction" by whether it holds the core's blocks."""
-    cells = netlist_cells(corner)
+    "schematic" or "extraction" by whether it holds the core's blocks. cells
+    are the netlist's subcircuits where the caller has read them already."""
+    if cells is None:
+        cells = netlist_cells(corner)
     if OPENED not in cells:
         return None
     blocks = {cell.lower() for _, _, cell in core.subcircuit(corner.netlist, OPENED)[1]}
@@ -69,10 +71,10 @@ def block_deck(corner, cycles, title):
     text = bench.slice_deck(corner, cycles, title)
     root = os.path.abspath(CIRCUIT)
     expand, blocks = {}, []
-    if netlist_core(corner) is None:
+    cells = netlist_cells(corner)
+    if netlist_core(corner, cells) is None:
         expand = {OPENED: os.path.join(root, f"{OPENED}.sp")}
         blocks = core_blocks()
-        cells = netlist_cells(corner)
         for cell in blocks:
             if cell.lower() in cells:
                 raise measure.MeasureError(f"the netlist already defines {cell}, which the "

@@ -360,3 +360,71 @@ the rows below that depend on it say so.
      - The bench searches outwards from 15 and 16 while zero lies beyond the
        searched codes.
      - decide bench (code printed at every corner)
+
+Fourth round
+============
+
+The plan moved the window to the clock's low phase, with no delay chain, a
+tail of about a sixth of the present current in weak inversion and a DAC that
+divides its summed current, and one reviewer who had no part in the change
+read it by arithmetic. One attempt at it was simulated on the schematic and
+drawn, clean in DRC and LVS, but not signed off, so it is not in the project
+(signal-path failure notes, section 23). The figures named below come from
+that attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - With Itail of 12.5 uA the gain on 24 fF came to 4.7 at tt and about
+       4.2 at the slow corners, and units near 1 uA through a 1:4 divider gave
+       a 4 mV step.
+     - serious
+     - Itail of about 18 uA for a gain of 6 at the slow corners, Iu' of about
+       0.19 uA, a drop of 0.3 to 0.7 V, long biased cascodes.
+     - core bench (gain and drop at every corner), trim bench, decide; the
+       attempt read a gain of 6.27 to 9.72 and a drop of 0.34 to 0.80 V on
+       the schematic; not built in the project
+   * - R30
+     - A precharge started by the latch's outputs parting never starts from
+       discharged nodes, so the slice locks up.
+     - serious
+     - The precharge starts a fixed delay after cks and ends on the falling
+       clock edge.
+     - decide and wake from the benches' preroll, and the core bench's case
+       from both nodes at vss (first correct decision at the third cycle in
+       the attempt); not built in the project
+   * - R31
+     - With cks held high through power-down the StrongArm hands its last
+       decision to the SR latch at release, and the pdcurrent deck's
+       operating point sits at the latch's trip point.
+     - serious
+     - While pd is high cks is held low, the precharge on and the tail switch
+       off.
+     - wake (pd_outputs_low), pdcurrent at ff_hot (1.24 uA in the attempt);
+       the check of q after release at a code opposite to the last decision
+       is not built
+   * - R32
+     - A timed start-up kick at release does not start the multiplier on the
+       supply ramp with pd low.
+     - serious
+     - The landed state-sensed start-up is kept.
+     - startup bench on the supply ramp (bias_startup), the start-up fault,
+       wake at every corner; unchanged in the project
+   * - R33
+     - The plan's 2.8 mV largest step gave a calibrated residual of 1.7 mV,
+       with a unit mismatch of 1.25% assumed against 1.82% measured and no
+       seed-to-seed spread of Iu/Itail.
+     - serious
+     - A 2.1 mV design step with 7% corner spread, units sized for 1.1%, the
+       trimh unit at 0.52 of a step.
+     - mismatch (the attempt read the step beside the best code at 2.03 to
+       2.51 mV and a worst trimmed residual of 1.167 mV over 30 samples on the
+       schematic), the unitmatch deck and the logic bench; not built in the
+       project

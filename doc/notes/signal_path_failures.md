@@ -191,3 +191,52 @@ The attempt met the decision time at every corner and tracked the trim step far 
 10. **Thresholds that move after a code change.** On the extraction at tt the first window after a change between codes 15 and 16 read the node difference 3.6 to 4.1 mV more negative than the windows after it, about 1.4 mV at the input, in both directions, and the summing nodes were still 3 to 6 mV from their settled values at the clock edge. The schematic with the wire estimates of section 20 read 0.1 mV, so the cause is in the layout. The extraction coupled trim4 to sn by 0.35 fF and each bit buffer's tb line to ndac by about 0.1 fF, but guard lines that cut every coupling of the trim and bit-buffer lines to sp, sn and ndac to 0.018 fF or less left the error as it was (4.9 mV at the nodes for 15 to 16). Wider cascodes, narrower side switches and larger keepers did not change it either. On copies of the extraction with groups of capacitors removed (probe runs dr), the error vanished only when the capacitors on the group nodes c0 to c4 went (0.1 to 0.2 mV), and removing those on the bit-buffer lines changed its sign. The group node of a group that moves towards sp floats for one buffer delay, because its side switch to sn opens before the one to sp closes, and its units discharge it meanwhile. A make-before-break drive of the side switches (two NAND2 and an inverter a bit, at L=0.5), wired into a copy of the extraction, made the error larger (7 to 8 mV at the nodes), so the float alone does not explain it. Guard lines that cut the group nodes' coupling to the trim and bit-buffer lines to 0.05 to 0.09 fF, and to each other by about two thirds, halved the error (2.6 mV at the nodes for 15 to 16, 1.5 mV for 16 to 15, run m3h), and with those the error no longer changed when only the couplings were removed, but it still vanished when every capacitor on the group nodes went, most of which is their 15 to 32 fF to vss. The mechanism was not found. Two of the 30 mismatch samples failed their threshold search by this (code 15 decided 0 at +4.71 mV and 1 at +3.70 mV on sample 6, code 11 on sample 28, run mm_ext before the keepers), so the mismatch rows could not be signed.
 
 The attempt meets the decision time and the step tracking, but not the power, and its extraction does not yet hold the threshold searches that the trim and mismatch rows need. A further circuit of this topology would need the group nodes' code-change error found and removed, and a power cut of about 130 uW from the window and the DAC together, which the window stages that the decision time needs at ss_cold do not leave. This was the topology's third recorded attempt.
+
+## 23. Window on the clock's low phase, first attempt
+
+The first attempt at the low-phase topology of the Slicer architecture, sections 1 to 5 and 8, puts the integration window on the low phase of clk. The clock gate is a NOR2 of clk and enb, so ckg is high while clk is low and is itself the window on the sampler's two tail switches and the DAC's NMOS window switches. cks is a NOR2 of ckg and ends, where ends is ckgb delayed by two stages whose L=0.3 devices slow only its rising edge, ORed with pd. cks rises one stage after the rising clk edge and falls about 0.35 ns later at tt, and the precharge (ckp, a NAND2 of ends and ckgb) starts on that same edge and ends two stages after ckg rises. The tail is eight units of the bias reference device (W=3 L=1.5) at I0 each, about 21 uA at tt, between two switches on ckg. The StrongArm's inputs are W=2. The DAC has 31 binary units, four keepers on each summing node, a half-step unit and a vcas source, all W=0.52 L=10, static side switches, a divider of five W=1 L=1 cascodes a side on a resistor-biased vcas, and NMOS window switches and vdd followers. Its reference in the bias is 15 units fed by 3 Vgs/rb plus 2 I0 (16 units before failure 14). The layout script drew the whole core in the floorplan of section 8, clean in Magic's and the kit's KLayout DRC and matched in netgen LVS (`signoff run signoff/core.toml --only drc,lvs,pex -j 1`, 09:53 UTC), 4524 um2.
+
+Every figure below comes from `signoff sim` runs of the project's benches or of scratch probe decks built on `uvea.bench`, one ngspice thread a run, on 2026-12-20 from 08:40 to 10:15 UTC. Schematic runs carry scratch wire estimates on the core (8 fF on each integration node, 8 fF on ckg, 6 fF on cks, 4 fF on ckp, 5 fF on tl and vcas, 3 fF on outp and outn). Neither the circuit files nor the layout of this attempt are in the project.
+
+| Run | Corner | Figure |
+|---|---|---|
+| decide, schematic (run d2) | ss_cold, ss_hot | 0.483 and 0.507 ns, 0 errors |
+| probe of 31 bits and block split, schematic (run p9) | tt | 0.391 ns, 0 errors, 422 uW: window 105, DAC 86, bias 65, clock gate 60, StrongArm 46, SR latch 36, sampler 23 |
+| mismatch, schematic, 30 samples (run mm1) | tt | offset sigma 5.27 mV, trimmed residual 1.167 mV at worst, step beside the best code 2.03 to 2.51 mV |
+| trim search, schematic (runs tro_ssc, tro_ffh) | ss_cold, ff_hot | range 30.06 and 30.33 mV, 35.51 and 36.55 mV, steps 1.59 to 2.60 and 1.89 to 2.76 mV, mean step 1.95 and 2.32 mV |
+| core bench, schematic (runs core_wired) | five corners | gain at cks 6.27 (ss_hot) to 9.72 (ff_cold), drop 0.34 to 0.80 V, latch time 0.16 to 0.26 ns, DAC window equal to the tail window |
+| wake, schematic (runs wk1, wk2) | ss_hot | 124.7 ns, then 82.7 ns with the faster vcas of failure 6 |
+| pdcurrent, schematic (run pd2) | ff_hot | 1.24 uA |
+| startup and loop, bias alone on the new stand-in loads (runs su2, lo1) | ss_hot, ss_cold | 7990 ns, loop gain 0.362, release_ns 143 |
+| noise, schematic (run noise_tt) | tt | 0.476 mV rms |
+| error model, schematic (runs final_trim_tt, final_trim_ss_hot) | tt, ss_hot | 0.435 and 0.467 mV at worst |
+| decide, extracted (run dx1) | tt, ss_cold, ss_hot | 0.495, 0.533 and 0.605 ns, 0 errors, 0.455 mW at tt |
+| trim search, extracted, 16 reference units (run xt_ssc) | ss_cold | range 29.15 and 29.89 mV, steps 1.60 to 2.35 mV, untrimmed threshold -0.95 mV |
+| trim search, extracted, 15 reference units (run xt2) | ss_cold, ss_hot | range 31.26 and 31.38 mV, 31.41 and 31.42 mV, steps 1.71 to 2.33 mV, untrimmed threshold -0.80 and -0.85 mV |
+| wake, extracted (runs xw_ssh, xw2) | ss_hot | 98.7 ns with 16 and with 15 reference units |
+| wake, extracted, 15 reference units (run xw3) | tt, ss_cold, ff_hot | 92.7 and 96.7 ns, and at ff_hot a code-31 threshold of -10.5 mV, 4 errors while awake and 356.7 ns |
+| mismatch, extracted, 16 reference units, 30 samples (run xm) | tt | sample 27 failed its search (code 18 decided 0 at +2.58 mV and 1 at +1.86 mV), so neither row was measured |
+| noise with the drawn core's wiring as estimates (runs xn_tt, xn_ffh) | tt, ff_hot | 0.513 and 0.515 mV rms |
+
+The core bench, pdcurrent and error-model runs and the noise run noise_tt were made on the DAC's cut before the vcas change of failure 6, and every run before xt2 on the DAC reference of 16 units. The drawn core's extraction (`signoff extract signoff/core.toml slicer_core`, 09:52 UTC) carried 24.88 fF on the switching nets against 25 fF, 6.96 fF of wiring on each integration node against 8 fF with intn within 0.004% of intp, 2.41 and 2.50 fF on outp and outn against 3 fF, and 4.43 fF on tl against 5 fF.
+
+The failures met on the way were these.
+
+1. **Precharge chain too slow.** A first precharge delay of four stages at L=1 took about 0.9 ns from cks, so the precharge never came within the high phase, the nodes fell to vss and stayed there, and the slice decided the same bit every cycle (probe run p2). Shorter stages fixed it.
+2. **Reset kick after the precharge.** With cks high for the whole high phase, the latch reset on the falling clk edge took about 250 ps, and the precharge ended one stage after cks fell. The reset then lifted the nodes 10 mV above vdd and left 5.5 mV of the previous decision between them at the window's start. cks now falls a fixed delay after it rises, once the decision is in the SR latch, and the precharge starts on that same edge, so the reset happens under the precharge.
+3. **Short window.** The clock gate's slow rise and a precharge release two stages later left 0.77 ns of the 1 ns low phase and a gain of 5.9 at tt (probe run p3). Wider clock-gate pull-ups, a stronger ckgb inverter and ckp pull-up and eight tail units in place of seven gave 7.6 at tt with a capacitance-only DAC (probe run p4).
+4. **Summing node at one unit.** With one keeper on each summing node, the node that carries one unit settled too slowly and the first step fell to 1.29 mV. Four keepers a node fixed it and put the DAC at about 45 uA.
+5. **Cascode headroom.** A vcas from vdd or from a diode stack left the narrow cascode about 60 mV of drain headroom at ss_cold and halved the step there. A unit's current through a cascode diode over a res_high_po resistor holds sp and sn at 0.42 to 0.72 V at every corner.
+6. **Slow vcas after release.** vcas was one unit's current of about 1 uA into about 100 fF, so it took about 150 ns to rise after power-down, and the wake bench read 124.7 ns at ss_hot against the specification's 100 ns. Four units of current into a cascode diode four times as wide over a quarter of the resistor gave 82.7 ns.
+7. **DAC reference against the start-up overshoot.** The start-up kick takes pgate about 0.34 V below its running level at ss_hot, and the flat node of the DAC reference, from which three copies of its diode are subtracted from 8 I0, stays up to 70 mV above its running level for tens of nanoseconds (0.653 V against 0.583 V 30 ns after release, scratch wake deck), so ndac rises slowly and the mirrors settle to 2% in 143 ns against the architecture's 50 ns (startup run su2). Smaller flat-node diodes did not change it. It is open.
+8. **ntail moved by the tail switches.** Between two switches the units' sources still move by about 80 mV at each window edge, and their gate charge holds ntail about 14 mV above its static level in operation. After the first window ntail takes about six cycles to settle, and the model's block runs read the first codes 3.5 mV off with three warm-up cycles (error model note). A W=10 L=5 nfet on ntail cut the shift to about 5 mV but slowed the settling further (probe runs p7 and p8) and was not kept. The block runs now take ten warm-up cycles, and the trim search's codes 0 and 1 still read 0.4 to 0.7 mV high with three.
+9. **Drop and gain at the corner ends.** The PTAT tail and the DAC together drop the nodes by 0.80 V at ff_hot against 0.7 V, while the gain at ss_hot is 6.27, so no capacitance change meets both.
+10. **Step spread.** The mean step runs from 1.95 mV at ss_cold to 2.32 mV at ff_hot on the trim search, a spread of about 17% against the 7% target, and the range at ss_cold is 30.06 mV, with no margin.
+11. **Power.** The window block draws 105 uW against its 55 uW line, about 60 fF of switched capacitance by an estimate of its nets, most of it on cks, on ends, which drives the W=4 top device of the cks NOR and the ckp NAND, and on ckp. The bias draws 65 uW against 35 uW, because the DAC reference now carries about 25 uA against 11 uA. The schematic total of 422 uW is over the architecture's 305 uW before wiring.
+12. **Model and noise estimate at ff_hot.** The model held within 0.5 mV at tt and ss_hot but read 1.01 mV at code 0 at ff_hot, where the upper half of the range comes out about 2% steep, and the noise estimate stopped at ff_hot, and at tt on the final DAC, with the StrongArm's inner nodes never falling to half supply after cks at the integration operating point.
+13. **Bare schematic core in the noise window.** The noise bench's transient of the core's schematics, which carries no wiring, dropped the nodes by more than 1 V, and the StrongArm's inner nodes never fell to half supply within the cks pulse. The transient now carries the drawn core's extracted wiring as estimates.
+14. **Trim range on the extraction.** The extraction read a range of 29.15 and 29.89 mV at ss_cold against 30.06 and 30.33 mV on the schematic, and the wake bench's code-31 threshold at ss_hot fell from 32.9 to 28.6 mV. A DAC reference of 15 units in place of 16 raised the unit current by a fifteenth and gave 31.26 to 31.42 mV at both slow corners (run xt2).
+15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, so the DAC's full code does not act there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. It is open, and it needs the drop at ff_hot under the architecture's 0.7 V.
+16. **A mismatch search lost on the extraction.** One of the 30 samples (sample 27) decided 0 at +2.58 mV and 1 at +1.86 mV at code 18 on the extraction with the 16-unit reference, so the mismatch rows were not measured there. Its cause was not traced. The search warms up for three cycles, which failure 8 shows to be too few for the first codes of a run. It is open.
+
+This attempt meets the decision time and the active power of the specification on its extraction at the corners run, and the offset, residual and wake rows on the schematic, but its full code fails at ff_hot on the extraction, a mismatch sample lost its search there, the error model misses 0.5 mV at ff_hot, the wake bench leaves 1.3 to 7.3 ns to its limit at the other corners, and the step spread and the power stay over their targets, so it was not taken into sign-off. It is the first of this topology's three recorded attempts.

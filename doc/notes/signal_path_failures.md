@@ -239,6 +239,6 @@ The failures met on the way were these.
 15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, so the DAC's full code does not act there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. It is open, and it needs the drop at ff_hot under the architecture's 0.7 V.
 16. **A mismatch search lost on the extraction.** One of the 30 samples (sample 27) decided 0 at +2.58 mV and 1 at +1.86 mV at code 18 on the extraction with the 16-unit reference, so the mismatch rows were not measured there. Its cause was not traced. The search warms up for three cycles, which failure 8 shows to be too few for the first codes of a run. It is open.
 
-The layout script met twelve failures of its own while drawing this core, each fixed before the figures above: two gates with L=0.3 on one side only whose drain contacts merged into one cut, StrongArm outputs of 4.1 fF while the cross-coupled devices shared rows with the inputs (2.5 fF on a band of their own), a cks line across the whole latch (the reset row now faces the input row), three poly and npc spacing faults between facing rows and beside the cascode resistor, one row object for two wells whose select layers shorted vdd and vss through the substrate in LVS, switching nets of 27.9 fF with the window complement at the row's end (24.9 fF in the gaps beside the window switches, with narrower clocked tracks), two ckg contacts 115 nm apart, unit rows with taps only at their ends (LU.2), and trim input pads under the met1 area rule.
+The layout script met twelve failures of its own while drawing this core, each fixed before the figures above: two gates with L=0.3 on one side only whose drain contacts merged into one cut, StrongArm outputs of 4.1 fF while the cross-coupled devices shared rows with the inputs (2.5 fF on a band of their own), a cks line across the whole latch (the reset row now faces the input row), four poly and npc spacing faults between facing rows, under the dividers and beside the cascode resistor, one row object for two wells whose select layers shorted vdd and vss through the substrate in LVS, switching nets of 27.9 fF with the window complement at the row's end (24.9 fF in the gaps beside the window switches, with narrower clocked tracks), two ckg contacts 115 nm apart, unit rows with taps only at their ends (LU.2), and trim input pads under the met1 area rule.
 
 This attempt meets the decision time and the active power of the specification on its extraction at the corners run, and the offset, residual and wake rows on the schematic, but its full code fails at ff_hot on the extraction, a mismatch sample lost its search there, the error model misses 0.5 mV at ff_hot, the wake bench leaves 1.3 to 7.3 ns to its limit at the other corners, and the step spread and the power stay over their targets, so it was not taken into sign-off. It is the first of this topology's three recorded attempts.

@@ -215,6 +215,7 @@ Every figure below comes from `signoff sim` runs of the project's benches or of 
 | trim search, extracted, 15 reference units (run xt2) | ss_cold, ss_hot | range 31.26 and 31.38 mV, 31.41 and 31.42 mV, steps 1.71 to 2.33 mV, untrimmed threshold -0.80 and -0.85 mV |
 | wake, extracted (runs xw_ssh, xw2) | ss_hot | 98.7 ns with 16 and with 15 reference units |
 | wake, extracted, 15 reference units (run xw3) | tt, ss_cold, ff_hot | 92.7 and 96.7 ns, and at ff_hot a code-31 threshold of -10.5 mV, 4 errors while awake and 356.7 ns |
+| trim bench, extracted, 15 reference units (run xtr_ffh) | ff_hot | stopped, the decision of one run never changed |
 | mismatch, extracted, 16 reference units, 30 samples (run xm) | tt | sample 27 failed its search (code 18 decided 0 at +2.58 mV and 1 at +1.86 mV), so neither row was measured |
 | noise with the drawn core's wiring as estimates (runs xn_tt, xn_ffh) | tt, ff_hot | 0.513 and 0.515 mV rms |
 
@@ -236,7 +237,7 @@ The failures met on the way were these.
 12. **Model and noise estimate at ff_hot.** The model held within 0.5 mV at tt and ss_hot but read 1.01 mV at code 0 at ff_hot, where the upper half of the range comes out about 2% steep, and the noise estimate stopped at ff_hot, and at tt on the final DAC, with the StrongArm's inner nodes never falling to half supply after cks at the integration operating point.
 13. **Bare schematic core in the noise window.** The noise bench's transient of the core's schematics, which carries no wiring, dropped the nodes by more than 1 V, and the StrongArm's inner nodes never fell to half supply within the cks pulse. The transient now carries the drawn core's extracted wiring as estimates.
 14. **Trim range on the extraction.** The extraction read a range of 29.15 and 29.89 mV at ss_cold against 30.06 and 30.33 mV on the schematic, and the wake bench's code-31 threshold at ss_hot fell from 32.9 to 28.6 mV. A DAC reference of 15 units in place of 16 raised the unit current by a fifteenth and gave 31.26 to 31.42 mV at both slow corners (run xt2).
-15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, so the DAC's full code does not act there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. It is open, and it needs the drop at ff_hot under the architecture's 0.7 V.
+15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, and the trim bench on the extraction at ff_hot (run xtr_ffh) stopped on a run whose decision never changed, so the DAC's code ends do not work there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. It is open, and it needs the drop at ff_hot under the architecture's 0.7 V.
 16. **A mismatch search lost on the extraction.** One of the 30 samples (sample 27) decided 0 at +2.58 mV and 1 at +1.86 mV at code 18 on the extraction with the 16-unit reference, so the mismatch rows were not measured there. Its cause was not traced. The search warms up for three cycles, which failure 8 shows to be too few for the first codes of a run. It is open.
 
 The layout script met twelve failures of its own while drawing this core, each fixed before the figures above: two gates with L=0.3 on one side only whose drain contacts merged into one cut, StrongArm outputs of 4.1 fF while the cross-coupled devices shared rows with the inputs (2.5 fF on a band of their own), a cks line across the whole latch (the reset row now faces the input row), four poly and npc spacing faults between facing rows, under the dividers and beside the cascode resistor, one row object for two wells whose select layers shorted vdd and vss through the substrate in LVS, switching nets of 27.9 fF with the window complement at the row's end (24.9 fF in the gaps beside the window switches, with narrower clocked tracks), two ckg contacts 115 nm apart, unit rows with taps only at their ends (LU.2), and trim input pads under the met1 area rule.

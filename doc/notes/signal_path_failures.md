@@ -230,7 +230,7 @@ The failures met on the way were these.
 5. **Cascode headroom.** A vcas from vdd or from a diode stack left the narrow cascode about 60 mV of drain headroom at ss_cold and halved the step there. A unit's current through a cascode diode over a res_high_po resistor holds sp and sn at 0.42 to 0.72 V at every corner.
 6. **Slow vcas after release.** vcas was one unit's current of about 1 uA into about 100 fF, so it took about 150 ns to rise after power-down, and the wake bench read 124.7 ns at ss_hot against the specification's 100 ns. Four units of current into a cascode diode four times as wide over a quarter of the resistor gave 82.7 ns.
 7. **DAC reference against the start-up overshoot.** The start-up kick takes pgate about 0.34 V below its running level at ss_hot, and the flat node of the DAC reference, from which three copies of its diode are subtracted from 8 I0, stays up to 70 mV above its running level for tens of nanoseconds (0.653 V against 0.583 V 30 ns after release, scratch wake deck), so ndac rises slowly and the mirrors settle to 2% in 143 ns against the architecture's 50 ns (startup run su2). Smaller flat-node diodes did not change it. It is open.
-8. **ntail moved by the tail switches.** Between two switches the units' sources still move by about 80 mV at each window edge, and their gate charge holds ntail about 14 mV above its static level in operation. After the first window ntail takes about six cycles to settle, and the model's block runs read the first codes 3.5 mV off with three warm-up cycles (runs final_trim_tt and final_trim_ss_hot, before their warm-up was lengthened). A W=10 L=5 nfet on ntail cut the shift to about 5 mV but slowed the settling further (probe runs p7 and p8) and was not kept. The block runs now take ten warm-up cycles, and the trim search's codes 0 and 1 still read 0.4 to 0.7 mV high with three.
+8. **ntail moved by the tail switches.** Between two switches the units' sources still move by about 80 mV at each window edge, and their gate charge holds ntail about 14 mV above its static level in operation. After the first window ntail takes about six cycles to settle, and the model's block runs read the first codes 3.5 mV off with three warm-up cycles (scratch replays of the block runs at tt). A W=10 L=5 nfet on ntail cut the shift to about 5 mV but slowed the settling further (probe runs p7 and p8) and was not kept. The block runs now take ten warm-up cycles, and the trim search's codes 0 and 1 still read 0.4 to 0.7 mV high with three.
 9. **Drop and gain at the corner ends.** The PTAT tail and the DAC together drop the nodes by 0.80 V at ff_hot against 0.7 V, while the gain at ss_hot is 6.27, so no capacitance change meets both.
 10. **Step spread.** The mean step runs from 1.95 mV at ss_cold to 2.32 mV at ff_hot on the trim search, a spread of about 17% against the 7% target, and the range at ss_cold was 30.06 mV on the schematic, with no margin, before failure 14.
 11. **Power.** The window block draws 105 uW against its 55 uW line, about 60 fF of switched capacitance by an estimate of its nets, most of it on cks, on ends, which drives the W=4 top device of the cks NOR and the ckp NAND, and on ckp. The bias draws 65 uW against 35 uW, because the DAC reference now carries about 25 uA against 11 uA. The schematic total of 422 uW is over the architecture's 305 uW before wiring.

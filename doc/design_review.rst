@@ -367,10 +367,10 @@ Fourth round
 The plan moved the window to the clock's low phase, with no delay chain, a
 tail of about a sixth of the present current in weak inversion and a DAC that
 divides its summed current, and one reviewer who had no part in the change
-read it by arithmetic. One attempt at it was simulated on the schematic and
-drawn, clean in DRC and LVS, but not signed off, so it is not in the project
-(signal-path failure notes, section 23). The figures named below come from
-that attempt.
+read it by arithmetic. Two attempts at it were simulated on the schematic and
+drawn, clean in DRC and LVS, but not signed off, so neither is in the project
+(signal-path failure notes, sections 23 and 24). The figures named below come
+from those attempts, the second's from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -389,8 +389,9 @@ that attempt.
      - Itail of about 18 uA for a gain of 6 at the slow corners, Iu' of about
        0.19 uA, a drop of 0.3 to 0.7 V, long biased cascodes.
      - core bench (gain and drop at every corner), trim bench, decide; the
-       attempt read a gain of 6.27 to 9.72 and a drop of 0.34 to 0.80 V on
-       the schematic; not built in the project
+       first attempt read a gain of 6.27 to 9.72 and a drop of 0.34 to 0.80 V
+       on the schematic, the second 4.04 to 8.47 and 0.28 to 0.85 V on its
+       extraction; not built in the project
    * - R30
      - A precharge started by the latch's outputs parting never starts from
        discharged nodes, so the slice locks up.
@@ -399,7 +400,8 @@ that attempt.
        clock edge.
      - decide and wake from the benches' preroll, and the core bench's case
        from both nodes at vss (first correct decision at the third cycle in
-       the attempt); not built in the project
+       the first attempt, at the second to fourth in the second); not built
+       in the project
    * - R31
      - With cks held high through power-down the StrongArm hands its last
        decision to the SR latch at release, and the pdcurrent deck's
@@ -407,7 +409,8 @@ that attempt.
      - serious
      - While pd is high cks is held low, the precharge on and the tail switch
        off.
-     - wake (pd_outputs_low), pdcurrent at ff_hot (1.24 uA in the attempt);
+     - wake (pd_outputs_low), pdcurrent at ff_hot (1.24 uA in the first
+       attempt, 1.18 uA on the second's extraction);
        the check of q after release at a code opposite to the last decision
        is not built
    * - R32
@@ -424,7 +427,8 @@ that attempt.
      - serious
      - A 2.1 mV design step with 7% corner spread, units sized for 1.1%, the
        trimh unit at 0.52 of a step.
-     - mismatch (the attempt read the step beside the best code at 2.03 to
-       2.51 mV and a worst trimmed residual of 1.167 mV over 30 samples on the
-       schematic), the unitmatch deck and the logic bench; not built in the
-       project
+     - mismatch (the first attempt read the step beside the best code at
+       2.03 to 2.51 mV and a worst trimmed residual of 1.167 mV over 30
+       samples on the schematic, the second 1.94 to 2.67 mV and 1.167 mV on
+       its extraction), the unitmatch deck and the logic bench; not built in
+       the project

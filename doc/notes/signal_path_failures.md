@@ -243,3 +243,41 @@ The failures met on the way were these.
 The layout script met twelve failures of its own while drawing this core, each fixed before the figures above: two gates with L=0.3 on one side only whose drain contacts merged into one cut, StrongArm outputs of 4.1 fF while the cross-coupled devices shared rows with the inputs (2.5 fF on a band of their own), a cks line across the whole latch (the reset row now faces the input row), four poly and npc spacing faults between facing rows, under the dividers and beside the cascode resistor, one row object for two wells whose select layers shorted vdd and vss through the substrate in LVS, switching nets of 27.9 fF with the window complement at the row's end (24.9 fF in the gaps beside the window switches, with narrower clocked tracks), two ckg contacts 115 nm apart, unit rows with taps only at their ends (LU.2), and trim input pads under the met1 area rule.
 
 This attempt meets the decision time and the active power of the specification on its extraction at the corners run, and the offset, residual and wake rows on the schematic, but its full code fails at ff_hot on the extraction, a mismatch sample lost its search there, the error model misses 0.5 mV at ff_hot, the wake bench leaves 1.3 to 7.3 ns to its limit at the other corners, and the step spread and the power stay over their targets, so it was not taken into sign-off. It is the first of this topology's three recorded attempts.
+
+## 24. Window on the clock's low phase, second attempt: a steered tail
+
+The second attempt keeps the first one's clock gate, window block, DAC and floorplan and changes how the tail is switched. The tail units' sources sit on vss, and the units conduct at all times: through the pair into the integration nodes while ckg is high (xswt), through the pair into the precharge while ends is high (xswe), and into a dump to vdd while cks is high (xswd), the latch's evaluation. cs and tl therefore hold their running levels when the precharge lets go, the window integrates the tail current alone, and ntail takes no kick from the units. The tail has six units of W=3 L=1.5 at I0 each (about 16 uA at tt), the StrongArm's inputs and tail are W=3, the precharge NAND is lighter (W=1 pull-downs, W=1.5 pull-up on ckgb), and the DAC reference is 18 units on the 8 I0 feed. The benches start from an operating point with the clock gate's enable reset. The layout script draws it in the floorplan of section 8 with the three tail switches in a row of their own under the window (layout note, section 8).
+
+Every figure below comes from `signoff sim` and `signoff run` on the project's benches, or from scratch probe decks built on `uvea.bench`, one ngspice thread a run, on 2026-12-20 from 11:10 to 14:05 UTC. Neither the circuit files nor the layout of this attempt are in the project. The final cut, with the StrongArm drawn as a mirror image of itself, was extracted at 13:32 UTC (`signoff extract signoff/core.toml slicer_core` after `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, DRC clean in Magic and KLayout, LVS matched, 153 devices), 4604 um2. It carries 24.43 fF on the switching nets against 25 fF, 6.88 and 6.89 fF on intp and intn, 2.41 and 2.42 fF on outp and outn, 4.55 fF on tl and 3.51 and 3.52 fF on the StrongArm's inner nodes.
+
+| Run | Corner | Figure |
+|---|---|---|
+| decide, final cut (run x4) | five corners | 0 errors, 0.386 ns at tt to 0.500 ns at ss_hot, 0.453 mW at tt |
+| mismatch, final cut, 30 samples (run x4m) | tt | offset sigma 6.34 mV, trimmed residual 1.167 mV at worst, step beside the best code 1.94 to 2.67 mV |
+| trim, final cut (run x3t) | tt, ss_hot, ff_cold | range 34.55 to 35.92 mV, steps 2.03 to 2.57 mV, model 0.25, 0.24 and 0.40 mV, untrimmed +0.61 to +0.76 mV |
+| trim, final cut (run x3t) | ff_hot, ss_cold | ff_hot range 28.12 and 28.76 mV, steps 1.17 to 2.53 mV, model 0.80 mV; ss_cold stopped in the model fit |
+| core bench, final cut (run x3c) | tt, ss_cold | gain 6.82 and 4.04, drop 0.53 and 0.28 V, untrimmed +0.68 and +1.01 mV, first window after the 15 to 16 change -1.29 and -2.27 mV, second -0.02 mV |
+| core bench, cut before the mirroring (runs xc2, xc3) | ss_hot, ff_cold, ff_hot | gain 5.52, 7.97 and 8.47, drop 0.44, 0.63 and 0.85 V |
+| wake, final cut (run x4) | tt, ss_cold, ss_hot, ff_hot | 82.7, 88.7, 108.7 and 82.7 ns, ff_cold stopped (failure 14) |
+| pdcurrent, final cut (run x4p) | ff_hot | 1.18 uA |
+| sign-off run of the slice, cut before the mirroring (run so2, 13:12 to 13:31 UTC) | as the rows name | 16 of 24 rows met, startup 8479 ns, loop gain 0.362, noise 0.597 mV, wake 106.7 ns at ss_hot, the trim rows not measured |
+| probe and block split, schematic with wire estimates (run wr5_tt) | tt | 426 uW: window 104, DAC 74, bias 68, clock gate 58, StrongArm 53, SR latch 36, sampler 33 |
+
+The failures met on the way were these.
+
+1. **The first attempt's code ends at ff_hot.** Failure 15 of section 23 read the cause from figures. A scratch replay on that attempt's extraction at ff_hot (run d31, 2026-12-20) showed the threshold at code 31 near +33 mV once the slice had settled, with decisions that changed between +30 and +40 mV. The first four decisions of the run were wrong, because the first window after the operating point kicked ntail from 0.629 to 0.684 V and the nodes fell to 0.42 V, where the StrongArm could not resolve. The wake bench's search had run inside those cycles. The steered tail removes the kick.
+2. **Tail charge between two switches.** In the first attempt the units kept conducting between windows, so tl fell from 0.50 to 0.16 V and ts rose to 0.11 V at ff_hot, and that charge was delivered into the nodes at each opening. Part of that attempt's gain and drop came from the tail node's charge, not from Itail over the window, against the architecture's 10% of Itail T.
+3. **A dump that parks tl at 0.84 V.** With the tail steered into a dump whenever ckg was low, tl sat at 0.84 V and cs at 0.59 V between windows at tt, and the first 0.3 ns of the window went into pulling them down. The gain at code 31 fell to about 2 (schematic diag runs s2, 2026-12-20). The tail now feeds the pair during the precharge too, so it is steered to the dump only while cks is high.
+4. **StrongArm outputs stuck at ff_hot.** With the whole tail current in the window, the nodes at ff_hot on the schematic ended at 1.07 V with eight units and the latch's evaluation took them to 0.82 V. The W=2 inputs left the outputs at 0.94 and 1.54 V when the cks pulse ended, so the SR latch never moved (probe run p3). W=4 inputs and a W=4.5 tail resolved 0.3 mV but put the tail row and the power up, and the drawn core still failed at ff_hot, where the nodes dropped 0.95 V (decide bench on the extraction, sign-off run so1, started at 12:35 UTC and stopped after its decide bench, "the decision never changes"). Six tail units bring the drop at ff_hot to 0.85 V on the extraction, where W=3 inputs resolve.
+5. **Hysteresis at ff_hot.** With eight units and W=3 inputs the threshold at code 16 switched at +1.4 mV going up and +0.7 mV going down at ff_hot (diag runs hy), because inputs within that band did not resolve within the cks pulse and the SR latch kept the previous decision. The trim search read steps of 1.54 and 2.91 mV either side of code 16 there (run t5). Evaluation delay devices of L=0.5 removed it on the schematic (run hy5), but on the extraction at ss_cold the cks pulse then reached the falling clock edge, the precharge ran into the window and the gain fell to 2.8 (core bench, run xc1). With six units the L=0.3 delay shows no hysteresis at ff_hot on the schematic (run hyl3), so L=0.3 was kept.
+6. **The DAC's cascode gate after a window held open.** When the operating point left the clock gate's enable set with clk low, the window stayed open, the nodes and narrow drains discharged to 0.32 V, and vcas then took some 20 ns to recover through its degenerated diode, so the first four decisions at code 31 were wrong (diag runs st, ss_hot). The benches now start from the enable's reset state, which pd leaves. The slow recovery of vcas after a long low clock is not changed.
+7. **Power with the tail on at all times.** The steered tail draws its current all cycle. With eight units, W=4 inputs and the first precharge NAND the decide bench read 0.505 mW at tt on the extraction (run so1). Six units, W=3 latch devices and the lighter NAND brought the schematic to 426 uW (probe run wr5_tt and its block split).
+8. **Range at ss_hot.** With eight tail units and 14 reference units on the 8 I0 feed the range at ss_hot was 29.89 mV on the schematic (trim search, run t5). A feed of 8.5 I0 raised every step, but the one at ss_cold most, to a mean of 2.39 mV against 2.18 mV at ss_hot (run t6). The feed is back at 8 I0, and the reference has 18 units for the six-unit tail.
+9. **Unbalanced StrongArm inner nodes.** On the extraction xlatch.dn carried 4.03 fF of wiring against 3.42 fF on xlatch.dp, a latch offset of about 10 mV that the integration gain divides into a systematic offset of -1.5 mV at tt and -3.2 mV at ss_cold (core bench on the extraction, run xc2).
+10. **Wake at ss_hot.** The wake bench on the extraction read 106.7 ns at ss_hot against the specification's 100 ns (sign-off run so2), and 108.7 ns once the StrongArm was mirrored (run x4), while tt, ss_cold and ff_hot read 82.7, 88.7 and 82.7 ns on the mirrored cut. On the bias alone the mirrors settle to 2% in 123 to 148 ns after release (startup bench, release_ns, schematic runs su). Its cause was not traced beyond failure 7 of section 23. It is open.
+11. **DAC cascodes at ff_hot.** On the extraction the nodes at ff_hot drop 0.85 V (core bench, run xc2), against 0.66 V on the schematic, so the narrow cascodes lose their headroom. The steps of the lower half then alternate between 1.17 and 2.53 mV, and the range is 28.1 and 28.8 mV against the specification's 30 mV (trim bench, run x3t). The architecture's drop limit of 0.7 V exists for this. It is open.
+12. **Gain at ss_cold and the error model.** Six units leave a gain of 4.04 at ss_cold on the extraction (run x3c), against the architecture's 6. The trim bench's model fit stopped there ("transfer target outside +-0.05 V"), and at ff_hot the model missed the transistors by 0.80 mV at code 30 against 0.5 mV (run x3t). tt, ss_hot and ff_cold read 0.25, 0.24 and 0.40 mV. It is open.
+13. **No tail size meets both ends.** On the extraction the drop runs from 0.28 V at ss_cold to 0.85 V at ff_hot, 3.1 times, against about 2.2 in the architecture. With eight units the StrongArm failed at ff_hot (failure 4), and with six the gain at ss_cold is 4.04. A tail current that follows C/R less steeply over the corners is needed, and it is not in this attempt.
+14. **Code-31 search at ff_cold.** On the mirrored cut the wake bench's search at code 31 at ff_cold decided 0 at +36.67 mV and 1 at +35.95 mV (run x4), a crossing 0.72 mV wide against the search's 0.5 mV, so that corner's wake time was not measured. It read 60.7 ns on the cut before (run so2). Its cause was not traced. It is open.
+
+This attempt meets the decision time and the active power of the specification on its extraction, with the offset, residual, power-down current and function rows, but its wake time at ss_hot, its trim range at ff_hot and its error model miss, so it was not taken into sign-off. It is the second of this topology's three recorded attempts.

@@ -265,7 +265,7 @@ Every figure below comes from `signoff sim` and `signoff run` on the project's b
 
 The failures met on the way were these.
 
-1. **The first attempt's code ends at ff_hot.** Failure 15 of section 23 read the cause from figures. A scratch replay on that attempt's extraction at ff_hot (run d31, 2026-12-20) showed the threshold at code 31 near +33 mV once the slice had settled, with decisions that changed between +30 and +40 mV. The first four decisions of the run were wrong, because the first window after the operating point kicked ntail from 0.629 to 0.684 V and the nodes fell to 0.42 V, where the StrongArm could not resolve. The wake bench's search had run inside those cycles. The steered tail removes the kick.
+1. **The first attempt's code ends at ff_hot.** Failure 15 of section 23 read the cause from figures. A scratch replay on that attempt's extraction at ff_hot (run d31, 2026-12-20) showed the threshold at code 31 near +33 mV once the slice had settled, with decisions that changed between +30 and +40 mV. The first four decisions of the run were wrong, because the first window after the operating point kicked ntail from its operating-point level of 0.629 V (schematic) to 0.679 V and the nodes fell to 0.42 V, where the StrongArm could not resolve. The wake bench's search had run inside those cycles. The steered tail removes the kick.
 2. **Tail charge between two switches.** In the first attempt the units kept conducting between windows, so tl fell from 0.50 to 0.16 V and ts rose to 0.11 V at ff_hot, and that charge was delivered into the nodes at each opening. Part of that attempt's gain and drop came from the tail node's charge, not from Itail over the window, against the architecture's 10% of Itail T.
 3. **A dump that parks tl at 0.84 V.** With the tail steered into a dump whenever ckg was low, tl sat at 0.84 V and cs at 0.59 V between windows at tt, and the first 0.3 ns of the window went into pulling them down. The gain at code 31 fell to about 2 (schematic diag runs s2, 2026-12-20). The tail now feeds the pair during the precharge too, so it is steered to the dump only while cks is high.
 4. **StrongArm outputs stuck at ff_hot.** With the whole tail current in the window, the nodes at ff_hot on the schematic ended at 1.07 V with eight units and the latch's evaluation took them to 0.82 V. The W=2 inputs left the outputs at 0.94 and 1.54 V when the cks pulse ended, so the SR latch never moved (probe run p3). W=4 inputs and a W=4.5 tail resolved 0.3 mV but put the tail row and the power up, and the drawn core still failed at ff_hot, where the nodes dropped 0.95 V (decide bench on the extraction, sign-off run so1, started at 12:35 UTC and stopped after its decide bench, "the decision never changes"). Six tail units bring the drop at ff_hot to 0.85 V on the extraction, where W=3 inputs resolve.

@@ -274,7 +274,7 @@ The failures met on the way were these.
 7. **Power with the tail on at all times.** The steered tail draws its current all cycle. With eight units, W=4 inputs and the first precharge NAND the decide bench read 0.505 mW at tt on the extraction (run so1). Six units, W=3 latch devices and the lighter NAND brought the schematic to 426 uW (probe run wr5_tt and its block split).
 8. **Range at ss_hot.** With eight tail units and 14 reference units on the 8 I0 feed the range at ss_hot was 29.89 mV on the schematic (trim search, run t5). A feed of 8.5 I0 raised every step, but the one at ss_cold most, to a mean of 2.39 mV against 2.18 mV at ss_hot (run t6). The feed is back at 8 I0, and the reference has 18 units for the six-unit tail.
 9. **Unbalanced StrongArm inner nodes.** On the extraction xlatch.dn carried 4.03 fF of wiring against 3.42 fF on xlatch.dp, a latch offset of about 10 mV that the integration gain divides into a systematic offset of -1.5 mV at tt and -3.2 mV at ss_cold (core bench on the extraction, run xc2).
-10. **Wake at ss_hot.** The wake bench on the extraction read 106.7 ns at ss_hot against the specification's 100 ns (sign-off run so2), and 108.7 ns once the StrongArm was mirrored (run x4), while tt, ss_cold and ff_hot read 82.7, 88.7 and 82.7 ns on the mirrored cut. On the bias alone the mirrors settle to 2% in 123 to 148 ns after release (startup bench, release_ns, schematic runs su). Its cause was not traced beyond failure 7 of section 23. It is open.
+10. **Wake at ss_hot.** The wake bench on the extraction read 106.7 ns at ss_hot against the specification's 100 ns (sign-off run so2), and 108.7 ns once the StrongArm was mirrored (run x4), while tt, ss_cold and ff_hot read 82.7, 88.7 and 82.7 ns on the mirrored cut. On the bias alone the mirrors settle to 2% in 123 to 148 ns after release (startup bench, release_ns, schematic runs su). A copy of the startup deck at ss_hot and tt with each current timed on its own (scratch run su2, on the final bias) shows Itail last, 2% at 143 and 134 ns, Iu at 109 and 66 ns, and Iu/Itail within 10% of its running value at 99 and 81 ns against the architecture's 50 ns. The tail mirror follows pgate, which now carries 28 mirror units with the DAC reference's 16, so the multiplier's own settling sets the wake time. Whether a lighter pgate would shorten it was not run, and the deck's stand-in still carries eight tail units. It is open.
 11. **DAC cascodes at ff_hot.** On the extraction the nodes at ff_hot drop 0.85 V (core bench, run xc2), against 0.66 V on the schematic, so the narrow cascodes lose their headroom. The steps of the lower half then alternate between 1.17 and 2.53 mV, and the range is 28.1 and 28.8 mV against the specification's 30 mV (trim bench, run x3t). The architecture's drop limit of 0.7 V exists for this. It is open.
 12. **Gain at ss_cold and the error model.** Six units leave a gain of 4.04 at ss_cold on the extraction (run x3c), against the architecture's 6. The trim bench's model fit stopped there ("transfer target outside +-0.05 V"), and at ff_hot the model missed the transistors by 0.80 mV at code 30 against 0.5 mV (run x3t). tt, ss_hot and ff_cold read 0.25, 0.24 and 0.40 mV. It is open.
 13. **No tail size meets both ends.** On the extraction the drop runs from 0.28 V at ss_cold to 0.85 V at ff_hot, 3.1 times, against about 2.2 in the architecture. With eight units the StrongArm failed at ff_hot (failure 4), and with six the gain at ss_cold is 4.04. A tail current that follows C/R less steeply over the corners is needed, and it is not in this attempt.

@@ -237,7 +237,7 @@ The failures met on the way were these.
 12. **Error model at ff_hot.** The model held within 0.5 mV at tt and ss_hot but read 1.01 mV at code 0 at ff_hot, where the upper half of the range comes out about 2% steep. Its noise part also stopped at ff_hot, and at tt on the final DAC, until the fix of failure 13. It is open.
 13. **Bare schematic core in the noise window.** The noise bench's transient of the core's schematics, which carries no wiring, dropped the nodes by more than 1 V, and the StrongArm's inner nodes never fell to half supply within the cks pulse. The transient now carries the drawn core's extracted wiring as estimates.
 14. **Trim range on the extraction.** The extraction read a range of 29.15 and 29.89 mV at ss_cold against 30.06 and 30.33 mV on the schematic, and the wake bench's code-31 threshold at ss_hot fell from 32.9 to 28.6 mV. A DAC reference of 15 units in place of 16 raised the unit current by a fifteenth and gave 31.26 to 31.42 mV at both slow corners (run xt2).
-15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, and the trim bench on the extraction at ff_hot (run xtr_ffh) stopped on a run whose decision never changed, so the DAC's code ends do not work there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. It is open, and it needs the drop at ff_hot under the architecture's 0.7 V.
+15. **Code 31 at ff_hot on the extraction.** The wake bench's search at code 31 on the extraction at ff_hot found a threshold of -10.5 mV where about +35 mV belongs, and the slice erred 4 times while awake, and the trim bench on the extraction at ff_hot (run xtr_ffh) stopped on a run whose decision never changed, so the DAC's code ends do not work there. At ff_hot the nodes already drop by about 0.8 to 0.87 V at mid code, and at code 31 the narrow branch of one side adds about 7 uA, so that node falls further and the latch's input common mode is too low. The cause was read from these figures and not simulated further. A later replay traced it to the first cycles after the operating point instead (section 24, failure 1).
 16. **A mismatch search lost on the extraction.** One of the 30 samples (sample 27) decided 0 at +2.58 mV and 1 at +1.86 mV at code 18 on the extraction with the 16-unit reference, so the mismatch rows were not measured there. Its cause was not traced. The search warms up for three cycles, which failure 8 shows to be too few for the first codes of a run. It is open.
 
 The layout script met twelve failures of its own while drawing this core, each fixed before the figures above: two gates with L=0.3 on one side only whose drain contacts merged into one cut, StrongArm outputs of 4.1 fF while the cross-coupled devices shared rows with the inputs (2.5 fF on a band of their own), a cks line across the whole latch (the reset row now faces the input row), four poly and npc spacing faults between facing rows, under the dividers and beside the cascode resistor, one row object for two wells whose select layers shorted vdd and vss through the substrate in LVS, switching nets of 27.9 fF with the window complement at the row's end (24.9 fF in the gaps beside the window switches, with narrower clocked tracks), two ckg contacts 115 nm apart, unit rows with taps only at their ends (LU.2), and trim input pads under the met1 area rule.
@@ -248,7 +248,7 @@ This attempt meets the decision time and the active power of the specification o
 
 The second attempt keeps the first one's clock gate, window block, DAC and floorplan and changes how the tail is switched. The tail units' sources sit on vss, and the units conduct at all times: through the pair into the integration nodes while ckg is high (xswt), through the pair into the precharge while ends is high (xswe), and into a dump to vdd while cks is high (xswd), the latch's evaluation. cs and tl therefore hold their running levels when the precharge lets go, the window integrates the tail current alone, and ntail takes no kick from the units. The tail has six units of W=3 L=1.5 at I0 each (about 16 uA at tt), the StrongArm's inputs and tail are W=3, the precharge NAND is lighter (W=1 pull-downs, W=1.5 pull-up on ckgb), and the DAC reference is 18 units on the 8 I0 feed. The benches start from an operating point with the clock gate's enable reset. The layout script draws it in the floorplan of section 8 with the three tail switches in a row of their own under the window (layout note, section 8).
 
-Every figure below comes from `signoff sim` and `signoff run` on the project's benches, or from scratch probe decks built on `uvea.bench`, one ngspice thread a run, on 2026-12-20 from 11:10 to 14:05 UTC. Neither the circuit files nor the layout of this attempt are in the project. The final cut, with the StrongArm drawn as a mirror image of itself, was extracted at 13:32 UTC (`signoff extract signoff/core.toml slicer_core` after `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, DRC clean in Magic and KLayout, LVS matched, 153 devices), 4604 um2. It carries 24.43 fF on the switching nets against 25 fF, 6.88 and 6.89 fF on intp and intn, 2.41 and 2.42 fF on outp and outn, 4.55 fF on tl and 3.51 and 3.52 fF on the StrongArm's inner nodes.
+Every figure below comes from `signoff sim` and `signoff run` on the project's benches, or from scratch probe decks built on `uvea.bench`, one ngspice thread a run, on 2026-12-20 from 11:10 to 14:05 UTC, each run in a folder of its name under build/scratch/a2 of the attempt's worktree (so its su2 is not section 23's). Neither the circuit files nor the layout of this attempt are in the project. The final cut, with the StrongArm drawn as a mirror image of itself, was extracted at 13:32 UTC (`signoff extract signoff/core.toml slicer_core` after `signoff run signoff/core.toml --only drc,lvs,pex -j 1`, DRC clean in Magic and KLayout, LVS matched, 153 devices), 4604 um2. It carries 24.43 fF on the switching nets against 25 fF, 6.88 and 6.89 fF on intp and intn, 2.41 and 2.42 fF on outp and outn, 4.55 fF on tl and 3.51 and 3.52 fF on the StrongArm's inner nodes.
 
 | Run | Corner | Figure |
 |---|---|---|
@@ -266,9 +266,9 @@ Every figure below comes from `signoff sim` and `signoff run` on the project's b
 The failures met on the way were these.
 
 1. **The first attempt's code ends at ff_hot.** Failure 15 of section 23 read the cause from figures. A scratch replay on that attempt's extraction at ff_hot (run d31, 2026-12-20) showed the threshold at code 31 near +33 mV once the slice had settled, with decisions that changed between +30 and +40 mV. The first four decisions of the run were wrong, because the first window after the operating point kicked ntail from its operating-point level of 0.629 V (schematic) to 0.679 V and the nodes fell to 0.42 V, where the StrongArm could not resolve. The wake bench's search had run inside those cycles. The steered tail removes the kick.
-2. **Tail charge between two switches.** In the first attempt the units kept conducting between windows, so tl fell from 0.50 to 0.16 V and ts rose to 0.11 V at ff_hot, and that charge was delivered into the nodes at each opening. Part of that attempt's gain and drop came from the tail node's charge, not from Itail over the window, against the architecture's 10% of Itail T.
+2. **Tail charge between two switches.** In the first attempt the units kept conducting between windows, so tl fell from 0.50 to 0.16 V and ts rose to 0.11 V at ff_hot (schematic diag run s31), and that charge was delivered into the nodes at each opening. Part of that attempt's gain and drop came from the tail node's charge, not from Itail over the window, against the architecture's 10% of Itail T.
 3. **A dump that parks tl at 0.84 V.** With the tail steered into a dump whenever ckg was low, tl sat at 0.84 V and cs at 0.59 V between windows at tt, and the first 0.3 ns of the window went into pulling them down. The gain at code 31 fell to about 2 (schematic diag runs s2, 2026-12-20). The tail now feeds the pair during the precharge too, so it is steered to the dump only while cks is high.
-4. **StrongArm outputs stuck at ff_hot.** With the whole tail current in the window, the nodes at ff_hot on the schematic ended at 1.07 V with eight units and the latch's evaluation took them to 0.82 V. The W=2 inputs left the outputs at 0.94 and 1.54 V when the cks pulse ended, so the SR latch never moved (probe run p3). W=4 inputs and a W=4.5 tail resolved 0.3 mV but put the tail row and the power up, and the drawn core still failed at ff_hot, where the nodes dropped 0.95 V (decide bench on the extraction, sign-off run so1, started at 12:35 UTC and stopped after its decide bench, "the decision never changes"). Six tail units bring the drop at ff_hot to 0.85 V on the extraction, where W=3 inputs resolve.
+4. **StrongArm outputs stuck at ff_hot.** With the whole tail current in the window, the nodes at ff_hot on the schematic ended at 1.07 V with eight units and the latch's evaluation took them to 0.82 V. The W=2 inputs left the outputs at 0.94 and 1.54 V when the cks pulse ended, so the SR latch never moved (probe run p3). W=4 inputs and a W=4.5 tail resolved 0.3 mV but put the tail row and the power up, and the drawn core still failed at ff_hot, where the nodes dropped 0.95 V (decide bench on the extraction, sign-off run so1, started at 12:35 UTC and stopped after its decide bench, "the decision never changes"). Six tail units bring the drop at ff_hot to 0.85 V on the extraction (core bench, run xc2), where W=3 inputs decide with 0 errors (decide bench, run x4).
 5. **Hysteresis at ff_hot.** With eight units and W=3 inputs the threshold at code 16 switched at +1.4 mV going up and +0.7 mV going down at ff_hot (diag runs hy), because inputs within that band did not resolve within the cks pulse and the SR latch kept the previous decision. The trim search read steps of 1.54 and 2.91 mV either side of code 16 there (run t5). Evaluation delay devices of L=0.5 removed it on the schematic (run hy5), but on the extraction at ss_cold the cks pulse then reached the falling clock edge, the precharge ran into the window and the gain fell to 2.8 (core bench, run xc1). With six units the L=0.3 delay shows no hysteresis at ff_hot on the schematic (run hyl3), so L=0.3 was kept.
 6. **The DAC's cascode gate after a window held open.** When the operating point left the clock gate's enable set with clk low, the window stayed open, the nodes and narrow drains discharged to 0.32 V, and vcas then took some 20 ns to recover through its degenerated diode, so the first four decisions at code 31 were wrong (diag runs st, ss_hot). The benches now start from the enable's reset state, which pd leaves. The slow recovery of vcas after a long low clock is not changed.
 7. **Power with the tail on at all times.** The steered tail draws its current all cycle. With eight units, W=4 inputs and the first precharge NAND the decide bench read 0.505 mW at tt on the extraction (run so1). Six units, W=3 latch devices and the lighter NAND brought the schematic to 426 uW (probe run wr5_tt and its block split).

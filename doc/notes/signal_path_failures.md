@@ -280,6 +280,6 @@ The failures met on the way were these.
 13. **No tail size meets both ends.** On the extraction the drop runs from 0.28 V at ss_cold to 0.85 V at ff_hot, 3.1 times, against about 2.2 in the architecture. With eight units the StrongArm failed at ff_hot (failure 4), and with six the gain at ss_cold is 4.04. A tail current that follows C/R less steeply over the corners is needed, and it is not in this attempt.
 14. **Code-31 search at ff_cold.** On the mirrored cut the wake bench's search at code 31 at ff_cold decided 0 at +36.67 mV and 1 at +35.95 mV (run x4), a crossing 0.72 mV wide against the search's 0.5 mV, so that corner's wake time was not measured. It read 60.7 ns on the cut before (run so2). Its cause was not traced. It is open.
 
-The layout script met eleven failures of its own while drawing this attempt's cuts, each fixed before the figures above and recorded with its cause and fix in the attempt's layout note: tail switches at the end of the tail row, where one poly sat 190 nm from a DAC gate (they now form a row under the window), ckp's track crossing the drops to those switches, switching nets of 29.3 fF in the first cut (24.43 fF with minimum-width clocked tracks, li-only columns and a band of four li tracks), cks over ckp's li track, intn 0.57% heavier than intp where tl and cs ran under its capacitor strap, stepped poly between two li tracks, mcons at the ends of li-only columns (ct.1_b, ct.4), the W = 4 input row running into the reset row, the window's vss rail over the ckp exit, and the unbalanced StrongArm inner nodes of failure 9, now drawn as a mirror image. A further set of routes was tried and not kept because each raised the switching nets or unbalanced intp and intn.
+The layout script met ten failures of its own while drawing this attempt's cuts, each fixed before the figures above and recorded with its cause and fix in the layout note, section 8.4, on the attempt's branch: tail switches at the end of the tail row, where one poly sat 190 nm from a DAC gate (they now form a row under the window), ckp's track crossing the drops to those switches, switching nets of 29.3 fF in the first cut (24.43 fF with minimum-width clocked tracks, li-only columns and a band of four li tracks), cks over ckp's li track, intn 0.57% heavier than intp where tl and cs ran under its capacitor strap, stepped poly between two li tracks, mcons at the ends of li-only columns (ct.1_b, ct.4), the W = 4 input row running into the reset row, the window's vss rail over the ckp exit, and the unbalanced StrongArm inner nodes of failure 9, now drawn as a mirror image. A further set of routes was tried and not kept because each raised the switching nets or unbalanced intp and intn.
 
 This attempt meets the decision time and the active power of the specification on its extraction, with the offset, residual, power-down current and function rows, but its wake time at ss_hot, its trim range at ff_hot and its error model miss, so it was not taken into sign-off. It is the second of this topology's three recorded attempts.

@@ -367,10 +367,10 @@ Fourth round
 The plan moved the window to the clock's low phase, with no delay chain, a
 tail of about a sixth of the present current in weak inversion and a DAC that
 divides its summed current, and one reviewer who had no part in the change
-read it by arithmetic. Two attempts at it were simulated on the schematic and
-drawn, clean in DRC and LVS, but not signed off, so neither is in the project
-(signal-path failure notes, sections 23 and 24). The figures named below come
-from those attempts, the second's from its extraction.
+read it by arithmetic. Three attempts at it were simulated on the schematic and
+drawn, clean in DRC and LVS, but not signed off, so none is in the project
+(signal-path failure notes, sections 23 to 25). The figures named below come
+from those attempts, the second's and third's from their extractions.
 
 .. list-table::
    :header-rows: 1
@@ -391,6 +391,7 @@ from those attempts, the second's from its extraction.
      - core bench (gain and drop at every corner), trim bench, decide; the
        first attempt read a gain of 6.27 to 9.72 and a drop of 0.34 to 0.80 V
        on the schematic, the second 4.04 to 8.47 and 0.28 to 0.85 V on its
+       extraction, the third 6.28 to 9.11 and 0.41 to 0.90 V on its
        extraction; not built in the project
    * - R30
      - A precharge started by the latch's outputs parting never starts from
@@ -400,7 +401,8 @@ from those attempts, the second's from its extraction.
        clock edge.
      - decide and wake from the benches' preroll, and the core bench's case
        from both nodes at vss (first correct decision at the third cycle in
-       the first attempt, at the second to fourth in the second); not built
+       the first attempt, at the second to fourth in the second, at the
+       second to fifth in the third); not built
        in the project
    * - R31
      - With cks held high through power-down the StrongArm hands its last
@@ -410,7 +412,7 @@ from those attempts, the second's from its extraction.
      - While pd is high cks is held low, the precharge on and the tail switch
        off.
      - wake (pd_outputs_low), pdcurrent at ff_hot (1.24 uA in the first
-       attempt, 1.18 uA on the second's extraction);
+       attempt, 1.18 uA on the second's extraction, 1.22 uA on the third's);
        the check of q after release at a code opposite to the last decision
        is not built
    * - R32

@@ -283,3 +283,33 @@ The failures met on the way were these.
 The layout script met ten failures of its own while drawing this attempt's cuts, each fixed before the figures above and recorded with its cause and fix in the layout note, section 8.4, on the attempt's branch: tail switches at the end of the tail row, where one poly sat 190 nm from a DAC gate (they now form a row under the window), ckp's track crossing the drops to those switches, switching nets of 29.3 fF in the first cut (24.43 fF with minimum-width clocked tracks, li-only columns and a band of four li tracks), cks over ckp's li track, intn 0.57% heavier than intp where tl and cs ran under its capacitor strap, stepped poly between two li tracks, mcons at the ends of li-only columns (ct.1_b, ct.4), the W = 4 input row running into the reset row, the window's vss rail over the ckp exit, and the unbalanced StrongArm inner nodes of failure 9, now drawn as a mirror image. A further set of routes was tried and not kept because each raised the switching nets or unbalanced intp and intn.
 
 This attempt meets the decision time and the active power of the specification on its extraction, with the offset, residual, power-down current and function rows, but its wake time at ss_hot, its trim range at ff_hot and its error model miss, so it was not taken into sign-off. It is the second of this topology's three recorded attempts.
+
+## 25. Window on the clock's low phase, third attempt: a dump replica and a kicked DAC reference
+
+The third attempt keeps the second one's steered tail, window, StrongArm and floorplan and changes four things. The tail's dump during cks runs through a replica of the input pair (xrpa on inp and xrna on inn, each W=4 L=0.2, drains on vdd, sources on a new node cd that feeds xswd), so tl stays near its running level while the latch evaluates. The bias kicks ndac from vdd through a pd-gated pair of W=1 L=0.15 PMOS devices while start is high. The DAC reference is 3 Vgs/rb plus 2.5 I0, from 20 feed units less three copies of the flat node's diode, whose feed is 2.5 I0 and whose rb is 307 um long. The eleven divider cascodes of the DAC are W=2. The layout script draws the replica beside the tail switches and the cascodes at their new width (layout note, section 8, on the attempt's branch).
+
+Every figure below comes from `signoff sim` or `signoff run` on the project's benches, or from scratch decks, one ngspice thread a run, on 2026-12-20 from 14:50 to 17:30 UTC, each run in a folder of its name under build/scratch/a3 of the attempt's worktree. Neither the circuit files nor the layout of this attempt are in the project. The final cut was drawn at 16:43 UTC and signed off on its own (`signoff run signoff/core.toml -j 4`, 16:56 to 17:01 UTC, SIGNOFF PASS, DRC clean in Magic and KLayout, LVS matched with 155 devices, the layout fault caught), 4604 um2, with 24.82 fF on the switching nets, 6.96 fF on each integration node, 2.41 and 2.42 fF on outp and outn and 4.71 fF on tl.
+
+The final cut's figures are in the table below.
+
+| Run | Corner | Figure |
+|---|---|---|
+| decide (run f3d) | five corners | 0 errors, 0.331 ns at ff_cold to 0.532 ns at ss_hot, 0.469 mW at tt |
+| trim (run f3t) | tt, ss_cold, ss_hot, ff_cold | range 30.21 to 32.62 mV, steps 1.85 to 2.39 mV, model 0.255 to 0.459 mV, untrimmed +0.57 to +0.76 mV |
+| trim (run f3t) | ff_hot | range 28.78 mV down and 29.78 mV up, steps 1.66 to 2.25 mV, model 0.711 mV, untrimmed +1.47 mV |
+| wake (runs f3w1, f3w2) | tt, ss_cold, ss_hot, ff_cold | 66.7, 66.7, 72.7 and 66.7 ns |
+| wake (run f3w1) | ff_hot | 132.7 ns |
+| pdcurrent (run f3p) | ff_hot | 1.22 uA |
+| core bench in the core's sign-off run | five corners | gain 6.28 at ss_cold to 9.11 at ff_cold, drop 0.41 V at ss_cold to 0.90 V at ff_hot, latch 0.16 to 0.30 ns |
+
+The failures met on the way were these.
+
+1. **A dump that parks tl high.** With the dump on vdd, tl rose to vdd less a threshold during cks and the tail spent the next phase pulling cs and tl back down. At ss_cold on the second attempt's extraction the pair carried 0.36 uA of its side's 5.4 uA in the first 100 ps after the precharge let go, and cs and tl started the window 0.15 and 0.19 V above their running levels (scratch diag runs dge_ss_cold and dg_ss_cold). That was failure 12 of section 24, a gain of 4.04 at ss_cold. The replica holds cd within n kT/q ln 2 of the pair's source level. It raised the gain at ss_cold from 5.18 to 5.85 on the schematic with wire estimates (core bench, runs c0 and c1) and to 6.28 on the final cut's extraction.
+2. **Wake at ss_hot.** A scratch deck of the bias with 41 DAC units on ndac (biasop) showed the start-up kick taking pgate to 0.22 V against 0.55 V, Itail at 2.4 times its value 15 ns after release, and ndac settling with about 30 ns through its diode, so Iu/Itail came within 10% only 98.5 ns after release at ss_hot. That was failure 10 of section 24. The ndac kick brought the wake time on the second attempt's extraction at ss_hot from 108.7 ns to 66.7 ns (run wx1), and the wake at the four other corners of the final cut reads 66.7 to 72.7 ns.
+3. **A kick that overshoots at ff_hot.** With W=2 kick devices ndac rose to 1.14 V against 1.007 V at ff_hot, vcas reached 1.636 V against 1.371 V and took some 100 ns to come back, the code-31 threshold sat low and the wake bench read 142.7 ns (run y1w2, and a replay of its deck with the bias nodes saved, wk_ffh). W=1 devices cut the vcas overshoot in the bias deck from 0.17 to 0.07 V, but the final cut still reads 132.7 ns at ff_hot (run f3w1). It is open.
+4. **Steps after the replica.** The replica raised the gain at every corner, and on the first cut's extraction the range fell to 30.61 mV at tt, 30.10 mV at ss_hot and 29.05 mV at ff_hot (run y1t). A DAC reference of 3 Vgs/rb plus 2.5 I0 with the flat node fed by 2.5 I0, so that mn4 no longer starves at ss_cold, gave 32.7 to 35.3 mV on the schematic with wire estimates (run t3) and 30.2 to 32.6 mV on the final cut outside ff_hot (run f3t). On the schematic the error model at ss_cold then read 0.61 mV, where the pair's tanh bends most at the ends of the range, against 0.47 mV before (runs t3 and t1).
+5. **DAC at ff_hot.** On the first cut at ff_hot the steps ranged from 0.63 to 3.21 mV, the LSB's weight came to about 0.7 of its value in the lower half of the code, and the model missed the transistors by 2.10 mV (run y1t). At code 31 at ff_hot the heavy summing node sat at 0.47 V against the light one's 0.65 V (replay wk_ffh), and by their square law the L=10 units need about 0.4 V of drain voltage there. Copies of that extraction with device sizes edited and the wiring kept gave a model error at ff_hot of 0.79 mV with W=2 cascodes (run yc2), 0.95 mV with W=3 (run yc3), 1.44 and 1.11 mV with L=0.4 and L=0.5 evaluation delay devices (runs yL0.4 and yL0.5) and 1.40 mV with both W=2 and L=0.4 (run yc2L), and a cascode-bias resistor 19% longer moved ss_hot to a range of 29.2 mV and a model error of 0.71 mV (run z2t). W=2 was drawn. The final cut reads a range of 28.78 mV and a model error of 0.711 mV at ff_hot (run f3t). It is open.
+6. **More DAC current stops ff_hot.** A reference of 3 Vgs/rb plus 3.5 I0 from 19 feed units, with the flat node back on 2 I0, put the range at 32.4 to 34.1 mV at the other corners but stopped the trim search at ff_hot ("the decision never changes") and the wake bench there ("the slice never woke") (runs z1t and z1w). The reference went back to 3 Vgs/rb plus 2.5 I0.
+7. **Drop over the corners.** On the final cut the drop runs from 0.41 V at ss_cold to 0.90 V at ff_hot, 2.2 times against the second attempt's 3.1, and every corner's gain is 6.28 or more. The drop at ff_cold (0.74 V) and ff_hot (0.90 V) is over the architecture's 0.7 V. At ff_hot the tail current, PTAT over a resistor at its low corner, and the DAC's share of common-mode current take the nodes to about 1.0 V at cks and the latch to 0.30 ns, and any DAC current added for the range adds to that drop (failure 6). It is open.
+
+This attempt meets the decision time (0.532 ns at ss_hot) and the active power (0.469 mW at tt) of the specification on its extraction, with the function and power-down rows at every corner and the wake row at the other four, but at ff_hot its trim range (28.78 mV), its error model (0.711 mV) and its wake time (132.7 ns) miss, so it was not taken into sign-off. It is the third of this topology's three recorded attempts. A drop under 0.7 V at ff_hot with a gain of 6 at ss_cold needs tail and DAC currents whose spread over the corners follows the window's length over the integration capacitance rather than kT/q over a resistor, and no size in this topology gave that, so the Slicer architecture has to change before another attempt.

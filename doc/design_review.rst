@@ -432,5 +432,6 @@ from those attempts, the second's and third's from their extractions.
      - mismatch (the first attempt read the step beside the best code at
        2.03 to 2.51 mV and a worst trimmed residual of 1.167 mV over 30
        samples on the schematic, the second 1.94 to 2.67 mV and 1.167 mV on
-       its extraction), the unitmatch deck and the logic bench; not built in
-       the project
+       its extraction, the third 1.79 to 2.21 mV and 1.031 mV on its
+       extraction), the unitmatch deck and the logic bench; not built in the
+       project

@@ -301,6 +301,7 @@ The final cut's figures are in the table below.
 | wake (run f3w1) | ff_hot | 132.7 ns |
 | pdcurrent (run f3p) | ff_hot | 1.22 uA |
 | core bench in the core's sign-off run | five corners | gain 6.28 at ss_cold to 9.11 at ff_cold, drop 0.41 V at ss_cold to 0.90 V at ff_hot, latch 0.16 to 0.30 ns |
+| mismatch, 30 samples (run f3m) | tt | offset sigma 6.90 mV, trimmed residual 1.031 mV at worst, step beside the best code 1.79 to 2.21 mV |
 
 The failures met on the way were these.
 
@@ -312,4 +313,4 @@ The failures met on the way were these.
 6. **More DAC current stops ff_hot.** A reference of 3 Vgs/rb plus 3.5 I0 from 19 feed units, with the flat node back on 2 I0, put the range at 32.4 to 34.1 mV at the other corners but stopped the trim search at ff_hot ("the decision never changes") and the wake bench there ("the slice never woke") (runs z1t and z1w). The reference went back to 3 Vgs/rb plus 2.5 I0.
 7. **Drop over the corners.** On the final cut the drop runs from 0.41 V at ss_cold to 0.90 V at ff_hot, 2.2 times against the second attempt's 3.1, and every corner's gain is 6.28 or more. The drop at ff_cold (0.74 V) and ff_hot (0.90 V) is over the architecture's 0.7 V. At ff_hot the tail current, PTAT over a resistor at its low corner, and the DAC's share of common-mode current take the nodes to about 1.0 V at cks and the latch to 0.30 ns, and any DAC current added for the range adds to that drop (failure 6). It is open.
 
-This attempt meets the decision time (0.532 ns at ss_hot) and the active power (0.469 mW at tt) of the specification on its extraction, with the function and power-down rows at every corner and the wake row at the other four, but at ff_hot its trim range (28.78 mV), its error model (0.711 mV) and its wake time (132.7 ns) miss, so it was not taken into sign-off. It is the third of this topology's three recorded attempts. A drop under 0.7 V at ff_hot with a gain of 6 at ss_cold needs tail and DAC currents whose spread over the corners follows the window's length over the integration capacitance rather than kT/q over a resistor, and no size in this topology gave that, so the Slicer architecture has to change before another attempt.
+This attempt meets the decision time (0.532 ns at ss_hot) and the active power (0.469 mW at tt) of the specification on its extraction, with the function and power-down rows at every corner, the offset and residual rows at tt and the wake row at the other four corners, but at ff_hot its trim range (28.78 mV), its error model (0.711 mV) and its wake time (132.7 ns) miss, so it was not taken into sign-off. It is the third of this topology's three recorded attempts. A drop under 0.7 V at ff_hot with a gain of 6 at ss_cold needs tail and DAC currents whose spread over the corners follows the window's length over the integration capacitance rather than kT/q over a resistor, and no size in this topology gave that, so the Slicer architecture has to change before another attempt.

@@ -402,8 +402,7 @@ from those attempts, the second's and third's from their extractions.
      - decide and wake from the benches' preroll, and the core bench's case
        from both nodes at vss (first correct decision at the third cycle in
        the first attempt, at the second to fourth in the second, at the
-       second to fifth in the third); not built
-       in the project
+       second to fifth in the third); not built in the project
    * - R31
      - With cks held high through power-down the StrongArm hands its last
        decision to the SR latch at release, and the pdcurrent deck's

@@ -434,3 +434,66 @@ from those attempts, the second's and third's from their extractions.
        its extraction, the third 1.79 to 2.21 mV and 1.031 mV on its
        extraction), the unitmatch deck and the logic bench; not built in the
        project
+
+Fifth round
+===========
+
+Three low-phase attempts missed only at ff_hot, where the PTAT tail's drop
+left the DAC's units without headroom, and the plan set the tail at the gain
+floor of its lowest corner and budgeted the DAC's headroom and the latch's
+input level at the end of the window. One reviewer who had no part in the
+change read it by arithmetic. The first attempt at the changed plan was drawn
+clean in DRC and LVS and simulated on its extraction but not signed off, so
+it is not in the project (signal-path failure notes, section 26). The
+figures named below come from that attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - A tail blended with the DAC reference's current raised the drop at
+       ff_cold to about 0.87 V, where the latch's inputs keep 0.03 to 0.05 V
+       above their threshold after the evaluation's kick, and lowered the
+       ff_hot end-code drop by only 7 mV.
+     - serious
+     - No blend, the PTAT tail at the floor of its lowest corner, and the
+       latch inputs at cks at least 0.10 V above their threshold at every
+       corner and end code.
+     - core bench (latch floor and margin at codes 0, 16 and 31); the first
+       attempt read a latch margin of 91 mV at ff_hot on the schematic with
+       the 1 to 3 divider, and its decide bench 0 errors at tt and ss_hot on
+       its extraction; not built in the project
+   * - R35
+     - A tail that copies the DAC reference took the cold trim range under
+       30 mV.
+     - serious
+     - No blend, the DAC reference of the third attempt's form scaled with
+       the tail.
+     - trim at five corners and mismatch; the first attempt's trim search
+       read 32.47 mV at ss_cold and 30.00 mV at ss_hot, and 28.43 mV at
+       ff_hot, on its extraction; not built in the project
+   * - R36
+     - The heavy summing node cannot sit within 0.1 V of the light one, and
+       widening the cascodes far enough would load each integration node
+       with about 10 fF and vcas with about 1 pF.
+     - serious
+     - Unit and narrow-cascode margins budgeted at 0.1 V for each side on its
+       own at cks, vcas driven hard enough to return within 10 mV in 30 ns.
+     - core bench (margins at codes 0, 16 and 31, vcas excursion after
+       release); the first attempt read a narrow-cascode margin of 3.4 mV at
+       code 31 at ff_hot with a unit margin of 113 mV, and vcas back within
+       10 mV 81 to 87 ns after a release, on the schematic with the 1 to 3
+       divider; not built in the project
+   * - R37
+     - A kick of ndac that ends on ndac's level fires again behind pgate's
+       overshoot.
+     - serious
+     - A one-shot kick, armed by pd and latched off at its first trip.
+     - wake at five corners; the first attempt woke in 62.7 ns at ff_hot and
+       86.7 ns at ss_hot on its extraction; not built in the project

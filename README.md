@@ -79,7 +79,7 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
 
-decision_time and active_power were met on the schematic (0.610 ns at ss_hot, 0.448 mW at tt) and are missed on the extracted core; both stand in `signoff/pending` with their three recorded attempts (layout note, section 6, and signal-path failure notes, sections 18 and 19) and three attempts at the shared-cascode DAC of the Slicer architecture, none of which is in the project (signal-path failure notes, sections 20 to 22). The third met the decision time on its extraction (decide bench, `signoff sim` runs df and dk of 2026-12-20 on the extracted core, not the sign-off run: 0.720 ns at ss_cold, 0.684 ns at ss_hot) but drew 0.625 mW at tt in the same bench (run df) and lost its threshold searches to code changes. A first attempt at the window on the clock's low phase of the Slicer architecture, drawn clean in DRC and LVS, met both on its extraction at the three corners run (decide bench, `signoff sim` run dx1 of 2026-12-20 on the extracted core, not the sign-off run: 0.605 ns at ss_hot, 0.533 ns at ss_cold, 0.455 mW at tt), but its full trim code failed at ff_hot on the extraction and its error model missed 0.5 mV at ff_hot, so it is not in the project (signal-path failure notes, section 23). A second, whose tail is steered at all times, met both at every corner on its extraction (decide bench, `signoff sim` run x4 of 2026-12-20 on the extracted core, not the sign-off run: 0.500 ns at ss_hot, 0.453 mW at tt), but its wake time at ss_hot (108.7 ns), its trim range at ff_hot (28.1 mV) and its error model at ff_hot (0.80 mV) missed, so it is not in the project either (signal-path failure notes, section 24). A third, with the tail dumped through a replica of the input pair and a kicked DAC reference, met both at every corner on its extraction (decide bench, `signoff sim` run f3d of 2026-12-20 on the extracted core, not the sign-off run: 0.532 ns at ss_hot, 0.469 mW at tt), and its drawn core read a gain of 6.28 or more at every corner (core bench of that core's own sign-off run, on its extraction), but at ff_hot its trim range (28.78 mV), its error model (0.711 mV) and its wake time (132.7 ns) missed on the extraction (trim and wake benches, `signoff sim` runs f3t and f3w1), so it is not in the project (signal-path failure notes, section 25). It was the low-phase topology's last recorded attempt, so the Slicer architecture has to change before another. The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), and the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV). The core bench also prints, at every corner, the window's start after the falling ckg (0.118 to 0.211 ns), its length (0.155 to 0.301 ns), the DAC window's length against the tail's (1.64 to 1.99 times) and the latch time from cks (0.153 to 0.267 ns), and the trim bench the nominal die's untrimmed threshold (+2.84 to +3.63 mV). The decide bench takes code 14 at every corner. flow_setup_slow stands in `signoff/pending` with four recorded attempts (calibration controller note, section 5). The rows that are not met and the design targets that are missed are listed with their reasons in `signoff/pending`, which CI prints. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
+Three rows are open, each in `signoff/pending` with its reason, which CI prints. decision_time and active_power are missed on the drawn core in the project, because its window opens on a delay chain after the rising edge, so the window and the chain sit inside the decision time and the chain's fast stages cost about 150 uW. Three later designs, in seven attempts drawn and extracted but not signed off, are recorded in the signal-path failure notes, whose opening table gives each one's best figures and why it stopped. The latest, with the window on the clock's low phase and the tail at its gain floor, met both rows on its extraction and missed the trim range at ff_hot (section 26 of those notes). flow_setup_slow is missed by 0.589 ns, because at the slow library a reset flip-flop's clock-to-output leaves about three gate levels a period for the full-rate controller (calibration controller note, section 5). The design targets that are missed are listed in `signoff/pending` too. The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV), the core bench the window's start, its length, the DAC window's length against the tail's and the latch time from cks, and the trim bench the nominal die's untrimmed threshold (+2.84 to +3.63 mV). The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
 
 ## 3. Layout
 

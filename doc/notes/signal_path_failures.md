@@ -1,5 +1,14 @@
 # Signal-path design failures
 
+The slice went through four topologies, and the table gives for each the sections below that record it, its best figures and why it stopped, so that the design's present form can be read before the detail. Only the first is in the project.
+
+| Topology | Sections | Best figures | Why it stopped |
+|---|---|---|---|
+| delay-chain window after the rising edge, group-cascoded DAC, 23-unit tail (the drawn core in the project) | 1 to 19 | every trim row met on the extraction, 0.891 ns at ss_hot and 0.599 mW at tt (sign-off run of 2026-12-19) | the window and its chain sit inside the decision time and cost about 150 uW, three attempts |
+| shared-cascode DAC with a shorter delay-chain window | 20 to 22 | 0.684 ns at ss_hot and 0.625 mW at tt on the extraction | power over 0.5 mW, searches lost after code changes, three attempts |
+| window on the clock's low phase, PTAT tail above the gain floor | 23 to 25 | 0.331 to 0.532 ns and 0.469 mW at tt on the extraction | trim range, error model and wake time at ff_hot, where the drop took the DAC's headroom, three attempts |
+| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC | 26 | 0.35 to 0.56 ns and 0.485 mW at tt on the extraction | trim range of 28.4 mV at ff_hot and the error model's fits at three corners, first attempt of three |
+
 ## 1. DAC side switches held the integration nodes at vdd
 
 The first DAC chose each group's side with static PMOS switches and steered the group to vdd through a window-gated PMOS on the group node. Outside the window that PMOS connected the chosen integration node to vdd, so the nodes recharged during regeneration (they rose from 1.35 V back towards 1.75 V within 0.5 ns in the scratch core deck at tt) and the StrongArm decided on moving inputs. The fix gates both side switches with NAND(win, bit) and turns the vdd switch on only once both side switches are open. Each group also has a twin node with off units, steered to the other side by the same gates, so each integration node sees one switching device a group at every code.
@@ -314,3 +323,48 @@ The failures met on the way were these.
 7. **Drop over the corners.** On the final cut the drop runs from 0.41 V at ss_cold to 0.90 V at ff_hot, 2.2 times against the second attempt's 3.1, and every corner's gain is 6.28 or more. The drop at ff_cold (0.74 V) and ff_hot (0.90 V) is over the architecture's 0.7 V. At ff_hot the tail current, PTAT over a resistor at its low corner, and the DAC's share of common-mode current take the nodes to about 1.0 V at cks and the latch to 0.30 ns, and any DAC current added for the range adds to that drop (failure 6). It is open.
 
 This attempt meets the decision time (0.532 ns at ss_hot) and the active power (0.469 mW at tt) of the specification on its extraction, with the function and power-down rows at every corner, the offset and residual rows at tt and the wake row at the other four corners, but at ff_hot its trim range (28.78 mV), its error model (0.711 mV) and its wake time (132.7 ns) miss, so it was not taken into sign-off. It is the third of this topology's three recorded attempts. A drop under 0.7 V at ff_hot with a gain of 6 at ss_cold needs tail and DAC currents whose spread over the corners follows the window's length over the integration capacitance rather than kT/q over a resistor, and no size in this topology gave that, so the Slicer architecture has to change before another attempt.
+
+## 26. Window on the clock's low phase, tail at the gain floor, first attempt
+
+This attempt follows the Slicer architecture as changed after the third low-phase attempt (sections 1, 3, 5.1 to 5.3 and 9): the tail is set at the gain floor of its lowest corner, and the DAC's headroom and the latch's input level are budgeted at the end of the window. The files of sections 23 to 25 were not in the project, so every block was written again from those sections and changed where the runs below showed a need. The attempt is committed on branch `floor-a1`, whose last commit holds the circuits, the redrawn core, the benches on the new phases and the core bench's new figures.
+
+The blocks of the attempt are these:
+- **slicer_clock:** ckg is a NOR of clk and enb (W=2 and W=1 pull-downs, W=4 series pull-ups), so ckg is the low phase of clk. The enable latch is set through a NAND of clk and pdb while clk is high and reset by pd.
+- **slicer_window:** ckgb from ckg, ckgd from ckgb, two more inverters (e2, e3) and a NAND of e3 and pdb (W=1.68) that makes ends. cks is a NOR of ckg and ends (W=3 series pull-ups), and ckp a NAND of ends and ckgb.
+- **slicer_sampler:** the input pair of four W=4 L=0.2 halves in ABBA, a dump replica of two W=4 L=0.2 devices on cd, three tail switches (xswt W=2 on ckg, xswe W=1 on ends, xswd W=1 on cks), six tail units of W=3 L=1.5 at 1.25 I0 each, the W=1 precharge and W=0.5 equaliser, and 1 um by 1 um MIM capacitors.
+- **slicer_dac:** 40 units of W=0.42 L=8 on ndac (the 31 of the code, four keepers on each summing node and the half-step unit), NMOS side switches and bit buffers, a divider of one narrow and two wide W=2 L=1 cascodes on vcas on each summing node, PMOS window switches on ckgb, and PMOS vdd paths and a drain equaliser on ckgd, all W=0.42.
+- **slicer_strongarm:** W=3 inputs and tail, W=2 and W=1 cross-coupled pairs, resets and equalisers on cks.
+- **slicer_bias:** the landed multiplier and start-up with mirror units of W=0.5 L=1, the tail reference of five units into two tail units, the DAC reference of 3 Vgs/rb plus 1.5 I0 (three flat-node units, 12 feed units, rb 512 um long, 13 reference units), a one-shot kick of ndac that pd arms and that a detector of two units against a 940 um resistor ends, and vcas from a W=1 L=1 replica cascode over a 452 um resistor that carries I0.
+
+Every figure below comes from `signoff sim` runs on 2026-12-20 between 20:00 and 22:30 UTC, one ngspice thread a run, in folders of build/ of the attempt's checkout, on the last commit of the branch unless a row names an earlier cut. Runs marked schematic simulate the core's schematic with the wire estimates of `circuit/slicer_core_estimated.sp`, and runs marked extracted simulate the drawn core's extraction inside the slice. The trim figures come from the trim bench's own search rounds, read again by a scratch script, because the bench stopped in its model fit before it printed them.
+
+| Bench | From | Corner | Figure |
+|---|---|---|---|
+| decide | extracted | tt, ss_hot | 0 errors, 0.438 and 0.564 ns, 0.485 and 0.446 mW |
+| wake | extracted | ff_hot, ss_hot | 62.7 and 86.7 ns, outputs 4.0 and 3.4 mV in power-down |
+| trim search | extracted | ss_cold | range 32.47 and 32.98 mV, steps 1.85 to 2.46 mV, untrimmed +2.74 mV |
+| trim search | extracted | ss_hot | range 30.00 and 30.16 mV, steps 1.80 to 2.07 mV, untrimmed +1.70 mV |
+| trim search | extracted | ff_hot | range 28.43 and 28.48 mV, steps 1.60 to 2.12 mV, untrimmed +0.33 mV |
+| startup, loop, pdcurrent | bias schematic | ss_cold, ss_cold, ff_hot | 10562 ns, 0.360, 1.46 uA |
+| wake | schematic, DAC reference at 16 units | ff_hot, ss_hot, ss_cold | 34.7, 56.7 and 48.7 ns |
+| decide | extracted, divider 1 to 3 | five corners | 0 errors, 0.350 to 0.565 ns, 0.531 mW at tt |
+| core bench | schematic, divider 1 to 3 | tt, ff_hot | gain 6.85 and 9.20, drop 0.50 and 0.89 V, narrow-cascode margin at ff_hot 3.4 mV (p side, code 31) and 5.7 mV (n side, code 0), unit margin 112.8 mV at ff_hot |
+
+The drawn core of the last commit (`signoff run signoff/core.toml --only drc,lvs,pex -j 2`, 22:16 UTC) is DRC clean in Magic and KLayout and matches in LVS, 3033 um2. Its extraction at 21:27 UTC carried 7.98 and 7.97 fF of wiring on intp and intn, 4.45 and 4.42 fF on the DAC's narrow drains, 4.93 fF on tl, 5.55 and 5.36 fF on outp and outn against 3 fF, and 41.5 fF on the switching nets against 25 fF (layout note, section 8, on the branch).
+
+The failures met on the way were these.
+
+1. **Gain under the floor at 0.875 I0 a unit.** Six tail units at 0.875 I0, the plan's 12% under the third attempt's tail, gave a gain of 4.28 at ss_cold and 4.40 at ss_hot on the schematic (node probe at ±20 mV, runs p1), against the floor of 5.5. This circuit's nodes are lighter and its window shorter than the third attempt's, so the floor sits at 1.25 I0 a unit, where the schematic read 5.60 at ss_cold and 5.72 at ss_hot (runs q4).
+2. **NMOS window switches at ss_hot.** With their gates at vdd the switches held the narrow drains at vdd less a body-raised threshold, 0.13 V above the summing nodes at ss_hot, and the code ends reached only ±27 mV there against ±36 mV at the other corners (runs q2). PMOS switches on ckgb gave ±39 to ±40 mV at all five corners (runs q3).
+3. **Hysteresis at ff_hot.** With the evaluation delay at L=0.3, a 1 mV input at ff_hot did not resolve within the cks pulse and the SR latch kept the previous decision over a band of 1.8 mV (runs h_sch). L=0.45 removed it on the schematic (runs h_sch_L45).
+4. **Slow pgate after release.** With mirror units of W=1 L=2, the 37 units on pgate held it for a time constant of about 40 ns after the start-up kick, the DAC unit current against the tail's stayed off for about 100 ns, and the wake bench read 114.7 ns at ff_hot (schematic, run s1). Units of W=0.5 L=1 put the last wrong decision after release at 24.7 ns at ss_hot and 36.7 ns at ff_hot (runs wD).
+5. **A kick that ended above the running level.** The first trip resistor (150 um at W=0.35, about 137 kohm) ended the ndac kick only at several times the running unit current, and ndac reached 1.5 to 1.6 V against about 1.0 V (runs w1). 940 um ends it near the running level.
+6. **Trim range at ss_hot.** The schematic's range at ss_hot was 28.3 mV with a 1 to 4 divider (trim bench, run s2). The divider went to 1 to 3, and then to 1 to 2 with a lighter reference (failure 10).
+7. **Precharge lost on the extraction.** On the first cut the ends net, driven by the L=0.45 device through 9.9 fF of wiring, rose so slowly that the precharge barely came, and the nodes started the high phase near 1.0 V at tt (node probe on the extraction, run e5). ends is now a NAND of the delay, W=1.68, and the slow devices moved off it. On the next cut, L=0.45 and then L=0.3 devices on e2 and e3 still held cks high to 1.006 to 1.167 ns after the rising edge at the slow corners (probe runs e8 and e10), past the falling clock edge, so the delay is now four plain stages. cks then falls at 0.839 and 0.850 ns at ss_cold and ss_hot, and the hysteresis band at ff_hot is 0.25 mV (runs f_ext_v1).
+8. **Narrow drains parked at 0.9 V.** NMOS followers held dp and dn near 0.9 V between windows. On the first cut each drew about 4 fC from its integration node as it charged up at the window's start, with the two drains 0.1 V apart when the window opened, and the threshold at code 16 read +8.8 mV at tt, with the short precharge of failure 7 in the same cut (node probe on the extraction, run e2). PMOS vdd paths and a PMOS equaliser on ckgd hold them at vdd, and the next cut read +1.6 mV at code 16 (run e6).
+9. **A bare schematic core.** Without wire estimates the schematic core's nodes drop about 0.9 V at tt and the StrongArm does not resolve, so the power bench's split and the error model's fast test failed on it. Design decks now use `circuit/slicer_core_estimated.sp`, the core with the drawn core's wiring as estimates.
+10. **Power on the extraction.** With the 1 to 3 divider the decide bench read 0.531 mW at tt on the extraction (sign-off run started at 21:34 UTC and stopped after its decide bench). A 1 to 2 divider and a DAC reference at 0.6 of its current (3 Vgs/rb plus 1.5 I0 on 13 units) brought it to 0.485 mW. The wake time at ss_hot then read 86.7 ns on the extraction, against 56.7 ns on the schematic with the 16-unit reference (runs s3).
+11. **Trim range at ff_hot.** On the last cut the range at ff_hot is 28.43 mV, and the core bench on the schematic of the 1 to 3 divider showed the narrow cascodes at the edge of saturation at ff_hot (3.4 mV of margin on the heavy side). The end-code node at ff_hot leaves the heavy side's narrow cascode no room once its units keep 0.1 V, which is the headroom problem of section 25, failure 5. It is open.
+12. **Error model.** The trim bench's model fit stopped at three corners on the last cut: at ss_cold the input transfer did not rise over ±0.1 V, at ss_hot the decision-time states beyond the code-16 threshold never changed the decision, and at ff_hot the noise part's transient saw dp and dn of the StrongArm never fall to half supply after cks. No model_threshold figure exists. It is open.
+
+This attempt meets the decision time and the active power of the specification on its extraction at the corners run, but its trim range misses 30 mV at ff_hot and its error model gives no figure, so it was not taken into sign-off. It is the first of this plan's three recorded attempts.

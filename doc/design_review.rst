@@ -466,9 +466,9 @@ figures named below come from that attempt.
        latch inputs at cks at least 0.10 V above their threshold at every
        corner and end code.
      - core bench (latch floor and margin at codes 0, 16 and 31); the first
-       attempt read a latch margin of 91 mV at ff_hot on the schematic with
-       the 1 to 3 divider, and its decide bench 0 errors at tt and ss_hot on
-       its extraction; not built in the project
+       attempt read a latch margin of 130 mV at ff_hot on its extraction,
+       and its decide bench 0 errors at every corner; not built in the
+       project
    * - R35
      - A tail that copies the DAC reference took the cold trim range under
        30 mV.
@@ -486,14 +486,14 @@ figures named below come from that attempt.
      - Unit and narrow-cascode margins budgeted at 0.1 V for each side on its
        own at cks, vcas driven hard enough to return within 10 mV in 30 ns.
      - core bench (margins at codes 0, 16 and 31, vcas excursion after
-       release); the first attempt read a narrow-cascode margin of 3.4 mV at
-       code 31 at ff_hot with a unit margin of 113 mV, and vcas back within
-       10 mV 81 to 87 ns after a release, on the schematic with the 1 to 3
-       divider; not built in the project
+       release); the first attempt read unit margins of 155 mV or more and
+       narrow-cascode margins of 136 mV or more at tt, ss_hot and ff_hot on
+       its extraction, and vcas back within 10 mV 62 to 74 ns after a
+       release, against 30 ns; not built in the project
    * - R37
      - A kick of ndac that ends on ndac's level fires again behind pgate's
        overshoot.
      - serious
      - A one-shot kick, armed by pd and latched off at its first trip.
-     - wake at five corners; the first attempt woke in 62.7 ns at ff_hot and
-       86.7 ns at ss_hot on its extraction; not built in the project
+     - wake at five corners; the first attempt woke in 48.7 to 86.7 ns on
+       its extraction; not built in the project

@@ -7,7 +7,7 @@ The slice went through four topologies, and the table gives for each the section
 | delay-chain window after the rising edge, group-cascoded DAC, 23-unit tail (the drawn core in the project) | 1 to 19 | every trim row met on the extraction, 0.891 ns at ss_hot and 0.599 mW at tt (sign-off run of 2026-12-19) | the window and its chain sit inside the decision time and cost about 150 uW, three attempts |
 | shared-cascode DAC with a shorter delay-chain window | 20 to 22 | 0.684 ns at ss_hot and 0.625 mW at tt on the extraction | power over 0.5 mW, searches lost after code changes, three attempts |
 | window on the clock's low phase, PTAT tail above the gain floor | 23 to 25 | 0.331 to 0.532 ns and 0.469 mW at tt on the extraction | trim range, error model and wake time at ff_hot, where the drop took the DAC's headroom, three attempts |
-| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC | 26 | 0.35 to 0.56 ns and 0.485 mW at tt on the extraction | trim range of 28.4 mV at ff_hot and the error model's fits at three corners, first attempt of three |
+| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC | 26 | 0.347 to 0.564 ns, 0.485 mW at tt and a wake of 86.7 ns at worst on the extraction | trim range of 28.4 mV at ff_hot and the error model's fits at three corners, first attempt of three |
 
 ## 1. DAC side switches held the integration nodes at vdd
 
@@ -340,8 +340,12 @@ Every figure below comes from `signoff sim` runs on 2026-12-20 between 20:00 and
 
 | Bench | From | Corner | Figure |
 |---|---|---|---|
-| decide | extracted | tt, ss_hot | 0 errors, 0.438 and 0.564 ns, 0.485 and 0.446 mW |
-| wake | extracted | ff_hot, ss_hot | 62.7 and 86.7 ns, outputs 4.0 and 3.4 mV in power-down |
+| decide | extracted | five corners | 0 errors, 0.347 ns at ff_cold to 0.564 ns at ss_hot, 0.485 mW at tt |
+| wake | extracted | five corners | 48.7 ns at ff_cold to 86.7 ns at ss_hot (tt 68.7, ss_cold 80.7, ff_hot 62.7 ns), outputs 4.0 mV or less in power-down |
+| core bench | extracted | tt, ss_hot, ff_hot | resolve 0.308, 0.400 and 0.342 ns, gain 6.32, 5.23 and 7.74, drop 0.55, 0.46 and 0.83 V, code-16 offset +1.44, +1.73 and +0.38 mV |
+| core bench margins | extracted | ff_hot | unit 193 mV (heavy side, codes 0 and 31), narrow cascode 136 mV (heavy side), latch input 130 mV (code 31), vcas back within 10 mV 67 ns after release |
+| core bench margins | extracted | tt, ss_hot | unit 155 and 157 mV, narrow cascode 458 and 377 mV, latch input 252 and 277 mV, vcas back 74 and 62 ns after release |
+| core bench | extracted | ff_cold | stopped, 34 evaluations counted in 33 windows |
 | trim search | extracted | ss_cold | range 32.47 and 32.98 mV, steps 1.85 to 2.46 mV, untrimmed +2.74 mV |
 | trim search | extracted | ss_hot | range 30.00 and 30.16 mV, steps 1.80 to 2.07 mV, untrimmed +1.70 mV |
 | trim search | extracted | ff_hot | range 28.43 and 28.48 mV, steps 1.60 to 2.12 mV, untrimmed +0.33 mV |
@@ -364,7 +368,8 @@ The failures met on the way were these.
 8. **Narrow drains parked at 0.9 V.** NMOS followers held dp and dn near 0.9 V between windows. On the first cut each drew about 4 fC from its integration node as it charged up at the window's start, with the two drains 0.1 V apart when the window opened, and the threshold at code 16 read +8.8 mV at tt, with the short precharge of failure 7 in the same cut (node probe on the extraction, run e2). PMOS vdd paths and a PMOS equaliser on ckgd hold them at vdd, and the next cut read +1.6 mV at code 16 (run e6).
 9. **A bare schematic core.** Without wire estimates the schematic core's nodes drop about 0.9 V at tt and the StrongArm does not resolve, so the power bench's split and the error model's fast test failed on it. Design decks now use `circuit/slicer_core_estimated.sp`, the core with the drawn core's wiring as estimates.
 10. **Power on the extraction.** With the 1 to 3 divider the decide bench read 0.531 mW at tt on the extraction (sign-off run started at 21:34 UTC and stopped after its decide bench). A 1 to 2 divider and a DAC reference at 0.6 of its current (3 Vgs/rb plus 1.5 I0 on 13 units) brought it to 0.485 mW. The wake time at ss_hot then read 86.7 ns on the extraction, against 56.7 ns on the schematic with the 16-unit reference (runs s3).
-11. **Trim range at ff_hot.** On the last cut the range at ff_hot is 28.43 mV, and the core bench on the schematic of the 1 to 3 divider showed the narrow cascodes at the edge of saturation at ff_hot (3.4 mV of margin on the heavy side). The end-code node at ff_hot leaves the heavy side's narrow cascode no room once its units keep 0.1 V, which is the headroom problem of section 25, failure 5. It is open.
+11. **Trim range at ff_hot.** On the schematic of the 1 to 3 divider the core bench showed the heavy side's narrow cascode at the edge of saturation at ff_hot (3.4 mV of margin). On the last cut's extraction, with the 1 to 2 divider and the lighter reference, every headroom margin at ff_hot is above the 0.1 V budget (unit 193 mV, narrow cascode 136 mV, latch input 130 mV), but the range at ff_hot is 28.43 mV, because the step there is the smallest of the five corners (mean 1.84 mV against 2.11 mV at ss_cold). The DAC reference's share that follows temperature is too small for ff_hot, and more DAC current in all would raise the power at tt over its 15 uW of margin. It is open.
+13. **Core bench at ff_cold.** On the extraction at ff_cold the core bench counted 34 evaluations in 33 windows and stopped, so no resolve time or margin was read there. Its cause was not traced. It is open.
 12. **Error model.** The trim bench's model fit stopped at three corners on the last cut: at ss_cold the input transfer did not rise over ±0.1 V, at ss_hot the decision-time states beyond the code-16 threshold never changed the decision, and at ff_hot the noise part's transient saw dp and dn of the StrongArm never fall to half supply after cks. No model_threshold figure exists. It is open.
 
-This attempt meets the decision time and the active power of the specification on its extraction at the corners run, but its trim range misses 30 mV at ff_hot and its error model gives no figure, so it was not taken into sign-off. It is the first of this plan's three recorded attempts.
+This attempt meets the decision time (0.564 ns at ss_hot), the active power (0.485 mW at tt), the function and the wake time (86.7 ns at ss_hot) of the specification on its extraction at every corner, and the DAC headroom budget at ff_hot, but its trim range misses 30 mV at ff_hot and its error model gives no figure, so it was not taken into sign-off. The offset, residual, noise and fault rows were not run on it. It is the first of this plan's three recorded attempts.

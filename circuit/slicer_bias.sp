@@ -8,7 +8,7 @@
 * pmirror is the gate of the mirror that feeds the multiplier diode.
 * slicer_bias ties it to pgate, and only the loop testbench drives it apart.
 
-.subckt slicer_bias_loop pd ntail ndac vdd vss pgate pmirror
+.subckt slicer_bias_loop pd ntail ndac vcas vdd vss pgate pmirror
 
 * multiplier diode, W/L 10, gm/ID 21 at tt and I0 = 2.6 uA
 Xmn1     ngate     ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -40,49 +40,137 @@ Xmp1b    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 
 Xmp2a    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp2b    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail reference, 4 units (2 I0) into one tail unit of the sampler's size
+* tail reference, 9 units (4.5 I0) into four tail units, 1.125 I0 each
 Xmp3a    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3b    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3c    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3d    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn3     ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmp3e    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3f    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3g    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3h    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp3i    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmn3a    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmn3c    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xmn3d    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Flat voltage and DAC reference
 * ----------------------------------------------------------------------------
-* 2 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
-* mn5 copies the diode current out of 2.5 I0, so the DAC reference carries
-* the current of rb plus 0.5 I0. The weights are fitted over the five
-* corners in the trim tracking note.
+* 2.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
+* Three copies of the diode current come out of a 10 I0 feed, so the DAC
+* reference carries 3 vgs/rb plus 2.5 I0, flat enough in temperature for a
+* step that follows n kT/q of the input pair.
 
-* PTAT feed of the flat node, 4 units (2 I0)
+* PTAT feed of the flat node, 5 units (2.5 I0)
 Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp4d    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp4e    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 143 kohm, same width as r0 so that the ratio holds at every corner; its
-* length sets Iu, for a trim step under 3 mV at ss_hot and a range over 30 mV
-* at ff_cold on the extracted core
-Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=305
+* 143 kohm, same width as r0 so that the ratio holds at every corner
+Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=307
 
-* gate-source clamp and its copy, 0.34 to 3.1 uA over the corners, W/L 4
-* at 16 um2 for a threshold sigma of 0.9 mV
+* gate-source clamp and three copies, W/L 4 at 16 um2 for a threshold
+* sigma of 0.9 mV
 Xmn4     vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn5     ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn5a    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn5b    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn5c    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* DAC reference feed, 5 units (2.5 I0)
-Xmp5a    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5b    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5c    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5d    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp5e    ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DAC reference feed, 20 units (10 I0)
+Xmp5_0   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_1   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_2   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_3   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_4   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_5   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_6   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_7   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_8   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_9   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_10  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_11  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_12  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_13  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_14  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_15  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_16  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_17  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_18  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp5_19  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC reference diode, 4 DAC units carrying 4 Iu
-Xmn6a    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6b    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6c    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6d    ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DAC reference diode, 17 DAC units, which sets the unit current near 1 uA
+Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_3   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_4   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_5   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_6   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_7   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_8   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_9   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_10  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_11  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_12  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_13  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_14  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_15  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_16  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* ndac kick at release
+* ----------------------------------------------------------------------------
+* ndac carries about 2 pF of unit gates, so its reference alone would take
+* about 100 ns to lift it after release. pd arms the kick, and the first time
+* that two units on ndac sink more than the load resistor gives, near 0.7 of
+* their running current, the kick ends and stays off until the next
+* power-down. The load is a resistor and not a mirror, because pgate
+* overshoots during the start-up and would move the trip with it.
+
+* kick, on while armed and pd is low
+Xmkick   ndac      kickn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmkna    kickn     armed   kickm   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmknb    kickm     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmkpa    kickn     armed   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmkpb    kickn     pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trip detector, two DAC units against the load, cut off once disarmed
+Xmdet_0  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_1  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=150
+Xmdsw    detr      armedb  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmtrn    trip      det     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmtrp    trip      det     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arming latch, set by pd, reset by the first trip
+Xmaa     armed     armedb  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmab     armed     trip    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmapa    amid      trip    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmapb    armed     armedb  amid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmba     armedb    armed   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmbb     armedb    pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmbpa    bmid      pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmbpb    armedb    armed   bmid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* DAC cascode gate
+* ----------------------------------------------------------------------------
+* A replica of one divider cascode at the heavy side's density, over a
+* resistor that carries its PTAT current, so the summing nodes sit at about
+* 0.55 V at tt and rise with temperature as the units' saturation voltage
+* does.
+
+* feed, 4 units (2 I0)
+Xmp6a    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp6b    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp6c    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmp6d    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmcas    vcas      vcas    vcasr   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=226
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -125,10 +213,12 @@ Xmsd     ndac      pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * Wire estimates
 * ----------------------------------------------------------------------------
 
-* wire estimate, ntail across the 23 tail units and mn3
+* wire estimate, ntail across the six tail units and mn3
 cw_ntail  ntail  vss  20f
-* wire estimate, ndac across the 32 DAC units and mn6
+* wire estimate, ndac across the 40 DAC units and mn6
 cw_ndac   ndac   vss  20f
+* wire estimate, vcas across the ten divider cascodes
+cw_vcas   vcas   vss  10f
 * wire estimate
 cw_pgate  pgate  vss  5f
 * wire estimate
@@ -140,6 +230,6 @@ cw_ngate  ngate  vss  5f
 * Bias
 * ----------------------------------------------------------------------------
 
-.subckt slicer_bias pd ntail ndac vdd vss
-Xloop    pd ntail ndac vdd vss pgate pgate slicer_bias_loop
+.subckt slicer_bias pd ntail ndac vcas vdd vss
+Xloop    pd ntail ndac vcas vdd vss pgate pgate slicer_bias_loop
 .ends slicer_bias

@@ -2,17 +2,23 @@
 * slicer_clock.sp    Clock gate with power-down enable
 * ----------------------------------------------------------------------------
 
-* The enable latch is set only while clk is low, so the first window after
-* release is never a runt. In power-down clk reaches only gate inputs whose
-* outputs pd holds, so no node toggles.
+* The enable is set only while clk is high, so the first low phase after
+* release, the first window, is whole. In power-down clk reaches only gate
+* inputs whose outputs pd holds, so no node toggles.
 
 .subckt slicer_clock clk pd ckg vdd vss
 
-* set pulse, NOR of pd and clk, minimum size off the clock path
-xsna   set   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnb   set   clk   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xspa   sm    pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xspb   set   clk   sm   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* pd inverter
+xpin   pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpip   pdb   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* set pulse, clk high with pd low, minimum size off the clock path
+xsna   setb  clk   sm   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsnb   sm    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspa   setb  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspb   setb  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsin   set   setb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsip   set   setb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * enable latch, reset by pd
 xena   en    pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -24,14 +30,14 @@ xfnb   enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xfpa   fm    set   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfpb   enb   en    fm   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* clock gate, NAND of clk and en, the one gate in the clock path, wide since
-* ckg drives the window NOR, the delay chain and the precharge inverter
-xgna   ckg   clk   gm   vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgnb   gm    en    vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgpa   ckg   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xgpb   ckg   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* clock gate, NOR of clk and enb, so ckg is the low phase of clk. The falling
+* ckg ends the window and starts the decision, so the pull-downs are wide.
+xgna   ckg   clk   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnb   ckg   enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpa   gm    enb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgpb   ckg   clk   gm   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
+* wire estimate
 cw_ckg  ckg  vss 4f
 
 .ends slicer_clock

@@ -1,58 +1,42 @@
 * ----------------------------------------------------------------------------
-* slicer_window.sp    Window, precharge and latch clocks from ckg
+* slicer_window.sp    Latch and precharge clocks from ckg
 * ----------------------------------------------------------------------------
 
-* ckg is low while the gated clock is high. The window opens one NOR after
-* ckg falls and closes when the delayed copy dly rises. winb is the DAC's
-* window, made in parallel from ckp and dlyb, so it opens one stage after win
-* and closes one stage after it, past the decision. cks comes from d3
-* through a long-channel stage that matches the delay of dly and the window
-* NOR, so the latch fires as the window ends and the whole window counts.
+* ckg itself is the window. cks rises one stage after ckg falls and falls
+* when ends, ckgb delayed by two stages whose L=0.3 devices slow only its
+* rising edge, comes up. ckp, the precharge, starts on that edge and ends
+* two stages after ckg rises, before the tail reaches the integration nodes.
+* pd forces ends high, so the latch rests in reset with the precharge on.
 
-.subckt slicer_window ckg ntail ckp win winb cks vdd vss
+.subckt slicer_window ckg pd ckgb ends cks ckp vdd vss
 
-* precharge release, sized to the three precharge gates and the DAC window
-* NAND
-xckpn  ckp   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpp  ckp   ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pd inverter
+xpin   pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpip   pdb   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* delay chain, five inverters, so the window reaches full swing between its
-* edges, d3 and d4 wider for the taps. d1 and d2 at L=0.2 lengthen the window
-* by about 45 ps at tt on the extracted core, whose integration nodes carry about
-* 15 fF of wiring each, for an integration gain near 4 at tt
-xd1n   d1    ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1p   d1    ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd2n   d2    d1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2p   d2    d1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xd3n   d3    d2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xd3p   d3    d2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xd4n   d4    d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xd4p   d4    d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xd5n   dly   d4    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5p   dly   d4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ckgb, for the DAC's vdd paths, the precharge and the delay
+xgbn   ckgb  ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgbp   ckgb  ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* window driver, NOR of ckg and dly, wide series PMOS for the rising edge
-* into the tail switch and the twelve DAC vdd-path gates
-xwna   win   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwnb   win   dly   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwpa   wm    dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xwpb   win   ckg   wm   vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* evaluation delay, slow on the edge that ends cks only
+xe1n   e1    ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe1p   e1    ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2na  ends  e1    em   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2pa  ends  e1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* window end copy for the DAC
-xdbn   dlyb  dly   vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xdbp   dlyb  dly   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* latch clock, NOR of ckg and ends, series pull-ups wide for the rising edge
+* into the StrongArm tail, its resets and the tail dump switch
+xcsna  cks   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcsnb  cks   ends  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcspa  csm   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcspb  cks   ckg   csm  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* DAC window, NAND of ckp and dlyb, so it falls just after the rising edge
-* of win without loading win
-xbna   winb  ckp   bm   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbnb   bm    dlyb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbpa   winb  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpb   winb  dlyb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* latch clock, L=0.3 first stage to line cks up with the end of the window
-xcsbn  cksb  d3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcsbp  cksb  d3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcksn  cks   cksb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcksp  cks   cksb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge, NAND of ends and ckgb into the three precharge gates
+xckna  ckp   ends  cpm  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcknb  cpm   ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckpa  ckp   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckpb  ckp   ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends slicer_window

@@ -13,9 +13,9 @@ from uvea import measure
 PERIOD       = 2e-9
 EDGE         = 30e-12
 PREROLL      = 10e-9
-INPUT_LEAD   = 0.9e-9
-PD_LEAD      = 0.8e-9
-TRIM_LEAD    = 0.7e-9
+INPUT_LEAD   = 1.5e-9
+PD_LEAD      = 1.5e-9
+TRIM_LEAD    = 1.5e-9
 FF_SAMPLE    = 1.2e-9
 SOURCE_OHMS  = 50
 DRIVER_OHMS  = 1000
@@ -154,7 +154,8 @@ def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED):
         "",
         *sources(corner, cycles, load_clock=True),
     ]
-    lines += ["", *slice_lines("q read back"), extra, "", *transient_lines(saved, stop)]
+    lines += ["", *slice_lines("q read back"), "", *enable_reset("xdut.xclock", vdd), extra, "",
+              *transient_lines(saved, stop)]
     return "\n".join(lines) + "\n"
 
 
@@ -168,6 +169,14 @@ def slice_lines(q_role):
         "xffq   ffck q  0 0 vddff vddff qff  sky130_fd_sc_hd__dfxtp_1",
         "xffqb  ffck qb 0 0 vddff vddff qbff sky130_fd_sc_hd__dfxtp_1",
     ]
+
+
+def enable_reset(clock, vdd):
+    """Operating point with the clock gate's enable in its reset state, the
+    state that pd leaves. Set with clk low, the enable would hold the window
+    open through the preroll and discharge the integration nodes."""
+    return ["* clock gate enable from its reset state",
+            f".nodeset v({clock}.en)=0 v({clock}.enb)={vdd:.3f}"]
 
 
 def transient_lines(saved, stop):

@@ -230,14 +230,30 @@ class Slice:
         order = sorted(range(len(trials)), key=lambda index: (trials[index][1], trials[index][0]))
         cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0], half=self.half)
                   for index in order]
-        plan = [cycles[0]] * bench.WARMUP + cycles
+        plan, read = held(cycles, bench.WARMUP)
         decided = self.decide(f"{self.name}_round{self.runs}", plan)
         self.cycles += len(plan)
         self.runs += 1
         decisions = [None] * len(trials)
         for position, index in enumerate(order):
-            decisions[index] = decided[bench.WARMUP + position]
+            decisions[index] = decided[read[position]]
         return decisions
+
+
+def held(cycles, warmup):
+    """The plan of a run, warm-up cycles at the first cycle and then each
+    cycle, with a cycle of its own ahead of every one whose code differs from
+    the cycle before, and the plan position of each cycle's decision. A new
+    code's first window is not read, because its summing nodes are still
+    moving."""
+    plan = [cycles[0]] * warmup
+    read = []
+    for cycle in cycles:
+        if not plan or plan[-1].code != cycle.code or plan[-1].half != cycle.half:
+            plan.append(cycle)
+        plan.append(cycle)
+        read.append(len(plan) - 1)
+    return plan, read
 
 
 class BestCode:

@@ -40,20 +40,14 @@ Xmp1b    ngate     pmirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 
 Xmp2a    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp2b    pgate     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail reference, 9 units (4.5 I0) into four tail units, 1.125 I0 each
+* tail reference, 5 units (2.5 I0) into two tail units, 1.25 I0 each
 Xmp3a    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3b    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3c    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3d    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp3e    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3f    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3g    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3h    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp3i    ntail     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmn3a    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmn3c    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmn3d    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Flat voltage and DAC reference
@@ -102,7 +96,7 @@ Xmp5_17  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 
 Xmp5_18  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp5_19  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC reference diode, 17 DAC units, which sets the unit current near 1 uA
+* DAC reference diode, 18 DAC units, which sets the unit current near 0.9 uA
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,6 +114,7 @@ Xmn6_13  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 Xmn6_14  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_15  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_16  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_17  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ndac kick at release
@@ -164,13 +159,11 @@ Xmbpb    armedb    armed   bmid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 * 0.55 V at tt and rise with temperature as the units' saturation voltage
 * does.
 
-* feed, 4 units (2 I0)
+* feed, 2 units (I0)
 Xmp6a    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmp6b    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp6c    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp6d    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmcas    vcas      vcas    vcasr   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=226
+Xmcas    vcas      vcas    vcasr   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=452
 
 * ----------------------------------------------------------------------------
 * Start-up

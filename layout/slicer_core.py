@@ -275,7 +275,7 @@ def fingers(layout, names, kind):
     counts = defaultdict(int)
     for device in devices:
         counts[device.name] += 1
-    widths = {snap(device.w / counts[device.name]) for device in devices}
+    widths = {snap(device.w / counts[device.name] / layout.split.get(device.name, 1)) for device in devices}
     lengths = {device.l for device in devices}
     if len(widths) != 1 or len(lengths) != 1:
         raise ValueError(f"strip of {names} mixes finger widths {widths} or lengths {lengths}")
@@ -458,7 +458,7 @@ class Row:
             frame.rect("npc", min(x for x, _ in contacts) - 185, -max(levels) * TRACK - 185,
                        max(x for x, _ in contacts) + 185, -min(levels) * TRACK + 185)
         if self.kind == "p" and well:
-            frame.rect("nwell", left, DIFF_Y - WELL, right, high - IMPLANT + WELL)
+            frame.rect("nwell", left, DIFF_Y - WELL, right, max(high - IMPLANT + WELL, DIFF_Y - WELL + 840))
 
 
 def assign_tracks(spans, space=140):
@@ -485,12 +485,7 @@ class Layout:
         self.devices = devices
         self.placed = set()
         self.vias = defaultdict(list)
-
-    def net(self, name):
-        """The core's name for win2, which is inner to the DAC in the circuit but a port in block tests."""
-        if name == "win2":
-            return self.devices["xdac.xw2n"].nets[0]
-        return name
+        self.split = {}     # devices drawn in several strips: number of strips
 
     def take(self, name, kind):
         device = self.devices[name]
@@ -508,15 +503,6 @@ class Layout:
         self.canvas.rect("met3", x - 170, low - 185, x + 170, high + 185, net)
         for y in ys:
             via2(self.canvas, x, y, net)
-
-    def riser(self, net, x, ys):
-        """A met4 line at x joining via2 and via3 stacks on the met2 tracks at ys."""
-        self.canvas.rect("met4", x - 170, min(ys) - 170, x + 170, max(ys) + 170, net)
-        for y in ys:
-            via2(self.canvas, x, y, net)
-            via3(self.canvas, x, y, net)
-            # the met3 between the two vias needs its minimum area
-            self.canvas.rect("met3", x - 170, y - 360, x + 170, y + 360, net)
 
     def unplaced(self):
         return sorted(name for name, device in self.devices.items() if device.kind in "np" and name not in self.placed)
@@ -543,909 +529,351 @@ def mim(canvas, x, y, w, l, top, bottom):
     return box
 
 
-# ----------------------------------------------------------------------------
-# StrongArm
-# ----------------------------------------------------------------------------
-# n row: xnp | xinp xinp xtail xtail xinn xinn | xnn, gates below
-# p row, flipped above: xpp | resets and equalisers | xpn, gates above,
-# both rows strapped to one channel between them
-# Left half carries intp, dp and outn, the right half their mirror images.
-
-OUT_X = 2300    # the output lines, between the n and p gate bars of the cross-coupled pairs
-
-
-def strongarm(layout, y):
-    n = layout.row("n", y)
-    main = n.strip(-1525, ["xlatch.xinp"] * 2 + ["xlatch.xtail"] * 2 + ["xlatch.xinn"] * 2, "xlatch.tail",
-                   levels={"intp": 0, "cks": 1, "intn": 0})
-    left = n.strip(main.x - DIFF_SP - strip_width(1, 150), ["xlatch.xnp"], "outn")
-    right = n.strip(main.right + DIFF_SP, ["xlatch.xnn"], "xlatch.dn")
-    n.tap(left.x - DIFF_SP - TAP)
-    n.tap(right.right + DIFF_SP)
-    n.finish(left.x - DIFF_SP - TAP - 300, right.right + DIFF_SP + TAP + 300)
-
-    top = y + 5795
-    p = layout.row("p", top, flip=True)
-    resets = p.strip(-1755, ["xlatch.xeqo", "xlatch.xron", "xlatch.xrdp", "xlatch.xeqd",
-                             "xlatch.xrdn", "xlatch.xrop", "xlatch.xeqo"], "outp")
-    cross_left = p.strip(resets.x - DIFF_SP - strip_width(1, 150), ["xlatch.xpp"], "outn")
-    cross_right = p.strip(resets.right + DIFF_SP, ["xlatch.xpn"], "vdd")
-    p.tap(cross_left.x - DIFF_SP - TAP)
-    p.tap(cross_right.right + DIFF_SP)
-    p.finish(cross_left.x - DIFF_SP - TAP - 300, cross_right.right + DIFF_SP + TAP + 300)
-
-    # One channel for both rows. n-only nets lie lowest, dp and dn next, the outputs above
-    # them and vdd over the p diffusion, so that an n strap and a p strap side by side
-    # never overlap in height. A second dp and dn track above outp gives both outputs the
-    # same neighbours.
-    tracks = {net: y + offset for net, offset in (("xlatch.tail", 920), ("vss", 1380), ("xlatch.dp", 2760),
-                                                  ("xlatch.dn", 2760), ("outn", 3220), ("outp", 3680))}
-    for net, at in tracks.items():
-        span = {"outn": [OUT_X], "outp": [-OUT_X]}.get(net, []) + [x for _, x in p.columns(net)]
-        n.route(net, at, span)
-    high = {"vdd": y + 4600}
-    for net in ("xlatch.dp", "xlatch.dn", "outn", "outp"):
-        p.route(net, tracks[net])
-    for net in ("xlatch.dp", "xlatch.dn"):
-        p.route(net, y + 4140, [x for _, x in n.columns(net)])
-    p.route("vdd", high["vdd"])
-
-    # gates and the verticals that close the loops
-    n.gates("outp", span=[-OUT_X])
-    n.gates("outn", span=[OUT_X])
-    p.gates("outp", span=[-OUT_X])
-    p.gates("outn", span=[OUT_X])
-    layout.vertical("outp", -OUT_X, [n.level_y(0), tracks["outp"], p.level_y(0)])
-    layout.vertical("outn", OUT_X, [n.level_y(0), tracks["outn"], p.level_y(0)])
-    cks_low = n.gates("cks")
-    cks_high = p.gates("cks")
-    layout.vertical("cks", 0, [cks_low, cks_high])
-    n.gates("intp", span=[-INT_X])
-    n.gates("intn", span=[INT_X])
-    return {"n": n, "p": p, "tracks": tracks, "high": high, "cks": cks_low}
 
 
 # ----------------------------------------------------------------------------
-# Sampler
+# Rows
 # ----------------------------------------------------------------------------
-# Pair row: dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xsw, gates below.
-# Precharge row, flipped above: xprp | xeq | xprn. Tail row below the pair.
-# intp and intn meet every row on the met3 lines at x = -1380 and +1380.
+# Every row is drawn the same way up: gate levels below the diffusion and one
+# met2 track for each net of its columns over and above it. A net that meets
+# on more than one track or gate level rises on a met3 lane of its own.
 
-INT_X = 1380   # apart from the cks line on x = 0 by more than a micron
-MIM_X = 5700    # inner capm edges, clear of the met3 lines inside by the capm halo
-
-
-def tail(layout, y, tl_x, ntail_x):
-    """The tail units in two facing rows with aligned columns, each source and drain strap
-    running through both. tl leaves on a met3 line at tl_x, ntail joins the two gate bars
-    on one at ntail_x."""
-    names = sorted((name for name in layout.devices if re.fullmatch(r"xsampler\.xtail\d+", name)),
-                   key=lambda name: int(name[len("xsampler.xtail"):]))
-    first = (len(names) + 1) // 2
-    sample = layout.devices[names[0]]
-    w, l = sample.w, sample.l
-    width = strip_width(first, l)
-    x = -snap(width / 2)
-    low = layout.row("n", y)
-    top = y + 2 * DIFF_Y + 2 * w + DIFF_SP
-    high = layout.row("n", top, flip=True)
-    lower = low.strip(x, names[:first], "xsampler.tl")
-    upper = high.strip(x, names[first:], "xsampler.tl")
-    for row in (low, high):
-        row.tap(x - DIFF_SP - TAP)
-        row.tap(x + width + DIFF_SP)
-        row.finish(x - DIFF_SP - TAP - 300, x + width + DIFF_SP + TAP + 300)
-    for column in upper.column_x:
-        layout.canvas.rect("met1", column - STRAP // 2, y + DIFF_Y + w // 2, column + STRAP // 2, top - DIFF_Y - w // 2,
-                           lower.columns[lower.column_x.index(column)])
-
-    # the two rows' select layers fall 20 nm short of meeting across the diffusion gap
-    gap_low, gap_high = y + DIFF_Y + w, top - DIFF_Y - w
-    edge_left, edge_right = x - DIFF_SP - TAP - 300, x + width + DIFF_SP + TAP + 300
-    layout.canvas.rect("nsdm", x - 135, gap_low, x + width + 135, gap_high)
-    layout.canvas.rect("psdm", edge_left, gap_low, x - 135, gap_high)
-    layout.canvas.rect("psdm", x + width + 135, gap_low, edge_right, gap_high)
-    tl_y, vss_y = y + DIFF_Y + 585, y + DIFF_Y + 1045
-    low.route("xsampler.tl", tl_y, [tl_x])
-    low.route("vss", vss_y)
-    # joined on both sides so that the intp and intn lines cross the same bias wiring
-    bottom = low.gates("ntail", span=[-ntail_x, ntail_x])
-    upper_gate = high.gates("ntail", span=[-ntail_x, ntail_x])
-    for side in (-1, 1):
-        layout.vertical("ntail", side * ntail_x, [bottom, upper_gate])
-    return {"tl": tl_y, "vss": vss_y, "ntail": bottom, "left": x - DIFF_SP - TAP - 300, "top": high.level_y(0)}
+ROW_GAP   = 300     # from the top of a row to the lowest gate level of the next
+TRACK_Y   = DIFF_Y + 230
+LANE      = 640     # met3 lane pitch
+CAPM_HALO = 1400    # capm to the met3 of other nets
 
 
-def sampler(layout, y):
-    pair_row = layout.row("n", y)
-    pair = pair_row.strip(-2185, ["xsampler.xpa"] * 2 + ["xsampler.xna"] * 2 + ["xsampler.xnb"] * 2 +
-                          ["xsampler.xpb"] * 2, "xsampler.cs", levels={"inp": 0, "inn": 1})
-    w, l = pair.w, pair.l
-    dummy_left = pair_row.strip(pair.x - DIFF_SP - strip_width(1, l), [], "vss", dummy=(1, w, l))
-    dummy_right = pair_row.strip(pair.right + DIFF_SP, [], "vss", dummy=(1, w, l))
-    switch = pair_row.strip(dummy_right.right + DIFF_SP, ["xsampler.xsw"], "xsampler.cs")
-    for dummy in (dummy_left, dummy_right):
-        pair_row.gate_tie(dummy)
-    pair_row.tap(dummy_left.x - DIFF_SP - TAP)
-    pair_row.tap(switch.right + DIFF_SP)
-    left, right = dummy_left.x - DIFF_SP - TAP - 300, switch.right + DIFF_SP + TAP + 300
-    pair_row.finish(left, right)
-
-    # intp and intn each between cs and a vss track
-    span = [-1690, 1690]
-    pair_row.route("vss", y + 460, span)
-    pair_row.route("intp", y + 920, span)
-    pair_row.route("xsampler.cs", y + 1380)
-    pair_row.route("intn", y + 1840, span)
-    vss = pair_row.route("vss", y + 2300, [-MIM_X - 300, MIM_X + 300])
-    pair_row.route("xsampler.tl", y + 920)
-    inputs = [pair.contacts[0][1], pair.contacts[-1][1]]
-    pair_row.gates("inp", span=inputs)
-    pair_row.gates("inn", span=inputs)
-
-    top = y + 4600
-    pre = layout.row("p", top, flip=True)
-    charge_left = pre.strip(-1395, ["xsampler.xprp"], "intp")
-    pre.strip(-375, ["xsampler.xeq"], "intp")
-    charge_right = pre.strip(645, ["xsampler.xprn"], "vdd")
-    pre.tap(charge_left.x - DIFF_SP - TAP)
-    pre.tap(charge_right.right + DIFF_SP)
-    pre.finish(charge_left.x - DIFF_SP - TAP - 300, charge_right.right + DIFF_SP + TAP + 300)
-    pre.route("intp", top - 920, [-INT_X])
-    pre.route("intn", top - 920, [INT_X])
-    pre.route("vdd", top - 460)
-    ckp = pre.gates("ckp")
-
-    # integration capacitors over the pair's ends, top plates on met4 to the intp and intn lines,
-    # high enough to clear the met3 of the tail node by the capm halo
-    device = layout.take("xsampler.xcp", "c")
-    layout.take("xsampler.xcn", "c")
-    size_w, size_l = device.w, device.l
-    low = y + 2605
-    for side, net in ((-1, "intp"), (1, "intn")):
-        x0 = MIM_X if side > 0 else -MIM_X - size_w
-        box = mim(layout.canvas, x0, low, size_w, size_l, net, "vss")
-        middle = snap((box[1] + box[3]) / 2)
-        near = box[0] if side > 0 else box[2]
-        layout.canvas.rect("met4", min(near, side * INT_X), middle - 170, max(near, side * INT_X), middle + 170, net)
-        via3(layout.canvas, side * INT_X, middle, net)
-        inner = x0 - 140 if side > 0 else x0 + size_w + 140
-        layout.canvas.rect("met3", min(inner, inner + side * 400), y + 2300 - 185, max(inner, inner + side * 400), low, "vss")
-        via2(layout.canvas, inner + side * 200, y + 2300, "vss")
-    return {"pair": pair_row, "pre": pre, "switch": switch, "vss": (vss, y + 2300), "ckp": ckp,
-            "left": left, "right": right, "ints": [y + 920, y + 1840, top - 920]}
+def item_width(layout, item):
+    if item == "tap":
+        return TAP
+    if item[0] == "dummy":
+        return strip_width(item[1], item[3])
+    if item[0] == "space":
+        return item[1]
+    names, _ = item
+    return strip_width(len(names), layout.devices[names[0]].l)
 
 
-# ----------------------------------------------------------------------------
-# Window
-# ----------------------------------------------------------------------------
-# One row of CMOS pairs whose n and p fingers share their poly. Gate contacts
-# sit on li tracks in the band between the n and p diffusion, each input runs
-# on its li track, and drains of both kinds join on met1 straps across the
-# band. Sources strap out to met1 rails. Exits leave on met3 lines.
+class Plan:
+    """The rows of the core from the bottom up, their tracks and the lanes between them."""
 
-LI_PITCH = 440      # li tracks in the band, wide enough for staggered poly pads
+    def __init__(self, layout):
+        self.layout = layout
+        self.rows = []
+        self.top = 0
+        self.tracks = {}      # row name: [(net, y)]
+        self.extra = {}       # row name: {net: xs the track must reach}
+        self.named = {}
+        self.lanes = {}
 
-WINDOW_PLANS = [  # (pairs, exits) of the window and the win2 driver
-    # five inverters to dly, one NOR for win into the tail switch and the DAC
-    ([  # (n fingers, p fingers, left column nets of the n and p strips), left to right
-        (["xwindow.xckpn"], ["xwindow.xckpp"], ("vss", "vdd")),
-        (["xwindow.xcsbn"], ["xwindow.xcsbp"], ("xwindow.cksb", "xwindow.cksb")),
-        (["xwindow.xcksn"], ["xwindow.xcksp"], ("vss", "vdd")),
-        (["xwindow.xd1n"], ["xwindow.xd1p"], ("xwindow.d1", "xwindow.d1")),
-        (["xwindow.xd2n"], ["xwindow.xd2p"], ("vss", "vdd")),
-        (["xwindow.xd3n"], ["xwindow.xd3p"], ("xwindow.d3", "xwindow.d3")),
-        (["xwindow.xd4n"], ["xwindow.xd4p"], ("vss", "vdd")),
-        (["xwindow.xd5n"], ["xwindow.xd5p"], ("xwindow.dly", "xwindow.dly")),
-        (["xwindow.xwna", "xwindow.xwnb"], ["xwindow.xwpb", "xwindow.xwpa"], ("win", "win")),
-        (["xwindow.xdbn"], ["xwindow.xdbp"], ("vss", "vdd")),
-        (["xwindow.xbna", "xwindow.xbnb"], ["xwindow.xbpa", "xwindow.xbpb"], ("winb", "winb")),
-        (["xdac.xw2n"], ["xdac.xw2p"], ("win2", "win2")),
-    ],
-    # exits on met3: (device, terminal, direction, where the via stack sits). The
-    # terminal is 0 for the drain, 2 for the source; li exits sit on that column
-    # over the band, which holds no met1 there.
-    {"win2": ("xdac.xw2n", 0, "down", "drain"), "winb": ("xwindow.xbna", 0, "down", "drain"),
-     "win": ("xwindow.xwna", 0, "down", "drain"),
-     "cks": ("xwindow.xcksn", 0, "up", "drain"), "ckp": ("xwindow.xckpn", 2, "up", "li"),
-     "ckg": ("xwindow.xd1n", 2, "up", "li")}),
-]
+    def add(self, name, kind, items, levels, tracks=None, extra=None):
+        depth = max([0, *levels.values()])
+        y0 = self.top + (ROW_GAP + depth * TRACK + 185 if self.rows else 0)
+        layout = self.layout
+        row = layout.row(kind, y0)
+        widths = [item_width(layout, item) for item in items]
+        x = snap(-(sum(widths) + DIFF_SP * (len(items) - 1)) / 2)
+        taps = [x - DIFF_SP - TAP]
+        for item, width in zip(items, widths):
+            if item == "tap":
+                taps.append(x)
+            elif item[0] == "dummy":
+                row.gate_tie(row.strip(x, [], row.rail, dummy=item[1:]))
+            elif item[0] != "space":
+                row.strip(x, item[0], item[1], levels=levels)
+            x += width + DIFF_SP
+        taps.append(x)
+        for tap_x in taps:
+            row.tap(tap_x)
+        row.left, row.right = taps[0] - 300, taps[-1] + TAP + 300
+        row.finish(row.left, row.right)
 
+        gates = {net for strip in row.strips for net, _, _ in strip.contacts} - {row.rail}
+        if missing := sorted(gates - set(levels)):
+            raise ValueError(f"row {name}: no gate level for {missing}")
+        found = [row.rail]
+        for strip in row.strips:
+            for net in strip.columns:
+                if net not in found:
+                    found.append(net)
+        found.sort(key=lambda net: net not in ("vss", "vdd"))
+        order = tracks or found
+        if set(order) != set(found):
+            raise ValueError(f"row {name}: tracks {order} against columns {found}")
+        self.tracks[name] = [(net, row.edge(TRACK_Y + index * TRACK)) for index, net in enumerate(order)]
+        self.extra[name] = extra or {}
+        last = self.tracks[name][-1][1]
+        self.top = max(row.edge(DIFF_Y + row.height + 300), last + 160)
+        row.levels = levels
+        self.rows.append(row)
+        self.named[name] = row
+        return row
 
-def window_plan(devices):
-    """The plan whose devices are exactly those of the window and the win2 driver."""
-    drawn = {name for name in devices if name.startswith("xwindow.") or name in ("xdac.xw2n", "xdac.xw2p")}
-    for table, exits in WINDOW_PLANS:
-        names = {name for n_names, p_names, _ in table for name in n_names + p_names}
-        if names == drawn:
-            return table, exits
-    raise ValueError(f"no window plan for the devices {sorted(drawn)}")
+    def points(self):
+        """{net: [(y, xs)]} of every track and gate level."""
+        found = defaultdict(list)
+        for name, row in self.named.items():
+            for net, y in self.tracks[name]:
+                found[net].append((y, [x for _, x in row.columns(net)]))
+            gates = defaultdict(list)
+            for strip in row.strips:
+                for net, x, level in strip.contacts:
+                    if net != row.rail:
+                        gates[net, level].append(x)
+            for (net, level), xs in gates.items():
+                found[net].append((row.level_y(level), xs))
+        return found
 
-
-def window_pairs(devices, mirror):
-    """WINDOW with each entry split into single fingers where its fingers differ in width,
-    and reversed finger by finger when mirrored. Items are (n names, p names, (n start, p start))."""
-    pairs = []
-    for n_names, p_names, starts in window_plan(devices)[0]:
-        uniform = all(len({devices[name].w for name in names}) == 1 for names in (n_names, p_names))
-        if uniform:
-            pairs.append((n_names, p_names, starts))
-            continue
-        n_start, p_start = starts
-        for n_name, p_name in zip(n_names, p_names):
-            pairs.append(([n_name], [p_name], (n_start, p_start)))
-            n_start = far_end(devices, [n_name], n_start)
-            p_start = far_end(devices, [p_name], p_start)
-    if mirror:
-        pairs = [(n_names[::-1], p_names[::-1], (far_end(devices, n_names, starts[0]), far_end(devices, p_names, starts[1])))
-                 for n_names, p_names, starts in pairs[::-1]]
-    return pairs
-
-
-class Stack:
-    """CMOS pairs on one band: n diffusion below band_y, p diffusion above the band."""
-
-    def __init__(self, layout, band_y, tracks):
-        self.layout, self.canvas = layout, layout.canvas
-        self.n_top = band_y
-        self.li = [band_y + 275 + LI_PITCH * index for index in range(tracks)]
-        self.p_bottom = self.li[-1] + 320
-        self.pairs = []
-
-    def pair(self, x, n_names, p_names, starts):
-        strips = []
-        for kind, names, start in (("n", n_names, starts[0]), ("p", p_names, starts[1])):
-            devices, width, length = fingers(self.layout, names, kind)
-            columns, gates = [start], []
-            for device in devices:
-                drain, gate, source = device.nets[:3]
-                if columns[-1] not in (drain, source):
-                    raise ValueError(f"{device.name} does not continue the strip at {columns[-1]}")
-                columns.append(source if columns[-1] == drain else drain)
-                gates.append(gate)
-            strips.append(Strip(kind, width, length, columns, gates, x, devices))
-        n, p = strips
-        if n.gates != p.gates or n.l != p.l:
-            raise ValueError(f"the n and p strips at {x} differ in their gates")
-        for strip in strips:
-            low, high = (self.n_top - strip.w, self.n_top) if strip.kind == "n" else (self.p_bottom, self.p_bottom + strip.w)
-            self.canvas.rect("diff", strip.x, low, strip.right, high)
-            for index in range(len(strip.columns)):
-                if index == 0:
-                    centre = strip.x + 145
-                elif index == len(strip.columns) - 1:
-                    centre = strip.right - 145
-                else:
-                    centre = strip.x + END + index * strip.l + (index - 1) * GAP + GAP // 2
-                strip.column_x.append(centre)
-                contact_column(self.canvas, centre, low + 60, high - 60, strip.columns[index])
-        for index in range(len(n.gates)):
-            x0 = n.x + END + index * (n.l + GAP)
-            n.gate_x.append(x0)
-            p.gate_x.append(x0)
-            self.canvas.rect("poly", x0, self.n_top - n.w - POLY_OUT, x0 + n.l, self.p_bottom + p.w + POLY_OUT, n.gates[index])
-        self.pairs.append((n, p))
-        return n, p
-
-    def gate_pad(self, x, l, track, net):
-        """Poly pad, licon and li on a finger at the li track."""
-        y, middle = self.li[track], x + l // 2
-        self.canvas.rect("poly", middle - 165, y - 135, middle + 165, y + 135, net)
-        self.canvas.rect("licon", middle - 85, y - 85, middle + 85, y + 85)
-        return middle
-
-    def li_track(self, net, track, xs):
-        y = self.li[track]
-        self.canvas.rect("li", min(xs) - 165, y - 85, max(xs) + 165, y + 85, net)
-
-    def tap_drop(self, x, track, net):
-        """mcon from a met1 strap down to the li track."""
-        y = self.li[track]
-        self.canvas.rect("mcon", x - 85, y - 85, x + 85, y + 85)
-        self.canvas.rect("met1", x - STRAP // 2, y - 145, x + STRAP // 2, y + 145, net)
-
-    def band_strap(self, x, net, low, high):
-        self.canvas.rect("met1", x - STRAP // 2, low, x + STRAP // 2, high, net)
-
-
-def far_end(devices, names, start):
-    net = start
-    for name in names:
-        drain, _, source = devices[name].nets[:3]
-        net = source if net == drain else drain
-    return net
-
-
-def window(layout, x0, y, mirror=False):
-    """The window block with its n diffusion top at y, drawn mirrored left to right if asked.
-    Returns the exits."""
-    pitch_gap = DIFF_SP
-    stack = Stack(layout, y, 5)
-    canvas = layout.canvas
-    entries = [(n_names, p_names, tuple(layout.net(net) for net in starts))
-               for n_names, p_names, starts in window_pairs(layout.devices, mirror)]
-    x = x0
-    for n_names, p_names, starts in entries:
-        stack.pair(x, n_names, p_names, starts)
-        x = stack.pairs[-1][0].right + pitch_gap
-    right = x - pitch_gap
-    n_high = max(n.w for n, _ in stack.pairs)
-    p_high = max(p.w for _, p in stack.pairs)
-    n_bottom, p_top = y - n_high, stack.p_bottom + p_high
-
-    # rails, taps and wells
-    vss_y = n_bottom - 140 - 165 - 60
-    vdd_y = p_top + 140 + 165 + 60
-    left_tap, right_tap = x0 - DIFF_SP - TAP, right + DIFF_SP
-    for tap_x in (left_tap, right_tap):
-        canvas.rect("tap", tap_x, n_bottom, tap_x + TAP, y)
-        contact_column(canvas, tap_x + TAP // 2, n_bottom + 120, y - 120, "vss")
-        canvas.rect("met1", tap_x + TAP // 2 - STRAP // 2, vss_y, tap_x + TAP // 2 + STRAP // 2, y - 100, "vss")
-        canvas.rect("tap", tap_x, stack.p_bottom, tap_x + TAP, p_top)
-        contact_column(canvas, tap_x + TAP // 2, stack.p_bottom + 120, p_top - 120, "vdd")
-        canvas.rect("met1", tap_x + TAP // 2 - STRAP // 2, stack.p_bottom + 100, tap_x + TAP // 2 + STRAP // 2, vdd_y, "vdd")
-    left, far = left_tap - 300, right_tap + TAP + 300
-    canvas.rect("met1", left, vss_y - 165, far, vss_y + 165, "vss")
-    canvas.rect("met1", left, vdd_y - 165, far, vdd_y + 165, "vdd")
-    canvas.rect("nsdm", left_tap + TAP + 135, n_bottom - IMPLANT, right_tap - 135, y + IMPLANT)
-    canvas.rect("psdm", left, n_bottom - IMPLANT, left_tap + TAP + 135, y + IMPLANT)
-    canvas.rect("psdm", right_tap - 135, n_bottom - IMPLANT, far, y + IMPLANT)
-    canvas.rect("psdm", left_tap + TAP + 135, stack.p_bottom - IMPLANT, right_tap - 135, p_top + IMPLANT)
-    canvas.rect("nsdm", left, stack.p_bottom - IMPLANT, left_tap + TAP + 135, p_top + IMPLANT)
-    canvas.rect("nsdm", right_tap - 135, stack.p_bottom - IMPLANT, far, p_top + IMPLANT)
-    canvas.rect("nwell", left, stack.p_bottom - WELL, far, p_top + WELL)
-
-    # sources to the rails, drains joined across the band
-    drains = defaultdict(list)
-    for n, p in stack.pairs:
-        for strip, rail, toward in ((n, "vss", vss_y), (p, "vdd", vdd_y)):
-            low, high = (stack.n_top - strip.w, stack.n_top) if strip.kind == "n" else (stack.p_bottom, stack.p_bottom + strip.w)
-            for net, column in zip(strip.columns, strip.column_x):
-                if net == rail:
-                    stack.band_strap(column, net, min(toward, low + 60), max(toward, high - 60))
-                elif not net.endswith((".wm", ".bm")):
-                    drains[net].append((column, strip.kind))
-
-    # li tracks for every input, packed left edge first
-    points = defaultdict(list)
-    for n, _ in stack.pairs:
-        for index, net in enumerate(n.gates):
-            points[net].append(("gate", n.gate_x[index], n.l))
-    for net in points:
-        for column, kind in drains.get(net, []):
-            points[net].append(("drain", column, kind))
-    def exit_column(device, terminal):
-        """x of the n column that holds the device's terminal."""
-        for n, _ in stack.pairs:
-            for index, found in enumerate(n.devices):
-                if found.name == device:
-                    net = found.nets[terminal]
-                    for column in (index, index + 1):
-                        if n.columns[column] == net:
-                            return n.column_x[column]
-        raise ValueError(f"no column of {device} in the window")
-
-    plan_exits = window_plan(layout.devices)[1]
-    exit_plan = {layout.net(net): plan for net, plan in plan_exits.items()}
-    for net, (device, terminal, _, where) in exit_plan.items():
-        if where == "li":
-            points[net].append(("exit", exit_column(device, terminal), None))
-    for net, found in drains.items():
-        kinds = {kind for _, kind in found}
-        xs = {column for column, _ in found}
-        if net not in points and len(xs) > 1:
-            points[net] += [("drain", column, kind) for column, kind in found]
-    spans = {}
-    for net, found in points.items():
-        xs = [x + (l // 2 if kind == "gate" else 0) for kind, x, l in found]
-        spans[net] = (min(xs) - 185, max(xs) + 185)
-    order = assign_tracks(spans, space=170)
-    if max(order.values()) >= len(stack.li):
-        raise ValueError("the window needs more li tracks")
-    for net, found in points.items():
-        track = order[net]
-        xs = []
-        for kind, x, l in found:
-            if kind == "gate":
-                xs.append(stack.gate_pad(x, l, track, net))
-            elif kind == "drain":
-                xs.append(x)
-                stack.tap_drop(x, track, net)
+    def allocate(self, fixed, first, taken):
+        """A met3 lane for every net with more than one track or gate level, at the free x nearest
+        the mean of its contacts. Lanes of nets whose spans in y are apart can share an x."""
+        points = self.points()
+        wanted = [net for net, found in points.items() if len(found) > 1 and net not in ("vss", "vdd")]
+        order = [net for net in fixed if net in wanted] + [net for net in first if net in wanted and net not in fixed]
+        def width(net):
+            xs = [x for _, found in points[net] for x in found]
+            return max(xs) - min(xs), net
+        order += sorted((net for net in wanted if net not in order), key=width)
+        for net in order:
+            ys = [y for y, _ in points[net]]
+            low, high = min(ys), max(ys)
+            xs = [x for _, found in points[net] for x in found]
+            if net in fixed:
+                x = fixed[net]
             else:
-                xs.append(x)
-        stack.li_track(net, track, xs)
-    heights = {(strip.kind, column): strip.w for pair in stack.pairs for strip in pair for column in strip.column_x}
-    for net, found in drains.items():
-        xs = sorted({column for column, _ in found})
-        for column in xs:
-            kinds = {kind for x, kind in found if x == column}
-            low = stack.n_top - heights[("n", column)] // 2 if "n" in kinds else stack.li[order.get(net, 0)] - 145
-            high = stack.p_bottom + heights[("p", column)] // 2 if "p" in kinds else stack.li[order.get(net, len(stack.li) - 1)] + 145
-            stack.band_strap(column, net, low, high)
-    canvas.rect("npc", x0 - 100, stack.li[0] - 185, right + 100, stack.li[-1] + 185)
+                x = free_x(sum(xs) / len(xs), low, high, taken)
+            taken.append((x, low, high))
+            self.lanes[net] = (x, low, high)
+        return points
 
-    # exits on met3 from via stacks: on a drain strap just inside the diffusion, or on the li track
-    exits = {}
-    for net, (device, terminal, direction, where) in exit_plan.items():
-        x = exit_column(device, terminal)
-        if where == "li":
-            # the pad leans away from the nearer diffusion, whose straps end close by
-            track = stack.li[order[net]]
-            lean = 1 if order[net] < len(stack.li) / 2 else -1
-            canvas.rect("mcon", x - 85, track - 85, x + 85, track + 85)
-            canvas.rect("met1", x - 145, track - lean * 115, x + 145, track + lean * 235, net)
-            at = track + lean * 75
-        else:
-            at = stack.n_top - 200 if direction == "down" else stack.p_bottom + 200
-        via1(canvas, x, at, net)
-        via2(canvas, x, at, net)
-        exits[net] = exits[next(key for key in plan_exits if layout.net(key) == net)] = (x, at, direction)
-    return {"exits": exits, "vss": vss_y, "vdd": vdd_y, "left": left, "right": far,
-            "bottom": vss_y - 165, "top": vdd_y + 165, "tracks": order}
+
+def free_x(pref, low, high, taken):
+    def clear(x):
+        return all(abs(x - other) >= LANE or high + 700 < other_low or other_high + 700 < low
+                   for other, other_low, other_high in taken)
+    candidates = [snap(pref, 10)] + [other + side * LANE for other, _, _ in taken for side in (-1, 1)]
+    return min((x for x in candidates if clear(x)), key=lambda x: abs(x - pref))
 
 
 # ----------------------------------------------------------------------------
-# Trim DAC
+# Floorplan
 # ----------------------------------------------------------------------------
-# Units at the bottom in four pairs of rows, each row dummy | OL IL | IR OR |
-# dummy, with the groups placed about the centre line as UNIT_ROWS gives.
-# Above them, one column a group: cascode and twin cascode, the bit buffers, the
-# side switches (S2) and on top the vdd paths and window switches (S1), whose
-# clock bars face the window. The cascode drains g and d rise to S1 on met4.
-# Groups right of the centre line are drawn mirrored. Each group keeps a free met3
-# slot at GROUP_SLOT for the lines that pass it. The half-step group stands
-# 4.47 um from group 0, whose real node it coupled by 1.30 fF more than the twin
-# at 270 nm.
+# From the bottom: DAC units, side switches, bit buffers, cascodes, window
+# drivers, the DAC's window switches, tail units with their switches, input
+# pair, precharge and the StrongArm with the latch clock driver at its ends.
+# intp sits left of the centre line and intn right, on lanes at -INT_X and
+# +INT_X.
 
-GROUPS       = ["h", "0", "1", "2", "3", "4"]
-GROUP_X      = {"h": -14130, "0": -6610, "1": -3290, "2": 240, "3": 3560, "4": 6880}
-MIRRORED     = {"2", "3", "4"}
-GROUP_WIDTH  = 3050
-GROUP_SLOT   = 1525
-UNIT_ROWS    = [("4", "3", "3", "4"), ("3", "4", "4", "3"), ("4", "2", "2", "4"), ("1", "4", "4", "0"),
-                ("h", "4", "4", "1"), ("4", "2", "2", "4"), ("3", "4", "4", "3"), ("4", "3", "3", "4")]
-UNIT_GAP     = DIFF_SP
+CIRCUITS    = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
+INT_X       = 1280
+GROUPS      = ["h", "0", "1", "2", "3", "4"]
+GROUP_PITCH = 3200
+# outer left, inner left, inner right, outer right
+UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"), ("kn", "2", "2", "kp"),
+               ("1", "4", "4", "0"), ("h", "4", "4", "1"), ("kp", "2", "2", "kn"), ("3", "4", "4", "3"),
+               ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
+SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
-def group_x(group, offset):
-    """x of a point given by its offset in an unmirrored group."""
-    if group in MIRRORED:
-        return GROUP_X[group] + GROUP_WIDTH - offset
-    return GROUP_X[group] + offset
+def units(devices):
+    """{group: unit names}, the keepers of sp and sn as groups kp and kn."""
+    found = defaultdict(list)
+    for name in sorted(devices, key=lambda key: (len(key), key)):
+        if match := re.fullmatch(r"xdac\.x(?:u(\d)_\d+|u(h)|k([pn])\d)", name):
+            group = match[1] or match[2] or "k" + match[3]
+            found[group].append(name)
+    return found
 
 
-# Balance stubs (nm of met4 below the riser) on one of each group's real and
-# twin nodes, which set the difference between g with sg and d with sd in
-# capacitance to the nets that do not follow the integration nodes. For groups
-# 0 to 4 the half-step nodes count among those nets, since they rest on their
-# vdd paths while trimh is low. The real node is left heavier than its twin by
-# -0.21, 0.14, 0.31, 0.46 and 0.91 fF in groups 0 to 4,
-# which takes back the extra charge that each group's node wiring delivers
-# through the window on the extracted core (1.3 to 1.5 mV at the 15 to 16
-# step without it). The half-step twin is left 0.76 fF heavier for the same
-# reason, which brings the half step near half a step. The lengths come from
-# extraction runs and threshold searches of this layout (layout note,
-# section 5).
-BALANCE = {"xdac.d0": 9800, "xdac.g1": 2950, "xdac.d2": 2200, "xdac.g3": 4000, "xdac.g4": 2000,
-           "xdac.dh": 17000}
-
-CASCODE_FINGER = 1680   # widest cascode finger, larger cascodes are folded
+def d(*names):
+    return [name if "." in name else f"xdac.x{name}" for name in names]
 
 
-def cascode_plan(devices):
-    """{group: [(stem, x, fingers)]} for the cascode and twin strips of each group, packed left
-    to right in group order and centred on the core."""
-    plan, x = {}, 0
-    for group in GROUPS:
-        plan[group] = []
-        for stem in ("c", "t"):
-            device = devices[dac_name(stem, group)]
-            fingers = -(-device.w // CASCODE_FINGER)
-            plan[group].append((stem, x, fingers))
-            x += strip_width(fingers, device.l) + DIFF_SP
-        x += DIFF_SP
-    shift = snap((x - 2 * DIFF_SP) / 2)
-    return {group: [(stem, at - shift, fingers) for stem, at, fingers in strips] for group, strips in plan.items()}
-
-
-def c_line(group, plan):
-    """The c line of a group drops from the first column of its cascode."""
-    return plan[group][0][1] + 145
-
-
-def unit_array(layout, y, plan):
-    """The unit sinks and their dummies; returns the gate band y, the c tracks and the vss tracks."""
-    names = defaultdict(list)
-    for name in sorted(layout.devices, key=lambda key: (len(key), key)):
-        found = re.fullmatch(r"xdac\.xu(\w+)_(\d+)", name)
-        if found:
-            names[found[1]].append(name)
+def unit_rows(plan):
+    devices = plan.layout.devices
+    names = units(devices)
     counts = defaultdict(int)
-    for row_groups in UNIT_ROWS:
-        for group in row_groups:
+    for row in UNIT_ROWS:
+        for group in row:
             counts[group] += 1
-    for group in set(names) | set(counts):
-        if counts[group] != len(names[group]):
-            raise ValueError(f"the unit floorplan holds {counts[group]} units of group {group}, the circuit {len(names[group])}")
-    sample = layout.devices[names["4"][0]]
-    w, l = sample.w, sample.l
-    width = strip_width(1, l)
-    pitch = width + UNIT_GAP
-    # a tap column on the centre line keeps every unit within the latch-up reach of a tap
-    inner = DIFF_SP + TAP // 2
-    xs = [-inner - width - 2 * pitch, -inner - width - pitch, -inner - width, inner, inner + pitch, inner + 2 * pitch]
-    left_edge, right_edge = xs[0] - DIFF_SP - TAP - 300, xs[5] + width + DIFF_SP + TAP + 300
+    if {group: len(found) for group, found in names.items()} != dict(counts):
+        raise ValueError(f"the unit floorplan holds {dict(counts)}, the circuit {[(g, len(n)) for g, n in names.items()]}")
+    sample = devices[names["4"][0]]
     used = defaultdict(int)
-    bands, c_tracks, vss_tracks = [y], [], []
-    base = y
-    for pair in range(len(UNIT_ROWS) // 2):
-        rows_here = UNIT_ROWS[2 * pair: 2 * pair + 2]
-
-        # c tracks of the lower row below vss, of the upper row above it
-        plans = []
-        for row_groups in rows_here:
-            spans = {}
-            for position, group in enumerate(row_groups):
-                column = xs[position + 1] + (width - 145 if position < 2 else 145)
-                net = f"xdac.c{group}"
-                low, high = spans.get(net, (column, column))
-                spans[net] = (min(low, column, c_line(group, plan)), max(high, column, c_line(group, plan)))
-            plans.append(assign_tracks({net: (low - 185, high + 185) for net, (low, high) in spans.items()}))
-        below, above = plans
-        count_below, count_above = max(below.values()) + 1, max(above.values()) + 1
-        vss_y = base + 1380 + count_below * TRACK
-        top = vss_y + count_above * TRACK + 160 + 140 + DIFF_Y + w
-        rows = [(layout.row("n", base), rows_here[0], below, False), (layout.row("n", top, flip=True), rows_here[1], above, True)]
-        for row, row_groups, packing, flip in rows:
-            dummies = [row.strip(xs[0], [], "vss", dummy=(1, w, l))]
-            for position, group in enumerate(row_groups):
-                name = names[group][used[group]]
-                used[group] += 1
-                row.strip(xs[position + 1], [name], "vss" if position < 2 else f"xdac.c{group}")
-            dummies.append(row.strip(xs[5], [], "vss", dummy=(1, w, l)))
-            for dummy in dummies:
-                row.gate_tie(dummy)
-            row.tap(xs[0] - DIFF_SP - TAP)
-            row.tap(-TAP // 2)
-            row.tap(xs[5] + width + DIFF_SP)
-            row.finish(left_edge, right_edge)
-            for net, index in packing.items():
-                at = vss_y + (index + 1) * TRACK if flip else vss_y - (count_below - index) * TRACK
-                group = net[len("xdac.c"):]
-                row.route(net, at, [c_line(group, plan)])
-                c_tracks.append((group, at))
-            row.route("vss", vss_y)
-            row.gates("ndac")
-        vss_tracks.append(vss_y)
-        bands.append(top)
-        base = top
-    return {"bands": bands, "c": c_tracks, "vss": vss_tracks, "left": left_edge, "right": right_edge}
+    for index, groups in enumerate(UNIT_ROWS):
+        items = [("dummy", 1, sample.w, sample.l)]
+        for position, group in enumerate(groups):
+            name = names[group][used[group]]
+            used[group] += 1
+            drain = devices[name].nets[0]
+            items.append(([name], "vss" if position < 2 else drain))
+            if position == 1:
+                items.append("tap")
+        items.append(("dummy", 1, sample.w, sample.l))
+        plan.add(f"units{index}", "n", items, {"ndac": 0})
 
 
-def dac_name(stem, group):
-    return f"xdac.x{stem}{group}"
-
-
-def dac_net(stem, group):
-    return f"xdac.{stem}{group}"
-
-
-def place(row, group, offset, width, stems, start, levels=None):
-    """A strip of the group at its unmirrored offset; stems and start are given unmirrored."""
-    names = [dac_name(stem, group) for stem in stems]
-    if group in MIRRORED:
-        x = GROUP_X[group] + GROUP_WIDTH - offset - width
-        last = start
-        for name in names:
-            drain, _, source = row.layout.devices[name].nets[:3]
-            last = source if last == drain else drain
-        return row.strip(x, names[::-1], last, levels=levels)
-    return row.strip(GROUP_X[group] + offset, names, start, levels=levels)
-
-
-def dac_switches(layout, y):
-    """Cascodes at y, bit buffers, S2 and S1 above them; returns the tracks the caller joins."""
-    def widest(*stems):
-        return max(layout.devices[dac_name(stem, group)].w for stem in stems for group in GROUPS
-                   if dac_name(stem, group) in layout.devices)
-
-    # rows and tracks from the widest strip of each row up
-    plan = cascode_plan(layout.devices)
-    cascodes = layout.row("n", y)
-    strips = {}
-    for group, members in plan.items():
-        for stem, x, fingers in members:
-            name = dac_name(stem, group)
-            start = dac_net("c", group) if stem == "c" else "vss"
-            strips[group, stem] = cascodes.strip(x, [name] * fingers, start, levels={"vdd": 0, "vss": 1})
-        cascodes.gate_tie(strips[group, "t"])
-    cascode_height = max(strip.w for strip in cascodes.strips)
-
-    # cascode channel: vss, then the g and d tracks packed out to the S1 columns
-    cascode_vss = y + DIFF_Y + cascode_height + 205
-    spans = {}
+def dac_rows(plan):
+    side, buffer_n, buffer_p = [], [], []
+    space = ("space", GROUP_PITCH - strip_width(2, 150) - 2 * DIFF_SP)
     for group in GROUPS:
-        for net, stem, offset in ((dac_net("g", group), "c", 605), (dac_net("d", group), "t", 2445)):
-            xs = [x for name, x in zip(strips[group, stem].columns, strips[group, stem].column_x) if name == net]
-            xs.append(group_x(group, offset))
-            spans[net] = (min(xs) - 185, max(xs) + 185)
-    order = assign_tracks(spans)
-    node_y = {net: cascode_vss + TRACK * (index + 1) for net, index in order.items()}
-    # The stack is laid out from S1 up and then turned over, so that the buffers sit on
-    # the cascode channel and the S1 clock bars face the window.
-    s1_y = 0
-    channel = [s1_y + DIFF_Y + widest("sg", "vg", "hg", "hd", "vd", "sd") + 205 + TRACK * index for index in range(6)]
-    s2_y = channel[4] + 300 + DIFF_Y + widest("gp", "gn", "dn", "dp")
-    buffer_y = s2_y + 1840
-    local = [buffer_y + DIFF_Y + widest("tb", "b") + 205 + TRACK * index for index in range(4)]
-    buffer_p_y = local[3] + 360 + DIFF_Y + widest("tbp", "bp")
-    turn = max(node_y.values()) + 920 + buffer_p_y + TRACK
-    s1 = layout.row("p", turn - s1_y, flip=True)
-    channel = [turn - at for at in channel]
-    s2 = layout.row("p", turn - s2_y)
-    buffers_n = layout.row("n", turn - buffer_y, flip=True)
-    local = [turn - at for at in local]
-    buffers_p = layout.row("p", turn - buffer_p_y)
-
-    # win2 sits between win, which moves with it, and an empty level beyond which lies
-    # winb, which moves the other way
-    s1_levels = {vdd_clock(layout.devices): 0, layout.net("win2"): 1, "winb": 3, "xdac.bh": 0}
-    for group in GROUPS:
-        c, g, d = dac_net("c", group), dac_net("g", group), dac_net("d", group)
-        trim = "trimh" if group == "h" else f"trim{group}"
-        width_1 = strip_width(1, 150)
-
-        place(s1, group, 0, strip_width(6, 150), ["sg", "vg", "hg", "hd", "vd", "sd"], dac_net("sg", group), s1_levels)
         if group == "h":
-            s1.strip(GROUP_X["h"] - 1480, ["xdac.xkgh", "xdac.xkdh"], "xdac.gh", levels=s1_levels)
-            place(s2, group, 460, width_1, ["gp"], "intp", levels={"xdac.tbh": 0})
-            place(s2, group, 1840, width_1, ["dn"], "xdac.sdh", levels={"xdac.tbh": 0})
+            side.append((d("sph", "vdh"), "xdac.sp"))
+            buffer_n.append((d("thb", "th"), "xdac.thb"))
+            buffer_p.append((d("thbp", "thp"), "xdac.thb"))
         else:
-            # both integration nodes on end columns only, so their junctions match
-            levels = {dac_net("tb", group): 0, dac_net("b", group): 1}
-            place(s2, group, 0, strip_width(2, 150), ["gp", "gn"], "intp", levels)
-            place(s2, group, 1480, strip_width(2, 150), ["dn", "dp"], "intn", levels)
-        levels = {trim: 0, dac_net("tb", group): 1}
-        place(buffers_n, group, 600, strip_width(2, 150), ["tb", "b"], dac_net("tb", group), levels)
-        p_stems = ["tbp", "bp"]
-        place(buffers_p, group, 600, strip_width(2, 150), p_stems, dac_net("tb", group), levels)
+            side.append((d(f"sp{group}", f"sn{group}"), "xdac.sp"))
+            buffer_n.append((d(f"tb{group}", f"b{group}"), f"xdac.tb{group}"))
+            buffer_p.append((d(f"tbp{group}", f"bp{group}"), f"xdac.tb{group}"))
+        for items in (side, buffer_n, buffer_p):
+            items.append(space)
+    for items in (side, buffer_n, buffer_p):
+        items.pop()
+    side_levels = {"xdac.th": 0, "xdac.thb": 1}
+    buffer_levels = {"trimh": 0, "xdac.thb": 1}
+    for group in GROUPS[1:]:
+        side_levels.update({f"xdac.b{group}": 0, f"xdac.tb{group}": 1})
+        buffer_levels.update({f"trim{group}": 0, f"xdac.tb{group}": 1})
+    plan.add("side", "n", side, side_levels)
+    plan.add("buffers_n", "n", buffer_n, buffer_levels)
+    plan.add("buffers_p", "p", buffer_p, buffer_levels)
+    window_rows(plan)
 
-    left = GROUP_X["h"] - 1480 - DIFF_SP - TAP
-    right = GROUP_X["4"] + GROUP_WIDTH + DIFF_SP
-    cascode_left = min(left, min(strip.x for strip in cascodes.strips) - DIFF_SP - TAP)
-    cascode_right = max(right, max(strip.right for strip in cascodes.strips) + DIFF_SP)
-    cascodes.tap(cascode_left)
-    cascodes.tap(cascode_right)
-    cascodes.finish(cascode_left - 300, cascode_right + TAP + 300)
-    for row in (s1, s2, buffers_n, buffers_p):
-        row.tap(left)
-        row.tap(right)
-        row.finish(left - 300, right + TAP + 300, well=False)
-    layout.canvas.rect("nwell", left - 300, s1.edge(DIFF_Y - WELL), right + TAP + 300, s2.edge(DIFF_Y - WELL))
-    layout.canvas.rect("nwell", left - 300, buffers_p.edge(DIFF_Y + buffers_p.height + WELL), right + TAP + 300,
-                       buffers_p.edge(DIFF_Y - WELL))
+    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0", "cnp"), "xdac.sp"),
+                               (d("cnn", "cwn0", "cwn1", "cwn2", "cwn3"), "xdac.dn")], {"vcas": 0})
 
-    # cascode row: c on a track through the middle of its diffusion, g and d on the channel tracks
-    tracks = {"cascode_vss": cascode_vss, "s1_vdd": channel[0], "buffer_vss": local[0], "buffer_vdd": local[3]}
-    cascodes.route("vss", cascode_vss)
-    lands = {}
-    for group in GROUPS:
-        c, g, d = dac_net("c", group), dac_net("g", group), dac_net("d", group)
-        at = y + DIFF_Y + snap(strips[group, "c"].w / 2)
-        cascodes.route(c, at)
-        lands[c] = at
-        s1_height = max(strip.w for strip in s1.strips if g in strip.columns)
-        s1_at = s1.edge(DIFF_Y + snap(s1_height / 2))
-        for net, offset in ((g, 605), (d, 2445)):
-            cascodes.route(net, node_y[net], [group_x(group, offset)])
-            s1.route(net, s1_at, only=[group_x(group, offset)])
-            layout.riser(net, group_x(group, offset), [node_y[net], s1_at])
-            # balance stub: the riser goes on down over the cascode row and the unit array
-            if net in BALANCE:
-                x = group_x(group, offset)
-                layout.canvas.rect("met4", x - 170, node_y[net] - 170 - BALANCE[net], x + 170, node_y[net], net)
-    if unknown := sorted(set(BALANCE) - {dac_net(stem, group) for group in GROUPS for stem in ("g", "d")}):
-        raise ValueError(f"balance stubs on nets that are no group node: {unknown}")
-    tracks["cascode_gate"] = cascodes.gates("vdd", span=[right + TAP + 300])
 
-    # channel between S1 and S2
-    s1.route("vdd", channel[0])
-    s1.route("xdac.gh", channel[1])
-    s1.route("xdac.dh", channel[2])
-    for group in GROUPS:
-        for net in (dac_net("sg", group), dac_net("sd", group)):
-            upper = [x for _, x in s2.columns(net)]
-            s1.route(net, channel[4], upper)
-            s2.route(net, channel[4])
-    s2.route("intn", channel[3])
-    s2.route("intp", channel[5])
-    tracks.update({"intn": channel[3], "intp": channel[5]})
-    for net in ("winb", "win2", vdd_clock(layout.devices)):
-        tracks[net] = s1.gates(layout.net(net), span=[right + TAP + 300])
-    bh = s1.gates("xdac.bh")
+def window_rows(plan):
+    levels = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
+    w = lambda *names: [f"xwindow.x{name}" for name in names]
+    plan.add("window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
+                               (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], levels)
+    plan.add("window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
+                               (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")], levels)
 
-    # S2 gates and the bit buffers below them
-    buffers_n.route("vss", local[0])
-    buffers_p.route("vdd", local[3])
-    trims = {}
-    for group in GROUPS:
-        tb, b = dac_net("tb", group), dac_net("b", group)
-        trim = "trimh" if group == "h" else f"trim{group}"
-        x_trim, x_tb, x_b = group_x(group, 300), group_x(group, 2200), group_x(group, 2900)
-        if group == "h":
-            x_b = GROUP_X["h"] - 875
-        for row in (buffers_n, buffers_p):
-            row.route(tb, local[1], [x_tb])
-            row.route(b, local[2], [x_b])
-        n_trim = buffers_n.gates(trim, span=[x_trim])
-        p_trim = buffers_p.gates(trim, span=[x_trim])
-        layout.vertical(trim, x_trim, [n_trim, p_trim])
-        trims[trim] = (x_trim, n_trim)
-        n_tb = buffers_n.gates(tb, span=[x_tb])
-        p_tb = buffers_p.gates(tb, span=[x_tb])
-        s2_tb = s2.gates(tb, span=[x_tb])
-        layout.vertical(tb, x_tb, [s2_tb, n_tb, local[1], p_tb])
-        if group == "h":
-            layout.vertical(b, x_b, [bh, local[2]])
-        else:
-            s2_b = s2.gates(b, span=[x_b])
-            layout.vertical(b, x_b, [s2_b, local[2]])
-    return {"rows": (cascodes, s1, s2, buffers_n, buffers_p), "tracks": tracks, "lands": lands, "trims": trims, "plan": plan,
-            "left": left - 300, "right": right + TAP + 300, "top": s1.level_y(3)}
+
+def sampler_rows(plan):
+    devices = plan.layout.devices
+    symmetric = {"intp": [-INT_X, INT_X], "intn": [-INT_X, INT_X]}
+    plan.add("followers", "n", [(d("fp"), "vdd"), (d("eqd"), "xdac.dp"), (d("fn"), "xdac.dn")],
+             {devices["xdac.xfp"].nets[1]: 0})
+    switch = devices["xdac.xwp"]
+    plan.add("dac_switches", switch.kind, [(d("wp"), "intp"), (d("wn"), "xdac.dn")], {switch.nets[1]: 0},
+             tracks=["vss" if switch.kind == "n" else "vdd", "xdac.dp", "intp", "intn", "xdac.dn"], extra=symmetric)
+
+    s = lambda *names: [f"xsampler.x{name}" for name in names]
+    plan.add("tail", "n", [(s("tail0", "tail1", "tail2"), "xsampler.tl"), (s("swd", "swt", "swt", "swe"), "xsampler.cd"),
+                           (s("tail3", "tail4", "tail5"), "vss")], {"ntail": 0, "ckg": 1, "cks": 2, "ends": 3})
+
+    pair = devices["xsampler.xpa"]
+    dummy = ("dummy", 1, snap(pair.w / 2), pair.l)
+    plan.add("pair", "n", [(s("rpa", "rpa"), "xsampler.cd"), dummy,
+                           (s("pa", "pa", "na", "na", "nb", "nb", "pb", "pb"), "xsampler.cs"), dummy,
+                           (s("rna", "rna"), "xsampler.cd")], {"inp": 0, "inn": 1},
+             tracks=["vss", "intp", "xsampler.cs", "intn", "xsampler.cd", "vdd"],
+             extra=symmetric)
+    plan.add("precharge", "p", [(s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn")], {"ckp": 0},
+             tracks=["vdd", "intp", "intn"], extra=symmetric)
+
+
+def latch_rows(plan):
+    a = lambda *names: [f"xlatch.x{name}" for name in names]
+    c = lambda *names: [f"xwindow.x{name}" for name in names]
+    plan.layout.split.update({"xwindow.xcspa": 2, "xwindow.xcspb": 2})
+    plan.add("latch_n", "n", [(c("csna"), "cks"), (a("np"), "outn"),
+                              (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
+                              (a("nn"), "xlatch.dn"), (c("csnb"), "vss")],
+             {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 5},
+             tracks=["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks"])
+    plan.add("latch_p", "p", [(c("cspb", "cspa"), "cks"), (a("pp"), "outn"),
+                              (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
+                              (a("pn"), "vdd"), (c("cspa", "cspb"), "vdd")],
+             {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4},
+             tracks=["vdd", "outp", "outn", "xlatch.dp", "xlatch.dn", "xwindow.csm", "cks"])
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# From the bottom: tail units, DAC units, cascodes, bit buffers, S2 and S1, a
-# level of met3 jogs, the window, the input pair, the precharge row and the
-# StrongArm. intp and intn run on met3 at x = -1380 and +1380 from the latch
-# down to the jog level and then at the DAC slots x = -1765 and +1765.
-
-CIRCUITS = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
-WINDOW_X = 3000          # keeps the window and its rails a micron clear of the intn line
-DAC_CLOCKS = ["winb", "win2"]   # and the vdd-path clock
-
-
-def vdd_clock(devices):
-    """The net on the DAC's vdd-path gates."""
-    return devices["xdac.xhg0"].nets[1]
-DAC_SLOTS  = [group_x("3", GROUP_SLOT), group_x("4", GROUP_SLOT)]
-TAIL_SLOT  = group_x("3", GROUP_SLOT)
-INT_SLOT = {"intp": group_x("1", GROUP_SLOT), "intn": group_x("2", GROUP_SLOT)}
-NTAIL_X  = -2300         # joins the two gate bars of the tail, clear of the clock and int lines
-NDAC_X   = -1500         # joins the unit gate bands, clear of the c lines
-
 
 def draw_core(files):
     ports, devices = flatten("slicer_core", files)
     layout = Layout("slicer_core", devices)
     canvas = layout.canvas
+    plan = Plan(layout)
+    unit_rows(plan)
+    dac_rows(plan)
+    sampler_rows(plan)
+    latch_rows(plan)
 
-    # DAC
-    plan = cascode_plan(devices)
-    array = unit_array(layout, 0, plan)
-    dac = dac_switches(layout, array["bands"][-1] + 1380)
-    for group in GROUPS:
-        ys = [at for member, at in array["c"] if member == group]
-        layout.vertical(dac_net("c", group), c_line(group, plan), ys + [dac["lands"][dac_net("c", group)]])
-    layout.vertical("ndac", NDAC_X, array["bands"])
+    # rails outside every row, vss inside vdd
+    left = min(row.left for row in plan.rows)
+    right = max(row.right for row in plan.rows)
+    bottom, top = plan.rows[0].level_y(0), plan.top
+    rails = {"vss": [left - 700, right + 700], "vdd": [left - 1400, right + 1400]}
+    taken = [(x, bottom - 10**6, top + 10**6) for xs in rails.values() for x in xs]
 
-    # tail units below the unit array, the window just above the jog level
-    jog = dac["top"] + 920
-    tail_w = devices["xsampler.xtail0"].w
-    tail_top = array["bands"][0] - 1380
-    tail_y = tail_top - (2 * DIFF_Y + 2 * tail_w + DIFF_SP)
-    n_high = max(devices[name].w for item in window_plan(devices)[0] for name in item[0] if name in devices)
-    window_y = jog + 920 + n_high + 530
-    block = window(layout, WINDOW_X, window_y)
-    # A clock that leaves the window right of the DAC rows drops straight to S1, one
-    # above them jogs to the nearest free slot on its left.
-    clear, previous, targets = dac["right"] + 640, None, {}
-    for name in sorted(DAC_CLOCKS + [vdd_clock(devices)], key=lambda key: block["exits"][key][0]):
-        x = block["exits"][name][0]
-        if x >= clear:
-            targets[name] = x if previous is None or x >= previous + 640 else previous + 640
-        else:
-            free = [slot for slot in DAC_SLOTS + [clear] if slot <= x + 640 and slot not in targets.values()
-                    and (previous is None or slot >= previous + 640)]
-            if not free:
-                raise ValueError(f"no slot into the DAC for {name}")
-            targets[name] = max(free)
-        previous = max(x, targets[name])
-    for name, target in targets.items():
-        x, at, _ = block["exits"][name]
-        net = layout.net(name)
-        if target == x:
-            pass
-        else:
-            layout.vertical(net, x, [at], reach=[jog])
-            canvas.rect("met3", min(x, target) - 170, jog - 185, max(x, target) + 170, jog + 185, net)
-        track = dac["tracks"][name]
-        canvas.rect("met2", dac["right"] - 400, track - 140, max(dac["right"], target + 185), track + 140, net)
-        layout.vertical(net, target, [track] + ([at] if target == x else []), reach=[jog])
+    # integration capacitors beside the pair row, clear of every lane
+    pair_row = plan.named["pair"]
+    vss_y = dict(plan.tracks["pair"])["vss"]
+    cap = devices["xsampler.xcp"]
+    layout.take("xsampler.xcp", "c")
+    layout.take("xsampler.xcn", "c")
+    capm_y = vss_y + 700
+    points = plan.allocate({"intp": -INT_X, "intn": INT_X}, SWITCHING, taken)
+    low, high = capm_y - CAPM_HALO, capm_y + cap.l + CAPM_HALO
+    reach = max(abs(x) for x, a, b in taken if not (b + 185 < low or a - 185 > high) and abs(x) < right)
+    for side, net in ((-1, "intp"), (1, "intn")):
+        inner = reach + 170 + CAPM_HALO
+        x0 = inner if side > 0 else -inner - cap.w
+        box = mim(canvas, x0, capm_y, cap.w, cap.l, net, "vss")
+        middle = snap((box[1] + box[3]) / 2)
+        near = box[0] if side > 0 else box[2]
+        lane = plan.lanes[net][0]
+        canvas.rect("met4", min(near, lane) - 170 * (side < 0), middle - 170, max(near, lane) + 170 * (side > 0), middle + 170, net)
+        via3(canvas, lane, middle, net)
+        arm = x0 + cap.w // 2
+        canvas.rect("met3", arm - 170, vss_y - 185, arm + 170, capm_y, "vss")
+        via2(canvas, arm, vss_y, "vss")
+        points[net].append((middle, []))
 
-    # sampler and latch
-    pair_y = block["top"] + 920
-    parts = sampler(layout, pair_y)
-    switch = parts["switch"]
+    # tracks and gate levels out to their lanes and rails
+    for name, row in plan.named.items():
+        extra = plan.extra[name]
+        for net, y in plan.tracks[name]:
+            span = list(extra.get(net, []))
+            if net in rails:
+                span += rails[net]
+            elif net in plan.lanes:
+                span.append(plan.lanes[net][0])
+            row.route(net, y, span)
+        for net in sorted({net for strip in row.strips for net, _, _ in strip.contacts} - {row.rail}):
+            span = [plan.lanes[net][0]] if net in plan.lanes else []
+            row.gates(net, span=span + list(extra.get(net, [])))
+    for net, (x, _, _) in plan.lanes.items():
+        ys = [y for y, found in points[net] if found]
+        layout.vertical(net, x, ys, reach=[y for y, found in points[net]])
+    for net, xs in rails.items():
+        ys = [y for name in plan.named for found, y in plan.tracks[name] if found == net]
+        for x in xs:
+            layout.vertical(net, x, ys, reach=[bottom, top])
+            canvas.label(net, "met3", x, (bottom + top) // 2)
 
-    # tl from the switch down the group 3 slot, and through the unit array between
-    # the g2 and d3 columns
-    tl_low = snap((group_x("2", 605) + group_x("3", 2445)) / 2)
-    units = tail(layout, tail_y, tl_low, NTAIL_X)
-    tl_x = switch.column_x[1]
-    layout.vertical("xsampler.tl", tl_x, [pair_y + 920], reach=[jog])
-    canvas.rect("met3", tl_x - 170, jog - 185, TAIL_SLOT + 170, jog + 185, "xsampler.tl")
-    tl_jog = dac["tracks"]["cascode_vss"]
-    layout.vertical("xsampler.tl", TAIL_SLOT, [], reach=[jog, tl_jog])
-    canvas.rect("met3", tl_low - 170, tl_jog - 185, TAIL_SLOT + 170, tl_jog + 185, "xsampler.tl")
-    layout.vertical("xsampler.tl", tl_low, [units["tl"]], reach=[tl_jog])
-    latch_y = pair_y + 4600 + 1380
-    latch = strongarm(layout, latch_y)
-
-    # integration nodes, mirror images about x = 0
-    for net, side in (("intp", -1), ("intn", 1)):
-        x = side * INT_X
-        own = pair_y + (920 if net == "intp" else 1840)
-        layout.vertical(net, x, [own, pair_y + 4600 - 920, latch_y], reach=[jog])
-        canvas.rect("met3", min(x, INT_SLOT[net]) - 170, jog - 185, max(x, INT_SLOT[net]) + 170, jog + 185, net)
-        layout.vertical(net, INT_SLOT[net], [dac["tracks"][net]], reach=[jog])
-
-    # clocks from the window, cks run back to the centre line just above it
-    # The cks track runs as far past the intp line as past the intn line, so that the
-    # two crossings match.
-    x, at, _ = block["exits"]["cks"]
-    over = block["vdd"]
-    layout.vertical("cks", x, [at, over])
-    canvas.rect("met2", -INT_X - 640, over - 140, x + 185, over + 140, "cks")
-    layout.vertical("cks", 0, [over, latch["cks"]])
-    x, at, _ = block["exits"]["ckp"]
-    pre = parts["pre"]
-    pre.gates("ckp", span=[x])
-    layout.vertical("ckp", x, [at, parts["ckp"]])
-    x, at, _ = block["exits"]["win"]
-    parts["pair"].gates("win", span=[x])
-    layout.vertical("win", x, [at, parts["pair"].level_y(0)])
-
-    # supply rails on met3 at both sides, every row's rail track run out to them
-    left_rail, right_rail = array["left"] - 400, array["right"] + 400
-    bottom, top = array["bands"][0], latch["high"]["vdd"]
-    vss_rows = [(y, array["left"] + 600) for y in array["vss"]]
-    vss_rows += [(dac["tracks"]["cascode_vss"], dac["left"] + 600), (dac["tracks"]["buffer_vss"], dac["left"] + 600),
-                 (units["vss"], units["left"] + 600), (parts["vss"][1], parts["vss"][0][0] + 300),
-                 (latch["tracks"]["vss"], latch["n"].taps[0][2])]
-    vdd_rows = [(dac["tracks"]["s1_vdd"], dac["right"] - 600), (dac["tracks"]["buffer_vdd"], dac["right"] - 600),
-                (dac["tracks"]["cascode_gate"], dac["right"] - 300), (pair_y + 4600 - 460, pre.taps[-1][2]),
-                (latch["high"]["vdd"], latch["p"].taps[-1][2])]
-    for net, rail, rows, edge in (("vss", left_rail, vss_rows, block["left"]), ("vdd", right_rail, vdd_rows, block["right"])):
-        rail_y = block[net]
-        inner = edge + 300 if net == "vss" else edge - 300
-        via1(canvas, inner, rail_y, net, lower="h")
-        rows.append((rail_y, inner))
-        for y, x in rows:
-            canvas.rect("met2", min(rail, x) - 185, y - 140, max(rail, x) + 185, y + 140, net)
-        layout.vertical(net, rail, [y for y, _ in rows], reach=[bottom, top])
-        canvas.label(net, "met3", rail, (bottom + top) // 2)
-
-    # port labels
-    x, at, _ = block["exits"]["ckg"]
-    canvas.rect("met3", x - 170, at, x + 170, at + 1000, "ckg")
-    canvas.label("ckg", "met3", x, at + 800)
-    pair_row = parts["pair"]
-    canvas.label("inp", "met2", -1500, pair_row.level_y(0))
-    canvas.label("inn", "met2", -1500, pair_row.level_y(1))
-    canvas.label("ntail", "met2", 0, units["ntail"])
-    canvas.label("ndac", "met3", NDAC_X, array["bands"][0])
-    for trim, (x, y) in dac["trims"].items():
-        canvas.label(trim, "met3", x, y)
-    canvas.label("outp", "met2", -2000, latch["tracks"]["outp"])
-    canvas.label("outn", "met2", 2000, latch["tracks"]["outn"])
+    # port labels, on the lane where there is one
+    for port in ports:
+        if port in rails:
+            continue
+        if port in plan.lanes:
+            x, low, high = plan.lanes[port]
+            canvas.label(port, "met3", x, points[port][0][0])
+        elif port in points:
+            y, xs = points[port][0]
+            canvas.label(port, "met2", xs[0], y)
     labelled = {text for text, *_ in canvas.labels}
     if missing := [port for port in ports if port not in labelled]:
         raise ValueError(f"ports without a label: {missing}")
-    return layout, ports
+    return layout, ports, plan
 
 
 # ----------------------------------------------------------------------------
@@ -1456,7 +884,7 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: slicer_core.py OUTPUT.gds")
     files = [ROOT / "circuit" / f"{name}.sp" for name in CIRCUITS]
-    layout, _ = draw_core(files)
+    layout, _, _ = draw_core(files)
     if missing := layout.unplaced():
         sys.exit(f"devices of the circuit not drawn: {' '.join(missing)}")
     if clashes := layout.canvas.conflicts():

@@ -15,8 +15,8 @@ slicer_bias loop gain, multiplier loop broken at its mirror
 Vsupply   vdd      0        {vdd}
 Vpd       pd       0        0
 
-Xclosed   pd ntailc ndacc vdd 0 slicer_bias
-Xopen     pd ntailo ndaco vdd 0 pgateo pmirroro slicer_bias_loop
+Xclosed   pd ntailc ndacc vcasc vdd 0 slicer_bias
+Xopen     pd ntailo ndaco vcaso vdd 0 pgateo pmirroro slicer_bias_loop
 
 Vset      pmid     0        dc 0.7
 Vinject   pmirroro pmid     dc 0 ac 1

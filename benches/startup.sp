@@ -15,7 +15,7 @@ Vbias     vdd      vddbias  0
 Vpd       pdsrc    0        dc 0 pwl(0 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
 Rpd       pdsrc    pd       100
 
-Xbias     pd ntail ndac vddbias 0 slicer_bias
+Xbias     pd ntail ndac vcas vddbias 0 slicer_bias
 
 * ----------------------------------------------------------------------------
 * Zero-state clamp

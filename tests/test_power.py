@@ -17,9 +17,9 @@ OTHERS  = ["slicer_bias", "slicer_clock", "slicer_srlatch"]
 BLOCKS  = ["slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
 
 FLAT_CORE = """\
-.subckt slicer_core ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
+.subckt slicer_core ckg pd inp inn ntail ndac vcas trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
 X0 outp ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-C0 win vss 1.2f
+C0 cks vss 1.2f
 .ends slicer_core
 """
 

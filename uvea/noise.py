@@ -35,11 +35,11 @@ PAIR        = ["xpa", "xpb", "xna", "xnb"]
 CORE        = "xcore"
 SCHEMATIC   = ["circuit/slicer_core.sp", "circuit/slicer_window.sp", "circuit/slicer_sampler.sp",
                "circuit/slicer_dac.sp", "circuit/slicer_strongarm.sp"]
-KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "inp", "inn", "intp", "intn", "win", "winb",
-               "ckp", "cks", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "trim4",
-               "trimh"}
-NODES       = [f"v({CORE}.win)", f"v({CORE}.cks)", f"v({CORE}.intp)", f"v({CORE}.intn)",
-               f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"]
+KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "vcas", "inp", "inn", "intp", "intn", "ckg",
+               "ckgb", "ends", "cks", "ckp", "outp", "outn", "trim0", "trim1", "trim2", "trim3",
+               "trim4", "trimh"}
+NODES       = ["v(ckg)", f"v({CORE}.ckp)", f"v({CORE}.cks)", f"v({CORE}.intp)",
+               f"v({CORE}.intn)", f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"]
 
 
 # ----------------------------------------------------------------------------
@@ -78,7 +78,7 @@ def core_deck(corner, inputs):
         f"rinn   inns  inn {bench.SOURCE_OHMS}",
         *bits,
         instance(corner, "xbias", "slicer_bias", {"vss": "0"}),
-        "xcore  ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd 0 slicer_core",
+        instance(corner, "xcore", "slicer_core", {"vss": "0"}),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -99,14 +99,27 @@ def window(corner):
     waves = bench.run_deck(corner, "window", text)
     time, half = waves["time"], corner.vdd / 2
 
-    def inside(name, index, edge):
-        start = bench.edge_time(index)
+    def inside(name, edge, start, stop, index):
         times = measure.crossings(time, waves[name], half, edge)
-        times = times[(times > start) & (times < start + bench.PERIOD / 2)]
+        times = times[(times > start) & (times < stop)]
         if times.size != 1:
             raise measure.MeasureError(
                 f"{name} crosses half supply {times.size} times ({edge}) in cycle {index}")
         return float(times[0])
+
+    # Each cycle's window lies in the low phase of clk before its rising edge,
+    # from the precharge release to the falling ckg.
+    def opening(index):
+        edge = bench.edge_time(index)
+        return inside(f"v({CORE}.ckp)", "rise", edge - bench.PERIOD / 2, edge, index)
+
+    def closing(index):
+        edge = bench.edge_time(index)
+        return inside("v(ckg)", "fall", edge - bench.PERIOD / 4, edge + bench.PERIOD / 4, index)
+
+    def decision(index):
+        closed = closing(index)
+        return inside(f"v({CORE}.cks)", "rise", closed, closed + bench.PERIOD / 4, index)
 
     def level(name, at):
         return float(np.interp(at, time, waves[name]))
@@ -115,16 +128,14 @@ def window(corner):
         return level(f"v({CORE}.intp)", at) - level(f"v({CORE}.intn)", at)
 
     plus, minus, zero = bench.WARMUP, bench.WARMUP + 1, bench.WARMUP + 2
-    opens = inside(f"v({CORE}.win)", zero, "rise")
-    closes = inside(f"v({CORE}.win)", zero, "fall")
+    opens = opening(zero)
+    closes = closing(zero)
+    decides = decision(zero)
 
-    # The StrongArm takes its decision from the integration nodes when cks
-    # rises, which is before the window closes, so the integration that
-    # counts ends there and the gain is read there.
-    decides = inside(f"v({CORE}.cks)", zero, "rise")
-    gain = (difference(inside(f"v({CORE}.cks)", plus, "rise"))
-            - difference(inside(f"v({CORE}.cks)", minus, "rise"))) / (2 * PROBE)
-    middle = (opens + decides) / 2
+    # The integration ends with the falling ckg, ahead of cks, so the gain is
+    # read there.
+    gain = (difference(closing(plus)) - difference(closing(minus))) / (2 * PROBE)
+    middle = (opens + closes) / 2
 
     # StrongArm input phase, from cks to the mean of dp and dn at half supply
     inner = (waves[f"v({CORE}.xlatch.dp)"] + waves[f"v({CORE}.xlatch.dn)"]) / 2
@@ -135,7 +146,7 @@ def window(corner):
 
     return {
         "window": closes - opens,
-        "integration": decides - opens,
+        "integration": closes - opens,
         "gain": abs(gain),
         "held_p": level(f"v({CORE}.intp)", middle),
         "held_n": level(f"v({CORE}.intn)", middle),
@@ -212,9 +223,11 @@ def sampler_noise(corner, held_p, held_n):
         instance(corner, "xsampler", "slicer_sampler", ground),
         instance(corner, "xdac", "slicer_dac", ground),
         "vpd    pd    0 0",
-        "* tail switch on, precharge off, window steering on",
-        f"vwin   win   0 {corner.vdd}",
-        "vwinb  winb  0 0",
+        "* window on, precharge, evaluation and DAC vdd paths off",
+        f"vckg   ckg   0 {corner.vdd}",
+        "vckgb  ckgb  0 0",
+        "vends  ends  0 0",
+        "vcks   cks   0 0",
         f"vckp   ckp   0 {corner.vdd}",
         *bits,
         "* data source, its 50 ohm kept but noiseless",

@@ -500,7 +500,9 @@ class Layout:
     def vertical(self, net, x, ys, reach=()):
         """A met3 line at x joining via2s on the met2 tracks at ys, long enough to pass reach too."""
         low, high = min([*ys, *reach]), max([*ys, *reach])
-        self.canvas.rect("met3", x - 170, low - 185, x + 170, high + 185, net)
+        # a line that joins tracks on one level still needs the met3 minimum area
+        grow = max(0, 710 - (high - low + 370)) // 2 + 5
+        self.canvas.rect("met3", x - 170, low - 185 - grow, x + 170, high + 185 + grow, net)
         for y in ys:
             via2(self.canvas, x, y, net)
 
@@ -558,8 +560,10 @@ def item_width(layout, item):
 class Plan:
     """The rows of the core from the bottom up, their tracks and the lanes between them."""
 
-    def __init__(self, layout):
+    def __init__(self, layout, packed=None):
         self.layout = layout
+        self.packed = packed  # (levels of each band, track indices of each row) from a first pass
+        self.bands = []
         self.rows = []
         self.top = 0
         self.tracks = {}      # row name: [(net, y)]
@@ -568,12 +572,46 @@ class Plan:
         self.lanes = {}
 
     def add(self, name, kind, items, levels, tracks=None, extra=None):
-        depth = max([0, *levels.values()])
+        return self.band([(name, kind, items, levels, tracks, extra)])[0]
+
+    def band(self, blocks):
+        """Rows side by side on one frame origin, the first centred on x = 0 and each further
+        one placed against the left or the right end of those before it (a name starting
+        with "<" goes left)."""
+        if self.packed:
+            shared = self.packed[0][len(self.bands)]
+            blocks = [(name, kind, items, shared, tracks, extra) for name, kind, items, _, tracks, extra in blocks]
+        depth = max(max([0, *block[3].values()]) for block in blocks)
         y0 = self.top + (ROW_GAP + depth * TRACK + 185 if self.rows else 0)
+        self.bands.append([block[0].lstrip("<") for block in blocks])
+        rows, low, high, top = [], None, None, self.top
+        for name, kind, items, levels, tracks, extra in blocks:
+            width = self.width(items)
+            if low is None:
+                x = snap(-width / 2)
+            elif name.startswith("<"):
+                x = low - width
+            else:
+                x = high
+            name = name.lstrip("<")
+            row = self.draw(name, kind, y0, x, items, levels, tracks, extra)
+            low = row.left if low is None else min(low, row.left)
+            high = row.right if high is None else max(high, row.right)
+            top = max(top, self.top)
+            rows.append(row)
+        self.top = top
+        return rows
+
+    def width(self, items):
+        """From the left edge of the row's select layers to the right edge."""
+        widths = [item_width(self.layout, item) for item in items]
+        return sum(widths) + DIFF_SP * (len(items) + 1) + 2 * TAP + 600
+
+    def draw(self, name, kind, y0, left, items, levels, tracks, extra):
         layout = self.layout
         row = layout.row(kind, y0)
         widths = [item_width(layout, item) for item in items]
-        x = snap(-(sum(widths) + DIFF_SP * (len(items) - 1)) / 2)
+        x = left + 300 + TAP + DIFF_SP
         taps = [x - DIFF_SP - TAP]
         for item, width in zip(items, widths):
             if item == "tap":
@@ -601,7 +639,9 @@ class Plan:
         order = tracks or found
         if set(order) != set(found):
             raise ValueError(f"row {name}: tracks {order} against columns {found}")
-        self.tracks[name] = [(net, row.edge(TRACK_Y + index * TRACK)) for index, net in enumerate(order)]
+        index = self.packed[1][name] if self.packed else {net: number for number, net in enumerate(order)}
+        self.tracks[name] = sorted(((net, row.edge(TRACK_Y + index[net] * TRACK)) for net in order), key=lambda item: item[1])
+        row.order = tracks
         self.extra[name] = extra or {}
         last = self.tracks[name][-1][1]
         self.top = max(row.edge(DIFF_Y + row.height + 300), last + 160)
@@ -648,9 +688,71 @@ class Plan:
         return points
 
 
+    def pack(self, rails):
+        """Gate levels of each band and track indices of each row, shared by nets whose spans
+        from their contacts to their lanes are apart. Neighbouring gate runs of a strip never
+        share a level, since their poly bars would come closer than the poly spacing."""
+        def reach(net, xs, row_name):
+            xs = list(xs) + list(self.extra[row_name].get(net, []))
+            if net in rails:
+                xs += rails[net]
+            elif net in self.lanes:
+                xs.append(self.lanes[net][0])
+            return min(xs) - 185, max(xs) + 185
+
+        levels, tracks = [], {}
+        for names in self.bands:
+            rows = [(name, self.named[name]) for name in names]
+
+            # gate levels
+            contacts, apart = defaultdict(list), defaultdict(set)
+            for name, row in rows:
+                for strip in row.strips:
+                    runs = [net for net, _, _ in strip.contacts]
+                    for net, x, _ in strip.contacts:
+                        if net != row.rail:
+                            contacts[net].append((x, name))
+                    for one, other in zip(runs, runs[1:]):
+                        apart[one].add(other)
+                        apart[other].add(one)
+            spans = {}
+            for net, found in contacts.items():
+                lows, highs = zip(*(reach(net, [x], name) for x, name in found))
+                spans[net] = (min(lows), max(highs))
+            level = {}
+            for net in sorted(spans, key=lambda key: (spans[key][0], key)):
+                low, high = spans[net]
+                number = 0
+                while any(other_level == number and (other in apart[net] or not (spans[other][1] + 140 <= low or high + 140 <= spans[other][0]))
+                          for other, other_level in level.items()):
+                    number += 1
+                level[net] = number
+            levels.append(level)
+
+            # tracks: fixed orders first, then the rest packed low
+            placed = []
+            for name, row in rows:
+                tracks[name] = {}
+                nets = [net for net, _ in self.tracks[name]]
+                for number, net in enumerate(row.order or []):
+                    tracks[name][net] = number
+                    placed.append((net, number, reach(net, [x for _, x in row.columns(net)], name)))
+            for name, row in rows:
+                nets = [net for net, _ in self.tracks[name] if net not in tracks[name]]
+                wanted = [(net, reach(net, [x for _, x in row.columns(net)], name)) for net in nets]
+                for net, (low, high) in sorted(wanted, key=lambda item: (item[0] not in rails, item[1][0])):
+                    number = 0
+                    while any(index == number and other != net and not (span[1] + 140 <= low or high + 140 <= span[0])
+                              for other, index, span in placed):
+                        number += 1
+                    tracks[name][net] = number
+                    placed.append((net, number, (low, high)))
+        return levels, tracks
+
+
 def free_x(pref, low, high, taken):
     def clear(x):
-        return all(abs(x - other) >= LANE or high + 700 < other_low or other_high + 700 < low
+        return all(abs(x - other) >= LANE or high + 3000 < other_low or other_high + 3000 < low
                    for other, other_low, other_high in taken)
     candidates = [snap(pref, 10)] + [other + side * LANE for other, _, _ in taken for side in (-1, 1)]
     return min((x for x in candidates if clear(x)), key=lambda x: abs(x - pref))
@@ -738,81 +840,102 @@ def dac_rows(plan):
     plan.add("side", "n", side, side_levels)
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
-    window_rows(plan)
 
     plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0", "cnp"), "xdac.sp"),
                                (d("cnn", "cwn0", "cwn1", "cwn2", "cwn3"), "xdac.dn")], {"vcas": 0})
 
 
-def window_rows(plan):
-    levels = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
-    w = lambda *names: [f"xwindow.x{name}" for name in names]
-    plan.add("window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
-                               (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], levels)
-    plan.add("window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
-                               (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")], levels)
-
-
 def sampler_rows(plan):
     devices = plan.layout.devices
-    symmetric = {"intp": [-INT_X, INT_X], "intn": [-INT_X, INT_X]}
-    plan.add("followers", "n", [(d("fp"), "vdd"), (d("eqd"), "xdac.dp"), (d("fn"), "xdac.dn")],
-             {devices["xdac.xfp"].nets[1]: 0})
-    switch = devices["xdac.xwp"]
-    plan.add("dac_switches", switch.kind, [(d("wp"), "intp"), (d("wn"), "xdac.dn")], {switch.nets[1]: 0},
-             tracks=["vss" if switch.kind == "n" else "vdd", "xdac.dp", "intp", "intn", "xdac.dn"], extra=symmetric)
-
     s = lambda *names: [f"xsampler.x{name}" for name in names]
-    plan.add("tail", "n", [(s("tail0", "tail1", "tail2"), "xsampler.tl"), (s("swd", "swt", "swt", "swe"), "xsampler.cd"),
-                           (s("tail3", "tail4", "tail5"), "vss")], {"ntail": 0, "ckg": 1, "cks": 2, "ends": 3})
-
     pair = devices["xsampler.xpa"]
     dummy = ("dummy", 1, snap(pair.w / 2), pair.l)
+    symmetric = {"intp": [-INT_X, INT_X], "intn": [-INT_X, INT_X]}
     plan.add("pair", "n", [(s("rpa", "rpa"), "xsampler.cd"), dummy,
                            (s("pa", "pa", "na", "na", "nb", "nb", "pb", "pb"), "xsampler.cs"), dummy,
                            (s("rna", "rna"), "xsampler.cd")], {"inp": 0, "inn": 1},
-             tracks=["vss", "intp", "xsampler.cs", "intn", "xsampler.cd", "vdd"],
-             extra=symmetric)
-    plan.add("precharge", "p", [(s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn")], {"ckp": 0},
-             tracks=["vdd", "intp", "intn"], extra=symmetric)
+             tracks=["vss", "intp", "xsampler.cs", "intn", "xsampler.cd", "vdd"], extra=symmetric)
+
+    # the precharge row between the tail with its switches and the DAC's followers
+    switch = devices["xdac.xwp"]
+    if switch.kind != "p":
+        raise ValueError("the precharge row holds the DAC's window switches, which must be PMOS")
+    clock = switch.nets[1]
+    plan.band([
+        ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
+                            (d("wn"), "intn")], {"ckp": 0, clock: 1},
+         ["vdd", "intp", "intn", "xdac.dp", "xdac.dn"], symmetric),
+        ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None, None),
+        ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "xsampler.tl")], {"ntail": 0}, None, None),
+        ("followers", "n", [(d("fp", "eqd", "fn"), "vdd")], {clock: 0}, None, None),
+    ])
 
 
 def latch_rows(plan):
     a = lambda *names: [f"xlatch.x{name}" for name in names]
-    c = lambda *names: [f"xwindow.x{name}" for name in names]
+    w = lambda *names: [f"xwindow.x{name}" for name in names]
+    window = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
     plan.layout.split.update({"xwindow.xcspa": 2, "xwindow.xcspb": 2})
-    plan.add("latch_n", "n", [(c("csna"), "cks"), (a("np"), "outn"),
-                              (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
-                              (a("nn"), "xlatch.dn"), (c("csnb"), "vss")],
-             {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 5},
-             tracks=["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks"])
-    plan.add("latch_p", "p", [(c("cspb", "cspa"), "cks"), (a("pp"), "outn"),
-                              (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
-                              (a("pn"), "vdd"), (c("cspa", "cspb"), "vdd")],
-             {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4},
-             tracks=["vdd", "outp", "outn", "xlatch.dp", "xlatch.dn", "xwindow.csm", "cks"])
+    plan.band([
+        ("latch_n", "n", [(w("csna"), "cks"), (a("np"), "outn"),
+                          (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
+                          (a("nn"), "xlatch.dn"), (w("csnb"), "vss")],
+         {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4},
+         ["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks"], None),
+        ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
+                            (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None, None),
+    ])
+    plan.band([
+        ("latch_p", "p", [(w("cspb", "cspa"), "cks"), (a("pp"), "outn"),
+                          (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
+                          (a("pn"), "vdd"), (w("cspa", "cspb"), "vdd")],
+         {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4},
+         ["vdd", "outp", "outn", "xlatch.dp", "xlatch.dn", "xwindow.csm", "cks"], None),
+        ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
+                            (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")],
+         window, None, None),
+    ])
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
-def draw_core(files):
-    ports, devices = flatten("slicer_core", files)
+def build(devices, packed=None):
     layout = Layout("slicer_core", devices)
-    canvas = layout.canvas
-    plan = Plan(layout)
+    plan = Plan(layout, packed)
     unit_rows(plan)
     dac_rows(plan)
     sampler_rows(plan)
     latch_rows(plan)
+    return layout, plan
 
-    # rails outside every row, vss inside vdd
+
+def rails_of(plan):
+    """Supply rails outside every row, vss inside vdd."""
     left = min(row.left for row in plan.rows)
     right = max(row.right for row in plan.rows)
+    return {"vss": [left - 700, right + 700], "vdd": [left - 1400, right + 1400]}
+
+
+def draw_core(files):
+    ports, devices = flatten("slicer_core", files)
+
+    # A first pass places the strips and the lanes, a second one draws the rows again
+    # with the gate levels and tracks packed about those lanes.
+    _, first = build(devices)
+    rails = rails_of(first)
+    far = 10**7
+    first.allocate({"intp": -INT_X, "intn": INT_X}, SWITCHING, [(x, -far, far) for xs in rails.values() for x in xs])
+    layout, plan = build(devices, first.pack(rails))
+    canvas = layout.canvas
+    points = plan.points()
+    for net, (x, _, _) in first.lanes.items():
+        ys = [y for y, _ in points[net]]
+        plan.lanes[net] = (x, min(ys), max(ys))
+    right = rails["vss"][1] - 700
     bottom, top = plan.rows[0].level_y(0), plan.top
-    rails = {"vss": [left - 700, right + 700], "vdd": [left - 1400, right + 1400]}
-    taken = [(x, bottom - 10**6, top + 10**6) for xs in rails.values() for x in xs]
+    taken = list(plan.lanes.values())
 
     # integration capacitors beside the pair row, clear of every lane
     pair_row = plan.named["pair"]
@@ -821,7 +944,6 @@ def draw_core(files):
     layout.take("xsampler.xcp", "c")
     layout.take("xsampler.xcn", "c")
     capm_y = vss_y + 700
-    points = plan.allocate({"intp": -INT_X, "intn": INT_X}, SWITCHING, taken)
     low, high = capm_y - CAPM_HALO, capm_y + cap.l + CAPM_HALO
     reach = max(abs(x) for x, a, b in taken if not (b + 185 < low or a - 185 > high) and abs(x) < right)
     for side, net in ((-1, "intp"), (1, "intn")):

@@ -775,6 +775,9 @@ GROUP_PITCH = 3200
 UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"), ("kn", "2", "2", "kp"),
                ("1", "4", "4", "0"), ("h", "4", "4", "1"), ("kp", "2", "2", "kn"), ("3", "4", "4", "3"),
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
+# lanes of the nets about the integration nodes, mirrored where the nets pair up
+LANES       = {"intp": -INT_X, "intn": INT_X, "xdac.dp": -640, "xdac.dn": 640, "cks": 0, "xsampler.cs": -1920,
+               "xsampler.cd": 2560, "outp": -640, "outn": 640, "xlatch.dp": -1920, "xlatch.dn": 1920}
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -841,8 +844,9 @@ def dac_rows(plan):
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
 
-    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0", "cnp"), "xdac.sp"),
-                               (d("cnn", "cwn0", "cwn1", "cwn2", "cwn3"), "xdac.dn")], {"vcas": 0})
+    follower = plan.layout.devices["xdac.xfp"]
+    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0", "cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"),
+                               (d("cnn", "cwn0", "cwn1", "cwn2", "cwn3"), "xdac.dn")], {"vcas": 0, follower.nets[1]: 1})
 
 
 def sampler_rows(plan):
@@ -854,7 +858,7 @@ def sampler_rows(plan):
     plan.add("pair", "n", [(s("rpa", "rpa"), "xsampler.cd"), dummy,
                            (s("pa", "pa", "na", "na", "nb", "nb", "pb", "pb"), "xsampler.cs"), dummy,
                            (s("rna", "rna"), "xsampler.cd")], {"inp": 0, "inn": 1},
-             tracks=["vss", "intp", "xsampler.cs", "intn", "xsampler.cd", "vdd"], extra=symmetric)
+             tracks=["vss", "intp", "xsampler.cs", "intn", "vdd", "xsampler.cd"], extra=symmetric)
 
     # the precharge row between the tail with its switches and the DAC's followers
     switch = devices["xdac.xwp"]
@@ -864,10 +868,9 @@ def sampler_rows(plan):
     plan.band([
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
                             (d("wn"), "intn")], {"ckp": 0, clock: 1},
-         ["vdd", "intp", "intn", "xdac.dp", "xdac.dn"], symmetric),
+         ["xdac.dp", "intp", "vdd", "intn", "xdac.dn"], symmetric),
         ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "xsampler.tl")], {"ntail": 0}, None, None),
-        ("followers", "n", [(d("fp", "eqd", "fn"), "vdd")], {clock: 0}, None, None),
     ])
 
 
@@ -926,7 +929,7 @@ def draw_core(files):
     _, first = build(devices)
     rails = rails_of(first)
     far = 10**7
-    first.allocate({"intp": -INT_X, "intn": INT_X}, SWITCHING, [(x, -far, far) for xs in rails.values() for x in xs])
+    first.allocate(LANES, SWITCHING, [(x, -far, far) for xs in rails.values() for x in xs])
     layout, plan = build(devices, first.pack(rails))
     canvas = layout.canvas
     points = plan.points()

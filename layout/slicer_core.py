@@ -393,8 +393,8 @@ class Row:
                 continue
             low = DIFF_Y + 60
             self.frame.rect("met1", x - STRAP // 2, min(low, local - 160), x + STRAP // 2, max(low, local + 160), net)
-            # a strap of the same net from a facing row that lands within a via pitch shares its via
-            near = [other for other in self.layout.vias[net, y] if abs(other - x) < 330]
+            # a strap of the same net from a facing row that lands within a strap pitch shares its via
+            near = [other for other in self.layout.vias[net, y] if abs(other - x) < STRAP + 140]
             if near:
                 self.canvas.rect("met1", min(x, near[0]) - STRAP // 2, y - 160, max(x, near[0]) + STRAP // 2, y + 160, net)
             else:
@@ -557,13 +557,25 @@ def item_width(layout, item):
     return strip_width(len(names), layout.devices[names[0]].l)
 
 
+def chain(devices, names, start):
+    """Column nets of a strip of the named fingers from its first column on start."""
+    columns = [start]
+    for name in names:
+        drain, _, source = devices[name].nets[:3]
+        columns.append(source if columns[-1] == drain else drain)
+    return columns
+
+
 class Plan:
-    """The rows of the core from the bottom up, their tracks and the lanes between them."""
+    """The rows of the core from the bottom up, their tracks and the lanes between them.
+    Rows side by side form a band, and a band and the flipped band that faces it share one
+    set of tracks (a group). A net has one track in a group."""
 
     def __init__(self, layout, packed=None):
         self.layout = layout
-        self.packed = packed  # (levels of each band, track indices of each row) from a first pass
-        self.bands = []
+        self.packed = packed  # (levels of each band, track index of each net in each group) from a first pass
+        self.bands = []       # [names of its rows]
+        self.groups = []      # {"bands": [band numbers], "index": {net: track}, "y0": y of track 0's row}
         self.rows = []
         self.top = 0
         self.tracks = {}      # row name: [(net, y)]
@@ -572,20 +584,51 @@ class Plan:
         self.lanes = {}
 
     def add(self, name, kind, items, levels, tracks=None, extra=None):
-        return self.band([(name, kind, items, levels, tracks, extra)])[0]
+        return self.band([(name, kind, items, levels, extra)], order=tracks)[0]
 
-    def band(self, blocks):
+    def nets(self, kind, items):
+        rail = "vss" if kind == "n" else "vdd"
+        found = [rail]
+        for item in items:
+            if item != "tap" and item[0] not in ("dummy", "space"):
+                found += chain(self.layout.devices, *item)
+        return list(dict.fromkeys(found))
+
+    def band(self, blocks, order=None, facing=False):
         """Rows side by side on one frame origin, the first centred on x = 0 and each further
         one placed against the left or the right end of those before it (a name starting
-        with "<" goes left)."""
+        with "<" goes left). A facing band is drawn flipped above the band before it."""
+        number = len(self.bands)
         if self.packed:
-            shared = self.packed[0][len(self.bands)]
-            blocks = [(name, kind, items, shared, tracks, extra) for name, kind, items, _, tracks, extra in blocks]
+            shared = self.packed[0][number]
+            blocks = [(name, kind, items, shared, extra) for name, kind, items, _, extra in blocks]
         depth = max(max([0, *block[3].values()]) for block in blocks)
-        y0 = self.top + (ROW_GAP + depth * TRACK + 185 if self.rows else 0)
-        self.bands.append([block[0].lstrip("<") for block in blocks])
+        nets = [net for _, kind, items, _, _ in blocks for net in self.nets(kind, items)]
+        if facing:
+            group = self.groups[-1]
+            group["bands"].append(number)
+            group["order"] += [net for net in order or [] if net not in group["order"]]
+        else:
+            group = {"bands": [number], "index": {}, "order": list(order or []),
+                     "y0": self.top + (ROW_GAP + depth * TRACK + 185 if self.rows else 0)}
+            self.groups.append(group)
+        self.blocks = getattr(self, "blocks", {})
+        self.blocks[number] = blocks
+        if self.packed:
+            group["index"] = self.packed[1][len(self.groups) - 1]
+        else:
+            for net in list(order or []) + nets:
+                group["index"].setdefault(net, len(group["index"]))
+        if facing:
+            # the n diffusion must stay clear of the facing row's n well
+            heights = [max(self.height(items) for _, _, items, _, _ in self.blocks[band]) for band in group["bands"]]
+            count = max(max(group["index"].values()) + 1, -(-(60 + sum(heights)) // TRACK) + 1)
+            y0 = group["y0"] + 2 * TRACK_Y + (count - 1) * TRACK
+        else:
+            y0 = group["y0"]
+
         rows, low, high, top = [], None, None, self.top
-        for name, kind, items, levels, tracks, extra in blocks:
+        for name, kind, items, levels, extra in blocks:
             width = self.width(items)
             if low is None:
                 x = snap(-width / 2)
@@ -593,23 +636,39 @@ class Plan:
                 x = low - width
             else:
                 x = high
-            name = name.lstrip("<")
-            row = self.draw(name, kind, y0, x, items, levels, tracks, extra)
+            row = self.draw(name.lstrip("<"), kind, y0, facing, x, items, levels, extra, group)
             low = row.left if low is None else min(low, row.left)
             high = row.right if high is None else max(high, row.right)
             top = max(top, self.top)
             rows.append(row)
+        self.bands.append([row.name for row in rows])
+        if facing:
+            top = y0 + depth * TRACK + 200
         self.top = top
         return rows
+
+    def height(self, items):
+        heights = [0]
+        for item in items:
+            if item == "tap" or item[0] == "space":
+                continue
+            if item[0] == "dummy":
+                heights.append(item[2])
+                continue
+            names = item[0]
+            device = self.layout.devices[names[0]]
+            heights.append(snap(device.w / names.count(names[0]) / self.layout.split.get(names[0], 1)))
+        return max(heights)
 
     def width(self, items):
         """From the left edge of the row's select layers to the right edge."""
         widths = [item_width(self.layout, item) for item in items]
         return sum(widths) + DIFF_SP * (len(items) + 1) + 2 * TAP + 600
 
-    def draw(self, name, kind, y0, left, items, levels, tracks, extra):
+    def draw(self, name, kind, y0, flip, left, items, levels, extra, group):
         layout = self.layout
-        row = layout.row(kind, y0)
+        row = layout.row(kind, y0, flip)
+        row.name = name
         widths = [item_width(layout, item) for item in items]
         x = left + 300 + TAP + DIFF_SP
         taps = [x - DIFF_SP - TAP]
@@ -630,43 +689,31 @@ class Plan:
         gates = {net for strip in row.strips for net, _, _ in strip.contacts} - {row.rail}
         if missing := sorted(gates - set(levels)):
             raise ValueError(f"row {name}: no gate level for {missing}")
-        found = [row.rail]
-        for strip in row.strips:
-            for net in strip.columns:
-                if net not in found:
-                    found.append(net)
-        found.sort(key=lambda net: net not in ("vss", "vdd"))
-        order = tracks or found
-        if set(order) != set(found):
-            raise ValueError(f"row {name}: tracks {order} against columns {found}")
-        index = self.packed[1][name] if self.packed else {net: number for number, net in enumerate(order)}
-        self.tracks[name] = sorted(((net, row.edge(TRACK_Y + index[net] * TRACK)) for net in order), key=lambda item: item[1])
-        row.order = tracks
+        found = self.nets(kind, items)
+        self.tracks[name] = sorted(((net, group["y0"] + TRACK_Y + group["index"][net] * TRACK) for net in found),
+                                   key=lambda item: item[1])
         self.extra[name] = extra or {}
         last = self.tracks[name][-1][1]
-        self.top = max(row.edge(DIFF_Y + row.height + 300), last + 160)
-        row.levels = levels
+        self.top = max(row.edge(DIFF_Y + row.height + 300), last + 160) if not flip else 0
+        row.group = group
         self.rows.append(row)
         self.named[name] = row
         return row
 
     def points(self):
-        """{net: [(y, xs)]} of every track and gate level."""
-        found = defaultdict(list)
+        """{net: [(y, xs)]} of every track and gate level, one entry a y."""
+        found = defaultdict(lambda: defaultdict(list))
         for name, row in self.named.items():
             for net, y in self.tracks[name]:
-                found[net].append((y, [x for _, x in row.columns(net)]))
-            gates = defaultdict(list)
+                found[net][y] += [x for _, x in row.columns(net)]
             for strip in row.strips:
                 for net, x, level in strip.contacts:
                     if net != row.rail:
-                        gates[net, level].append(x)
-            for (net, level), xs in gates.items():
-                found[net].append((row.level_y(level), xs))
-        return found
+                        found[net][row.level_y(level)].append(x)
+        return {net: sorted(ys.items()) for net, ys in found.items()}
 
     def allocate(self, fixed, first, taken):
-        """A met3 lane for every net with more than one track or gate level, at the free x nearest
+        """A met3 lane for every net on more than one track or gate level, at the free x nearest
         the mean of its contacts. Lanes of nets whose spans in y are apart can share an x."""
         points = self.points()
         wanted = [net for net, found in points.items() if len(found) > 1 and net not in ("vss", "vdd")]
@@ -687,38 +734,34 @@ class Plan:
             self.lanes[net] = (x, low, high)
         return points
 
+    def reach(self, net, xs, rails):
+        xs = list(xs)
+        if net in rails:
+            xs += rails[net]
+        elif net in self.lanes:
+            xs.append(self.lanes[net][0])
+        return min(xs) - 185, max(xs) + 185
 
     def pack(self, rails):
-        """Gate levels of each band and track indices of each row, shared by nets whose spans
-        from their contacts to their lanes are apart. Neighbouring gate runs of a strip never
-        share a level, since their poly bars would come closer than the poly spacing."""
-        def reach(net, xs, row_name):
-            xs = list(xs) + list(self.extra[row_name].get(net, []))
-            if net in rails:
-                xs += rails[net]
-            elif net in self.lanes:
-                xs.append(self.lanes[net][0])
-            return min(xs) - 185, max(xs) + 185
-
-        levels, tracks = [], {}
+        """Gate levels of each band and the track of each net in each group, shared by nets whose
+        spans from their contacts to their lanes are apart. Neighbouring gate runs of a strip never
+        share a level, since their poly bars would come closer than the poly spacing. In a group
+        of facing bands the nets of the lower band alone take the lowest tracks and those of the
+        upper band alone the highest."""
+        levels, tracks = [], []
         for names in self.bands:
-            rows = [(name, self.named[name]) for name in names]
-
-            # gate levels
+            rows = [self.named[name] for name in names]
             contacts, apart = defaultdict(list), defaultdict(set)
-            for name, row in rows:
+            for row in rows:
                 for strip in row.strips:
                     runs = [net for net, _, _ in strip.contacts]
                     for net, x, _ in strip.contacts:
                         if net != row.rail:
-                            contacts[net].append((x, name))
+                            contacts[net] += [x, *self.extra[row.name].get(net, [])]
                     for one, other in zip(runs, runs[1:]):
                         apart[one].add(other)
                         apart[other].add(one)
-            spans = {}
-            for net, found in contacts.items():
-                lows, highs = zip(*(reach(net, [x], name) for x, name in found))
-                spans[net] = (min(lows), max(highs))
+            spans = {net: self.reach(net, xs, {}) for net, xs in contacts.items()}
             level = {}
             for net in sorted(spans, key=lambda key: (spans[key][0], key)):
                 low, high = spans[net]
@@ -729,25 +772,99 @@ class Plan:
                 level[net] = number
             levels.append(level)
 
-            # tracks: fixed orders first, then the rest packed low
-            placed = []
-            for name, row in rows:
-                tracks[name] = {}
-                nets = [net for net, _ in self.tracks[name]]
-                for number, net in enumerate(row.order or []):
-                    tracks[name][net] = number
-                    placed.append((net, number, reach(net, [x for _, x in row.columns(net)], name)))
-            for name, row in rows:
-                nets = [net for net, _ in self.tracks[name] if net not in tracks[name]]
-                wanted = [(net, reach(net, [x for _, x in row.columns(net)], name)) for net in nets]
-                for net, (low, high) in sorted(wanted, key=lambda item: (item[0] not in rails, item[1][0])):
-                    number = 0
-                    while any(index == number and other != net and not (span[1] + 140 <= low or high + 140 <= span[0])
-                              for other, index, span in placed):
-                        number += 1
-                    tracks[name][net] = number
-                    placed.append((net, number, (low, high)))
+        for number, group in enumerate(self.groups):
+            if len(group["bands"]) == 2:
+                tracks.append(self.face(group, rails))
+                continue
+            sides = defaultdict(set)
+            xs = defaultdict(list)
+            for side, band in enumerate(group["bands"]):
+                for name in self.bands[band]:
+                    row = self.named[name]
+                    for net, _ in self.tracks[name]:
+                        sides[net].add(side)
+                        xs[net] += [x for _, x in row.columns(net)] + list(self.extra[name].get(net, []))
+            spans = {net: self.reach(net, found, rails) for net, found in xs.items()}
+            placed, index = [], {}
+            def free(net, candidates):
+                low, high = spans[net]
+                for candidate in candidates:
+                    if not any(at == candidate and not (span[1] + 140 <= low or high + 140 <= span[0]) for at, span in placed):
+                        return candidate
+            for at, net in enumerate(group["order"]):
+                index[net] = at
+                placed.append((at, spans[net]))
+            lower = sorted((net for net in spans if net not in index and sides[net] != {1}), key=lambda net: (net not in rails, spans[net][0]))
+            for net in lower:
+                index[net] = free(net, range(10**3))
+                placed.append((index[net], spans[net]))
+            upper = sorted((net for net in spans if net not in index), key=lambda net: (net not in rails, spans[net][0]))
+            if upper:
+                count = max(index.values()) + 1
+                for net in upper:
+                    at = free(net, range(count - 1, -1, -1))
+                    if at is None or any(index[other] >= at for other in index if sides[other] == {0}):
+                        count += 1
+                        at = count - 1
+                    index[net] = at
+                    placed.append((at, spans[net]))
+            tracks.append(index)
         return levels, tracks
+
+    def face(self, group, rails):
+        """Tracks of a band and the flipped band above it. An n strap runs up to its track and
+        a p strap down to its own, so where an n column of one net and a p column of another
+        stand within a strap pitch, the n column's net must take the lower track. Tracks of
+        nets with p columns clear the n diffusion, those of nets with n columns the p diffusion."""
+        lower, upper = ([self.named[name] for name in self.bands[band]] for band in group["bands"])
+        columns = [defaultdict(list), defaultdict(list)]
+        spans = defaultdict(list)
+        for side, rows in enumerate((lower, upper)):
+            for row in rows:
+                for strip in row.strips:
+                    for net, x in zip(strip.columns, strip.column_x):
+                        columns[side][net].append(x)
+                for _, _, centre in row.taps:
+                    columns[side][row.rail].append(centre)
+                for net, _ in self.tracks[row.name]:
+                    spans[net] += [x for _, x in row.columns(net)] + list(self.extra[row.name].get(net, []))
+        spans = {net: self.reach(net, xs, rails) for net, xs in spans.items()}
+        below = defaultdict(set)
+        for net, xs in columns[0].items():
+            for other, others in columns[1].items():
+                if other != net and any(abs(x - y) < 400 for x in xs for y in others):
+                    below[other].add(net)
+        heights = [max(self.height(items) for _, _, items, _, _ in self.blocks[band]) for band in group["bands"]]
+        clear_n = -(-(DIFF_Y + heights[0] + 300 - TRACK_Y) // TRACK)
+        clear_p = -(-(70 + heights[1]) // TRACK)
+        rank = {net: at for at, net in enumerate(group["order"])}
+        index, left = {}, set(spans)
+        top_only = {net for net in spans if net not in columns[0]}
+        left -= top_only
+        while left:
+            ready = [net for net in left if not (below[net] & left)]
+            if not ready:
+                raise ValueError(f"the facing rows' columns leave no track order for {sorted(left)}")
+            net = min(ready, key=lambda key: (rank.get(key, len(rank)), spans[key][0], key))
+            at = max([clear_n if net in columns[1] else 0] + [index[other] + 1 for other in below[net]])
+            while any(index[other] == at and not (spans[other][1] + 140 <= spans[net][0] or spans[net][1] + 140 <= spans[other][0])
+                      for other in index):
+                at += 1
+            index[net] = at
+            left.remove(net)
+        count = max(index.values()) + 1 + clear_p
+        for net in sorted(top_only, key=lambda key: (rank.get(key, len(rank)), key)):
+            at = count - 1
+            while any(index[other] == at and not (spans[other][1] + 140 <= spans[net][0] or spans[net][1] + 140 <= spans[other][0])
+                      for other in index):
+                at -= 1
+            if at < count - clear_p:
+                count += 1
+                for other in [other for other in index if other in top_only]:
+                    index[other] += 1
+                at = count - 1
+            index[net] = at
+        return index
 
 
 def free_x(pref, low, high, taken):
@@ -777,7 +894,7 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "xdac.dp": -640, "xdac.dn": 640, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2560, "outp": -640, "outn": 640, "xlatch.dp": -1920, "xlatch.dn": 1920}
+               "xsampler.cd": 2560, "outp": -2240, "outn": 2240}
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -867,11 +984,10 @@ def sampler_rows(plan):
     clock = switch.nets[1]
     plan.band([
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
-                            (d("wn"), "intn")], {"ckp": 0, clock: 1},
-         ["xdac.dp", "intp", "vdd", "intn", "xdac.dn"], symmetric),
-        ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None, None),
-        ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "xsampler.tl")], {"ntail": 0}, None, None),
-    ])
+                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric),
+        ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None),
+        ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
+    ], order=["xdac.dp", "intp", "vdd", "intn", "xdac.dn"])
 
 
 def latch_rows(plan):
@@ -883,21 +999,19 @@ def latch_rows(plan):
         ("latch_n", "n", [(w("csna"), "cks"), (a("np"), "outn"),
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
                           (a("nn"), "xlatch.dn"), (w("csnb"), "vss")],
-         {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4},
-         ["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks"], None),
+         {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
         ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
-                            (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None, None),
-    ])
+                            (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None),
+    ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
     plan.band([
         ("latch_p", "p", [(w("cspb", "cspa"), "cks"), (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
                           (a("pn"), "vdd"), (w("cspa", "cspb"), "vdd")],
-         {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4},
-         ["vdd", "outp", "outn", "xlatch.dp", "xlatch.dn", "xwindow.csm", "cks"], None),
+         {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4}, None),
         ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
                             (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")],
-         window, None, None),
-    ])
+         window, None),
+    ], facing=True)
 
 
 # ----------------------------------------------------------------------------
@@ -963,11 +1077,15 @@ def draw_core(files):
         via2(canvas, arm, vss_y, "vss")
         points[net].append((middle, []))
 
-    # tracks and gate levels out to their lanes and rails
+    # tracks and gate levels out to their lanes and rails, a net's pieces in one group joined
+    joined = defaultdict(list)
+    for name, row in plan.named.items():
+        for net, y in plan.tracks[name]:
+            joined[net, y] += [x for _, x in row.columns(net)]
     for name, row in plan.named.items():
         extra = plan.extra[name]
         for net, y in plan.tracks[name]:
-            span = list(extra.get(net, []))
+            span = list(extra.get(net, [])) + joined[net, y]
             if net in rails:
                 span += rails[net]
             elif net in plan.lanes:

@@ -7,8 +7,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from uvea.core import (clock_timing, defined, evaluations, flatten, instance, net_name,
-                       resolve_time, subcircuit, worst_clock_timing)
+from uvea.core import (clock_timing, defined, device_path, evaluations, excursion, first_correct,
+                       flatten, instance, integration_gain, latch_floor, net_name, node_levels,
+                       period_mean, referred_error, resolve_time, saturation_margin, subcircuit,
+                       worst_clock_timing)
 from uvea.measure import MeasureError
 
 VDD     = 1.8
@@ -180,9 +182,11 @@ def test_evaluations_take_the_sign_of_an_unresolved_cycle():
 # Window and latch clocks
 # ----------------------------------------------------------------------------
 
-TIMING = {"window_start": 0.10 * NANO, "window": 0.25 * NANO, "dac_window": 0.30 * NANO,
-          "latch": 0.20 * NANO}
-CKS     = 0.33 * NANO
+TIMING  = {"window_start": 0.08 * NANO, "window": 0.85 * NANO, "dac_window": 0.88 * NANO,
+           "latch": 0.20 * NANO}
+BEGIN   = 2 * NANO
+CKS     = 50 * PICO
+ENDS    = 0.4 * NANO
 OUTPUTS = 100e-12
 
 
@@ -192,32 +196,29 @@ def edge(level, at, width=EDGE):
 
 
 def clock_waves(cycles):
-    """ckg, win, winb, cks, outp and outn over one cycle a period, each cycle
-    a dict of the times in TIMING, with outn falling unless its "side" is
-    "outp". winb falls "dac_fall" after win rises (30 ps unless given), cks
-    rises at "cks" (CKS unless given), and every crossing lies at the
-    midpoint of its ramp."""
-    stop = FIRST + len(cycles) * PERIOD
+    """clk, ckg, ckp, cks, outp and outn, one cycle a period from BEGIN, each
+    cycle a dict of the times in TIMING, with outn falling unless its "side"
+    is "outp" and cks rising "cks" after the falling ckg (CKS unless given).
+    Every crossing lies at the midpoint of its ramp."""
+    stop = BEGIN + len(cycles) * PERIOD
     time = np.arange(0, stop + GRID / 2, GRID)
-    ckg, cks = [(0, VDD)], [(0, 0)]
-    win, winb = [(0, 0)], [(0, VDD)]
+    clk, ckg, ckp, cks = [(0, VDD)], [(0, 0)], [(0, 0)], [(0, 0)]
     plus, minus = [(0, VDD)], [(0, VDD)]
     for index, cycle in enumerate(cycles):
-        start = FIRST + index * PERIOD
-        opened = start + cycle["window_start"]
+        start = BEGIN + index * PERIOD
+        released = start - cycle["window"]
+        clk += edge(0, released - cycle["window_start"]) + edge(VDD, start - 20 * PICO)
+        ckg += edge(VDD, start - cycle["dac_window"]) + edge(0, start)
+        ckp += edge(VDD, released) + edge(0, start + ENDS)
         fired = start + cycle.get("cks", CKS)
-        ckg += edge(0, start) + edge(VDD, start + PERIOD / 2)
-        win += edge(VDD, opened) + edge(0, opened + cycle["window"])
-        winb += (edge(0, opened + cycle.get("dac_fall", 30 * PICO))
-                 + edge(VDD, opened + cycle["dac_window"]))
-        cks += edge(VDD, fired) + edge(0, start + PERIOD / 2 + 50 * PICO)
+        cks += edge(VDD, fired) + edge(0, start + ENDS)
         moving, steady = (plus, minus) if cycle.get("side") == "outp" else (minus, plus)
         moving += (edge(0, fired + cycle["latch"], OUTPUTS)
-                   + edge(VDD, start + 0.6 * PERIOD, OUTPUTS))
-        steady += [(start + 0.6 * PERIOD + OUTPUTS, VDD)]
-    for wave in (ckg, cks, win, winb, plus, minus):
+                   + edge(VDD, start + 0.5 * NANO, OUTPUTS))
+        steady += [(start + 0.5 * NANO + OUTPUTS, VDD)]
+    for wave in (clk, ckg, ckp, cks, plus, minus):
         wave.append((stop, wave[-1][1]))
-    return time, *[ramps(time, wave) for wave in (ckg, win, winb, cks, plus, minus)]
+    return time, *[ramps(time, wave) for wave in (clk, ckg, ckp, cks, plus, minus)]
 
 
 def test_clock_timing_known_answer():
@@ -225,7 +226,7 @@ def test_clock_timing_known_answer():
     assert len(found) == 1
     for name, value in TIMING.items():
         assert found[0][name] == pytest.approx(value, abs=PICO), name
-    assert found[0]["dac_window_ratio"] == pytest.approx(1.2, abs=0.01)
+    assert found[0]["dac_window_ratio"] == pytest.approx(0.88 / 0.85, abs=1e-3)
 
 
 def test_clock_timing_takes_either_output():
@@ -236,26 +237,23 @@ def test_clock_timing_takes_either_output():
 
 
 def test_clock_timing_starts_from_the_falling_ckg_edge():
-    # Timed from the rising edge, every window would start a period late.
-    time, ckg, *rest = clock_waves([TIMING, TIMING])
+    # Timed from the rising edge, every window would end before it opens.
+    time, clk, ckg, *rest = clock_waves([TIMING, TIMING])
     with pytest.raises(MeasureError):
-        clock_timing(time, VDD - ckg, *rest, VDD)
+        clock_timing(time, clk, VDD - ckg, *rest, VDD)
 
 
-def test_clock_timing_ends_the_dac_window_on_the_rising_winb():
-    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
-    found = clock_timing(time, ckg, win, VDD - winb, cks, outp, outn, VDD)
-    assert found[0]["dac_window"] == pytest.approx(30 * PICO, abs=PICO)
+def test_clock_timing_starts_the_window_on_the_rising_ckp():
+    # An inverted ckp rises after the falling ckg, outside the window.
+    time, clk, ckg, ckp, *rest = clock_waves([TIMING, TIMING])
+    with pytest.raises(MeasureError):
+        clock_timing(time, clk, ckg, VDD - ckp, *rest, VDD)
 
 
-LATE   = {"window_start": 0.14 * NANO, "window": 0.30 * NANO, "dac_window": 0.36 * NANO,
+LATE   = {"window_start": 0.12 * NANO, "window": 0.90 * NANO, "dac_window": 0.95 * NANO,
           "latch": 0.28 * NANO}
-SHORT  = {"window_start": 0.10 * NANO, "window": 0.30 * NANO, "dac_window": 0.21 * NANO,
+HIGH   = {"window_start": 0.20 * NANO, "window": 0.70 * NANO, "dac_window": 0.84 * NANO,
           "latch": 0.20 * NANO}
-WIDE   = {"window_start": 0.12 * NANO, "window": 0.24 * NANO, "dac_window": 0.312 * NANO,
-          "latch": 0.22 * NANO}
-NARROW = {"window_start": 0.09 * NANO, "window": 0.30 * NANO, "dac_window": 0.27 * NANO,
-          "latch": 0.19 * NANO}
 
 
 @pytest.mark.parametrize("cycles", [[TIMING, LATE], [LATE, TIMING]],
@@ -267,60 +265,320 @@ def test_worst_clock_timing_takes_the_largest(cycles):
         assert worst[name] == pytest.approx(LATE[name], abs=PICO), name
 
 
-@pytest.mark.parametrize("cycles, ratio", [([TIMING, SHORT], 0.7), ([SHORT, TIMING], 0.7),
-                                           ([WIDE, NARROW], 1.3), ([NARROW, WIDE], 1.3)],
-                         ids=["low last", "low first", "high first", "high last"])
-def test_worst_clock_timing_takes_the_ratio_farthest_from_one(cycles, ratio):
-    # 1.2 against 0.7, and 1.3 against 0.9
+@pytest.mark.parametrize("cycles", [[TIMING, HIGH], [HIGH, TIMING]],
+                         ids=["farthest last", "farthest first"])
+def test_worst_clock_timing_takes_the_ratio_farthest_from_one(cycles):
+    # 1.2 against 1.035. ckg rises before ckp, so no ratio lies under 1.
     worst, _ = worst_clock_timing(*clock_waves(cycles), VDD)
-    assert worst["dac_window_ratio"] == pytest.approx(ratio, abs=0.01)
+    assert worst["dac_window_ratio"] == pytest.approx(1.2, abs=0.005)
 
 
 def test_clock_timing_refuses_a_missing_or_extra_edge():
-    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING, TIMING])
+    time, clk, ckg, ckp, cks, outp, outn = clock_waves([TIMING, TIMING])
     for broken in (np.zeros(time.size), np.full(time.size, VDD)):
         with pytest.raises(MeasureError):
-            clock_timing(time, ckg, broken, winb, cks, outp, outn, VDD)
+            clock_timing(time, clk, ckg, broken, cks, outp, outn, VDD)
         with pytest.raises(MeasureError):
-            clock_timing(time, ckg, win, winb, broken, outp, outn, VDD)
-    glitch = win.copy()
-    glitch[(time > FIRST + 0.5 * NANO) & (time < FIRST + 0.55 * NANO)] = VDD
+            clock_timing(time, clk, ckg, ckp, broken, outp, outn, VDD)
+        with pytest.raises(MeasureError):
+            clock_timing(time, broken, ckg, ckp, cks, outp, outn, VDD)
+    glitch = ckp.copy()
+    glitch[(time > BEGIN + PERIOD - 0.6 * NANO) & (time < BEGIN + PERIOD - 0.55 * NANO)] = 0
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, glitch, winb, cks, outp, outn, VDD)
+        clock_timing(time, clk, ckg, glitch, cks, outp, outn, VDD)
     with pytest.raises(MeasureError):
-        clock_timing(time, np.full(time.size, VDD), win, winb, cks, outp, outn, VDD)
+        clock_timing(time, clk, np.full(time.size, VDD), ckp, cks, outp, outn, VDD)
 
 
 def test_clock_timing_refuses_edges_out_of_order():
-    early = dict(TIMING, dac_fall=-0.08 * NANO, dac_window=-0.04 * NANO)
+    # ckg rising before clk falls, and ckp released before ckg rises
     with pytest.raises(MeasureError):
-        clock_timing(*clock_waves([early]), VDD)
-    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+        clock_timing(*clock_waves([dict(TIMING, dac_window=0.95 * NANO)]), VDD)
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, VDD - win, winb, cks, outp, outn, VDD)
+        clock_timing(*clock_waves([dict(TIMING, dac_window=0.80 * NANO)]), VDD)
     # cks after the outputs have parted
     with pytest.raises(MeasureError):
-        clock_timing(*clock_waves([dict(TIMING, cks=0.6 * NANO, latch=-0.2 * NANO)]), VDD)
+        clock_timing(*clock_waves([dict(TIMING, cks=0.3 * NANO, latch=-0.2 * NANO)]), VDD)
 
 
 def test_clock_timing_refuses_outputs_that_never_part():
-    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
+    time, clk, ckg, ckp, cks, outp, outn = clock_waves([TIMING])
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, win, winb, cks, outp, outp, VDD)
+        clock_timing(time, clk, ckg, ckp, cks, outp, outp, VDD)
 
 
 def test_clock_timing_refuses_damaged_input():
-    time, ckg, win, winb, cks, outp, outn = clock_waves([TIMING])
-    broken = win.copy()
+    time, clk, ckg, ckp, cks, outp, outn = clock_waves([TIMING])
+    broken = ckp.copy()
     broken[50] = np.nan
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, broken, winb, cks, outp, outn, VDD)
+        clock_timing(time, clk, ckg, broken, cks, outp, outn, VDD)
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, win, winb[:-1], cks, outp, outn, VDD)
+        clock_timing(time, clk, ckg, ckp[:-1], cks, outp, outn, VDD)
     with pytest.raises(MeasureError):
-        clock_timing(time, ckg, win, winb, cks, outp, outn, "1.8 V")
+        clock_timing(time, clk, ckg, ckp, cks, outp, outn, "1.8 V")
     with pytest.raises(MeasureError):
-        worst_clock_timing(time, ckg, win, winb, None, outp, outn, VDD)
+        worst_clock_timing(time, clk, ckg, ckp, None, outp, outn, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Integration nodes
+# ----------------------------------------------------------------------------
+
+CLOSES = [3 * NANO, 5 * NANO]
+
+
+def window_waves():
+    """ckg falling at CLOSES and rising 1 ns before each, intp falling from
+    vdd at 0.2 V/ns and intn at 0.3 V/ns over each window, both back at vdd
+    1 ns after it. At each falling ckg intp is 1.6 V and intn 1.5 V."""
+    time = np.arange(0, 6 * NANO + GRID / 2, GRID)
+    ckg, plus, minus = [(0, 0)], [(0, VDD)], [(0, VDD)]
+    for close in CLOSES:
+        ckg += edge(VDD, close - NANO) + edge(0, close)
+        plus += [(close - NANO, VDD), (close, VDD - 0.2), (close + 0.1 * NANO, VDD - 0.2),
+                 (close + 0.2 * NANO, VDD)]
+        minus += [(close - NANO, VDD), (close, VDD - 0.3), (close + 0.1 * NANO, VDD - 0.3),
+                  (close + 0.2 * NANO, VDD)]
+    for wave in (ckg, plus, minus):
+        wave.append((time[-1], wave[-1][1]))
+    return time, *[ramps(time, wave) for wave in (ckg, plus, minus)]
+
+
+def test_node_levels_known_answer():
+    time, ckg, intp, intn = window_waves()
+    difference, common = node_levels(time, ckg, intp, intn, VDD, CLOSES)
+    assert difference == pytest.approx([0.1, 0.1], abs=2e-3)
+    assert common == pytest.approx([1.55, 1.55], abs=2e-3)
+    difference, _ = node_levels(time, ckg, intn, intp, VDD, [CLOSES[1]])
+    assert difference == pytest.approx([-0.1], abs=2e-3)
+
+
+def test_node_levels_read_the_falling_ckg_only():
+    time, ckg, intp, intn = window_waves()
+    with pytest.raises(MeasureError):
+        node_levels(time, VDD - ckg, intp, intn, VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        node_levels(time, ckg, intp, intn, VDD, [CLOSES[0] + NANO])
+    with pytest.raises(MeasureError):
+        node_levels(time, np.zeros(time.size), intp, intn, VDD, CLOSES)
+
+
+def test_node_levels_refuse_damaged_input():
+    time, ckg, intp, intn = window_waves()
+    broken = intp.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        node_levels(time, ckg, broken, intn, VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        node_levels(time, ckg, intp, intn[:-1], VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        node_levels(time, ckg, intp, intn, VDD, [])
+
+
+def test_integration_gain_known_answer():
+    assert integration_gain((-5e-3, -0.04), (5e-3, 0.04)) == pytest.approx(8)
+    assert integration_gain((5e-3, 0.04), (-5e-3, -0.04)) == pytest.approx(8)
+    assert integration_gain((-4e-3, -0.01), (6e-3, 0.07)) == pytest.approx(8)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((-5e-3, 0.04), (5e-3, -0.04)),
+    ((5e-3, -0.04), (5e-3, 0.04)),
+    ((-5e-3, 0.01), (5e-3, 0.04)),
+    ((-5e-3, "x"), (5e-3, 0.04)),
+    ((-5e-3, np.nan), (5e-3, 0.04)),
+], ids=["sign swapped", "equal inputs", "same side", "garbled", "not finite"])
+def test_integration_gain_refuses(low, high):
+    with pytest.raises(MeasureError):
+        integration_gain(low, high)
+
+
+def test_referred_error_known_answer():
+    assert referred_error(0.012, 0.010, 8) == pytest.approx(0.25e-3)
+    assert referred_error(0.010, 0.012, 8) == pytest.approx(-0.25e-3)
+    for gain in (0, -8, np.nan):
+        with pytest.raises(MeasureError):
+            referred_error(0.012, 0.010, gain)
+    with pytest.raises(MeasureError):
+        referred_error(None, 0.010, 8)
+
+
+def margin_waves():
+    """At each falling ckg of window_waves the drain sits at 0.55 V over a
+    source at 0.05 V, with 0.20 V of saturation voltage. Between the edges
+    the drain sits 0.3 V higher and the saturation voltage 0.1 V lower."""
+    time, ckg, _, _ = window_waves()
+    drain = np.full(time.size, 0.85)
+    saturation = np.full(time.size, 0.10)
+    for close in CLOSES:
+        near = np.abs(time - close) < 0.1 * NANO
+        drain[near] = 0.55
+        saturation[near] = 0.20
+    return time, ckg, drain, np.full(time.size, 0.05), saturation
+
+
+def test_saturation_margin_known_answer():
+    time, ckg, drain, source, saturation = margin_waves()
+    margins = saturation_margin(time, ckg, drain, source, saturation, VDD, CLOSES)
+    assert margins == pytest.approx([0.30, 0.30], abs=1e-6)
+    ground = saturation_margin(time, ckg, drain, np.zeros(time.size), saturation, VDD, CLOSES)
+    assert ground == pytest.approx([0.35, 0.35], abs=1e-6)
+
+
+def test_saturation_margin_refuses():
+    time, ckg, drain, source, saturation = margin_waves()
+    with pytest.raises(MeasureError):
+        saturation_margin(time, VDD - ckg, drain, source, saturation, VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        saturation_margin(time, ckg, drain, source, np.zeros(time.size), VDD, CLOSES)
+    broken = saturation.copy()
+    broken[3] = np.inf
+    with pytest.raises(MeasureError):
+        saturation_margin(time, ckg, drain, source, broken, VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        saturation_margin(time, ckg, drain, source, saturation[1:], VDD, CLOSES)
+
+
+RISE = 3 * NANO
+
+
+def floor_waves(low_p, low_n):
+    """One cks pulse from RISE to RISE + 0.35 ns. Inside it intp dips to
+    low_p and intn to low_n at RISE + 0.1 ns, both dip to 0.9 V before it
+    and 0.8 V after it. The tail sits at 0.3 V at the dip, vth is 0.5 V on
+    xinp and 0.45 V on xinn."""
+    time = np.arange(0, 4 * NANO + GRID / 2, GRID)
+    cks = ramps(time, [(0, 0)] + edge(VDD, RISE) + edge(0, RISE + 0.35 * NANO) + [(4 * NANO, 0)])
+
+    def node(low):
+        return ramps(time, [(0, VDD), (RISE - 0.3 * NANO, 0.9), (RISE - 0.1 * NANO, VDD),
+                            (RISE + 0.1 * NANO, low), (RISE + 0.3 * NANO, VDD),
+                            (RISE + 0.5 * NANO, 0.8), (RISE + 0.7 * NANO, VDD), (4 * NANO, VDD)])
+
+    tail = ramps(time, [(0, 0), (RISE, 0.4), (RISE + 0.1 * NANO, 0.3), (RISE + 0.3 * NANO, 0.1),
+                        (4 * NANO, 0.1)])
+    return (time, cks, node(low_p), node(low_n), tail, np.full(time.size, 0.5),
+            np.full(time.size, 0.45))
+
+
+@pytest.mark.parametrize("low_p, low_n, level, margin", [
+    (1.10, 1.05, 1.05, 0.30), (1.05, 1.10, 1.05, 0.25)],
+    ids=["intn lower", "intp lower"])
+def test_latch_floor_takes_the_lower_node_inside_the_pulse(low_p, low_n, level, margin):
+    levels, margins = latch_floor(*floor_waves(low_p, low_n), VDD, [RISE])
+    assert levels == pytest.approx([level], abs=1e-6)
+    assert margins == pytest.approx([margin], abs=1e-6)
+
+
+def test_latch_floor_refuses():
+    time, cks, intp, intn, tail, vth_p, vth_n = floor_waves(1.1, 1.05)
+    with pytest.raises(MeasureError):
+        latch_floor(time, VDD - cks, intp, intn, tail, vth_p, vth_n, VDD, [RISE])
+    with pytest.raises(MeasureError):
+        latch_floor(time, cks, intp, intn, tail, vth_p, vth_n, VDD, [RISE + NANO])
+    endless = np.where(time > RISE, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        latch_floor(time, endless, intp, intn, tail, vth_p, vth_n, VDD, [RISE])
+    broken = vth_n.copy()
+    broken[0] = np.nan
+    with pytest.raises(MeasureError):
+        latch_floor(time, cks, intp, intn, tail, vth_p, broken, VDD, [RISE])
+
+
+def test_period_mean_removes_the_clock_ripple():
+    time = np.arange(0, 40 * NANO, 5 * PICO)
+    phase = 2 * np.pi * time / PERIOD
+    ripple = 0.6 + 0.01 * np.sin(phase) + 0.004 * np.sin(2 * phase)
+    times, means = period_mean(time, ripple, PERIOD)
+    assert times[0] == pytest.approx(PERIOD, abs=PICO)
+    assert means == pytest.approx(0.6, abs=1e-5)
+
+
+def test_period_mean_ramps_over_exactly_one_period():
+    # a 0.1 V step at 10 ns reads half of it half a period later
+    time = np.arange(0, 20 * NANO, 5 * PICO)
+    step = np.where(time >= 10 * NANO, 0.7, 0.6)
+    times, means = period_mean(time, step, PERIOD)
+    for at, level in ((10 * NANO, 0.6), (10 * NANO + PERIOD / 2, 0.65), (10 * NANO + PERIOD, 0.7)):
+        assert np.interp(at, times, means) == pytest.approx(level, abs=1e-3)
+
+
+def test_period_mean_refuses():
+    time = np.arange(0, 20 * NANO, 5 * PICO)
+    wave = np.full(time.size, 0.6)
+    with pytest.raises(MeasureError):
+        period_mean(time, wave, 30 * NANO)
+    with pytest.raises(MeasureError):
+        period_mean(time, wave, 0)
+    wave[7] = np.nan
+    with pytest.raises(MeasureError):
+        period_mean(time, wave, PERIOD)
+
+
+RELEASE = 10 * NANO
+TAU     = 20 * NANO
+
+
+def release_wave(size, level=0.6):
+    """level before RELEASE, then level + size exp(-(t - RELEASE) / TAU)."""
+    time = np.arange(0, 200 * NANO, 0.1 * NANO)
+    wave = level + size * np.exp(-np.clip(time - RELEASE, 0, None) / TAU)
+    wave[time < RELEASE] = level
+    return time, wave
+
+
+@pytest.mark.parametrize("size", [-0.08, 0.05], ids=["droop", "overshoot"])
+def test_excursion_known_answer(size):
+    time, wave = release_wave(size)
+    largest, back = excursion(time, wave, RELEASE, 0.6, 10e-3)
+    assert largest == pytest.approx(abs(size), rel=1e-3)
+    assert back == pytest.approx(TAU * np.log(abs(size) / 10e-3), rel=1e-2)
+
+
+@pytest.mark.parametrize("first, second", [(-0.08, 0.05), (0.05, -0.08)],
+                         ids=["larger first", "larger second"])
+def test_excursion_takes_the_larger_side(first, second):
+    time, wave = release_wave(first)
+    wave += second * np.exp(-((time - 100 * NANO) / (3 * NANO)) ** 2)
+    largest, back = excursion(time, wave, RELEASE, 0.6, 10e-3)
+    assert largest == pytest.approx(0.08, rel=0.02)
+    assert back > 100 * NANO - RELEASE
+
+
+def test_excursion_refuses():
+    time, wave = release_wave(-0.08)
+    with pytest.raises(MeasureError):
+        excursion(time, wave, RELEASE, 0.5, 10e-3)
+    with pytest.raises(MeasureError):
+        excursion(time, wave, 300 * NANO, 0.6, 10e-3)
+    with pytest.raises(MeasureError):
+        excursion(time, wave, RELEASE, 0.6, 0)
+    broken = wave.copy()
+    broken[-1] = np.nan
+    with pytest.raises(MeasureError):
+        excursion(time, broken, RELEASE, 0.6, 10e-3)
+
+
+@pytest.mark.parametrize("decisions, expected, index", [
+    ([1, 0, 1, 0], [1, 0, 1, 0], 0),
+    ([0, 0, 1, 0], [1, 0, 1, 0], 1),
+    ([0, 1, 0, 0], [1, 0, 1, 0], 3),
+    ([1, 1, 1, 0], [1, 0, 1, 0], 2),
+], ids=["all correct", "first wrong", "all but last wrong", "correct then wrong"])
+def test_first_correct_known_answer(decisions, expected, index):
+    assert first_correct(decisions, expected) == index
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([1, 0, 1, 1], [1, 0, 1, 0]),
+    ([1, 0, 1], [1, 0, 1, 0]),
+    ([1, 0, 2, 0], [1, 0, 1, 0]),
+    ([], []),
+], ids=["last wrong", "short", "not a bit", "empty"])
+def test_first_correct_refuses(decisions, expected):
+    with pytest.raises(MeasureError):
+        first_correct(decisions, expected)
 
 
 # ----------------------------------------------------------------------------
@@ -430,12 +688,12 @@ def test_slice_flattens_to_its_blocks():
 
 HIERARCHICAL = """\
 .subckt core ckg OUT vdd vss
-xwindow ckg WIN cks vdd vss window
-xlatch  cks WIN OUT vdd vss latch
+xwindow ckg CKP cks vdd vss window
+xlatch  cks CKP OUT vdd vss latch
 .ends core
-.subckt window ckg win cks vdd vss
+.subckt window ckg ckp cks vdd vss
 xd1 dly ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xw  win dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xw  ckp dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xc  cks dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends window
 """
@@ -443,18 +701,18 @@ xc  cks dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 FLAT = """\
 .subckt core ckg out vdd vss
 X0 xwindow_dly ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 win xwindow_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 ckp xwindow_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 C0 cks vss 1.2f
 .ends core
 """
 
 
 @pytest.mark.parametrize("text, net, name", [
-    (HIERARCHICAL, "win", "win"),
-    (HIERARCHICAL, "xwindow.win", "win"),
+    (HIERARCHICAL, "ckp", "ckp"),
+    (HIERARCHICAL, "xwindow.ckp", "ckp"),
     (HIERARCHICAL, "xwindow.dly", "xwindow.dly"),
     (HIERARCHICAL, "cks", "cks"),
-    (FLAT, "win", "win"),
+    (FLAT, "ckp", "ckp"),
     (FLAT, "xwindow.dly", "xwindow_dly"),
     (FLAT, "cks", "cks"),
 ], ids=["own net", "port followed", "inner net", "own net cks", "flat own net", "flat inner net",
@@ -464,11 +722,11 @@ def test_net_name_in_either_netlist(tmp_path, text, net, name):
 
 
 @pytest.mark.parametrize("text, net", [
-    (HIERARCHICAL, "wim"),
+    (HIERARCHICAL, "ckq"),
     (HIERARCHICAL, "xwindow.d9"),
     (HIERARCHICAL, "xlatch.dp"),
     (FLAT, "xwindow.d9"),
-    (FLAT, "xwindow.win"),
+    (FLAT, "xwindow.ckp"),
     (FLAT, "dly"),
 ], ids=["no such net", "no such inner net", "undefined instance cell", "flat no such net",
         "flat port of an instance", "flat inner net by its own name"])
@@ -479,15 +737,60 @@ def test_net_name_refuses_a_net_in_neither_form(tmp_path, text, net):
 
 def test_net_name_refuses_a_missing_cell(tmp_path):
     with pytest.raises(MeasureError):
-        net_name(write(tmp_path, FLAT), "slicer_core", "win")
+        net_name(write(tmp_path, FLAT), "slicer_core", "ckp")
     with pytest.raises(MeasureError):
-        net_name(tmp_path / "absent.spice", "core", "win")
+        net_name(tmp_path / "absent.spice", "core", "ckp")
 
 
 def test_net_name_finds_the_core_clocks(tmp_path):
     cells = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
     text = "\n".join((CIRCUIT / f"{cell}.sp").read_text() for cell in cells)
     path = write(tmp_path, text)
-    assert [net_name(path, "slicer_core", net) for net in ("win", "winb", "cks")] == \
-        ["win", "winb", "cks"]
-    assert net_name(path, "slicer_core", "xwindow.dly") == "xwindow.dly"
+    assert [net_name(path, "slicer_core", net) for net in ("ckp", "cks", "ckgb", "ends")] == \
+        ["ckp", "cks", "ckgb", "ends"]
+    assert net_name(path, "slicer_core", "xdac.sp") == "xdac.sp"
+    assert net_name(path, "slicer_core", "xdac.vcas") == "vcas"
+    with pytest.raises(MeasureError):
+        net_name(path, "slicer_core", "win")
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+SCHEMATIC = {cell: CIRCUIT / f"{cell}.sp" for cell in
+             ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]}
+
+FLAT_DEVICES = """\
+.subckt slicer_core ckg pd inp inn ntail ndac vcas trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
+X0 xdac_sp ndac vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=8
+X1 xdac_sn ndac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X2 vss ndac xdac_sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X3 xdac_sp ndac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X4 xdac_sp vcas xdac_dp vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X5 xlatch_dp intp xlatch_tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+C0 intp vss 7f
+.ends slicer_core
+"""
+
+
+def test_device_path_keeps_the_hierarchical_path(tmp_path):
+    path = write(tmp_path, "\n".join(file.read_text() for file in SCHEMATIC.values()))
+    assert device_path(path, "slicer_core", "xdac.xkp0", SCHEMATIC) == "xdac.xkp0"
+    assert device_path(path, "slicer_core", "xlatch.xinp", SCHEMATIC) == "xlatch.xinp"
+
+
+@pytest.mark.parametrize("device, name", [
+    ("xdac.xkp0", "x2"), ("xdac.xkn0", "x1"), ("xdac.xcnp", "x4"), ("xlatch.xinp", "x5")],
+    ids=["keeper, source first", "other side", "cascode, drain and source swapped",
+         "latch input"])
+def test_device_path_finds_a_flat_device_by_its_nets(tmp_path, device, name):
+    path = write(tmp_path, FLAT_DEVICES)
+    assert device_path(path, "slicer_core", device, SCHEMATIC) == name
+
+
+def test_device_path_refuses_a_device_in_neither_form(tmp_path):
+    path = write(tmp_path, FLAT_DEVICES)
+    for device in ("xdac.xcnn", "xlatch.xinn", "xdac.xnone", "xnone.xkp0"):
+        with pytest.raises(MeasureError):
+            device_path(path, "slicer_core", device, SCHEMATIC)

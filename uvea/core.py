@@ -76,64 +76,227 @@ def _once(times, start, end, what):
     return float(inside[0])
 
 
-def clock_timing(t, ckg, win, winb, cks, outp, outn, vdd):
-    """Window and latch timing of each evaluation, from a falling ckg edge to
-    the next, as a dict of times (window_start, window, dac_window, latch)
-    and dac_window_ratio, every crossing taken at vdd/2.
+def clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
+    """Window and latch timing of each evaluation, one a falling ckg edge, as
+    a dict of times (window_start, window, dac_window, latch) and
+    dac_window_ratio, every crossing taken at vdd/2.
 
-    The window runs from the rising to the falling edge of win, and the DAC's
-    from the rising edge of win to the rising edge of winb. The latch time
-    runs from the rising edge of cks until |outp - outn| reaches vdd/2.
+    The window runs from the precharge release (ckp rising) to the falling
+    ckg, and starts that long after the falling clk. The DAC's window is the
+    high phase of ckg. The latch time runs from the rising cks after the
+    falling ckg until |outp - outn| reaches vdd/2. Every edge is looked for
+    between the previous falling ckg and this one, so the record must hold
+    the falling clk ahead of its first evaluation.
     """
-    time, clock, tail, dac, latch, plus, minus = measure._waveform(t, ckg, win, winb, cks,
-                                                                   outp, outn)
+    time, clock, gate, release, latch, plus, minus = measure._waveform(t, clk, ckg, ckp, cks,
+                                                                       outp, outn)
     vdd = measure._scalar("vdd", vdd, positive=True)
     half = vdd / 2
 
-    starts = measure.crossings(time, clock, half, "fall")
+    starts = measure.crossings(time, gate, half, "fall")
     if starts.size == 0:
         raise MeasureError("ckg has no falling edge")
-    opens = measure.crossings(time, tail, half, "rise")
-    closes = measure.crossings(time, tail, half, "fall")
-    dac_closes = measure.crossings(time, dac, half, "rise")
+    clock_falls = measure.crossings(time, clock, half, "fall")
+    gate_rises = measure.crossings(time, gate, half, "rise")
+    releases = measure.crossings(time, release, half, "rise")
     fires = measure.crossings(time, latch, half, "rise")
     apart = np.abs(plus - minus)
     parted = measure.crossings(time, apart, half, "rise")
 
+    previous = np.insert(starts[:-1], 0, -np.inf)
     ends = np.append(starts[1:], np.inf)
     found = []
-    for start, end in zip(starts, ends):
-        opened = _once(opens, start, end, "win rises")
-        closed = _once(closes, start, end, "win falls")
-        dac_closed = _once(dac_closes, start, end, "winb rises")
+    for before, start, end in zip(previous, starts, ends):
+        fell = _once(clock_falls, before, start, "clk falls")
+        rose = _once(gate_rises, before, start, "ckg rises")
+        released = _once(releases, before, start, "ckp rises")
         fired = _once(fires, start, end, "cks rises")
-        if closed <= opened:
-            raise MeasureError(f"evaluation at {start:g} s: win falls before it rises")
-        if dac_closed <= opened:
-            raise MeasureError(f"evaluation at {start:g} s: winb rises before win")
+        if not fell < rose < released:
+            raise MeasureError(f"evaluation at {start:g} s: clk, ckg and ckp out of order")
         if np.interp(fired, time, apart) >= half:
             raise MeasureError(f"evaluation at {start:g} s: outputs apart before cks rises")
         resolved = parted[(parted > fired) & (parted < end)]
         if resolved.size == 0:
             raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
+        window = float(start) - released
         found.append({
-            "window_start":     opened - float(start),
-            "window":           closed - opened,
-            "dac_window":       dac_closed - opened,
-            "dac_window_ratio": (dac_closed - opened) / (closed - opened),
+            "window_start":     released - fell,
+            "window":           window,
+            "dac_window":       float(start) - rose,
+            "dac_window_ratio": (float(start) - rose) / window,
             "latch":            float(resolved[0]) - fired,
         })
     return found
 
 
-def worst_clock_timing(t, ckg, win, winb, cks, outp, outn, vdd):
+def worst_clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
     """Largest of each time over the evaluations in the record, the ratio
     farthest from 1, and the number of evaluations."""
-    found = clock_timing(t, ckg, win, winb, cks, outp, outn, vdd)
+    found = clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd)
     worst = {name: max(cycle[name] for cycle in found) for name in TIMES}
     worst["dac_window_ratio"] = max((cycle["dac_window_ratio"] for cycle in found),
                                     key=lambda ratio: abs(ratio - 1))
     return worst, len(found)
+
+
+# ----------------------------------------------------------------------------
+# Integration nodes
+# ----------------------------------------------------------------------------
+
+NEAR = 0.5e-9
+
+
+def _edges_near(time, signal, level, edge, expected, tolerance, name):
+    """The one edge of signal within tolerance of each expected time."""
+    expected = measure._vector("expected times", expected)
+    tolerance = measure._scalar("tolerance", tolerance, positive=True)
+    edges = measure.crossings(time, signal, level, edge)
+    found = []
+    for at in expected:
+        near = edges[np.abs(edges - at) <= tolerance]
+        if near.size != 1:
+            raise MeasureError(f"{name} has {near.size} {edge} edges within "
+                               f"{tolerance:g} s of {at:g} s")
+        found.append(float(near[0]))
+    return np.array(found)
+
+
+def _at(time, signal, times):
+    if np.any(times < time[0]) or np.any(times > time[-1]):
+        raise MeasureError("a read time lies outside the record")
+    return measure._interpolate(time, signal, np.asarray(times, dtype=float))
+
+
+def node_levels(t, ckg, intp, intn, vdd, expected, tolerance=NEAR):
+    """Difference (intp - intn) and common mode of the integration nodes at
+    the falling ckg nearest each expected time, as two arrays."""
+    time, gate, plus, minus = measure._waveform(t, ckg, intp, intn)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    closes = _edges_near(time, gate, vdd / 2, "fall", expected, tolerance, "ckg")
+    high, low = _at(time, plus, closes), _at(time, minus, closes)
+    return high - low, (high + low) / 2
+
+
+def integration_gain(low, high):
+    """Node difference per input volt from two (input, difference) pairs,
+    which must lie either side of the threshold and give a positive gain."""
+    low_input, low_difference = (measure._scalar("input", value) for value in low)
+    high_input, high_difference = (measure._scalar("difference", value) for value in high)
+    if high_input == low_input:
+        raise MeasureError("the two inputs are equal")
+    if low_difference * high_difference >= 0:
+        raise MeasureError("the two node differences do not lie either side of the threshold")
+    gain = (high_difference - low_difference) / (high_input - low_input)
+    if gain <= 0:
+        raise MeasureError(f"integration gain {gain:g} is not positive")
+    return gain
+
+
+def referred_error(difference, settled, gain):
+    """Node difference against its settled value, referred to the input."""
+    difference = measure._scalar("difference", difference)
+    settled = measure._scalar("settled", settled)
+    gain = measure._scalar("gain", gain, positive=True)
+    return (difference - settled) / gain
+
+
+def saturation_margin(t, ckg, drain, source, vdsat, vdd, expected, tolerance=NEAR):
+    """Drain-source voltage less the saturation voltage of one device at the
+    falling ckg nearest each expected time."""
+    time, gate, high, low, saturation = measure._waveform(t, ckg, drain, source, vdsat)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    closes = _edges_near(time, gate, vdd / 2, "fall", expected, tolerance, "ckg")
+    values = _at(time, saturation, closes)
+    if np.any(values <= 0):
+        raise MeasureError(f"saturation voltage {values.min():g} V is not positive")
+    return _at(time, high, closes) - _at(time, low, closes) - values
+
+
+def latch_floor(t, cks, intp, intn, tail, vth_p, vth_n, vdd, expected, tolerance=NEAR):
+    """Lower level of the integration nodes during the cks pulse that rises
+    nearest each expected time, and its margin above the threshold of the
+    StrongArm input device on that node, vth above the device's source
+    (tail) at the same time. Two arrays, levels and margins."""
+    time, latch, plus, minus, source, threshold_p, threshold_n = measure._waveform(
+        t, cks, intp, intn, tail, vth_p, vth_n)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    rises = _edges_near(time, latch, vdd / 2, "rise", expected, tolerance, "cks")
+    falls = measure.crossings(time, latch, vdd / 2, "fall")
+
+    levels, margins = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise MeasureError(f"cks pulse at {rise:g} s does not end in the record")
+        span = (time >= rise) & (time <= later[0])
+        if np.count_nonzero(span) < 2:
+            raise MeasureError(f"cks pulse at {rise:g} s holds too few points")
+        candidates = []
+        for node, threshold in ((plus, threshold_p), (minus, threshold_n)):
+            index = np.flatnonzero(span)[np.argmin(node[span])]
+            candidates.append((node[index], node[index] - source[index] - threshold[index]))
+        level, margin = min(candidates)
+        levels.append(float(level))
+        margins.append(float(margin))
+    return np.array(levels), np.array(margins)
+
+
+def period_mean(t, v, period, step=1e-12):
+    """Running mean of v over one period, on a uniform grid of step, as
+    (times, means), each mean over the period that ends at its time."""
+    time, signal = measure._waveform(t, v)
+    period = measure._scalar("period", period, positive=True)
+    step = measure._scalar("step", step, positive=True)
+    count = int(round(period / step))
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    if count < 2 or grid.size <= count:
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is not longer than a period")
+    values = measure._interpolate(time, signal, grid)
+
+    # trapezoid sums over each window of count steps
+    areas = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * step)))
+    return grid[count:], (areas[count:] - areas[:-count]) / (count * step)
+
+
+def excursion(t, v, release, running, band):
+    """Largest |v - running| from release on, and the time after release when
+    v comes back within band of running for the rest of the record."""
+    time, signal = measure._waveform(t, v)
+    release = measure._scalar("release", release)
+    running = measure._scalar("running", running)
+    band = measure._scalar("band", band, positive=True)
+    if not time[0] <= release < time[-1]:
+        raise MeasureError(f"release at {release:g} s lies outside the record")
+
+    after = time > release
+    points = np.concatenate(([release], time[after]))
+    values = np.concatenate((_at(time, signal, np.array([release])), signal[after]))
+    away = np.abs(values - running)
+    if away[-1] > band:
+        raise MeasureError(f"not back within {band:g} V of {running:g} V by the record's end")
+    outside = np.flatnonzero(away > band)
+    if outside.size == 0:
+        return float(away.max()), 0.0
+
+    # back inside on the band crossing after the last point outside it
+    last = outside[-1]
+    t0, t1, a0, a1 = points[last], points[last + 1], away[last], away[last + 1]
+    back = t0 + (a0 - band) / (a0 - a1) * (t1 - t0)
+    return float(away.max()), float(back - release)
+
+
+def first_correct(decisions, expected):
+    """Index of the first decision from which every decision matches."""
+    decisions = measure._bits("decisions", decisions)
+    expected = measure._bits("expected", expected)
+    if len(decisions) != len(expected):
+        raise MeasureError(f"{len(decisions)} decisions against {len(expected)} expected")
+    wrong = [index for index, (got, want) in enumerate(zip(decisions, expected)) if got != want]
+    if not wrong:
+        return 0
+    if wrong[-1] == len(decisions) - 1:
+        raise MeasureError("the last decision is still wrong")
+    return wrong[-1] + 1
 
 
 # ----------------------------------------------------------------------------
@@ -240,7 +403,7 @@ def flatten(path, cell, nodes, expand, prefix=""):
 
 def net_name(path, cell, net):
     """Name below an instance of cell of a net that cell's schematic calls
-    net, its own (win) or one inside an instance (xwindow.dly), as the netlist
+    net, its own (ckp) or one inside an instance (xwindow.dly), as the netlist
     at path holds it. A hierarchical netlist follows the instance's ports and
     keeps the dot, a flat extraction joins the names with an underscore."""
     ports, instances, devices = subcircuit(path, cell)
@@ -269,3 +432,77 @@ def net_name(path, cell, net):
     if flat in nodes:
         return flat
     raise MeasureError(f"{cell} in {path} holds net {net} neither as {wanted} nor as {flat}")
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+def _schematic_device(schematic, cell, device):
+    """(hierarchical nets, model) of a transistor that cell's schematic calls
+    device (xdac.xkp0), each net named at the level of cell (xdac.sp, ndac).
+    schematic gives the file of every cell on the way down."""
+    names = device.lower().split(".")
+    owners, current = [], cell
+    for name in names[:-1]:
+        if current not in schematic:
+            raise MeasureError(f"no schematic file for {current}")
+        found = [entry for entry in subcircuit(schematic[current], current)[1]
+                 if entry[0].lower() == name]
+        if len(found) != 1:
+            raise MeasureError(f"{current} holds instance {name} {len(found)} times")
+        owners.append((current, name, found[0][1]))
+        current = found[0][2]
+    if current not in schematic:
+        raise MeasureError(f"no schematic file for {current}")
+    ports, instances, _ = subcircuit(schematic[current], current)
+    found = [entry for entry in instances if entry[0].lower() == names[-1]]
+    if len(found) != 1:
+        raise MeasureError(f"{current} holds device {names[-1]} {len(found)} times")
+    _, nets, model = found[0]
+
+    def lifted(net, depth, ports):
+        # a port of the block is the net that the level above connects to it
+        net = net.lower()
+        while depth > 0:
+            _, _, connected = owners[depth - 1]
+            lowered = [port.lower() for port in ports]
+            if net not in lowered:
+                return ".".join([entry[1] for entry in owners[:depth]] + [net])
+            net = connected[lowered.index(net)].lower()
+            depth -= 1
+            ports = subcircuit(schematic[owners[depth][0]], owners[depth][0])[0] if depth else []
+        return net
+
+    return [lifted(net, len(owners), ports) for net in nets], model.lower()
+
+
+def device_path(path, cell, device, schematic):
+    """Name below an instance of cell, as the netlist at path holds it, of a
+    transistor that cell's schematic calls device (xdac.xkp0). A hierarchical
+    netlist keeps the schematic's path. In a flat extraction the device is
+    found by its model and its drain, gate and source nets (either way round),
+    and the first of several parallel ones is taken."""
+    names = device.lower().split(".")
+    current = cell
+    for depth, name in enumerate(names):
+        found = [entry for entry in subcircuit(path, current)[1] if entry[0].lower() == name]
+        if len(found) != 1:
+            break
+        if depth == len(names) - 1:
+            return ".".join(names)
+        child = found[0][2]
+        if child.lower() not in defined(path):
+            break
+        current = child
+
+    nets, model = _schematic_device(schematic, cell, device)
+    drain, gate, source = (net.replace(".", "_") for net in nets[:3])
+    for name, connected, child in subcircuit(path, cell)[1]:
+        lowered = [net.lower() for net in connected]
+        if child.lower() != model or len(lowered) < 3:
+            continue
+        if lowered[1] == gate and {lowered[0], lowered[2]} == {drain, source}:
+            return name.lower()
+    raise MeasureError(f"{cell} in {path} holds no {model} like {device} "
+                       f"(d {drain}, g {gate}, s {source})")

@@ -722,6 +722,7 @@ class Plan:
             xs = [x for _, found in points[net] for x in found]
             return max(xs) - min(xs), net
         order += sorted((net for net in wanted if net not in order), key=width)
+        taken_kinds = [(x, low, high, False) for x, low, high in taken]
         for net in order:
             ys = [y for y, _ in points[net]]
             low, high = min(ys), max(ys)
@@ -729,8 +730,11 @@ class Plan:
             if net in fixed:
                 x = fixed[net]
             else:
-                x = free_x(sum(xs) / len(xs), low, high, taken)
+                # switching lanes keep a free pitch between them
+                apart = [(other, a, b) for other, a, b, kind in taken_kinds if kind] if net in first else []
+                x = free_x(sum(xs) / len(xs), low, high, taken, apart)
             taken.append((x, low, high))
+            taken_kinds.append((x, low, high, net in first))
             self.lanes[net] = (x, low, high)
         return points
 
@@ -867,11 +871,12 @@ class Plan:
         return index
 
 
-def free_x(pref, low, high, taken):
+def free_x(pref, low, high, taken, apart=()):
     def clear(x):
         return all(abs(x - other) >= LANE or high + 3000 < other_low or other_high + 3000 < low
-                   for other, other_low, other_high in taken)
-    candidates = [snap(pref, 10)] + [other + side * LANE for other, _, _ in taken for side in (-1, 1)]
+                   for other, other_low, other_high in taken) and \
+            all(abs(x - other) >= 2 * LANE or high < other_low or other_high < low for other, other_low, other_high in apart)
+    candidates = [snap(pref, 10)] + [other + side * step for other, _, _ in taken for side in (-1, 1) for step in (LANE, 2 * LANE)]
     return min((x for x in candidates if clear(x)), key=lambda x: abs(x - pref))
 
 
@@ -893,8 +898,10 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("1", "4", "4", "0"), ("h", "4", "4", "1"), ("kp", "2", "2", "kn"), ("3", "4", "4", "3"),
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
-LANES       = {"intp": -INT_X, "intn": INT_X, "xdac.dp": -640, "xdac.dn": 640, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2560, "outp": -2240, "outn": 2240}
+LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
+               "xsampler.cd": 2560, "outp": -2240, "outn": 2240,
+               "vcas": 0, "xdac.sp": -3840, "xdac.sn": 3840}
+DN_REACH    = 1000   # dn runs back over intn as dp runs over intp, for equal coupling
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -961,9 +968,8 @@ def dac_rows(plan):
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
 
-    follower = plan.layout.devices["xdac.xfp"]
-    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0", "cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"),
-                               (d("cnn", "cwn0", "cwn1", "cwn2", "cwn3"), "xdac.dn")], {"vcas": 0, follower.nets[1]: 1})
+    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0"), "xdac.sp"),
+                               (d("cwn0", "cwn1", "cwn2", "cwn3"), "xdac.sn")], {"vcas": 0})
 
 
 def sampler_rows(plan):
@@ -984,7 +990,9 @@ def sampler_rows(plan):
     clock = switch.nets[1]
     plan.band([
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
-                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric),
+                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric | {"xdac.dn": [DN_REACH]}),
+        ("<dac_left", "n", [(d("cnp"), "xdac.sp"), (d("fp"), "xdac.dp")], {"vcas": 0, clock: 1}, None),
+        ("dac_right", "n", [(d("eqd", "fn"), "xdac.dp"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
         ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
     ], order=["xdac.dp", "intp", "vdd", "intn", "xdac.dn"])

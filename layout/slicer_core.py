@@ -899,9 +899,8 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2560, "outp": -2240, "outn": 2240,
-               "vcas": 0, "xdac.sp": -3840, "xdac.sn": 3840}
-DN_REACH    = 1000   # dn runs back over intn as dp runs over intp, for equal coupling
+               "xsampler.cd": 2560, "outp": -2240, "outn": 2240}
+DN_REACH    = 800   # dn runs back over intn as dp runs over intp, for equal coupling
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -991,11 +990,10 @@ def sampler_rows(plan):
     plan.band([
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
                             (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric | {"xdac.dn": [DN_REACH]}),
-        ("<dac_left", "n", [(d("cnp"), "xdac.sp"), (d("fp"), "xdac.dp")], {"vcas": 0, clock: 1}, None),
-        ("dac_right", "n", [(d("eqd", "fn"), "xdac.dp"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
+        ("dac", "n", [(d("cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
         ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
-    ], order=["xdac.dp", "intp", "vdd", "intn", "xdac.dn"])
+    ], order=["xdac.dp", "intp", "intn", "xdac.dn", "vdd"])
 
 
 def latch_rows(plan):

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * ckg itself is the window. cks rises one stage after ckg falls and falls
-* when ends, ckgb delayed by two stages whose L=0.3 devices slow only its
+* when ends, ckgb delayed by two stages whose L=0.45 devices slow only its
 * rising edge, comes up. ckp, the precharge, starts on that edge and ends
 * two stages after ckg rises, before the tail reaches the integration nodes.
 * pd forces ends high, so the latch rests in reset with the precharge on.
@@ -18,12 +18,14 @@ xpip   pdb   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 xgbn   ckgb  ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgbp   ckgb  ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* evaluation delay, slow on the edge that ends cks only
-xe1n   e1    ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* evaluation delay, slow on the edge that ends cks only. At L=0.3 a 1 mV
+* input at ff_hot did not resolve within the cks pulse, and the SR latch kept
+* the previous decision over a band of about 1.8 mV.
+xe1n   e1    ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe1p   e1    ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe2na  ends  e1    em   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe2nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe2pa  ends  e1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2pa  ends  e1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe2pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch clock, NOR of ckg and ends, series pull-ups wide for the rising edge

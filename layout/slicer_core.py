@@ -268,18 +268,36 @@ def strip_width(fingers, l):
     return 2 * END + fingers * l + (fingers - 1) * GAP
 
 
-def fingers(layout, names, kind):
+def finger_width(layout, name, count):
+    """Width of one of a device's count fingers in one strip, for a device drawn in split strips."""
+    return snap(layout.devices[name].w / count / layout.split.get(name, 1))
+
+
+def fingers(layout, names, kind, counts=None):
     """The devices of a strip, one entry a finger, with their common finger
-    width and length."""
+    width and length. counts gives each device's fingers where the strip is
+    one piece of a longer one."""
     devices = [layout.take(name, kind) for name in names]
-    counts = defaultdict(int)
-    for device in devices:
-        counts[device.name] += 1
-    widths = {snap(device.w / counts[device.name] / layout.split.get(device.name, 1)) for device in devices}
+    counts = counts or {name: names.count(name) for name in names}
+    widths = {finger_width(layout, device.name, counts[device.name]) for device in devices}
     lengths = {device.l for device in devices}
     if len(widths) != 1 or len(lengths) != 1:
         raise ValueError(f"strip of {names} mixes finger widths {widths} or lengths {lengths}")
     return devices, widths.pop(), lengths.pop()
+
+
+def pieces(layout, names, start):
+    """A run of fingers cut where the finger width or length changes, each piece on a
+    diffusion of its own: [(names, start)]."""
+    counts = {name: names.count(name) for name in names}
+    found, columns = [], chain(layout.devices, names, start)
+    for index, name in enumerate(names):
+        size = (finger_width(layout, name, counts[name]), layout.devices[name].l)
+        if found and found[-1][2] == size:
+            found[-1][0].append(name)
+        else:
+            found.append(([name], columns[index], size))
+    return [(piece, first) for piece, first, _ in found], counts
 
 
 class Row:
@@ -304,14 +322,14 @@ class Row:
     def level_y(self, level):
         return self.frame.y(-level * TRACK)
 
-    def strip(self, x, names, start, levels=None, dummy=None):
+    def strip(self, x, names, start, levels=None, dummy=None, counts=None):
         """Fingers of the named devices from left to right, the first column on net start.
         A dummy strip is dummy = (fingers, w, l) on the row's rail."""
         if dummy:
             count, w, l = dummy
             strip = Strip(self.kind, w, l, [self.rail] * (count + 1), [self.rail] * count, x)
         else:
-            devices, width, length = fingers(self.layout, names, self.kind)
+            devices, width, length = fingers(self.layout, names, self.kind, counts)
             columns, gates = [start], []
             for device in devices:
                 drain, gate, source = device.nets[:3]
@@ -553,8 +571,8 @@ def item_width(layout, item):
         return strip_width(item[1], item[3])
     if item[0] == "space":
         return item[1]
-    names, _ = item
-    return strip_width(len(names), layout.devices[names[0]].l)
+    found, _ = pieces(layout, *item)
+    return sum(strip_width(len(names), layout.devices[names[0]].l) for names, _ in found) + DIFF_SP * (len(found) - 1)
 
 
 def chain(devices, names, start):
@@ -656,8 +674,7 @@ class Plan:
                 heights.append(item[2])
                 continue
             names = item[0]
-            device = self.layout.devices[names[0]]
-            heights.append(snap(device.w / names.count(names[0]) / self.layout.split.get(names[0], 1)))
+            heights += [finger_width(self.layout, name, names.count(name)) for name in names]
         return max(heights)
 
     def width(self, items):
@@ -678,7 +695,11 @@ class Plan:
             elif item[0] == "dummy":
                 row.gate_tie(row.strip(x, [], row.rail, dummy=item[1:]))
             elif item[0] != "space":
-                row.strip(x, item[0], item[1], levels=levels)
+                found, counts = pieces(layout, *item)
+                at = x
+                for names, start in found:
+                    strip = row.strip(at, names, start, levels=levels, counts=counts)
+                    at = strip.right + DIFF_SP
             x += width + DIFF_SP
         taps.append(x)
         for tap_x in taps:

@@ -753,7 +753,8 @@ class Plan:
             else:
                 # switching lanes keep a free pitch between them
                 apart = [(other, a, b) for other, a, b, kind in taken_kinds if kind] if net in first else []
-                x = free_x(sum(xs) / len(xs), low, high, taken, apart)
+                spans = [(min(found), max(found)) for _, found in points[net] if found]
+                x = free_x(spans, low, high, taken, apart)
             taken.append((x, low, high))
             taken_kinds.append((x, low, high, net in first))
             self.lanes[net] = (x, low, high)
@@ -892,13 +893,19 @@ class Plan:
         return index
 
 
-def free_x(pref, low, high, taken, apart=()):
+def free_x(spans, low, high, taken, apart=()):
+    """The free x that adds the least track length to the spans (low, high) of a net's points."""
+    def cost(x):
+        return sum(max(0, first - x, x - last) for first, last in spans)
+
     def clear(x):
         return all(abs(x - other) >= LANE or high + 3000 < other_low or other_high + 3000 < low
                    for other, other_low, other_high in taken) and \
             all(abs(x - other) >= 2 * LANE or high < other_low or other_high < low for other, other_low, other_high in apart)
-    candidates = [snap(pref, 10)] + [other + side * step for other, _, _ in taken for side in (-1, 1) for step in (LANE, 2 * LANE)]
-    return min((x for x in candidates if clear(x)), key=lambda x: abs(x - pref))
+    ends = sorted(snap(x, 10) for span in spans for x in span)
+    best = min(ends, key=cost)
+    candidates = ends + [other + side * step for other, _, _ in taken for side in (-1, 1) for step in (LANE, 2 * LANE)]
+    return min((x for x in candidates if clear(x)), key=lambda x: (cost(x), abs(x - best)))
 
 
 # ----------------------------------------------------------------------------
@@ -920,8 +927,7 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2560, "outp": -2240, "outn": 2240}
-DN_REACH    = 800   # dn runs back over intn as dp runs over intp, for equal coupling
+               "xsampler.cd": 2880, "outp": -2240, "outn": 2240}
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -1010,7 +1016,7 @@ def sampler_rows(plan):
     clock = switch.nets[1]
     plan.band([
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
-                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric | {"xdac.dn": [DN_REACH]}),
+                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric),
         ("dac", "n", [(d("cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
         ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),

@@ -29,6 +29,10 @@ VECTORS     = ["v(ckg)", "v(outp)", "v(outn)"]
 CLOCK_NETS  = ["ckp", "cks"]
 NODE_NETS   = ["intp", "intn", "cks", "xdac.sp", "xdac.sn", "xdac.dp", "xdac.dn", "xlatch.tail"]
 MODEL       = "msky130_fd_pr__nfet_01v8"
+
+# The keepers are DAC units whose drains sit on the summing nodes, so their
+# saturation voltage is the units' own at V(sp) and V(sn). ngspice saves
+# vdsat and vth in the transient, so no operating point is needed.
 SATURATED   = {"unit_p": "xdac.xkp0", "unit_n": "xdac.xkn0",
                "cascode_p": "xdac.xcnp", "cascode_n": "xdac.xcnn"}
 THRESHOLDS  = {"latch_p": "xlatch.xinp", "latch_n": "xlatch.xinn"}
@@ -345,6 +349,10 @@ def duty_threshold(corner, code, threshold, duty):
 
 
 def startup_figure(corner, code, threshold):
+    """Cycle of the first correct decision with both integration nodes at
+    vss when the run starts. Cycle 1 holds the first window. The precharge
+    is on while the clock gate rests in reset, so the preroll restores the
+    nodes before that window."""
     plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
             for bit in START]
     initial = {f"xcore.{core.net_name(corner.netlist, 'slicer_core', net)}": 0.0

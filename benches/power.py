@@ -104,6 +104,9 @@ def block_deck(corner, cycles, title):
         wired = [source if node == supply else node for node in connected]
         lines.append(" ".join([name] + wired + [cell]))
 
+    # the clock gate's enable nodeset follows the clock gate out of the slice
+    text = _replace(text, r"v\(xdut\.xclock\.", "v(xclock.", 2)
+
     includes = "\n".join(f".include {os.path.join(root, cell)}.sp" for cell in blocks)
     text = _replace(text, rf"^\.include \S*/circuit/{TOP}\.sp$", includes, 1)
     text = _replace(text, rf"^{supply}\s+{supply}\s+0\s+\S+$\n", "", 1)

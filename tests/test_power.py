@@ -67,6 +67,16 @@ def test_schematic_core_in_the_netlist_is_kept_whole(tmp_path):
     assert "vdd_core" in sources and "vdd_window" not in sources
 
 
+@pytest.mark.parametrize("cells, extra", [(OTHERS, ""), (OTHERS, FLAT_CORE)],
+                         ids=["opened core", "whole core"])
+def test_enable_nodeset_follows_the_clock_gate(tmp_path, cells, extra):
+    text, _ = power.block_deck(corner_with(tmp_path, cells, extra), CYCLES, "power")
+    assert re.search(r"^xclock clk pd ckg vdd_clock 0 slicer_clock$", text, re.MULTILINE)
+    assert re.search(r"^\.nodeset v\(xclock\.en\)=0 v\(xclock\.enb\)=1\.800$", text,
+                     re.MULTILINE)
+    assert "xdut." not in text
+
+
 def test_netlist_with_loose_blocks_is_refused(tmp_path):
     # a block of the core defined twice would run on the netlist's copy
     corner = corner_with(tmp_path, OTHERS + ["slicer_window"])

@@ -58,12 +58,13 @@ def block_deck(corner, cycles, title):
 
 class Readings:
     """One block run, a state (code, input) a cycle after warm-up cycles at
-    the first state, with the differential voltage of the integration nodes
-    read in every cycle at the StrongArm's own sampling moment.
+    the first state, each new code held one window before it is read, with
+    the differential voltage of the integration nodes read in every read
+    cycle at the StrongArm's own sampling moment.
 
-    The DAC keeps steering current into the integration nodes for about
-    165 ps after the input pair's window has closed, and the StrongArm still
-    integrates that charge until its cross-coupled pair takes over. The
+    The DAC's window switches open and close one inverter after the tail's
+    switch, and the StrongArm still integrates the nodes' charge until its
+    cross-coupled pair takes over. The
     moment is therefore taken when the mean of the inner nodes has fallen
     LATCH_DROP below the supply, which is the gate-source voltage of the
     cross-coupled NMOS while the outputs are still high. At that moment, 30
@@ -79,11 +80,11 @@ class Readings:
         self.read = len(self.states) - len(tail)
         if self.read == 0:
             raise measure.MeasureError(f"{name} has no state to read")
-        plan = [self.states[0]] * bench.WARMUP + self.states
-        cycles = [bench.Cycle(vd=value, code=code) for code, value in plan]
-        waves = bench.run_deck(corner, name, block_deck(corner, cycles + [cycles[-1]], name))
+        cycles = [bench.Cycle(vd=value, code=code) for code, value in self.states]
+        plan, self.positions = sweeps.held(cycles, bench.WARMUP)
+        waves = bench.run_deck(corner, name, block_deck(corner, plan + [plan[-1]], name))
         self.waves = waves
-        self.cycles = len(cycles)
+        self.cycles = len(plan)
 
         time, half = waves["time"], corner.vdd / 2
         inner = latch_nodes(corner)
@@ -92,7 +93,7 @@ class Readings:
         falls = measure.crossings(time, mean, corner.vdd - LATCH_DROP, "fall")
         difference = waves[f"v({CORE}.intp)"] - waves[f"v({CORE}.intn)"]
         self.delays, self.voltages = [], []
-        for index in range(bench.WARMUP, len(plan)):
+        for index in self.positions:
             start = bench.edge_time(index)
             clock = rises[(rises > start) & (rises < start + bench.PERIOD / 2)]
             if clock.size != 1:
@@ -116,7 +117,7 @@ class Readings:
     def decision_time(self, position):
         """Delay from the clock pin to the later of q and qb in the state at
         position, which must change the decision."""
-        start = bench.edge_time(bench.WARMUP + position) - bench.PERIOD / 4
+        start = bench.edge_time(self.positions[position]) - bench.PERIOD / 4
         span = (self.waves["time"] >= start) & (self.waves["time"] < start + bench.PERIOD)
         delay, _ = measure.decision_time(self.waves["time"][span], self.waves["v(clk)"][span],
                                          self.waves["v(q)"][span], self.waves["v(qb)"][span],

@@ -479,20 +479,6 @@ class Row:
             frame.rect("nwell", left, DIFF_Y - WELL, right, max(high - IMPLANT + WELL, DIFF_Y - WELL + 840))
 
 
-def assign_tracks(spans, space=140):
-    """Left-edge packing of {net: (low, high)} into tracks: {net: track index}."""
-    ends, found = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
-            if end + space <= low:
-                ends[index], found[net] = high, index
-                break
-        else:
-            found[net] = len(ends)
-            ends.append(high)
-    return found
-
-
 # ----------------------------------------------------------------------------
 # Layout with its devices
 # ----------------------------------------------------------------------------
@@ -519,7 +505,7 @@ class Layout:
         """A met3 line at x joining via2s on the met2 tracks at ys, long enough to pass reach too."""
         low, high = min([*ys, *reach]), max([*ys, *reach])
         # a line that joins tracks on one level still needs the met3 minimum area
-        grow = max(0, 710 - (high - low + 370)) // 2 + 5
+        grow = max(0, 720 - (high - low + 370)) // 2
         self.canvas.rect("met3", x - 170, low - 185 - grow, x + 170, high + 185 + grow, net)
         for y in ys:
             via2(self.canvas, x, y, net)
@@ -549,14 +535,14 @@ def mim(canvas, x, y, w, l, top, bottom):
     return box
 
 
-
-
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-# Every row is drawn the same way up: gate levels below the diffusion and one
-# met2 track for each net of its columns over and above it. A net that meets
-# on more than one track or gate level rises on a met3 lane of its own.
+# A row has its gate levels on the near side of its origin and one met2 track
+# for each net of its columns over and beyond its diffusion. A net that meets
+# on more than one track or gate level rises on a met3 lane of its own. Rows
+# side by side form a band, and a flipped band can face the band below it
+# across one set of tracks.
 
 ROW_GAP   = 300     # from the top of a row to the lowest gate level of the next
 TRACK_Y   = DIFF_Y + 230
@@ -593,6 +579,7 @@ class Plan:
         self.layout = layout
         self.packed = packed  # (levels of each band, track index of each net in each group) from a first pass
         self.bands = []       # [names of its rows]
+        self.blocks = {}      # band number: its blocks as given
         self.groups = []      # {"bands": [band numbers], "index": {net: track}, "y0": y of track 0's row}
         self.rows = []
         self.top = 0
@@ -630,7 +617,6 @@ class Plan:
             group = {"bands": [number], "index": {}, "order": list(order or []),
                      "y0": self.top + (ROW_GAP + depth * TRACK + 185 if self.rows else 0)}
             self.groups.append(group)
-        self.blocks = getattr(self, "blocks", {})
         self.blocks[number] = blocks
         if self.packed:
             group["index"] = self.packed[1][len(self.groups) - 1]
@@ -734,8 +720,8 @@ class Plan:
         return {net: sorted(ys.items()) for net, ys in found.items()}
 
     def allocate(self, fixed, first, taken):
-        """A met3 lane for every net on more than one track or gate level, at the free x nearest
-        the mean of its contacts. Lanes of nets whose spans in y are apart can share an x."""
+        """A met3 lane for every net on more than one track or gate level, at the free x that
+        adds the least track length. Lanes of nets whose spans in y are apart can share an x."""
         points = self.points()
         wanted = [net for net, found in points.items() if len(found) > 1 and net not in ("vss", "vdd")]
         order = [net for net in fixed if net in wanted] + [net for net in first if net in wanted and net not in fixed]
@@ -1088,7 +1074,6 @@ def draw_core(files):
     taken = list(plan.lanes.values())
 
     # integration capacitors beside the pair row, clear of every lane
-    pair_row = plan.named["pair"]
     vss_y = dict(plan.tracks["pair"])["vss"]
     cap = devices["xsampler.xcp"]
     layout.take("xsampler.xcp", "c")

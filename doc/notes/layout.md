@@ -196,11 +196,11 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 
 Every row is drawn the same way up, with its gate levels below the diffusion and one met2 track for each net of its columns over and above it. A net that lands on more than one track or gate level rises on a met3 lane of its own. Rows side by side share a frame origin and form a band, and the StrongArm with the window drivers is a pair of bands that face each other across one channel.
 
-The script draws the core twice. The first pass places the strips and the lanes. The second draws every row again with its gate levels and tracks packed about those lanes, so nets whose spans are apart share a level or a track, and two neighbouring gate runs of one strip never share a level. In the facing bands the net of an n column takes a lower track than the net of any p column within a strap pitch of it, because the n strap runs up to its track and the p strap down to its own. Tracks of nets with p columns also clear the n diffusion, and tracks of nets with n columns clear the p diffusion. The script stops if the columns leave no such order. Lanes of switching nets keep one free lane pitch (1.28 um) between them.
+The script draws the core twice. The first pass places the strips and the lanes. The second draws every row again with its gate levels and tracks packed about those lanes, so nets whose spans are apart share a level or a track, and two neighbouring gate runs of one strip never share a level. In the facing bands the net of an n column takes a lower track than the net of any p column within a strap pitch of it, because the n strap runs up to its track and the p strap down to its own. Tracks of nets with p columns also clear the n diffusion, and tracks of nets with n columns clear the p diffusion. The script stops if the columns leave no such order. Each lane is placed at the free x that adds the least track length to its net, and lanes of switching nets stand at least 1.28 um apart. A strip whose devices differ in finger width or length is drawn in pieces, each on a diffusion of its own, so a change of one device's width needs no edit of the script.
 
 ### 8.2 Floorplan
 
-The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 54.1 um tall (3159 um2), the unit array setting the width.
+The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 52.9 um tall (3086 um2), the unit array setting the width.
 
 | Rows | Contents |
 |---|---|
@@ -230,33 +230,33 @@ The unit rows are read from left to right as the outer left, inner left, inner r
 
 The cks driver is split into two mirror halves at the ends of the StrongArm's rows, on either side of its tail, and outp and outn leave the core on their lanes next to the StrongArm. The tail units and their three switches share the precharge band, so tl stays on one track. The DAC's window switches are PMOS on ckgb in the present circuit, so they sit at the ends of the precharge row and ckgb, not ckg, runs to them. ckg reaches the tail switch, the ckgb inverter and the cks driver. The precharge is a mirror image about the centre line, and the ckp driver is not: it lies in the window block left of the StrongArm.
 
-intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, with their MIM capacitors (cap_mim_m3_1, w = 1, l = 1) outside every lane beside the input pair. The lanes next to them are placed in pairs: cs at -1.92 um and cd at +2.56 um, cks on x = 0, and outp and outn at -2.24 and +2.24 um. In the precharge row the tracks run dp, intp, intn, dn and vdd from the diffusion out. dp crosses the row to the followers, and dn is run back to x = 1 um so that it lies under intn as dp lies under intp. The cd lane position and the dn reach were set from extractions of this layout.
+intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, with their MIM capacitors (cap_mim_m3_1, w = 1, l = 1) outside every lane beside the input pair. The lanes next to them are fixed: cs at -1.92 um and cd at +2.88 um, cks on x = 0, and outp and outn at -2.24 and +2.24 um. In the precharge row the tracks run dp, intp, intn, dn and vdd from the diffusion out, so each integration node has a DAC drain on one side and the other integration node on the other. The cd lane position was set from extractions of this layout, since it trims the difference that the input pair's common-centroid strip leaves between the two nodes' couplings to cs and cd.
 
 ### 8.3 Extraction
 
-The table gives the wiring capacitance of the budgeted nets for the first cut (extraction at 20:12 UTC) and the present layout (20:28 UTC), both from `signoff extract signoff/core.toml slicer_core` on 2026-12-20 and a sum of every extracted capacitor touching the net. The switching row adds the net figures, so a capacitor between two switching nets counts twice. Counted once, the present layout holds 46.5 fF on the switching nets.
+The table gives the wiring capacitance of the budgeted nets for the first cut (extraction at 20:12 UTC) and the present layout (20:35 UTC), both from `signoff extract signoff/core.toml slicer_core` on 2026-12-20 and a sum of every extracted capacitor touching the net. The switching row adds the net figures, so a capacitor between two switching nets counts twice. Counted once, the present layout holds 45.8 fF on the switching nets.
 
 | Net | First cut (fF) | Present (fF) | Budget (fF) |
 |---|---|---|---|
-| ckg | 14.67 | 9.42 | |
-| ckgb | 11.02 | 11.98 | |
-| ends | 16.60 | 11.63 | |
-| cks | 12.97 | 9.79 | |
-| ckp | 8.87 | 7.08 | |
-| xdac.dp | 3.52 | 3.16 | |
-| xdac.dn | 4.52 | 3.25 | |
-| switching nets together | 72.17 | 56.32 | 25 |
-| intp | 9.72 | 7.76 | 8 |
-| intn | 10.09 | 7.76 | 8 |
-| intn against intp | +3.85 % | +0.01 % | within 0.7 % |
-| outp | 6.69 | 6.00 | 3 |
-| outn | 6.76 | 6.10 | 3 |
-| tl | 6.59 | 4.76 | 5 |
-| xlatch.dp | 4.00 | 2.92 | equal to dn |
+| ckg | 14.67 | 9.12 | |
+| ckgb | 11.02 | 12.41 | |
+| ends | 16.60 | 10.43 | |
+| cks | 12.97 | 9.99 | |
+| ckp | 8.87 | 6.54 | |
+| xdac.dp | 3.52 | 3.29 | |
+| xdac.dn | 4.52 | 2.87 | |
+| switching nets together | 72.17 | 54.65 | 25 |
+| intp | 9.72 | 7.85 | 8 |
+| intn | 10.09 | 7.83 | 8 |
+| intn against intp | +3.85 % | -0.20 % | within 0.7 % |
+| outp | 6.69 | 5.96 | 3 |
+| outn | 6.76 | 6.12 | 3 |
+| tl | 6.59 | 4.83 | 5 |
+| xlatch.dp | 4.00 | 2.93 | equal to dn |
 | xlatch.dn | 4.01 | 2.98 | equal to dp |
-| all wiring (slicer_core.wiring_fF) | 429.5 | 375.7 | |
+| all wiring (slicer_core.wiring_fF) | 429.5 | 378.6 | |
 
-The present layout meets the budgets of intp, intn, their match and tl, and leaves the StrongArm's inner nodes 2% apart against 18% in the cut that read a 1.5 to 3 mV offset. It misses the switching nets by 31 fF and each StrongArm output by about 3 fF. Most of what remains on the switching nets is in the window block and the StrongArm rows: every gate of a net lies on a gate level below its n row or above its p row, so each window net carries a gate track on each side, a channel track and a lane between them. outp and outn each reach both ends of the StrongArm on a channel track, a gate level on either side and a lane, and carry 1.6 fF between them.
+The present layout meets the budgets of intp, intn, their match and tl, and leaves the StrongArm's inner nodes 2% apart against 18% in the cut that read a 1.5 to 3 mV offset. It misses the switching nets by 30 fF and each StrongArm output by about 3 fF. Most of what remains on the switching nets is in the window block and the StrongArm rows: every gate of a net lies on a gate level below its n row or above its p row, so each window net carries a gate track on each side, a channel track and a lane between them. outp and outn each reach both ends of the StrongArm on a channel track, a gate level on either side and a lane, and carry 1.6 fF between them.
 
 ### 8.4 Checks run
 
@@ -264,12 +264,12 @@ The table lists what was run on the present layout on 2026-12-20, each from a fr
 
 | Check | Command | Time (UTC) | Result |
 |---|---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex -j 1` | 20:28 | 0 errors in both |
-| LVS, netgen | same run | 20:28 | 142 devices and 17 ports match |
-| extraction, capacitance only | same run | 20:28 | 375.7 fF of wiring, area 3158.9 um2 |
-| planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:29 | caught by lvs |
+| DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex -j 1` | 20:34 | 0 errors in both |
+| LVS, netgen | same run | 20:34 | 142 devices and 17 ports match |
+| extraction, capacitance only | same run | 20:34 | area 3086.4 um2 |
+| planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:35 | caught by lvs |
 
-The fault's patch was also checked with `git apply --check`. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
+The fault's patch was also checked with `git apply --check`. A copy of the project with six widths changed (xtail0, xrpa, xrna, xinp, xinn, xgbp, xcspa and xsp4 by 7 to 25%) built, passed both DRC decks and matched in LVS through the same `signoff run` (20:32 UTC), the side switch of group 4 then drawn in two pieces. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
 
 ### 8.5 Layout failures met
 
@@ -277,10 +277,10 @@ The fault's patch was also checked with `git apply --check`. The core bench and 
 2. **n well too narrow (nwell.1).** The first cut put the window switches in a p row of their own, W = 0.42 um, whose well was 0.78 um tall (one error in KLayout and one in Magic). Every p row's well is now at least 0.84 um tall.
 3. **Split devices drawn twice (LVS).** xcspa and xcspb, drawn as two mirror halves, were each given their full width in both halves (W = 6 um against 3 um). The width of a device drawn in several strips is divided by the number of strips.
 4. **Buffer gate tracks on one level.** With a 2.6 um group pitch the tb lanes of groups 2 to 4 were pushed out of their groups and their gate tracks overlapped (18 places in the script's spacing guard). The pitch is 3.2 um, and nets whose contacts lie close together are given lanes first.
-5. **Lanes that shared an x.** After the second pass packed the rows, the trim2 lane met the g3 lane, which had been 0.7 um apart in y. Lanes now share an x only when they are at least 3 um apart in y.
+5. **Lanes that shared an x.** The first pass let two lanes share an x with 0.7 um between them in y, and after the second pass packed the rows the trim2 lane met the g3 lane. Lanes now share an x only when they are at least 3 um apart in y.
 6. **met3 area (met3.6).** A lane joining two tracks on one level (tl) was a single via2 pad, 0.13 um2 (one error in KLayout, three in Magic). Every lane is now at least 0.71 um long.
 7. **Straps across the facing channel.** The first facing StrongArm rows had 33 places where a p strap ran down past an n contact column or an n strap of another net (script's spacing guard). The facing track order of section 8.1 cleared them.
 8. **Same-net via pads 70 nm apart (met1.2).** Two ends straps from the facing rows stood 330 nm apart and each took its own via1 pad (one error in KLayout, eight in Magic). Straps of one net within a strap pitch and a spacing now share one pad.
 9. **Switching nets over budget.** The first cut stacked every block in its own full-width row and read 72.2 fF on the switching nets, with lanes of 38 to 40 um for ckg and ends. Placing the tail and its switches beside the precharge, the window drivers beside the StrongArm and the StrongArm rows on one channel brought the figure to 56.3 fF, still over the budget.
-10. **intn heavier than intp.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the dn reach brought it to +0.01%.
+10. **intn and intp unequal.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the cd lane moved out to +2.88 um brought it to -0.20%.
 11. **StrongArm outputs over budget.** The first cut read 6.7 and 6.8 fF against 3 fF. Moving the output lanes out to their gate contacts and the cks track away from the outputs brought them to 6.0 and 6.1 fF, still over the budget.

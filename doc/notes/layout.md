@@ -269,7 +269,7 @@ The table lists what was run on the present layout on 2026-12-20, each from a fr
 | extraction, capacitance only | same run | 20:34 | area 3086.4 um2 |
 | planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:35 | caught by lvs |
 
-The fault's patch was also checked with `git apply --check`. A copy of the project with six widths changed (xtail0, xrpa, xrna, xinp, xinn, xgbp, xcspa and xsp4 by 7 to 25%) built, passed both DRC decks and matched in LVS through the same `signoff run` (20:32 UTC), the side switch of group 4 then drawn in two pieces. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
+The fault's patch was also checked with `git apply --check`. A copy of the project with eight widths changed by 7 to 25% (xtail0, xrpa, xrna, xinp, xinn, xgbp, xcspa and xsp4) built, passed both DRC decks and matched in LVS through the same `signoff run` (20:32 UTC, the script of that time), with the side switch of group 4 drawn in two pieces. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
 
 ### 8.5 Layout failures met
 

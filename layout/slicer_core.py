@@ -913,7 +913,7 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2880, "outp": -2240, "outn": 2240}
+               "xsampler.cd": 2140, "outp": -2240, "outn": 2240}
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -1013,19 +1013,18 @@ def latch_rows(plan):
     a = lambda *names: [f"xlatch.x{name}" for name in names]
     w = lambda *names: [f"xwindow.x{name}" for name in names]
     window = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
-    plan.layout.split.update({"xwindow.xcspa": 2, "xwindow.xcspb": 2})
     plan.band([
-        ("latch_n", "n", [(w("csna"), "cks"), (a("np"), "outn"),
+        ("latch_n", "n", [(w("csna", "csnb"), "cks"), (a("np"), "outn"),
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
-                          (a("nn"), "xlatch.dn"), (w("csnb"), "vss")],
+                          (a("nn"), "xlatch.dn")],
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
         ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
                             (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None),
     ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
     plan.band([
-        ("latch_p", "p", [(w("cspb", "cspa"), "cks"), (a("pp"), "outn"),
+        ("latch_p", "p", [(w("cspb", "cspa", "cspa", "cspb"), "cks"), (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
-                          (a("pn"), "vdd"), (w("cspa", "cspb"), "vdd")],
+                          (a("pn"), "vdd")],
          {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4}, None),
         ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
                             (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")],

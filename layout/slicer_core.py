@@ -757,7 +757,8 @@ class Plan:
     def pack(self, rails):
         """Gate levels of each band and the track of each net in each group, shared by nets whose
         spans from their contacts to their lanes are apart. Neighbouring gate runs of a strip never
-        share a level, since their poly bars would come closer than the poly spacing. In a group
+        share a level, since their poly bars would come closer than the poly spacing, and switching
+        nets take the levels nearest the diffusion first. In a group
         of facing bands the nets of the lower band alone take the lowest tracks and those of the
         upper band alone the highest."""
         levels, tracks = [], []
@@ -775,7 +776,7 @@ class Plan:
                         apart[other].add(one)
             spans = {net: self.reach(net, xs, {}) for net, xs in contacts.items()}
             level = {}
-            for net in sorted(spans, key=lambda key: (spans[key][0], key)):
+            for net in sorted(spans, key=lambda key: (key not in SWITCHING, spans[key][0], key)):
                 low, high = spans[net]
                 number = 0
                 while any(other_level == number and (other in apart[net] or not (spans[other][1] + 140 <= low or high + 140 <= spans[other][0]))
@@ -913,7 +914,7 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2140, "outp": -2240, "outn": 2240}
+               "xsampler.cd": 2880, "outp": -2240, "outn": 2240}
 SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
@@ -1013,18 +1014,22 @@ def latch_rows(plan):
     a = lambda *names: [f"xlatch.x{name}" for name in names]
     w = lambda *names: [f"xwindow.x{name}" for name in names]
     window = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
+
+    # the cks driver stands left of the StrongArm, and an equal space on the right keeps
+    # the StrongArm itself centred on x = 0
+    driver_n, driver_p = (w("csna", "csnb"), "cks"), (w("cspb", "cspa", "cspa", "cspb"), "cks")
     plan.band([
-        ("latch_n", "n", [(w("csna", "csnb"), "cks"), (a("np"), "outn"),
+        ("latch_n", "n", [driver_n, (a("np"), "outn"),
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
-                          (a("nn"), "xlatch.dn")],
+                          (a("nn"), "xlatch.dn"), ("space", item_width(plan.layout, driver_n))],
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
         ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
                             (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None),
     ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
     plan.band([
-        ("latch_p", "p", [(w("cspb", "cspa", "cspa", "cspb"), "cks"), (a("pp"), "outn"),
+        ("latch_p", "p", [driver_p, (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
-                          (a("pn"), "vdd")],
+                          (a("pn"), "vdd"), ("space", item_width(plan.layout, driver_p))],
          {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4}, None),
         ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
                             (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")],

@@ -1023,16 +1023,16 @@ def latch_rows(plan):
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
                           (a("nn"), "xlatch.dn"), ("space", item_width(plan.layout, driver_n))],
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
-        ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("gbn"), "ckgb"), (w("e1n"), "xwindow.e1"),
-                            (w("e2na", "e2nb"), "ends"), (w("ckna", "cknb"), "ckp")], window, None),
+        ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("e2na", "e2nb"), "ends"), (w("e1n"), "xwindow.e1"),
+                            (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp")], window, None),
     ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
     plan.band([
         ("latch_p", "p", [driver_p, (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
                           (a("pn"), "vdd"), ("space", item_width(plan.layout, driver_p))],
          {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4}, None),
-        ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("gbp"), "ckgb"), (w("e1p"), "xwindow.e1"),
-                            (w("e2pa"), "ends"), (w("e2pb"), "vdd"), (w("ckpa"), "ckp"), (w("ckpb"), "vdd")],
+        ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("e2pb"), "vdd"), (w("e2pa"), "ends"), (w("e1p"), "xwindow.e1"),
+                            (w("gbp"), "ckgb"), (w("ckpb"), "vdd"), (w("ckpa"), "ckp")],
          window, None),
     ], facing=True)
 

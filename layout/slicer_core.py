@@ -1005,7 +1005,7 @@ def sampler_rows(plan):
         ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
                             (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric),
         ("dac", "n", [(d("cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
-        ("<switches", "n", [(s("swd", "swt", "swt", "swe"), "xsampler.cd")], {"ckg": 0, "cks": 1, "ends": 2}, None),
+        ("<switches", "n", [(s("swe", "swt", "swt", "swd"), "xsampler.cs")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
     ], order=["xdac.dp", "intp", "intn", "xdac.dn", "vdd"])
 
@@ -1017,7 +1017,7 @@ def latch_rows(plan):
 
     # the cks driver stands left of the StrongArm, and an equal space on the right keeps
     # the StrongArm itself centred on x = 0
-    driver_n, driver_p = (w("csna", "csnb"), "cks"), (w("cspb", "cspa", "cspa", "cspb"), "cks")
+    driver_n, driver_p = (w("csna", "csnb"), "cks"), (w("cspa", "cspb", "cspb", "cspa"), "vdd")
     plan.band([
         ("latch_n", "n", [driver_n, (a("np"), "outn"),
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),

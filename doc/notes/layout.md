@@ -200,7 +200,7 @@ The script draws the core twice. The first pass places the strips and the lanes.
 
 ### 8.2 Floorplan
 
-The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 53.3 um tall (3113 um2), the unit array setting the width.
+The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 51.5 um tall (3006 um2), the unit array setting the width.
 
 | Rows | Contents |
 |---|---|
@@ -210,8 +210,8 @@ The rows follow from the bottom up as the table lists. The core is 58.4 um wide 
 | cascodes | the four wide cascodes of each side, `sp vdd sp vdd sp` and its mirror image, gates on vcas |
 | input pair | `xrpa xrpa | dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xrna xrna` |
 | precharge band | tail units and tail switches on the left, `xwp | xprp | xeq | xprn | xwn` in the middle, the narrow cascodes, the followers and the drain equaliser on the right |
-| StrongArm, n side | window n devices on the left, `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
-| StrongArm, p side | flipped over the shared channel, window p devices on the left, `xcspb xcspa xcspa xcspb | xpp | resets and equalisers | xpn | space` |
+| StrongArm, n side | window n devices `xpin | xe2na xe2nb | xe1n | xgbn | xckna xcknb` on the left, then `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
+| StrongArm, p side | flipped over the shared channel, window p devices `xpip | xe2pb | xe2pa | xe1p | xgbp | xckpb | xckpa` on the left, then `xcspa xcspb xcspb xcspa | xpp | resets and equalisers | xpn | space` |
 
 The unit rows are read from left to right as the outer left, inner left, inner right and outer right positions. Groups kp and kn are the keepers of sp and sn.
 
@@ -234,29 +234,29 @@ intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, wit
 
 ### 8.3 Extraction
 
-The table gives the wiring capacitance of the budgeted nets for the first cut (extraction at 20:12 UTC) and the present layout (20:37 UTC), both from `signoff extract signoff/core.toml slicer_core` on 2026-12-20 and a sum of every extracted capacitor touching the net. The switching row adds the net figures, so a capacitor between two switching nets counts twice. Counted once, the present layout holds 41.7 fF on the switching nets.
+The table gives the wiring capacitance of the budgeted nets for the first cut (extraction at 20:12 UTC) and the present layout (20:41 UTC), both from `signoff extract signoff/core.toml slicer_core` on 2026-12-20 and a sum of every extracted capacitor touching the net. The switching row adds the net figures, so a capacitor between two switching nets counts twice. Counted once, the present layout holds 36.1 fF on the switching nets.
 
 | Net | First cut (fF) | Present (fF) | Budget (fF) |
 |---|---|---|---|
-| ckg | 14.67 | 7.74 | |
-| ckgb | 11.02 | 12.33 | |
-| ends | 16.60 | 8.44 | |
-| cks | 12.97 | 8.76 | |
-| ckp | 8.87 | 6.75 | |
+| ckg | 14.67 | 6.09 | |
+| ckgb | 11.02 | 9.56 | |
+| ends | 16.60 | 8.03 | |
+| cks | 12.97 | 7.71 | |
+| ckp | 8.87 | 6.23 | |
 | xdac.dp | 3.52 | 3.29 | |
-| xdac.dn | 4.52 | 2.87 | |
-| switching nets together | 72.17 | 50.19 | 25 |
-| intp | 9.72 | 7.71 | 8 |
-| intn | 10.09 | 7.70 | 8 |
-| intn against intp | +3.85 % | -0.21 % | within 0.7 % |
-| outp | 6.69 | 5.42 | 3 |
-| outn | 6.76 | 5.81 | 3 |
-| tl | 6.59 | 4.87 | 5 |
+| xdac.dn | 4.52 | 2.88 | |
+| switching nets together | 72.17 | 43.78 | 25 |
+| intp | 9.72 | 7.59 | 8 |
+| intn | 10.09 | 7.60 | 8 |
+| intn against intp | +3.85 % | +0.19 % | within 0.7 % |
+| outp | 6.69 | 5.41 | 3 |
+| outn | 6.76 | 5.74 | 3 |
+| tl | 6.59 | 4.85 | 5 |
 | xlatch.dp | 4.00 | 2.90 | equal to dn |
 | xlatch.dn | 4.01 | 2.80 | equal to dp |
-| all wiring (slicer_core.wiring_fF) | 429.5 | 374.5 | |
+| all wiring (slicer_core.wiring_fF) | 429.5 | 368.2 | |
 
-The present layout meets the budgets of intp, intn, their match and tl, and leaves the StrongArm's inner nodes 3.5% apart against 18% in the cut that read a 1.5 to 3 mV offset. It misses the switching nets by 25 fF and the StrongArm outputs by 2.4 and 2.8 fF. outn carries 0.4 fF more than outp, most of it coupling to cks, whose driver stands on the left. Most of what remains on the switching nets is in the window block and the StrongArm rows: every gate of a net lies on a gate level below its n row or above its p row, so each window net carries a gate track on each side, a channel track and a lane between them. outp and outn each reach both ends of the StrongArm on a channel track, a gate level on either side and a lane, and carry 1.6 fF between them.
+The present layout meets the budgets of intp, intn, their match and tl, and leaves the StrongArm's inner nodes 3.5% apart against 18% in the cut that read a 1.5 to 3 mV offset. It misses the switching nets by 19 fF and the StrongArm outputs by 2.4 and 2.7 fF. outn carries 0.3 fF more than outp, most of it coupling to cks, whose driver stands on the left. Most of what remains on the switching nets is in the window block and the StrongArm rows: every gate of a net lies on a gate level below its n row or above its p row, so each window net carries a gate track on each side, a channel track and a lane between them. outp and outn each reach both ends of the StrongArm on a channel track, a gate level on either side and a lane, and carry 1.6 fF between them.
 
 ### 8.4 Checks run
 
@@ -264,10 +264,10 @@ The table lists what was run on the present layout on 2026-12-20, each from a fr
 
 | Check | Command | Time (UTC) | Result |
 |---|---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex -j 1` | 20:37 | 0 errors in both |
-| LVS, netgen | same run | 20:37 | 142 devices and 17 ports match |
-| extraction, capacitance only | same run | 20:37 | area 3113.3 um2 |
-| planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:38 | caught by lvs |
+| DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex -j 1` | 20:41 | 0 errors in both |
+| LVS, netgen | same run | 20:41 | 142 devices and 17 ports match |
+| extraction, capacitance only | same run | 20:41 | area 3005.8 um2 |
+| planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:41 | caught by lvs |
 
 The fault's patch was also checked with `git apply --check`. A copy of the project with eight widths changed by 7 to 25% (xtail0, xrpa, xrna, xinp, xinn, xgbp, xcspa and xsp4) built, passed both DRC decks and matched in LVS through the same `signoff run` (20:32 UTC, the script of that time), with the side switch of group 4 drawn in two pieces. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
 
@@ -281,6 +281,6 @@ The fault's patch was also checked with `git apply --check`. A copy of the proje
 6. **met3 area (met3.6).** A lane joining two tracks on one level (tl) was a single via2 pad, 0.13 um2 (one error in KLayout, three in Magic). Every lane is now at least 0.71 um long.
 7. **Straps across the facing channel.** The first facing StrongArm rows had 33 places where a p strap ran down past an n contact column or an n strap of another net (script's spacing guard). The facing track order of section 8.1 cleared them.
 8. **Same-net via pads 70 nm apart (met1.2).** Two ends straps from the facing rows stood 330 nm apart and each took its own via1 pad (one error in KLayout, eight in Magic). Straps of one net within a strap pitch and a spacing now share one pad.
-9. **Switching nets over budget.** The first cut stacked every block in its own full-width row and read 72.2 fF on the switching nets, with lanes of 38 to 40 um for ckg and ends. Placing the tail and its switches beside the precharge, the window drivers beside the StrongArm and the StrongArm rows on one channel brought the figure to 56.3 fF. Lanes placed where they add the least track length and the cks driver in one piece beside the StrongArm, so that ckg and ends no longer cross it, brought it to 50.2 fF, still over the budget.
+9. **Switching nets over budget.** The first cut stacked every block in its own full-width row and read 72.2 fF on the switching nets, with lanes of 38 to 40 um for ckg and ends. Placing the tail and its switches beside the precharge, the window drivers beside the StrongArm and the StrongArm rows on one channel brought the figure to 56.3 fF. Lanes placed where they add the least track length and the cks driver in one piece beside the StrongArm, so that ckg and ends no longer cross it, brought it to 50.2 fF. Ordering the window drivers so that the ckgb inverter and the ckp driver stand next to the StrongArm, and turning the tail switches and the cks driver's p half so that their clock gates face the centre, brought it to 43.8 fF, still over the budget.
 10. **intn and intp unequal.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the cd lane moved out to +2.88 um brought it to -0.20%.
 11. **StrongArm outputs over budget.** The first cut read 6.7 and 6.8 fF against 3 fF. Moving the output lanes out to their gate contacts, the cks track away from the outputs and the StrongArm back onto the centre line brought them to 5.4 and 5.8 fF, still over the budget.

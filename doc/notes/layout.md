@@ -190,7 +190,7 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 
 ## 8. Steered-tail core
 
-`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws. The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
+`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws, and `doc/plots/core_layout.png` still shows that core, since the picture was not redrawn. The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
 
 ### 8.1 Rows and lanes
 
@@ -282,5 +282,5 @@ The fault's patch was also checked with `git apply --check`. A copy of the proje
 7. **Straps across the facing channel.** The first facing StrongArm rows had 33 places where a p strap ran down past an n contact column or an n strap of another net (script's spacing guard). The facing track order of section 8.1 cleared them.
 8. **Same-net via pads 70 nm apart (met1.2).** Two ends straps from the facing rows stood 330 nm apart and each took its own via1 pad (one error in KLayout, eight in Magic). Straps of one net within a strap pitch and a spacing now share one pad.
 9. **Switching nets over budget.** The first cut stacked every block in its own full-width row and read 72.2 fF on the switching nets, with lanes of 38 to 40 um for ckg and ends. Placing the tail and its switches beside the precharge, the window drivers beside the StrongArm and the StrongArm rows on one channel brought the figure to 56.3 fF. Lanes placed where they add the least track length and the cks driver in one piece beside the StrongArm, so that ckg and ends no longer cross it, brought it to 50.2 fF. Ordering the window drivers so that the ckgb inverter and the ckp driver stand next to the StrongArm, and turning the tail switches and the cks driver's p half so that their clock gates face the centre, brought it to 43.8 fF, still over the budget.
-10. **intn and intp unequal.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the cd lane moved out to +2.88 um brought it to -0.20%.
-11. **StrongArm outputs over budget.** The first cut read 6.7 and 6.8 fF against 3 fF. Moving the output lanes out to their gate contacts, the cks track away from the outputs and the StrongArm back onto the centre line brought them to 5.4 and 5.8 fF, still over the budget.
+10. **intn and intp unequal.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the cd lane moved out to +2.88 um brought it to +0.19%. The cd lane was set again after each change of the rows above the input pair.
+11. **StrongArm outputs over budget.** The first cut read 6.7 and 6.8 fF against 3 fF. Moving the output lanes out to their gate contacts, the cks track away from the outputs and the StrongArm back onto the centre line brought them to 5.4 and 5.7 fF, still over the budget.

@@ -97,7 +97,7 @@ Xmp5_17  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.1
 Xmp5_18  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_19  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* DAC reference diode, 18 DAC units, which sets the unit current near 0.9 uA
+* DAC reference diode, 19 DAC units, which sets the unit current near 0.85 uA
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -116,6 +116,7 @@ Xmn6_14  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 Xmn6_15  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_16  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_17  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmn6_18  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ndac kick at release

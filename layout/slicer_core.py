@@ -981,8 +981,8 @@ def dac_rows(plan):
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
 
-    plan.add("cascodes", "n", [(d("cwp3", "cwp2", "cwp1", "cwp0"), "xdac.sp"),
-                               (d("cwn0", "cwn1", "cwn2", "cwn3"), "xdac.sn")], {"vcas": 0})
+    plan.add("cascodes", "n", [(d("cwp2", "cwp1", "cwp0"), "xdac.sp"),
+                               (d("cwn0", "cwn1", "cwn2"), "xdac.sn")], {"vcas": 0})
 
 
 def sampler_rows(plan):

@@ -32,7 +32,7 @@ Sclampn   xbias.xloop.ngate 0        clamp  0  clampswitch
 * ----------------------------------------------------------------------------
 * Sampler tail stand-in
 * ----------------------------------------------------------------------------
-* 23 tail units (W=3 L=1.5), as in the sampler, feed the input pair with
+* Six tail units (W=3 L=1.5), as in the sampler, feed the input pair with
 * its window switch closed, so the tail drains sit where the pair puts them.
 
 Xtail00  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -41,23 +41,6 @@ Xtail02  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 
 Xtail03  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xtail04  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xtail05  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail06  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail07  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail08  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail09  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail10  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail11  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail12  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail13  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail14  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail15  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail16  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail17  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail18  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail19  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail20  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail21  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xtail22  tail    ntail  0  0  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair, 2 x W=4 per side, drains held at 1.0 V
 Xinp1     drainp   vcmin    tail  0  sky130_fd_pr__nfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,42 +54,50 @@ Vcm       vcmin    0        {vcm}
 * ----------------------------------------------------------------------------
 * DAC stand-in
 * ----------------------------------------------------------------------------
-* 32 DAC units (W=0.42 L=5), the 31 of the code and the one on trimh,
-* with their drains at 0.95 V, where the group cascodes of the DAC hold them.
+* 40 DAC units (W=0.42 L=8), the 31 of the code, the eight keepers and the
+* one on trimh, with their drains at 0.55 V, where the summing nodes sit.
 
-Xdac00   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac01   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac02   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac03   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac04   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac05   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac06   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac07   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac08   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac09   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac10   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac11   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac12   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac13   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac14   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac15   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac16   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac17   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac18   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac19   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac20   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac21   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac22   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac23   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac24   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac25   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac26   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac27   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac28   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac29   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac30   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdac31   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Vdac      dacout   0        0.95
+Xdac00   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac01   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac02   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac03   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac04   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac05   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac06   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac07   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac08   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac09   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac10   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac11   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac12   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac13   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac14   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac15   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac16   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac17   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac18   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac19   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac20   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac21   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac22   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac23   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac24   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac25   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac26   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac27   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac28   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac29   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac30   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac31   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac32   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac33   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac34   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac35   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac36   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac37   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac38   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdac39   dacout  ndac   0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Vdac      dacout   0        0.55
 
 * ----------------------------------------------------------------------------
 * Running point
@@ -115,7 +106,7 @@ Vdac      dacout   0        0.95
 * the running one even where the start-up branch is broken.
 
 .nodeset v(xbias.pgate)={vdd-1.23} v(xbias.xloop.ngate)=0.62 v(xbias.xloop.degen)=0.076
-.nodeset v(ntail)=0.71 v(ndac)=0.93 v(xbias.xloop.vgs)=0.58
+.nodeset v(ntail)=0.67 v(ndac)=1.0 v(xbias.xloop.vgs)=0.58
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -131,7 +122,7 @@ set num_threads=1
 * running point at the full supply
 op
 let itail_run = -i(vdrainp) - i(vdrainn)
-let iu_run = -i(vdac) / 32
+let iu_run = -i(vdac) / 40
 set itail_run = "$&itail_run"
 set iu_run = "$&iu_run"
 
@@ -146,14 +137,14 @@ tran 1n 16.4u
 let itail_run = $itail_run
 let iu_run = $iu_run
 let itail = -i(vdrainp) - i(vdrainn)
-let iu = -i(vdac) / 32
+let iu = -i(vdac) / 40
 let ibias = i(vbias)
 let ikick = abs(@m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id])
 let istart = ikick + abs(@m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id])
 let gmpair = @m.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xinn2.msky130_fd_pr__nfet_01v8[gm]
 let idgm = itail / gmpair
-let itail_design = 115e-6
-let iu_design = 1.25e-6
+let itail_design = 19.5e-6
+let iu_design = 0.85e-6
 let fail_time = 1e-3
 
 * averages before power-down, preset so that a failed one reads negative
@@ -231,7 +222,7 @@ let itail_ua = itail_run * 1e6
 let iu_ua = iu_run * 1e6
 let iu_ratio_pct = 100 * iu_run / itail_run
 let idgm_mv = idgm_end * 1e3
-let step_mv = 4 * iu_end / itail_end * idgm_end * 1e3
+let step_mv = iu_end / itail_end * idgm_end * 1e3
 let vptat_mv = vptat_end * 1e3
 let vgs_mv = vgs_end * 1e3
 let pair_source_v = vtail_end

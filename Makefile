@@ -45,6 +45,7 @@ power:
 
 power-extracted: layout
 	signoff sim benches/design.toml power_extracted --corner tt -D core_layout=build/layout/slicer_core.gds \
+	    -D core_schematic=circuit/slicer_core.sp \
 	    --out build/design/power_extracted
 
 match:

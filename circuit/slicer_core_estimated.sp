@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* slicer_core_estimated.sp    Core with wire estimates for schematic runs
+* ----------------------------------------------------------------------------
+
+* The drawn core's extraction replaces this file in every slice bench. The
+* estimates are the wiring that the extraction of the drawn core carries on
+* each net, rounded, so that schematic runs of the core see integration
+* nodes of the same capacitance. Without them the nodes drop about 0.9 V at
+* tt and the StrongArm cannot resolve.
+
+.subckt slicer_core ckg pd inp inn ntail ndac vcas trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
+xwindow  ckg pd ckgb ends cks ckp vdd vss                                     slicer_window
+xsampler inp inn ckg ends cks ckp ntail intp intn vdd vss                     slicer_sampler
+xdac     ndac vcas ckgb trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss slicer_dac
+xlatch   cks intp intn outp outn vdd vss                                      slicer_strongarm
+
+* wire estimates
+cw_intp  intp  vss  7.5f
+cw_intn  intn  vss  7.5f
+cw_ckg   ckg   vss  6f
+cw_ckgb  ckgb  vss  9.5f
+cw_ends  ends  vss  8f
+cw_cks   cks   vss  7.5f
+cw_ckp   ckp   vss  6f
+cw_outp  outp  vss  5.5f
+cw_outn  outn  vss  5.5f
+cw_vcas  vcas  vss  5f
+
+.ends slicer_core

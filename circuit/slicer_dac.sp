@@ -6,15 +6,18 @@
 * the summing node sp (threshold up) or sn (down), four keepers hold each
 * summing node in conduction at codes 0 and 31, and each summing node feeds a
 * divider of four cascodes on vcas. Only the narrow branch's drain is
-* switched: onto its integration node while ckgb is low, and onto a vdd
-* follower, with an equaliser to the other side's drain, while ckgb is high.
-* The window switches are PMOS, because an NMOS switch with its gate at vdd
-* held the narrow drains at vdd less a body-raised threshold, about 0.13 V
-* above the summing nodes at ss_hot. The followers turn on only once ckgb
-* has risen past the switches' turn-off, so vdd never reaches an
-* integration node.
+* switched: onto its integration node while ckgb is low, and onto vdd, with an
+* equaliser to the other side's drain, while ckgd is low. Both are PMOS.
+* NMOS window switches with their gates at vdd held the narrow drains at vdd
+* less a body-raised threshold, about 0.13 V above the summing nodes at
+* ss_hot. NMOS followers held them near 0.9 V between windows, and on the
+* drawn core each drain then drew about 4 fC from its integration node as
+* it charged up at the window's start, an unequal share of it on the two
+* sides. ckgd falls only after ckgb has risen, so vdd never reaches an
+* integration node at the window's end, and rises with the precharge's
+* release at its start.
 
-.subckt slicer_dac ndac vcas ckgb trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss
+.subckt slicer_dac ndac vcas ckgb ckgd trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss
 
 * group 0, 1 unit
 xtb0    tb0   trim0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,11 +120,11 @@ xcwn0   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xcwn1   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcwn2   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* window switches, vdd followers and drain equaliser
+* window switches, vdd paths and drain equaliser
 xwp     dp    ckgb  intp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwn     dn    ckgb  intn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp     vdd   ckgb  dp    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfn     vdd   ckgb  dn    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeqd    dp    ckgb  dn    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvp     dp    ckgd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvn     dn    ckgd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeqd    dp    ckgd  dn    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends slicer_dac

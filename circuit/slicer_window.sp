@@ -3,12 +3,12 @@
 * ----------------------------------------------------------------------------
 
 * ckg itself is the window. cks rises one stage after ckg falls and falls
-* when ends, ckgb delayed by two stages whose L=0.45 devices slow only its
-* rising edge, comes up. ckp, the precharge, starts on that edge and ends
+* when ends, ckgb delayed by four stages, two of whose L=0.45 devices slow
+* only its rising edge, comes up. ckp, the precharge, starts on that edge and ends
 * two stages after ckg rises, before the tail reaches the integration nodes.
 * pd forces ends high, so the latch rests in reset with the precharge on.
 
-.subckt slicer_window ckg pd ckgb ends cks ckp vdd vss
+.subckt slicer_window ckg pd ckgb ckgd ends cks ckp vdd vss
 
 * pd inverter
 xpin   pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,13 +20,21 @@ xgbp   ckgb  ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 
 * evaluation delay, slow on the edge that ends cks only. At L=0.3 a 1 mV
 * input at ff_hot did not resolve within the cks pulse, and the SR latch kept
-* the previous decision over a band of about 1.8 mV.
-xe1n   e1    ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe1p   e1    ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe2na  ends  e1    em   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe2nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe2pa  ends  e1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe2pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the previous decision over a band of about 1.8 mV. ckgd, ckg delayed with a
+* slow fall, also holds the DAC's narrow drains at vdd outside the window.
+xe1n   ckgd  ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe1p   ckgd  ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe2n   e2    ckgd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe2p   e2    ckgd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe3n   e3    e2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe3p   e3    e2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ends, NAND of e3 and pdb, sized for the latch clock, the precharge and the
+* tail switch it drives
+xe4na  ends  e3    em   vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xe4nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xe4pa  ends  e3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xe4pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch clock, NOR of ckg and ends, series pull-ups wide for the rising edge
 * into the StrongArm tail, its resets and the tail dump switch

@@ -621,8 +621,11 @@ class Plan:
         if self.packed:
             group["index"] = self.packed[1][len(self.groups) - 1]
         else:
-            for net in list(order or []) + nets:
-                group["index"].setdefault(net, len(group["index"]))
+            for at, entry in enumerate(list(order or [])):
+                for net in entry if isinstance(entry, tuple) else [entry]:
+                    group["index"][net] = at
+            for net in nets:
+                group["index"].setdefault(net, max(group["index"].values(), default=-1) + 1)
         if facing:
             # the n diffusion must stay clear of the facing row's n well
             heights = [max(self.height(items) for _, _, items, _, _ in self.blocks[band]) for band in group["bands"]]
@@ -804,9 +807,11 @@ class Plan:
                 for candidate in candidates:
                     if not any(at == candidate and not (span[1] + 140 <= low or high + 140 <= span[0]) for at, span in placed):
                         return candidate
-            for at, net in enumerate(group["order"]):
-                index[net] = at
-                placed.append((at, spans[net]))
+            # nets of one order entry given as a tuple share its track
+            for at, entry in enumerate(group["order"]):
+                for net in entry if isinstance(entry, tuple) else [entry]:
+                    index[net] = at
+                    placed.append((at, spans[net]))
             lower = sorted((net for net in spans if net not in index and sides[net] != {1}), key=lambda net: (net not in rails, spans[net][0]))
             for net in lower:
                 index[net] = free(net, range(10**3))
@@ -914,8 +919,9 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
                ("kn", "4", "4", "kp"), ("4", "3", "3", "4")]
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
-               "xsampler.cd": 2880, "outp": -2240, "outn": 2240}
-SWITCHING   = ["ckg", "ckgb", "ends", "cks", "ckp", "xdac.dp", "xdac.dn", "outp", "outn", "xlatch.dp", "xlatch.dn"]
+               "xsampler.cd": 2880, "outp": -2240, "outn": 2240, "xdac.dp": -640, "xdac.dn": 640}
+SWITCHING   = ["ckg", "ckgb", "ckgd", "ends", "cks", "ckp", "xwindow.e2", "xwindow.e3", "xdac.dp", "xdac.dn",
+               "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
 
 def units(devices):
@@ -981,8 +987,8 @@ def dac_rows(plan):
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
 
-    plan.add("cascodes", "n", [(d("cwp2", "cwp1", "cwp0"), "xdac.sp"),
-                               (d("cwn0", "cwn1", "cwn2"), "xdac.sn")], {"vcas": 0})
+    plan.add("cascodes", "n", [(d("cwp2", "cwp1", "cwp0", "cnp"), "vdd"),
+                               (d("cnn", "cwn0", "cwn1", "cwn2"), "xdac.dn")], {"vcas": 0})
 
 
 def sampler_rows(plan):
@@ -996,24 +1002,24 @@ def sampler_rows(plan):
                            (s("rna", "rna"), "xsampler.cd")], {"inp": 0, "inn": 1},
              tracks=["vss", "intp", "xsampler.cs", "intn", "vdd", "xsampler.cd"], extra=symmetric)
 
-    # the precharge row between the tail with its switches and the DAC's followers
-    switch = devices["xdac.xwp"]
-    if switch.kind != "p":
-        raise ValueError("the precharge row holds the DAC's window switches, which must be PMOS")
-    clock = switch.nets[1]
+    # precharge row with the DAC's switches, vdd paths and drain equaliser
+    for name in ("wp", "wn", "vp", "vn", "eqd"):
+        if devices[f"xdac.x{name}"].kind != "p":
+            raise ValueError("the precharge row holds the DAC's drain switches, which must be PMOS")
+    window, held = devices["xdac.xwp"].nets[1], devices["xdac.xvp"].nets[1]
     plan.band([
-        ("precharge", "p", [(d("wp"), "xdac.dp"), (s("prp"), "vdd"), (s("eq"), "intp"), (s("prn"), "intn"),
-                            (d("wn"), "intn")], {"ckp": 0, clock: 1}, symmetric),
-        ("dac", "n", [(d("cnp"), "xdac.sp"), (d("fp", "eqd", "fn"), "vdd"), (d("cnn"), "xdac.dn")], {"vcas": 0, clock: 1}, None),
+        ("precharge", "p", [(d("vp", "wp"), "vdd"), (s("prp"), "vdd"), (s("eq"), "intp"), (d("eqd"), "xdac.dp"),
+                            ("space", item_width(plan.layout, (s("eq"), "intp"))), (s("prn"), "intn"),
+                            (d("wn", "vn"), "intn")], {"ckp": 0, window: 1, held: 2}, symmetric),
         ("<switches", "n", [(s("swe", "swt", "swt", "swd"), "xsampler.cs")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
-    ], order=["xdac.dp", "intp", "intn", "xdac.dn", "vdd"])
+    ], order=["intp", ("xdac.dp", "xdac.dn"), "intn", "vdd"])
 
 
 def latch_rows(plan):
     a = lambda *names: [f"xlatch.x{name}" for name in names]
     w = lambda *names: [f"xwindow.x{name}" for name in names]
-    window = {"pd": 0, "ckg": 1, "ckgb": 2, "xwindow.e1": 3, "xwindow.pdb": 4, "ends": 5}
+    window = {"pd": 0, "ckg": 1, "ckgb": 2, "ckgd": 3, "xwindow.pdb": 4, "ends": 5, "xwindow.e2": 6, "xwindow.e3": 7}
 
     # the cks driver stands left of the StrongArm, and an equal space on the right keeps
     # the StrongArm itself centred on x = 0
@@ -1023,16 +1029,16 @@ def latch_rows(plan):
                           (a("inp", "inp", "tail", "tail", "inn", "inn"), "xlatch.tail"),
                           (a("nn"), "xlatch.dn"), ("space", item_width(plan.layout, driver_n))],
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
-        ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("e2na", "e2nb"), "ends"), (w("e1n"), "xwindow.e1"),
-                            (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp")], window, None),
+        ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("e4nb", "e4na"), "vss"), (w("e3n", "e2n"), "xwindow.e3"),
+                            (w("e1n"), "ckgd"), (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp")], window, None),
     ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
     plan.band([
         ("latch_p", "p", [driver_p, (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),
                           (a("pn"), "vdd"), ("space", item_width(plan.layout, driver_p))],
          {"cks": 0, "outp": 1, "outn": 2, "ckg": 3, "ends": 4}, None),
-        ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("e2pb"), "vdd"), (w("e2pa"), "ends"), (w("e1p"), "xwindow.e1"),
-                            (w("gbp"), "ckgb"), (w("ckpb"), "vdd"), (w("ckpa"), "ckp")],
+        ("<window_p", "p", [(w("pip"), "xwindow.pdb"), (w("e4pb"), "vdd"), (w("e4pa"), "ends"), (w("e3p"), "xwindow.e3"),
+                            (w("e2p"), "vdd"), (w("e1p"), "ckgd"), (w("gbp"), "ckgb"), (w("ckpb"), "vdd"), (w("ckpa"), "ckp")],
          window, None),
     ], facing=True)
 

@@ -1013,7 +1013,7 @@ def sampler_rows(plan):
                             (d("wn", "vn"), "intn")], {"ckp": 0, window: 1, held: 2}, symmetric),
         ("<switches", "n", [(s("swe", "swt", "swt", "swd"), "xsampler.cs")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
-    ], order=["intp", ("xdac.dp", "xdac.dn"), "intn", "vdd", "xsampler.cs"])
+    ], order=["vdd", "intp", ("xdac.dp", "xdac.dn"), "intn", "vss", "xsampler.cs"])
 
 
 def latch_rows(plan):

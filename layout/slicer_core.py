@@ -920,6 +920,8 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
                "xsampler.cd": 2880, "outp": -2240, "outn": 2240, "xdac.dp": -640, "xdac.dn": 640}
+# The precharge row's vdd track reaches the right rail only, to keep it off the tail line.
+RIGHT_RAIL  = {("precharge", "vdd")}
 SWITCHING   = ["ckg", "ckgb", "ckgd", "ends", "cks", "ckp", "xwindow.e2", "xwindow.e3", "xdac.dp", "xdac.dn",
                "outp", "outn", "xlatch.dp", "xlatch.dn"]
 
@@ -1013,7 +1015,7 @@ def sampler_rows(plan):
                             (d("wn", "vn"), "intn")], {"ckp": 0, window: 1, held: 2}, symmetric),
         ("<switches", "n", [(s("swe", "swt", "swt", "swd"), "xsampler.cs")], {"ckg": 0, "cks": 1, "ends": 2}, None),
         ("<tail", "n", [(s("tail0", "tail1", "tail2", "tail3", "tail4", "tail5"), "vss")], {"ntail": 0}, None),
-    ], order=["vdd", "intp", ("xdac.dp", "xdac.dn"), "intn", "vss", "xsampler.cs"])
+    ], order=["vdd", "intp", ("xdac.dp", "xdac.dn", "xsampler.tl"), "intn", "vss", "xsampler.cs"])
 
 
 def latch_rows(plan):
@@ -1114,7 +1116,9 @@ def draw_core(files):
         extra = plan.extra[name]
         for net, y in plan.tracks[name]:
             span = list(extra.get(net, [])) + joined[net, y]
-            if net in rails:
+            if (name, net) in RIGHT_RAIL:
+                span.append(rails[net][1])
+            elif net in rails:
                 span += rails[net]
             elif net in plan.lanes:
                 span.append(plan.lanes[net][0])

@@ -749,13 +749,17 @@ class Plan:
             self.lanes[net] = (x, low, high)
         return points
 
-    def reach(self, net, xs, rails):
+    def reach(self, net, xs, rails, tight=False):
+        """Ends of a net's track. A tight track ends at its via1 pads where it has no lane or rail."""
         xs = list(xs)
+        margin = 185
         if net in rails:
             xs += rails[net]
         elif net in self.lanes:
             xs.append(self.lanes[net][0])
-        return min(xs) - 185, max(xs) + 185
+        elif tight:
+            margin = 160
+        return min(xs) - margin, max(xs) + margin
 
     def pack(self, rails):
         """Gate levels of each band and the track of each net in each group, shared by nets whose
@@ -846,7 +850,7 @@ class Plan:
                     columns[side][row.rail].append(centre)
                 for net, _ in self.tracks[row.name]:
                     spans[net] += [x for _, x in row.columns(net)] + list(self.extra[row.name].get(net, []))
-        spans = {net: self.reach(net, xs, rails) for net, xs in spans.items()}
+        spans = {net: self.reach(net, xs, rails, tight=True) for net, xs in spans.items()}
         below = defaultdict(set)
         for net, xs in columns[0].items():
             for other, others in columns[1].items():
@@ -1033,7 +1037,7 @@ def latch_rows(plan):
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
         ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("e4nb", "e4na"), "vss"), (w("e3n", "e2n"), "xwindow.e3"),
                             (w("e1n"), "ckgd"), (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp")], window, None),
-    ], order=["vss", "xlatch.tail", "cks", "xlatch.dp", "xlatch.dn", "outn", "outp", "xwindow.csm", "vdd"])
+    ], order=["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks", "xwindow.csm", "vdd"])
     plan.band([
         ("latch_p", "p", [driver_p, (a("pp"), "outn"),
                           (a("eqo", "ron", "rdp", "eqd", "rdn", "rop", "eqo"), "outp"),

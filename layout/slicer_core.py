@@ -782,8 +782,8 @@ class Plan:
                         apart[one].add(other)
                         apart[other].add(one)
             spans = {net: self.reach(net, xs, {}) for net, xs in contacts.items()}
-            level = {}
-            for net in sorted(spans, key=lambda key: (key not in SWITCHING, spans[key][0], key)):
+            level = {net: at for name in names for net, at in FIXED_LEVELS.get(name, {}).items()}
+            for net in sorted(set(spans) - set(level), key=lambda key: (key not in SWITCHING, spans[key][0], key)):
                 low, high = spans[net]
                 number = 0
                 while any(other_level == number and (other in apart[net] or not (spans[other][1] + 140 <= low or high + 140 <= spans[other][0]))
@@ -924,6 +924,9 @@ UNIT_ROWS   = [("4", "3", "3", "4"), ("kp", "4", "4", "kn"), ("3", "4", "4", "3"
 # lanes of the nets about the integration nodes, mirrored where the nets pair up
 LANES       = {"intp": -INT_X, "intn": INT_X, "cks": 0, "xsampler.cs": -1920,
                "xsampler.cd": 2880, "outp": -2240, "outn": 2240, "xdac.dp": -640, "xdac.dn": 640}
+# ckp runs between the DAC clocks under the precharge row, since their gate tracks
+# would otherwise run side by side from the window to the row.
+FIXED_LEVELS = {"precharge": {"ckgd": 0, "ckp": 1, "ckgb": 2}}
 # The precharge row's vdd track reaches the right rail only, to keep it off the tail line.
 RIGHT_RAIL  = {("precharge", "vdd")}
 SWITCHING   = ["ckg", "ckgb", "ckgd", "ends", "cks", "ckp", "xwindow.e2", "xwindow.e3", "xdac.dp", "xdac.dn",

@@ -36,7 +36,7 @@ CORE        = "xcore"
 SCHEMATIC   = ["circuit/slicer_core.sp", "circuit/slicer_window.sp", "circuit/slicer_sampler.sp",
                "circuit/slicer_dac.sp", "circuit/slicer_strongarm.sp"]
 KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "vcas", "inp", "inn", "intp", "intn", "ckg",
-               "ckgb", "ends", "cks", "ckp", "outp", "outn", "trim0", "trim1", "trim2", "trim3",
+               "ckgb", "ckgd", "ends", "cks", "ckp", "outp", "outn", "trim0", "trim1", "trim2", "trim3",
                "trim4", "trimh"}
 NODES       = ["v(ckg)", f"v({CORE}.ckp)", f"v({CORE}.cks)", f"v({CORE}.intp)",
                f"v({CORE}.intn)", f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"]
@@ -226,6 +226,7 @@ def sampler_noise(corner, held_p, held_n):
         "* window on, precharge, evaluation and DAC vdd paths off",
         f"vckg   ckg   0 {corner.vdd}",
         "vckgb  ckgb  0 0",
+        f"vckgd  ckgd  0 {corner.vdd}",
         "vends  ends  0 0",
         "vcks   cks   0 0",
         f"vckp   ckp   0 {corner.vdd}",

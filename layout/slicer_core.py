@@ -907,11 +907,13 @@ def free_x(spans, low, high, taken, apart=()):
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# From the bottom: DAC units, side switches, bit buffers, wide cascodes, the
-# input pair, the precharge band (tail units and their switches, precharge and
-# the DAC's window switches, the DAC's narrow branch) and the StrongArm with the
-# window drivers on its left, its p side flipped over one channel. intp sits
-# left of the centre line and intn right, on lanes at -INT_X and +INT_X.
+# From the bottom: DAC units, side switches, bit buffers, the cascodes with the
+# narrow pair innermost, the input pair, the precharge band (tail units and
+# their switches, then the precharge row with the DAC's drain switches, vdd
+# paths and equaliser) and the StrongArm with the window drivers on its left,
+# its p side flipped over one channel. intp sits left of the centre line and
+# intn right, on lanes at -INT_X and +INT_X, and the DAC drains rise beside
+# them.
 
 CIRCUITS    = ["slicer_core", "slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
 INT_X       = 1280

@@ -190,7 +190,7 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 
 ## 8. Steered-tail core
 
-`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws, and `doc/plots/core_layout.png` still shows that core, since the picture was not redrawn. The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
+`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ckgd, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws, and `doc/plots/core_layout.png` still shows that core, since the picture was not redrawn. The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
 
 ### 8.1 Rows and lanes
 
@@ -198,20 +198,22 @@ Every row is drawn the same way up, with its gate levels below the diffusion and
 
 The script draws the core twice. The first pass places the strips and the lanes. The second draws every row again with its gate levels and tracks packed about those lanes, so nets whose spans are apart share a level or a track, and two neighbouring gate runs of one strip never share a level. In the facing bands the net of an n column takes a lower track than the net of any p column within a strap pitch of it, because the n strap runs up to its track and the p strap down to its own. Tracks of nets with p columns also clear the n diffusion, and tracks of nets with n columns clear the p diffusion. The script stops if the columns leave no such order. Each lane is placed at the free x that adds the least track length to its net, and lanes of switching nets stand at least 1.28 um apart. A strip whose devices differ in finger width or length is drawn in pieces, each on a diffusion of its own, so a change of one device's width needs no edit of the script.
 
+Nets given as one entry of a band's track order share that track whatever their spans, which the DAC drains and tl use in the precharge band. In the facing channel a track without a lane or rail ends at its via1 pads, 160 nm past its last column, so two nets whose end columns stand one poly pitch apart can share a track with the 140 nm met2 spacing between them, as the StrongArm's dp and dn do.
+
 ### 8.2 Floorplan
 
-The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 51.5 um tall (3006 um2), the unit array setting the width.
+The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 53.3 um tall (3113 um2), the unit array setting the width.
 
 | Rows | Contents |
 |---|---|
 | DAC units | 40 units of W = 0.42 um and L = 8 um in ten rows of four, interleaved about the centre line as in the second table, a dummy at each row end and a tap column on the centre line |
 | side switches | one strip a group, `sp xsp g xsn sn`, and the half-step strip `sp xsph gh xvdh vdd`, on a 3.2 um group pitch |
 | bit buffers | an n row and a p row, both inverters of a group in one strip below that group's side switches |
-| cascodes | the four wide cascodes of each side, `sp vdd sp vdd sp` and its mirror image, gates on vcas |
+| cascodes | the three wide cascodes and the narrow cascode of each side in one strip, `vdd sp vdd sp dp` and its mirror image `dn sn vdd sn vdd`, gates on vcas |
 | input pair | `xrpa xrpa | dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xrna xrna` |
-| precharge band | tail units and tail switches on the left, `xwp | xprp | xeq | xprn | xwn` in the middle, the narrow cascodes, the followers and the drain equaliser on the right |
-| StrongArm, n side | window n devices `xpin | xe2na xe2nb | xe1n | xgbn | xckna xcknb` on the left, then `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
-| StrongArm, p side | flipped over the shared channel, window p devices `xpip | xe2pb | xe2pa | xe1p | xgbp | xckpb | xckpa` on the left, then `xcspa xcspb xcspb xcspa | xpp | resets and equalisers | xpn | space` |
+| precharge band | tail units and tail switches on the left, then the precharge row `xvp xwp | xprp | xeq | xeqd | space | xprn | xwn xvn`, xeqd on the centre line |
+| StrongArm, n side | window n devices `xpin | xe4nb xe4na | xe3n xe2n | xe1n | xgbn | xckna xcknb` on the left, then `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
+| StrongArm, p side | flipped over the shared channel, window p devices `xpip | xe4pb | xe4pa | xe3p | xe2p | xe1p | xgbp | xckpb | xckpa` on the left, then `xcspa xcspb xcspb xcspa | xpp | resets and equalisers | xpn | space` |
 
 The unit rows are read from left to right as the outer left, inner left, inner right and outer right positions. Groups kp and kn are the keepers of sp and sn.
 
@@ -228,48 +230,59 @@ The unit rows are read from left to right as the outer left, inner left, inner r
 | 8 | kn | 4 | 4 | kp |
 | 9 | 4 | 3 | 3 | 4 |
 
-The cks driver stands at the left end of the StrongArm's rows, beside its tail, and an empty space of the same width at the right end keeps the StrongArm centred on x = 0. outp and outn leave the core on their lanes next to the StrongArm. The tail units and their three switches share the precharge band, so tl stays on one track. The DAC's window switches are PMOS on ckgb in the present circuit, so they sit at the ends of the precharge row and ckgb, not ckg, runs to them. ckg reaches the tail switch, the ckgb inverter and the cks driver. The precharge is a mirror image about the centre line, and the ckp driver is not: it lies in the window block left of the StrongArm.
+The cks driver stands at the left end of the StrongArm's rows, beside its tail, and an empty space of the same width at the right end keeps the StrongArm centred on x = 0. outp and outn leave the core on their lanes next to the StrongArm. The tail units and their three switches share the precharge band, so tl stays on one track. The DAC's window switches (on ckgb), its vdd paths and its drain equaliser (on ckgd) are PMOS of W = 0.42 um and share the precharge row's n well. xvp and xwp form one strip `vdd dp intp` at the left end of the row, xwn and xvn its mirror image at the right end, and xeqd stands on the centre line with a space as wide as xeq on its right, so dp and dn are exact mirror images of each other. The narrow cascodes stand innermost in the cascode row, 0.56 um apart, and their drains rise to the precharge row on lanes beside cks. ckg reaches the tail switch, the ckgb inverter and the cks driver, and ckgd runs from the first delay inverter to the precharge row. The precharge is a mirror image about the centre line apart from xeq, which stands left of xeqd. The ckp driver lies in the window block left of the StrongArm.
 
-intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, with their MIM capacitors (cap_mim_m3_1, w = 1, l = 1) outside every lane beside the input pair. The lanes next to them are fixed: cs at -1.92 um and cd at +2.88 um, cks on x = 0, and outp and outn at -2.24 and +2.24 um. In the precharge row the tracks run dp, intp, intn, dn and vdd from the diffusion out, so each integration node has a DAC drain on one side and the other integration node on the other. The cd lane position was set from extractions of this layout, since it trims the difference that the input pair's common-centroid strip leaves between the two nodes' couplings to cs and cd.
+intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, with their MIM capacitors (cap_mim_m3_1, w = 1, l = 1) outside every lane beside the input pair. The lanes next to them are fixed: cs at -1.92 um and cd at +2.88 um, cks on x = 0, the DAC drains dp and dn at -0.64 and +0.64 um, and outp and outn at -2.24 and +2.24 um. In the precharge row the tracks run vdd, intp, dp and dn (one track, which tl shares left of the row), intn, vss and cs from the diffusion out. Each drain therefore lies between the two integration nodes, and the vdd track shields both drains alike from the gate tracks under the row, which carry ckgd, ckp and ckgb on levels 0, 1 and 2. That vdd track reaches the right rail only, to keep it off the tl track. In the StrongArm channel the tracks run vss, tail, dp and dn (one track), outp, cks and outn from the n side. The cd lane position was set from extractions of this layout, since it trims the difference that the input pair's common-centroid strip leaves between the two nodes' couplings to cs and cd.
 
 ### 8.3 Extraction
 
-The table gives the wiring capacitance of the budgeted nets for the first cut (extraction at 20:12 UTC) and the present layout (20:41 UTC), both from `signoff extract signoff/core.toml slicer_core` on 2026-12-20 and a sum of every extracted capacitor touching the net. The switching row adds the net figures, so a capacitor between two switching nets counts twice. Counted once, the present layout holds 36.1 fF on the switching nets.
+The table gives the wiring capacitance of the budgeted nets, each the sum of every extracted capacitor touching the net, from `signoff extract signoff/core.toml slicer_core` on 2026-12-20. The last cut (20:41 UTC) is the layout of the circuit before the window's new delay and the DAC's PMOS vdd paths, the first redraw (21:09 UTC) is the first layout of the present circuit, and the present layout was extracted at 21:18 UTC. The switching nets are counted once, so a capacitor between two of them counts one time.
 
-| Net | First cut (fF) | Present (fF) | Budget (fF) |
-|---|---|---|---|
-| ckg | 14.67 | 6.09 | |
-| ckgb | 11.02 | 9.56 | |
-| ends | 16.60 | 8.03 | |
-| cks | 12.97 | 7.71 | |
-| ckp | 8.87 | 6.23 | |
-| xdac.dp | 3.52 | 3.29 | |
-| xdac.dn | 4.52 | 2.88 | |
-| switching nets together | 72.17 | 43.78 | 25 |
-| intp | 9.72 | 7.59 | 8 |
-| intn | 10.09 | 7.60 | 8 |
-| intn against intp | +3.85 % | +0.19 % | within 0.7 % |
-| outp | 6.69 | 5.41 | 3 |
-| outn | 6.76 | 5.74 | 3 |
-| tl | 6.59 | 4.85 | 5 |
-| xlatch.dp | 4.00 | 2.90 | equal to dn |
-| xlatch.dn | 4.01 | 2.80 | equal to dp |
-| all wiring (slicer_core.wiring_fF) | 429.5 | 368.2 | |
+| Net | Last cut (fF) | First redraw (fF) | Present (fF) | Budget (fF) |
+|---|---|---|---|---|
+| xdac.dp | 3.29 | 4.27 | 4.45 | as small as possible |
+| xdac.dn | 2.88 | 4.13 | 4.42 | as small as possible |
+| xdac.dn against xdac.dp | -12.5 % | -3.16 % | -0.63 % | within 2 % |
+| xdac.dp, xdac.dn to ckgb | | 0.040, 0.039 | 0.042, 0.044 | equal |
+| xdac.dp, xdac.dn to ckgd | | 0.091, 0.165 | 0.064, 0.064 | equal |
+| intp | 7.59 | 7.63 | 7.98 | 8 |
+| intn | 7.60 | 7.77 | 7.97 | 8 |
+| intn against intp | +0.19 % | +1.84 % | -0.08 % | within 0.7 % |
+| tl | 4.85 | 4.91 | 4.92 | 5 |
+| outp | 5.41 | 5.85 | 6.33 | 3 |
+| outn | 5.74 | 6.25 | 6.08 | 3 |
+| ckg | 6.09 | 6.52 | 6.50 | |
+| ckgb | 9.56 | 9.47 | 9.01 | |
+| ckgd | | 8.63 | 8.44 | |
+| ends | 8.03 | 9.89 | 9.90 | |
+| cks | 7.71 | 8.42 | 8.76 | |
+| ckp | 6.23 | 6.65 | 6.73 | |
+| xwindow.e2 | | 4.28 | 4.28 | |
+| xwindow.e3 | | 4.20 | 4.20 | |
+| ckg, ckgb, ckgd, ends, cks, ckp, e2 and e3 | | 44.19 | 44.17 | 25 |
+| ckg, ckgb, ends, cks, ckp, dp and dn | 36.1 | | 40.88 | |
+| xlatch.dp | 2.90 | 3.06 | 2.99 | equal to dn |
+| xlatch.dn | 2.80 | 2.96 | 2.99 | equal to dp |
+| xlatch.dn against xlatch.dp | -3.5 % | -3.29 % | -0.16 % | within 3 % |
+| all wiring (slicer_core.wiring_fF) | 368.2 | 373.7 | 368.8 | |
 
-The present layout meets the budgets of intp, intn, their match and tl, and leaves the StrongArm's inner nodes 3.5% apart against 18% in the cut that read a 1.5 to 3 mV offset. It misses the switching nets by 19 fF and the StrongArm outputs by 2.4 and 2.7 fF. outn carries 0.3 fF more than outp, most of it coupling to cks, whose driver stands on the left. Most of what remains on the switching nets is in the window block and the StrongArm rows: every gate of a net lies on a gate level below its n row or above its p row, so each window net carries a gate track on each side, a channel track and a lane between them. outp and outn each reach both ends of the StrongArm on a channel track, a gate level on either side and a lane, and carry 1.6 fF between them.
+The present layout meets the budgets of the DAC drains' match and clock couplings, intp, intn, their match, tl and the StrongArm's inner nodes. It misses the switching nets by 19 fF and the StrongArm outputs by 3.3 and 3.1 fF. The drains carry 1.2 and 1.5 fF more than in the last cut, because they now rise 8.9 um from the cascode row on lanes of their own. Their largest couplings are to their own integration node (1.23 and 1.25 fF), to each other (0.81 fF) and to cks (0.45 and 0.41 fF), whose gate track under the tail switches crosses the dp lane only.
+
+Most of the switching nets' wiring lies in the window block, which now holds 22 devices. ckgd and ckgb run from the window to the precharge row on gate tracks 12 to 14 um long and couple 1.46 fF, and ckgd and e2 couple 1.60 fF on neighbouring tracks of the window channel. Putting the ckp gate track between those of ckgd and ckgb under the precharge row took 0.3 fF off the switching nets. A window order that follows the chain (ckgb inverter, first delay inverter, the two fast inverters, the ends NAND, then the ckp NAND) raised them to 52.7 fF and the area to 3248 um2 (extraction at 21:18 UTC) and was not kept. Sharing one channel track between the StrongArm's dp and dn balanced those nodes but put cks between outp and outn, which raised outp by 0.48 fF and lowered outn by 0.17 fF. outp and outn carry 1.70 fF between them, about 1.2 fF each to vss and 0.9 to 1.1 fF each to vdd.
 
 ### 8.4 Checks run
 
-The table lists what was run on the present layout on 2026-12-20, each from a fresh build of the script.
+The table lists what was run on the present layout (commit 093d7b2) on 2026-12-20, each from a fresh build of the script.
 
 | Check | Command | Time (UTC) | Result |
 |---|---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex -j 1` | 20:41 | 0 errors in both |
-| LVS, netgen | same run | 20:41 | 142 devices and 17 ports match |
-| extraction, capacitance only | same run | 20:41 | area 3005.8 um2 |
-| planted fault `layout_ckp_open` | `signoff run signoff/core.toml --only faults -j 1` | 20:41 | caught by lvs |
+| build | `make layout` | 21:18 | every device drawn, every port labelled, no shapes of different nets too close |
+| DRC, Magic full rules and the kit's KLayout deck on one thread | `signoff run signoff/core.toml --only drc,lvs,pex -j 4` | 21:18 | no errors in Magic, no markers in KLayout |
+| LVS, netgen | same run | 21:18 | 144 devices and 17 ports match |
+| extraction, capacitance only | same run | 21:18 | area 3113.3 um2, 368.8 fF of wiring |
+| planted fault `layout_ckp_open` | `git apply --check tests/faults/layout_ckp_open.patch`, then `signoff run signoff/core.toml --only faults -j 1` | 21:18 | applies, caught by lvs |
 
-The fault's patch was also checked with `git apply --check`. A copy of the project with eight widths changed by 7 to 25% (xtail0, xrpa, xrna, xinp, xinn, xgbp, xcspa and xsp4) built, passed both DRC decks and matched in LVS through the same `signoff run` (20:32 UTC, the script of that time), with the side switch of group 4 drawn in two pieces. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
+Density and antenna rules were not run, since the configuration runs neither on this cell. `doc/plots/core_layout.png` was not redrawn. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
 
 ### 8.5 Layout failures met
 
@@ -284,3 +297,8 @@ The fault's patch was also checked with `git apply --check`. A copy of the proje
 9. **Switching nets over budget.** The first cut stacked every block in its own full-width row and read 72.2 fF on the switching nets, with lanes of 38 to 40 um for ckg and ends. Placing the tail and its switches beside the precharge, the window drivers beside the StrongArm and the StrongArm rows on one channel brought the figure to 56.3 fF. Lanes placed where they add the least track length and the cks driver in one piece beside the StrongArm, so that ckg and ends no longer cross it, brought it to 50.2 fF. Ordering the window drivers so that the ckgb inverter and the ckp driver stand next to the StrongArm, and turning the tail switches and the cks driver's p half so that their clock gates face the centre, brought it to 43.8 fF, still over the budget.
 10. **intn and intp unequal.** The first cut read +3.85%, and moving the narrow DAC branch beside the precharge gave -2.95%, because dp crossed under intp. Mirrored lanes about the integration nodes, the vdd track moved out of the middle of the precharge row and the cd lane moved out to +2.88 um brought it to +0.19%. The cd lane was set again after each change of the rows above the input pair.
 11. **StrongArm outputs over budget.** The first cut read 6.7 and 6.8 fF against 3 fF. Moving the output lanes out to their gate contacts, the cks track away from the outputs and the StrongArm back onto the centre line brought them to 5.4 and 5.7 fF, still over the budget.
+12. **Circuit change under the script.** With the window's new delay and the DAC's PMOS vdd paths, `make layout` stopped with `KeyError: 'xdac.xfp'`, because the precharge band still named the NMOS followers. The five PMOS devices of the DAC now stand in the precharge row and the narrow cascodes in the cascode row, and the script stops with an error if any of the five is not PMOS.
+13. **dp heavier from the cs track.** The first redraw read dp 3.2% above dn, with 0.27 fF of dp to cs against 0.06 fF of dn, because the tail switches' cs track took the free track above dp over the left half of the row. cs now has its own track above vss, clear of both drains.
+14. **Drain couplings to ckgd unequal.** With the tracks intp, dp and dn, intn and vdd, dn coupled 0.165 fF to ckgd and dp 0.091 fF, although the two drains are mirror images. The intp track below the drains reaches only 1.44 um right of the centre line, so it shielded dp from the ckgd gate track along its whole length and dn along less than half. An extraction of the whole cell mirrored about x = 0 gave the same figures, which ruled out the extractor. A vdd track below intp, full width under both drains, brought both couplings to 0.064 fF.
+15. **tl over budget.** That vdd track then ran beside the tl track and raised tl from 4.89 to 5.58 fF. tl now shares the drains' track, and the precharge row's vdd track reaches the right rail only, which brought tl to 4.91 fF.
+16. **StrongArm inner nodes unequal.** cks held the channel track next to the StrongArm's dp over the left half of the channel and outn the one next to dn, so the two nodes stood 3.3% apart. dp and dn now share one channel track, which the tight track ends of section 8.1 allow.

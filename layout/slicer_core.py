@@ -1041,7 +1041,7 @@ def latch_rows(plan):
                           (a("nn"), "xlatch.dn"), ("space", item_width(plan.layout, driver_n))],
          {"intp": 0, "intn": 0, "cks": 1, "outp": 2, "outn": 3, "ckg": 4, "ends": 4}, None),
         ("<window_n", "n", [(w("pin"), "xwindow.pdb"), (w("e4nb", "e4na"), "vss"), (w("e3n", "e2n"), "xwindow.e3"),
-                            (w("e1n"), "ckgd"), (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp")], window, None),
+                            (w("e1n"), "ckgd"), (w("gbn"), "ckgb"), (w("ckna", "cknb"), "ckp"), ("space", 1000)], window, None),
     ], order=["vss", "xlatch.tail", "xlatch.dp", "xlatch.dn", "outn", "outp", "cks", "xwindow.csm", "vdd"])
     plan.band([
         ("latch_p", "p", [driver_p, (a("pp"), "outn"),

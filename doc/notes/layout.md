@@ -202,7 +202,7 @@ Nets given as one entry of a band's track order share that track whatever their 
 
 ### 8.2 Floorplan
 
-The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 53.3 um tall (3113 um2), the unit array setting the width.
+The rows follow from the bottom up as the table lists. The core is 58.4 um wide and 51.9 um tall (3033 um2), the unit array setting the width.
 
 | Rows | Contents |
 |---|---|
@@ -212,7 +212,7 @@ The rows follow from the bottom up as the table lists. The core is 58.4 um wide 
 | cascodes | the three wide cascodes and the narrow cascode of each side in one strip, `vdd sp vdd sp dp` and its mirror image `dn sn vdd sn vdd`, gates on vcas |
 | input pair | `xrpa xrpa | dummy | xpa xpa xna xna xnb xnb xpb xpb | dummy | xrna xrna` |
 | precharge band | tail units and tail switches on the left, then the precharge row `xvp xwp | xprp | xeq | xeqd | space | xprn | xwn xvn`, xeqd on the centre line |
-| StrongArm, n side | window n devices `xpin | xe4nb xe4na | xe3n xe2n | xe1n | xgbn | xckna xcknb` on the left, then `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
+| StrongArm, n side | window n devices `xpin | xe4nb xe4na | xe3n xe2n | xe1n | xgbn | xckna xcknb | space` on the left, then `xcsna xcsnb | xnp | xinp xinp xtail xtail xinn xinn | xnn | space` |
 | StrongArm, p side | flipped over the shared channel, window p devices `xpip | xe4pb | xe4pa | xe3p | xe2p | xe1p | xgbp | xckpb | xckpa` on the left, then `xcspa xcspb xcspb xcspa | xpp | resets and equalisers | xpn | space` |
 
 The unit rows are read from left to right as the outer left, inner left, inner right and outer right positions. Groups kp and kn are the keepers of sp and sn.
@@ -230,13 +230,13 @@ The unit rows are read from left to right as the outer left, inner left, inner r
 | 8 | kn | 4 | 4 | kp |
 | 9 | 4 | 3 | 3 | 4 |
 
-The cks driver stands at the left end of the StrongArm's rows, beside its tail, and an empty space of the same width at the right end keeps the StrongArm centred on x = 0. outp and outn leave the core on their lanes next to the StrongArm. The tail units and their three switches share the precharge band, so tl stays on one track. The DAC's window switches (on ckgb), its vdd paths and its drain equaliser (on ckgd) are PMOS of W = 0.42 um and share the precharge row's n well. xvp and xwp form one strip `vdd dp intp` at the left end of the row, xwn and xvn its mirror image at the right end, and xeqd stands on the centre line with a space as wide as xeq on its right, so dp and dn are exact mirror images of each other. The narrow cascodes stand innermost in the cascode row, 0.56 um apart, and their drains rise to the precharge row on lanes beside cks. ckg reaches the tail switch, the ckgb inverter and the cks driver, and ckgd runs from the first delay inverter to the precharge row. The precharge is a mirror image about the centre line apart from xeq, which stands left of xeqd. The ckp driver lies in the window block left of the StrongArm.
+The cks driver stands at the left end of the StrongArm's rows, beside its tail, and an empty space of the same width at the right end keeps the StrongArm centred on x = 0. A 1 um space at the right end of the window's n row brings its devices under the p devices of the same nets, so the facing channel packs the window's nets onto three tracks fewer. outp and outn leave the core on their lanes next to the StrongArm. The tail units and their three switches share the precharge band, so tl stays on one track. The DAC's window switches (on ckgb), its vdd paths and its drain equaliser (on ckgd) are PMOS of W = 0.42 um and share the precharge row's n well. xvp and xwp form one strip `vdd dp intp` at the left end of the row, xwn and xvn its mirror image at the right end, and xeqd stands on the centre line with a space as wide as xeq on its right, so dp and dn are exact mirror images of each other. The narrow cascodes stand innermost in the cascode row, 0.56 um apart, and their drains rise to the precharge row on lanes beside cks. ckg reaches the tail switch, the ckgb inverter and the cks driver, and ckgd runs from the first delay inverter to the precharge row. The precharge is a mirror image about the centre line apart from xeq, which stands left of xeqd. The ckp driver lies in the window block left of the StrongArm.
 
 intp and intn are mirror images about x = 0, on lanes at -1.28 and +1.28 um, with their MIM capacitors (cap_mim_m3_1, w = 1, l = 1) outside every lane beside the input pair. The lanes next to them are fixed: cs at -1.92 um and cd at +2.88 um, cks on x = 0, the DAC drains dp and dn at -0.64 and +0.64 um, and outp and outn at -2.24 and +2.24 um. In the precharge row the tracks run vdd, intp, dp and dn (one track, which tl shares left of the row), intn, vss and cs from the diffusion out. Each drain therefore lies between the two integration nodes, and the vdd track shields both drains alike from the gate tracks under the row, which carry ckgd, ckp and ckgb on levels 0, 1 and 2. That vdd track reaches the right rail only, to keep it off the tl track. In the StrongArm channel the tracks run vss, tail, dp and dn (one track), outp, cks and outn from the n side. The cd lane position was set from extractions of this layout, since it trims the difference that the input pair's common-centroid strip leaves between the two nodes' couplings to cs and cd.
 
 ### 8.3 Extraction
 
-The table gives the wiring capacitance of the budgeted nets, each the sum of every extracted capacitor touching the net, from `signoff extract signoff/core.toml slicer_core` on 2026-12-20. The last cut (20:41 UTC) is the layout of the circuit before the window's new delay and the DAC's PMOS vdd paths, the first redraw (21:09 UTC) is the first layout of the present circuit, and the present layout was extracted at 21:18 UTC. The switching nets are counted once, so a capacitor between two of them counts one time.
+The table gives the wiring capacitance of the budgeted nets, each the sum of every extracted capacitor touching the net, from `signoff extract signoff/core.toml slicer_core` on 2026-12-20. The last cut (20:41 UTC) is the layout of the circuit before the window's new delay and the DAC's PMOS vdd paths, the first redraw (21:09 UTC) is the first layout of the present circuit, and the present layout was extracted at 21:27 UTC from the circuit files of that time (commit 9e7d502, with xe2p and xe3n at L = 0.3 um in the working tree). The switching nets are counted once, so a capacitor between two of them counts one time.
 
 | Net | Last cut (fF) | First redraw (fF) | Present (fF) | Budget (fF) |
 |---|---|---|---|---|
@@ -248,39 +248,39 @@ The table gives the wiring capacitance of the budgeted nets, each the sum of eve
 | intp | 7.59 | 7.63 | 7.98 | 8 |
 | intn | 7.60 | 7.77 | 7.97 | 8 |
 | intn against intp | +0.19 % | +1.84 % | -0.08 % | within 0.7 % |
-| tl | 4.85 | 4.91 | 4.92 | 5 |
-| outp | 5.41 | 5.85 | 6.33 | 3 |
-| outn | 5.74 | 6.25 | 6.08 | 3 |
-| ckg | 6.09 | 6.52 | 6.50 | |
-| ckgb | 9.56 | 9.47 | 9.01 | |
-| ckgd | | 8.63 | 8.44 | |
-| ends | 8.03 | 9.89 | 9.90 | |
-| cks | 7.71 | 8.42 | 8.76 | |
-| ckp | 6.23 | 6.65 | 6.73 | |
-| xwindow.e2 | | 4.28 | 4.28 | |
-| xwindow.e3 | | 4.20 | 4.20 | |
-| ckg, ckgb, ckgd, ends, cks, ckp, e2 and e3 | | 44.19 | 44.17 | 25 |
-| ckg, ckgb, ends, cks, ckp, dp and dn | 36.1 | | 40.88 | |
-| xlatch.dp | 2.90 | 3.06 | 2.99 | equal to dn |
-| xlatch.dn | 2.80 | 2.96 | 2.99 | equal to dp |
-| xlatch.dn against xlatch.dp | -3.5 % | -3.29 % | -0.16 % | within 3 % |
-| all wiring (slicer_core.wiring_fF) | 368.2 | 373.7 | 368.8 | |
+| tl | 4.85 | 4.91 | 4.93 | 5 |
+| outp | 5.41 | 5.85 | 5.55 | 3 |
+| outn | 5.74 | 6.25 | 5.36 | 3 |
+| ckg | 6.09 | 6.52 | 6.29 | |
+| ckgb | 9.56 | 9.47 | 8.20 | |
+| ckgd | | 8.63 | 7.74 | |
+| ends | 8.03 | 9.89 | 9.91 | |
+| cks | 7.71 | 8.42 | 8.38 | |
+| ckp | 6.23 | 6.65 | 6.27 | |
+| xwindow.e2 | | 4.28 | 3.50 | |
+| xwindow.e3 | | 4.20 | 3.59 | |
+| ckg, ckgb, ckgd, ends, cks, ckp, e2 and e3 | | 44.19 | 41.51 | 25 |
+| ckg, ckgb, ends, cks, ckp, dp and dn | 36.1 | | 39.48 | |
+| xlatch.dp | 2.90 | 3.06 | 2.75 | equal to dn |
+| xlatch.dn | 2.80 | 2.96 | 2.74 | equal to dp |
+| xlatch.dn against xlatch.dp | -3.5 % | -3.29 % | -0.17 % | within 3 % |
+| all wiring (slicer_core.wiring_fF) | 368.2 | 373.7 | 363.8 | |
 
-The present layout meets the budgets of the DAC drains' match and clock couplings, intp, intn, their match, tl and the StrongArm's inner nodes. It misses the switching nets by 19 fF and the StrongArm outputs by 3.3 and 3.1 fF. The drains carry 1.2 and 1.5 fF more than in the last cut, because they now rise 8.9 um from the cascode row on lanes of their own. Their largest couplings are to their own integration node (1.23 and 1.25 fF), to each other (0.81 fF) and to cks (0.45 and 0.41 fF), whose gate track under the tail switches crosses the dp lane only.
+The present layout meets the budgets of the DAC drains' match and clock couplings, intp, intn, their match, tl and the StrongArm's inner nodes. It misses the switching nets by 16.5 fF and the StrongArm outputs by 2.55 and 2.36 fF. The drains carry 1.2 and 1.5 fF more than in the last cut, because they now rise 8.9 um from the cascode row on lanes of their own. Their largest couplings are to their own integration node (1.23 and 1.25 fF), to each other (0.81 fF) and to cks (0.45 and 0.41 fF), whose gate track under the tail switches crosses the dp lane only.
 
-Most of the switching nets' wiring lies in the window block, which now holds 22 devices. ckgd and ckgb run from the window to the precharge row on gate tracks 12 to 14 um long and couple 1.46 fF, and ckgd and e2 couple 1.60 fF on neighbouring tracks of the window channel. Putting the ckp gate track between those of ckgd and ckgb under the precharge row took 0.3 fF off the switching nets. A window order that follows the chain (ckgb inverter, first delay inverter, the two fast inverters, the ends NAND, then the ckp NAND) raised them to 52.7 fF and the area to 3248 um2 (extraction at 21:18 UTC) and was not kept. Sharing one channel track between the StrongArm's dp and dn balanced those nodes but put cks between outp and outn, which raised outp by 0.48 fF and lowered outn by 0.17 fF. outp and outn carry 1.70 fF between them, about 1.2 fF each to vss and 0.9 to 1.1 fF each to vdd.
+Most of the switching nets' wiring lies in the window block, which now holds 22 devices. ckgd and ckgb run from the window to the precharge row on gate tracks 12 to 14 um long and couple 1.29 fF, and ckgd and e2 couple 1.17 fF in the window channel. Putting the ckp gate track between those of ckgd and ckgb under the precharge row took 0.3 fF off the switching nets. A window order that follows the chain (ckgb inverter, first delay inverter, the two fast inverters, the ends NAND, then the ckp NAND) raised them to 52.7 fF and the area to 3248 um2 (extraction at 21:18 UTC) and was not kept. The space at the right end of the window's n row was chosen from extractions with spaces of 0.5 to 1.9 um (21:20 to 21:23 UTC). Against the layout of 21:18 UTC the 1 um space took 2.1 fF off the switching nets, 0.78 and 0.72 fF off outp and outn and 81 um2 off the area, and spaces of 1.2 um and more put tl at 5.0 fF or above. The window lengths changed since (commit 9e7d502 and the working tree) account for the rest of the difference to the present column. Sharing one channel track between the StrongArm's dp and dn balanced those nodes but put cks between outp and outn, which raised outp by 0.48 fF and lowered outn by 0.17 fF. outp and outn now carry 1.27 fF between them, 1.03 fF each to vss, 0.93 and 1.22 fF to vdd and 0.77 and 1.09 fF to cks.
 
 ### 8.4 Checks run
 
-The table lists what was run on the present layout (commit 093d7b2) on 2026-12-20, each from a fresh build of the script.
+The table lists what was run on the present layout (commit 4bb328e) on 2026-12-20, each from a fresh build of the script and against the circuit files of 21:27 UTC (commit 9e7d502, with xe2p and xe3n at L = 0.3 um in the working tree).
 
 | Check | Command | Time (UTC) | Result |
 |---|---|---|---|
-| build | `make layout` | 21:18 | every device drawn, every port labelled, no shapes of different nets too close |
-| DRC, Magic full rules and the kit's KLayout deck on one thread | `signoff run signoff/core.toml --only drc,lvs,pex -j 4` | 21:18 | no errors in Magic, no markers in KLayout |
-| LVS, netgen | same run | 21:18 | 144 devices and 17 ports match |
-| extraction, capacitance only | same run | 21:18 | area 3113.3 um2, 368.8 fF of wiring |
-| planted fault `layout_ckp_open` | `git apply --check tests/faults/layout_ckp_open.patch`, then `signoff run signoff/core.toml --only faults -j 1` | 21:18 | applies, caught by lvs |
+| build | `make layout` | 21:27 | every device drawn, every port labelled, no shapes of different nets too close |
+| DRC, Magic full rules and the kit's KLayout deck on one thread | `signoff run signoff/core.toml --only drc,lvs,pex -j 4` | 21:27 | no errors in Magic, no markers in KLayout |
+| LVS, netgen | same run | 21:27 | 144 devices and 17 ports match |
+| extraction, capacitance only | same run | 21:27 | area 3032.7 um2, 363.8 fF of wiring |
+| planted fault `layout_ckp_open` | `git apply --check tests/faults/layout_ckp_open.patch`, then `signoff run signoff/core.toml --only faults -j 1` | 21:28 | applies, caught by lvs |
 
 Density and antenna rules were not run, since the configuration runs neither on this cell. `doc/plots/core_layout.png` was not redrawn. The core bench and every bench on the extraction (decide, trim, noise) were not run on this layout, so no offset, decision time or power figure of the drawn core exists yet.
 

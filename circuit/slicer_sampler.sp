@@ -25,7 +25,7 @@ xswt   cs    ckg   tl   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 xswe   cs    ends  tl   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswd   cd    cks   tl   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT tail, six units of the bias's tail reference device at 1.5 I0 each,
+* PTAT tail, six units of the bias's tail reference device at 1.25 I0 each,
 * which puts the integration gain at its floor of 5.5 at the lowest corner.
 * W=3 L=1.5 keeps Iu/Itail within about 3% from seed to seed.
 xtail0 tl    ntail vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=1.5  ad=0.87 as=0.87 pd=6.58 ps=6.58

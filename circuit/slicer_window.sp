@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 
 * ckg itself is the window. cks rises one stage after ckg falls and falls
-* when ends, ckgb delayed by four stages, two of whose L=0.45 devices slow
-* only its rising edge, comes up. ckgd is ckg one inverter after ckgb. ckp, the precharge, starts on that edge and ends
-* two stages after ckg rises, before the tail reaches the integration nodes.
+* when ends, ckgb delayed by four stages, comes up. ckgd is ckg one inverter
+* after ckgb. ckp, the precharge, starts on that edge and ends two stages
+* after ckg rises, which opens the window.
 * pd forces ends high, so the latch rests in reset with the precharge on.
 
 .subckt slicer_window ckg pd ckgb ckgd ends cks ckp vdd vss
@@ -18,17 +18,14 @@ xpip   pdb   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 xgbn   ckgb  ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgbp   ckgb  ckg   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* evaluation delay, slow on the edge that ends cks only. At L=0.3 a 1 mV
-* input at ff_hot did not resolve within the cks pulse, and the SR latch kept
-* the previous decision over a band of about 1.8 mV. The slow devices sit on
-* the lightly loaded e2 and e3, because on ckgd, which also holds the DAC's
-* narrow drains at vdd outside the window, the drawn core's wiring stretched
-* the pulse past the falling clock edge at ss_hot.
+* evaluation delay, four plain stages. Slow L=0.45 devices on ckgd, and
+* then L=0.3 devices on e2 and e3, held cks high past the falling clock
+* edge at the slow corners on the drawn core, so the precharge never came.
 xe1n   ckgd  ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe1p   ckgd  ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xe2n   e2    ckgd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xe2p   e2    ckgd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xe3n   e3    e2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xe2p   e2    ckgd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xe3n   e3    e2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe3p   e3    e2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ends, NAND of e3 and pdb, sized for the latch clock, the precharge and the

@@ -26,6 +26,7 @@ BITS        = 127
 CIRCUIT     = "circuit"
 TOP         = "slicer"
 OPENED      = "slicer_core"
+ESTIMATED   = "slicer_core_estimated.sp"
 
 
 # ----------------------------------------------------------------------------
@@ -61,7 +62,7 @@ def netlist_core(corner, cells=None):
 
 
 def core_blocks():
-    opened = os.path.join(os.path.abspath(CIRCUIT), f"{OPENED}.sp")
+    opened = os.path.join(os.path.abspath(CIRCUIT), ESTIMATED)
     return sorted({cell for _, _, cell in core.subcircuit(opened, OPENED)[1]})
 
 
@@ -73,7 +74,7 @@ def block_deck(corner, cycles, title):
     expand, blocks = {}, []
     cells = netlist_cells(corner)
     if netlist_core(corner, cells) is None:
-        expand = {OPENED: os.path.join(root, f"{OPENED}.sp")}
+        expand = {OPENED: os.path.join(root, ESTIMATED)}
         blocks = core_blocks()
         for cell in blocks:
             if cell.lower() in cells:
@@ -91,7 +92,8 @@ def block_deck(corner, cycles, title):
         raise bench.BenchError(f"{TOP} has {len(ports)} ports, the deck wires {len(wired)}")
     nodes = dict(zip(ports, wired))
     supply = nodes["vdd"]
-    leaves = core.flatten(path, TOP, nodes, expand)
+    wires = []
+    leaves = core.flatten(path, TOP, nodes, expand, capacitors=wires)
 
     sources, lines = [], []
     for name, connected, cell in leaves:
@@ -103,6 +105,8 @@ def block_deck(corner, cycles, title):
         lines.append(f"{source} {source} 0 {corner.vdd}")
         wired = [source if node == supply else node for node in connected]
         lines.append(" ".join([name] + wired + [cell]))
+    if wires:
+        lines += ["* wire estimates of the opened core", *wires]
 
     # the clock gate's enable nodeset follows the clock gate out of the slice
     text = _replace(text, r"v\(xdut\.xclock\.", "v(xclock.", 2)

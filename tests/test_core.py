@@ -665,6 +665,26 @@ def test_flatten_refuses_loose_devices_and_wrong_counts(tmp_path):
         flatten(write(tmp_path, TWO_LEVELS, "c.sp"), "top", {"a": "a"}, {})
 
 
+def test_flatten_carries_wire_estimates_when_asked(tmp_path):
+    path = write(tmp_path, ".subckt top a vss\nxone a mid leaf\ncw_mid mid vss 2f\n"
+                           "cw_a a vss 1f\n.ends\n")
+    wires = []
+    leaves = flatten(path, "top", {"a": "in", "vss": "0"}, {}, capacitors=wires)
+    assert leaves == [("xone", ["in", "mid"], "leaf")]
+    assert wires == ["cw_mid mid 0 2f", "cw_a in 0 1f"]
+
+    opened = write(tmp_path, ".subckt outer p vss\nxcore p vss top\n.ends\n", "outer.sp")
+    wires = []
+    flatten(opened, "outer", {"p": "n1", "vss": "0"}, {"top": path}, capacitors=wires)
+    assert wires == ["xcore_cw_mid xcore_mid 0 2f", "xcore_cw_a n1 0 1f"]
+
+
+def test_flatten_refuses_other_devices_even_with_wire_estimates(tmp_path):
+    path = write(tmp_path, ".subckt top a vss\nxone a vss leaf\nrw a vss 1k\n.ends\n")
+    with pytest.raises(MeasureError):
+        flatten(path, "top", {"a": "a", "vss": "0"}, {}, capacitors=[])
+
+
 def test_instance_needs_every_port():
     assert instance("xa", "leaf", ["a", "vss"], {"a": "n1", "vss": "0"}) == "xa n1 0 leaf"
     with pytest.raises(MeasureError):

@@ -372,19 +372,27 @@ def instance(name, cell, ports, nodes):
     return " ".join([name] + [nodes[port] for port in ports] + [cell])
 
 
-def flatten(path, cell, nodes, expand, prefix=""):
+def flatten(path, cell, nodes, expand, prefix="", capacitors=None):
     """Leaf instances of cell as (name, nodes, subcircuit), with the
     subcircuits named in expand (cell to file) opened in place. Nets inside
-    an opened instance take its name as a prefix, as extraction names them."""
+    an opened instance take its name as a prefix, as extraction names them.
+    Where capacitors is a list, the capacitors of opened cells (their wire
+    estimates) are added to it as lines on the same nets."""
     ports, instances, devices = subcircuit(path, cell)
-    if devices:
-        raise MeasureError(f"{cell} holds devices outside its instances: {devices}")
+    wires = [line for line in devices if line[0].lower() == "c"]
+    if capacitors is None or len(wires) != len(devices):
+        if devices:
+            raise MeasureError(f"{cell} holds devices outside its instances: {devices}")
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise MeasureError(f"{cell} has ports that the bench does not connect: {missing}")
 
     def net(name):
         return nodes[name] if name in ports else prefix + name
+
+    for line in wires:
+        name, first, second, *value = line.split()
+        capacitors.append(" ".join([prefix + name, net(first), net(second), *value]))
 
     leaves = []
     for name, connected, child in instances:
@@ -397,7 +405,7 @@ def flatten(path, cell, nodes, expand, prefix=""):
             raise MeasureError(f"{name} connects {len(wired)} nodes to the {len(inner)} "
                                f"ports of {child}")
         leaves += flatten(expand[child], child, dict(zip(inner, wired)), expand,
-                          f"{prefix}{name}_")
+                          f"{prefix}{name}_", capacitors)
     return leaves
 
 

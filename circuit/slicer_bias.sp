@@ -53,20 +53,18 @@ Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.8
 * ----------------------------------------------------------------------------
 * Flat voltage and DAC reference
 * ----------------------------------------------------------------------------
-* 2.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
-* Three copies of the diode current come out of a 10 I0 feed, so the DAC
-* reference carries 3 vgs/rb plus 2.5 I0, flat enough in temperature for a
+* 1.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
+* Three copies of the diode current come out of a 6 I0 feed, so the DAC
+* reference carries 3 vgs/rb plus 1.5 I0, flat enough in temperature for a
 * step that follows n kT/q of the input pair.
 
-* PTAT feed of the flat node, 5 units (2.5 I0)
+* PTAT feed of the flat node, 3 units (1.5 I0)
 Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp4d    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp4e    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* 143 kohm, same width as r0 so that the ratio holds at every corner
-Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=307
+* 240 kohm, same width as r0 so that the ratio holds at every corner
+Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=512
 
 * gate-source clamp and three copies, W/L 4 at 16 um2 for a threshold
 * sigma of 0.9 mV
@@ -75,7 +73,7 @@ Xmn5a    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 
 Xmn5b    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmn5c    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* DAC reference feed, 20 units (10 I0)
+* DAC reference feed, 12 units (6 I0)
 Xmp5_0   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_1   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_2   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,16 +86,8 @@ Xmp5_8   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.1
 Xmp5_9   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_10  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_11  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_12  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_13  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_14  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_15  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_16  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_17  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_18  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_19  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* DAC reference diode, 16 DAC units, which sets the unit current near 1 uA
+* DAC reference diode, 13 DAC units, which sets the unit current near 0.75 uA
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,9 +101,6 @@ Xmn6_9   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 Xmn6_10  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_11  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_12  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_13  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_14  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_15  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ndac kick at release

@@ -5,7 +5,7 @@
 * Every unit conducts at all times. Static side switches join each group to
 * the summing node sp (threshold up) or sn (down), four keepers hold each
 * summing node in conduction at codes 0 and 31, and each summing node feeds a
-* divider of four cascodes on vcas. Only the narrow branch's drain is
+* divider of three cascodes on vcas. Only the narrow branch's drain is
 * switched: onto its integration node while ckgb is low, and onto vdd, with an
 * equaliser to the other side's drain, while ckgd is low. Both are PMOS.
 * NMOS window switches with their gates at vdd held the narrow drains at vdd
@@ -109,16 +109,14 @@ xkn1    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0
 xkn2    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn3    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dividers, one narrow and three wide cascodes a side, 1 to 3. L=1 holds
+* dividers, one narrow and two wide cascodes a side, 1 to 2. L=1 holds
 * the narrow branch's share as its drain falls over the window.
 xcnp    dp    vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcwp0   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcwp1   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcwp2   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcnn    dn    vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcwn0   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcwn1   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcwn2   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * window switches, vdd paths and drain equaliser
 xwp     dp    ckgb  intp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -33,7 +33,7 @@ LATCH_HOLD  = 0.75
 STEP        = 5e-12
 PAIR        = ["xpa", "xpb", "xna", "xnb"]
 CORE        = "xcore"
-SCHEMATIC   = ["circuit/slicer_core.sp", "circuit/slicer_window.sp", "circuit/slicer_sampler.sp",
+SCHEMATIC   = ["circuit/slicer_core_estimated.sp", "circuit/slicer_window.sp", "circuit/slicer_sampler.sp",
                "circuit/slicer_dac.sp", "circuit/slicer_strongarm.sp"]
 KNOWN       = {"vdd", "vss", "pd", "ntail", "ndac", "vcas", "inp", "inn", "intp", "intn", "ckg",
                "ckgb", "ckgd", "ends", "cks", "ckp", "outp", "outn", "trim0", "trim1", "trim2", "trim3",

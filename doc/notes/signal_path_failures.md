@@ -372,4 +372,6 @@ The failures met on the way were these.
 13. **Core bench at ff_cold.** On the extraction at ff_cold the core bench counted 34 evaluations in 33 windows and stopped, so no resolve time or margin was read there. Its cause was not traced. It is open.
 12. **Error model.** The trim bench's model fit stopped at three corners on the last cut: at ss_cold the input transfer did not rise over ±0.1 V, at ss_hot the decision-time states beyond the code-16 threshold never changed the decision, and at ff_hot the noise part's transient saw dp and dn of the StrongArm never fall to half supply after cks. No model_threshold figure exists. The noise part's transient at ff_hot included the bare schematic core of failure 9, which does not decide, and it now includes the core with wire estimates, which was not run again. It is open.
 
+A what-if run after the attempt, with one more feed unit in the DAC reference (2 I0 plus 3 Vgs/rb, a scratch copy of the bias, not committed), read on the same extraction a range of 31.24 and 31.05 mV at ff_hot with steps of 1.22 to 2.56 mV (trim bench, 23:40 UTC), 33.43 and 33.71 mV at ss_hot and 35.03 and 35.91 mV at ss_cold (the bench's search rounds read again), and 0.494 mW at tt (decide bench). Its error model, whose noise part now runs on the core with wire estimates, missed the transistors by 2.14 mV at code 31 at ff_hot, and its fits stopped again at ss_hot and ss_cold, so the model's block runs need work on this core before a second attempt can be signed off.
+
 This attempt meets the decision time (0.564 ns at ss_hot), the active power (0.485 mW at tt), the function and the wake time (86.7 ns at ss_hot) of the specification on its extraction at every corner, and the DAC headroom budget at ff_hot, but its trim range misses 30 mV at ff_hot and its error model gives no figure, so it was not taken into sign-off. The offset, residual, noise and fault rows were not run on it. It is the first of this plan's three recorded attempts.

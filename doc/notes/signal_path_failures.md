@@ -369,8 +369,8 @@ The failures met on the way were these.
 9. **A bare schematic core.** Without wire estimates the schematic core's nodes drop about 0.9 V at tt and the StrongArm does not resolve, so the power bench's split and the error model's fast test failed on it. Design decks now use `circuit/slicer_core_estimated.sp`, the core with the drawn core's wiring as estimates.
 10. **Power on the extraction.** With the 1 to 3 divider the decide bench read 0.531 mW at tt on the extraction (sign-off run started at 21:34 UTC and stopped after its decide bench). A 1 to 2 divider and a DAC reference at 0.6 of its current (3 Vgs/rb plus 1.5 I0 on 13 units) brought it to 0.485 mW. The wake time at ss_hot then read 86.7 ns on the extraction, against 56.7 ns on the schematic with the 16-unit reference (runs s3).
 11. **Trim range at ff_hot.** On the schematic of the 1 to 3 divider the core bench showed the heavy side's narrow cascode at the edge of saturation at ff_hot (3.4 mV of margin). On the last cut's extraction, with the 1 to 2 divider and the lighter reference, every headroom margin at ff_hot is above the 0.1 V budget (unit 193 mV, narrow cascode 136 mV, latch input 130 mV), but the range at ff_hot is 28.43 mV, because the step there is the smallest of the five corners (mean 1.84 mV against 2.11 mV at ss_cold). The DAC reference's share that follows temperature is too small for ff_hot, and more DAC current in all would raise the power at tt over its 15 uW of margin. It is open.
-13. **Core bench at ff_cold.** On the extraction at ff_cold the core bench counted 34 evaluations in 33 windows and stopped, so no resolve time or margin was read there. Its cause was not traced. It is open.
 12. **Error model.** The trim bench's model fit stopped at three corners on the last cut: at ss_cold the input transfer did not rise over ±0.1 V, at ss_hot the decision-time states beyond the code-16 threshold never changed the decision, and at ff_hot the noise part's transient saw dp and dn of the StrongArm never fall to half supply after cks. No model_threshold figure exists. The noise part's transient at ff_hot included the bare schematic core of failure 9, which does not decide, and it now includes the core with wire estimates, which was not run again. It is open.
+13. **Core bench at ff_cold.** On the extraction at ff_cold the core bench counted 34 evaluations in 33 windows and stopped, so no resolve time or margin was read there. Its cause was not traced. It is open.
 
 A what-if run after the attempt, with one more feed unit in the DAC reference (2 I0 plus 3 Vgs/rb, a scratch copy of the bias, not committed), read on the same extraction a range of 31.24 and 31.05 mV at ff_hot with steps of 1.22 to 2.56 mV (trim bench, 23:40 UTC), 33.43 and 33.71 mV at ss_hot and 35.03 and 35.91 mV at ss_cold (the bench's search rounds read again), and 0.494 mW at tt (decide bench). Its error model, whose noise part now runs on the core with wire estimates, missed the transistors by 2.14 mV at code 31 at ff_hot, and its fits stopped again at ss_hot and ss_cold, so the model's block runs need work on this core before a second attempt can be signed off.
 

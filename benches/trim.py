@@ -21,7 +21,7 @@ FIRST        = (0, 15, 16, 31)
 SWING        = 3e-3
 LEAD         = 5e-3
 AMPLITUDES   = (2e-3, 5e-3, 10e-3)
-LATCH_DROP   = 0.74
+LATCH_LEVEL  = 0.7
 MIDDLE_ERROR = 0.6e-3
 STEP_ERROR   = 0.2e-3
 CORE         = "xdut.xcore"
@@ -63,14 +63,17 @@ class Readings:
     cycle at the StrongArm's own sampling moment.
 
     The DAC's window switches open and close one inverter after the tail's
-    switch, and the StrongArm still integrates the nodes' charge until its
-    cross-coupled pair takes over. The
-    moment is therefore taken when the mean of the inner nodes has fallen
-    LATCH_DROP below the supply, which is the gate-source voltage of the
-    cross-coupled NMOS while the outputs are still high. At that moment, 30
-    to 70 ps after cks rises, six searched codes read alike at their
-    thresholds within 0.3 mV input-referred at all five corners. Read at
-    cks, the DAC's weights come out about 16% light.
+    switch, the input pair goes on passing the charge of its source node
+    after the window, and the StrongArm integrates the nodes until its
+    cross-coupled pair takes over. The moment is therefore taken when the
+    mean of the inner nodes has fallen to LATCH_LEVEL above vss. The rule
+    before the low-phase core with the tail at its gain floor, a fall of
+    0.74 V below the supply, read that core's searched thresholds at ff_hot
+    up to 1.5 mV off; the fixed level read them within 0.41 mV at ff_hot,
+    0.23 mV at ss_cold and 0.17 mV at ss_hot (scratch replays of the block
+    runs on the drawn core, 2026-12-21). The level was chosen on those
+    searched thresholds, so the model's agreement at those three corners is
+    not an independent check of it.
     """
 
     def __init__(self, corner, name, states, tail=()):
@@ -90,7 +93,7 @@ class Readings:
         inner = latch_nodes(corner)
         mean = (waves[inner[0]] + waves[inner[1]]) / 2
         rises = measure.crossings(time, waves[f"v({CORE}.cks)"], half, "rise")
-        falls = measure.crossings(time, mean, corner.vdd - LATCH_DROP, "fall")
+        falls = measure.crossings(time, mean, LATCH_LEVEL, "fall")
         difference = waves[f"v({CORE}.intp)"] - waves[f"v({CORE}.intn)"]
         self.delays, self.voltages = [], []
         for index in self.positions:
@@ -199,10 +202,7 @@ def fit_blocks(corner, middle=True, noise_parts=True):
     _, _, _, rough = fit_nodes(first, line, FIRST, gain_codes=(15,))
     predicted = first_prediction(rough)
 
-    # decision times, the sign alternating so that every decision changes
-    tail = [(16, predicted[16] - AMPLITUDES[0])]
-    tail += [(16, predicted[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
-    second = balance(corner, "model_balanced", predicted, BALANCED, gain_codes=FIRST, tail=tail)
+    second = balance(corner, "model_balanced", predicted, BALANCED, gain_codes=FIRST)
     gain, bend, own, implied = fit_nodes(second, predicted, BALANCED, gain_codes=FIRST)
     delivered, middle_voltage = model.delivered_voltages(list(own), list(own.values()))
     found = {
@@ -230,12 +230,21 @@ def fit_blocks(corner, middle=True, noise_parts=True):
     found["offset"] = float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0])
     found["cycles"] += runs.cycles
 
-    # decision times beyond the searched code-16 threshold
+    # Decision times beyond the searched code-16 threshold, in a run of their
+    # own that starts below it and alternates in sign, so that every
+    # decision changes. Placed about the nodes' prediction, as they were up
+    # to the first attempt at the tail on its gain floor, they never changed
+    # the decision at ss_hot, where the searched threshold lay more than the
+    # smallest amplitude from that prediction.
+    lead = (16, searched[16] - AMPLITUDES[0])
+    tail = [(16, searched[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
+    timed = Readings(corner, "model_decision", [lead], tail)
     amplitudes, times = [], []
-    for position in range(second.read + 1, len(second.states)):
-        _, value = second.states[position]
+    for position in range(timed.read, len(timed.states)):
+        _, value = timed.states[position]
         amplitudes.append(abs(value - searched[16]))
-        times.append(second.decision_time(position))
+        times.append(timed.decision_time(position))
+    found["cycles"] += timed.cycles
     found["start"], found["tau"] = model.regeneration(amplitudes, times, gain, corner.vdd / 2)
 
     if noise_parts:

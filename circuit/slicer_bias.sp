@@ -54,9 +54,11 @@ Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.8
 * Flat voltage and DAC reference
 * ----------------------------------------------------------------------------
 * 1.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
-* Three copies of the diode current come out of a 6 I0 feed, so the DAC
-* reference carries 3 vgs/rb plus 1.5 I0, flat enough in temperature for a
-* step that follows n kT/q of the input pair.
+* Three copies of the diode current come out of a 6.5 I0 feed, so the DAC
+* reference carries 3 vgs/rb plus 2 I0, flat enough in temperature for a
+* step that follows n kT/q of the input pair. The PTAT share of 2 I0, not
+* 1.5 I0, holds the trim range over 30 mV at ff_hot, where the step is the
+* smallest of the corners.
 
 * PTAT feed of the flat node, 3 units (1.5 I0)
 Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -73,7 +75,7 @@ Xmn5a    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 
 Xmn5b    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmn5c    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* DAC reference feed, 12 units (6 I0)
+* DAC reference feed, 13 units (6.5 I0)
 Xmp5_0   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_1   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_2   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -86,6 +88,7 @@ Xmp5_8   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.1
 Xmp5_9   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_10  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_11  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp5_12  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC reference diode, 13 DAC units, which sets the unit current near 0.75 uA
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,18 +6,24 @@
 * the summing node sp (threshold up) or sn (down), four keepers hold each
 * summing node in conduction at codes 0 and 31, and each summing node feeds a
 * divider of three cascodes on vcas. Only the narrow branch's drain is
-* switched: onto its integration node while ckgb is low, and onto vdd, with an
-* equaliser to the other side's drain, while ckgd is low. Both are PMOS.
+* switched: onto its integration node while ckgb is low, onto vdd while ckgd
+* is low, and onto the other side's drain by an equaliser while ckp is low.
+* All three are PMOS.
 * NMOS window switches with their gates at vdd held the narrow drains at vdd
 * less a body-raised threshold, about 0.13 V above the summing nodes at
 * ss_hot. NMOS followers held them near 0.9 V between windows, and on the
 * drawn core each drain then drew about 4 fC from its integration node as
 * it charged up at the window's start, an unequal share of it on the two
-* sides. ckgd falls only after ckgb has risen, so vdd never reaches an
-* integration node at the window's end, and rises with the precharge's
-* release at its start.
+* sides. ckgd falls only after ckgb has risen, and rises with the
+* precharge's release. The equaliser was on ckgd as well, and at ff_hot it
+* came on while the window switches still conducted, so it joined intp to
+* intn through both switches as the StrongArm sampled them. On ckp it comes
+* on with the precharge, after the evaluation. The vdd paths stay on ckgd:
+* on ckp as well, the narrow drains floated through the evaluation, fell
+* at rates set by their currents, and kicked their integration nodes
+* through some 1.2 fF of wiring each.
 
-.subckt slicer_dac ndac vcas ckgb ckgd trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss
+.subckt slicer_dac ndac vcas ckgb ckgd ckp trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss
 
 * group 0, 1 unit
 xtb0    tb0   trim0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,6 +129,6 @@ xwp     dp    ckgb  intp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xwn     dn    ckgb  intn  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvp     dp    ckgd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvn     dn    ckgd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeqd    dp    ckgd  dn    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeqd    dp    ckp   dn    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends slicer_dac

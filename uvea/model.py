@@ -14,7 +14,12 @@ GROUPS      = 5
 UNITS       = tuple(2 ** group for group in range(GROUPS))
 TARGET_RATE = 1e-12
 WIDEST_VPP  = 0.6
-SPAN        = 0.1
+# The input transfer is a cubic fitted to local gains at the ends and the
+# middle of the trim range, about +-40 mV, so it is asked to rise only over
+# that range with half as much again beyond it. Asked to rise over +-0.1 V,
+# the fit at ss_cold on the low-phase core, whose cubic term is about
+# -35 per V^2, turned over at 97 mV and stopped the model.
+SPAN        = 0.06
 
 # The load flip-flop samples one clock period after the decision's own edge,
 # so the decision must reach q that much less the flip-flop's setup. SETUP is

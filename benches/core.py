@@ -203,8 +203,16 @@ def simulate(corner, name, cycles, step=None, unresolved=False, saved=VECTORS, *
     """
     text = core_deck(corner, cycles, name, step, saved, **options)
     waves = bench.run_deck(corner, name, text)
-    found = core.evaluations(waves["time"], waves["v(ckg)"], waves["v(outp)"],
-                             waves["v(outn)"], corner.vdd, unresolved=unresolved)
+
+    # Evaluations are counted from the first rising clock edge. At ff_cold
+    # the operating point left the clock gate's enable latch halfway, with
+    # ckg at 1.39 V in spite of its nodeset, until it fell 0.9 ns into the
+    # preroll, and that edge, in no cycle of the plan, read as a 34th
+    # evaluation in 33 windows on the drawn core of the second attempt at the
+    # tail on its gain floor.
+    kept = waves["time"] >= bench.edge_time(0)
+    found = core.evaluations(waves["time"][kept], waves["v(ckg)"][kept], waves["v(outp)"][kept],
+                             waves["v(outn)"][kept], corner.vdd, unresolved=unresolved)
     windows = [index for index in range(1, len(cycles)) if not cycles[index].pd]
     if len(found) != len(windows):
         raise measure.MeasureError(f"{len(found)} evaluations in {len(windows)} windows")

@@ -1,18 +1,18 @@
 # uvea-slicer
 
-uvea-slicer is the data slicer of a wireline SerDes receiver in SKY130. A charge-integrating sampler turns the differential input into a voltage difference on two precharged integration nodes during a fixed window after each rising clock edge, a StrongArm latch regenerates it, and an SR latch holds the decision for the cycle and drives the downstream flip-flop. A 5-bit current-steering DAC with cascoded groups injects into the integration nodes to trim the offset, with one more unit on trimh for the calibration's half-step trial, and a beta-multiplier bias with power-down feeds the sampler tail and the DAC. The slice runs at 500 MHz from 1.71 to 1.89 V and -40 to 100 C, and every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The calibration controller slicer_cal (SystemVerilog on sky130_fd_sc_hd) finds the trim code nearest zero offset on request, and a Python error model gives the threshold at every code, the noise, the decision time and the error rate from block runs. The datasheet is `doc/datasheet.md`.
+uvea-slicer is the data slicer of a wireline SerDes receiver in SKY130. A charge-integrating sampler turns the differential input into a voltage difference on two precharged integration nodes during the clock's low phase, a StrongArm latch regenerates it at the rising clock edge that ends the window, and an SR latch holds the decision for the cycle and drives the downstream flip-flop. A 5-bit current-steering DAC divided by cascodes injects into the integration nodes in the same window to trim the offset, with one more unit on trimh for the calibration's half-step trial, and a beta-multiplier bias with power-down feeds the sampler's PTAT tail and the DAC. The slice runs at 500 MHz from 1.71 to 1.89 V and -40 to 100 C, and every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The calibration controller slicer_cal (SystemVerilog on sky130_fd_sc_hd) finds the trim code nearest zero offset on request, and a Python error model gives the threshold at every code, the noise, the decision time and the error rate from block runs. The datasheet is `doc/datasheet.md`.
 
 ```
  pd ──────────────┬───────────────────────────────────────────────┐
                   v                                               v
  clk ──► slicer_clock ── ckg ──┐                          ┌────────────────┐
-         (NAND clock gate)     v                          │ slicer_srlatch │
+         (NOR clock gate)      v                          │ slicer_srlatch │
  inp, inn ─────────► ┌────────────────────────────────┐   │ reset by pd,   │
                      │ slicer_core (drawn)            │   │ NOR3 buffers   ├──► q, qb
- trim[4:0], trimh ─► │ slicer_window ─► ckp, win,     ├──►│ held low by pd │
-                     │                  winb, cks     │   └────────────────┘
+ trim[4:0], trimh ─► │ slicer_window ─► ckgb, ckgd,   ├──►│ held low by pd │
+                     │                  ends, cks, ckp│   └────────────────┘
  pd ──► slicer_bias ►│ slicer_sampler ─► intp, intn   │    outp, outn
-        ntail, ndac  │ slicer_dac ─► intp, intn       │
+   ntail, ndac, vcas │ slicer_dac ─► intp, intn       │
                      │ slicer_strongarm ─► outp, outn │
                      └────────────────────────────────┘
 ```
@@ -21,12 +21,12 @@ The slice contains the following blocks, one SPICE subcircuit a file under `circ
 
 | Block | Function |
 |---|---|
-| slicer_bias | weak-inversion beta multiplier on res_high_po with start-up and power-down, `ntail` (PTAT tail current) and `ndac` (DAC unit current, flat voltage over R) |
-| slicer_clock | one NAND2 clock gate whose enable opens only in a low phase of clk |
-| slicer_window | window pulse `win`, DAC window `winb`, precharge clock `ckp` and latch clock `cks`, all from `ckg`, with cks lined up with the end of the window |
-| slicer_sampler | NMOS input pair, switched PTAT tail of 23 units, PMOS precharge and MIM integration capacitors |
-| slicer_dac | 5-bit binary-weighted current-steering trim DAC and the half-step unit on trimh, each group cascoded, conducting at all times and steered to vdd outside the window, with a twin node on the other side |
-| slicer_strongarm | StrongArm latch on the integration nodes, outputs reset high |
+| slicer_bias | weak-inversion beta multiplier on res_high_po with start-up and power-down, `ntail` (PTAT tail current), `ndac` (DAC unit current, 3 Vgs/R plus a PTAT share), `vcas` (DAC cascode bias), with one-shot kicks of ndac at release |
+| slicer_clock | NOR clock gate, so ckg is the low phase of clk; its enable is set only while clk is high |
+| slicer_window | from `ckg`: `ckgb` (the DAC's window), `ckgd`, a four-stage delay to `ends`, the latch clock `cks` from the end of the window to ends, and the precharge clock `ckp` |
+| slicer_sampler | NMOS input pair, a PTAT tail of six units steered to the pair in the window and the precharge and to a dump replica in the evaluation, PMOS precharge and MIM integration capacitors |
+| slicer_dac | 5-bit binary-weighted current-steering trim DAC and the half-step unit on trimh, conducting at all times, each summing node divided 1 to 2 by cascodes on vcas, with only the narrow branch switched onto its integration node by PMOS switches on ckgb |
+| slicer_strongarm | StrongArm latch on the integration nodes, clocked by cks, outputs reset high |
 | slicer_core | window, sampler, DAC and StrongArm, with the single clock input `ckg`, drawn by `layout/slicer_core.py` |
 | slicer_srlatch | SR latch reset by pd, NOR3 output buffers held low by pd |
 | slicer | the slice |
@@ -40,8 +40,8 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 | inp, inn | input | data at a common mode of 1.2 V, from 50 ohm per side |
 | clk | input | CMOS clock, a decision on every rising edge, 500 MHz |
 | pd | input | power-down while high, asynchronous |
-| trim0 to trim4 | input | offset trim, offset binary, trim0 least significant, changed only while clk is low; the threshold rises with the code |
-| trimh | input | half-step trial, raises the threshold by about half a step while high, changed only while clk is low; low in operation and in every row |
+| trim0 to trim4 | input | offset trim, offset binary, trim0 least significant, changed only while clk is high; the threshold rises with the code |
+| trimh | input | half-step trial, raises the threshold by about half a step while high, changed only while clk is high; low in operation and in every row |
 | q, qb | output | decision (q high when V(inp) - V(inn) is above the threshold), both low in power-down, each into one flip-flop D pin |
 | vdd, vss | supply | 1.71 to 1.89 V |
 

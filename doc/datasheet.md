@@ -4,13 +4,13 @@ Data slicer for a wireline SerDes receiver, SKY130, 500 MHz, 1.71 to 1.89 V, -40
 
 ## 1. Description
 
-The slicer decides one bit on every rising clock edge. A charge-integrating sampler discharges two precharged integration nodes through an NMOS input pair for a fixed window after the edge, a StrongArm latch regenerates the difference, and an SR latch with CMOS output buffers holds the decision for the cycle and drives the downstream flip-flop. A 5-bit binary-weighted current-steering DAC injects into the integration nodes to trim the offset, with one more unit on trimh that raises the threshold by about half a step for the calibration's final trial. A beta-multiplier bias with a start-up branch feeds the sampler tail with a PTAT current and the DAC with a current of a flat voltage over a poly resistor, and in power-down stops the clock inside the slice. The calibration controller slicer_cal finds the trim code nearest zero offset on request.
+The slicer decides one bit on every rising clock edge. The window is the clock's low phase: while clk is low a charge-integrating sampler discharges two precharged integration nodes through an NMOS input pair with a PTAT tail, at the rising edge a StrongArm latch regenerates the difference, and an SR latch with CMOS output buffers holds the decision for the cycle and drives the downstream flip-flop. The integration gain is the tail's transconductance over the node capacitance times the low phase, so it follows the clock's period and duty: a longer low phase integrates longer. A 5-bit binary-weighted current-steering DAC, each summing node divided 1 to 2 by cascodes, injects into the integration nodes in the same window to trim the offset, with one more unit on trimh that raises the threshold by about half a step for the calibration's final trial. A beta-multiplier bias with a start-up branch feeds the sampler tail with a PTAT current and the DAC with a current of three gate-source voltages over a poly resistor plus a PTAT share, drives the DAC's cascode bias, and in power-down stops the clock inside the slice. The calibration controller slicer_cal finds the trim code nearest zero offset on request.
 
 The slice contains the blocks below. Each analog block is one hand-written SPICE subcircuit on the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
 
 | Block | Function |
 |---|---|
-| slicer_clock | NAND clock gate whose enable opens only in a low phase of clk |
+| slicer_clock | NOR clock gate, so ckg is the low phase of clk, its enable set only while clk is high |
 | slicer_core | window generator, sampler, trim DAC and StrongArm, drawn as one cell (section 8) |
 | slicer_srlatch | SR latch reset by pd, NOR3 output buffers held low by pd |
 | slicer_bias | weak-inversion beta multiplier with start-up and power-down switches |
@@ -25,7 +25,7 @@ The slice is the subcircuit `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4
 | inp, inn | input | data, common mode 1.2 V, 5 to 300 mV differential, from 50 ohm per side |
 | clk | input | CMOS clock, 50% duty, decision on the rising edge |
 | pd | input | power-down while high, asynchronous |
-| trim0 to trim4 | input | offset trim, offset binary, trim0 least significant, changed only while clk is low, threshold rising with the code |
+| trim0 to trim4 | input | offset trim, offset binary, trim0 least significant, changed only while clk is high, threshold rising with the code |
 | trimh | input | half-step trial, low in operation |
 | q, qb | output | decision (q high when V(inp) - V(inn) lies above the threshold), each into one flip-flop D pin, both low in power-down |
 | vdd, vss | supply | one supply |

@@ -302,3 +302,7 @@ Density and antenna rules were not run, since the configuration runs neither on 
 14. **Drain couplings to ckgd unequal.** With the tracks intp, dp and dn, intn and vdd, dn coupled 0.165 fF to ckgd and dp 0.091 fF, although the two drains are mirror images. The intp track below the drains reaches only 1.44 um right of the centre line, so it shielded dp from the ckgd gate track along its whole length and dn along less than half. An extraction of the whole cell mirrored about x = 0 gave the same figures, which ruled out the extractor. A vdd track below intp, full width under both drains, brought both couplings to 0.064 fF.
 15. **tl over budget.** That vdd track then ran beside the tl track and raised tl from 4.89 to 5.58 fF. tl now shares the drains' track, and the precharge row's vdd track reaches the right rail only, which brought tl to 4.91 fF.
 16. **StrongArm inner nodes unequal.** cks held the channel track next to the StrongArm's dp over the left half of the channel and outn the one next to dn, so the two nodes stood 3.3% apart. dp and dn now share one channel track, which the tight track ends of section 8.1 allow.
+
+### 8.6 Drain equaliser on ckp
+
+The second attempt at the tail on its gain floor (signal-path failure notes, section 27) moved the gate of the DAC's drain equaliser xeqd from ckgd to ckp. The script itself did not change: the precharge row already carried a ckp gate level for the sampler's precharge devices, and xeqd's gate now lands on it. The layout was built again by `make layout` and checked by `signoff run signoff/core.toml --only drc,lvs,pex -j 2` at 01:18 UTC on 2026-12-21: no errors in Magic, no markers in KLayout, and netgen matched 144 devices. On its extraction ckp carries 6.50 fF against 6.27 fF before and ckgd 7.56 fF against 7.79 fF; intp and intn (7.98 and 7.97 fF), the DAC drains (4.45 and 4.42 fF), tl (4.94 fF) and the StrongArm's nets are unchanged to 0.01 fF, and the area stays 3032.7 um2. The drains now couple 0.060 and 0.042 fF to ckp and 0.050 fF each to ckgd.

@@ -41,6 +41,7 @@ DUTIES      = [0.45, 0.55]
 LATE        = 1e-9
 BAND        = 10e-3
 PD_CYCLES   = [80, 200, 500]
+SETTLED     = 10
 
 
 # ----------------------------------------------------------------------------
@@ -330,10 +331,19 @@ def release_figures(corner, code, threshold):
                             saved=VECTORS + ["v(vcas)", "v(pd)"])
         simulated += len(cycles)
         # vcas ripples at the clock through the cascodes' gates, so its level
-        # is the mean over each period, and the running level the last whole
-        # cycle before pd rises.
+        # is the mean over each period. The running level is the last whole
+        # period of the record, which must hold for the last SETTLED periods:
+        # three cycles from the operating point do not reach it, and at
+        # ff_cold on the drawn core vcas sat 34 mV above it there, so a
+        # running level read before pd rose was never reached again.
         time, vcas = core.period_mean(waves["time"], waves["v(vcas)"], bench.PERIOD)
-        running = float(np.interp(bench.edge_time(2), time, vcas))
+        running = float(vcas[-1])
+        tail = time >= time[-1] - SETTLED * bench.PERIOD
+        if np.ptp(vcas[tail]) > BAND / 4:
+            if count == PD_CYCLES[-1]:
+                raise measure.MeasureError(f"vcas still moves {np.ptp(vcas[tail]) * 1e3:.2f} mV "
+                                           f"over the last {SETTLED} cycles of the release run")
+            continue
         falls = measure.crossings(waves["time"], waves["v(pd)"], corner.vdd / 2, "fall")
         if falls.size != 1:
             raise measure.MeasureError(f"pd falls {falls.size} times in the release run")

@@ -184,7 +184,7 @@ def first_prediction(implied):
     return predicted
 
 
-def fit_blocks(corner, middle=True, noise_parts=True):
+def fit_blocks(corner, middle=True, noise_parts=True, searched=None):
     """Parameters of the model from block runs of its own.
 
     The first run reads the codes of FIRST on the design line. The second
@@ -193,9 +193,10 @@ def fit_blocks(corner, middle=True, noise_parts=True):
     FIRST also SWING either side of it. Their local gains give the
     small-signal gain and the input pair's bend, without which the end
     codes at ss_cold came out 0.5 mV short, and the delivered voltages
-    follow by least squares. A search at codes 15 and 16 adds the StrongArm's own offset,
-    which the nodes cannot show, and decision times are taken beyond the
-    searched code-16 threshold.
+    follow by least squares. The thresholds at codes 15 and 16, searched
+    here or given in searched, add the StrongArm's own offset, which the
+    nodes cannot show, and decision times are taken beyond the searched
+    code-16 threshold.
     """
     line = {code: sweeps.DESIGN_STEP * (code - sweeps.MIDDLE) for code in range(measure.TRIM_CODES)}
     first = balance(corner, "model_design", line, FIRST, gain_codes=(15,))
@@ -219,16 +220,22 @@ def fit_blocks(corner, middle=True, noise_parts=True):
 
     # The StrongArm's own offset, which the nodes cannot show, from the
     # searched middle codes. It adds to the transfer value of every code.
-    nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
-    search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
-                           offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
-    runs = sweeps.Slice(corner, "model_middle")
-    sweeps.run_search(search, runs)
-    searched = search.thresholds()
+    # The trim search's own thresholds at those codes serve where they are
+    # given: a search of its own read code 15 at ff_hot 0.43 mV from the
+    # trim search's figure on the drawn core, with the history of its runs
+    # (second attempt at the tail on its gain floor), and moved every code
+    # of the model with it.
+    if searched is None:
+        nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
+        search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
+                               offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
+        runs = sweeps.Slice(corner, "model_middle")
+        sweeps.run_search(search, runs)
+        searched = search.thresholds()
+        found["cycles"] += runs.cycles
     shift = np.mean([float(model.transfer(searched[code], bend)) - implied[code] for code in MIDDLE])
     found["latch_offset"] = float(shift)
     found["offset"] = float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0])
-    found["cycles"] += runs.cycles
 
     # Decision times beyond the searched code-16 threshold, in a run of their
     # own that starts below it and alternates in sign, so that every
@@ -322,9 +329,10 @@ def main():
     sweeps.run_search(half, half_runs)
     raised = half.thresholds()
 
-    # model from its own block runs, compared with the thresholds above
+    # model from its own block runs and the searched middle codes, compared
+    # with the thresholds above
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    found = fit_blocks(corner)
+    found = fit_blocks(corner, searched={code: thresholds[code] for code in MIDDLE})
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used
     print(noise.LABEL.replace("Schematic estimate", "model_noise_mv is a schematic estimate"))
 

@@ -190,7 +190,7 @@ The StrongArm's outputs and the latch clock path set the decision time: 11 fF on
 
 ## 8. Steered-tail core
 
-`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ckgd, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws, and `doc/plots/core_layout.png` still shows that core, since the picture was not redrawn. The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
+`layout/slicer_core.py` now draws the core of the steered tail, the divider DAC and the window block that makes ckgb, ckgd, ends, cks and ckp from ckg. Sections 2 to 7 describe the previous core, which the script no longer draws. `doc/plots/core_layout.png` shows the present core (section 8.6). The primitives of section 1 (strips, taps, contacts, vias, the MIM capacitor, the checks for undrawn devices, unlabelled ports and shapes too close) are kept, and the placement is new.
 
 ### 8.1 Rows and lanes
 
@@ -305,4 +305,4 @@ Density and antenna rules were not run, since the configuration runs neither on 
 
 ### 8.6 Drain equaliser on ckp
 
-The second attempt at the tail on its gain floor (signal-path failure notes, section 27) moved the gate of the DAC's drain equaliser xeqd from ckgd to ckp. The script itself did not change: the precharge row already carried a ckp gate level for the sampler's precharge devices, and xeqd's gate now lands on it. The layout was built again by `make layout` and checked by `signoff run signoff/core.toml --only drc,lvs,pex -j 2` at 01:18 UTC on 2026-12-21: no errors in Magic, no markers in KLayout, and netgen matched 144 devices. On its extraction ckp carries 6.50 fF against 6.27 fF before and ckgd 7.56 fF against 7.79 fF; intp and intn (7.98 and 7.97 fF), the DAC drains (4.45 and 4.42 fF), tl (4.94 fF) and the StrongArm's nets are unchanged to 0.01 fF, and the area stays 3032.7 um2. The drains now couple 0.060 and 0.042 fF to ckp and 0.050 fF each to ckgd.
+The second attempt at the tail on its gain floor (signal-path failure notes, section 27) moved the gate of the DAC's drain equaliser xeqd from ckgd to ckp. The script itself did not change: the precharge row already carried a ckp gate level for the sampler's precharge devices, and xeqd's gate now lands on it. The layout was built again by `make layout` and checked by `signoff run signoff/core.toml --only drc,lvs,pex -j 2` at 01:18 UTC on 2026-12-21: no errors in Magic, no markers in KLayout, and netgen matched 144 devices. On its extraction ckp carries 6.50 fF against 6.27 fF before and ckgd 7.56 fF against 7.79 fF; intp and intn (7.98 and 7.97 fF), the DAC drains (4.45 and 4.42 fF), tl (4.94 fF) and the StrongArm's nets are unchanged to 0.01 fF, and the area stays 3032.7 um2. The drains now couple 0.060 and 0.042 fF to ckp and 0.050 fF each to ckgd. `make layout-plot` redrew `doc/plots/core_layout.png` from this layout at 02:53 UTC.

@@ -497,3 +497,59 @@ figures named below come from that attempt.
      - A one-shot kick, armed by pd and latched off at its first trip.
      - wake at five corners; the first attempt woke in 48.7 to 86.7 ns on
        its extraction; not built in the project
+
+The landed core
+===============
+
+The second attempt at the changed plan landed as the drawn core (signal-path
+failure notes, section 27). The list gives, for each finding of the fourth
+and fifth rounds, the run or test of the landing that covers it and its
+figure. The runs are the sign-off run of the README, on commit 614f443
+(`signoff run signoff/core.toml` from 02:34 UTC and
+`signoff run signoff/slicer.toml` from 02:45 UTC on 2026-12-21); no review
+was made of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Finding
+     - Covered by, with the figure of the sign-off run
+   * - R29
+     - core bench at five corners: gain 4.65 (ss_cold) to 7.71 (ff_hot) and
+       drop 0.36 to 0.86 V; trim bench: steps 1.31 to 2.89 mV; decide:
+       0.356 to 0.574 ns. The gain at ss_cold and ss_hot is under the 5.5
+       of the plan (slicer_gain_floor in signoff/pending).
+   * - R30
+     - decide and wake from the benches' preroll at five corners (0 errors),
+       and the core bench's case from both nodes at vss (first correct
+       decision at the first cycle at every corner).
+   * - R31
+     - wake (pd_outputs_low, 4.0 mV at worst) and pdcurrent at ff_hot
+       (1.46 uA). The check of q after release at a code opposite to the
+       last decision is not built.
+   * - R32
+     - startup on the supply ramp (bias_startup, 9982 ns at ss_cold) and the
+       start-up fault, caught. A pd pulse of one cycle at ss_cold leaves the
+       multiplier near zero current, since the start-up fires only when pgate
+       sits 0.9 V above ngate (slicer_pd_short_pulse in signoff/pending).
+   * - R33
+     - mismatch at tt over 30 samples: the step beside the best code 1.98 to
+       2.50 mV and a worst trimmed residual of 1.134 mV; the unitmatch deck
+       and the logic bench's calibrated residual were not run again on this
+       core, and the logic bench's cases still come from the previous core.
+   * - R34
+     - core bench: latch inputs at cks 104 mV or more above their threshold
+       at codes 0, 16 and 31 at every corner (104 mV at ff_hot, code 31);
+       decide at ff_cold, 0 errors.
+   * - R35
+     - trim at five corners: range 32.05 mV at ff_hot and 34.14 mV or more
+       at the other corners.
+   * - R36
+     - core bench: unit margins 102.9 mV or more at every corner; the narrow
+       cascodes' margin reads 74.4 mV at ff_hot, under the 0.1 V budget
+       (slicer_dac_headroom in signoff/pending); vcas back within 10 mV
+       55.7 to 68.7 ns after release at four corners against 30 ns
+       (slicer_vcas_release).
+   * - R37
+     - wake at five corners, 48.7 to 80.7 ns.

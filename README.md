@@ -47,30 +47,30 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the whole sign-off run (`.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 21:26 UTC on commit 155414e, exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the slice), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the sign-off run of the present core (`signoff run signoff/core.toml` from 02:34 UTC and `signoff run signoff/slicer.toml` from 02:45 UTC on 2026-12-21, on commit 614f443, whose circuits, layout script and benches are those of this landing: SIGNOFF PASS for the core; for the slice every row passed but flow_setup_slow, and the verdict read SIGNOFF FAIL only because `signoff/pending` still held the two rows that this core meets, which have since left it), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
 | function_typical | decide | 0 errors | 0 of 127 | tt | extracted core |
 | function_corners | decide | 0 errors | 0 of 127 at each corner | all five | extracted core |
-| decision_time | decide | 0.8 ns or less | 0.891 ns, NOT met (ss_cold 0.868, tt 0.673) | ss_hot | extracted core |
-| offset_sigma | mismatch | 8 mV or less | 7.00 mV over 30 samples | tt | extracted core |
-| trim_range_down | trim | 30 mV or more | 30.84 mV | ff_cold | extracted core |
-| trim_range_up | trim | 30 mV or more | 31.18 mV | ff_cold | extracted core |
+| decision_time | decide | 0.8 ns or less | 0.574 ns (ss_cold 0.546, tt 0.448) | ss_hot | extracted core |
+| offset_sigma | mismatch | 8 mV or less | 7.69 mV over 30 samples | tt | extracted core |
+| trim_range_down | trim | 30 mV or more | 32.05 mV | ff_hot | extracted core |
+| trim_range_up | trim | 30 mV or more | 32.54 mV | ff_hot | extracted core |
 | trim_monotonic | trim | 1 | 1 | all five | extracted core |
-| trim_step_min | trim | 0.5 mV or more | 1.72 mV | ff_cold | extracted core |
-| trim_step_max | trim | 3 mV or less | 2.82 mV | ss_hot | extracted core |
-| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.336 mV on sample 16 | tt | extracted core |
-| wake_time | wake | 100 ns or less | 87.97 ns | ss_hot | extracted core |
+| trim_step_min | trim | 0.5 mV or more | 1.31 mV | ff_hot | extracted core |
+| trim_step_max | trim | 3 mV or less | 2.89 mV | ss_cold | extracted core |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.134 mV on sample 16 | tt | extracted core |
+| wake_time | wake | 100 ns or less | 80.67 ns | ss_hot | extracted core |
 | pd_outputs_low | wake | 0.1 V or less | 4.0 mV | ff_hot | extracted core |
-| pd_current | pdcurrent | 2 uA or less | 1.58 uA | ff_hot | extracted core |
-| active_power | decide | 0.5 mW or less | 0.599 mW, NOT met | tt | extracted core |
-| bias_startup | startup | 11000 ns or less | 8477 ns | ss_cold | schematic (bias alone) |
-| bias_loop_gain | loop | 0.8 or less | 0.362 | ss_cold | schematic (bias alone) |
-| core_resolve (core) | core | 0.8 ns or less | 0.746 ns (tt 0.563) | ss_hot | extracted core |
-| model_threshold | trim | 0.5 mV or less | 0.287 mV at code 30 (tt 0.230) | ss_cold | model against extracted core |
-| input_noise (stretch) | noise | 0.8 mV rms or less | 0.648 mV rms, a schematic estimate from .noise | ff_hot | schematic |
-| sensitivity (stretch) | trim | 20 mVppd or less | 11.50 mVppd (8.85 to 11.50) | ff_hot | model |
+| pd_current | pdcurrent | 2 uA or less | 1.46 uA | ff_hot | extracted core |
+| active_power | decide | 0.5 mW or less | 0.494 mW | tt | extracted core |
+| bias_startup | startup | 11000 ns or less | 9982 ns | ss_cold | schematic (bias alone) |
+| bias_loop_gain | loop | 0.8 or less | 0.360 | ss_cold | schematic (bias alone) |
+| core_resolve (core) | core | 0.8 ns or less | 0.410 ns (tt 0.317) | ss_hot | extracted core |
+| model_threshold | trim | 0.5 mV or less | 0.442 mV at code 17 (tt 0.232) | ff_hot | model against extracted core |
+| input_noise (stretch) | noise | 0.8 mV rms or less | 0.593 mV rms, a schematic estimate from .noise | ss_hot | schematic |
+| sensitivity (stretch) | trim | 20 mVppd or less | 10.56 mVppd (7.82 to 10.56) | ss_hot | model |
 | logic_bench | logic | 0 failures | 0 | no corner | logic |
 | logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
 | flow_routing | flow | 0 violations | 0 | no corner | logic |
@@ -79,23 +79,23 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
 
-Three rows are open, each in `signoff/pending` with its reason, which CI prints. decision_time and active_power are missed on the drawn core in the project, because its window opens on a delay chain after the rising edge, so the window and the chain sit inside the decision time and the chain's fast stages cost about 150 uW. Three later designs, in seven attempts drawn and extracted but not signed off, are recorded in the signal-path failure notes, whose opening table gives each one's best figures and why it stopped. The latest, with the window on the clock's low phase and the tail at its gain floor, met both rows on its extraction and missed the trim range at ff_hot (section 26 of those notes). flow_setup_slow is missed by 0.589 ns, because at the slow library a reset flip-flop's clock-to-output leaves about three gate levels a period for the full-rate controller (calibration controller note, section 5). The design targets that are missed are listed in `signoff/pending` too. The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner (a half step of 0.47 to 0.57 of the mean step), the mismatch bench the larger step beside each sample's best code (2.06 to 3.15 mV), the core bench the window's start, its length, the DAC window's length against the tail's and the latch time from cks, and the trim bench the nominal die's untrimmed threshold (+2.84 to +3.63 mV). The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
+One row is open, flow_setup_slow, missed by 0.589 ns because at the slow library a reset flip-flop's clock-to-output leaves about three gate levels a period for the full-rate controller (calibration controller note, section 5). The design targets that are missed, and two faults found and not fixed, are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and a controller whose code changes on the edge that opens the window. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
 
 ## 3. Layout
 
-The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one gdstk script, `layout/slicer_core.py`, on a grid quantized to the poly pitch and the metal tracks with one vertical strap per finger. The input pair is an ABBA strip with end dummies, the DAC groups are interleaved about the centre line with dummies at the ends, and intp and intn are mirror images with their MIM capacitors. `make layout` writes `build/layout/slicer_core.gds`, and `make layout-plot` redraws the picture below. The layout note gives the floorplan and the extracted wiring.
+The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one gdstk script, `layout/slicer_core.py`, on a grid quantized to the poly pitch and the metal tracks with one vertical strap per finger. The DAC's 40 units stand in ten rows interleaved about the centre line with dummies at the row ends, the input pair is an ABBA strip with end dummies between the halves of its dump replica, the tail, its switches, the precharge and the DAC's drain switches share one band, and the StrongArm and the window drivers face each other across one channel. intp and intn are mirror images with their MIM capacitors. `make layout` writes `build/layout/slicer_core.gds`, and `make layout-plot` redraws the picture below. The layout note, section 8, gives the floorplan and the extracted wiring.
 
 ![core layout](doc/plots/core_layout.png)
 
-The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS, and its extraction meets the core's own row (core_resolve) at every corner. `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. Each DAC group's real and twin nodes carry met4 balance stubs, and the larger groups' real nodes are left slightly heavier to take back the extra charge of their node wiring (layout note, section 5). On the extraction the slice holds every trim row, but misses decision_time at the slow corners and active_power at tt, which stand in `signoff/pending` with three recorded attempts (layout note, section 6, and signal-path failure notes, section 18).
+The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS (144 devices, 3033 um2), and its extraction meets the core's own row (core_resolve) at every corner. `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. On the extraction intp and intn carry 7.98 and 7.97 fF of wiring against the 8 fF of the Slicer architecture, section 8, tl 4.94 fF against 5 fF, and the StrongArm's outputs 5.55 and 5.36 fF against 3 fF (layout note, section 8.6).
 
 ## 4. Calibration and error model
 
-slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its code changes on the falling edge through latches, pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.462 mV with no sample over 1.5 mV. `flow/` takes it through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences and the attempts at the slow corner's setup slack.
+slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its code changes on the falling edge through latches, pd aborts a calibration and restores the code held before it, and a start with pd high is held. On the present core the window is the clock's low phase, so a code that changes on the falling edge reaches the DAC as the window opens; the controller that launches the code on the rising edge is not built yet (slicer_cal_code_phase in `signoff/pending`). The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples of the previous drawn core (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.462 mV with no sample over 1.5 mV. `flow/` takes it through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences and the attempts at the slow corner's setup slack.
 
-The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes about 480 cycles and 660 to 920 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run of 2026-12-19 on the committed controller stored code 14, whose threshold is -0.046 mV.
+The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes about 480 cycles and 660 to 920 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run of 2026-12-19, on the previous drawn core and the committed controller, stored code 14, whose threshold is -0.046 mV; it was not run on the present core.
 
-The error model (`uvea/model.py`, error model note) takes its parameters from three block runs that the trim bench makes at each corner on the extracted core, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
+The error model (`uvea/model.py`, error model note) takes its parameters at each corner from block runs that the trim bench makes on the extracted core (the integration nodes read at the StrongArm's sampling moment at balanced states, and decision times beyond the code-16 threshold), from the trim search's own thresholds at codes 15 and 16, and from a .noise estimate on the schematic, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
 
 ## 5. Getting started
 
@@ -118,21 +118,21 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.2 to 3.0 s of CPU (decide, 459 to 624 s for 194 to 208 cycles; 2.6 s a cycle at tt). That is about 2.3 times the cost of the earlier run of 18:10 UTC on the same decks (1.11 s a cycle at tt), and the core bench, whose deck did not change, took 204 to 224 s against 85 to 96 s there, so the machine set the difference. The table gives each bench's cycle count in the run of section 2 and, where the bench does not print its CPU time, its cost at that run's tt rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.1 to 2.4 s of CPU (decide, 455 to 530 s for 204 to 218 cycles; 2.43 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at that run's tt rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 194 to 208 (the best code is searched outwards from 15 and 16) | 459 to 624 s (measured) |
-| trim | 5 corners | 226 to 252, and 66 to 68 for the model's block runs | about 590 to 660 s for the search, 154 to 190 s for the block runs and their .noise (measured) |
-| mismatch | tt, 30 samples | 2492 in all | about 6500 s in all |
-| wake | 5 corners | 256 | about 670 s |
-| core (drawn core) | 5 corners | 85 | 204 to 224 s (measured) |
+| decide | 5 corners | 204 to 218 (the best code is searched outwards from 15 and 16) | 455 to 530 s (measured) |
+| trim | 5 corners | 399 to 481 for the search, each new code held one window, and 64 for the model's block runs | about 970 to 1170 s for the search; 139 to 176 s for the block runs and their .noise (measured) |
+| mismatch | tt, 30 samples | 3565 in all | about 8700 s in all |
+| wake | 5 corners | 256 | about 620 s |
+| core (drawn core) | 5 corners | 253, and 473 at ss_cold, whose vcas needs the 200-cycle release run | 378 to 627 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | logic | once | Icarus, about 1 s | |
 | flow | once | synthesis to routing and two timing sessions | not measured in this run |
-| faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | not derived |
+| faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-CI took 2776 s on 8 cores in that run, over the 30 minutes aimed at, and 1383 s in the run of 18:10 UTC. At this run's rate a run on 2 cores would take about 170 to 190 minutes, over the 120 minutes allowed, and at the earlier run's rate about 75 to 85 minutes. Both figures are derived from the CPU time, not measured.
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing is timed in its own log. The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

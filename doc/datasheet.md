@@ -61,12 +61,12 @@ The decide bench searches the trim code nearest zero, then drives a PRBS7 at 5 m
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | wrong decisions of 127 | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| decision time at 5 mV (ns) | 0.8 or less | 0.673 | 0.869 | 0.891 | 0.516 | 0.555 | extracted |
-| decision time at 5 mV (ns) | | 0.671 | 0.872 | 0.890 | 0.513 | 0.553 | model |
-| supply power (mW) | 0.5 or less at tt | 0.599 | 0.513 | 0.551 | 0.652 | 0.713 | extracted |
-| core alone, ckg to decision (ns) | 0.8 or less | 0.563 | 0.699 | 0.746 | 0.434 | 0.476 | extracted |
+| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.546 | 0.574 | 0.356 | 0.475 | extracted |
+| decision time at 5 mV (ns) | | 0.446 | 0.547 | 0.572 | 0.354 | 0.471 | model |
+| supply power (mW) | 0.5 or less at tt | 0.494 | 0.414 | 0.455 | 0.539 | 0.599 | extracted |
+| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.366 | 0.410 | 0.252 | 0.371 | extracted |
 
-The decision time misses 0.8 ns at both slow corners and the power misses 0.5 mW at tt. Both met the limits on the schematic (0.610 ns at ss_hot and 0.448 mW at tt, decide bench on the schematic, signal-path failure notes, section 18), and the extraction adds about 75 fF of switching wiring. They are open items (section 10).
+The decision time meets 0.8 ns at every corner, with 0.226 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 6 uW.
 
 ### 4.2 Trim
 
@@ -74,16 +74,16 @@ The trim bench searches the threshold at every code to about 0.1 mV, so a step i
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| range below the untrimmed threshold (mV) | 30 or more | 35.10 | 34.63 | 40.40 | 30.84 | 35.69 | extracted |
-| range above the untrimmed threshold (mV) | 30 or more | 35.60 | 35.05 | 40.81 | 31.18 | 35.89 | extracted |
+| range below the untrimmed threshold (mV) | 30 or more | 34.17 | 35.79 | 34.14 | 34.89 | 32.05 | extracted |
+| range above the untrimmed threshold (mV) | 30 or more | 34.29 | 36.67 | 34.32 | 35.07 | 32.54 | extracted |
 | monotonic | yes | yes | yes | yes | yes | yes | extracted |
-| smallest step (mV) | 0.5 or more | 1.93 | 1.78 | 2.31 | 1.72 | 2.04 | extracted |
-| largest step (mV) | 3 or less | 2.59 | 2.57 | 2.82 | 2.26 | 2.60 | extracted |
-| mean step (mV) | | 2.28 | 2.25 | 2.62 | 2.00 | 2.31 | extracted |
-| 15 to 16 step (mV) | | 2.17 | 1.78 | 2.44 | 1.99 | 2.26 | extracted |
-| half step at codes 15 and 16 (mV) | | 1.27, 1.12 | 1.15, 1.23 | 1.49, 1.41 | 1.11, 0.96 | 1.32, 1.09 | extracted |
-| untrimmed threshold (mV) | | 3.30 | 2.84 | 2.98 | 3.39 | 3.63 | extracted |
-| model threshold error, worst code (mV) | 0.5 or less | 0.230 (0) | 0.287 (30) | 0.198 (16) | 0.131 (30) | 0.163 (31) | model |
+| smallest step (mV) | 0.5 or more | 2.09 | 2.09 | 2.07 | 2.08 | 1.31 | extracted |
+| largest step (mV) | 3 or less | 2.40 | 2.89 | 2.36 | 2.43 | 2.76 | extracted |
+| mean step (mV) | | 2.21 | 2.34 | 2.21 | 2.26 | 2.08 | extracted |
+| 15 to 16 step (mV) | | 2.16 | 2.44 | 2.25 | 2.25 | 2.25 | extracted |
+| untrimmed threshold (mV) | | +1.23 | +2.51 | +1.47 | +0.99 | +0.33 | extracted |
+| half step at codes 15 and 16 (mV) | | 1.04, 1.04 | 1.11, 1.03 | 1.16, 1.01 | 1.09, 1.01 | 1.54, 0.33 | extracted |
+| model threshold error, worst code (mV) | 0.5 or less | 0.232 (0) | 0.262 (3) | 0.161 (23) | 0.119 (21) | 0.442 (17) | model |
 
 ### 4.3 Offset, noise and sensitivity
 
@@ -91,11 +91,11 @@ The mismatch bench draws 30 fixed-seed samples at tt and finds each sample's unt
 
 | Parameter | Limit | Value | From |
 |---|---|---|---|
-| offset sigma before trim, 30 samples | 8 mV or less | 7.00 mV | extracted |
-| largest offset after trim, 30 samples | 1.5 mV or less | 1.336 mV (sample 16) | extracted |
-| larger step beside the best code | | 2.06 to 3.15 mV | extracted |
-| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.648 mV rms (ff_hot) | schematic |
-| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 11.50 mVppd (ff_hot, 8.85 to 11.50 over the corners) | model |
+| offset sigma before trim, 30 samples | 8 mV or less | 7.69 mV | extracted |
+| largest offset after trim, 30 samples | 1.5 mV or less | 1.134 mV (sample 16) | extracted |
+| larger step beside the best code | | 1.98 to 2.50 mV | extracted |
+| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.593 mV rms (ss_hot, 0.389 to 0.593 over the corners) | schematic |
+| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.56 mVppd (ss_hot, 7.82 to 10.56 over the corners) | model |
 
 ### 4.4 Power-down and wake-up
 
@@ -103,11 +103,31 @@ The wake bench finds the code-31 threshold, then drives a PRBS7 at 5 mV either s
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| wake-up from release (ns) | 100 or less | 65.97 | 71.97 | 87.97 | 49.97 | 63.97 | extracted |
-| q and qb in power-down (mV) | 100 or less | 3.6 | 2.7 | 3.4 | 3.9 | 4.0 | extracted |
-| supply current in power-down, clock running (uA) | 2 or less at ff_hot | | | | | 1.58 | extracted |
-| bias start-up to 5% of its operating point (ns) | 11000 or less | 8083 | 8477 | 7996 | 8315 | 7815 | schematic |
-| bias loop gain | 0.8 or less | 0.351 | 0.362 | 0.345 | 0.358 | 0.344 | schematic |
+| wake-up from release (ns) | 100 or less | 62.67 | 76.67 | 80.67 | 48.67 | 62.67 | extracted |
+| q and qb in power-down (mV) | 100 or less | 3.6 | 2.6 | 3.4 | 3.9 | 4.0 | extracted |
+| supply current in power-down, clock running (uA) | 2 or less at ff_hot | | | | | 1.46 | extracted |
+| bias start-up to 5% of its operating point (ns) | 11000 or less | 8231 | 9982 | 8095 | 8489 | 8087 | schematic |
+| bias mirrors to 2% after release (ns) | | 101.9 | 129.6 | 130.5 | 74.9 | 100.3 | schematic |
+| bias loop gain | 0.8 or less | 0.348 | 0.360 | 0.342 | 0.356 | 0.340 | schematic |
+
+### 4.5 Window, gain and headroom
+
+The window is the clock's low phase: ckg, the gated clock, is high while clk is low, the tail and the DAC integrate while it is high, and cks starts the StrongArm one gate after ckg falls. The integration gain is A = gm T / C, the tail's transconductance times the window over the node capacitance, so it follows the clock's low phase: at 500 MHz and 50% duty the window lasts about 0.70 to 0.83 ns over the corners, a duty of 45% or 55% moves the low phase by 0.1 ns, and a lower clock rate lengthens it and raises A and the common-mode drop in proportion. The core bench reads the figures below on the drawn core alone, driven through the schematic clock gate and bias and loaded by the SR latch, from the core's sign-off run of section 9. The margins are read at cks at codes 0, 16 and 31, for each side on its own, and the worst is given.
+
+| Parameter | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| window, ckg high (ns) | | 0.785 | 0.698 | 0.730 | 0.828 | 0.834 | extracted |
+| DAC window against the tail's | 1 within 2% | 1.22 | 1.33 | 1.31 | 1.17 | 1.17 | extracted |
+| integration gain A | 5.5 or more | 6.32 | 4.65 | 5.24 | 7.32 | 7.71 | extracted |
+| common-mode drop at cks (V) | | 0.578 | 0.361 | 0.487 | 0.680 | 0.863 | extracted |
+| DAC units' margin above saturation (mV) | 100 or more | 125.7 | 102.9 | 119.3 | 112.8 | 151.4 | extracted |
+| narrow cascodes' margin above saturation (mV) | 100 or more | 415.5 | 666.4 | 332.2 | 499.6 | 74.4 | extracted |
+| latch inputs above their threshold after the kick (mV) | 100 or more | 216.8 | 281.3 | 258.8 | 174.4 | 104.2 | extracted |
+| threshold at 45% clock duty (mV) | | -0.23 | -1.33 | +0.03 | -0.39 | -0.78 | extracted |
+| threshold at 55% clock duty (mV) | | +0.78 | -0.14 | +1.13 | +0.35 | -0.51 | extracted |
+| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 68.7 | 322.3 | 55.7 | 58.0 | 58.2 | extracted |
+
+The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. At ss_cold the bias does not restart after a pd pulse as short as one cycle (section 10).
 
 ## 5. Trim and calibration
 
@@ -121,24 +141,24 @@ The table below gives the calibration results.
 
 | Parameter | Value | From |
 |---|---|---|
-| calibrated code, controller driving the transistor slice at tt, input at zero | code 14, threshold -0.046 mV, 413 cycles from start | extracted, with the controller in d_cosim (`make calsim`, run of 2026-12-19 on the committed controller) |
-| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.462 mV (sample 22) | logic bench on per-code thresholds of the mismatch samples |
+| calibrated code, controller driving the transistor slice at tt, input at zero | code 14, threshold -0.046 mV, 413 cycles from start, on the previous drawn core; not run on the present core | extracted, with the controller in d_cosim (`make calsim`, run of 2026-12-19 on the committed controller) |
+| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.462 mV (sample 22) | logic bench on per-code thresholds of the previous drawn core's mismatch samples |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 
 ## 6. Error model
 
-The error model (uvea/model.py, error model note) computes the threshold at every code from the untrimmed threshold and the differential voltage that each DAC group delivers, over the integration gain and through the input pair's bend. Its noise is the estimate from .noise, its decision time t_0 + tau ln(V_ref / (A v)), and its error rate the Gaussian tail of the margin left by half the model's largest step. The parameters below come from block runs on the extracted core at each corner.
+The error model (uvea/model.py, error model note) computes the threshold at every code from the untrimmed threshold and the differential voltage that each DAC group delivers, over the integration gain and through the input pair's bend. Its noise is the estimate from .noise, its decision time t_0 + tau ln(V_ref / (A v)), and its error rate the Gaussian tail of the margin left by half the model's largest step. The parameters below come from block runs on the extracted core at each corner and from the trim search's thresholds at codes 15 and 16; the integration gain is read at the StrongArm's sampling moment, when its inner nodes have fallen to 0.7 V, and so differs from the core bench's gain of section 4.5.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| integration gain A | 3.53 | 4.48 | 3.55 | 3.52 | 3.05 |
-| LSB weight w_0 (mV) | 2.37 | 2.31 | 2.68 | 2.06 | 2.40 |
-| regeneration time constant tau (ps) | 33.8 | 64.1 | 45.6 | 24.7 | 20.5 |
-| t_0 (ps) | 538 | 638 | 714 | 414 | 469 |
-| noise sigma, estimate (mV rms) | 0.563 | 0.464 | 0.584 | 0.518 | 0.648 |
-| residual, half the largest step (mV) | 1.21 | 1.21 | 1.40 | 1.08 | 1.25 |
-| sensitivity at 1e-12 (mVppd) | 10.24 | 8.85 | 10.91 | 9.34 | 11.50 |
-| block-run cycles | 66 | 66 | 68 | 66 | 66 |
+| integration gain A at the sampling moment | 6.89 | 5.07 | 5.65 | 8.26 | 9.33 |
+| LSB weight w_0 (mV) | 2.10 | 2.21 | 2.11 | 2.13 | 1.99 |
+| regeneration time constant tau (ps) | 35.2 | 54.8 | 47.1 | 26.7 | 47.3 |
+| t_0 (ps) | 331 | 354 | 412 | 271 | 329 |
+| noise sigma, estimate (mV rms) | 0.482 | 0.464 | 0.593 | 0.389 | 0.496 |
+| residual, half the largest step (mV) | 1.19 | 1.31 | 1.17 | 1.22 | 1.09 |
+| sensitivity at 1e-12 (mVppd) | 9.06 | 9.07 | 10.56 | 7.82 | 9.07 |
+| block-run cycles | 64 | 64 | 64 | 64 | 64 |
 
 The decision time against the input beyond the threshold, from the model, is drawn below with the decide bench's figure at 5 mV.
 
@@ -189,13 +209,13 @@ The setup slack at the slow corner is an open item (section 10).
 
 ## 8. Layout
 
-The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a grid quantized to the poly pitch and the metal tracks, with one vertical strap per finger, an ABBA input pair with end dummies and DAC groups interleaved about the centre line. It measures 38.4 um by 67.0 um (2573 um2), is clean in Magic DRC and the PDK's KLayout deck, and matches its schematic in netgen LVS.
+The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a grid quantized to the poly pitch and the metal tracks, with one vertical strap per finger, an ABBA input pair with end dummies, the DAC's units interleaved about the centre line, and the StrongArm and the window drivers facing each other across one channel. It measures 58.4 um by 51.9 um (3033 um2), is clean in Magic DRC and the PDK's KLayout deck, and matches its schematic in netgen LVS (144 devices). On its extraction each integration node carries 7.98 fF of wiring, intn 0.08% under intp.
 
 ![core layout](plots/core_layout.png)
 
 ## 9. Verification
 
-The figures of this datasheet come from one run of `.ci/run` on a clean clone with an empty HOME, 2026-12-19, started 18:10 UTC on commit 0e358c4, exit 0 after 1383 s on 8 cores, with SIGNOFF PASS for the core and SIGNOFF OPEN for the slice. It simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in the same run.
+The figures of this datasheet come from one sign-off run of the present core on commit 614f443 on 2026-12-21: `signoff run signoff/core.toml` from 02:34 UTC, SIGNOFF PASS, and `signoff run signoff/slicer.toml` from 02:45 UTC, every row met but the controller's flow_setup_slow. It simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in the same run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -210,9 +230,14 @@ The following are not met. Each stands in signoff/pending with its reason and at
 
 | Item | Figure | Limit or target |
 |---|---|---|
-| decision time at the slow corners | 0.891 ns at ss_hot, 0.869 ns at ss_cold | 0.8 ns |
-| active power at tt | 0.599 mW | 0.5 mW |
 | controller setup slack at ss_100C_1v60 | -0.589 ns | 0 or more |
-| mean trim step spread over the corners | 27% | 12% (architecture target) |
-| larger step beside the best code at tt | 3.15 mV | 2.6 mV (architecture target) |
-| 15 to 16 step at ss_cold | 0.79 of the mean step | 0.8 |
+| mean trim step spread over the corners | 11% (2.08 mV at ff_hot to 2.34 mV at ss_cold) | 7% (architecture target) |
+| wake-up from release | 80.7 ns at ss_hot | 60 ns (architecture target; the specification's 100 ns is met) |
+| vcas back within 10 mV after release | 55.7 to 68.7 ns at four corners | 30 ns (architecture target) |
+| bias restart after a pd pulse of one cycle | none at ss_cold within 62 ns | a restart at every corner |
+| integration gain | 4.65 at ss_cold, 5.24 at ss_hot | 5.5 or more (architecture target) |
+| narrow cascodes' margin at ff_hot | 74.4 mV | 100 mV (architecture target) |
+| untrimmed threshold of the nominal die | +0.33 to +2.51 mV | 0.5 mV (architecture target) |
+| StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
+| DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
+| trim code launched on the rising edge | the controller changes it on the falling edge, which opens the window | a half-rate controller (architecture, section 7) |

@@ -26,17 +26,18 @@ The residual r is half the model's own largest step at that corner, the worst th
 
 ## 2. Block runs
 
-The trim bench makes three block runs at each corner, each a transient of the whole slice with the same sources and loads as its threshold search.
+The trim bench makes three block runs at each corner, each a transient of the whole slice with the same sources and loads as its threshold search, and takes the StrongArm's own offset from its threshold search.
 
 | Run | States | What it gives |
 |---|---|---|
-| first | codes 0, 15, 16 and 31 on the design line, 11 cycles | a predicted threshold at every code |
-| balanced | codes 0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31 at their predicted thresholds, codes 0, 15, 16 and 31 also 3 mV either side, then three cycles at 2, 5 and 10 mV beyond the code-16 threshold, 31 cycles | V_i by least squares over the twelve codes, A and the bend (a, b) from the local gains, tau and t_0 |
-| middle | a threshold search at codes 15 and 16, about 24 cycles | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
+| first | codes 0, 15, 16 and 31 on the design line | a predicted threshold at every code |
+| balanced | codes 0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31 at their predicted thresholds, codes 0, 15, 16 and 31 also 3 mV either side | V_i by least squares over the twelve codes, A and the bend (a, b) from the local gains |
+| decision | code 16 at 2 mV below its searched threshold, then 2, 5 and 10 mV beyond it, the sign alternating | tau and t_0 |
+| middle | the trim search's own thresholds at codes 15 and 16 | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
 
-The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen 0.74 V below the supply, 30 to 70 ps after cks rises, which is the moment at which the cross-coupled pair takes over. The codes are set at their predicted thresholds so that the nodes are nearly balanced when they are read. The noise parts come from two .noise runs on the core's schematics. The block runs take 66 to 68 cycles at a corner.
+The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen to 0.7 V above vss, 71 to 157 ps after cks rises on the low-phase core (ff_cold earliest, ff_hot latest). The codes are set at their predicted thresholds so that the nodes are nearly balanced when they are read. The noise parts come from two .noise runs on the core's schematics with wire estimates. The block runs take 64 cycles at a corner on the present core, each new code held one window before it is read.
 
-The model is fitted on these runs alone. The middle run's thresholds at codes 15 and 16 are its own search, not the trim bench's, and the other 30 codes of the comparison enter the model nowhere.
+The model is fitted on these runs and on the trim search's thresholds at codes 15 and 16, so the model agrees with the transistors at those two codes by construction, and the other 30 codes of the comparison enter the model nowhere. The level of 0.7 V was chosen on the searched thresholds of the low-phase core at ss_cold, ss_hot and ff_hot (signal-path failure notes, section 27), so the agreement at those corners is not an independent check of it.
 
 ## 3. Fast test and planted fault
 
@@ -63,3 +64,7 @@ The table gives the model's agreement and its figures at each corner from the si
 | ff_hot | 0.163 mV (31) | 3.05 | 2.40 mV | 20.5 ps | 0.648 mV | 1.25 mV | 11.50 mVppd |
 
 The model's decision time at 5 mV beyond the threshold is 0.671, 0.872, 0.890, 0.513 and 0.553 ns in the order of the table, against 0.673, 0.869, 0.891, 0.516 and 0.555 ns from the decide bench, which the model does not see. The slowest amplitude decided within the period is under 0.02 uV at every corner, so the error rate is set by the noise and the residual. The block runs cost 88 to 98 s of CPU a corner. The trim bench's threshold search resolves each threshold to about 0.1 mV and reads the same code up to 0.27 mV apart when it reaches it in another order (error model study, scratch searches at tt and ss_cold), which bounds the agreement that any model can show.
+5. On the low-phase core the old moment, a fall of 0.74 V below the supply, read the thresholds at ff_hot up to 2.14 mV off, with the model's weights about 6% heavy, because the input pair goes on passing its source node's charge after the window and the StrongArm follows the nodes for longer than that moment (signal-path failure notes, section 27). The nodes are now read at a fixed level of the inner nodes, 0.7 V above vss.
+6. The middle run's own search at codes 15 and 16 read code 15 at ff_hot 0.43 mV from the trim search's figure, with the history of its runs, and moved every code of the model by about 0.3 mV. The model now takes the trim search's thresholds at those codes.
+7. Decision times placed about the nodes' prediction of the code-16 threshold never changed the decision at ss_hot, where the searched threshold lay more than 2 mV from the prediction. They now have a run of their own about the searched threshold.
+8. With a cubic term of about -35 per V^2 at ss_cold, the input transfer turned over at 97 mV, inside the ±0.1 V over which it was asked to rise, and the fit stopped. It is now asked to rise over ±60 mV, half again beyond the fitted range of about ±40 mV.

@@ -1,13 +1,13 @@
 # Signal-path design failures
 
-The slice went through four topologies, and the table gives for each the sections below that record it, its best figures and why it stopped, so that the design's present form can be read before the detail. Only the first is in the project.
+The slice went through four topologies, and the table gives for each the sections below that record it, its best figures and why it stopped, so that the design's present form can be read before the detail. Only the last is in the project.
 
 | Topology | Sections | Best figures | Why it stopped |
 |---|---|---|---|
-| delay-chain window after the rising edge, group-cascoded DAC, 23-unit tail (the drawn core in the project) | 1 to 19 | every trim row met on the extraction, 0.891 ns at ss_hot and 0.599 mW at tt (sign-off run of 2026-12-19) | the window and its chain sit inside the decision time and cost about 150 uW, three attempts |
+| delay-chain window after the rising edge, group-cascoded DAC, 23-unit tail | 1 to 19 | every trim row met on the extraction, 0.891 ns at ss_hot and 0.599 mW at tt (sign-off run of 2026-12-19) | the window and its chain sit inside the decision time and cost about 150 uW, three attempts |
 | shared-cascode DAC with a shorter delay-chain window | 20 to 22 | 0.684 ns at ss_hot and 0.625 mW at tt on the extraction | power over 0.5 mW, searches lost after code changes, three attempts |
 | window on the clock's low phase, PTAT tail above the gain floor | 23 to 25 | 0.331 to 0.532 ns and 0.469 mW at tt on the extraction | trim range, error model and wake time at ff_hot, where the drop took the DAC's headroom, three attempts |
-| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC | 26 | 0.347 to 0.564 ns, 0.485 mW at tt and a wake of 86.7 ns at worst on the extraction | trim range of 28.4 mV at ff_hot and the error model's fits at three corners, first attempt of three |
+| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC (the drawn core in the project) | 26, 27 | every row met but the controller's flow_setup_slow on the extraction, 0.574 ns at ss_hot and 0.494 mW at tt (sign-off run of 2026-12-21) | the first attempt missed the trim range at ff_hot; the second landed |
 
 ## 1. DAC side switches held the integration nodes at vdd
 
@@ -375,3 +375,44 @@ The failures met on the way were these.
 A what-if run after the attempt, with one more feed unit in the DAC reference (2 I0 plus 3 Vgs/rb, a scratch copy of the bias, not committed), read on the same extraction a range of 31.24 and 31.05 mV at ff_hot with steps of 1.22 to 2.56 mV (trim bench, 23:40 UTC), 33.43 and 33.71 mV at ss_hot and 35.03 and 35.91 mV at ss_cold (the bench's search rounds read again), and 0.494 mW at tt (decide bench). Its error model, whose noise part now runs on the core with wire estimates, missed the transistors by 2.14 mV at code 31 at ff_hot, and its fits stopped again at ss_hot and ss_cold, so the model's block runs need work on this core before a second attempt can be signed off.
 
 This attempt meets the decision time (0.564 ns at ss_hot), the active power (0.485 mW at tt), the function and the wake time (86.7 ns at ss_hot) of the specification on its extraction at every corner, and the DAC headroom budget at ff_hot, but its trim range misses 30 mV at ff_hot and its error model gives no figure, so it was not taken into sign-off. The offset, residual, noise and fault rows were not run on it. It is the first of this plan's three recorded attempts.
+
+## 27. Window on the clock's low phase, tail at the gain floor, second attempt
+
+This attempt starts from the first (section 26, branch `floor-a1`) and changes three things, on branch `floor-a2`: the DAC's drain equaliser moves from ckgd to ckp, the DAC reference gains a thirteenth feed unit (3 Vgs/rb plus 2 I0, the what-if of section 26), and the trim bench's error model reads the integration nodes at a fixed level of the StrongArm's inner nodes, takes its decision times about the searched code-16 threshold in a block run of its own, and asks its input transfer to rise over ±60 mV. The core was drawn again by the same script, whose only change is that xeqd's gate now lands on the ckp track of the precharge row.
+
+The cause of the error model's miss at ff_hot was read from the trim bench's own block runs on the first attempt's extraction with the heavier reference (scratch replays of run g13, 2026-12-20), which save the integration nodes and the StrongArm's inner nodes. At the balanced state of code 31 the nodes' differential implied a threshold of 38.1 mV 100 ps before cks, 34.3 mV at cks and 32.3 mV at the old moment, 60 ps after it, while the search found 31.38 mV; the other codes moved alike, so the model's weights came out about 6% heavy against the transistors, and moments between 0.3 and 1.0 V of fall of the StrongArm's inner nodes below the supply read 1.44 to 2.62 mV at worst. Three effects were found on the way:
+
+- **The equaliser on ckgd.** ckgd falls one inverter after ckgb rises. At ff_hot, with the integration nodes near 1.0 V at the end of the window, the PMOS window switches stay on until ckgb is within about 0.4 V of them, so xeqd came on while they still conducted and joined intp to intn through both switches as the StrongArm sampled them. On ckp it comes on with the precharge, after the evaluation.
+- **The StrongArm's sampling moment.** The input pair goes on passing the charge of its source node after the window, and the StrongArm follows the nodes for longer than the old moment, a fall of its inner nodes' mean to 0.74 V below the supply. The bench now reads the nodes when that mean has fallen to 0.7 V above vss. The level was chosen on the searched thresholds of the replays below, so the model's agreement there is not an independent check of it.
+- **The middle search's history.** The model's latch offset came from a search of its own at codes 15 and 16. On the drawn core at ff_hot that search read code 15 at -0.36 mV against the trim search's -0.79 mV (the sign-off run's search rounds read again), and moved every code of the model by about 0.3 mV. The model now takes the trim search's own thresholds at those two codes, which also saves the middle search's runs.
+
+
+The figures below come from `signoff sim` and `signoff run` on 2026-12-21, one ngspice thread a run. "What-if" rows simulate a copy of the first attempt's extraction with the gates of the named devices moved by an edit of the netlist, the wiring kept, and the DAC reference of 13 feed units, and their model figures were read again from the trim bench's saved block runs by a scratch script. "Drawn" rows come from the sign-off run of this attempt's last circuit commit, 614f443 (`signoff run signoff/core.toml` from 02:34 UTC, SIGNOFF PASS, and `signoff run signoff/slicer.toml` from 02:45 UTC, every row met but flow_setup_slow, which main misses too).
+
+| Run | From | Corner | Figure |
+|---|---|---|---|
+| vdd paths and equaliser on ckp | what-if | ff_hot | range 27.25 and 39.62 mV, steps 1.71 to 3.09 mV, untrimmed -3.49 mV (search rounds read again) |
+| vdd paths and equaliser on ckp | what-if | tt | 0 errors, 0.457 ns, 0.494 mW (decide) |
+| equaliser removed | what-if | ff_hot | range 31.81 and 32.04 mV, steps 1.12 to 3.82 mV (search rounds read again) |
+| equaliser on ckp | what-if | ff_hot | range 32.19 and 32.54 mV, steps 1.50 to 2.76 mV; model 1.51 mV at code 30 by the old moment, 0.405 mV at code 3 at the 0.7 V level |
+| first attempt with 13 feed units | what-if of section 26 | ff_hot | model 2.14 mV by the old moment (trim bench), 0.611 mV at the 0.7 V level with the trim search's middle thresholds |
+| decide | drawn | five corners | 0 errors, 0.356 ns at ff_cold to 0.574 ns at ss_hot, 0.494 mW at tt |
+| trim | drawn | five corners | range 32.05 and 32.54 mV at ff_hot, 34.14 mV or more elsewhere, steps 1.31 to 2.89 mV, mean steps 2.08 to 2.34 mV, untrimmed +0.33 to +2.51 mV |
+| trim, model | drawn | five corners | 0.232 (tt), 0.262 (ss_cold), 0.161 (ss_hot), 0.119 (ff_cold) and 0.442 mV (ff_hot) at worst; sensitivity 7.82 to 10.56 mVppd |
+| mismatch | drawn | tt, 30 samples | offset sigma 7.69 mV, largest trimmed residual 1.134 mV (sample 16), larger step beside the best code 1.98 to 2.50 mV |
+| wake | drawn | five corners | 48.7 ns at ff_cold to 80.7 ns at ss_hot, outputs 4.0 mV or less in power-down |
+| noise | schematic with wire estimates | five corners | 0.389 to 0.593 mV rms, an estimate from .noise |
+| core bench | drawn | five corners | resolve 0.252 to 0.410 ns, gain 4.65 (ss_cold) to 7.71 (ff_hot), drop 0.36 to 0.86 V, unit margins 102.9 mV or more, narrow-cascode margins 74.4 mV at ff_hot and 332 mV or more elsewhere, latch margins 104 mV or more |
+| core bench, release | drawn | five corners | vcas back within 10 mV 55.7 to 68.7 ns after release, 322 ns at ss_cold (failure 6) |
+| startup, loop, pdcurrent | bias schematic | five corners, ff_hot | 9982 ns at ss_cold, 0.360 at ss_cold, 1.46 uA |
+
+The failures met on the way were these.
+
+1. **Floating narrow drains.** With the vdd paths on ckp as well, the narrow drains floated through the evaluation and fell at rates set by their currents, and each kicked its integration node through about 1.2 fF of wiring: at ff_hot the range split into 27.25 and 39.62 mV and the untrimmed threshold moved to -3.49 mV. The vdd paths stay on ckgd.
+2. **No equaliser.** Without xeqd the steps at ff_hot spread from 1.12 to 3.82 mV, over the specification's 3 mV. The equaliser stays, on ckp.
+3. **Model at ff_hot.** The three effects above: the equaliser on ckp took the old moment's model error from 2.04 to 1.51 mV, the 0.7 V level took it to about 0.4 mV, and the trim search's own middle thresholds took the remaining 0.3 mV shift out of it.
+4. **Core bench at ff_cold.** The 34 evaluations in 33 windows of section 26 were a ckg edge in the preroll: the operating point left the clock gate's enable latch halfway, with ckg at 1.39 V in spite of its nodeset, until it fell 0.9 ns into the preroll. The core bench now counts evaluations from the first rising clock edge.
+5. **vcas's running level.** The core bench read vcas's running level in the third cycle from the operating point, where at ff_cold vcas sat 34 mV above the level it settles to, so its release runs of 80 and 200 cycles never came back within 10 mV and the bench ran a 500-cycle run past its 30 minutes. The running level is now the settled end of the release run; at ff_cold vcas comes back within 10 mV of it about 58 ns after release, with an excursion of about 0.41 V.
+6. **No restart after a short pd pulse.** The core bench's release run at ss_cold, a pd pulse of one cycle, left vcas at 0.56 V against 1.29 V. A probe of that run showed the cause: in 2 ns the clamps raised pgate only from 0.46 to 0.66 V while ngate fell to vss, so at release pgate sat 0.63 V above ngate, under the 0.9 V at which the start-up fires, and the multiplier crept back from near zero current (ntail 0.19 V against 0.71 V 62 ns after release). The wake bench's longer power-down restarts it. It is open (slicer_pd_short_pulse in `signoff/pending`).
+
+This attempt meets every row of the specification that main met before it, and decision_time (0.574 ns at ss_hot) and active_power (0.494 mW at tt) with them, on its extraction in a sign-off run, so it landed on main as the drawn core. It is the second of this plan's three recorded attempts. Its own design targets that stay open are listed in `signoff/pending` with their figures: the gain floor (4.65 at ss_cold), the narrow cascodes' margin at ff_hot (74.4 mV), the mean step's spread (11%), the untrimmed threshold (up to +2.51 mV), the wake and vcas release times, the StrongArm outputs' wiring and the DAC's window.

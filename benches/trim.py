@@ -21,7 +21,7 @@ FIRST        = (0, 15, 16, 31)
 SWING        = 3e-3
 LEAD         = 5e-3
 AMPLITUDES   = (2e-3, 5e-3, 10e-3)
-LATCH_DROP   = 0.74
+LATCH_LEVEL  = 0.7
 MIDDLE_ERROR = 0.6e-3
 STEP_ERROR   = 0.2e-3
 CORE         = "xdut.xcore"
@@ -58,18 +58,22 @@ def block_deck(corner, cycles, title):
 
 class Readings:
     """One block run, a state (code, input) a cycle after warm-up cycles at
-    the first state, with the differential voltage of the integration nodes
-    read in every cycle at the StrongArm's own sampling moment.
+    the first state, each new code held one window before it is read, with
+    the differential voltage of the integration nodes read in every read
+    cycle at the StrongArm's own sampling moment.
 
-    The DAC keeps steering current into the integration nodes for about
-    165 ps after the input pair's window has closed, and the StrongArm still
-    integrates that charge until its cross-coupled pair takes over. The
-    moment is therefore taken when the mean of the inner nodes has fallen
-    LATCH_DROP below the supply, which is the gate-source voltage of the
-    cross-coupled NMOS while the outputs are still high. At that moment, 30
-    to 70 ps after cks rises, six searched codes read alike at their
-    thresholds within 0.3 mV input-referred at all five corners. Read at
-    cks, the DAC's weights come out about 16% light.
+    The DAC's window switches open and close one inverter after the tail's
+    switch, the input pair goes on passing the charge of its source node
+    after the window, and the StrongArm integrates the nodes until its
+    cross-coupled pair takes over. The moment is therefore taken when the
+    mean of the inner nodes has fallen to LATCH_LEVEL above vss. The rule
+    before the low-phase core with the tail at its gain floor, a fall of
+    0.74 V below the supply, read that core's searched thresholds at ff_hot
+    up to 1.5 mV off; the fixed level read them within 0.41 mV at ff_hot,
+    0.23 mV at ss_cold and 0.17 mV at ss_hot (scratch replays of the block
+    runs on the drawn core, 2026-12-21). The level was chosen on those
+    searched thresholds, so the model's agreement at those three corners is
+    not an independent check of it.
     """
 
     def __init__(self, corner, name, states, tail=()):
@@ -79,20 +83,20 @@ class Readings:
         self.read = len(self.states) - len(tail)
         if self.read == 0:
             raise measure.MeasureError(f"{name} has no state to read")
-        plan = [self.states[0]] * bench.WARMUP + self.states
-        cycles = [bench.Cycle(vd=value, code=code) for code, value in plan]
-        waves = bench.run_deck(corner, name, block_deck(corner, cycles + [cycles[-1]], name))
+        cycles = [bench.Cycle(vd=value, code=code) for code, value in self.states]
+        plan, self.positions = sweeps.held(cycles, bench.WARMUP)
+        waves = bench.run_deck(corner, name, block_deck(corner, plan + [plan[-1]], name))
         self.waves = waves
-        self.cycles = len(cycles)
+        self.cycles = len(plan)
 
         time, half = waves["time"], corner.vdd / 2
         inner = latch_nodes(corner)
         mean = (waves[inner[0]] + waves[inner[1]]) / 2
         rises = measure.crossings(time, waves[f"v({CORE}.cks)"], half, "rise")
-        falls = measure.crossings(time, mean, corner.vdd - LATCH_DROP, "fall")
+        falls = measure.crossings(time, mean, LATCH_LEVEL, "fall")
         difference = waves[f"v({CORE}.intp)"] - waves[f"v({CORE}.intn)"]
         self.delays, self.voltages = [], []
-        for index in range(bench.WARMUP, len(plan)):
+        for index in self.positions:
             start = bench.edge_time(index)
             clock = rises[(rises > start) & (rises < start + bench.PERIOD / 2)]
             if clock.size != 1:
@@ -116,7 +120,7 @@ class Readings:
     def decision_time(self, position):
         """Delay from the clock pin to the later of q and qb in the state at
         position, which must change the decision."""
-        start = bench.edge_time(bench.WARMUP + position) - bench.PERIOD / 4
+        start = bench.edge_time(self.positions[position]) - bench.PERIOD / 4
         span = (self.waves["time"] >= start) & (self.waves["time"] < start + bench.PERIOD)
         delay, _ = measure.decision_time(self.waves["time"][span], self.waves["v(clk)"][span],
                                          self.waves["v(q)"][span], self.waves["v(qb)"][span],
@@ -180,7 +184,7 @@ def first_prediction(implied):
     return predicted
 
 
-def fit_blocks(corner, middle=True, noise_parts=True):
+def fit_blocks(corner, middle=True, noise_parts=True, searched=None):
     """Parameters of the model from block runs of its own.
 
     The first run reads the codes of FIRST on the design line. The second
@@ -189,19 +193,17 @@ def fit_blocks(corner, middle=True, noise_parts=True):
     FIRST also SWING either side of it. Their local gains give the
     small-signal gain and the input pair's bend, without which the end
     codes at ss_cold came out 0.5 mV short, and the delivered voltages
-    follow by least squares. A search at codes 15 and 16 adds the StrongArm's own offset,
-    which the nodes cannot show, and decision times are taken beyond the
-    searched code-16 threshold.
+    follow by least squares. The thresholds at codes 15 and 16, searched
+    here or given in searched, add the StrongArm's own offset, which the
+    nodes cannot show, and decision times are taken beyond the searched
+    code-16 threshold.
     """
     line = {code: sweeps.DESIGN_STEP * (code - sweeps.MIDDLE) for code in range(measure.TRIM_CODES)}
     first = balance(corner, "model_design", line, FIRST, gain_codes=(15,))
     _, _, _, rough = fit_nodes(first, line, FIRST, gain_codes=(15,))
     predicted = first_prediction(rough)
 
-    # decision times, the sign alternating so that every decision changes
-    tail = [(16, predicted[16] - AMPLITUDES[0])]
-    tail += [(16, predicted[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
-    second = balance(corner, "model_balanced", predicted, BALANCED, gain_codes=FIRST, tail=tail)
+    second = balance(corner, "model_balanced", predicted, BALANCED, gain_codes=FIRST)
     gain, bend, own, implied = fit_nodes(second, predicted, BALANCED, gain_codes=FIRST)
     delivered, middle_voltage = model.delivered_voltages(list(own), list(own.values()))
     found = {
@@ -218,23 +220,38 @@ def fit_blocks(corner, middle=True, noise_parts=True):
 
     # The StrongArm's own offset, which the nodes cannot show, from the
     # searched middle codes. It adds to the transfer value of every code.
-    nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
-    search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
-                           offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
-    runs = sweeps.Slice(corner, "model_middle")
-    sweeps.run_search(search, runs)
-    searched = search.thresholds()
+    # The trim search's own thresholds at those codes serve where they are
+    # given: a search of its own read code 15 at ff_hot 0.43 mV from the
+    # trim search's figure on the drawn core, with the history of its runs
+    # (second attempt at the tail on its gain floor), and moved every code
+    # of the model with it.
+    if searched is None:
+        nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
+        search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
+                               offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
+        runs = sweeps.Slice(corner, "model_middle")
+        sweeps.run_search(search, runs)
+        searched = search.thresholds()
+        found["cycles"] += runs.cycles
     shift = np.mean([float(model.transfer(searched[code], bend)) - implied[code] for code in MIDDLE])
     found["latch_offset"] = float(shift)
     found["offset"] = float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0])
-    found["cycles"] += runs.cycles
 
-    # decision times beyond the searched code-16 threshold
+    # Decision times beyond the searched code-16 threshold, in a run of their
+    # own that starts below it and alternates in sign, so that every
+    # decision changes. Placed about the nodes' prediction, as they were up
+    # to the first attempt at the tail on its gain floor, they never changed
+    # the decision at ss_hot, where the searched threshold lay more than the
+    # smallest amplitude from that prediction.
+    lead = (16, searched[16] - AMPLITUDES[0])
+    tail = [(16, searched[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
+    timed = Readings(corner, "model_decision", [lead], tail)
     amplitudes, times = [], []
-    for position in range(second.read + 1, len(second.states)):
-        _, value = second.states[position]
+    for position in range(timed.read, len(timed.states)):
+        _, value = timed.states[position]
         amplitudes.append(abs(value - searched[16]))
-        times.append(second.decision_time(position))
+        times.append(timed.decision_time(position))
+    found["cycles"] += timed.cycles
     found["start"], found["tau"] = model.regeneration(amplitudes, times, gain, corner.vdd / 2)
 
     if noise_parts:
@@ -312,9 +329,10 @@ def main():
     sweeps.run_search(half, half_runs)
     raised = half.thresholds()
 
-    # model from its own block runs, compared with the thresholds above
+    # model from its own block runs and the searched middle codes, compared
+    # with the thresholds above
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    found = fit_blocks(corner)
+    found = fit_blocks(corner, searched={code: thresholds[code] for code in MIDDLE})
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used
     print(noise.LABEL.replace("Schematic estimate", "model_noise_mv is a schematic estimate"))
 

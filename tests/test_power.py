@@ -17,9 +17,9 @@ OTHERS  = ["slicer_bias", "slicer_clock", "slicer_srlatch"]
 BLOCKS  = ["slicer_window", "slicer_sampler", "slicer_dac", "slicer_strongarm"]
 
 FLAT_CORE = """\
-.subckt slicer_core ckg inp inn ntail ndac trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
+.subckt slicer_core ckg pd inp inn ntail ndac vcas trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
 X0 outp ckg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-C0 win vss 1.2f
+C0 cks vss 1.2f
 .ends slicer_core
 """
 
@@ -65,6 +65,16 @@ def test_schematic_core_in_the_netlist_is_kept_whole(tmp_path):
     assert power.netlist_core(corner) == "schematic"
     _, sources = power.block_deck(corner, CYCLES, "power")
     assert "vdd_core" in sources and "vdd_window" not in sources
+
+
+@pytest.mark.parametrize("cells, extra", [(OTHERS, ""), (OTHERS, FLAT_CORE)],
+                         ids=["opened core", "whole core"])
+def test_enable_nodeset_follows_the_clock_gate(tmp_path, cells, extra):
+    text, _ = power.block_deck(corner_with(tmp_path, cells, extra), CYCLES, "power")
+    assert re.search(r"^xclock clk pd ckg vdd_clock 0 slicer_clock$", text, re.MULTILINE)
+    assert re.search(r"^\.nodeset v\(xclock\.en\)=0 v\(xclock\.enb\)=1\.800$", text,
+                     re.MULTILINE)
+    assert "xdut." not in text
 
 
 def test_netlist_with_loose_blocks_is_refused(tmp_path):

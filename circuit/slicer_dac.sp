@@ -16,9 +16,10 @@
 * it charged up at the window's start, an unequal share of it on the two
 * sides. ckgd falls only after ckgb has risen, and rises with the
 * precharge's release. The equaliser was on ckgd as well, and at ff_hot it
-* came on while the window switches still conducted, so it joined intp to
-* intn through both switches as the StrongArm sampled them. On ckp it comes
-* on with the precharge, after the evaluation. The vdd paths stay on ckgd:
+* pulled the two drains together while the StrongArm decided, and each
+* drain couples about 1.2 fF into its own integration node, so the kick
+* followed the code. On ckp it comes on with the precharge, after the
+* evaluation. The vdd paths stay on ckgd:
 * on ckp as well, the narrow drains floated through the evaluation, fell
 * at rates set by their currents, and kicked their integration nodes
 * through some 1.2 fF of wiring each.

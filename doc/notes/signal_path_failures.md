@@ -382,7 +382,7 @@ This attempt starts from the first (section 26, branch `floor-a1`) and changes t
 
 The cause of the error model's miss at ff_hot was read from the trim bench's own block runs on the first attempt's extraction with the heavier reference (scratch replays of run g13, 2026-12-20), which save the integration nodes and the StrongArm's inner nodes. At the balanced state of code 31 the nodes' differential implied a threshold of 38.1 mV 100 ps before cks, 34.3 mV at cks and 32.3 mV at the old moment, 60 ps after it, while the search found 31.38 mV; the other codes moved alike, so the model's weights came out about 6% heavy against the transistors, and moments between 0.3 and 1.0 V of fall of the StrongArm's inner nodes below the supply read 1.44 to 2.62 mV at worst. Three effects were found on the way:
 
-- **The equaliser on ckgd.** ckgd falls one inverter after ckgb rises. At ff_hot, with the integration nodes near 1.0 V at the end of the window, the PMOS window switches stay on until ckgb is within about 0.4 V of them, so xeqd came on while they still conducted and joined intp to intn through both switches as the StrongArm sampled them. On ckp it comes on with the precharge, after the evaluation.
+- **The equaliser on ckgd.** ckgd falls one inverter after ckgb rises, and on the first attempt's extraction at ff_hot the narrow drains began to move about 100 ps after cks rose, while the StrongArm was deciding (node probe of a trim round of the what-if with 13 feed units, 2026-12-21). xeqd then pulled the heavy side's drain, which sits lowest, towards the light side's, and each drain couples about 1.2 fF into its own integration node, so the kick followed the code. On ckp the equaliser comes on with the precharge, after the evaluation. The probes did not separate the equaliser's kick from the vdd paths' rise, which stays on ckgd, so the mechanism is read from the couplings and from the what-if runs below, where moving xeqd alone took the model's error at ff_hot from 2.04 to 1.51 mV by the old moment (replays of the block runs).
 - **The StrongArm's sampling moment.** The input pair goes on passing the charge of its source node after the window, and the StrongArm follows the nodes for longer than the old moment, a fall of its inner nodes' mean to 0.74 V below the supply. The bench now reads the nodes when that mean has fallen to 0.7 V above vss. The level was chosen on the searched thresholds of the replays below, so the model's agreement there is not an independent check of it.
 - **The middle search's history.** The model's latch offset came from a search of its own at codes 15 and 16. On the drawn core at ff_hot that search read code 15 at -0.36 mV against the trim search's -0.79 mV (the sign-off run's search rounds read again), and moved every code of the model by about 0.3 mV. The model now takes the trim search's own thresholds at those two codes, which also saves the middle search's runs.
 
@@ -410,7 +410,7 @@ The failures met on the way were these.
 
 1. **Floating narrow drains.** With the vdd paths on ckp as well, the narrow drains floated through the evaluation and fell at rates set by their currents, and each kicked its integration node through about 1.2 fF of wiring: at ff_hot the range split into 27.25 and 39.62 mV and the untrimmed threshold moved to -3.49 mV. The vdd paths stay on ckgd.
 2. **No equaliser.** Without xeqd the steps at ff_hot spread from 1.12 to 3.82 mV, over the specification's 3 mV. The equaliser stays, on ckp.
-3. **Model at ff_hot.** The three effects above: the equaliser on ckp took the old moment's model error from 2.04 to 1.51 mV, the 0.7 V level took it to about 0.4 mV, and the trim search's own middle thresholds took the remaining 0.3 mV shift out of it.
+3. **Model at ff_hot.** The three effects above: the equaliser on ckp took the old moment's model error from 2.04 to 1.51 mV (replays), the 0.7 V level took it to about 0.4 mV, and the trim search's own middle thresholds took the remaining 0.3 mV shift out of it.
 4. **Core bench at ff_cold.** The 34 evaluations in 33 windows of section 26 were a ckg edge in the preroll: the operating point left the clock gate's enable latch halfway, with ckg at 1.39 V in spite of its nodeset, until it fell 0.9 ns into the preroll. The core bench now counts evaluations from the first rising clock edge.
 5. **vcas's running level.** The core bench read vcas's running level in the third cycle from the operating point, where at ff_cold vcas sat 34 mV above the level it settles to, so its release runs of 80 and 200 cycles never came back within 10 mV and the bench ran a 500-cycle run past its 30 minutes. The running level is now the settled end of the release run; at ff_cold vcas comes back within 10 mV of it about 58 ns after release, with an excursion of about 0.41 V.
 6. **No restart after a short pd pulse.** The core bench's release run at ss_cold, a pd pulse of one cycle, left vcas at 0.56 V against 1.29 V. A probe of that run showed the cause: in 2 ns the clamps raised pgate only from 0.46 to 0.66 V while ngate fell to vss, so at release pgate sat 0.63 V above ngate, under the 0.9 V at which the start-up fires, and the multiplier crept back from near zero current (ntail 0.19 V against 0.71 V 62 ns after release). The wake bench's longer power-down restarts it. It is open (slicer_pd_short_pulse in `signoff/pending`).

@@ -232,6 +232,8 @@ The following are not met. Each stands in signoff/pending with its reason and at
 |---|---|---|
 | controller setup slack at ss_100C_1v60 | -0.589 ns | 0 or more |
 | mean trim step spread over the corners | 11% (2.08 mV at ff_hot to 2.34 mV at ss_cold) | 7% (architecture target) |
+| every step between 1.94 and 3 mV | 1.31 mV at ff_hot, 2.89 mV at ss_cold | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
+| offset sigma before trim | 7.69 mV | 5.5 mV (architecture budget; the specification's 8 mV is met) |
 | wake-up from release | 80.7 ns at ss_hot | 60 ns (architecture target; the specification's 100 ns is met) |
 | vcas back within 10 mV after release | 55.7 to 68.7 ns at four corners | 30 ns (architecture target) |
 | bias restart after a pd pulse of one cycle | none at ss_cold within 62 ns | a restart at every corner |

@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | not measured in this run |
 | faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing is timed in its own log. The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

@@ -353,8 +353,13 @@ def release_figures(corner, code, threshold):
             if count == PD_CYCLES[-1]:
                 raise
             continue
+        # The level before pd, three cycles from the operating point, is
+        # printed beside it: at ss_cold on the drawn core the bias did not
+        # restart after the pulse and vcas settled at 0.56 V against 1.29 V
+        # before it, so the settling time there is not a return.
+        before = float(np.interp(bench.edge_time(2), time, vcas))
         return {"vcas_excursion_mv": excursion * 1e3, "vcas_settle_ns": settle * 1e9,
-                "vcas_running_v": running}, simulated
+                "vcas_running_v": running, "vcas_before_v": before}, simulated
 
 
 def duty_threshold(corner, code, threshold, duty):

@@ -23,7 +23,7 @@ TOLERANCE = 0.05
 
 def main():
     corner = bench.Corner.from_env()
-    found = trim.fit_blocks(corner, middle=False)
+    found = trim.fit_blocks(corner)
     weights = model.weights(found["delivered"], found["gain"])
     values = model.thresholds(found["nodes_offset"], weights, found["bend"])
     figures = measure.trim_figures(values)

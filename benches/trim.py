@@ -22,8 +22,6 @@ SWING        = 3e-3
 LEAD         = 5e-3
 AMPLITUDES   = (2e-3, 5e-3, 10e-3)
 LATCH_LEVEL  = 0.7
-MIDDLE_ERROR = 0.6e-3
-STEP_ERROR   = 0.2e-3
 CORE         = "xdut.xcore"
 
 
@@ -184,7 +182,7 @@ def first_prediction(implied):
     return predicted
 
 
-def fit_blocks(corner, middle=True, noise_parts=True, searched=None):
+def fit_blocks(corner, searched=None, noise_parts=True):
     """Parameters of the model from block runs of its own.
 
     The first run reads the codes of FIRST on the design line. The second
@@ -193,10 +191,10 @@ def fit_blocks(corner, middle=True, noise_parts=True, searched=None):
     FIRST also SWING either side of it. Their local gains give the
     small-signal gain and the input pair's bend, without which the end
     codes at ss_cold came out 0.5 mV short, and the delivered voltages
-    follow by least squares. The thresholds at codes 15 and 16, searched
-    here or given in searched, add the StrongArm's own offset, which the
-    nodes cannot show, and decision times are taken beyond the searched
-    code-16 threshold.
+    follow by least squares. The trim search's thresholds at codes 15 and
+    16, given in searched, add the StrongArm's own offset, which the nodes
+    cannot show, and decision times are taken beyond the searched code-16
+    threshold. Without them only the node figures are fitted.
     """
     line = {code: sweeps.DESIGN_STEP * (code - sweeps.MIDDLE) for code in range(measure.TRIM_CODES)}
     first = balance(corner, "model_design", line, FIRST, gain_codes=(15,))
@@ -215,24 +213,15 @@ def fit_blocks(corner, middle=True, noise_parts=True, searched=None):
         "moment": float(np.mean(second.delays)),
         "cycles": first.cycles + second.cycles,
     }
-    if not middle:
+    if searched is None:
         return found
 
     # The StrongArm's own offset, which the nodes cannot show, from the
-    # searched middle codes. It adds to the transfer value of every code.
-    # The trim search's own thresholds at those codes serve where they are
-    # given: a search of its own read code 15 at ff_hot 0.43 mV from the
-    # trim search's figure on the drawn core, with the history of its runs
-    # (second attempt at the tail on its gain floor), and moved every code
-    # of the model with it.
-    if searched is None:
-        nodes = {code: float(model.inverse_transfer(implied[code], bend)[0]) for code in MIDDLE}
-        search = sweeps.Search(MIDDLE, offset=(nodes[15] + nodes[16]) / 2, step=nodes[16] - nodes[15],
-                               offset_error=MIDDLE_ERROR, step_error=STEP_ERROR)
-        runs = sweeps.Slice(corner, "model_middle")
-        sweeps.run_search(search, runs)
-        searched = search.thresholds()
-        found["cycles"] += runs.cycles
+    # trim search's thresholds at the middle codes. It adds to the transfer
+    # value of every code. A search of the model's own at those codes read
+    # code 15 at ff_hot 0.43 mV from the trim search's figure on the drawn
+    # core, with the history of its runs (second attempt at the tail on its
+    # gain floor), and moved every code of the model with it.
     shift = np.mean([float(model.transfer(searched[code], bend)) - implied[code] for code in MIDDLE])
     found["latch_offset"] = float(shift)
     found["offset"] = float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0])

@@ -19,10 +19,9 @@
 * pulled the two drains together while the StrongArm decided, and each
 * drain couples about 1.2 fF into its own integration node, so the kick
 * followed the code. On ckp it comes on with the precharge, after the
-* evaluation. The vdd paths stay on ckgd:
-* on ckp as well, the narrow drains floated through the evaluation, fell
-* at rates set by their currents, and kicked their integration nodes
-* through some 1.2 fF of wiring each.
+* evaluation. The vdd paths stay on ckgd: with them on ckp as well, the
+* narrow drains floated through the evaluation, fell at rates set by their
+* currents, and kicked their integration nodes through the same wiring.
 
 .subckt slicer_dac ndac vcas ckgb ckgd ckp trim0 trim1 trim2 trim3 trim4 trimh intp intn vdd vss
 

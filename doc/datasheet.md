@@ -125,7 +125,7 @@ The window is the clock's low phase: ckg, the gated clock, is high while clk is 
 | latch inputs above their threshold after the kick (mV) | 100 or more | 216.8 | 281.3 | 258.8 | 174.4 | 104.2 | extracted |
 | threshold at 45% clock duty (mV) | | -0.23 | -1.33 | +0.03 | -0.39 | -0.78 | extracted |
 | threshold at 55% clock duty (mV) | | +0.78 | -0.14 | +1.13 | +0.35 | -0.51 | extracted |
-| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 68.7 | 322.3 | 55.7 | 58.0 | 58.2 | extracted |
+| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 68.7 | none, settled at 0.56 V | 55.7 | 58.0 | 58.2 | extracted |
 
 The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. At ss_cold the bias does not restart after a pd pulse as short as one cycle (section 10).
 

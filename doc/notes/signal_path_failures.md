@@ -403,7 +403,7 @@ The figures below come from `signoff sim` and `signoff run` on 2026-12-21, one n
 | wake | drawn | five corners | 48.7 ns at ff_cold to 80.7 ns at ss_hot, outputs 4.0 mV or less in power-down |
 | noise | schematic with wire estimates | five corners | 0.389 to 0.593 mV rms, an estimate from .noise |
 | core bench | drawn | five corners | resolve 0.252 to 0.410 ns, gain 4.65 (ss_cold) to 7.71 (ff_hot), drop 0.36 to 0.86 V, unit margins 102.9 mV or more, narrow-cascode margins 74.4 mV at ff_hot and 332 mV or more elsewhere, latch margins 104 mV or more |
-| core bench, release | drawn | five corners | vcas back within 10 mV 55.7 to 68.7 ns after release, 322 ns at ss_cold (failure 6) |
+| core bench, release | drawn | five corners | vcas back within 10 mV 55.7 to 68.7 ns after release at four corners; at ss_cold it settled at 0.56 V against 1.29 V before the pulse and did not come back (failure 6) |
 | startup, loop, pdcurrent | bias schematic | five corners, ff_hot | 9982 ns at ss_cold, 0.360 at ss_cold, 1.46 uA |
 
 The failures met on the way were these.
@@ -412,7 +412,7 @@ The failures met on the way were these.
 2. **No equaliser.** Without xeqd the steps at ff_hot spread from 1.12 to 3.82 mV, over the specification's 3 mV. The equaliser stays, on ckp.
 3. **Model at ff_hot.** The three effects above: the equaliser on ckp took the old moment's model error from 2.04 to 1.51 mV (replays), the 0.7 V level took it to about 0.4 mV, and the trim search's own middle thresholds took the remaining 0.3 mV shift out of it.
 4. **Core bench at ff_cold.** The 34 evaluations in 33 windows of section 26 were a ckg edge in the preroll: the operating point left the clock gate's enable latch halfway, with ckg at 1.39 V in spite of its nodeset, until it fell 0.9 ns into the preroll. The core bench now counts evaluations from the first rising clock edge.
-5. **vcas's running level.** The core bench read vcas's running level in the third cycle from the operating point, where at ff_cold vcas sat 34 mV above the level it settles to, so its release runs of 80 and 200 cycles never came back within 10 mV and the bench ran a 500-cycle run past its 30 minutes. The running level is now the settled end of the release run; at ff_cold vcas comes back within 10 mV of it about 58 ns after release, with an excursion of about 0.41 V.
+5. **vcas's running level.** The core bench read vcas's running level in the third cycle from the operating point, where at ff_cold vcas sat 34 mV above the level it settles to, so its release runs of 80 and 200 cycles never came back within 10 mV and the bench ran a 500-cycle run past its 30 minutes. The running level is now the settled end of the release run; at ff_cold vcas comes back within 10 mV of it about 58 ns after release, with an excursion of about 0.41 V. The bench prints the level before the pulse beside it, since at ss_cold the settled end is the level of a bias that did not restart (failure 6).
 6. **No restart after a short pd pulse.** The core bench's release run at ss_cold, a pd pulse of one cycle, left vcas at 0.56 V against 1.29 V. A probe of that run showed the cause: in 2 ns the clamps raised pgate only from 0.46 to 0.66 V while ngate fell to vss, so at release pgate sat 0.63 V above ngate, under the 0.9 V at which the start-up fires, and the multiplier crept back from near zero current (ntail 0.19 V against 0.71 V 62 ns after release). The wake bench's longer power-down restarts it. It is open (slicer_pd_short_pulse in `signoff/pending`).
 
 This attempt meets every row of the specification that main met before it, and decision_time (0.574 ns at ss_hot) and active_power (0.494 mW at tt) with them, on its extraction in a sign-off run, so it landed on main as the drawn core. It is the second of this plan's three recorded attempts. Its own design targets that stay open are listed in `signoff/pending` with their figures: the gain floor (4.65 at ss_cold), the narrow cascodes' margin at ff_hot (74.4 mV), the mean step's spread (11%), the untrimmed threshold (up to +2.51 mV), the wake and vcas release times, the StrongArm outputs' wiring and the DAC's window.

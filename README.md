@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the sign-off run of the present core (`signoff run signoff/core.toml` from 02:34 UTC and `signoff run signoff/slicer.toml` from 02:45 UTC on 2026-12-21, on commit 614f443, whose circuits, layout script and benches are those of this landing: SIGNOFF PASS for the core; for the slice every row passed but flow_setup_slow, and the verdict read SIGNOFF FAIL only because `signoff/pending` still held the two rows that this core meets, which have since left it), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the sign-off run of the present core (`signoff run signoff/core.toml` from 02:34 UTC and `signoff run signoff/slicer.toml` from 02:45 UTC on 2026-12-21, on commit 614f443, whose circuits and layout script are those of this landing and whose benches differ from its only by the removal of the trim bench's unused middle search and one more printed figure of the core bench (vcas before the pd pulse): SIGNOFF PASS for the core; for the slice every row passed but flow_setup_slow, and the verdict read SIGNOFF FAIL only because `signoff/pending` still held the two rows that this core meets, which have since left it), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | trim | 5 corners | 399 to 481 for the search, each new code held one window, and 64 for the model's block runs | about 970 to 1170 s for the search; 139 to 176 s for the block runs and their .noise (measured) |
 | mismatch | tt, 30 samples | 3565 in all | about 8700 s in all |
 | wake | 5 corners | 256 | about 620 s |
-| core (drawn core) | 5 corners | 253, and 473 at ss_cold, whose vcas needs the 200-cycle release run | 378 to 627 s (measured) |
+| core (drawn core) | 5 corners | 253, and 473 at ss_cold, whose release run went on to 200 cycles because vcas still moved after 80, the bias not having restarted (slicer_pd_short_pulse in `signoff/pending`) | 378 to 627 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | logic | once | Icarus, about 1 s | |
 | flow | once | synthesis to routing and two timing sessions | not measured in this run |

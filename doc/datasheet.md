@@ -215,7 +215,7 @@ The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a 
 
 ## 9. Verification
 
-The figures of this datasheet come from one sign-off run of the present core on commit 614f443 on 2026-12-21: `signoff run signoff/core.toml` from 02:34 UTC, SIGNOFF PASS, and `signoff run signoff/slicer.toml` from 02:45 UTC, every row met but the controller's flow_setup_slow. It simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in the same run.
+The figures of this datasheet come from one sign-off run of the present core on commit 614f443 on 2026-12-21, whose circuits and layout script are those of the landing and whose benches differ only by the removal of the trim bench's unused middle search and one more printed figure of the core bench: `signoff run signoff/core.toml` from 02:34 UTC, SIGNOFF PASS, and `signoff run signoff/slicer.toml` from 02:45 UTC, every row met but the controller's flow_setup_slow. It simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in the same run.
 
 | Fault | Slip | Caught by |
 |---|---|---|

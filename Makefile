@@ -87,3 +87,12 @@ layout-plot: layout
 
 datasheet-plots:
 	$(PYTHON) -m uvea.plot_datasheet build/signoff/slicer doc/plots
+
+# ----------------------------------------------------------------------------
+# Logic benches on the synthesised netlist
+# ----------------------------------------------------------------------------
+
+.PHONY: gate-sim
+
+gate-sim:
+	$(PYTHON) benches/gates.py build/work/gates

@@ -18,7 +18,7 @@ MODELS   = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 CELLS    = ("primitives.v", "sky130_fd_sc_hd.v")
 DEFINES  = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
 
-CYCLES      = 460
+CYCLES      = 850
 PD_RELEASE  = 2
 START_CYCLE = 4
 SETTLE      = 3

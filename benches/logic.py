@@ -2,12 +2,13 @@
 # logic.py    Calibration bench and reset test in Icarus
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from uvea.measure import MeasureError, parse_figures
 
 RTL     = "rtl/slicer_cal.sv"
 BENCH   = "tests/logic/slicer_cal_tb.sv"
@@ -19,15 +20,13 @@ CELLS   = ("primitives.v", "sky130_fd_sc_hd.v")
 # The kit's functional models leave UNIT_DELAY undefined, so it is set empty.
 DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
 
-BENCH_FIGURES = ("residual_worst_mv", "residual_over", "failures")
+BENCH_FIGURES = ("residual_worst_mv", "residual_over", "misses", "failures")
 RESET_FIGURES = ("reset_unknown",)
 
 # Both benches end themselves by cycle count; these only catch a simulator
 # that hangs without advancing time.
 COMPILE_SECONDS = 300
 RUN_SECONDS     = 900
-
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
 class LogicError(RuntimeError):
@@ -40,25 +39,14 @@ class LogicError(RuntimeError):
 
 def figures(text, names):
     """The named figures of a bench log, each exactly once and finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise LogicError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise LogicError(f"garbled figure {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise LogicError(f"{name} is {value}")
-        found[name] = number
+    try:
+        found = parse_figures(text, "bench log")
+    except MeasureError as error:
+        raise LogicError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise LogicError(f"no {', '.join(missing)} line, so the bench did not run to its end")
-    return found
+    return {name: found[name] for name in names}
 
 
 def counts(found, names):
@@ -130,9 +118,9 @@ def measure(folder):
 
     image = compile_bench("slicer_cal_tb", [*models, rtl, pathlib.Path(BENCH).resolve()], folder)
     text = simulate(image, folder, [f"+cases={cases}"])
-    result = counts(figures(text, BENCH_FIGURES), ("residual_over", "failures"))
+    result = counts(figures(text, BENCH_FIGURES), ("residual_over", "misses", "failures"))
     for line in text.splitlines():
-        if line.startswith(("FAIL", "OVER")):
+        if line.startswith(("FAIL", "MISS", "OVER")):
             print(line, file=sys.stderr)
 
     image = compile_bench("slicer_cal_reset_tb", [*models, rtl, pathlib.Path(RESET).resolve()], folder)
@@ -156,6 +144,7 @@ def main(argv=None):
     print(f"reset_unknown = {result['reset_unknown']}")
     print(f"residual_worst_mv = {result['residual_worst_mv']:.4f}")
     print(f"residual_over = {result['residual_over']}")
+    print(f"misses = {result['misses']}")
     return 0
 
 

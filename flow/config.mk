@@ -48,6 +48,15 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
 # ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+
+# Trees are built behind the two clock gates only. The root net carries the
+# gates and the registers of the pd synchroniser and gate enable, so the gate
+# enable leaves a register clocked from the gate's own clock net.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gclk lclk}
+
+# ----------------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------------
 

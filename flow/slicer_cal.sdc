@@ -53,10 +53,11 @@ set_input_delay {*}$outside -min 0.15 [get_ports q]
 set_output_delay {*}$outside -max 0.80 [get_ports busy]
 set_output_delay {*}$outside -min 0.00 [get_ports busy]
 
-# trim and trimh leave registers on the falling edge, so the half period
-# after it is theirs. They must be settled 0.2 ns before the next rising
-# edge, which covers the slice's bit buffers ahead of its side switches.
-set_output_delay {*}$outside -max 0.20 [get_ports {trim[*] trimh}]
+# trim and trimh leave code and half at a step. The threshold at a new code
+# is read from the second window after the change, which opens 3 ns after the
+# step, so they must be settled 0.2 ns before that, for the slice's bit
+# buffers ahead of its side switches. That is 1.2 ns ahead of the second edge.
+set_output_delay {*}$outside -max 1.20 [get_ports {trim[*] trimh}]
 set_output_delay {*}$outside -min 0.00 [get_ports {trim[*] trimh}]
 
 # ----------------------------------------------------------------------------
@@ -70,3 +71,28 @@ set_output_delay {*}$outside -min 0.00 [get_ports {trim[*] trimh}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay $period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
+
+# ----------------------------------------------------------------------------
+# Half-rate datapath
+# ----------------------------------------------------------------------------
+
+# The copies of step (step_enable[*].toggle) load these registers at every
+# other gated edge only, so a path between two of them, and from code and half
+# to trim and trimh, has two cycles. Synthesis names code and half after the
+# ports that they drive. Each name must match a register.
+set datapath_names {awake_seen* request_seen* load_seen* load_value* decision*
+                    count* ones* trim* saved* running* trial* final_phase*
+                    zero_phase* mask*}
+set datapath {}
+foreach name $datapath_names {
+    set cells [get_cells -quiet $name]
+    if {![llength $cells]} { error "slicer_cal.sdc: no register matches $name" }
+    lappend datapath {*}$cells
+}
+if {![llength [get_cells -quiet step_enable*]]} { error "slicer_cal.sdc: no step_enable register" }
+
+set_multicycle_path 2 -setup -from $datapath -to $datapath
+set_multicycle_path 1 -hold  -from $datapath -to $datapath
+
+set_multicycle_path 2 -setup -from [get_cells trim*] -to [get_ports {trim[*] trimh}]
+set_multicycle_path 1 -hold  -from [get_cells trim*] -to [get_ports {trim[*] trimh}]

@@ -53,14 +53,10 @@ module slicer_cal (
     // Clock gates
     // ------------------------------------------------------------------------
 
-    // gclk stops in power-down and lclk never does. The two gates are the same
-    // cell, so their trees start alike.
-    logic gclk, lclk, tie_high;
-
-    sky130_fd_sc_hd__conb_1 tie (
-        .HI (tie_high),
-        .LO ()
-    );
+    // gclk stops in power-down and lclk runs whenever reset is low. The two
+    // gates are the same cell, so their trees start alike. reset reaches
+    // lclk's gate through its latch, so its release never cuts a pulse short.
+    logic gclk, lclk;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .GATE (gate_enable),
@@ -69,7 +65,7 @@ module slicer_cal (
     );
 
     sky130_fd_sc_hd__dlclkp_1 link_gate (
-        .GATE (tie_high),
+        .GATE (!reset),
         .CLK  (clk),
         .GCLK (lclk)
     );
@@ -81,14 +77,17 @@ module slicer_cal (
     // step is high ahead of every other gated edge, where the datapath
     // registers load. Each copy toggles on its own and drives a few of them,
     // so the enable needs no fan-out tree. The copies are kit cells because
-    // synthesis would merge equal registers.
+    // synthesis would merge equal registers. A gated edge comes only while
+    // gate_enable is high, so it takes no part in the toggle. It holds the
+    // copies still in power-down, where a clock that rested high through
+    // reset leaves the gate's latch, and so gclk, unknown in simulation.
     logic [COPIES-1:0] step_copy;
     logic              step;
 
     for (genvar index = 0; index < COPIES; index++) begin : step_enable
         sky130_fd_sc_hd__dfrtp_1 toggle (
             .CLK     (gclk),
-            .D       (!step_copy[index]),
+            .D       (step_copy[index] ^ gate_enable),
             .RESET_B (!reset),
             .Q       (step_copy[index])
         );
@@ -116,7 +115,7 @@ module slicer_cal (
         end else begin
             request  <= request_next;
             deferred <= request_next && (deferred || !awake_sync);
-            busy     <= request_next || running;
+            busy     <= start || request || running;
         end
 
     // ------------------------------------------------------------------------
@@ -125,17 +124,17 @@ module slicer_cal (
 
     // load lasts one cycle, so it is caught at every gated edge and held until
     // the datapath takes it
-    logic       load_caught;
-    logic [4:0] code_caught;
+    logic       caught_load;
+    logic [4:0] caught_code;
 
     always_ff @(posedge gclk or posedge reset)
         if (reset) begin
-            load_caught <= 1'b0;
-            code_caught <= 5'd0;
+            caught_load <= 1'b0;
+            caught_code <= 5'd0;
         end else begin
-            load_caught <= load || (load_caught && !step_copy[5]);
+            caught_load <= load || (caught_load && !step_copy[5]);
             if (load)
-                code_caught <= load_code;
+                caught_code <= load_code;
         end
 
     // ------------------------------------------------------------------------
@@ -148,21 +147,20 @@ module slicer_cal (
     // never missed between two steps.
     logic       awake_seen, request_seen, load_seen, decision;
     logic [4:0] load_value;
+    logic [8:0] inputs_loaded;
+
+    slicer_cal_step #(.WIDTH (9)) inputs_step (
+        .step   (step_copy[0]),
+        .held   ({awake_seen, request_seen, load_seen, load_value, decision}),
+        .next   ({awake_sync && awake_hold[0], request, caught_load, caught_code, q}),
+        .loaded (inputs_loaded)
+    );
 
     always_ff @(posedge gclk or posedge reset)
-        if (reset) begin
-            awake_seen   <= 1'b0;
-            request_seen <= 1'b0;
-            load_seen    <= 1'b0;
-            load_value   <= 5'd0;
-            decision     <= 1'b0;
-        end else if (step_copy[0]) begin
-            awake_seen   <= awake_sync && awake_hold[0];
-            request_seen <= request;
-            load_seen    <= load_caught;
-            load_value   <= code_caught;
-            decision     <= q;
-        end
+        if (reset)
+            {awake_seen, request_seen, load_seen, load_value, decision} <= '0;
+        else
+            {awake_seen, request_seen, load_seen, load_value, decision} <= inputs_loaded;
 
     // ------------------------------------------------------------------------
     // Search
@@ -269,46 +267,79 @@ module slicer_cal (
     // Datapath registers
     // ------------------------------------------------------------------------
 
-    // saved follows the code while idle, so it holds the code from before start
+    // step loads each register through a kit multiplexer at its input, where
+    // synthesis cannot fold it into the next-state logic. The multiplexer has
+    // one cycle and the logic behind it two. saved follows the code while
+    // idle, so it holds the code from before start.
+    logic [8:0]  count_loaded, ones_loaded, flags_loaded;
+    logic [10:0] code_loaded;
+
+    slicer_cal_step #(.WIDTH (9)) count_step (
+        .step   (step_copy[1]),
+        .held   (count),
+        .next   (count_next),
+        .loaded (count_loaded)
+    );
+
+    slicer_cal_step #(.WIDTH (9)) ones_step (
+        .step   (step_copy[2]),
+        .held   (ones),
+        .next   (ones_next),
+        .loaded (ones_loaded)
+    );
+
+    slicer_cal_step #(.WIDTH (11)) code_step (
+        .step   (step_copy[3]),
+        .held   ({code, half, saved}),
+        .next   ({code_next, half_next, running ? saved : code}),
+        .loaded (code_loaded)
+    );
+
+    slicer_cal_step #(.WIDTH (9)) flags_step (
+        .step   (step_copy[4]),
+        .held   ({running, trial, final_phase, zero_phase, mask}),
+        .next   ({running_next, trial_next, final_next, zero_next, mask_next}),
+        .loaded (flags_loaded)
+    );
+
     always_ff @(posedge gclk or posedge reset)
-        if (reset)
+        if (reset) begin
             count <= 9'd0;
-        else if (step_copy[1])
-            count <= count_next;
-
-    always_ff @(posedge gclk or posedge reset)
-        if (reset)
-            ones <= 9'd0;
-        else if (step_copy[2])
-            ones <= ones_next;
-
-    always_ff @(posedge gclk or posedge reset)
-        if (reset) begin
-            code  <= RESET_CODE;
-            half  <= 1'b0;
-            saved <= RESET_CODE;
-        end else if (step_copy[3]) begin
-            code  <= code_next;
-            half  <= half_next;
-            saved <= running ? saved : code;
-        end
-
-    always_ff @(posedge gclk or posedge reset)
-        if (reset) begin
-            running     <= 1'b0;
-            trial       <= 1'b0;
-            final_phase <= 1'b0;
-            zero_phase  <= 1'b0;
-            mask        <= 5'd0;
-        end else if (step_copy[4]) begin
-            running     <= running_next;
-            trial       <= trial_next;
-            final_phase <= final_next;
-            zero_phase  <= zero_next;
-            mask        <= mask_next;
+            ones  <= 9'd0;
+            {code, half, saved} <= {RESET_CODE, 1'b0, RESET_CODE};
+            {running, trial, final_phase, zero_phase, mask} <= '0;
+        end else begin
+            count <= count_loaded;
+            ones  <= ones_loaded;
+            {code, half, saved} <= code_loaded;
+            {running, trial, final_phase, zero_phase, mask} <= flags_loaded;
         end
 
     assign trim  = code;
     assign trimh = half;
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Step multiplexers
+// ----------------------------------------------------------------------------
+
+module slicer_cal_step #(
+    parameter int WIDTH = 1
+) (
+    input  logic             step,
+    input  logic [WIDTH-1:0] held,
+    input  logic [WIDTH-1:0] next,
+    output logic [WIDTH-1:0] loaded
+);
+
+    for (genvar index = 0; index < WIDTH; index++) begin : bit_pick
+        sky130_fd_sc_hd__mux2_1 pick (
+            .A0 (held[index]),
+            .A1 (next[index]),
+            .S  (step),
+            .X  (loaded[index])
+        );
+    end
 
 endmodule

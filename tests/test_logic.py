@@ -15,17 +15,18 @@ spec.loader.exec_module(logic)
 
 BENCH_LOG = """\
 case start: wait 65.5 cycles, codes 16 8 12 14 15 14h 14, stored 14
-FAIL tie: 1 of 20 calibrations kept the larger residual
+MISS tie: 1 of 20 calibrations kept the larger residual
 residual_worst_mv = 1.3364
 residual_over = 2
+misses = 1
 failures = 3
 slicer_cal_tb.sv:751: $finish called at 84845000 (1ps)
 """
 
 
 def test_figures_of_a_finished_log():
-    found = logic.counts(logic.figures(BENCH_LOG, logic.BENCH_FIGURES), ("residual_over", "failures"))
-    assert found == {"residual_worst_mv": pytest.approx(1.3364), "residual_over": 2, "failures": 3}
+    found = logic.counts(logic.figures(BENCH_LOG, logic.BENCH_FIGURES), ("residual_over", "misses", "failures"))
+    assert found == {"residual_worst_mv": pytest.approx(1.3364), "residual_over": 2, "misses": 1, "failures": 3}
 
 
 @pytest.mark.parametrize("name", logic.BENCH_FIGURES)

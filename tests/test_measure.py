@@ -5,14 +5,16 @@
 import importlib.util
 import math
 import pathlib
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 from uvea.measure import (MeasureError, average, best_code, count_errors,
-                          crossings, decision_time, prbs7, read_wrdata, sample,
-                          settling_time, threshold, trim_figures, wake_time)
+                          crossings, decision_time, parse_figures, prbs7,
+                          read_figures, read_wrdata, sample, settling_time,
+                          threshold, trim_figures, wake_time)
 
 CASES     = pathlib.Path(__file__).parent / "cases"
 MEASURE   = CASES / "measure"
@@ -126,6 +128,83 @@ def test_read_repeated_time(tmp_path):
     data = read_wrdata(write(tmp_path, " time v(a)\n 0.0 1.0\n 1.0 2.0\n 1.0 2.5\n 2.0 3.0\n"))
     assert data["time"].tolist() == [0.0, 1.0, 1.0, 2.0]
     assert data["v(a)"].tolist() == [1.0, 2.0, 2.5, 3.0]
+
+
+# ----------------------------------------------------------------------------
+# parse_figures and read_figures
+# ----------------------------------------------------------------------------
+
+BENCH_LOG = """\
+model_noise_mv is a schematic estimate, not a periodic noise analysis.
+offset_mv = 17.2753
+best_code = 7
+
+  step_beside_mv = 2.16542
+threshold_7_mv = -0.0137803
+cycles = 194
+"""
+
+
+def test_figures_of_a_log():
+    assert parse_figures(BENCH_LOG) == {
+        "offset_mv": 17.2753, "best_code": 7.0, "step_beside_mv": 2.16542,
+        "threshold_7_mv": -0.0137803, "cycles": 194.0}
+
+
+@pytest.mark.parametrize("note", [
+    "case start: wait 65.5 cycles, codes 16 8 12 14",
+    "slicer_cal_tb.sv:751: $finish called at 84845000 (1ps)",
+    "x=1",
+])
+def test_notes_passed_over(note):
+    assert parse_figures(f"{note}\ncycles = 3\n") == {"cycles": 3.0}
+
+
+@pytest.mark.parametrize("line", [
+    "offset mv = 5.0", "offset_mv = 5.O", "offset_mv = 5 mV", "offset_mv = ",
+    "offset_mv =  5.0", "1offset = 5.0", "offset_mv = 1_5", "offset_mv = 0x10",
+])
+def test_garbled_line_fails(line):
+    with pytest.raises(MeasureError, match="bench.log:2: garbled"):
+        parse_figures(f"cycles = 3\n{line}\n", "bench.log")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "1e999"])
+def test_figure_not_finite_fails(value):
+    with pytest.raises(MeasureError, match=":1: offset_mv is .* not finite"):
+        parse_figures(f"offset_mv = {value}\n")
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(MeasureError, match="log:8: offset_mv printed twice, first on line 2"):
+        parse_figures(BENCH_LOG + "offset_mv = 0.0\n")
+
+
+def test_named_figures_present():
+    names = ("cycles", "offset_mv")
+    assert parse_figures(BENCH_LOG, names=names)["cycles"] == 194.0
+    with pytest.raises(MeasureError, match="^log: no residual_mv line$"):
+        parse_figures(BENCH_LOG, names=(*names, "residual_mv"))
+    with pytest.raises(MeasureError, match="no residual_mv, errors lines"):
+        parse_figures(BENCH_LOG, names=("residual_mv", "cycles", "errors"))
+
+
+def test_strict_refuses_notes():
+    text = BENCH_LOG.split("\n", 1)[1]
+    assert parse_figures(text, strict=True)["best_code"] == 7.0
+    with pytest.raises(MeasureError, match="log:1: not a figure line"):
+        parse_figures(BENCH_LOG, strict=True)
+    with pytest.raises(MeasureError, match="log:2: not a figure line 'offset_mv 5.0'"):
+        parse_figures("cycles = 3\noffset_mv 5.0\n", strict=True)
+
+
+def test_read_figures_file(tmp_path):
+    path = write(tmp_path, BENCH_LOG)
+    assert read_figures(path, names=("cycles",))["offset_mv"] == 17.2753
+    with pytest.raises(MeasureError, match=re.escape(f"{path}:1: not a figure line")):
+        read_figures(path, strict=True)
+    with pytest.raises(MeasureError, match="missing log"):
+        read_figures(tmp_path / "none.log")
 
 
 # ----------------------------------------------------------------------------

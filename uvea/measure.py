@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 
 import numpy as np
@@ -13,6 +14,7 @@ LOW_FRACTION   = 0.3
 FINAL_FRACTION = 0.05
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 class MeasureError(ValueError):
@@ -145,6 +147,67 @@ def read_wrdata(path):
     if scale[-1] <= scale[0]:
         raise MeasureError(f"{path}: {names[0]} does not advance")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Bench logs
+# ----------------------------------------------------------------------------
+
+def parse_figures(text, where="log", *, names=(), strict=False):
+    """Figures printed as "name = number" by a command bench, each once.
+
+    Lines without " = " are notes and are passed over, or refused if strict.
+    Every name in names must be present.
+    """
+    found = {}
+    first_line = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        entry = line.strip()
+        if not entry:
+            continue
+        # A figure whose value is missing ends in " =" once stripped, so the
+        # raw line is tested.
+        if " = " not in line:
+            if strict:
+                raise MeasureError(f"{where}:{number}: not a figure line {entry!r}")
+            continue
+
+        match = _FIGURE.match(entry)
+        if not match:
+            raise MeasureError(f"{where}:{number}: garbled figure line {entry!r}")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            value = None
+        if value is not None and not math.isfinite(value):
+            raise MeasureError(f"{where}:{number}: {name} is {field}, not finite")
+        # float() alone would take 1_5 as 15, so the field must also be a plain number.
+        if value is None or not _NUMBER.fullmatch(field):
+            raise MeasureError(f"{where}:{number}: garbled number {field!r}")
+        if name in found:
+            raise MeasureError(
+                f"{where}:{number}: {name} printed twice, first on line {first_line[name]}")
+        found[name] = value
+        first_line[name] = number
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        plural = "s" if len(missing) > 1 else ""
+        raise MeasureError(f"{where}: no {', '.join(missing)} line{plural}")
+    return found
+
+
+def read_figures(path, *, names=(), strict=False):
+    """Figures of a command bench's log file, read as parse_figures reads text."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing log {path}")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    return parse_figures(text, str(path), names=names, strict=strict)
 
 
 # ----------------------------------------------------------------------------

@@ -2,20 +2,17 @@
 # plot_datasheet.py    Main curves of the datasheet from a sign-off run
 # ----------------------------------------------------------------------------
 
-import math
 import os
-import re
 import sys
 import tomllib
 
 import numpy as np
 
 from uvea import model
-from uvea.measure import TRIM_CODES, MeasureError
+from uvea.measure import TRIM_CODES, MeasureError, read_figures
 
 CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 LIMITS   = "signoff/slicer.limits.toml"
-FIGURE   = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 COLOURS  = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
             "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 AMPLITUDES_MV = np.logspace(-1, 2, 200)
@@ -25,30 +22,6 @@ SWING_MVPP    = np.linspace(2, 20, 200)
 # ----------------------------------------------------------------------------
 # Logs of the run
 # ----------------------------------------------------------------------------
-
-def read_figures(path):
-    """Figures printed as "name = number" by a command bench. Lines without
-    an equals sign are the bench's notes and are passed over."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing bench log {path}")
-    figures = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.strip()
-            if " = " not in text:
-                continue
-            match = FIGURE.match(text)
-            if not match:
-                raise MeasureError(f"{path}:{number}: garbled figure line {text!r}")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: garbled number {match.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {match.group(1)} is not finite")
-            figures[match.group(1)] = value
-    return figures
-
 
 def need(figures, name, where):
     if name not in figures:

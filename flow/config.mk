@@ -66,5 +66,5 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gclk lcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN     = 0.05
-export HOLD_SLACK_MARGIN      = 0.05
+export HOLD_SLACK_MARGIN      = 0.10
 export TNS_END_PERCENT        = 100

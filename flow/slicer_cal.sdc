@@ -82,7 +82,8 @@ set_false_path -hold -from $async_inputs
 # ports that they drive. Each name must match a register.
 set datapath_names {awake_seen* request_seen* load_seen* load_value* decision*
                     count* ones* trim* saved* running* trial* final_phase*
-                    zero_phase* mask*}
+                    zero_phase* mask* code_up* last_step* wait_end* above_half*
+                    at_half* lower_clear*}
 set datapath {}
 foreach name $datapath_names {
     set cells [get_cells -quiet $name]

@@ -22,7 +22,7 @@ module slicer_cal (
     localparam int         FINAL_VOTES  = 256;
     localparam int         SEARCH_LAST  = DROPPED + SEARCH_VOTES - 1;
     localparam int         FINAL_LAST   = DROPPED + FINAL_VOTES - 1;
-    localparam int         COPIES       = 6;
+    localparam int         COPIES       = 13;
 
     // ------------------------------------------------------------------------
     // Root clock: pd synchroniser and gate enable
@@ -30,11 +30,11 @@ module slicer_cal (
 
     // These registers sit on the clock net of the two gates, ahead of the
     // tree, so the gate enable leaves as early as the gate's own clock pin.
-    // The stages hold "awake" so that reset clears them. The enable falls four
+    // The stages hold "awake" so that reset clears them. The enable falls five
     // edges after the second stage, once the datapath has aborted, and rises
     // with it.
     logic       awake_meta, awake_sync, gate_enable;
-    logic [2:0] awake_hold;
+    logic [3:0] awake_hold;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
@@ -45,18 +45,22 @@ module slicer_cal (
         end else begin
             awake_meta  <= !pd;
             awake_sync  <= awake_meta;
-            awake_hold  <= {awake_hold[1:0], 1'b0} | {3{awake_sync}};
-            gate_enable <= awake_hold[2] || awake_sync;
+            awake_hold  <= {awake_hold[2:0], 1'b0} | {4{awake_sync}};
+            gate_enable <= awake_hold[3] || awake_sync;
         end
 
     // ------------------------------------------------------------------------
     // Clock gates
     // ------------------------------------------------------------------------
 
-    // gclk stops in power-down and lclk runs whenever reset is low. The two
-    // gates are the same cell, so their trees start alike. reset reaches
-    // lclk's gate through its latch, so its release never cuts a pulse short.
-    logic gclk, lclk;
+    // gclk stops in power-down and lclk runs whenever reset is low. reset
+    // reaches lclk's gate through its latch, so its release never cuts a
+    // pulse short. The trees are built behind the gates, and lclk's few
+    // registers would see their edge about 0.3 ns ahead of gclk's at the slow
+    // corner, so a gate ahead of its tree takes most of that up. It is an AND
+    // with both inputs on the clock because the flow removes plain buffers
+    // before placement.
+    logic gclk, lclk, lclk_gated;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .GATE (gate_enable),
@@ -67,7 +71,13 @@ module slicer_cal (
     sky130_fd_sc_hd__dlclkp_1 link_gate (
         .GATE (!reset),
         .CLK  (clk),
-        .GCLK (lclk)
+        .GCLK (lclk_gated)
+    );
+
+    sky130_fd_sc_hd__and2_1 link_delay (
+        .A (lclk_gated),
+        .B (lclk_gated),
+        .X (lclk)
     );
 
     // ------------------------------------------------------------------------
@@ -75,8 +85,8 @@ module slicer_cal (
     // ------------------------------------------------------------------------
 
     // step is high ahead of every other gated edge, where the datapath
-    // registers load. Each copy toggles on its own and drives a few of them,
-    // so the enable needs no fan-out tree. The copies are kit cells because
+    // registers load. Each copy toggles on its own and drives at most six of
+    // them, so the enable needs no fan-out tree. The copies are kit cells because
     // synthesis would merge equal registers. A gated edge comes only while
     // gate_enable is high, so it takes no part in the toggle. It holds the
     // copies still in power-down, where a clock that rested high through
@@ -102,39 +112,89 @@ module slicer_cal (
     // A request that has waited through power-down (deferred) stays set until
     // its search begins, so pd during the wait after release restarts the
     // wait instead of dropping busy. Any other request clears once accepted.
-    // busy falls one edge after running, when trim already holds the code.
-    logic request, deferred, request_next, running, trial;
+    // busy falls two edges after running, when trim already holds the code.
+    // running and trial reach the request through copies on lclk, and start
+    // through NAND gates of the kit, because lclk's edge leads gclk's and the
+    // kit's OR gates take 0.7 ns at the slow corner.
+    logic request, deferred, running, trial, running_link, trial_link, awake_link;
+    logic start_n, kept, kept_n, stay, kept_stay_n, start_stay_n;
+    logic request_next, deferred_next, busy_next;
 
-    assign request_next = start || (request && !(trial || (running && !deferred)));
+    assign start_n     = !start;
+    assign kept        = request && !trial_link && (!running_link || deferred);
+    assign kept_n      = !kept;
+    assign stay        = deferred || !awake_link;
+    assign kept_stay_n = !(kept && stay);
+
+    sky130_fd_sc_hd__nand2_2 request_gate (
+        .A (start_n),
+        .B (kept_n),
+        .Y (request_next)
+    );
+
+    sky130_fd_sc_hd__nand2_2 deferred_start (
+        .A (start),
+        .B (stay),
+        .Y (start_stay_n)
+    );
+
+    sky130_fd_sc_hd__nand2_2 deferred_gate (
+        .A (start_stay_n),
+        .B (kept_stay_n),
+        .Y (deferred_next)
+    );
+
+    sky130_fd_sc_hd__nand3_2 busy_gate (
+        .A (start_n),
+        .B (!request),
+        .C (!running_link),
+        .Y (busy_next)
+    );
 
     always_ff @(posedge lclk or posedge reset)
         if (reset) begin
-            request  <= 1'b0;
-            deferred <= 1'b0;
-            busy     <= 1'b0;
+            request      <= 1'b0;
+            deferred     <= 1'b0;
+            busy         <= 1'b0;
+            running_link <= 1'b0;
+            trial_link   <= 1'b0;
+            awake_link   <= 1'b0;
         end else begin
-            request  <= request_next;
-            deferred <= request_next && (deferred || !awake_sync);
-            busy     <= start || request || running;
+            request      <= request_next;
+            deferred     <= deferred_next;
+            busy         <= busy_next;
+            running_link <= running;
+            trial_link   <= trial;
+            awake_link   <= awake_sync;
         end
 
     // ------------------------------------------------------------------------
     // Load catch
     // ------------------------------------------------------------------------
 
-    // load lasts one cycle, so it is caught at every gated edge and held until
-    // the datapath takes it
-    logic       caught_load;
-    logic [4:0] caught_code;
+    // load lasts one cycle, so it is registered at the pins, caught at every
+    // gated edge and held until the datapath takes it. awake_leaf takes the
+    // synchroniser's second stage with its copy one edge older, so that a pd
+    // of one cycle is never missed between two steps. It and awake_link are
+    // the only gated registers that the root net's registers reach, so hold
+    // repair has a pin of its own for each.
+    logic       load_in, caught_load, awake_leaf;
+    logic [4:0] code_in, caught_code;
 
     always_ff @(posedge gclk or posedge reset)
         if (reset) begin
+            awake_leaf  <= 1'b0;
+            load_in     <= 1'b0;
+            code_in     <= 5'd0;
             caught_load <= 1'b0;
             caught_code <= 5'd0;
         end else begin
-            caught_load <= load || (caught_load && !step_copy[5]);
-            if (load)
-                caught_code <= load_code;
+            awake_leaf  <= awake_sync && awake_hold[0];
+            load_in     <= load;
+            code_in     <= load_code;
+            caught_load <= load_in || (caught_load && !step_copy[12]);
+            if (load_in)
+                caught_code <= code_in;
         end
 
     // ------------------------------------------------------------------------
@@ -142,17 +202,15 @@ module slicer_cal (
     // ------------------------------------------------------------------------
 
     // Everything that reaches the datapath from a port or another clock passes
-    // one of these registers, so only they have a one-cycle path. awake_seen
-    // takes two samples of the synchroniser, so that a pd of one cycle is
-    // never missed between two steps.
+    // one of these registers, so only they have a one-cycle path.
     logic       awake_seen, request_seen, load_seen, decision;
     logic [4:0] load_value;
     logic [8:0] inputs_loaded;
 
-    slicer_cal_step #(.WIDTH (9)) inputs_step (
-        .step   (step_copy[0]),
+    slicer_cal_step #(.WIDTH (9), .COPIES (2)) inputs_step (
+        .step   (step_copy[1:0]),
         .held   ({awake_seen, request_seen, load_seen, load_value, decision}),
-        .next   ({awake_sync && awake_hold[0], request, caught_load, caught_code, q}),
+        .next   ({awake_leaf, request, caught_load, caught_code, q}),
         .loaded (inputs_loaded)
     );
 
@@ -171,21 +229,48 @@ module slicer_cal (
     // before the change and its second window, and are dropped. The other 16,
     // or 256 in the final trial, are the votes, and the last one is counted
     // with the outcome at the trial's final step.
-    logic [8:0] count, ones, count_next, ones_next;
+    logic [8:0] count, ones, count_next, ones_next, half_count;
     logic [4:0] code, mask, saved, code_next, mask_next, result;
     logic       half, final_phase, zero_phase;
     logic       running_next, trial_next, half_next, final_next, zero_next;
-    logic       vote, last_step, majority;
+    logic       vote, counted, majority, result_zero;
 
-    assign vote      = trial && count >= DROPPED;
-    assign last_step = count == (final_phase ? FINAL_LAST : SEARCH_LAST);
-    assign majority  = final_phase ? ones + decision > FINAL_VOTES / 2
-                                   : ones + decision > SEARCH_VOTES / 2;
-    assign result    = majority ? code : code & ~mask;
+    // Looked up one step ahead from registers that hold still through a
+    // trial, so that the outcome at its final step takes only the last vote.
+    // Each is stale for the first step of a trial, which is never its last.
+    logic [4:0] code_up;
+    logic       last_step, wait_end, above_half, at_half, lower_clear;
+    logic [9:0] ahead_loaded;
+
+    assign half_count = final_phase ? FINAL_VOTES / 2 : SEARCH_VOTES / 2;
+    assign vote       = trial && count >= DROPPED;
+    assign counted    = vote && decision;
+
+    slicer_cal_step #(.WIDTH (10), .COPIES (2)) ahead_step (
+        .step   (step_copy[11:10]),
+        .held   ({code_up, last_step, wait_end, above_half, at_half, lower_clear}),
+        .next   ({code == 5'd31 ? code : code + 5'd1,
+                  count == (final_phase ? FINAL_LAST - 1 : SEARCH_LAST - 1),
+                  count == WAIT_STEPS - 2,
+                  ones > half_count || (ones == half_count && counted),
+                  (ones == half_count && !counted) || (ones == half_count - 1 && counted),
+                  code[4:1] == 4'd0}),
+        .loaded (ahead_loaded)
+    );
+
+    always_ff @(posedge gclk or posedge reset)
+        if (reset)
+            {code_up, last_step, wait_end, above_half, at_half, lower_clear} <= '0;
+        else
+            {code_up, last_step, wait_end, above_half, at_half, lower_clear} <= ahead_loaded;
+
+    assign majority    = above_half || (at_half && decision);
+    assign result      = majority ? code : code & ~mask;
+    assign result_zero = !majority && lower_clear;
 
     always_comb begin
         count_next   = count + 9'd1;
-        ones_next    = ones + (vote && decision);
+        ones_next    = ones + counted;
         code_next    = code;
         mask_next    = mask;
         running_next = running;
@@ -215,7 +300,7 @@ module slicer_cal (
 
         // wait, then the MSB trial
         end else if (!trial) begin
-            if (count == WAIT_STEPS - 1) begin
+            if (wait_end) begin
                 count_next = 9'd0;
                 ones_next  = 9'd0;
                 code_next  = 5'b10000;
@@ -229,8 +314,8 @@ module slicer_cal (
 
             // zero above t(k) + u takes k + 1, saturated at 31
             if (final_phase) begin
-                if (majority && code != 5'd31)
-                    code_next = code + 5'd1;
+                if (majority)
+                    code_next = code_up;
                 running_next = 1'b0;
                 trial_next   = 1'b0;
                 half_next    = 1'b0;
@@ -249,7 +334,7 @@ module slicer_cal (
 
             end else if (mask[0]) begin
                 code_next = result;
-                if (result == 5'd0)
+                if (result_zero)
                     zero_next = 1'b1;
                 else begin
                     half_next  = 1'b1;
@@ -274,29 +359,29 @@ module slicer_cal (
     logic [8:0]  count_loaded, ones_loaded, flags_loaded;
     logic [10:0] code_loaded;
 
-    slicer_cal_step #(.WIDTH (9)) count_step (
-        .step   (step_copy[1]),
+    slicer_cal_step #(.WIDTH (9), .COPIES (2)) count_step (
+        .step   (step_copy[3:2]),
         .held   (count),
         .next   (count_next),
         .loaded (count_loaded)
     );
 
-    slicer_cal_step #(.WIDTH (9)) ones_step (
-        .step   (step_copy[2]),
+    slicer_cal_step #(.WIDTH (9), .COPIES (2)) ones_step (
+        .step   (step_copy[5:4]),
         .held   (ones),
         .next   (ones_next),
         .loaded (ones_loaded)
     );
 
-    slicer_cal_step #(.WIDTH (11)) code_step (
-        .step   (step_copy[3]),
+    slicer_cal_step #(.WIDTH (11), .COPIES (2)) code_step (
+        .step   (step_copy[7:6]),
         .held   ({code, half, saved}),
         .next   ({code_next, half_next, running ? saved : code}),
         .loaded (code_loaded)
     );
 
-    slicer_cal_step #(.WIDTH (9)) flags_step (
-        .step   (step_copy[4]),
+    slicer_cal_step #(.WIDTH (9), .COPIES (2)) flags_step (
+        .step   (step_copy[9:8]),
         .held   ({running, trial, final_phase, zero_phase, mask}),
         .next   ({running_next, trial_next, final_next, zero_next, mask_next}),
         .loaded (flags_loaded)
@@ -325,19 +410,21 @@ endmodule
 // ----------------------------------------------------------------------------
 
 module slicer_cal_step #(
-    parameter int WIDTH = 1
+    parameter int WIDTH  = 1,
+    parameter int COPIES = 1
 ) (
-    input  logic             step,
-    input  logic [WIDTH-1:0] held,
-    input  logic [WIDTH-1:0] next,
-    output logic [WIDTH-1:0] loaded
+    input  logic [COPIES-1:0] step,
+    input  logic [WIDTH-1:0]  held,
+    input  logic [WIDTH-1:0]  next,
+    output logic [WIDTH-1:0]  loaded
 );
 
+    // the bits share the copies of step evenly
     for (genvar index = 0; index < WIDTH; index++) begin : bit_pick
         sky130_fd_sc_hd__mux2_1 pick (
             .A0 (held[index]),
             .A1 (next[index]),
-            .S  (step),
+            .S  (step[index * COPIES / WIDTH]),
             .X  (loaded[index])
         );
     end

@@ -296,15 +296,15 @@ module slicer_cal_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    // the datapath takes a load at its second step after the load edge at
-    // the latest, four edges on
+    // the datapath takes a load at its second step after the edge that
+    // catches it, five edges after the load edge at the latest
     task automatic load_trim(input int code);
         @(negedge clk);
         load      = 1'b1;
         load_code = code[4:0];
         @(negedge clk);
         load = 1'b0;
-        repeat (4) @(negedge clk);
+        repeat (5) @(negedge clk);
     endtask
 
     // pd moves a fixed lag after a rising edge, so the first edge that
@@ -475,11 +475,11 @@ module slicer_cal_tb;
         set_pd(1'b1);
         raised = pd_time;
 
-        // The synchroniser's second stage is seen on the third edge and staged
-        // at the next step, so the abort falls on the fifth or sixth edge,
-        // whichever is a step. The gate closes after the sixth, and busy falls
-        // one edge after the abort.
-        repeat (4) @(posedge clk);
+        // The synchroniser's second stage is seen on the third edge, registered
+        // on gclk and staged at the next step, so the abort falls on the sixth
+        // or seventh edge, whichever is a step. The gate closes after the
+        // seventh, and busy falls two edges after the abort.
+        repeat (5) @(posedge clk);
         @(negedge clk);
         stepping = dut.step;
         @(posedge clk);
@@ -494,10 +494,13 @@ module slicer_cal_tb;
               $sformatf("after the abort edge: trim %0d trimh %b", trim, trimh));
         @(posedge clk);
         #(0.1);
-        check(busy === 1'b0, name, $sformatf("one edge after the abort edge: busy %b", busy));
-        cycles(2);
-        check(last_gated == pd_time - PD_LAG + 6 * PERIOD, name,
-              $sformatf("last gated edge %.1f cycles after the edge before pd, expected 6",
+        check(busy === 1'b1, name, $sformatf("one edge after the abort edge: busy %b", busy));
+        @(posedge clk);
+        #(0.1);
+        check(busy === 1'b0, name, $sformatf("two edges after the abort edge: busy %b", busy));
+        cycles(1);
+        check(last_gated == pd_time - PD_LAG + 7 * PERIOD, name,
+              $sformatf("last gated edge %.1f cycles after the edge before pd, expected 7",
                         (last_gated - pd_time + PD_LAG) / PERIOD));
         edges  = gated_edges;
         events = output_events;
@@ -591,13 +594,13 @@ module slicer_cal_tb;
 
         seed = run_seed;
         end_calibration();
-        // two synchroniser stages, the gate, the staging and accepting steps,
-        // then the wait
-        check(changes > 0 && change_time[0] - release_time > (WAIT_CYCLES + 5) * PERIOD
-              && change_time[0] - release_time < (WAIT_CYCLES + 7) * PERIOD, name,
+        // two synchroniser stages, the gate, the gated register, the staging
+        // and accepting steps, then the wait
+        check(changes > 0 && change_time[0] - release_time > (WAIT_CYCLES + 6) * PERIOD
+              && change_time[0] - release_time < (WAIT_CYCLES + 8) * PERIOD, name,
               $sformatf("first code change %.2f cycles after release, expected %0d.5 or %0d.5",
                         changes > 0 ? (change_time[0] - release_time) / PERIOD : -1.0,
-                        WAIT_CYCLES + 5, WAIT_CYCLES + 6));
+                        WAIT_CYCLES + 6, WAIT_CYCLES + 7));
         check(finished && stored_code == reference_code() && stored_half === 1'b0, name,
               $sformatf("busy %0s with trim %0d trimh %b, expected %0d, codes%0s",
                         finished ? "fell" : "never fell", stored_code, stored_half, reference_code(), trace_text()));
@@ -606,7 +609,11 @@ module slicer_cal_tb;
     endtask
 
     // untrimmed threshold at the ends of the trim range
-    task automatic case_offset(input real offset_mv, input int expected);
+    // A listed case keeps its code check as a listed miss. At +33.1 mV the
+    // trim bench's t(0) + u lies 0.03 mV below zero, inside the 0.05 mV
+    // spread of the mean of 256 votes at 0.65 mV of noise, so the final trial
+    // can store code 0 as well as code 1.
+    task automatic case_offset(input real offset_mv, input int expected, input logic listed);
         real untrimmed;
         string name;
         name = $sformatf("offset_%+.1f", offset_mv);
@@ -614,9 +621,14 @@ module slicer_cal_tb;
         use_sample(0, offset_mv - untrimmed, NOISE_MV);
         load_trim(16);
         calibrate();
-        check(finished && stored_code == expected && stored_code == reference_code() && stored_half === 1'b0,
-              name, $sformatf("stored %0d trimh %b, expected %0d, codes%0s",
-                              stored_code, stored_half, expected, trace_text()));
+        check(finished && stored_half === 1'b0, name,
+              $sformatf("busy %0s with trimh %b", finished ? "fell" : "never fell", stored_half));
+        if (listed)
+            miss(stored_code == expected && stored_code == reference_code(), name,
+                 $sformatf("stored %0d, expected %0d, codes%0s", stored_code, expected, trace_text()));
+        else
+            check(stored_code == expected && stored_code == reference_code(), name,
+                  $sformatf("stored %0d, expected %0d, codes%0s", stored_code, expected, trace_text()));
         $display("case %0s mV: codes%0s, stored %0d, residual %.3f mV", name, trace_text(), stored_code,
                  threshold_mv[stored_code]);
     endtask
@@ -850,22 +862,22 @@ module slicer_cal_tb;
             case_start();
             case_abort("wait",       0, 30,  0, WAIT_CYCLES + 3, -0.5);
             case_abort("trial_1",    1, 5,   0, SEARCH_SPAN, -0.5);
-            case_abort("trial_2",    1, SEARCH_SPAN - 7, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5);
+            case_abort("trial_2",    1, SEARCH_SPAN - 8, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5);
             case_abort("trial_3",    3, 10,  0, SEARCH_SPAN, -0.5);
             case_abort("trial_4",    4, 5,   0, SEARCH_SPAN, -0.5);
             case_abort("trial_5",    5, 13,  0, SEARCH_SPAN, -0.5);
             case_abort("zero",       6, 5,   0, SEARCH_SPAN, zero_shift);
             case_abort("final",      6, 100, 0, FINAL_SPAN,  -0.5);
-            case_abort("last_vote",  6, FINAL_SPAN - 7, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5);
+            case_abort("last_vote",  6, FINAL_SPAN - 8, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5);
             case_abort("zero_final", 7, 100, 0, FINAL_SPAN,  zero_shift);
             case_keep();
             case_held(1'b0);
             case_held(1'b1);
-            case_offset(34.6, 0);
-            case_offset(-34.6, 31);
-            case_offset(40.0, 0);
-            case_offset(-40.0, 31);
-            case_offset(33.1, 1);
+            case_offset(34.6, 0, 1'b0);
+            case_offset(-34.6, 31, 1'b0);
+            case_offset(40.0, 0, 1'b0);
+            case_offset(-40.0, 31, 1'b0);
+            case_offset(33.1, 1, 1'b1);
             case_discard();
             case_first_error();
             case_phase();

@@ -2,11 +2,17 @@
 
 ## 1. Design
 
-`slicer_cal` (rtl/slicer_cal.sv) finds the trim code whose threshold lies nearest zero while the link holds the slice input at zero differential, and only on a start request. It reads the decision from the load flip-flop's Q and drives trim[4:0] and trimh of the slice. It runs on the slice clock, 500 MHz, and is synthesised for sky130_fd_sc_hd.
+`slicer_cal` (rtl/slicer_cal.sv) finds the trim code whose threshold lies nearest zero while the link holds the slice input at zero differential, and only on a start request. It reads the decision from the load flip-flop's Q and drives trim[4:0] and trimh of the slice. It runs from the slice clock at 500 MHz and is synthesised for sky130_fd_sc_hd.
 
-The search is a successive approximation from the MSB down. Each of the five trials sets one more bit on the result so far and keeps it when the majority of 16 votes says that the threshold lies below zero (q high at zero input). When the search ends at code 0, one more trial at code 0 tells whether the crossing lies below the whole range, in which case code 0 is stored at once. Otherwise the result k is the lower code of the crossing, and a final trial at code k with trimh high and 256 votes asks whether zero lies below or above t(k) + u. Below, k is stored, above, k + 1, saturated at 31. The residual of the stored code is then bounded by the larger of u and s - u, where s is the step from k to k + 1.
+The search is a successive approximation from the MSB down. Each of the five trials sets one more bit on the result so far and keeps it when the majority of 16 votes says that the threshold lies below zero (q high at zero input). When the search ends at code 0, one more trial at code 0 tells whether the crossing lies below the whole range, in which case code 0 is stored at once. Otherwise the result k is the lower code of the crossing, and a final trial at code k with trimh high and 256 votes asks whether zero lies below or above t(k) + u. Below, k is stored, and above, k + 1, saturated at 31. The residual of the stored code is then bounded by the larger of u and s - u, where s is the step from k to k + 1.
 
-The code and trimh reach the slice through latches (sky130_fd_sc_hd__dlrtn_1) that are open while the controller's clock is low, so they change on the falling edge, while the slice's integration nodes are precharged, and the steering edges never land in a regeneration. A falling-edge flip-flop fed from the rising-edge code register would have left half a period for its clock-to-Q and setup, 1.1 ns at the slow corner. A decision made at one rising edge is held by the SR latch and reaches the controller through the load flip-flop two edges later, so the first two votes after every change of code or trimh are discarded.
+The datapath runs at half rate. Its registers load only at every other edge of the gated clock, the steps, and a path between two of them has two cycles. Thirteen copies of the enable `step` toggle on their own on the gated clock, each driving at most six registers, and each register takes its step through a kit multiplexer (sky130_fd_sc_hd__mux2_1) at its input, so that synthesis cannot fold the enable into the next-state logic. Whatever reaches the datapath from a port or from another clock first passes a stage register that loads at the steps (awake_seen, request_seen, load_seen, load_value, decision), and only those registers and the multiplexers have a one-cycle path. The trial's last step needs only the last vote, because the majority so far, the end of the trial, code + 1 and the zero test of the lower bits are registered one step ahead.
+
+A trial holds its code for 19 steps (38 cycles). The code and trimh leave their registers on the rising edge, so a change reaches the DAC in the clock's high phase, or at the slow library at the latest in the window that follows. A decision read at a step was taken two edges earlier, so of the decisions read after a change the first comes from the window before it and the next from its second window, the two votes that are discarded, and a third, from the window before the change, is the pipeline's own. The first window after the change lies on an edge that no step reads. The 16 votes follow, or 256 in the final trial.
+
+The clock has three nets. The root net `clk` carries only the two clock gates (sky130_fd_sc_hd__dlclkp_1) and the registers of the pd synchroniser and of the gate enable, and the flow builds no tree on it, so the gate enable leaves a register clocked from the gate's own clock net and has nearly a whole period to the gate. `gclk` stops in power-down and clocks the datapath. `lclk` runs whenever reset is low and clocks the start request and busy, which must act in power-down. Its few registers would see their edge about 0.3 ns ahead of gclk's at the slow corner, so an AND gate with both inputs on the clock delays it ahead of its tree (a plain buffer is removed by the flow before placement). running and trial reach the request through copies on lclk, and start reaches each lclk register through one or two NAND gates of the kit, because the kit's OR gates take about 0.7 ns at the slow corner.
+
+busy rises at the edge that takes start and falls two edges after the code is stored, one after lclk's copy of running falls, when trim and trimh already carry the code, so a link that samples busy on either edge reads the stored code.
 
 ## 2. Ports
 
@@ -16,71 +22,127 @@ The controller has the ports below.
 |---|---|---|---|
 | clk | input | 1 | free-running slice clock |
 | reset | input | 1 | asynchronous, active high, acts with pd high and no clock |
-| pd | input | 1 | power-down, asynchronous, synchronised by two flip-flops on clk |
+| pd | input | 1 | power-down, asynchronous, synchronised by two flip-flops on the root net |
 | start | input | 1 | one-cycle calibration request |
-| busy | output | 1 | high from start until the code is stored |
+| busy | output | 1 | high from start until two edges after the code is stored |
 | q | input | 1 | decision from the load flip-flop, synchronous to clk |
 | load, load_code | input | 1, 5 | writes load_code into the code while idle |
-| trim | output | 5 | trim code to the slice, offset binary |
+| trim | output | 5 | trim code to the slice, offset binary, changed on the rising edge |
 | trimh | output | 1 | half-step trial, high only in the final trial |
 
-## 3. Sequences
+## 3. Clocks and registers
 
-The controller responds to the events below.
+The registers are grouped by clock as the table shows. The counts are those of the gate-level netlist that `make gate-sim` synthesises.
+
+| Clock | Registers | Count |
+|---|---|---|
+| clk, ahead of the trees | pd synchroniser (awake_meta, awake_sync), awake_hold[2:0], gate_enable | 6 |
+| lclk, in power-down too | request, deferred, busy, running_link, trial_link | 5 |
+| gclk, every edge | step copies, load_in, code_in, caught_load, caught_code | 25 |
+| gclk, at the steps | stage registers, count, ones, code, half, saved, running, trial, final_phase, zero_phase, mask, look-ahead registers | 57 |
+
+## 4. Sequences
+
+The controller responds to the events below. Cycles are counted from the edge that takes the event.
 
 | Event | Response |
 |---|---|
 | reset | code 16, trimh low, busy low, idle, the clock gate closed, with pd high and no clock |
-| start with pd low | busy high, a 64-cycle wait, then the search |
+| start with pd low | busy high at the start edge, the request accepted at the third or fourth edge, then a 64-cycle wait |
 | start with pd high | held with busy high, and acted on at release |
-| pd rises | at the first edge of the controller's clock that sees the synchronised pd, any calibration is abandoned, the code held before start is restored, trimh and busy go low; the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) closes one cycle later |
-| pd falls | the clock gate opens two cycles after the synchroniser sees it; a held start begins its 64-cycle wait, and without one the stored code is kept |
+| pd rises | the synchroniser's second stage at the second edge, staged at the next step, and at the step after it (the fifth or sixth edge after the one before pd rose) any calibration is abandoned, the code held before start restored and trimh low; busy falls two edges later and the gate closes after the sixth edge |
+| pd falls | the gate opens at the fourth edge, a held start begins its 64-cycle wait at the sixth or seventh, and without one the stored code is kept |
 | pd during the wait of a held start | the request stays held, and the wait starts again at the next release |
 
-Only the synchroniser, the request flip-flops, the gate's enable and their copies (nine flip-flops) run on the free-running clock. Every other register is on the gated clock, so the controller draws only their clock load in power-down.
+awake_seen takes the synchroniser's second stage together with its copy one edge older, so a pd of a single cycle still reaches a step. pd's abort has priority over a trial's last step.
 
-## 4. Verification
+A calibration takes the cycles below at 500 MHz.
+
+| Part | Steps | Cycles |
+|---|---|---|
+| start to acceptance | 1 or 2 | 3 or 4 |
+| wait | 32 | 64 |
+| search trial, each of five | 19 | 38 |
+| code-0 trial, when the search ends at 0 | 19 | 38 |
+| final trial | 259 | 518 |
+| store to busy low | | 2 |
+| start to busy low | | 777 or 778 (1.56 us), 815 or 816 (1.63 us) with the code-0 trial |
+
+## 5. Timing
+
+The flow (flow/config.mk, flow/slicer_cal.sdc) takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock, a 5% derate early and late, and the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries. The constraints that the half rate needs are listed below.
+
+| Constraint | Reason |
+|---|---|
+| two-cycle setup and one-cycle hold multicycle between the registers loaded at the steps, each named in the SDC beside the step copies step_enable[*].toggle | they change only at steps and load only at steps |
+| two-cycle multicycle from code and half to trim and trimh, with a 1.2 ns output delay | the threshold at a new code is read from the second window after the change, which opens 3 ns after the step, and the slice's bit buffers need 0.2 ns ahead of it |
+| clock trees on gclk and lclk only (CTS_ARGS) | the root net keeps the gate enable's register at the gate's own clock pin |
+
+The figures of the flow bench are in section 6 of the datasheet and in the README, with the run that made them.
+
+## 6. Verification
 
 The self-checking testbench (tests/logic/slicer_cal_tb.sv) wraps the controller around a model of the slice, whose decision at each rising edge is the sign of the input less the threshold of the current code and trimh, plus a Gaussian noise from a fixed seed, delayed by the two stages of the real path. Its cases are listed below.
 
 | Case | What is checked | Review finding |
 |---|---|---|
 | reset | code 16, trimh and busy low with pd high and no clock, and no output change with the clock running in power-down | R18 |
-| start | busy, the 64-cycle wait, 16 votes after two discarded a search trial and 256 in the final trial, the stored code against a noise-free search | |
-| abort | pd during the wait, each of the five search trials, the code-0 trial, the final trial and its last vote: the code before start restored, trimh and busy low, the gated clock stopped one cycle after the abort edge, nothing resumed at release | R6, R12b, R18 |
+| start | busy at the start edge, the first change 67 or 68 cycles after it, 38 cycles a search trial and 518 in the final trial, the stored code against a noise-free search | |
+| abort | pd during the wait, each of the five search trials, the code-0 trial, the final trial, and at the last step of the first trial and of the final trial: the abort on the fifth or sixth edge, the code before start restored and trimh low at it, busy still high one edge later and low the next, the last gated edge the sixth, nothing resumed at release | R6, R12b, R18, R28 |
 | keep | a release without start keeps a loaded code | R12b |
 | held | a start with pd high is held with busy high and runs after release, also across a second power-down during the wait | minor finding of the second round |
 | offset | +34.6, -34.6, +40, -40 and +33.1 mV end at codes 0, 31, 0, 31 and 1 | R11 |
-| edge | the code and trimh change only on falling edges | R10 |
-| discard | inverting the two stale decisions after every change moves no calibration | R10 |
+| edge | the code and trimh change only on rising edges | R10, R28 |
+| discard | inverting the four decisions that reach the controller after every change, which hold the two discarded votes, moves no calibration | R10 |
+| first error | inverting the decision of the first window after every change moves no calibration | R28 |
+| phase | a start on an edge with the enable low and one with it high, each with its own wait and the reference codes | R28 |
 | tie | thresholds of -1.0 and +1.8 mV with 0.6 mV of noise keep the smaller | R12, R13 |
-| load | codes 0, 31 and 5 loaded while idle | |
+| load | codes 0, 31 and 5 loaded while idle, and loads during a calibration ignored | |
 | samples | the 30 mismatch samples at tt with 0.65 mV rms of noise: the stored code within max(u, s - u) of zero, and the residual against the specification's 1.5 mV | R13, R17 |
 
-The per-code thresholds of the samples are in tests/cases/cal_thresholds.csv, written by tests/cases/make_cal_cases.py from a mismatch run at tt on the extracted core (`signoff sim signoff/slicer.toml mismatch --corner tt`, 2026-12-19) and the trim bench's thresholds at tt of the sign-off run of 2026-12-19 started 14:18 UTC. The codes that a sample's own search did not reach are filled from the trim bench's thresholds shifted by the sample's offset, and u is the trim bench's half step at tt (1.197 mV), so those values are estimates and the CSV marks each one.
+The per-code thresholds of the samples are in tests/cases/cal_thresholds.csv, written by tests/cases/make_cal_cases.py from the slice's sign-off run on commit 614f443 (2026-12-21 from 02:45 UTC): the mismatch bench's searched thresholds at tt for each sample, and the trim bench's thresholds at tt for the codes that a sample's search did not reach, shifted by the sample's offset. u is the trim bench's mean trimh step at codes 15 and 16, 1.040 mV. The filled values are estimates, and the CSV marks each one. The code-0 cases take the offset that puts the crossing midway between codes 0 and 1 from those thresholds, because the fixed 30.2 mV of the previous core's cases left the crossing above code 1 on them.
+
+Two cases are listed misses, printed as MISS and counted in the figure misses, which no row judges. Both come from the new thresholds, on which the final trial's boundary t(k) + u lies within the spread of the mean of 256 votes (about 0.05 mV) of zero.
+
+| Case | Cause |
+|---|---|
+| tie | with u of 1.040 mV, t(k) + u lies 0.04 mV above zero, so 2 to 5 of the 20 calibrations store the +1.8 mV code, depending on the noise draw |
+| offset +33.1 mV | t(0) + u lies 0.03 mV below zero, so the final trial stores code 0 (-1.07 mV) as well as code 1 (+1.28 mV) |
 
 The reset test (tests/logic/slicer_cal_reset_tb.sv) holds pd high with no clock, asserts reset with the clock resting low and resting high and q unknown, and counts every unknown output bit during and after reset, with the clock then running and after release.
 
+`make gate-sim` (benches/gates.py) synthesises the controller with Yosys onto the kit's cells, keeps the nets that the testbench reads by name (gclk, running, step), and runs both testbenches on that netlist with the kit's functional models and no timing. It takes about 6 s and also runs in CI, as a test of tests/test_gates.py.
+
 `make calsim` (benches/calsim.py) runs the controller in ngspice's d_cosim with Icarus against the transistor slice at tt. Two workarounds are needed there. d_cosim loses a reset edge at time zero on some always blocks, so the reset pulse runs from 1 to 4 ns, and the XSPICE bridges' default 1 ns delays are replaced by 1 ps on the inputs and 0.3 ns on the controller's outputs for its clock-to-Q. XSPICE also forces trtol to 1, so a cycle costs about 1.6 s of CPU rather than the 1.2 s of the plain slice.
 
-benches/logic.py compiles and runs both with Icarus and the kit's functional models and prints failures and reset_unknown for the logic_bench and logic_reset rows. The planted fault tests/faults/cal_final_inverted.patch inverts the final choice and must be caught by logic_bench.
+benches/logic.py compiles and runs both testbenches with Icarus and the kit's functional models and prints failures, misses and reset_unknown for the logic_bench and logic_reset rows. The planted fault tests/faults/cal_final_inverted.patch inverts the final choice and must be caught by logic_bench.
 
-## 5. Design failures
+## 7. Design failures
 
-1. A held start was lost at a second power-down. The request was cleared when its wait began, so a pd during the wait after release dropped busy and no calibration ran at the next release. A link waiting on busy would have gone on with the old code. A request that has waited through power-down now stays set until its search begins (the `deferred` flip-flop).
-2. Setup slack at the slow corner. Through the stock flow on sky130_fd_sc_hd with the 2.0 ns clock and the 5% derate, the controller misses setup at ss_100C_1v60 (the slow library nearest the slice's slow corners, at 1.60 V), while routing, hold at both corners and setup at ff_n40C_1v95 are met. At that corner the reset flip-flops take 0.81 to 0.88 ns from clock to Q and the OR3 and OR4 gates 0.8 to 0.9 ns, so a 2.0 ns period leaves about three gate levels between flip-flops, while the vote counter, its majority and the search step took six or seven. Three attempts are recorded, each with the flow bench.
+1. A held start was lost at a second power-down. The request was cleared when its wait began, so a pd during the wait after release dropped busy and no calibration ran at the next release. A request that has waited through power-down now stays set until its search begins (the `deferred` flip-flop).
+2. Setup slack at the slow corner of a full-rate controller. At ss_100C_1v60 the reset flip-flops take 0.81 to 0.88 ns from clock to Q and the OR3 and OR4 gates 0.8 to 0.9 ns, so a 2.0 ns period leaves about three gate levels between flip-flops. Four attempts are recorded, each with the flow bench.
 
    | Attempt | Change | Worst setup slack at ss_100C_1v60 |
    |---|---|---|
    | 1 | first cut, with the kit's adder map and without it | -4.60 ns, -2.50 ns |
-   | 2 | synchroniser held as "awake" so that no set flip-flop drives the gate enable, vote flags set one edge ahead, the majority taken on the votes before the last one, output latches open while the clock is low in place of falling-edge flip-flops | -2.007 ns (kept) |
+   | 2 | synchroniser held as "awake", vote flags set one edge ahead, the majority taken on the votes before the last one, output latches open while the clock is low | -2.007 ns |
    | 3 | controller on every other edge of clk, behind a tick gate and the power-down gate in cascade | -2.37 ns, with hold misses of -0.69 ns, because the two gates in cascade put the controller's clock 1.7 ns behind the clk registers that the port delays are referred to |
-   | 4 | edge counter as a 9-bit XNOR shift register with its span ends compared two edges ahead, votes in two small Johnson counters with registered near-half, at-half and over-half outcomes, registered pick flags for the next code, q, load and start through at most two kit multiplexers, kit flip-flop copies to cut the fan-out of the busy and request controls, the code held with bit 4 inverted; six flow runs from -0.74 to -0.59 ns | -0.589 ns (kept) |
+   | 4 | shift-register edge counter, Johnson vote counters with registered outcomes, registered pick flags, q, load and start through at most two kit multiplexers, kit flip-flop copies for fan-out | -0.589 ns |
 
-   The row stays open with attempt 4, whose worst path runs from a pick flag through four gates to the `moving` register. Every register-to-register path has about 0.7 ns for logic once clock-to-Q (0.8 to 1.0 ns), setup (about 0.3 ns) and the derate are taken, and 95 endpoints still need three or four gates and a fan-out buffer. The clock-gate enable misses by 0.29 to 0.37 ns on its own, because the balanced tree puts the enable flip-flop about 1.1 ns behind the gate's clock pin. Meeting the row needs either a half-rate controller whose tree is balanced with the free-running registers or clock gates placed near the leaves.
-
-   Attempt 4 costs area and clock load. The synthesised controller grew from 3014 to 5914 um2 (49 to 147 flip-flops), and the free-running domain from 5 to 9 flip-flops, which stay clocked in power-down. Yosys merges duplicate flip-flops written in the RTL even with a keep attribute, so the copies are instances of the kit's sky130_fd_sc_hd__dfrtp_1.
+   The fourth attempt's clock-gate enable also missed by 0.29 to 0.37 ns on its own, because the balanced tree put the enable flip-flop about 1.1 ns behind the gate's clock pin. The half-rate controller of section 1 replaced it.
 3. Duplicate flip-flops written in the RTL to cut fan-out were merged by Yosys, keep attribute or not. The copies are instances of the kit's flip-flop.
-4. A copy of the synchroniser's first stage could resolve a changing pd differently from the original, so that two halves of the controller would disagree about power-down. Only the second stage is copied.
+4. A copy of the synchroniser's first stage could resolve a changing pd differently from the original, so that two halves of the controller would disagree about power-down. No copy of either stage exists now.
 5. The minimum input delay of 0.05 ns on load and load_code led hold repair to insert delay buffers of 0.35 to 0.5 ns on those inputs, which took setup margin from their paths.
-6. Open hazard: the step and span-end flags read the synchroniser's first stage (awake_meta) so that no step falls on the edge before an abort, which the timing of attempt 4 needs. A first stage that resolves late leaves those flags only the rest of the period, about 1 ns less their gates, to settle, against a full period for the second stage. A wrong flag lasts one edge, because the abort at the next edge restores the code and clears the flags. It stays as it is until the controller is restructured for the slow corner, and a version that reads only the second stage must give the abort priority at a step edge.
+6. The fourth attempt's step and span-end flags read the synchroniser's first stage. In the half-rate controller nothing reads it but the second stage, and the abort's priority at a step is part of the next-state logic.
+7. The half-rate controller took six flow runs, listed below with the worst setup slack at ss_100C_1v60 that each left.
+
+   | Run | Fault | Fix |
+   |---|---|---|
+   | 1 | `set_cts_config -skip_nets clk` to keep the root net bare stopped the tree builder on every net (CTS-0083), and gclk drove 70 flip-flops directly; -2.40 ns | trees named by `-clk_nets {gclk lclk}` in CTS_ARGS |
+   | 1 | the tie cell that held lclk's gate open left its LO pin without parasitics, which the flow bench refuses | the gate takes !reset |
+   | 2 | synthesis folded step into the next-state logic, four gates ahead of the code registers, on a one-cycle path; -0.804 ns | a kit multiplexer at each register input |
+   | 3 | the majority at a trial's last step, an adder and compare with a 1.15 ns OR4, left two-cycle paths short; -1.020 ns | majority, end of trial, code + 1 and the lower bits' zero test registered one step ahead |
+   | 4 | lclk's tree of five registers led gclk's by 0.29 ns, so start to busy and running to request missed; -0.362 ns | copies of running and trial on lclk, start through one kit gate, load and load_code registered at the pins, and the AND gate ahead of lclk's tree |
+   | 5 | two kit OR gates from running to busy (0.92 ns), and a step copy driving eleven multiplexers through a buffer; -0.101 ns at the slow corner and -0.013 ns of hold at the fast | start, request and lclk's copy of running into busy through one NAND, the request and deferred gates as NANDs, six registers a step copy, and 0.10 ns of hold margin in the repair |
+
+8. In the gate-level run the step copies went unknown at reset release in the testbench whose clock rests high, because the clock gate's latch had never been open, so gclk was unknown and a copy's D differed from its Q. The RTL run had passed, because its inferred registers treat an unknown enable as no load. The copies now toggle only while gate_enable is high, which is always so when a gated edge comes, and so hold still in power-down.

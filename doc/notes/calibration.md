@@ -36,9 +36,9 @@ The registers are grouped by clock as the table shows. The counts are those of t
 
 | Clock | Registers | Count |
 |---|---|---|
-| clk, ahead of the trees | pd synchroniser (awake_meta, awake_sync), awake_hold[2:0], gate_enable | 6 |
-| lclk, in power-down too | request, deferred, busy, running_link, trial_link | 5 |
-| gclk, every edge | step copies, load_in, code_in, caught_load, caught_code | 25 |
+| clk, ahead of the trees | pd synchroniser (awake_meta, awake_sync), awake_hold[3:0], gate_enable | 7 |
+| lclk, in power-down too | request, deferred, busy, running_link, trial_link, awake_link | 6 |
+| gclk, every edge | step copies, awake_leaf, load_in, code_in, caught_load, caught_code | 26 |
 | gclk, at the steps | stage registers, count, ones, code, half, saved, running, trial, final_phase, zero_phase, mask, look-ahead registers | 57 |
 
 ## 4. Sequences
@@ -50,11 +50,11 @@ The controller responds to the events below. Cycles are counted from the edge th
 | reset | code 16, trimh low, busy low, idle, the clock gate closed, with pd high and no clock |
 | start with pd low | busy high at the start edge, the request accepted at the third or fourth edge, then a 64-cycle wait |
 | start with pd high | held with busy high, and acted on at release |
-| pd rises | the synchroniser's second stage at the second edge, staged at the next step, and at the step after it (the fifth or sixth edge after the one before pd rose) any calibration is abandoned, the code held before start restored and trimh low; busy falls two edges later and the gate closes after the sixth edge |
-| pd falls | the gate opens at the fourth edge, a held start begins its 64-cycle wait at the sixth or seventh, and without one the stored code is kept |
+| pd rises | the synchroniser's second stage at the second edge, awake_leaf at the third, staged at the next step, and at the step after it (the sixth or seventh edge after the one before pd rose) any calibration is abandoned, the code held before start restored and trimh low; busy falls two edges later and the gate closes after the seventh edge |
+| pd falls | the gate opens at the fourth edge, a held start begins its 64-cycle wait at the seventh or eighth, and without one the stored code is kept |
 | pd during the wait of a held start | the request stays held, and the wait starts again at the next release |
 
-awake_seen takes the synchroniser's second stage together with its copy one edge older, so a pd of a single cycle still reaches a step. pd's abort has priority over a trial's last step.
+awake_leaf takes the synchroniser's second stage together with its copy one edge older, so a pd of a single cycle still reaches a step. pd's abort has priority over a trial's last step. awake_leaf on gclk and awake_link on lclk are the only registers behind the gates that the root net's registers feed, apart from the step copies, so hold repair has a pin of its own for the skew between the root net and the trees.
 
 A calibration takes the cycles below at 500 MHz.
 
@@ -88,7 +88,7 @@ The self-checking testbench (tests/logic/slicer_cal_tb.sv) wraps the controller 
 |---|---|---|
 | reset | code 16, trimh and busy low with pd high and no clock, and no output change with the clock running in power-down | R18 |
 | start | busy at the start edge, the first change 67 or 68 cycles after it, 38 cycles a search trial and 518 in the final trial, the stored code against a noise-free search | |
-| abort | pd during the wait, each of the five search trials, the code-0 trial, the final trial, and at the last step of the first trial and of the final trial: the abort on the fifth or sixth edge, the code before start restored and trimh low at it, busy still high one edge later and low the next, the last gated edge the sixth, nothing resumed at release | R6, R12b, R18, R28 |
+| abort | pd during the wait, each of the five search trials, the code-0 trial, the final trial, and at the last step of the first trial and of the final trial: the abort on the sixth or seventh edge, the code before start restored and trimh low at it, busy still high one edge later and low the next, the last gated edge the seventh, nothing resumed at release | R6, R12b, R18, R28 |
 | keep | a release without start keeps a loaded code | R12b |
 | held | a start with pd high is held with busy high and runs after release, also across a second power-down during the wait | minor finding of the second round |
 | offset | +34.6, -34.6, +40, -40 and +33.1 mV end at codes 0, 31, 0, 31 and 1 | R11 |

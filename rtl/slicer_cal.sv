@@ -32,9 +32,26 @@ module slicer_cal (
     // tree, so the gate enable leaves as early as the gate's own clock pin.
     // The stages hold "awake" so that reset clears them. The enable falls five
     // edges after the second stage, once the datapath has aborted, and rises
-    // with it.
-    logic       awake_meta, awake_sync, gate_enable;
-    logic [3:0] awake_hold;
+    // with it. Each stage of the hold chain is a NAND of inverted inputs,
+    // because the kit's OR gate takes 0.7 ns at the slow corner.
+    logic       awake_meta, awake_sync, gate_enable, gate_next;
+    logic [3:0] awake_hold, hold_next;
+
+    assign hold_next[0] = awake_sync;
+
+    for (genvar index = 1; index < 4; index++) begin : hold_gate
+        sky130_fd_sc_hd__nand2_1 stage (
+            .A (!awake_hold[index - 1]),
+            .B (!awake_sync),
+            .Y (hold_next[index])
+        );
+    end
+
+    sky130_fd_sc_hd__nand2_1 enable_gate (
+        .A (!awake_hold[3]),
+        .B (!awake_sync),
+        .Y (gate_next)
+    );
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
@@ -45,8 +62,8 @@ module slicer_cal (
         end else begin
             awake_meta  <= !pd;
             awake_sync  <= awake_meta;
-            awake_hold  <= {awake_hold[2:0], 1'b0} | {4{awake_sync}};
-            gate_enable <= awake_hold[3] || awake_sync;
+            awake_hold  <= hold_next;
+            gate_enable <= gate_next;
         end
 
     // ------------------------------------------------------------------------
@@ -55,12 +72,8 @@ module slicer_cal (
 
     // gclk stops in power-down and lclk runs whenever reset is low. reset
     // reaches lclk's gate through its latch, so its release never cuts a
-    // pulse short. The trees are built behind the gates, and lclk's few
-    // registers would see their edge about 0.3 ns ahead of gclk's at the slow
-    // corner, so a gate ahead of its tree takes most of that up. It is an AND
-    // with both inputs on the clock because the flow removes plain buffers
-    // before placement.
-    logic gclk, lclk, lclk_gated;
+    // pulse short.
+    logic gclk, lclk;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .GATE (gate_enable),
@@ -71,13 +84,7 @@ module slicer_cal (
     sky130_fd_sc_hd__dlclkp_1 link_gate (
         .GATE (!reset),
         .CLK  (clk),
-        .GCLK (lclk_gated)
-    );
-
-    sky130_fd_sc_hd__and2_1 link_delay (
-        .A (lclk_gated),
-        .B (lclk_gated),
-        .X (lclk)
+        .GCLK (lclk)
     );
 
     // ------------------------------------------------------------------------
@@ -87,17 +94,24 @@ module slicer_cal (
     // step is high ahead of every other gated edge, where the datapath
     // registers load. Each copy toggles on its own and drives at most six of
     // them, so the enable needs no fan-out tree. The copies are kit cells because
-    // synthesis would merge equal registers. A gated edge comes only while
-    // gate_enable is high, so it takes no part in the toggle. It holds the
-    // copies still in power-down, where a clock that rested high through
-    // reset leaves the gate's latch, and so gclk, unknown in simulation.
+    // synthesis would merge equal registers. They toggle only once gate_seen,
+    // gclk's copy of the gate enable, is high, which it always is at a gated
+    // edge but the first after reset. It holds the copies still through
+    // reset, where a clock that rested high leaves the gate's latch, and so
+    // gclk, unknown in simulation.
     logic [COPIES-1:0] step_copy;
-    logic              step;
+    logic              step, gate_seen;
+
+    always_ff @(posedge gclk or posedge reset)
+        if (reset)
+            gate_seen <= 1'b0;
+        else
+            gate_seen <= gate_enable;
 
     for (genvar index = 0; index < COPIES; index++) begin : step_enable
         sky130_fd_sc_hd__dfrtp_1 toggle (
             .CLK     (gclk),
-            .D       (step_copy[index] ^ gate_enable),
+            .D       (step_copy[index] ^ gate_seen),
             .RESET_B (!reset),
             .Q       (step_copy[index])
         );
@@ -113,9 +127,10 @@ module slicer_cal (
     // its search begins, so pd during the wait after release restarts the
     // wait instead of dropping busy. Any other request clears once accepted.
     // busy falls two edges after running, when trim already holds the code.
-    // running and trial reach the request through copies on lclk, and start
-    // through NAND gates of the kit, because lclk's edge leads gclk's and the
-    // kit's OR gates take 0.7 ns at the slow corner.
+    // lclk's tree holds six registers and gclk's about ninety, so lclk's edge
+    // leads by about 0.3 ns at the slow corner. running and trial therefore
+    // reach the request through copies on lclk, and start through NAND gates
+    // of the kit, because its OR gates take 0.7 ns at that corner.
     logic request, deferred, running, trial, running_link, trial_link, awake_link;
     logic start_n, kept, kept_n, stay, kept_stay_n, start_stay_n;
     logic request_next, deferred_next, busy_next;
@@ -175,9 +190,9 @@ module slicer_cal (
     // load lasts one cycle, so it is registered at the pins, caught at every
     // gated edge and held until the datapath takes it. awake_leaf takes the
     // synchroniser's second stage with its copy one edge older, so that a pd
-    // of one cycle is never missed between two steps. It and awake_link are
-    // the only gated registers that the root net's registers reach, so hold
-    // repair has a pin of its own for each.
+    // of one cycle is never missed between two steps. It, awake_link and
+    // gate_seen are the only registers behind the gates that the root net's
+    // registers reach, so hold repair has a pin of its own for each.
     logic       load_in, caught_load, awake_leaf;
     logic [4:0] code_in, caught_code;
 
@@ -419,13 +434,15 @@ module slicer_cal_step #(
     output logic [WIDTH-1:0]  loaded
 );
 
-    // the bits share the copies of step evenly
+    // The bits share the copies of step evenly. The inverting multiplexer
+    // takes 0.36 ns from its select at the slow corner against 0.6 ns for the
+    // plain one, so its inputs are inverted.
     for (genvar index = 0; index < WIDTH; index++) begin : bit_pick
-        sky130_fd_sc_hd__mux2_1 pick (
-            .A0 (held[index]),
-            .A1 (next[index]),
+        sky130_fd_sc_hd__mux2i_1 pick (
+            .A0 (!held[index]),
+            .A1 (!next[index]),
             .S  (step[index * COPIES / WIDTH]),
-            .X  (loaded[index])
+            .Y  (loaded[index])
         );
     end
 

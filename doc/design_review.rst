@@ -553,3 +553,50 @@ was made of them.
        (slicer_vcas_release).
    * - R37
      - wake at five corners, 48.7 to 80.7 ns.
+
+The half-rate controller
+========================
+
+The controller of the third round's finding R28 was built as the plan now
+gives it (calibration controller note, sections 1 to 5). The list gives the
+run or test that covers each part of the finding and its figure. The runs
+are the flow bench and the logic bench of the sign-off run named in the
+README and `make gate-sim`; no review was made of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part of R28
+     - Covered by, with its figure
+   * - one balanced full-rate tree, a copied enable, two-cycle constraints
+     - flow bench: setup slack REVIEW_SETUP_SLOW ns at ss_100C_1v60 and
+       REVIEW_SETUP_FAST ns at ff_n40C_1v95, hold REVIEW_HOLD_SLOW and
+       REVIEW_HOLD_FAST ns, no routing violation; the SDC names each
+       register that the step copies load and fails where a name matches
+       none
+   * - the clock gate's enable clocked from the gate's own clock net
+     - flow bench: the enable's register sits on the root net, where no
+       tree is built, and its path to the gate is no longer the worst
+   * - no path reads a synchroniser's first stage
+     - the RTL: only awake_sync reads awake_meta
+   * - the code launched on the rising edge, two votes discarded
+     - logic bench: edge (no change of trim or trimh off a rising edge),
+       discard (four inverted decisions after each change move none of 12
+       calibrations), first error (an inverted first window moves none),
+       phase (a start with the enable low and high, 67 and 68 cycles to the
+       first change, the reference codes)
+   * - pd's abort at a step edge
+     - logic bench: aborts at the last step of the first trial and of the
+       final trial restore the code before start
+   * - busy after the stored code
+     - logic bench: busy still high one edge after an abort and low the
+       next, and every calibration read at busy low
+   * - the behaviour kept through synthesis
+     - `make gate-sim`: 0 failures and 0 unknown output bits on the
+       synthesised netlist, which also runs in CI through pytest
+
+The review's third-round entry for R33 named the logic bench's calibrated
+residual as not run on this core. It now runs on the low-phase core's
+mismatch samples: a worst residual of 1.134 mV (sample 16) and no sample
+over 1.5 mV.

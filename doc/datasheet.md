@@ -135,14 +135,14 @@ The code is offset binary: code 16 sets only the 16-unit group to the side that 
 
 ![threshold against code](plots/threshold_code.png)
 
-The calibration runs while the link holds the input at zero differential. After start and a 64-cycle wait, the controller makes five successive-approximation trials of 16 votes, a trial at code 0 when the search ends there, and a final trial at the lower code k of the crossing with trimh high and 256 votes, which keeps k when zero lies below t(k) + u and takes k + 1 otherwise. The residual is then bounded by the larger of u and s - u, where u is the half step and s the step from k to k + 1. Section 7 gives the controller's ports and sequences.
+The calibration runs while the link holds the input at zero differential. After start and a 64-cycle wait, the controller makes five successive-approximation trials of 16 votes at half rate, a trial at code 0 when the search ends there, and a final trial at the lower code k of the crossing with trimh high and 256 votes, which keeps k when zero lies below t(k) + u and takes k + 1 otherwise. The residual is then bounded by the larger of u and s - u, where u is the half step and s the step from k to k + 1. Section 7 gives the controller's ports and sequences.
 
 The table below gives the calibration results.
 
 | Parameter | Value | From |
 |---|---|---|
-| calibrated code, controller driving the transistor slice at tt, input at zero | code 14, threshold -0.046 mV, 413 cycles from start, on the previous drawn core; not run on the present core | extracted, with the controller in d_cosim (`make calsim`, run of 2026-12-19 on the committed controller) |
-| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.462 mV (sample 22) | logic bench on per-code thresholds of the previous drawn core's mismatch samples |
+| calibrated code, controller driving the transistor slice at tt, input at zero | CALSIM_RESULT | extracted, with the controller in d_cosim (`make calsim`, CALSIM_RUN) |
+| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of this core's mismatch samples (sign-off run of 2026-12-21 from 02:45 UTC) |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 
 ## 6. Error model
@@ -178,34 +178,47 @@ slicer_cal is the controller of section 5, on sky130_fd_sc_hd. Its ports are lis
 | reset | input | 1 | asynchronous, active high |
 | pd | input | 1 | power-down, synchronised by two flip-flops |
 | start | input | 1 | one-cycle calibration request |
-| busy | output | 1 | high from start until the code is stored |
+| busy | output | 1 | high from start until two edges after the code is stored |
 | q | input | 1 | decision from the load flip-flop |
 | load, load_code | input | 1, 5 | writes a code while idle |
-| trim, trimh | output | 5, 1 | code and half-step trial to the slice, changed on the falling edge |
+| trim, trimh | output | 5, 1 | code and half-step trial to the slice, changed on the rising edge |
+
+The datapath runs at half rate. Copies of one enable load its registers at every other edge of one gated clock tree, and the paths between those registers have two cycles. A trial holds its code for 19 of these steps (38 cycles). The code leaves its register on the rising edge and reaches the DAC in the clock's high phase, or at the slow library in the window that follows, so the two votes after a change are discarded and the first vote comes from the fourth window after it. The pd synchroniser and the clock gate's enable are clocked from the gates' own clock net, ahead of the trees, and the start request and busy from a second gate that stays open in power-down.
+
+A calibration takes the cycles below.
+
+| Part | Cycles | At 500 MHz |
+|---|---|---|
+| start to the first code | 67 or 68 | 134 to 136 ns |
+| five search trials | 5 x 38 | 380 ns |
+| code-0 trial, when the search ends at 0 | 38 | 76 ns |
+| final trial | 518 | 1036 ns |
+| start to busy low | 777 or 778, 815 or 816 with the code-0 trial | 1.56 us, 1.63 us |
 
 The controller responds to the events below.
 
 | Event | Response |
 |---|---|
 | reset | code 16, trimh and busy low, with pd high and no clock |
-| start, pd low | busy high, 64-cycle wait, calibration |
+| start, pd low | busy high at the start edge, 64-cycle wait, calibration |
 | start, pd high | held with busy high, acted on at release |
-| pd rises | calibration abandoned at the first edge that sees the synchronised pd, the code before start restored, trimh and busy low, the clock gate closed one cycle later |
-| pd falls | a held start begins its 64-cycle wait, otherwise the stored code is kept |
+| pd rises | calibration abandoned at the sixth or seventh edge after pd, the code before start restored and trimh low, busy low two edges later, the clock gate closed after the seventh edge |
+| pd falls | a held start begins its 64-cycle wait at the seventh or eighth edge, otherwise the stored code is kept |
 
-The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below.
+The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench, RUN_FLOW).
 
 | Parameter | Limit | Value |
 |---|---|---|
-| routing violations | 0 | 0 |
-| setup slack at ss_100C_1v60 | 0 or more | -0.589 ns, NOT met |
-| hold slack at ss_100C_1v60 | 0 or more | 0.506 ns |
-| setup slack at ff_n40C_1v95 | 0 or more | 0.484 ns |
-| hold slack at ff_n40C_1v95 | 0 or more | 0.190 ns |
-| calibration testbench failures | 0 | 0 |
+| routing violations | 0 | FLOW_ROUTE |
+| setup slack at ss_100C_1v60 | 0 or more | FLOW_SETUP_SLOW ns |
+| hold slack at ss_100C_1v60 | 0 or more | FLOW_HOLD_SLOW ns |
+| setup slack at ff_n40C_1v95 | 0 or more | FLOW_SETUP_FAST ns |
+| hold slack at ff_n40C_1v95 | 0 or more | FLOW_HOLD_FAST ns |
+| calibration testbench failures | 0 | 0, with 1 listed miss |
 | unknown output bits after reset | 0 | 0 |
+| gate-level run of both testbenches | 0 failures, 0 unknown bits | 0 and 0 (`make gate-sim`) |
 
-The setup slack at the slow corner is an open item (section 10).
+The synthesised controller holds 97 flip-flops (95 sky130_fd_sc_hd__dfrtp_1 and 2 sky130_fd_sc_hd__dfstp_1) and two clock gates in 478 cells and 4906 um2, and the routed block 691 cells and 5741 um2 on a die of 14495 um2. Seven of the flip-flops run on the root net and six on the ungated clock, so only their clock load is drawn in power-down.
 
 ## 8. Layout
 
@@ -230,7 +243,6 @@ The following are not met. Each stands in signoff/pending with its reason and at
 
 | Item | Figure | Limit or target |
 |---|---|---|
-| controller setup slack at ss_100C_1v60 | -0.589 ns | 0 or more |
 | mean trim step spread over the corners | 11% (2.08 mV at ff_hot to 2.34 mV at ss_cold) | 7% (architecture target) |
 | every step between 1.94 and 3 mV | 1.31 mV at ff_hot, 2.89 mV at ss_cold | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
 | offset sigma before trim | 7.69 mV | 5.5 mV (architecture budget; the specification's 8 mV is met) |
@@ -242,4 +254,4 @@ The following are not met. Each stands in signoff/pending with its reason and at
 | untrimmed threshold of the nominal die | +0.33 to +2.51 mV | 0.5 mV (architecture target) |
 | StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
 | DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
-| trim code launched on the rising edge | the controller changes it on the falling edge, which opens the window | a half-rate controller (architecture, section 7) |
+| calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on this core's thresholds | a unique stored code |

@@ -345,8 +345,8 @@ the rows below that depend on it say so.
      - serious
      - One balanced full-rate tree with a copied enable register and two-cycle
        constraints on the datapath.
-     - flow bench (flow_setup_slow, in signoff/pending), logic bench; the
-       half-rate controller is not built yet
+     - flow bench (flow_setup_slow) and logic bench, in the section The
+       half-rate controller
    * - minor
      - The tail node falls to vss between windows and its 23 fF of wiring took
        about 0.15 V of the drop.
@@ -536,8 +536,8 @@ was made of them.
    * - R33
      - mismatch at tt over 30 samples: the step beside the best code 1.98 to
        2.50 mV and a worst trimmed residual of 1.134 mV; the unitmatch deck
-       and the logic bench's calibrated residual were not run again on this
-       core, and the logic bench's cases still come from the previous core.
+       was not run again on this core. The logic bench's calibrated residual
+       on this core's samples is in the section The half-rate controller.
    * - R34
      - core bench: latch inputs at cks 104 mV or more above their threshold
        at codes 0, 16 and 31 at every corner (104 mV at ff_hot, code 31);
@@ -596,7 +596,6 @@ README and `make gate-sim`; no review was made of them.
      - `make gate-sim`: 0 failures and 0 unknown output bits on the
        synthesised netlist, which also runs in CI through pytest
 
-The review's third-round entry for R33 named the logic bench's calibrated
-residual as not run on this core. It now runs on the low-phase core's
-mismatch samples: a worst residual of 1.134 mV (sample 16) and no sample
-over 1.5 mV.
+For R33 the logic bench now runs on the low-phase core's mismatch samples,
+from the sign-off run of 2026-12-21 from 02:45 UTC: a worst calibrated
+residual of 1.134 mV (sample 16) and no sample over 1.5 mV.

@@ -134,15 +134,20 @@ benches/logic.py compiles and runs both testbenches with Icarus and the kit's fu
 4. A copy of the synchroniser's first stage could resolve a changing pd differently from the original, so that two halves of the controller would disagree about power-down. No copy of either stage exists now.
 5. The minimum input delay of 0.05 ns on load and load_code led hold repair to insert delay buffers of 0.35 to 0.5 ns on those inputs, which took setup margin from their paths.
 6. The fourth attempt's step and span-end flags read the synchroniser's first stage. In the half-rate controller nothing reads it but the second stage, and the abort's priority at a step is part of the next-state logic.
-7. The half-rate controller took six flow runs, listed below with the worst setup slack at ss_100C_1v60 that each left.
+7. The half-rate controller took eleven flow runs. The table gives the fault that each run showed, with the worst setup slack at ss_100C_1v60 that it left, and the fix taken into the next.
 
    | Run | Fault | Fix |
    |---|---|---|
-   | 1 | `set_cts_config -skip_nets clk` to keep the root net bare stopped the tree builder on every net (CTS-0083), and gclk drove 70 flip-flops directly; -2.40 ns | trees named by `-clk_nets {gclk lclk}` in CTS_ARGS |
-   | 1 | the tie cell that held lclk's gate open left its LO pin without parasitics, which the flow bench refuses | the gate takes !reset |
-   | 2 | synthesis folded step into the next-state logic, four gates ahead of the code registers, on a one-cycle path; -0.804 ns | a kit multiplexer at each register input |
+   | 1 | `set_cts_config -skip_nets clk`, meant to keep the root net bare, stopped the tree builder on every net (CTS-0083), so gclk drove 70 flip-flops directly; -2.40 ns. The tie cell that held lclk's gate open also left its LO pin without parasitics, which the flow bench refuses | trees named by `-clk_nets {gclk lclk}` in CTS_ARGS, and lclk's gate on !reset |
+   | 2 | synthesis folded step into the next-state logic, four gates ahead of the code registers on a one-cycle path; -0.804 ns | a kit multiplexer at each register input |
    | 3 | the majority at a trial's last step, an adder and compare with a 1.15 ns OR4, left two-cycle paths short; -1.020 ns | majority, end of trial, code + 1 and the lower bits' zero test registered one step ahead |
-   | 4 | lclk's tree of five registers led gclk's by 0.29 ns, so start to busy and running to request missed; -0.362 ns | copies of running and trial on lclk, start through one kit gate, load and load_code registered at the pins, and the AND gate ahead of lclk's tree |
-   | 5 | two kit OR gates from running to busy (0.92 ns), and a step copy driving eleven multiplexers through a buffer; -0.101 ns at the slow corner and -0.013 ns of hold at the fast | start, request and lclk's copy of running into busy through one NAND, the request and deferred gates as NANDs, six registers a step copy, and 0.10 ns of hold margin in the repair |
+   | 4 | lclk's tree of five registers led gclk's by 0.29 ns, so start to busy, running to request and load to its catch missed; -0.362 ns | copies of running and trial on lclk, start through one kit gate, load and load_code registered at the pins, and a clock buffer ahead of lclk's tree |
+   | 5 | the flow removed that buffer before placement, so the tree builder found no lclk (CTS-0056) | an AND gate with both inputs on the clock in its place |
+   | 6 | two kit OR gates from running to busy (0.92 ns), and a step copy driving eleven multiplexers through a buffer; -0.101 ns, and -0.013 ns of hold at ff_n40C_1v95 | start, request and lclk's copy of running into busy through one NAND, the request and deferred gates as NANDs, six registers a step copy, 0.10 ns of hold margin in the repair |
+   | 7 | hold repair could not lengthen the root net's path into awake_seen, because that register's input multiplexer also carries the one-cycle step path; +0.004 ns, and -0.012 ns of hold | awake_leaf and awake_link, registers with a pin of their own for the crossing, and one more stage in the hold chain |
+   | 8 | the AND gate put lclk 0.2 ns behind gclk, so busy missed its output delay; -0.047 ns | the AND gate removed, since the NAND gates no longer need it, and the step copies as sky130_fd_sc_hd__dfrtp_4 |
+   | 9 | the stronger flip-flop took 1.18 ns from clock to Q at the slow corner; -0.097 ns | the copies back to dfrtp_1, inverting multiplexers (sky130_fd_sc_hd__mux2i_1, 0.36 ns from the select against 0.6 ns), and gate_seen, a gclk copy of the gate enable, for the copies' toggle |
+   | 10 | a kit OR gate (0.74 ns) in each stage of the root net's hold chain; +0.023 ns | the hold chain as NANDs of inverted inputs |
+   | 11 | none; every slack of section 5 is met | |
 
 8. In the gate-level run the step copies went unknown at reset release in the testbench whose clock rests high, because the clock gate's latch had never been open, so gclk was unknown and a copy's D differed from its Q. The RTL run had passed, because its inferred registers treat an unknown enable as no load. The copies now toggle only while gate_enable is high, which is always so when a gated edge comes, and so hold still in power-down.

@@ -10,7 +10,7 @@ The datapath runs at half rate. Its registers load only at every other edge of t
 
 A trial holds its code for 19 steps (38 cycles). The code and trimh leave their registers on the rising edge, so a change reaches the DAC in the clock's high phase, or at the slow library at the latest in the window that follows. A decision read at a step was taken two edges earlier, so of the decisions read after a change the first comes from the window before it and the next from its second window, the two votes that are discarded, and a third, from the window before the change, is the pipeline's own. The first window after the change lies on an edge that no step reads. The 16 votes follow, or 256 in the final trial.
 
-The clock has three nets. The root net `clk` carries only the two clock gates (sky130_fd_sc_hd__dlclkp_1) and the registers of the pd synchroniser and of the gate enable, and the flow builds no tree on it, so the gate enable leaves a register clocked from the gate's own clock net and has nearly a whole period to the gate. `gclk` stops in power-down and clocks the datapath. `lclk` runs whenever reset is low and clocks the start request and busy, which must act in power-down. Its few registers would see their edge about 0.3 ns ahead of gclk's at the slow corner, so an AND gate with both inputs on the clock delays it ahead of its tree (a plain buffer is removed by the flow before placement). running and trial reach the request through copies on lclk, and start reaches each lclk register through one or two NAND gates of the kit, because the kit's OR gates take about 0.7 ns at the slow corner.
+The clock has three nets. The root net `clk` carries only the two clock gates (sky130_fd_sc_hd__dlclkp_1) and the registers of the pd synchroniser and of the gate enable, and the flow builds no tree on it, so the gate enable leaves a register clocked from the gate's own clock net and has nearly a whole period to the gate. `gclk` stops in power-down and clocks the datapath. `lclk` runs whenever reset is low and clocks the start request and busy, which must act in power-down. Its six registers see their edge about 0.3 ns ahead of gclk's at the slow corner, so running and trial reach the request through copies on lclk, and start reaches each lclk register through one or two NAND gates of the kit, because the kit's OR gates take about 0.7 ns at that corner. The registers behind the gates that the root net's registers feed (awake_leaf, awake_link and gate_seen) take nothing else at their inputs, so hold repair can lengthen those crossings alone.
 
 busy rises at the edge that takes start and falls two edges after the code is stored, one after lclk's copy of running falls, when trim and trimh already carry the code, so a link that samples busy on either edge reads the stored code.
 
@@ -32,13 +32,13 @@ The controller has the ports below.
 
 ## 3. Clocks and registers
 
-The registers are grouped by clock as the table shows. The counts are those of the gate-level netlist that `make gate-sim` synthesises.
+The registers are grouped by clock as the table shows. The counts are those of the gate-level netlist that `make gate-sim` synthesises and of the flow's netlist.
 
 | Clock | Registers | Count |
 |---|---|---|
 | clk, ahead of the trees | pd synchroniser (awake_meta, awake_sync), awake_hold[3:0], gate_enable | 7 |
 | lclk, in power-down too | request, deferred, busy, running_link, trial_link, awake_link | 6 |
-| gclk, every edge | step copies, awake_leaf, load_in, code_in, caught_load, caught_code | 26 |
+| gclk, every edge | step copies, gate_seen, awake_leaf, load_in, code_in, caught_load, caught_code | 27 |
 | gclk, at the steps | stage registers, count, ones, code, half, saved, running, trial, final_phase, zero_phase, mask, look-ahead registers | 57 |
 
 ## 4. Sequences

@@ -633,60 +633,34 @@ module slicer_cal_tb;
                  threshold_mv[stored_code]);
     endtask
 
-    // the decisions that reach the controller in the two discarded votes after
-    // every change are inverted, which must leave every trial as it was
-    task automatic case_discard();
+    // Each calibration runs again with the decisions that reach the controller
+    // in the two discarded votes after every change inverted (stale), or with
+    // the decision of the first window after every change inverted (first),
+    // which must leave every trial as it was.
+    task automatic case_corrupted(input string name, input logic stale, input logic first);
         string plain, corrupted;
         int    plain_code, moved;
         moved = 0;
         for (int run = 0; run < 12; run++) begin
             use_sample(0, -0.4 * run, 1.0);
-            flip_stale = 1'b0;
             load_trim(9);
             calibrate();
             plain      = trace_text();
             plain_code = stored_code;
-            flip_stale = 1'b1;
+            flip_stale = stale;
+            flip_first = first;
             load_trim(9);
             calibrate();
             corrupted  = trace_text();
             flip_stale = 1'b0;
-            if (corrupted != plain || stored_code != plain_code) begin
-                moved = moved + 1;
-                $display("  shift %.1f mV: codes%0s, with the stale decisions inverted%0s",
-                         -0.4 * run, plain, corrupted);
-            end
-        end
-        check(moved == 0, "discard", $sformatf("%0d of 12 calibrations moved", moved));
-        $display("case discard: %0d of 12 calibrations moved by inverted stale decisions", moved);
-    endtask
-
-    // the decision of the first window after every change is inverted, which
-    // must leave every trial as it was
-    task automatic case_first_error();
-        string plain, corrupted;
-        int    plain_code, moved;
-        moved = 0;
-        for (int run = 0; run < 12; run++) begin
-            use_sample(0, -0.4 * run, 1.0);
-            flip_first = 1'b0;
-            load_trim(9);
-            calibrate();
-            plain      = trace_text();
-            plain_code = stored_code;
-            flip_first = 1'b1;
-            load_trim(9);
-            calibrate();
-            corrupted  = trace_text();
             flip_first = 1'b0;
             if (corrupted != plain || stored_code != plain_code) begin
                 moved = moved + 1;
-                $display("  shift %.1f mV: codes%0s, with the first decision after each change inverted%0s",
-                         -0.4 * run, plain, corrupted);
+                $display("  shift %.1f mV: codes%0s, corrupted%0s", -0.4 * run, plain, corrupted);
             end
         end
-        check(moved == 0, "first_error", $sformatf("%0d of 12 calibrations moved", moved));
-        $display("case first_error: %0d of 12 calibrations moved by an inverted first decision", moved);
+        check(moved == 0, name, $sformatf("%0d of 12 calibrations moved", moved));
+        $display("case %0s: %0d of 12 calibrations moved by the inverted decisions", name, moved);
     endtask
 
     // a start on an edge where the enable is low, then on one where it is high
@@ -878,8 +852,8 @@ module slicer_cal_tb;
             case_offset(40.0, 0, 1'b0);
             case_offset(-40.0, 31, 1'b0);
             case_offset(33.1, 1, 1'b1);
-            case_discard();
-            case_first_error();
+            case_corrupted("discard", 1'b1, 1'b0);
+            case_corrupted("first_error", 1'b0, 1'b1);
             case_phase();
             case_tie();
             case_load();

@@ -79,7 +79,7 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
 
-One row is open, flow_setup_slow, missed by 0.589 ns because at the slow library a reset flip-flop's clock-to-output leaves about three gate levels a period for the full-rate controller (calibration controller note, section 5). The design targets that are missed, and two faults found and not fixed, are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the step band of 1.94 to 3 mV (1.31 mV at ff_hot, 2.89 mV at ss_cold), the offset budget (7.69 mV against 5.5 mV), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and a controller whose code changes on the edge that opens the window. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
+Every row of the specification is met. flow_setup_slow, which the full-rate controller missed by 0.589 ns, is met by the half-rate controller (calibration controller note, section 7). The design targets that are missed, a fault found and not fixed, and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the step band of 1.94 to 3 mV (1.31 mV at ff_hot, 2.89 mV at ss_cold), the offset budget (7.69 mV against 5.5 mV), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes on this core's thresholds. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
 
 ## 3. Layout
 

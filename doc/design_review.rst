@@ -560,8 +560,9 @@ The half-rate controller
 The controller of the third round's finding R28 was built as the plan now
 gives it (calibration controller note, sections 1 to 5). The list gives the
 run or test that covers each part of the finding and its figure. The runs
-are the flow bench and the logic bench of the sign-off run named in the
-README and `make gate-sim`; no review was made of them.
+are the flow bench and the logic bench of the slice's sign-off run from
+07:45 UTC on 2026-12-21 (commit 85397e1) and `make gate-sim`; no review was
+made of them.
 
 .. list-table::
    :header-rows: 1
@@ -570,9 +571,9 @@ README and `make gate-sim`; no review was made of them.
    * - Part of R28
      - Covered by, with its figure
    * - one balanced full-rate tree, a copied enable, two-cycle constraints
-     - flow bench: setup slack REVIEW_SETUP_SLOW ns at ss_100C_1v60 and
-       REVIEW_SETUP_FAST ns at ff_n40C_1v95, hold REVIEW_HOLD_SLOW and
-       REVIEW_HOLD_FAST ns, no routing violation; the SDC names each
+     - flow bench: setup slack 0.119 ns at ss_100C_1v60 and
+       0.850 ns at ff_n40C_1v95, hold 0.295 and
+       0.126 ns, no routing violation; the SDC names each
        register that the step copies load and fails where a name matches
        none
    * - the clock gate's enable clocked from the gate's own clock net

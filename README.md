@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the sign-off run of the present core (`signoff run signoff/core.toml` from 02:34 UTC and `signoff run signoff/slicer.toml` from 02:45 UTC on 2026-12-21, on commit 614f443, whose circuits and layout script are those of this landing and whose benches differ from its only by the removal of the trim bench's unused middle search and one more printed figure of the core bench (vcas before the pd pulse): SIGNOFF PASS for the core; for the slice every row passed but flow_setup_slow, and the verdict read SIGNOFF FAIL only because `signoff/pending` still held the two rows that this core meets, which have since left it), the worst over the corners that the row names. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. The slice's rows come from `signoff run signoff/slicer.toml` from 07:45 UTC on 2026-12-21, on commit 85397e1 of the half-rate controller, SIGNOFF PASS with every row and all three of its faults; its analog figures equal those of the slice's previous run on commit 614f443 (02:45 UTC), whose circuits, layout script and analog benches it shares. The core's row comes from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Later commits change documents and one testbench task, which merged two cases without changing what they check. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
@@ -71,15 +71,15 @@ The table gives every row of the specification with its bench, its limit and its
 | model_threshold | trim | 0.5 mV or less | 0.442 mV at code 17 (tt 0.232) | ff_hot | model against extracted core |
 | input_noise (stretch) | noise | 0.8 mV rms or less | 0.593 mV rms, a schematic estimate from .noise | ss_hot | schematic |
 | sensitivity (stretch) | trim | 20 mVppd or less | 10.56 mVppd (7.82 to 10.56) | ss_hot | model |
-| logic_bench | logic | 0 failures | 0 | no corner | logic |
+| logic_bench | logic | 0 failures | 0, with 1 listed miss (tie) | no corner | logic |
 | logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
 | flow_routing | flow | 0 violations | 0 | no corner | logic |
-| flow_setup_slow | flow | 0 ns or more | -0.589 ns, NOT met | ss_100C_1v60 | logic |
-| flow_hold_slow | flow | 0 ns or more | 0.506 ns | ss_100C_1v60 | logic |
-| flow_setup_fast | flow | 0 ns or more | 0.484 ns | ff_n40C_1v95 | logic |
-| flow_hold_fast | flow | 0 ns or more | 0.190 ns | ff_n40C_1v95 | logic |
+| flow_setup_slow | flow | 0 ns or more | 0.119 ns | ss_100C_1v60 | logic |
+| flow_hold_slow | flow | 0 ns or more | 0.295 ns | ss_100C_1v60 | logic |
+| flow_setup_fast | flow | 0 ns or more | 0.850 ns | ff_n40C_1v95 | logic |
+| flow_hold_fast | flow | 0 ns or more | 0.126 ns | ff_n40C_1v95 | logic |
 
-Every row of the specification is met. flow_setup_slow, which the full-rate controller missed by 0.589 ns, is met by the half-rate controller (calibration controller note, section 7). The design targets that are missed, a fault found and not fixed, and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the step band of 1.94 to 3 mV (1.31 mV at ff_hot, 2.89 mV at ss_cold), the offset budget (7.69 mV against 5.5 mV), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes on this core's thresholds. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the run above.
+Every row of the specification is met. flow_setup_slow, which the full-rate controller missed by 0.589 ns, is met by the half-rate controller (calibration controller note, section 7). The design targets that are missed, a fault found and not fixed, and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the step band of 1.94 to 3 mV (1.31 mV at ff_hot, 2.89 mV at ss_cold), the offset budget (7.69 mV against 5.5 mV), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes on this core's thresholds. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the runs above.
 
 ## 3. Layout
 
@@ -118,7 +118,7 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the sign-off run of section 2, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.1 to 2.4 s of CPU (decide, 455 to 530 s for 204 to 218 cycles; 2.43 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at that run's tt rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). In the slice's sign-off run on commit 614f443 (2026-12-21 from 02:45 UTC), with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.1 to 2.4 s of CPU (decide, 455 to 530 s for 204 to 218 cycles; 2.43 s a cycle at tt). The table gives each bench's cycle count in that run and, where the bench does not print its CPU time, its cost at that run's tt rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
@@ -128,11 +128,11 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | wake | 5 corners | 256 | about 620 s |
 | core (drawn core) | 5 corners | 253, and 473 at ss_cold, whose release run went on to 200 cycles because vcas still moved after 80, the bias not having restarted (slicer_pd_short_pulse in `signoff/pending`) | 378 to 627 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
-| logic | once | Icarus, about 1 s | |
-| flow | once | synthesis to routing and two timing sessions | not measured in this run |
+| logic | once | Icarus, about 3 s for the half-rate controller | |
+| flow | once | synthesis to routing and two timing sessions | 300 s of stage time for the half-rate controller (run from 07:45 UTC) |
 | faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with `make calsim`, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

@@ -93,7 +93,7 @@ The drawn core is clean in Magic's full DRC and the kit's KLayout deck and match
 
 slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples of this core's sign-off run (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit; it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack.
 
-The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes about 480 cycles and 660 to 920 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run of 2026-12-19, on the previous drawn core and the committed controller, stored code 14, whose threshold is -0.046 mV; it was not run on the present core.
+The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 2420 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 07:45 UTC on 2026-12-21, on commit 85397e1 with the half-rate controller and this core, stored code 15, whose threshold is +0.138 mV, and busy fell 779 cycles after the start cycle.
 
 The error model (`uvea/model.py`, error model note) takes its parameters at each corner from block runs that the trim bench makes on the extracted core (the integration nodes read at the StrongArm's sampling moment at balanced states, and decision times beyond the code-16 threshold), from the trim search's own thresholds at codes 15 and 16, and from a .noise estimate on the schematic, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
 
@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | 300 s of stage time for the half-rate controller (run from 07:45 UTC) |
 | faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with `make calsim`, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with the calsim run, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

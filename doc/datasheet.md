@@ -141,7 +141,7 @@ The table below gives the calibration results.
 
 | Parameter | Value | From |
 |---|---|---|
-| calibrated code, controller driving the transistor slice at tt, input at zero | CALSIM_RESULT | extracted, with the controller in d_cosim (`make calsim`, CALSIM_RUN) |
+| calibrated code, controller driving the transistor slice at tt, input at zero | code 15, threshold +0.138 mV, busy low 779 cycles after the start cycle | extracted, with the controller in d_cosim (`make calsim`, run from 07:45 UTC on 2026-12-21, commit 85397e1) |
 | worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of this core's mismatch samples (sign-off run of 2026-12-21 from 02:45 UTC) |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 

@@ -93,10 +93,10 @@ reset test (logic_reset).
      - minor
      - The code changes on the falling edge and two votes after a change are
        discarded.
-     - logic bench cases edge (code and trimh change only on falling edges)
-       and discard (the two stale decisions after every change inverted, no
-       calibration moves), on a slice model with the latency of the real path
-       (logic_bench); the output latches open while the clock is low
+     - logic bench cases edge and discard, on a slice model with the latency
+       of the real path (logic_bench); with the window on the low phase the
+       half-rate controller changes the code on the rising edge, and the
+       cases follow it (section The half-rate controller)
    * - R11
      - The search never tries code 0, and code 31 can wrap.
      - minor

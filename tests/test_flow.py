@@ -191,22 +191,23 @@ STEP = 50e-12
 
 def calibration_waves(code, done, cycles=40, before=16, half_from=None, moved=None):
     """Bridge outputs of a calibration that raises busy at the start cycle,
-    drops it at cycle done and stores code on the falling edge after."""
+    stores code on the rising edge two cycles ahead of done and drops busy
+    at cycle done."""
     time = np.arange(0.0, bench.edge_time(cycles) + 1e-9, STEP)
     busy = np.zeros_like(time)
     for index in range(calsim.START_CYCLE, done):
         busy[(time >= bench.edge_time(index) + 0.3e-9)
              & (time < bench.edge_time(index + 1) + 0.3e-9)] = VDD
-    stored = time >= bench.edge_time(done) + 1.3e-9
+    stored = time >= bench.edge_time(done - 2) + 0.3e-9
     words = np.where(stored, code, before)
     if moved is not None:
-        words = np.where(time >= bench.edge_time(moved) + 1.3e-9, code ^ 1, words)
+        words = np.where(time >= bench.edge_time(moved) + 0.3e-9, code ^ 1, words)
     waves = {"time": time, "v(busy)": busy}
     for bit in range(bench.TRIM_BITS):
         waves[f"v(trim{bit})"] = VDD * ((words >> bit) & 1)
     half = np.zeros_like(time)
     if half_from is not None:
-        half[time >= bench.edge_time(half_from) + 1.3e-9] = VDD
+        half[time >= bench.edge_time(half_from) + 0.3e-9] = VDD
     waves["v(trimh)"] = half
     return waves
 

@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. The slice's rows come from `signoff run signoff/slicer.toml` from 07:45 UTC on 2026-12-21, on commit 85397e1 of the half-rate controller, SIGNOFF PASS with every row and all three of its faults; its analog figures equal those of the slice's previous run on commit 614f443 (02:45 UTC), whose circuits, layout script and analog benches it shares. The core's row comes from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Later commits change documents and one testbench task, which merged two cases without changing what they check. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. The slice's rows come from `signoff run signoff/slicer.toml` from 07:45 UTC on 2026-12-21, on commit 85397e1 of the half-rate controller, SIGNOFF PASS with every row and all three of its faults; its analog figures equal those of the slice's previous run on commit 614f443 (02:45 UTC), whose circuits, layout script and analog benches it shares. The core's row comes from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Later commits change documents, one testbench task, which merged two cases without changing what they check, the synthetic waveform of one parsing test, and calsim's time guard. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|

@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | 300 s of stage time for the half-rate controller (run from 07:45 UTC) |
 | faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with the calsim run, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), and the clean-clone run of this landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with the calsim run, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), that of the core's landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0), and that of the half-rate controller's landing 3974 s (commit c33a786, 2026-12-21 from 08:41 UTC, exit 0, SIGNOFF PASS for the core and the slice, 470 tests passed). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

@@ -79,21 +79,30 @@ set_false_path -hold -from $async_inputs
 # The copies of step (step_enable[*].toggle) load these registers at every
 # other gated edge only, so a path between two of them, and from code and half
 # to trim and trimh, has two cycles. Synthesis names code and half after the
-# ports that they drive. Each name must match a register.
-set datapath_names {awake_seen* request_seen* load_seen* load_value* decision*
-                    count* ones* trim* saved* running* trial* final_phase*
-                    zero_phase* mask* code_up* last_step* wait_end* above_half*
-                    at_half* lower_clear*}
+# ports that they drive, and each register name$_DFF... or name[bit]$_DFF...,
+# so the patterns match no copy such as running_link. They must match the 57
+# registers that the step multiplexers feed.
+set datapath_bits {awake_seen request_seen load_seen decision trimh running trial
+                   final_phase zero_phase last_step wait_end above_half at_half
+                   lower_clear}
+set datapath_words {load_value count ones trim saved mask code_up}
 set datapath {}
-foreach name $datapath_names {
-    set cells [get_cells -quiet $name]
+foreach name $datapath_bits {
+    set cells [get_cells -quiet "$name\$*"]
+    if {[llength $cells] != 1} { error "slicer_cal.sdc: $name matches [llength $cells] registers" }
+    lappend datapath {*}$cells
+}
+foreach name $datapath_words {
+    set cells [get_cells -quiet "$name\[*"]
     if {![llength $cells]} { error "slicer_cal.sdc: no register matches $name" }
     lappend datapath {*}$cells
 }
+if {[llength $datapath] != 57} { error "slicer_cal.sdc: [llength $datapath] step registers, not 57" }
 if {![llength [get_cells -quiet step_enable*]]} { error "slicer_cal.sdc: no step_enable register" }
 
 set_multicycle_path 2 -setup -from $datapath -to $datapath
 set_multicycle_path 1 -hold  -from $datapath -to $datapath
 
-set_multicycle_path 2 -setup -from [get_cells trim*] -to [get_ports {trim[*] trimh}]
-set_multicycle_path 1 -hold  -from [get_cells trim*] -to [get_ports {trim[*] trimh}]
+set code_cells [get_cells -quiet {trim[* trimh$*}]
+set_multicycle_path 2 -setup -from $code_cells -to [get_ports {trim[*] trimh}]
+set_multicycle_path 1 -hold  -from $code_cells -to [get_ports {trim[*] trimh}]

@@ -148,6 +148,7 @@ benches/logic.py compiles and runs both testbenches with Icarus and the kit's fu
    | 8 | the AND gate put lclk 0.2 ns behind gclk, so busy missed its output delay; -0.047 ns | the AND gate removed, since the NAND gates no longer need it, and the step copies as sky130_fd_sc_hd__dfrtp_4 |
    | 9 | the stronger flip-flop took 1.18 ns from clock to Q at the slow corner; -0.097 ns | the copies back to dfrtp_1, inverting multiplexers (sky130_fd_sc_hd__mux2i_1, 0.36 ns from the select against 0.6 ns), and gate_seen, a gclk copy of the gate enable, for the copies' toggle |
    | 10 | a kit OR gate (0.74 ns) in each stage of the root net's hold chain; +0.023 ns | the hold chain as NANDs of inverted inputs |
-   | 11 | none; every slack of section 5 is met | |
+   | 11 | none by the constraints of that run, but see failure 9 | |
 
 8. In the gate-level run the step copies went unknown at reset release in the testbench whose clock rests high, because the clock gate's latch had never been open, so gclk was unknown and a copy's D differed from its Q. The RTL run had passed, because its inferred registers treat an unknown enable as no load. The copies now toggle only while gate_enable is high, which is always so when a gated edge comes, and so hold still in power-down.
+9. The SDC's register patterns (running*, trial*) also matched lclk's copies running_link and trial_link, so the paths from running and trial to those copies were timed over two cycles, although the copies load at every edge. Timed over one cycle, the routed netlist of the eleventh run missed by 0.098 ns there. Each name is now matched as name$... or name[bit]..., the SDC fails unless the scalars match one register each and the set holds exactly the 57 registers that the step multiplexers feed, and the flow run with those constraints meets every slack (setup 0.128 ns at ss_100C_1v60).

@@ -571,9 +571,9 @@ made of them.
    * - Part of R28
      - Covered by, with its figure
    * - one balanced full-rate tree, a copied enable, two-cycle constraints
-     - flow bench: setup slack 0.119 ns at ss_100C_1v60 and
-       0.850 ns at ff_n40C_1v95, hold 0.295 and
-       0.126 ns, no routing violation; the SDC names each
+     - flow bench of CI's clean-clone run of commit de1855f: setup slack
+       0.128 ns at ss_100C_1v60 and 0.839 ns at ff_n40C_1v95, hold 0.286 and
+       0.122 ns, no routing violation; the SDC names each
        register that the step copies load and fails where a name matches
        none
    * - the clock gate's enable clocked from the gate's own clock net

@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. The slice's rows come from `signoff run signoff/slicer.toml` from 07:45 UTC on 2026-12-21, on commit 85397e1 of the half-rate controller, SIGNOFF PASS with every row and all three of its faults; its analog figures equal those of the slice's previous run on commit 614f443 (02:45 UTC), whose circuits, layout script and analog benches it shares. The core's row comes from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Later commits change documents, one testbench task, which merged two cases without changing what they check, the synthetic waveform of one parsing test, and calsim's time guard. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. The slice's rows come from `signoff run signoff/slicer.toml` from 07:45 UTC on 2026-12-21, on commit 85397e1 of the half-rate controller, SIGNOFF PASS with every row and all three of its faults, except the four flow rows, which come from the flow bench of CI's clean-clone run of commit de1855f (2026-12-21 from 09:56 UTC) after the SDC stopped matching lclk's copies as step registers (calibration controller note, section 7, failure 9); that run's slice sign-off also gave SIGNOFF PASS. The 07:45 run's analog figures equal those of the slice's previous run on commit 614f443 (02:45 UTC), whose circuits, layout script and analog benches it shares. The core's row comes from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Later commits change documents, one testbench task, which merged two cases without changing what they check, the synthetic waveform of one parsing test, and calsim's time guard. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
@@ -74,10 +74,10 @@ The table gives every row of the specification with its bench, its limit and its
 | logic_bench | logic | 0 failures | 0, with 1 listed miss (tie) | no corner | logic |
 | logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
 | flow_routing | flow | 0 violations | 0 | no corner | logic |
-| flow_setup_slow | flow | 0 ns or more | 0.119 ns | ss_100C_1v60 | logic |
-| flow_hold_slow | flow | 0 ns or more | 0.295 ns | ss_100C_1v60 | logic |
-| flow_setup_fast | flow | 0 ns or more | 0.850 ns | ff_n40C_1v95 | logic |
-| flow_hold_fast | flow | 0 ns or more | 0.126 ns | ff_n40C_1v95 | logic |
+| flow_setup_slow | flow | 0 ns or more | 0.128 ns | ss_100C_1v60 | logic |
+| flow_hold_slow | flow | 0 ns or more | 0.286 ns | ss_100C_1v60 | logic |
+| flow_setup_fast | flow | 0 ns or more | 0.839 ns | ff_n40C_1v95 | logic |
+| flow_hold_fast | flow | 0 ns or more | 0.122 ns | ff_n40C_1v95 | logic |
 
 Every row of the specification is met. flow_setup_slow, which the full-rate controller missed by 0.589 ns, is met by the half-rate controller (calibration controller note, section 7). The design targets that are missed, a fault found and not fixed, and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (11% against 7%), the step band of 1.94 to 3 mV (1.31 mV at ff_hot, 2.89 mV at ss_cold), the offset budget (7.69 mV against 5.5 mV), the wake time against 60 ns (80.7 ns at ss_hot), vcas's return after release (55.7 to 68.7 ns at four corners against 30 ns), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (74.4 mV against 100 mV), the untrimmed threshold (+0.33 to +2.51 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time, a bias that does not restart after a pd pulse of one cycle at ss_cold, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes on this core's thresholds. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.98 to 2.50 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after release and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (a start-up pull-down on a misspelled net), caught by the bias_startup row, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All four were caught in the runs above.
 
@@ -91,7 +91,7 @@ The drawn core is clean in Magic's full DRC and the kit's KLayout deck and match
 
 ## 4. Calibration and error model
 
-slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples of this core's sign-off run (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit (as a test of CI's clean-clone run of commit c33a786); it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack.
+slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples of this core's sign-off run (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit (as a test of CI's clean-clone runs of commits c33a786 and de1855f); it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack.
 
 The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 2420 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 07:45 UTC on 2026-12-21, on commit 85397e1 with the half-rate controller and this core, stored code 15, whose threshold is +0.138 mV, and busy fell 779 cycles after the start cycle.
 
@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | 300 s of stage time for the half-rate controller (run from 07:45 UTC) |
 | faults | startup deck at 5 corners, LVS of the core, the model's fast test at tt twice, the logic bench | | 169 s of wall time for the slice's three (measured) |
 
-The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with the calsim run, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), that of the core's landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0), and that of the half-rate controller's landing 3974 s (commit c33a786, 2026-12-21 from 08:41 UTC, exit 0, SIGNOFF PASS for the core and the slice, 470 tests passed). The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
+The core's sign-off took 642 s of wall time and 2287 s of user CPU, and the slice's spec benches 2616 s of wall time, on 8 cores; in the slice's run from 07:45 UTC, which shared the cores with the calsim run, they took 2418 s. CI aims at 30 minutes. The clean-clone run of the previous core took 3131 s on 8 cores (2026-12-20), that of the core's landing 3138 s (commit 918607f, 2026-12-21 from 03:34 UTC, exit 0), and those of the half-rate controller's landing 3974 s (commit c33a786, 2026-12-21 from 08:41 UTC) and 4273 s (commit de1855f, from 09:56 UTC), each exit 0 with SIGNOFF PASS for the core and the slice and 470 tests passed. The benches above add to about 23000 s of CPU, so a run on 2 cores would take over three hours, beyond the 120 minutes allowed; that figure is derived from the CPU time, not measured (slicer_ci_time in `signoff/pending`).
 
 ## 7. Repository
 

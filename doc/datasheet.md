@@ -205,15 +205,15 @@ The controller responds to the events below.
 | pd rises | calibration abandoned at the sixth or seventh edge after pd, the code before start restored and trimh low, busy low two edges later, the clock gate closed after the seventh edge |
 | pd falls | a held start begins its 64-cycle wait at the seventh or eighth edge, otherwise the stored code is kept |
 
-The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of the slice's sign-off run from 07:45 UTC on 2026-12-21, commit 85397e1).
+The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of CI's clean-clone run of commit de1855f (2026-12-21 from 09:56 UTC)).
 
 | Parameter | Limit | Value |
 |---|---|---|
 | routing violations | 0 | 0 |
-| setup slack at ss_100C_1v60 | 0 or more | 0.119 ns |
-| hold slack at ss_100C_1v60 | 0 or more | 0.295 ns |
-| setup slack at ff_n40C_1v95 | 0 or more | 0.850 ns |
-| hold slack at ff_n40C_1v95 | 0 or more | 0.126 ns |
+| setup slack at ss_100C_1v60 | 0 or more | 0.128 ns |
+| hold slack at ss_100C_1v60 | 0 or more | 0.286 ns |
+| setup slack at ff_n40C_1v95 | 0 or more | 0.839 ns |
+| hold slack at ff_n40C_1v95 | 0 or more | 0.122 ns |
 | calibration testbench failures | 0 | 0, with 1 listed miss |
 | unknown output bits after reset | 0 | 0 |
 | gate-level run of both testbenches | 0 failures, 0 unknown bits | 0 and 0 (`make gate-sim`) |
@@ -228,7 +228,7 @@ The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a 
 
 ## 9. Verification
 
-The figures of this datasheet come from the last sign-off runs on 2026-12-21. The slice's are from `signoff run signoff/slicer.toml` from 07:45 UTC on commit 85397e1, SIGNOFF PASS with every row, whose analog figures equal those of the previous run on commit 614f443 (02:45 UTC). The core's are from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Each run simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in those runs.
+The figures of this datasheet come from the last sign-off runs on 2026-12-21. The slice's are from `signoff run signoff/slicer.toml` from 07:45 UTC on commit 85397e1, SIGNOFF PASS with every row, apart from the controller's flow figures, which come from CI's clean-clone run of commit de1855f (2026-12-21 from 09:56 UTC) (also SIGNOFF PASS), and whose analog figures equal those of the previous run on commit 614f443 (02:45 UTC). The core's are from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Each run simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in those runs.
 
 | Fault | Slip | Caught by |
 |---|---|---|

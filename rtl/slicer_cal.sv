@@ -34,8 +34,21 @@ module slicer_cal (
     // edges after the second stage, once the datapath has aborted, and rises
     // with it. Each stage of the hold chain is a NAND of inverted inputs,
     // because the kit's OR gate takes 0.7 ns at the slow corner.
-    logic       awake_meta, awake_sync, gate_enable, gate_next;
+    logic       pd_caught, awake_meta, awake_sync, gate_enable, gate_next;
     logic [3:0] awake_hold, hold_next;
+
+    // pd sets the catch at once, so a pulse that ends between two edges still
+    // reaches the synchroniser. The catch clears at the first edge after the
+    // second stage has gone low, and pd holds it set for as long as it stays
+    // high. Reset sets it too, so the synchroniser never samples an unknown.
+    // Its release by pd can come at any phase of the clock, and the two stages
+    // behind it resolve the edge.
+    sky130_fd_sc_hd__dfstp_1 pd_catch (
+        .CLK   (clk),
+        .D     (pd_caught && awake_sync),
+        .SET_B (!(pd || reset)),
+        .Q     (pd_caught)
+    );
 
     assign hold_next[0] = awake_sync;
 
@@ -60,7 +73,7 @@ module slicer_cal (
             awake_hold  <= '0;
             gate_enable <= 1'b0;
         end else begin
-            awake_meta  <= !pd;
+            awake_meta  <= !pd_caught;
             awake_sync  <= awake_meta;
             awake_hold  <= hold_next;
             gate_enable <= gate_next;

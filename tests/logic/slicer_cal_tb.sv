@@ -9,6 +9,8 @@ module slicer_cal_tb;
     localparam real PERIOD      = 2.0;
     localparam real CLOCK_TO_Q  = 0.2;
     localparam real PD_LAG      = 0.5;
+    localparam real SHORT_PULSE = 0.3;
+    localparam real LONG_PULSE  = 1.4;
     localparam int  CODES       = 32;
     localparam int  SAMPLES     = 30;
     localparam int  ROWS        = (SAMPLES + 1) * CODES;
@@ -127,6 +129,14 @@ module slicer_cal_tb;
 
     always @(busy or trim or trimh)
         output_events = output_events + 1;
+
+    // cycles in which the synchroniser's second stage holds power-down,
+    // sampled away from the edges that move it
+    int asleep_cycles = 0;
+
+    always @(negedge clk)
+        if (dut.awake_sync !== 1'b1)
+            asleep_cycles = asleep_cycles + 1;
 
     // code and trimh may change only on the rising edge, reset aside
     always @(trim or trimh)
@@ -318,6 +328,17 @@ module slicer_cal_tb;
         pd_time = $realtime;
     endtask
 
+    // a pd pulse that starts and ends between two rising edges, so no edge
+    // ever samples it high
+    task automatic pulse_pd(input real width);
+        @(posedge clk);
+        #(PD_LAG);
+        pd      = 1'b1;
+        pd_time = $realtime;
+        #(width);
+        pd = 1'b0;
+    endtask
+
     realtime start_edge;
 
     // a phase of 0 or 1 starts on an edge where the enable has that value,
@@ -445,11 +466,14 @@ module slicer_cal_tb;
     endtask
 
     // pd raised a number of cycles after the given code change of a
-    // calibration, which starts from code 9
+    // calibration, which starts from code 9. A pulse of the given width ends
+    // before the next rising edge, and a width of zero holds pd high until
+    // release.
     task automatic case_abort(input string phase, input int after_changes, input int into,
-                              input real first, input real last, input real shift_mv);
+                              input real first, input real last, input real shift_mv,
+                              input real pulse);
         realtime abort_edge, change_at, raised;
-        int      edges, events, count;
+        int      edges, events, count, asleep;
         logic    stepping;
         string   name;
         name = {"abort_", phase};
@@ -472,7 +496,11 @@ module slicer_cal_tb;
             check(trace_code[5] == 0 && trace_half[5] == 1'b0, name,
                   $sformatf("no code-0 trial, codes%0s", trace_text()));
         cycles(into);
-        set_pd(1'b1);
+        asleep = asleep_cycles;
+        if (pulse > 0.0)
+            pulse_pd(pulse);
+        else
+            set_pd(1'b1);
         raised = pd_time;
 
         // The synchroniser's second stage is seen on the third edge, registered
@@ -499,27 +527,77 @@ module slicer_cal_tb;
         #(0.1);
         check(busy === 1'b0, name, $sformatf("two edges after the abort edge: busy %b", busy));
         cycles(1);
-        check(last_gated == pd_time - PD_LAG + 7 * PERIOD, name,
-              $sformatf("last gated edge %.1f cycles after the edge before pd, expected 7",
-                        (last_gated - pd_time + PD_LAG) / PERIOD));
+        if (pulse == 0.0)
+            check(last_gated == pd_time - PD_LAG + 7 * PERIOD, name,
+                  $sformatf("last gated edge %.1f cycles after the edge before pd, expected 7",
+                            (last_gated - pd_time + PD_LAG) / PERIOD));
         edges  = gated_edges;
         events = output_events;
         recording = 1'b0;
 
+        // A caught pulse holds the second stage low for fewer cycles than
+        // close the gate, so gclk runs on.
         cycles(100);
-        check(gated_edges == edges && output_events == events, name,
-              $sformatf("with pd high: %0d gated edges and %0d output events after the abort",
-                        gated_edges - edges, output_events - events));
+        if (pulse > 0.0)
+            check(output_events == events, name,
+                  $sformatf("after the pulse: %0d output events after the abort", output_events - events));
+        else
+            check(gated_edges == edges && output_events == events, name,
+                  $sformatf("with pd high: %0d gated edges and %0d output events after the abort",
+                            gated_edges - edges, output_events - events));
         edges = gated_edges - edges;
 
         // no calibration resumes at release
-        set_pd(1'b0);
+        if (pulse == 0.0)
+            set_pd(1'b0);
         cycles(400);
         check(trim === 5'd9 && trimh === 1'b0 && busy === 1'b0 && output_events == events, name,
               $sformatf("after release: trim %0d trimh %b busy %b, %0d output events",
                         trim, trimh, busy, output_events - events));
-        $display("case %0s: pd %.1f and abort edge %.1f cycles after change %0d, restored trim %0d, %0d gated edges with pd high after the abort",
-                 name, (raised - change_at) / PERIOD, (abort_edge - change_at) / PERIOD, after_changes, trim, edges);
+        if (pulse > 0.0)
+            $display("case %0s: pulse of %.2f ns %.1f cycles and abort edge %.1f cycles after change %0d, restored trim %0d, %0d cycles of synchronised power-down",
+                     name, pulse, (raised - change_at) / PERIOD, (abort_edge - change_at) / PERIOD, after_changes,
+                     trim, asleep_cycles - asleep);
+        else
+            $display("case %0s: pd %.1f and abort edge %.1f cycles after change %0d, restored trim %0d, %0d gated edges with pd high after the abort",
+                     name, (raised - change_at) / PERIOD, (abort_edge - change_at) / PERIOD, after_changes, trim, edges);
+    endtask
+
+    // A pd pulse between two edges while idle, after a load and after a
+    // calibration, must reach the synchroniser and leave the code, trimh and
+    // busy as they were, with no calibration started.
+    task automatic case_pulse_idle();
+        int    events, asleep, woken, kept;
+        string seen;
+        use_sample(0, 0.0, NOISE_MV);
+        for (int pass = 0; pass < 2; pass++) begin
+            if (pass == 0) begin
+                load_trim(22);
+                kept = 22;
+            end else begin
+                calibrate();
+                kept = stored_code;
+                check(finished, "pulse_idle", "the calibration ahead of the pulse never ended");
+            end
+            cycles(20);
+            events = output_events;
+            asleep = asleep_cycles;
+            woken  = 0;
+            pulse_pd(SHORT_PULSE);
+            repeat (400) begin
+                @(negedge clk);
+                if (busy !== 1'b0 || dut.running !== 1'b0)
+                    woken = woken + 1;
+            end
+            seen = pass == 0 ? "loaded" : "calibrated";
+            check(asleep_cycles > asleep, "pulse_idle",
+                  $sformatf("%0s %0d: the pulse never reached the synchroniser's second stage", seen, kept));
+            check(trim === kept && trimh === 1'b0 && busy === 1'b0 && output_events == events && woken == 0,
+                  "pulse_idle", $sformatf("%0s %0d, after the pulse: trim %0d trimh %b busy %b, %0d output events, %0d cycles busy or running",
+                                          seen, kept, trim, trimh, busy, output_events - events, woken));
+            $display("case pulse_idle: %0s %0d kept, %0d cycles of synchronised power-down", seen, kept,
+                     asleep_cycles - asleep);
+        end
     endtask
 
     task automatic case_keep();
@@ -594,13 +672,13 @@ module slicer_cal_tb;
 
         seed = run_seed;
         end_calibration();
-        // two synchroniser stages, the gate, the gated register, the staging
-        // and accepting steps, then the wait
-        check(changes > 0 && change_time[0] - release_time > (WAIT_CYCLES + 6) * PERIOD
-              && change_time[0] - release_time < (WAIT_CYCLES + 8) * PERIOD, name,
-              $sformatf("first code change %.2f cycles after release, expected %0d.5 or %0d.5",
+        // the catch, two synchroniser stages, the gate, the gated register,
+        // the staging and accepting steps, then the wait
+        check(changes > 0 && change_time[0] - release_time > (WAIT_CYCLES + 7) * PERIOD
+              && change_time[0] - release_time < (WAIT_CYCLES + 9) * PERIOD, name,
+              $sformatf("first code change %.2f cycles after release, expected %0d.8 or %0d.8",
                         changes > 0 ? (change_time[0] - release_time) / PERIOD : -1.0,
-                        WAIT_CYCLES + 6, WAIT_CYCLES + 7));
+                        WAIT_CYCLES + 7, WAIT_CYCLES + 8));
         check(finished && stored_code == reference_code() && stored_half === 1'b0, name,
               $sformatf("busy %0s with trim %0d trimh %b, expected %0d, codes%0s",
                         finished ? "fell" : "never fell", stored_code, stored_half, reference_code(), trace_text()));
@@ -834,17 +912,20 @@ module slicer_cal_tb;
         case_reset();
         if (table_ok) begin
             case_start();
-            case_abort("wait",       0, 30,  0, WAIT_CYCLES + 3, -0.5);
-            case_abort("trial_1",    1, 5,   0, SEARCH_SPAN, -0.5);
-            case_abort("trial_2",    1, SEARCH_SPAN - 8, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5);
-            case_abort("trial_3",    3, 10,  0, SEARCH_SPAN, -0.5);
-            case_abort("trial_4",    4, 5,   0, SEARCH_SPAN, -0.5);
-            case_abort("trial_5",    5, 13,  0, SEARCH_SPAN, -0.5);
-            case_abort("zero",       6, 5,   0, SEARCH_SPAN, zero_shift);
-            case_abort("final",      6, 100, 0, FINAL_SPAN,  -0.5);
-            case_abort("last_vote",  6, FINAL_SPAN - 8, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5);
-            case_abort("zero_final", 7, 100, 0, FINAL_SPAN,  zero_shift);
+            case_abort("wait",       0, 30,  0, WAIT_CYCLES + 3, -0.5, 0.0);
+            case_abort("trial_1",    1, 5,   0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_2",    1, SEARCH_SPAN - 8, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5, 0.0);
+            case_abort("trial_3",    3, 10,  0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_4",    4, 5,   0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_5",    5, 13,  0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("zero",       6, 5,   0, SEARCH_SPAN, zero_shift, 0.0);
+            case_abort("final",      6, 100, 0, FINAL_SPAN,  -0.5, 0.0);
+            case_abort("last_vote",  6, FINAL_SPAN - 8, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5, 0.0);
+            case_abort("zero_final", 7, 100, 0, FINAL_SPAN,  zero_shift, 0.0);
+            case_abort("pulse_trial_3", 3, 10, 0, SEARCH_SPAN, -0.5, SHORT_PULSE);
+            case_abort("pulse_final",   6, 100, 0, FINAL_SPAN, -0.5, LONG_PULSE);
             case_keep();
+            case_pulse_idle();
             case_held(1'b0);
             case_held(1'b1);
             case_offset(34.6, 0, 1'b0);

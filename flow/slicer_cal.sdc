@@ -65,8 +65,10 @@ set_output_delay {*}$outside -min 0.00 [get_ports {trim[*] trimh}]
 # ----------------------------------------------------------------------------
 
 # reset is released while pd holds the clock gate closed, so it is a reset
-# recovery path with no clock relation at the port. pd passes the two-stage
-# synchroniser. Both keep a one-period bound on their wiring and no hold.
+# recovery path with no clock relation at the port. pd sets the catch flip-flop
+# ahead of the two-stage synchroniser, which resolves the catch's release at
+# any phase of the clock. Both keep a one-period bound on their wiring, which
+# also bounds the recovery of the catch's set, and no hold or removal check.
 # The zero input delay only gives the bound a start.
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay $period -ignore_clock_latency -from $async_inputs

@@ -9,7 +9,7 @@ module slicer_cal_tb;
     localparam real PERIOD      = 2.0;
     localparam real CLOCK_TO_Q  = 0.2;
     localparam real PD_LAG      = 0.5;
-    localparam real SHORT_PULSE = 0.3;
+    localparam real SHORT_PULSE = 0.5;
     localparam real LONG_PULSE  = 1.4;
     localparam int  CODES       = 32;
     localparam int  SAMPLES     = 30;
@@ -625,6 +625,41 @@ module slicer_cal_tb;
         $display("case keep: loaded 22 kept, calibrated %0d kept", stored_code);
     endtask
 
+    // A start taken while a caught pulse holds the synchroniser's second
+    // stage low is held like a start in power-down, and runs with its whole
+    // wait once the stage is high again.
+    task automatic case_pulse_held();
+        realtime pulse_edge, wait_ns;
+        use_sample(0, -0.5, 0.1);
+        load_trim(9);
+        changes   = 0;
+        recording = 1'b1;
+        seed      = run_seed;
+        pulse_pd(SHORT_PULSE);
+        pulse_edge = pd_time - PD_LAG;
+        repeat (3) @(posedge clk);
+        pulse_start();
+        check(busy === 1'b1 && dut.deferred === 1'b1, "pulse_held",
+              $sformatf("start %.1f cycles after the edge before the pulse: busy %b deferred %b",
+                        (start_edge - pulse_edge) / PERIOD, busy, dut.deferred));
+        end_calibration();
+        wait_ns = changes > 0 ? change_time[0] - start_edge : -1.0;
+
+        // the second stage high again at the fifth edge, then awake_leaf, the
+        // staging and accepting steps and the wait, as after a release
+        check(changes > 0 && change_time[0] - pulse_edge > (WAIT_CYCLES + 9.5) * PERIOD
+              && change_time[0] - pulse_edge < (WAIT_CYCLES + 11.5) * PERIOD, "pulse_held",
+              $sformatf("first code change %.1f cycles after the edge before the pulse, expected %0d or %0d",
+                        changes > 0 ? (change_time[0] - pulse_edge) / PERIOD : -1.0,
+                        WAIT_CYCLES + 10, WAIT_CYCLES + 11));
+        check(finished && stored_code == reference_code() && stored_half === 1'b0
+              && trace_text() == reference_trace(), "pulse_held",
+              $sformatf("busy %0s with trim %0d trimh %b, codes%0s, expected%0s", finished ? "fell" : "never fell",
+                        stored_code, stored_half, trace_text(), reference_trace()));
+        $display("case pulse_held: start %.1f cycles after the edge before the pulse, first change %.1f cycles after start, codes%0s, stored %0d",
+                 (start_edge - pulse_edge) / PERIOD, wait_ns / PERIOD, trace_text(), stored_code);
+    endtask
+
     // a start while pd is high, with pd raised again during the wait when
     // second is set
     task automatic case_held(input logic second);
@@ -912,22 +947,23 @@ module slicer_cal_tb;
         case_reset();
         if (table_ok) begin
             case_start();
-            case_abort("wait",       0, 30,  0, WAIT_CYCLES + 3, -0.5, 0.0);
-            case_abort("trial_1",    1, 5,   0, SEARCH_SPAN, -0.5, 0.0);
-            case_abort("trial_2",    1, SEARCH_SPAN - 8, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5, 0.0);
-            case_abort("trial_3",    3, 10,  0, SEARCH_SPAN, -0.5, 0.0);
-            case_abort("trial_4",    4, 5,   0, SEARCH_SPAN, -0.5, 0.0);
-            case_abort("trial_5",    5, 13,  0, SEARCH_SPAN, -0.5, 0.0);
-            case_abort("zero",       6, 5,   0, SEARCH_SPAN, zero_shift, 0.0);
-            case_abort("final",      6, 100, 0, FINAL_SPAN,  -0.5, 0.0);
-            case_abort("last_vote",  6, FINAL_SPAN - 8, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5, 0.0);
-            case_abort("zero_final", 7, 100, 0, FINAL_SPAN,  zero_shift, 0.0);
-            case_abort("pulse_trial_3", 3, 10, 0, SEARCH_SPAN, -0.5, SHORT_PULSE);
-            case_abort("pulse_final",   6, 100, 0, FINAL_SPAN, -0.5, LONG_PULSE);
+            case_abort("wait",          0, 30,  0, WAIT_CYCLES + 3, -0.5, 0.0);
+            case_abort("trial_1",       1, 5,   0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_2",       1, SEARCH_SPAN - 8, SEARCH_SPAN - 0.5, SEARCH_SPAN + 0.5, -0.5, 0.0);
+            case_abort("trial_3",       3, 10,  0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_4",       4, 5,   0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("trial_5",       5, 13,  0, SEARCH_SPAN, -0.5, 0.0);
+            case_abort("zero",          6, 5,   0, SEARCH_SPAN, zero_shift, 0.0);
+            case_abort("final",         6, 100, 0, FINAL_SPAN,  -0.5, 0.0);
+            case_abort("last_vote",     6, FINAL_SPAN - 8, FINAL_SPAN - 0.5, FINAL_SPAN + 0.5, -0.5, 0.0);
+            case_abort("zero_final",    7, 100, 0, FINAL_SPAN,  zero_shift, 0.0);
+            case_abort("pulse_trial_3", 3, 10,  0, SEARCH_SPAN, -0.5, SHORT_PULSE);
+            case_abort("pulse_final",   6, 100, 0, FINAL_SPAN,  -0.5, LONG_PULSE);
             case_keep();
             case_pulse_idle();
             case_held(1'b0);
             case_held(1'b1);
+            case_pulse_held();
             case_offset(34.6, 0, 1'b0);
             case_offset(-34.6, 31, 1'b0);
             case_offset(40.0, 0, 1'b0);

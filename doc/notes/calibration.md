@@ -10,7 +10,9 @@ The datapath runs at half rate. Its registers load only at every other edge of t
 
 A trial holds its code for 19 steps (38 cycles). The code and trimh leave their registers on the rising edge, so a change reaches the DAC in the clock's high phase, or at the slow library at the latest in the window that follows. A decision read at a step was taken two edges earlier, so of the decisions read after a change the first comes from the window before it and the next from its second window, the two votes that are discarded, and a third, from the window before the change, is the pipeline's own. The first window after the change lies on an edge that no step reads. The 16 votes follow, or 256 in the final trial.
 
-The clock has three nets. The root net `clk` carries only the two clock gates (sky130_fd_sc_hd__dlclkp_1) and the registers of the pd synchroniser and of the gate enable, and the flow builds no tree on it, so the gate enable leaves a register clocked from the gate's own clock net and has nearly a whole period to the gate. `gclk` stops in power-down and clocks the datapath. `lclk` runs whenever reset is low and clocks the start request and busy, which must act in power-down. Its six registers see their edge about 0.3 ns ahead of gclk's at the slow corner, so running and trial reach the request through copies on lclk, and start reaches each lclk register through one or two NAND gates of the kit, because the kit's OR gates take about 0.7 ns at that corner. The registers behind the gates that the root net's registers feed (awake_leaf, awake_link and gate_seen) take nothing else at their inputs, so hold repair can lengthen those crossings alone.
+The clock has three nets. The root net `clk` carries only the two clock gates (sky130_fd_sc_hd__dlclkp_1) and the registers of the pd catch and synchroniser and of the gate enable, and the flow builds no tree on it, so the gate enable leaves a register clocked from the gate's own clock net and has nearly a whole period to the gate. `gclk` stops in power-down and clocks the datapath. `lclk` runs whenever reset is low and clocks the start request and busy, which must act in power-down. Its six registers see their edge about 0.3 ns ahead of gclk's at the slow corner, so running and trial reach the request through copies on lclk, and start reaches each lclk register through one or two NAND gates of the kit, because the kit's OR gates take about 0.7 ns at that corner. The registers behind the gates that the root net's registers feed (awake_leaf, awake_link and gate_seen) take nothing else at their inputs, so hold repair can lengthen those crossings alone.
+
+pd reaches the synchroniser through a catch flip-flop (pd_catch, sky130_fd_sc_hd__dfstp_1) on the root net, which pd or reset sets asynchronously. A pulse that starts and ends between two rising edges is therefore held until the synchroniser's second stage has gone low, and the catch clears at the edge after that, or at the first edge after release while pd stays high. A caught pulse holds the second stage low for three cycles, and the calibration treats it as any other power-down. The gate closes only after five such cycles, so gclk runs on through a caught pulse. The shortest pulse that sets the catch is the minimum pulse width of SET_B in the kit's Liberty files, 0.34 ns at ss_100C_1v60, 0.21 ns at tt_025C_1v80 and 0.11 ns at ff_n40C_1v95 for a sharp edge, below the 0.5 ns of the shortest pulse of the bias's start-up deck. The pulse passes the port's buffer and the NOR gate of pd and reset on its way, and no transistor run checks how far they narrow it.
 
 busy rises at the edge that takes start and falls two edges after the code is stored, one after lclk's copy of running falls, when trim and trimh already carry the code, so a link that samples busy on either edge reads the stored code.
 
@@ -22,7 +24,7 @@ The controller has the ports below.
 |---|---|---|---|
 | clk | input | 1 | free-running slice clock |
 | reset | input | 1 | asynchronous, active high, acts with pd high and no clock |
-| pd | input | 1 | power-down, asynchronous, synchronised by two flip-flops on the root net |
+| pd | input | 1 | power-down, asynchronous, caught by a flip-flop that it sets and synchronised by two flip-flops on the root net |
 | start | input | 1 | one-cycle calibration request |
 | busy | output | 1 | high from start until two edges after the code is stored |
 | q | input | 1 | decision from the load flip-flop, synchronous to clk |
@@ -36,7 +38,7 @@ The registers are grouped by clock as the table shows. The counts are those of t
 
 | Clock | Registers | Count |
 |---|---|---|
-| clk, ahead of the trees | pd synchroniser (awake_meta, awake_sync), awake_hold[3:0], gate_enable | 7 |
+| clk, ahead of the trees | pd catch (pd_catch), pd synchroniser (awake_meta, awake_sync), awake_hold[3:0], gate_enable | 8 |
 | lclk, in power-down too | request, deferred, busy, running_link, trial_link, awake_link | 6 |
 | gclk, every edge | step copies, gate_seen, awake_leaf, load_in, code_in, caught_load, caught_code | 27 |
 | gclk, at the steps | stage registers, count, ones, code, half, saved, running, trial, final_phase, zero_phase, mask, look-ahead registers | 57 |
@@ -51,8 +53,9 @@ The controller responds to the events below. Cycles are counted from the edge th
 | start with pd low | busy high at the start edge, the request accepted at the third or fourth edge, then a 64-cycle wait |
 | start with pd high | held with busy high, and acted on at release |
 | pd rises | the synchroniser's second stage at the second edge, awake_leaf at the third, staged at the next step, and at the step after it (the sixth or seventh edge after the one before pd rose) any calibration is abandoned, the code held before start restored and trimh low; busy falls two edges later and the gate closes after the seventh edge |
-| pd falls | the gate opens at the fourth edge, a held start begins its 64-cycle wait at the seventh or eighth, and without one the stored code is kept |
+| pd falls | the catch clears at the first edge, the second stage rises at the third, the gate opens at the fifth, a held start begins its 64-cycle wait at the eighth or ninth, and without one the stored code is kept |
 | pd during the wait of a held start | the request stays held, and the wait starts again at the next release |
+| pd pulse between two edges | caught at once, and from the edge before the pulse the second stage is low from the second edge until the fifth, with the abort as for pd rising, the gate left open, and a start taken while the stage is low held and begun after it |
 
 awake_leaf takes the synchroniser's second stage together with its copy one edge older, so a pd of a single cycle still reaches a step. pd's abort has priority over a trial's last step. awake_leaf on gclk and awake_link on lclk are the only registers behind the gates that the root net's registers feed, apart from the step copies, so hold repair has a pin of its own for the skew between the root net and the trees.
 
@@ -78,7 +81,18 @@ The flow (flow/config.mk, flow/slicer_cal.sdc) takes the controller through the 
 | two-cycle multicycle from code and half to trim and trimh, with a 1.2 ns output delay | the threshold at a new code is read from the second window after the change, which opens 3 ns after the step, and the slice's bit buffers need 0.2 ns ahead of it |
 | clock trees on gclk and lclk only (CTS_ARGS) | the root net keeps the gate enable's register at the gate's own clock pin |
 
-The figures of the flow bench are in section 6 of the datasheet and in the README, with the run that made them.
+pd and reset keep a one-period bound on their wiring and no hold check. The flow times the set of the catch against that bound as a recovery check and checks no removal, because pd has no clock relation and the two stages behind the catch resolve a release at any phase. The catch adds no register to the step set, which still holds 57.
+
+The flow bench run on commit 605ffc9 (2026-12-21 from 16:37 UTC), the first with the catch, gave the slacks below on the routed netlist and its extraction. The recovery slacks of pd_catch come from an OpenSTA session on the same netlist, extraction and SDC, one corner at a time.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| worst setup slack | 0.0852 ns | 0.8305 ns |
+| worst hold slack | 0.2886 ns | 0.1229 ns |
+| recovery slack of pd_catch from pd | 1.793 ns | 1.905 ns |
+| recovery slack of pd_catch from reset | 1.623 ns | 1.841 ns |
+
+The route left 0 violations. The worst setup path at the slow corner runs from running_link to deferred on lclk, and none of the ten worst endpoints of the clock group lies on the root net. The paths from pd_catch keep at least 0.41 ns of setup and 0.28 ns of hold slack at either corner. The routed block holds 703 cells and 5859 um2 on a die of 14560 um2, and the flow's synthesised netlist 490 cells and 4928 um2, with 98 flip-flops (8 on the root net, 6 on lclk, 84 on gclk). The figures of the sign-off run are in section 6 of the datasheet and in the README.
 
 ## 6. Verification
 
@@ -91,6 +105,9 @@ The self-checking testbench (tests/logic/slicer_cal_tb.sv) wraps the controller 
 | abort | pd during the wait, each of the five search trials, the code-0 trial, the final trial, and at the last step of the first trial and of the final trial: the abort on the sixth or seventh edge, the code before start restored and trimh low at it, busy still high one edge later and low the next, the last gated edge the seventh, nothing resumed at release | R6, R12b, R18, R28 |
 | keep | a release without start keeps a loaded code | R12b |
 | held | a start with pd high is held with busy high and runs after release, also across a second power-down during the wait | minor finding of the second round |
+| pulse | pd pulses of 0.5 ns in the third search trial and of 1.4 ns in the final trial, each between two rising edges: the abort, the restored code, trimh and busy as in the abort case, gclk left running, and nothing resumed | R6, R12b, R18, minor finding of the sixth round |
+| pulse idle | a 0.5 ns pulse after a load and after a calibration reaches the second stage and keeps the code, with busy and running low throughout | R12b, minor finding of the sixth round |
+| pulse held | a start taken at the fourth edge after a 0.5 ns pulse is held, and its first change comes 74 or 75 cycles after the edge before the pulse, with the reference codes | minor finding of the sixth round |
 | offset | +34.6, -34.6, +40, -40 and +33.1 mV end at codes 0, 31, 0, 31 and 1 | R11 |
 | edge | the code and trimh change only on rising edges | R10, R28 |
 | discard | inverting the four decisions that reach the controller after every change, which hold the two discarded votes, moves no calibration | R10 |
@@ -109,9 +126,11 @@ Two cases are listed misses, printed as MISS and counted in the figure misses, w
 | tie | with u of 1.040 mV, t(k) + u lies 0.04 mV above zero, so 2 to 5 of the 20 calibrations store the +1.8 mV code, depending on the noise draw |
 | offset +33.1 mV | t(0) + u lies 0.03 mV below zero, so the final trial stores code 0 (-1.07 mV) as well as code 1 (+1.28 mV) |
 
+The pulse cases read the second stage (awake_sync) at each falling edge to see that the pulse reached it, and fail on a controller without the catch, where no edge samples pd high. The window of the held cases allows for the edge at which the catch clears after release, as the sequences of section 4 give it.
+
 The reset test (tests/logic/slicer_cal_reset_tb.sv) holds pd high with no clock, asserts reset with the clock resting low and resting high and q unknown, and counts every unknown output bit during and after reset, with the clock then running and after release.
 
-`make gate-sim` (benches/gates.py) synthesises the controller with Yosys onto the kit's cells, keeps the nets that the testbench reads by name (gclk, running, step), and runs both testbenches on that netlist with the kit's functional models and no timing. It takes about 6 s and also runs in CI, as a test of tests/test_gates.py.
+`make gate-sim` (benches/gates.py) synthesises the controller with Yosys onto the kit's cells, keeps the nets that the testbench reads by name (gclk, running, step, awake_sync, deferred), and runs both testbenches on that netlist with the kit's functional models and no timing. It takes about 13 s and also runs in CI, as a test of tests/test_gates.py.
 
 `make calsim` (benches/calsim.py) runs the controller in ngspice's d_cosim with Icarus against the transistor slice at tt. Two workarounds are needed there. d_cosim loses a reset edge at time zero on some always blocks, so the reset pulse runs from 1 to 4 ns, and the XSPICE bridges' default 1 ns delays are replaced by 1 ps on the inputs and 0.3 ns on the controller's outputs for its clock-to-Q. XSPICE also forces trtol to 1, so a cycle costs about 1.6 s of CPU rather than the 1.2 s of the plain slice.
 
@@ -152,3 +171,4 @@ benches/logic.py compiles and runs both testbenches with Icarus and the kit's fu
 
 8. In the gate-level run the step copies went unknown at reset release in the testbench whose clock rests high, because the clock gate's latch had never been open, so gclk was unknown and a copy's D differed from its Q. The RTL run had passed, because its inferred registers treat an unknown enable as no load. The copies now toggle only while gate_enable is high, which is always so when a gated edge comes, and so hold still in power-down.
 9. The SDC's register patterns (running*, trial*) also matched lclk's copies running_link and trial_link, so the paths from running and trial to those copies were timed over two cycles, although the copies load at every edge. Timed over one cycle, the routed netlist of the eleventh run missed by 0.098 ns there. Each name is now matched as name$... or name[bit]..., the SDC fails unless the scalars match one register each and the set holds exactly the 57 registers that the step multiplexers feed, and the flow run with those constraints meets every slack (setup 0.128 ns at ss_100C_1v60).
+10. The held cases missed their window on the first run with the catch, with the first change 72.8 cycles after release against 70 to 72. The catch clears only at the first edge after release, where the first stage still samples it high, so a release takes one edge more than a rise of pd to reach the second stage, and the step phase made that two cycles in that run. The sequences of section 4 and the window of the held cases now count that edge.

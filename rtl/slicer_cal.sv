@@ -25,7 +25,7 @@ module slicer_cal (
     localparam int         COPIES       = 13;
 
     // ------------------------------------------------------------------------
-    // Root clock: pd synchroniser and gate enable
+    // Root clock: pd catch, synchroniser and gate enable
     // ------------------------------------------------------------------------
 
     // These registers sit on the clock net of the two gates, ahead of the

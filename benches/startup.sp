@@ -8,11 +8,17 @@ slicer_bias start-up from a supply ramp, power-down, release and restart
 * ----------------------------------------------------------------------------
 * The supply ramps from zero with pd low, and the operating point before the
 * transient sees the full supply. pd rises at 13 us for the leakage figure
-* and falls at 15 us for the release figures.
+* and falls at 15 us for the release figures. From 16.5 us, pulses of 0.5,
+* 1, 2, 5 and 20 ns follow each other 0.5 us apart, each with 0.1 ns edges.
 
 Vsupply   vdd      0        dc {vdd} pwl(0 0 10u {vdd})
 Vbias     vdd      vddbias  0
-Vpd       pdsrc    0        dc 0 pwl(0 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0)
+Vpd       pdsrc    0        dc 0 pwl(0 0 13u 0 13.0001u {vdd} 15u {vdd} 15.0001u 0
++                                    16.5u 0 16.5001u {vdd} 16.5005u {vdd} 16.5006u 0
++                                    17.0u 0 17.0001u {vdd} 17.0010u {vdd} 17.0011u 0
++                                    17.5u 0 17.5001u {vdd} 17.5020u {vdd} 17.5021u 0
++                                    18.0u 0 18.0001u {vdd} 18.0050u {vdd} 18.0051u 0
++                                    18.5u 0 18.5001u {vdd} 18.5200u {vdd} 18.5201u 0)
 Rpd       pdsrc    pd       100
 
 Xbias     pd ntail ndac vcas vddbias 0 slicer_bias
@@ -128,10 +134,11 @@ set iu_run = "$&iu_run"
 
 save v(vdd) i(vbias) i(vdrainp) i(vdrainn) i(vdac) v(ntail) v(ndac)
 save v(xbias.xloop.degen) v(xbias.xloop.vgs) v(tail)
-save @m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id] @m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id] @m.xbias.xloop.xmnju.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id] v(xbias.xloop.armed) v(xbias.xloop.uparm)
 save @m.xinp1.msky130_fd_pr__nfet_01v8[gm] @m.xinp2.msky130_fd_pr__nfet_01v8[gm]
 save @m.xinn1.msky130_fd_pr__nfet_01v8[gm] @m.xinn2.msky130_fd_pr__nfet_01v8[gm]
-tran 1n 16.4u
+tran 1n 19u
 
 * currents and design values
 let itail_run = $itail_run
@@ -139,7 +146,7 @@ let iu_run = $iu_run
 let itail = -i(vdrainp) - i(vdrainn)
 let iu = -i(vdac) / 40
 let ibias = i(vbias)
-let ikick = abs(@m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id])
+let ikick = abs(@m.xbias.xloop.xmnj.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xloop.xmnju.msky130_fd_pr__nfet_01v8[id])
 let istart = ikick + abs(@m.xbias.xloop.xmng.msky130_fd_pr__nfet_01v8[id])
 let gmpair = @m.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xinn2.msky130_fd_pr__nfet_01v8[gm]
 let idgm = itail / gmpair
@@ -208,12 +215,44 @@ let kick = vecmax(time * kick_on * after) - 15u
 * restart from the zero-current state with pd low
 let clamped = (time ge 15.7u) * (time lt 16u)
 let zero_kick = vecmin(ikick * clamped + 1 * (1 - clamped))
-let restarted = time ge 16u
+let restarted = (time ge 16u) * (time lt 16.5u)
 let itail_re = abs(itail - itail_end) gt 0.02 * abs(itail_end)
 let iu_re = abs(iu - iu_end) gt 0.02 * abs(iu_end)
 let restart = max(vecmax(time * itail_re * restarted), vecmax(time * iu_re * restarted)) - 16u
 if restart ge 0.399e-6
   let restart = fail_time
+end
+
+* pd pulses, each arm's state at the pulse's end and the restart to 2%
+compose widths values 0.5e-9 1e-9 2e-9 5e-9 20e-9
+let restart_worst = 0
+let index = 0
+foreach label 500ps 1ns 2ns 5ns 20ns
+  let width = widths[index]
+  let begin = 16.5e-6 + index * 0.5e-6
+  let finish = begin + width + 0.1e-9
+  let during = (time ge begin) * (time le finish + 1e-9)
+  let armed_at = vecmax(v(xbias.xloop.armed) * during)
+  let uparm_at = vecmax(v(xbias.xloop.uparm) * during)
+  let arms = (armed_at gt 0.5 * vdd_end) + (uparm_at gt 0.5 * vdd_end)
+  let window = (time ge begin) * (time lt begin + 0.5e-6)
+  let off = (abs(itail - itail_end) gt 0.02 * abs(itail_end)) + (abs(iu - iu_end) gt 0.02 * abs(iu_end))
+  let last = vecmax(time * (off gt 0) * window)
+  let settled = last - finish
+  if last lt finish
+    let settled = 0
+  end
+  if settled ge 0.399e-6
+    let settled = fail_time
+  end
+  let restart_worst = max(restart_worst, settled)
+  let settled_ns = settled * 1e9
+  echo "pulse_{$label}_arms = $&arms"
+  echo "pulse_{$label}_restart_ns = $&settled_ns"
+  let index = index + 1
+end
+if restart_worst ge fail_time
+  let settle = fail_time
 end
 
 let settle_ns = settle * 1e9
@@ -252,6 +291,8 @@ echo "kick_ns = $&kick_ns"
 echo "ramp_kick_ua = $&ramp_kick_ua"
 echo "zero_kick_ua = $&zero_kick_ua"
 echo "restart_ns = $&restart_ns"
+let pulse_restart_ns = restart_worst * 1e9
+echo "pulse_restart_ns = $&pulse_restart_ns"
 .endc
 
 .end

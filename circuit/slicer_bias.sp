@@ -111,35 +111,85 @@ Xmn6_12  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 * ----------------------------------------------------------------------------
 * ndac carries about 2 pF of unit gates, so its reference alone would take
 * about 100 ns to lift it after release. pd arms the kick, and the first time
-* that two units on ndac sink more than the load resistor gives, near 0.7 of
-* their running current, the kick ends and stays off until the next
+* that eight units on ndac sink more than the load resistor gives, near 0.7
+* of their running current, the kick ends and stays off until the next
 * power-down. The load is a resistor and not a mirror, because pgate
-* overshoots during the start-up and would move the trip with it.
+* overshoots during the start-up and would move the trip with it. Eight
+* units on a quarter of the resistor trip at the same current with a
+* sixteenth of the lag that two units on the whole resistor had.
 
 * kick, on while armed and pd is low
-Xmkick   ndac      kickn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmkick   ndac      kickn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkna    kickn     armed   kickm   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmknb    kickm     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkpa    kickn     armed   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkpb    kickn     pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trip detector, two DAC units against the load, cut off once disarmed
+* trip detector, eight DAC units against the load, cut off once disarmed
 Xmdet_0  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_1  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=940
+Xmdet_2  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_3  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_4  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_5  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_6  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_7  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=235
 Xmdsw    detr      armedb  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmtrn    trip      det     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmtrp    trip      det     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* arming latch, set by pd, reset by the first trip
+* det back at its zero-current level while pd is high, so a short pulse
+* does not leave the running state on it at release
+Xmdr     det       pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arming latch, set by pd alone, reset by a trip only while pd is low
 Xmaa     armed     armedb  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmab     armed     trip    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmab     armed     trip    amn     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmac     amn       pdf     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmapa    amid      trip    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmapc    amid      pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmapb    armed     armedb  amid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmba     armedb    armed   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmbb     armedb    pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmbpa    bmid      pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmbpb    armedb    armed   bmid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* vgs kick at release
+* ----------------------------------------------------------------------------
+* vgs holds the gates of mn4 and its three copies, about 0.55 pF, and a long
+* power-down leaves it at vss, where the ndac diode takes the whole feed.
+* pd arms the kick, and the first time that the copy mnvd of mn4 sinks more
+* than a quarter-unit mirror load the kick ends until the next power-down.
+
+* kick, on while varm and pdb are high
+Xmvk     vgs       vkickn  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvna    vkickn    varm    vkickm  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvnb    vkickm    pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvpa    vkickn    varm    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvpb    vkickn    pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level sense, a copy of mn4 against an eighth of a unit. While pd is high a
+* weak pull-up loses to the copy until vgs has fallen well below its level,
+* so a short pulse leaves the kick tripped and only a long sleep arms it.
+Xmvd     vdet      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmvl     vdet      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmvr     vdet      pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvtn    vtrip     vdet    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvtp    vtrip     vdet    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arm, set by pd alone, reset by vtrip only while pd is low
+Xmva     varm      varmb   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvb     varm      vtrip   vmn     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvc     vmn       pdf     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvqa    vmid      vtrip   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmvqc    vmid      pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmvqb    varm      varmb   vmid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmvba    varmb     varm    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvbb    varmb     pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmvbpa   vbmid     pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmvbpb   varmb     varm    vbmid   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * DAC cascode gate
@@ -158,19 +208,69 @@ Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=452
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* mng compares pgate with ngate and mpsen senses the mirror current. In
-* the zero-current state pgate sits about 0.9 V or more above ngate, mng
-* wins, start is high and mnj pulls pgate down. At the operating point pgate
-* is at most 0.15 V above ngate, so mng is off and mpsen holds startn at vdd
-* with no static current. pd clamps pgate to vdd and ngate to vss, so start is
-* already high when pd falls and the kick begins with the release. mnx
-* opens the path while pd is high.
+* pd sets the arm uparm, and from release the pull-down holds pgate at the
+* stop level until the diode side has caught up with the mirror (usense
+* falls), whatever state a short pulse left the gates in. The zero-state
+* detector mng against mpsen stays for a supply ramp with pd low, where
+* there is no release: in the zero-current state pgate sits about 0.9 V or
+* more above ngate and start is high. Both end on the loop's own state, with
+* no timer.
 
-* pgate pull-down, about 160 uA for 2 to 5 ns
-Xmnj     pgate     start   startpull vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xmnx     startpull pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* pgate pull-down into the stop node, on while start or uparm is high
+Xmnj     pgate     start   kstop   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xmnju    pgate     uparm   kstop   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xmnk     kstop     start   ksink   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xmnku    kstop     uparm   ksink   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xmnx     ksink     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=2.28 ps=2.28
 
-* mirror sense of one unit against the zero-state detector
+* stop level, diodes of about 40 mirror units, so that the sink current
+* leaves pgate near the gate voltage of a unit at I0 and a late trip cannot
+* take it to vss
+Xmps_0   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_1   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_2   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_3   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_4   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_5   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_6   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_7   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_8   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_9   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_10  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_11  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_12  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_13  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_14  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmps_15  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* caught-up sense, a mirror unit against a copy of mn1, low once the
+* diode side carries more than half the mirror's current; pd holds it at its
+* zero-current level (high)
+Xmpsu    usense    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmnsu    usense    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpsr    usense    pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmutn    utrip     usense  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmutp    utrip     usense  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up arm, set by pd or by the zero-state detector, reset by utrip
+* only while both are low, since usense reads the running state while
+* the zero state holds pgate at vdd
+Xmua     uparm     uparmb  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmub     uparm     utrip   umn     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmuc     umn       pdf     umm     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmud     umm       startn  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmupa    umid      utrip   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmupc    umid      pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmupd    umid      startn  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmupb    uparm     uparmb  umid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmuba    uparmb    uparm   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmubb    uparmb    pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmubc    uparmb    start   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmubpa   ubmid     pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmubpc   ubtop     start   ubmid   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmubpb   uparmb    uparm   ubtop   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* zero-state detector, one mirror unit against mng
 Xmpsen   startn    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmng     startn    pgate   ngate   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -181,6 +281,11 @@ Xmnl     start     startn  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
+
+* fast pd inverter for the arms' reset terms, which must let go before pdb,
+* with its heavy load, has fallen
+Xmpf     pdf       pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmnf     pdf       pd      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pd inverter
 Xmpi     pdb       pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

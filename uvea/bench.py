@@ -99,10 +99,11 @@ def steps(values, lead, initial):
     return points
 
 
-def sources(corner, cycles, load_clock=False):
+def sources(corner, cycles, load_clock=False, pd_points=None):
     """Clock, data, power-down and trim sources of the slice testbench, one
     Cycle a clock period, each through its real source impedance, with the
-    load flip-flops' own clock where load_clock is set."""
+    load flip-flops' own clock where load_clock is set. pd_points, where
+    given, are the pd source's own PWL points in place of the cycles' pd."""
     vdd, vcm = corner.vdd, corner.vcm
     vp = [vcm + c.vd / 2 for c in cycles]
     vn = [vcm - c.vd / 2 for c in cycles]
@@ -125,7 +126,7 @@ def sources(corner, cycles, load_clock=False):
         f"rinn   inns  inn {SOURCE_OHMS}",
         "",
         "* power-down and trim from CMOS drivers",
-        f"vpd    pds   0 {pwl(steps(pd, PD_LEAD, pd[0]))}",
+        f"vpd    pds   0 {pwl(pd_points or steps(pd, PD_LEAD, pd[0]))}",
         f"rpd    pds   pd {DRIVER_OHMS}",
     ]
     for bit in range(TRIM_BITS):
@@ -138,7 +139,7 @@ def sources(corner, cycles, load_clock=False):
     return lines
 
 
-def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED):
+def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED, pd_points=None):
     vdd = corner.vdd
     stop = stop or edge_time(len(cycles)) + FF_SAMPLE + 0.2e-9
     lines = [
@@ -152,7 +153,7 @@ def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED):
         f"vdd    vdd   0 {vdd}",
         f"vddff  vddff 0 {vdd}",
         "",
-        *sources(corner, cycles, load_clock=True),
+        *sources(corner, cycles, load_clock=True, pd_points=pd_points),
     ]
     lines += ["", *slice_lines("q read back"), "", *enable_reset("xdut.xclock", vdd), extra, "",
               *transient_lines(saved, stop)]
@@ -224,11 +225,12 @@ def run_deck(corner, name, text):
     return measure.read_wrdata(waves)
 
 
-def run_cycles(corner, name, cycles, extra=""):
+def run_cycles(corner, name, cycles, extra="", pd_points=None):
     """Simulates the slice over the given cycles and reads each decision
     from the load flip-flop one cycle later."""
     padded = list(cycles) + [cycles[-1]]
-    waves = run_deck(corner, name, slice_deck(corner, padded, name, extra=extra))
+    waves = run_deck(corner, name, slice_deck(corner, padded, name, extra=extra,
+                                              pd_points=pd_points))
     times = np.array([edge_time(index + 1) + FF_SAMPLE for index in range(len(cycles))])
     decisions = measure.sample(waves["time"], waves["v(qff)"], times, corner.vdd)
     edges = np.array([edge_time(index) for index in range(len(cycles))])

@@ -205,6 +205,19 @@ Xmp6b    vcas      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.1
 Xmcas    vcas      vcas    vcasr   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=452
 
+* boost while uparm is high, three more replicas in parallel, so vcas
+* slews about four times faster from a long power-down toward the same level
+Xmp6c    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp6d    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp6e    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp6f    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp6g    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmp6h    vcasb     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmcbs    vcas      uparmb  vcasb   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmcbn    vcas      uparm   vcasd   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmcas2   vcasd     vcasd   vcasr2  vss  sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrcas2   vcasr2    vss     vss          sky130_fd_pr__res_high_po w=0.69 l=150.4
+
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
@@ -217,15 +230,18 @@ Xrcas    vcasr     vss     vss          sky130_fd_pr__res_high_po w=0.69 l=452
 * no timer.
 
 * pgate pull-down into the stop node, on while start or uparm is high
-Xmnj     pgate     start   kstop   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xmnju    pgate     uparm   kstop   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xmnk     kstop     start   ksink   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xmnku    kstop     uparm   ksink   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xmnx     ksink     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=2.28 ps=2.28
+Xmnj     pgate     start   kstop   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnju    pgate     uparm   kstop   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnk     kstop     start   ksink   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnku    kstop     uparm   ksink   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmnx     ksink     pdb     kres    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stop level, diodes of about 40 mirror units, so that the sink current
-* leaves pgate near the gate voltage of a unit at I0 and a late trip cannot
-* take it to vss
+* sink resistor, about 80 uA at the stop level, so that the sink follows
+* the resistor as I0 does and not the nfet's drive
+Xrk      kres      vss     vss          sky130_fd_pr__res_high_po w=0.69 l=13.5
+
+* stop level, 16 wide diodes, which leave pgate near the gate voltage of a
+* unit at its running current
 Xmps_0   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmps_1   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmps_2   kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -242,6 +258,25 @@ Xmps_12  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 
 Xmps_13  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmps_14  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmps_15  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ngate lift while uparm is high, about 20 uA through rnl, with copies of
+* mn1 switched onto ngate as its stop, a little under I0 each
+Xmlpa    nla       pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmlpb    nlb       uparmb  nla     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrnl     nlb       ngate   vss          sky130_fd_pr__res_high_po w=0.69 l=120
+Xmls     ngate     uparm   nstop   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmld_0   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_1   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_2   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_3   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_4   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_5   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_6   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_7   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_8   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_9   nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_10  nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmld_11  nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * caught-up sense, a mirror unit against a copy of mn1, low once the
 * diode side carries more than half the mirror's current; pd holds it at its

@@ -26,6 +26,7 @@ BITS        = 127
 CIRCUIT     = "circuit"
 TOP         = "slicer"
 OPENED      = "slicer_core"
+SCHEMATIC   = "slicer_core.sp"
 ESTIMATED   = "slicer_core_estimated.sp"
 
 
@@ -61,9 +62,20 @@ def netlist_core(corner, cells=None):
     return "schematic" if blocks & cells else "extraction"
 
 
+def core_files():
+    """The core's schematic and its copy with wire estimates, after a check
+    that the copy holds exactly the schematic's instances."""
+    root = os.path.abspath(CIRCUIT)
+    schematic, estimated = (os.path.join(root, name) for name in (SCHEMATIC, ESTIMATED))
+    plain, wired = (core.subcircuit(path, OPENED)[:2] for path in (schematic, estimated))
+    if plain != wired:
+        raise measure.MeasureError(f"{OPENED} in {ESTIMATED} differs from {SCHEMATIC} in its "
+                                   f"ports or instances")
+    return schematic, estimated
+
+
 def core_blocks():
-    opened = os.path.join(os.path.abspath(CIRCUIT), ESTIMATED)
-    return sorted({cell for _, _, cell in core.subcircuit(opened, OPENED)[1]})
+    return sorted({cell for _, _, cell in core.subcircuit(core_files()[0], OPENED)[1]})
 
 
 def block_deck(corner, cycles, title):
@@ -74,7 +86,7 @@ def block_deck(corner, cycles, title):
     expand, blocks = {}, []
     cells = netlist_cells(corner)
     if netlist_core(corner, cells) is None:
-        expand = {OPENED: os.path.join(root, ESTIMATED)}
+        expand = {OPENED: core_files()[1]}
         blocks = core_blocks()
         for cell in blocks:
             if cell.lower() in cells:

@@ -7,10 +7,11 @@ import pathlib
 import numpy as np
 import pytest
 
-from uvea.core import (clock_timing, defined, device_path, evaluations, excursion, first_correct,
-                       flatten, instance, integration_gain, latch_floor, net_name, node_levels,
-                       period_mean, referred_error, resolve_time, saturation_margin, subcircuit,
-                       worst_clock_timing)
+from uvea.core import (LatchSearch, clock_timing, defined, device_path, evaluations,
+                       first_correct, flatten, instance, integration_gain, latch_floor,
+                       latch_inputs, latch_round, net_name, node_levels, period_mean,
+                       referred_error, release_settling, resolve_time, run_latch_search,
+                       running_level, saturation_margin, subcircuit, worst_clock_timing)
 from uvea.measure import MeasureError
 
 VDD     = 1.8
@@ -376,6 +377,47 @@ def test_node_levels_refuse_damaged_input():
         node_levels(time, ckg, intp, intn, VDD, [])
 
 
+def latch_waves():
+    """cks rising 50 ps after each of CLOSES, intp held at 1.6 V and intn at
+    1.5 V until 50 ps after it, then intn falling at 1 V/ns."""
+    time = np.arange(0, 6 * NANO + GRID / 2, GRID)
+    cks, plus, minus = [(0, 0)], [(0, VDD)], [(0, VDD)]
+    for close in CLOSES:
+        rise = close + 50 * PICO
+        cks += edge(VDD, rise) + edge(0, rise + 0.4 * NANO)
+        plus += [(close - NANO, VDD), (close, 1.6), (rise + 0.4 * NANO, 1.6),
+                 (rise + 0.5 * NANO, VDD)]
+        minus += [(close - NANO, VDD), (close, 1.5), (rise + 50 * PICO, 1.5),
+                  (rise + 0.4 * NANO, 1.15), (rise + 0.5 * NANO, VDD)]
+    for wave in (cks, plus, minus):
+        wave.append((time[-1], wave[-1][1]))
+    return time, *[ramps(time, wave) for wave in (cks, plus, minus)]
+
+
+def test_latch_inputs_known_answer():
+    time, cks, intp, intn = latch_waves()
+    assert latch_inputs(time, cks, intp, intn, VDD, CLOSES) == pytest.approx([0.1, 0.1],
+                                                                             abs=1e-3)
+    assert latch_inputs(time, cks, intp, intn, VDD, CLOSES, 100 * PICO) == pytest.approx(
+        [0.15, 0.15], abs=1e-3)
+    assert latch_inputs(time, cks, intn, intp, VDD, [CLOSES[1]]) == pytest.approx([-0.1],
+                                                                                  abs=1e-3)
+
+
+def test_latch_inputs_refuse():
+    time, cks, intp, intn = latch_waves()
+    with pytest.raises(MeasureError):
+        latch_inputs(time, cks, intp, intn, VDD, CLOSES, -10 * PICO)
+    with pytest.raises(MeasureError):
+        latch_inputs(time, np.zeros(time.size), intp, intn, VDD, CLOSES)
+    with pytest.raises(MeasureError):
+        latch_inputs(time, cks, intp, intn, VDD, [CLOSES[0] + NANO])
+    broken = intn.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        latch_inputs(time, cks, intp, broken, VDD, CLOSES)
+
+
 def test_integration_gain_known_answer():
     assert integration_gain((-5e-3, -0.04), (5e-3, 0.04)) == pytest.approx(8)
     assert integration_gain((5e-3, 0.04), (-5e-3, -0.04)) == pytest.approx(8)
@@ -529,35 +571,66 @@ def release_wave(size, level=0.6):
 
 
 @pytest.mark.parametrize("size", [-0.08, 0.05], ids=["droop", "overshoot"])
-def test_excursion_known_answer(size):
+def test_release_settling_known_answer(size):
     time, wave = release_wave(size)
-    largest, back = excursion(time, wave, RELEASE, 0.6, 10e-3)
-    assert largest == pytest.approx(abs(size), rel=1e-3)
-    assert back == pytest.approx(TAU * np.log(abs(size) / 10e-3), rel=1e-2)
+    found = release_settling(time, wave, RELEASE, 0.6, 10e-3)
+    assert found["excursion"] == pytest.approx(abs(size), rel=1e-3)
+    assert found["overshoot"] == pytest.approx(max(size, 0), abs=1e-6)
+    assert found["settle"] == pytest.approx(TAU * np.log(abs(size) / 10e-3), rel=1e-2)
+    assert found["back"]
 
 
 @pytest.mark.parametrize("first, second", [(-0.08, 0.05), (0.05, -0.08)],
                          ids=["larger first", "larger second"])
-def test_excursion_takes_the_larger_side(first, second):
+def test_release_settling_takes_the_larger_side(first, second):
     time, wave = release_wave(first)
     wave += second * np.exp(-((time - 100 * NANO) / (3 * NANO)) ** 2)
-    largest, back = excursion(time, wave, RELEASE, 0.6, 10e-3)
-    assert largest == pytest.approx(0.08, rel=0.02)
-    assert back > 100 * NANO - RELEASE
+    found = release_settling(time, wave, RELEASE, 0.6, 10e-3)
+    assert found["excursion"] == pytest.approx(0.08, rel=0.02)
+    assert found["overshoot"] == pytest.approx(0.05, rel=0.02)
+    assert found["settle"] > 100 * NANO - RELEASE
 
 
-def test_excursion_refuses():
+def test_release_settling_gives_a_lower_bound_where_not_back():
+    # 80 mV down with a 20 ns time constant is 10 mV out 41.6 ns on
+    time, wave = release_wave(-0.08)
+    short = time <= RELEASE + 40 * NANO
+    found = release_settling(time[short], wave[short], RELEASE, 0.6, 10e-3)
+    assert not found["back"]
+    assert found["settle"] == pytest.approx(40 * NANO, abs=0.1 * NANO)
+    found = release_settling(time, wave, RELEASE, 0.5, 10e-3)
+    assert not found["back"]
+    assert found["settle"] == pytest.approx(time[-1] - RELEASE)
+    assert found["overshoot"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_release_settling_refuses():
     time, wave = release_wave(-0.08)
     with pytest.raises(MeasureError):
-        excursion(time, wave, RELEASE, 0.5, 10e-3)
+        release_settling(time, wave, 300 * NANO, 0.6, 10e-3)
     with pytest.raises(MeasureError):
-        excursion(time, wave, 300 * NANO, 0.6, 10e-3)
-    with pytest.raises(MeasureError):
-        excursion(time, wave, RELEASE, 0.6, 0)
+        release_settling(time, wave, RELEASE, 0.6, 0)
     broken = wave.copy()
     broken[-1] = np.nan
     with pytest.raises(MeasureError):
-        excursion(time, broken, RELEASE, 0.6, 10e-3)
+        release_settling(time, broken, RELEASE, 0.6, 10e-3)
+    with pytest.raises(MeasureError):
+        release_settling(time, wave[:-1], RELEASE, 0.6, 10e-3)
+
+
+def test_running_level_is_the_mean_of_the_period_before():
+    time = np.arange(0, 40 * NANO, 5 * PICO)
+    phase = 2 * np.pi * time / PERIOD
+    wave = np.where(time < 30 * NANO, 1.3, 1.1) + 0.02 * np.sin(phase)
+    assert running_level(time, wave, 30 * NANO, PERIOD) == pytest.approx(1.3, abs=1e-5)
+    assert running_level(time, wave, 31 * NANO, PERIOD) == pytest.approx(1.2, abs=1e-3)
+    assert running_level(time, wave, 40 * NANO - 5 * PICO, PERIOD) == pytest.approx(1.1, abs=1e-4)
+    with pytest.raises(MeasureError):
+        running_level(time, wave, 1 * NANO, PERIOD)
+    with pytest.raises(MeasureError):
+        running_level(time, wave, 30 * NANO, 0)
+    with pytest.raises(MeasureError):
+        running_level(time, wave, np.nan, PERIOD)
 
 
 @pytest.mark.parametrize("decisions, expected, index", [
@@ -676,7 +749,7 @@ def test_flatten_carries_wire_estimates_when_asked(tmp_path):
     opened = write(tmp_path, ".subckt outer p vss\nxcore p vss top\n.ends\n", "outer.sp")
     wires = []
     flatten(opened, "outer", {"p": "n1", "vss": "0"}, {"top": path}, capacitors=wires)
-    assert wires == ["xcore_cw_mid xcore_mid 0 2f", "xcore_cw_a n1 0 1f"]
+    assert wires == ["cxcore_cw_mid xcore_mid 0 2f", "cxcore_cw_a n1 0 1f"]
 
 
 def test_flatten_refuses_other_devices_even_with_wire_estimates(tmp_path):
@@ -814,3 +887,166 @@ def test_device_path_refuses_a_device_in_neither_form(tmp_path):
     for device in ("xdac.xcnn", "xlatch.xinn", "xdac.xnone", "xnone.xkp0"):
         with pytest.raises(MeasureError):
             device_path(path, "slicer_core", device, SCHEMATIC)
+
+
+# ----------------------------------------------------------------------------
+# Threshold search on the latch input
+# ----------------------------------------------------------------------------
+
+MILLI = 1e-3
+
+
+class Latch:
+    """Latch input gain (input - zero) for each key, deciding 1 above an
+    offset of the key's own, and the number of trials it has run."""
+
+    def __init__(self, zeros, gain=7.2, offset=11.5 * MILLI, offsets=None):
+        self.zeros, self.gain = zeros, gain
+        self.offsets = offsets or {key: offset for key in zeros}
+        self.trials = 0
+
+    def threshold(self, key):
+        return self.zeros[key] + self.offsets[key] / self.gain
+
+    def __call__(self, trials):
+        self.trials += len(trials)
+        results = []
+        for key, value in trials:
+            difference = self.gain * (value - self.zeros[key])
+            results.append((difference, int(difference > self.offsets[key])))
+        return results
+
+
+def searched(latch, keys=(15, 16), rounds=8):
+    search = LatchSearch()
+    for key in keys:
+        search.add(key, (key - 15.5) * 2.25 * MILLI, 4 * MILLI, 4)
+    run_latch_search(search, latch, rounds)
+    return search
+
+
+@pytest.mark.parametrize("offset", [-20 * MILLI, 0.0, 11.5 * MILLI, 30 * MILLI],
+                         ids=["below", "none", "tt", "above"])
+def test_latch_search_finds_each_threshold(offset):
+    latch = Latch({15: -1.46 * MILLI, 16: 0.78 * MILLI}, offset=offset)
+    search = searched(latch)
+    for key, value in search.thresholds().items():
+        low, high = search.bracket(key)
+        assert low < latch.threshold(key) < high
+        assert high - low <= 0.1 * MILLI * (1 + 1e-9)
+        assert value == pytest.approx(latch.threshold(key), abs=0.05 * MILLI)
+    assert latch.trials <= 30
+
+
+def test_latch_search_borrows_the_offset_of_a_family():
+    # the duties of code 16 start from the codes' offset, and keep their own
+    zeros = {15: -1.46 * MILLI, 16: 0.78 * MILLI, (16, 0.45): 1.1 * MILLI, (16, 0.55): 0.4 * MILLI}
+    latch = Latch(zeros, offsets={15: 11.9 * MILLI, 16: 11.4 * MILLI, (16, 0.45): 10.0 * MILLI,
+                                  (16, 0.55): 12.8 * MILLI})
+    search = LatchSearch()
+    for key in (15, 16):
+        search.add(key, (key - 15.5) * 2.25 * MILLI, 4 * MILLI, 4, family="codes")
+    run_latch_search(search, latch, 8)
+    before = latch.trials
+    prior = search.thresholds()[16]
+    for key in ((16, 0.45), (16, 0.55)):
+        search.add(key, prior, 1 * MILLI, source="codes", shared=0.4 * MILLI)
+    codes = search.offset(family="codes")
+    run_latch_search(search, latch, 4)
+    for key, value in search.thresholds().items():
+        assert value == pytest.approx(latch.threshold(key), abs=0.05 * MILLI)
+    assert latch.trials - before <= 20
+
+    # the duties' reads stay out of the codes' offset
+    assert search.offset(family="codes") == codes
+
+
+def test_latch_search_reads_the_prior_before_a_fit():
+    search = LatchSearch()
+    search.add(16, 1 * MILLI, 4 * MILLI, 4)
+    assert search.fit(16) is None
+    assert search.predict(16) == (pytest.approx(1 * MILLI), pytest.approx(4 * MILLI))
+    assert [value for _, value in search.plan()] == pytest.approx(
+        [-2 * MILLI, 0, 2 * MILLI, 4 * MILLI])
+
+
+def test_latch_search_predicts_from_a_given_fit():
+    # zero 2 mV and gain 8 with the offset bracketed between 8 and 9.6 mV
+    search = LatchSearch()
+    search.add(15, 0, 4 * MILLI, 4, family="codes")
+    for value, difference, decision in ((-4e-3, 8e-3, 0), (-2e-3, 9.6e-3, 1)):
+        search.record(15, value, difference, decision)
+    search.add(17, 0, 1 * MILLI, zero=2 * MILLI, gain=8, family="codes")
+    centre, error = search.predict(17)
+    assert centre == pytest.approx(2 * MILLI + 8.8 * MILLI / 8)
+    assert error == pytest.approx(0.8 * MILLI / 8 + LatchSearch.SHARED + LatchSearch.FIT)
+    trials = [value for key, value in search.plan() if key == 17]
+    assert len(trials) >= 2 and all(abs(value - centre) <= error for value in trials)
+
+
+def test_latch_search_brackets_and_offset_known_answer():
+    search = LatchSearch()
+    search.add(16, 0, 4 * MILLI)
+    for value, difference, decision in ((1e-3, -2e-3, 0), (2e-3, 5e-3, 0), (3e-3, 12e-3, 1),
+                                        (4e-3, 19e-3, 1)):
+        search.record(16, value, difference, decision)
+    assert search.bracket(16) == (pytest.approx(2e-3), pytest.approx(3e-3))
+    assert search.offset() == (pytest.approx(5e-3), pytest.approx(12e-3))
+    assert search.fit(16) == (pytest.approx(1.2857e-3, rel=1e-4), pytest.approx(7))
+    assert not search.resolved(16) and not search.done
+    with pytest.raises(MeasureError):
+        search.thresholds()
+
+
+def test_latch_search_takes_a_blurred_crossing_whole():
+    search = LatchSearch()
+    search.add(16, 0, 4 * MILLI)
+    search.record(16, 1.0e-3, 1e-3, 1)
+    search.record(16, 1.04e-3, 2e-3, 0)
+    assert search.bracket(16) == (pytest.approx(1.0e-3), pytest.approx(1.04e-3))
+    search.record(16, 2e-3, 3e-3, 0)
+    with pytest.raises(MeasureError):
+        search.bracket(16)
+
+
+@pytest.mark.parametrize("value, difference, decision", [
+    (1e-3, 2e-3, 2), (1e-3, 2e-3, None), (np.nan, 2e-3, 1), (1e-3, "x", 0),
+], ids=["decision two", "no decision", "input not finite", "garbled"])
+def test_latch_search_refuses_a_damaged_read(value, difference, decision):
+    search = LatchSearch()
+    search.add(16, 0, 4 * MILLI)
+    with pytest.raises(MeasureError):
+        search.record(16, value, difference, decision)
+
+
+def test_latch_search_refuses():
+    search = LatchSearch()
+    search.add(16, 0, 4 * MILLI)
+    with pytest.raises(MeasureError):
+        search.add(16, 0, 4 * MILLI)
+    with pytest.raises(MeasureError):
+        search.record(15, 1e-3, 1e-3, 1)
+    for count in (0, True, "two"):
+        with pytest.raises(MeasureError):
+            LatchSearch().add(16, 0, 4 * MILLI, count)
+    with pytest.raises(MeasureError):
+        LatchSearch().add(16, 0, 0)
+
+    # a latch input that falls with the input, swapped intp and intn
+    search.record(16, 1e-3, 2e-3, 1)
+    search.record(16, 2e-3, -5e-3, 1)
+    with pytest.raises(MeasureError):
+        search.fit(16)
+
+
+def test_latch_round_refuses_a_short_answer():
+    search = LatchSearch()
+    search.add(16, 0, 4 * MILLI, 4)
+    with pytest.raises(MeasureError):
+        latch_round(search, lambda trials: [(0.0, 0)] * (len(trials) - 1))
+
+
+def test_run_latch_search_stops_at_its_rounds():
+    latch = Latch({15: -1.46 * MILLI, 16: 0.78 * MILLI})
+    with pytest.raises(MeasureError):
+        searched(latch, rounds=1)

@@ -48,6 +48,11 @@ def test_schematic_core_is_opened(tmp_path):
     assert "circuit/slicer.sp" not in text
     assert re.search(r"^vdd\s", text, re.MULTILINE) is None
 
+    # wire estimates stay capacitors on the opened core's nets
+    assert re.search(r"^cxcore_cw_intp xcore_intp 0 \S+f$", text, re.MULTILINE)
+    assert re.search(r"^cxcore_cw_ckg ckg 0 \S+f$", text, re.MULTILINE)
+    assert re.search(r"^xcore_cw", text, re.MULTILINE) is None
+
 
 def test_extracted_core_is_kept_whole(tmp_path):
     corner = corner_with(tmp_path, OTHERS, FLAT_CORE)
@@ -89,3 +94,24 @@ def test_missing_netlist_is_refused(tmp_path):
     corner.netlist = str(tmp_path / "absent.spice")
     with pytest.raises(bench.BenchError):
         power.netlist_core(corner)
+
+
+def test_estimated_core_holds_the_schematic_instances():
+    schematic, estimated = power.core_files()
+    assert pathlib.Path(schematic).name == "slicer_core.sp"
+    assert pathlib.Path(estimated).name == "slicer_core_estimated.sp"
+
+
+@pytest.mark.parametrize("old, new", [("xlatch   cks intp intn", "xlatch   cks intn intp"),
+                                      ("xdac     ndac vcas", "xdac2    ndac vcas")],
+                         ids=["swapped nets", "renamed instance"])
+def test_estimated_core_that_drifts_is_refused(tmp_path, monkeypatch, old, new):
+    for name in ("slicer.sp", "slicer_core.sp"):
+        (tmp_path / name).write_text((CIRCUIT / name).read_text())
+    text = (CIRCUIT / "slicer_core_estimated.sp").read_text()
+    assert old in text
+    (tmp_path / "slicer_core_estimated.sp").write_text(text.replace(old, new))
+    monkeypatch.setattr(power, "CIRCUIT", str(tmp_path))
+    corner = corner_with(tmp_path, OTHERS)
+    with pytest.raises(MeasureError):
+        power.block_deck(corner, CYCLES, "power")

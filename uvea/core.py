@@ -2,12 +2,14 @@
 # core.py    Latch measurements and subcircuit wiring
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
 import numpy as np
 
 from uvea import measure
 from uvea.measure import MeasureError
+from uvea.sweeps import TOLERANCE
 
 _SUBCKT = re.compile(r"\.subckt\s+(\S+)(.*)", re.IGNORECASE)
 _ENDS   = re.compile(r"\.ends\b", re.IGNORECASE)
@@ -177,6 +179,18 @@ def node_levels(t, ckg, intp, intn, vdd, expected, tolerance=NEAR):
     return high - low, (high + low) / 2
 
 
+def latch_inputs(t, cks, intp, intn, vdd, expected, delay=0.0, tolerance=NEAR):
+    """Difference (intp - intn) at the rising cks nearest each expected time,
+    or delay after it."""
+    time, latch, plus, minus = measure._waveform(t, cks, intp, intn)
+    vdd = measure._scalar("vdd", vdd, positive=True)
+    delay = measure._scalar("delay", delay)
+    if delay < 0:
+        raise MeasureError(f"delay {delay:g} s is negative")
+    rises = _edges_near(time, latch, vdd / 2, "rise", expected, tolerance, "cks")
+    return _at(time, plus, rises + delay) - _at(time, minus, rises + delay)
+
+
 def integration_gain(low, high):
     """Node difference per input volt from two (input, difference) pairs,
     which must lie either side of the threshold and give a positive gain."""
@@ -258,9 +272,21 @@ def period_mean(t, v, period, step=1e-12):
     return grid[count:], (areas[count:] - areas[:-count]) / (count * step)
 
 
-def excursion(t, v, release, running, band):
-    """Largest |v - running| from release on, and the time after release when
-    v comes back within band of running for the rest of the record."""
+def running_level(t, v, end, period):
+    """Mean of v over the period that ends at end."""
+    time, signal = measure._waveform(t, v)
+    end = measure._scalar("end", end)
+    period = measure._scalar("period", period, positive=True)
+    return measure.average(time, signal, end - period, end)
+
+
+def release_settling(t, v, release, running, band):
+    """Settling of v from release on against its running level, as a dict:
+    excursion, the largest |v - running|; overshoot, the largest rise above
+    running (0 where v stays below it); settle, the time after release from
+    which v stays within band of running; and back, whether v is within band
+    at the record's end. Where it is not, settle is the record's length
+    after release, a lower bound."""
     time, signal = measure._waveform(t, v)
     release = measure._scalar("release", release)
     running = measure._scalar("running", running)
@@ -272,17 +298,20 @@ def excursion(t, v, release, running, band):
     points = np.concatenate(([release], time[after]))
     values = np.concatenate((_at(time, signal, np.array([release])), signal[after]))
     away = np.abs(values - running)
-    if away[-1] > band:
-        raise MeasureError(f"not back within {band:g} V of {running:g} V by the record's end")
+    found = {"excursion": float(away.max()),
+             "overshoot": float(max(0.0, (values - running).max())),
+             "back": bool(away[-1] <= band)}
     outside = np.flatnonzero(away > band)
-    if outside.size == 0:
-        return float(away.max()), 0.0
-
-    # back inside on the band crossing after the last point outside it
-    last = outside[-1]
-    t0, t1, a0, a1 = points[last], points[last + 1], away[last], away[last + 1]
-    back = t0 + (a0 - band) / (a0 - a1) * (t1 - t0)
-    return float(away.max()), float(back - release)
+    if not found["back"]:
+        found["settle"] = float(points[-1] - release)
+    elif outside.size == 0:
+        found["settle"] = 0.0
+    else:
+        # back inside on the band crossing after the last point outside it
+        last = outside[-1]
+        t0, t1, a0, a1 = points[last], points[last + 1], away[last], away[last + 1]
+        found["settle"] = float(t0 + (a0 - band) / (a0 - a1) * (t1 - t0) - release)
+    return found
 
 
 def first_correct(decisions, expected):
@@ -297,6 +326,256 @@ def first_correct(decisions, expected):
     if wrong[-1] == len(decisions) - 1:
         raise MeasureError("the last decision is still wrong")
     return wrong[-1] + 1
+
+
+# ----------------------------------------------------------------------------
+# Threshold search on the latch input
+# ----------------------------------------------------------------------------
+
+class LatchSearch:
+    """Thresholds of several conditions (trim codes, clock duties) to
+    TOLERANCE, searched side by side, one run a round, from the decision and
+    the latch input (the node difference at the rising cks) of every read.
+
+    The latch input is linear in the input over a few millivolts, so the
+    reads of a condition give its zero and gain. The latch decides 1 where
+    its input exceeds an offset of its own, so a threshold is predicted as
+    zero + offset / gain. A condition whose own reads do not bound the offset
+    on both sides takes the bound from the reads of a family of conditions,
+    within an input-referred error (shared): the codes at one duty differ by
+    about 0.07 mV, a duty moves it further. Each round reads a ladder about
+    the prediction, inside the condition's own bracket. A condition that has
+    no fit yet reads count levels over prior +- spread.
+    """
+
+    SPAN         = 5e-3
+    SHARED       = 0.1e-3
+    FIT          = 0.02e-3
+    REGENERATION = 0.15e-3
+    FAR          = 20e-3
+    SCAN         = 401
+    LADDER       = 4
+    BLUR         = 0.5e-3
+
+    def __init__(self, tolerance=TOLERANCE):
+        self.tolerance = measure._scalar("tolerance", tolerance, positive=True)
+        self.keys, self.reads, self.priors, self.families = [], {}, {}, {}
+        self.delays = {}
+
+    def add(self, key, prior, spread, count=2, zero=None, gain=None, family=None, source=None,
+            shared=SHARED):
+        """Adds a condition. zero and gain, where given, predict its latch
+        input until reads of its own do. Its reads join the offset bounds of
+        family (by default its own), and its prediction takes missing bounds
+        from those of source (by default family) within shared."""
+        if key in self.reads:
+            raise MeasureError(f"condition {key!r} is searched already")
+        prior = measure._scalar("prior", prior)
+        spread = measure._scalar("spread", spread, positive=True)
+        shared = measure._scalar("shared", shared)
+        if shared < 0:
+            raise MeasureError(f"shared error {shared:g} is negative")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise MeasureError(f"count must be a positive integer, got {count!r}")
+        fit = None
+        if zero is not None or gain is not None:
+            fit = (measure._scalar("zero", zero), measure._scalar("gain", gain, positive=True))
+        family = key if family is None else family
+        self.keys.append(key)
+        self.reads[key], self.delays[key] = [], []
+        self.priors[key] = (prior, spread, count, fit)
+        self.families[key] = (family, family if source is None else source, shared)
+
+    def record(self, key, value, difference, decision, delay=np.inf):
+        """Adds a read: the input, the latch input, the decision and its
+        delay from the clock edge, infinite where the outputs never parted."""
+        if key not in self.reads:
+            raise MeasureError(f"condition {key!r} is not searched")
+        value = measure._scalar("input", value)
+        difference = measure._scalar("latch input", difference)
+        if decision not in (0, 1):
+            raise MeasureError(f"condition {key!r} holds a decision other than 0 and 1")
+        try:
+            delay = float(delay)
+        except (TypeError, ValueError):
+            raise MeasureError(f"condition {key!r}: delay {delay!r} is not a number") from None
+        if np.isnan(delay) or delay <= 0:
+            raise MeasureError(f"condition {key!r}: delay {delay!r} is not positive")
+        self.reads[key].append((value, difference, int(decision)))
+        self.delays[key].append(delay)
+
+    # fits and brackets
+    def fit(self, key):
+        """(zero, gain) of the latch input at key, None before two inputs."""
+        reads = self.reads[key]
+        values = np.array([value for value, _, _ in reads])
+        if np.unique(values).size < 2:
+            return self.priors[key][3]
+        differences = np.array([difference for _, difference, _ in reads])
+        gain, intercept = np.polyfit(values, differences, 1)
+        if gain <= 0:
+            raise MeasureError(f"condition {key!r}: latch input falls with the input")
+        return float(-intercept / gain), float(gain)
+
+    def offset(self, family=None, key=None):
+        """(lower, upper) bound of the latch's own offset at its input, from
+        the reads of one key, of a family, or of every condition; infinite
+        where no read bounds it."""
+        reads = [read for other in self.keys for read in self.reads[other]
+                 if (key is None or other == key)
+                 and (family is None or self.families[other][0] == family)]
+        lower = max([difference for _, difference, bit in reads if bit == 0], default=-np.inf)
+        upper = min([difference for _, difference, bit in reads if bit == 1], default=np.inf)
+        return float(lower), float(upper)
+
+    def bracket(self, key):
+        reads = self.reads[key]
+        low = max([value for value, _, bit in reads if bit == 0], default=-np.inf)
+        high = min([value for value, _, bit in reads if bit == 1], default=np.inf)
+        if low >= high:
+            # A crossing blurred by less than BLUR is taken whole, as the
+            # trim-code search takes it.
+            if low - high > self.BLUR:
+                raise MeasureError(f"condition {key!r}: decided 0 at {low:g} and 1 at {high:g}")
+            low, high = high, low
+        return float(low), float(high)
+
+    def resolved(self, key):
+        low, high = self.bracket(key)
+        return high - low <= self.tolerance * (1 + 1e-9)
+
+    @property
+    def done(self):
+        return all(self.resolved(key) for key in self.keys)
+
+    def thresholds(self):
+        open_keys = [key for key in self.keys if not self.resolved(key)]
+        if open_keys:
+            raise MeasureError(f"threshold search not resolved at {open_keys}")
+        return {key: sum(self.bracket(key)) / 2 for key in self.keys}
+
+    # prediction
+    def regeneration(self, keys, bounds, slope=None):
+        """(offset, slope) of the delays of the reads of keys as
+        a - slope ln |latch input - offset|, the offset searched within
+        bounds, and the slope fitted unless it is given; None where fewer
+        than three reads (two with the slope given) resolved within FAR of
+        the bounds, or the fit does not fall with |latch input - offset|."""
+        points = [(difference, delay) for key in keys
+                  for (_, difference, _), delay in zip(self.reads[key], self.delays[key])
+                  if np.isfinite(delay)]
+        lower, upper = bounds
+        points = [(difference, delay) for difference, delay in points
+                  if lower - self.FAR < difference < upper + self.FAR]
+        if len(points) < (2 if slope is not None else 3) or not upper > lower:
+            return None
+        differences, delays = (np.array(values) for values in zip(*points))
+        best = None
+        for offset in np.linspace(lower, upper, self.SCAN)[1:-1]:
+            logs = np.log(np.maximum(np.abs(differences - offset), 1e-6))
+            if slope is None:
+                if np.ptp(logs) == 0:
+                    continue
+                gradient, intercept = np.polyfit(logs, delays, 1)
+                fitted = -gradient
+            else:
+                fitted, intercept = slope, float(np.mean(delays + slope * logs))
+            if fitted <= 0:
+                continue
+            residual = float(np.sum((delays - intercept + fitted * logs) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, float(offset), float(fitted))
+        return None if best is None else best[1:]
+
+    def predict(self, key):
+        """(centre, error) of the threshold at key."""
+        prior, spread, _, _ = self.priors[key]
+        fit = self.fit(key)
+        if fit is None:
+            return prior, spread
+        zero, gain = fit
+        family, source, shared = self.families[key]
+        own, pooled = self.offset(key=key), self.offset(family=source)
+        bounds, borrowed = [], False
+        for side, limit in ((0, -self.SPAN * gain), (1, self.SPAN * gain)):
+            if np.isfinite(own[side]):
+                bounds.append(own[side])
+            elif np.isfinite(pooled[side]):
+                bounds.append(pooled[side])
+                borrowed = True
+            else:
+                bounds.append(limit)
+        lower, upper = min(bounds), max(bounds)
+        centre, half = (lower + upper) / 2, (upper - lower) / 2
+        error = half / gain + shared * borrowed + self.FIT
+        if error <= self.REGENERATION:
+            return zero + centre / gain, error
+
+        # The delay grows as the log of the latch input's distance from the
+        # offset, which the delays of a few reads place well inside bounds
+        # that decisions alone leave wide. A condition of a family of its own
+        # fits its own reads with the slope of its source family.
+        members = [other for other in self.keys if self.families[other][0] == source]
+        if family == source:
+            found = self.regeneration(members, (lower, upper))
+        else:
+            pooled_fit = self.regeneration(members, pooled if all(np.isfinite(pooled))
+                                           else (lower, upper))
+            found = pooled_fit and self.regeneration([key], (lower, upper), pooled_fit[1])
+        if found is None:
+            return zero + centre / gain, error
+        return zero + found[0] / gain, self.REGENERATION
+
+    def plan(self):
+        """Trials (key, input) of the next round."""
+        waiting = [key for key in self.keys if not self.resolved(key)]
+        trials = []
+        for index, key in enumerate(waiting):
+            prior, spread, count, _ = self.priors[key]
+            if self.fit(key) is None:
+                trials += [(key, prior + spread * (2 * (level + 0.5) / count - 1))
+                           for level in range(count)]
+                continue
+            centre, error = self.predict(key)
+            low, high = self.bracket(key)
+            start, stop = max(low, centre - error), min(high, centre + error)
+            if stop <= start:
+                start, stop = ((low, min(high, low + 2 * error)) if centre <= low
+                               else (max(low, high - 2 * error), high))
+            width = stop - start
+            cells = max(2, math.ceil(width / self.tolerance * (1 - 1e-9)))
+            if cells <= self.LADDER:
+                # a ladder that leaves no step wider than the tolerance
+                points = [point for point in np.linspace(start, stop, cells + 1)
+                          if point not in (low, high)]
+            else:
+                # Ladders of the conditions interleave, so that together they
+                # bracket the shared offset finer than each one alone.
+                phase = (index + 1) / (len(waiting) + 1)
+                points = start + width * (np.arange(self.LADDER) + phase) / self.LADDER
+            trials += [(key, float(point)) for point in points]
+        return trials
+
+
+def latch_round(search, decide):
+    """One round of the search. decide takes its trials and returns for
+    each the latch input, the decision and, where known, its delay."""
+    trials = search.plan()
+    results = decide(trials)
+    if len(results) != len(trials):
+        raise MeasureError(f"{len(trials)} trials against {len(results)} results")
+    for (key, value), result in zip(trials, results):
+        search.record(key, value, *result)
+
+
+def run_latch_search(search, decide, rounds):
+    """Rounds of the search until it is done."""
+    for _ in range(rounds):
+        if search.done:
+            return
+        latch_round(search, decide)
+    if not search.done:
+        raise MeasureError(f"threshold search not resolved in {rounds} rounds")
 
 
 # ----------------------------------------------------------------------------
@@ -390,9 +669,13 @@ def flatten(path, cell, nodes, expand, prefix="", capacitors=None):
     def net(name):
         return nodes[name] if name in ports else prefix + name
 
+    # An opened capacitor keeps its leading c, or ngspice would read it as an
+    # instance.
     for line in wires:
         name, first, second, *value = line.split()
-        capacitors.append(" ".join([prefix + name, net(first), net(second), *value]))
+        if prefix:
+            name = name[0] + prefix + name
+        capacitors.append(" ".join([name, net(first), net(second), *value]))
 
     leaves = []
     for name, connected, child in instances:

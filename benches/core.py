@@ -10,6 +10,7 @@
 import os
 import resource
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -17,16 +18,23 @@ sys.path.insert(0, ".")
 from uvea import bench, core, measure, sweeps
 
 OVERDRIVE   = 5e-3
-OFFSET_SPAN = 20e-3
-STEP_SPAN   = 0.5e-3
-DUTY_SPAN   = 3e-3
+SPREAD      = 4e-3
+FIRST_READS = 4
+DUTY_SPREAD = 1e-3
+DUTY_SHARED = 0.4e-3
+CODES_FAMILY = "codes"
+MARGIN      = 0.3e-3
+ROUNDS      = 8
+WARMUP      = 2
 PATTERN     = [1, 0, 1, 0, 0, 1, 1, 0]
 START       = [1, 0, 1, 0, 1, 0]
 FINE_STEP   = 5e-12
+KICK        = 100e-12
 D_PIN       = 1.7e-15        # sky130_fd_sc_hd__dfxtp_1 D pin, kit Liberty at tt
 CIRCUIT     = "circuit"
 VECTORS     = ["v(ckg)", "v(outp)", "v(outn)"]
 CLOCK_NETS  = ["ckp", "cks"]
+LATCH_NETS  = ["intp", "intn", "cks"]
 NODE_NETS   = ["intp", "intn", "cks", "xdac.sp", "xdac.sn", "xdac.dp", "xdac.dn", "xlatch.tail"]
 MODEL       = "msky130_fd_pr__nfet_01v8"
 
@@ -38,10 +46,16 @@ SATURATED   = {"unit_p": "xdac.xkp0", "unit_n": "xdac.xkn0",
 THRESHOLDS  = {"latch_p": "xlatch.xinp", "latch_n": "xlatch.xinn"}
 CODES       = [0, 16, 31]
 DUTIES      = [0.45, 0.55]
+NOMINAL     = 0.5
 LATE        = 1e-9
 BAND        = 10e-3
-PD_CYCLES   = [80, 200, 500]
-SETTLED     = 10
+HOLD        = 3
+AFTER       = 20
+
+
+@dataclass
+class Cycle(bench.Cycle):
+    duty: float = NOMINAL
 
 
 # ----------------------------------------------------------------------------
@@ -60,14 +74,24 @@ def _schematic():
     return {cell: os.path.join(root, f"{cell}.sp") for cell in cells}
 
 
-def clock_line(corner, duty):
-    """Clock source at a duty cycle of its own, high for duty of the period."""
-    duty = measure._scalar("duty", duty, positive=True)
-    if not 0.25 <= duty <= 0.75:
-        raise measure.MeasureError(f"duty {duty:g} lies outside 0.25 to 0.75")
-    high = duty * bench.PERIOD - bench.EDGE
-    return (f"vclk   clks  0 pulse(0 {corner.vdd} {bench.PREROLL - bench.EDGE / 2:.6e} "
-            f"{bench.EDGE:.3e} {bench.EDGE:.3e} {high:.6e} {bench.PERIOD:.6e})")
+def clock_line(corner, cycles):
+    """Clock source whose high phase before each cycle's window lasts that
+    cycle's duty of the period, every rising edge on the bench's grid."""
+    duties = [measure._scalar("duty", getattr(cycle, "duty", NOMINAL), positive=True)
+              for cycle in cycles]
+    if not duties:
+        raise measure.MeasureError("no cycle to clock")
+    for duty in duties:
+        if not 0.25 <= duty <= 0.75:
+            raise measure.MeasureError(f"duty {duty:g} lies outside 0.25 to 0.75")
+    half = bench.EDGE / 2
+    points = [(0.0, 0.0)]
+    for index in range(len(cycles)):
+        rise = bench.edge_time(index)
+        fall = rise + duties[min(index + 1, len(cycles) - 1)] * bench.PERIOD
+        points += [(rise - half, 0.0), (rise + half, corner.vdd),
+                   (fall - half, corner.vdd), (fall + half, 0.0)]
+    return f"vclk   clks  0 {bench.pwl(points)}"
 
 
 def trim_lines(corner, cycles, late):
@@ -94,12 +118,20 @@ def trim_lines(corner, cycles, late):
     return lines
 
 
-def core_deck(corner, cycles, title, step=None, saved=VECTORS, duty=None, late=(),
-              initial=None):
+def enable_state(vdd):
+    """Clock gate's enable held in its reset state through the operating
+    point. A nodeset of the same state let go at ff_cold: the operating point
+    left the enable latch halfway with ckg at 1.39 V, the window stayed open
+    for 0.9 ns of the preroll, and vcas took some 60 ns to come back from the
+    kick, so the .ic holds it."""
+    return [f".ic v(xclock.en)=0 v(xclock.enb)={vdd:.3f}"]
+
+
+def core_deck(corner, cycles, title, step=None, saved=VECTORS, late=(), initial=None):
     """Core driven through the schematic clock gate and bias, loaded by the
-    schematic SR latch, one Cycle a clock period. duty sets a clock of the
-    deck's own, late the cycles whose code arrives LATE after the rising
-    edge, and initial the nodes held by an .ic."""
+    schematic SR latch, one Cycle a clock period. late gives the cycles whose
+    code arrives LATE after the rising edge, and initial the nodes held by an
+    .ic."""
     vdd = corner.vdd
     stop = bench.edge_time(len(cycles)) - bench.EDGE
     root = os.path.abspath(CIRCUIT)
@@ -118,11 +150,11 @@ def core_deck(corner, cycles, title, step=None, saved=VECTORS, duty=None, late=(
 
     sources = [line for line in bench.sources(corner, cycles)
                if not line.startswith(("vtrim", "rtrim"))]
-    if duty is not None:
+    if any(getattr(cycle, "duty", NOMINAL) != NOMINAL for cycle in cycles):
         clocks = [index for index, line in enumerate(sources) if line.startswith("vclk ")]
         if len(clocks) != 1:
             raise bench.BenchError(f"slice sources hold {len(clocks)} clock lines")
-        sources[clocks[0]] = clock_line(corner, duty)
+        sources[clocks[0]] = clock_line(corner, cycles)
     sources += trim_lines(corner, cycles, set(late))
 
     lines = [
@@ -156,7 +188,8 @@ def core_deck(corner, cycles, title, step=None, saved=VECTORS, duty=None, late=(
         f"cdq    q     0 {D_PIN:.3e}",
         f"cdqb   qb    0 {D_PIN:.3e}",
         "",
-        *bench.enable_reset("xclock", vdd),
+        "* clock gate enable from its reset state",
+        *enable_state(vdd),
     ]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in initial.items()))
@@ -194,26 +227,13 @@ def device_vectors(corner, devices, parameter):
             for key, device in devices.items()}
 
 
-def simulate(corner, name, cycles, step=None, unresolved=False, saved=VECTORS, **options):
-    """Waveforms and the StrongArm's evaluation of each cycle, None for a
-    cycle that holds no window (cycle 0 and a cycle in power-down).
-
-    A decision is the side to which the outputs first part by half the
-    supply. Near the threshold at the slow corners that can come after ckg
-    rises, while the latch is still clocked, so no fixed read time is used.
-    """
-    text = core_deck(corner, cycles, name, step, saved, **options)
-    waves = bench.run_deck(corner, name, text)
-
-    # Evaluations are counted from the first rising clock edge. At ff_cold
-    # the operating point left the clock gate's enable latch halfway, with
-    # ckg at 1.39 V in spite of its nodeset, until it fell 0.9 ns into the
-    # preroll, and that edge, in no cycle of the plan, read as a 34th
-    # evaluation in 33 windows on the drawn core of the second attempt at the
-    # tail on its gain floor.
-    kept = waves["time"] >= bench.edge_time(0)
-    found = core.evaluations(waves["time"][kept], waves["v(ckg)"][kept], waves["v(outp)"][kept],
-                             waves["v(outn)"][kept], corner.vdd, unresolved=unresolved)
+def align(time, ckg, outp, outn, vdd, cycles, unresolved=False):
+    """The StrongArm's evaluation of each cycle as (start, delay, decision),
+    None for a cycle that holds no window (cycle 0 and a cycle in
+    power-down). Every evaluation of the record must start within a quarter
+    period of its cycle's rising edge, so an extra one (a ckg edge in the
+    preroll) or a missing one fails."""
+    found = core.evaluations(time, ckg, outp, outn, vdd, unresolved=unresolved)
     windows = [index for index in range(1, len(cycles)) if not cycles[index].pd]
     if len(found) != len(windows):
         raise measure.MeasureError(f"{len(found)} evaluations in {len(windows)} windows")
@@ -222,19 +242,162 @@ def simulate(corner, name, cycles, step=None, unresolved=False, saved=VECTORS, *
         if abs(evaluation[0] - bench.edge_time(index)) > bench.PERIOD / 4:
             raise measure.MeasureError(f"evaluation {index} starts at {evaluation[0]:g} s")
         aligned[index] = evaluation
-    return waves, aligned
+    return aligned
 
 
-class Core(sweeps.Slice):
-    """Decides the trials of a round on the core, from the StrongArm outputs."""
+def simulate(corner, name, cycles, step=None, unresolved=False, saved=VECTORS, **options):
+    """Waveforms and the StrongArm's evaluation of each cycle.
 
-    duty = None
+    A decision is the side to which the outputs first part by half the
+    supply. Near the threshold at the slow corners that can come after ckg
+    rises, while the latch is still clocked, so no fixed read time is used.
+    """
+    text = core_deck(corner, cycles, name, step, saved, **options)
+    waves = bench.run_deck(corner, name, text)
+    found = align(waves["time"], waves["v(ckg)"], waves["v(outp)"], waves["v(outn)"], corner.vdd,
+                  cycles, unresolved=unresolved)
+    return waves, found
 
-    def decide(self, name, plan):
+
+# ----------------------------------------------------------------------------
+# Threshold search
+# ----------------------------------------------------------------------------
+
+def condition(key):
+    """(code, duty) of a search key, a code alone at the nominal duty."""
+    return (key, NOMINAL) if isinstance(key, int) else key
+
+
+def trial_plan(trials, warmup=WARMUP):
+    """Cycles of one search run and the plan position of each trial's read.
+    The trials run by condition and by rising input, after warm-up cycles
+    at the first of them, and a cycle of its own is held ahead of every
+    change of code or duty, because the summing nodes are still moving in
+    the first window after a code change."""
+    if not trials:
+        raise measure.MeasureError("no trial to run")
+    order = sorted(range(len(trials)), key=lambda index: (condition(trials[index][0])[::-1],
+                                                          trials[index][1]))
+    plan, read = [], [None] * len(trials)
+    for index in order:
+        code, duty = condition(trials[index][0])
+        cycle = Cycle(vd=trials[index][1], code=code, duty=duty)
+        if not plan:
+            plan += [cycle] * warmup
+        elif (plan[-1].code, plan[-1].duty) != (code, duty):
+            plan.append(cycle)
+        plan.append(cycle)
+        read[index] = len(plan) - 1
+    return plan, read
+
+
+class Rounds:
+    """Runs the trials of a search round on the core, one ngspice run a
+    round, and returns each trial's latch input, decision and delay."""
+
+    def __init__(self, corner, name):
+        self.corner = corner
+        self.name = name
+        self.nets = core_vectors(corner, LATCH_NETS)
+        self.cycles = 0
+        self.runs = 0
+
+    def __call__(self, trials):
+        plan, read = trial_plan(trials)
         # A trial within microvolts of the threshold may not resolve before
         # the reset at the slow corners. Its sign still brackets the search.
-        _, found = simulate(self.corner, name, plan, unresolved=True, duty=self.duty)
-        return [None if evaluation is None else evaluation[2] for evaluation in found]
+        waves, found = simulate(self.corner, f"{self.name}_round{self.runs}", plan,
+                                unresolved=True, saved=VECTORS + self.nets)
+        self.cycles += len(plan)
+        self.runs += 1
+        intp, intn, cks = (waves[vector] for vector in self.nets)
+        inputs = core.latch_inputs(waves["time"], cks, intp, intn, self.corner.vdd,
+                                   [bench.edge_time(index) for index in read])
+        return [(float(value), found[index][2], found[index][1])
+                for value, index in zip(inputs, read)]
+
+
+def _step(thresholds):
+    codes = sorted(thresholds)
+    if len(codes) < 2:
+        return sweeps.DESIGN_STEP
+    slope = (thresholds[codes[-1]] - thresholds[codes[0]]) / (codes[-1] - codes[0])
+    return slope if slope > 0 else sweeps.DESIGN_STEP
+
+
+def best_code(thresholds):
+    """(code, neighbour) for searched thresholds of codes: the code of least
+    threshold magnitude, and the code beside it towards zero where that one
+    is not searched and its threshold, predicted with the step, could lie
+    within MARGIN of as near zero; None otherwise."""
+    code = min(thresholds, key=lambda code: (abs(thresholds[code]), code))
+    threshold = thresholds[code]
+    towards = code - 1 if threshold > 0 else code + 1
+    if towards in thresholds or not 0 <= towards < measure.TRIM_CODES:
+        return code, None
+    if _step(thresholds) - abs(threshold) < abs(threshold) + MARGIN:
+        return code, towards
+    return code, None
+
+
+def code_estimates(search):
+    """Threshold of every searched code, the bracket's middle where it is
+    resolved and the prediction otherwise."""
+    return {key: (sum(search.bracket(key)) / 2 if search.resolved(key) else search.predict(key)[0])
+            for key in search.keys if isinstance(key, int)}
+
+
+def threshold_search(corner):
+    """Thresholds of codes 15 and 16, of the best code and of the best code
+    at each duty of DUTIES, and the best code, from side-by-side searches on
+    the latch input. The cycles of every run are counted."""
+    search = core.LatchSearch()
+    for code in (15, 16):
+        search.add(code, (code - sweeps.MIDDLE) * sweeps.DESIGN_STEP, SPREAD, FIRST_READS,
+                   family=CODES_FAMILY)
+    runs = Rounds(corner, "search")
+    core.latch_round(search, runs)
+
+    # the best code predicted from the two fits, its latch input from theirs
+    predicted = {code: search.predict(code)[0] for code in (15, 16)}
+    step = predicted[16] - predicted[15]
+    if step <= 0:
+        raise measure.MeasureError(f"threshold falls from code 15 to 16 by {-step * 1e3:.3f} mV")
+    code = sweeps.predicted_code((predicted[15] + predicted[16]) / 2, step)
+
+    def add_code(code):
+        (zero_15, _), (zero_16, gain_16) = search.fit(15), search.fit(16)
+        search.add(code, predicted[16] + (code - 16) * step, SPREAD, FIRST_READS,
+                   zero=zero_16 + (code - 16) * (zero_16 - zero_15), gain=gain_16,
+                   family=CODES_FAMILY)
+
+    if code not in search.keys:
+        add_code(code)
+
+    # codes alone until the best one is settled on their predictions
+    for _ in range(ROUNDS):
+        if not search.done:
+            core.latch_round(search, runs)
+        code, neighbour = best_code(code_estimates(search))
+        if neighbour is None:
+            break
+        add_code(neighbour)
+
+    # duties at the best code, from the codes' latch offset
+    for _ in range(ROUNDS):
+        for duty in DUTIES:
+            if (code, duty) not in search.keys:
+                search.add((code, duty), search.predict(code)[0], DUTY_SPREAD, source=CODES_FAMILY,
+                           shared=DUTY_SHARED)
+        core.run_latch_search(search, runs, ROUNDS)
+        code, neighbour = best_code(code_estimates(search))
+        if neighbour is not None:
+            add_code(neighbour)
+        elif all((code, duty) in search.keys for duty in DUTIES):
+            break
+    else:
+        raise measure.MeasureError(f"the best code was not settled in {ROUNDS} searches")
+    return search.thresholds(), code, runs.cycles
 
 
 # ----------------------------------------------------------------------------
@@ -258,9 +421,9 @@ def levels_plan(thresholds):
         for name in names:
             if name:
                 read[name] = len(cycles)
-            cycles.append(bench.Cycle(vd=vd, code=code))
+            cycles.append(Cycle(vd=vd, code=code))
 
-    hold(15, offset, "", "", "", "settled_15")
+    hold(15, offset, "", "", "settled_15")
     hold(16, offset, "first_16", "second_16", "", "settled_16")
     hold(15, offset, "first_15", "second_15")
     hold(16, thresholds[16] + OVERDRIVE, "", "gain_high")
@@ -320,74 +483,108 @@ def level_figures(corner, waves, cycles, read, devices):
     return figures
 
 
-def release_figures(corner, code, threshold):
-    """vcas excursion and settling after a pd pulse of one cycle, with more
-    cycles after it until vcas settles within the record."""
-    simulated = 0
-    for count in PD_CYCLES:
-        cycles = ([bench.Cycle(vd=threshold, code=code)] * 3 + [bench.Cycle(vd=threshold,
-                  code=code, pd=1)] + [bench.Cycle(vd=threshold, code=code)] * count)
-        waves, _ = simulate(corner, f"release_{count}", cycles, unresolved=True,
-                            saved=VECTORS + ["v(vcas)", "v(pd)"])
-        simulated += len(cycles)
-        # vcas ripples at the clock through the cascodes' gates, so its level
-        # is the mean over each period. The running level is the last whole
-        # period of the record, which must hold for the last SETTLED periods:
-        # three cycles from the operating point do not reach it, and at
-        # ff_cold on the drawn core vcas sat 34 mV above it there, so a
-        # running level read before pd rose was never reached again.
-        time, vcas = core.period_mean(waves["time"], waves["v(vcas)"], bench.PERIOD)
-        running = float(vcas[-1])
-        tail = time >= time[-1] - SETTLED * bench.PERIOD
-        if np.ptp(vcas[tail]) > BAND / 4:
-            if count == PD_CYCLES[-1]:
-                raise measure.MeasureError(f"vcas still moves {np.ptp(vcas[tail]) * 1e3:.2f} mV "
-                                           f"over the last {SETTLED} cycles of the release run")
-            continue
-        falls = measure.crossings(waves["time"], waves["v(pd)"], corner.vdd / 2, "fall")
-        if falls.size != 1:
-            raise measure.MeasureError(f"pd falls {falls.size} times in the release run")
-        try:
-            excursion, settle = core.excursion(time, vcas, float(falls[0]), running, BAND)
-        except measure.MeasureError:
-            if count == PD_CYCLES[-1]:
-                raise
-            continue
-        # The level before pd, three cycles from the operating point, is
-        # printed beside it: at ss_cold on the drawn core the bias did not
-        # restart after the pulse and vcas settled at 0.56 V against 1.29 V
-        # before it, so the settling time there is not a return.
-        before = float(np.interp(bench.edge_time(2), time, vcas))
-        return {"vcas_excursion_mv": excursion * 1e3, "vcas_settle_ns": settle * 1e9,
-                "vcas_running_v": running, "vcas_before_v": before}, simulated
+def release_plan(code, threshold):
+    """Cycles of a pd pulse of one cycle at code, HOLD cycles after the code
+    reaches it and AFTER cycles after release."""
+    cycle = Cycle(vd=threshold, code=code)
+    return [cycle] * HOLD + [Cycle(vd=threshold, code=code, pd=1)] + [cycle] * AFTER
 
 
-def duty_threshold(corner, code, threshold, duty):
-    search = sweeps.Search([code], offset=threshold - sweeps.DESIGN_STEP * (code - sweeps.MIDDLE),
-                           offset_error=DUTY_SPAN, step_error=0)
-    runs = Core(corner, f"duty{round(duty * 100)}")
-    runs.duty = duty
-    sweeps.run_search(search, runs)
-    return search.thresholds()[code], runs.cycles
+def settled_plan(code, threshold):
+    """Cycles of a release from a settled power-down: the operating point is
+    taken with pd high, and pd falls in the high phase after the first edge."""
+    cycle = Cycle(vd=threshold, code=code)
+    return [Cycle(vd=threshold, code=code, pd=1)] + [cycle] * AFTER
 
 
-def startup_figure(corner, code, threshold):
-    """Cycle of the first correct decision with both integration nodes at
-    vss when the run starts. Cycle 1 holds the first window. The precharge
-    is on while the clock gate rests in reset, so the preroll restores the
-    nodes before that window."""
-    plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
-            for bit in START]
-    initial = {f"xcore.{core.net_name(corner.netlist, 'slicer_core', net)}": 0.0
-               for net in ("intp", "intn")}
-    nodes = [f"v({node})" for node in initial]
-    waves, found = simulate(corner, "start", plan, unresolved=True, initial=initial,
-                            saved=VECTORS + nodes)
-    for node in nodes:
-        if abs(waves[node][0]) > 0.05:
-            raise measure.MeasureError(f"{node} starts at {waves[node][0]:g} V, not at vss")
-    decisions = [decision for _, _, decision in found[1:]]
-    return 1 + core.first_correct(decisions, START[1:]), len(plan)
+def pd_edges(time, pd, vdd):
+    """(rise, fall) of the one pd pulse of a record, rise None where pd is
+    high from the start."""
+    rises = measure.crossings(time, pd, vdd / 2, "rise")
+    falls = measure.crossings(time, pd, vdd / 2, "fall")
+    if falls.size != 1 or rises.size > 1:
+        raise measure.MeasureError(f"pd rises {rises.size} and falls {falls.size} times")
+    if rises.size == 0:
+        if pd[0] < vdd / 2:
+            raise measure.MeasureError("pd falls without rising or starting high")
+        return None, float(falls[0])
+    if rises[0] >= falls[0]:
+        raise measure.MeasureError("pd falls before it rises")
+    return float(rises[0]), float(falls[0])
+
+
+def release_figures(time, vcas, pd, vdd, running=None, suffix=""):
+    """vcas against its running level after the release in a record. The
+    running level is vcas at the operating point, with pd low, unless it is
+    given. Where vcas is not back within BAND by the record's end, the
+    settling time is a lower bound, and vcas_back says so."""
+    rise, fall = pd_edges(time, pd, vdd)
+
+    # vcas ripples at the clock through the cascodes' gates, so its level is
+    # the mean over each period
+    times, levels = core.period_mean(time, vcas, bench.PERIOD)
+    figures = {}
+    if running is None:
+        if rise is None:
+            raise measure.MeasureError("no running level before a power-down from the start")
+        running = float(vcas[0])
+        figures["vcas_running_v"] = running
+        figures["vcas_before_v"] = core.running_level(time, vcas, rise, bench.PERIOD)
+        figures["vcas_end_v"] = float(levels[-1])
+    else:
+        figures[f"vcas_asleep{suffix}_v"] = float(np.interp(fall, times, levels))
+    found = core.release_settling(times, levels, fall, running, BAND)
+    figures.update({
+        f"vcas_excursion{suffix}_mv": found["excursion"] * 1e3,
+        f"vcas_overshoot{suffix}_mv": found["overshoot"] * 1e3,
+        f"vcas_settle{suffix}_ns":    found["settle"] * 1e9,
+        f"vcas_back{suffix}":         int(found["back"]),
+    })
+    if not found["back"]:
+        away = abs(float(levels[-1]) - running)
+        print(f"vcas_settle{suffix}_ns is a lower bound: vcas is {away * 1e3:.1f} mV from its "
+              f"running level of {running:.4f} V at the end of the record")
+    return figures, running
+
+
+def resolve_figures(corner, waves, found, clocks, latch, first):
+    """Resolve time, window and latch timing and the latch input over the
+    evaluations of the pattern, which starts at cycle first."""
+    time = waves["time"]
+    decisions = [evaluation[2] for evaluation in found[first:]]
+    errors = measure.count_errors(decisions, PATTERN)
+    if errors:
+        raise measure.MeasureError(f"{errors} wrong decisions at 5 mV beyond the threshold")
+
+    window = time >= bench.edge_time(first) - bench.INPUT_LEAD
+    ckg, outp, outn = (waves[vector][window] for vector in VECTORS)
+    worst, count = core.resolve_time(time[window], ckg, outp, outn, corner.vdd)
+    if count != len(PATTERN):
+        raise measure.MeasureError(f"{count} evaluations timed, {len(PATTERN)} driven")
+
+    # window and latch clocks over the same evaluations
+    clk, ckp, cks = (waves[vector][window] for vector in clocks)
+    timing, count = core.worst_clock_timing(time[window], clk, ckg, ckp, cks, outp, outn,
+                                            corner.vdd)
+    if count != len(PATTERN):
+        raise measure.MeasureError(f"{count} windows timed, {len(PATTERN)} driven")
+
+    # latch input on the side of the decision, at cks and KICK later
+    intp, intn, rising = (waves[vector] for vector in latch)
+    edges = [bench.edge_time(first + index) for index in range(len(PATTERN))]
+    signs = np.array([1 if bit else -1 for bit in PATTERN])
+    held = [signs * core.latch_inputs(time, rising, intp, intn, corner.vdd, edges, delay)
+            for delay in (0.0, KICK)]
+    return {
+        "resolve_ns":       worst * 1e9,
+        "window_start_ns":  timing["window_start"] * 1e9,
+        "window_ns":        timing["window"] * 1e9,
+        "dac_window_ns":    timing["dac_window"] * 1e9,
+        "dac_window_ratio": timing["dac_window_ratio"],
+        "latch_ns":         timing["latch"] * 1e9,
+        "latch_input_mv":   float(held[0].min()) * 1e3,
+        "latch_input_late_mv": float(held[1].min()) * 1e3,
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -396,80 +593,58 @@ def startup_figure(corner, code, threshold):
 
 def main():
     corner = bench.Corner.from_env()
+    vdd = corner.vdd
+
+    # thresholds of 15, 16 and the best code, the best code at each duty
+    thresholds, code, cycles = threshold_search(corner)
+    threshold = thresholds[code]
+    figures = {"best_code": code, "threshold_mv": threshold * 1e3,
+               "offset_mv": (thresholds[15] + thresholds[16]) / 2 * 1e3}
+    for duty in DUTIES:
+        figures[f"threshold_mv_duty{round(duty * 100)}"] = thresholds[(code, duty)] * 1e3
+
+    # first correct decision from integration nodes at vss, then both signs
+    # at 5 mV beyond the best code's threshold. The precharge is on while the
+    # clock gate rests in reset, so the preroll restores the nodes before
+    # the first window.
+    bits = START + PATTERN
+    plan = [Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code) for bit in bits]
     clocks = ["v(clk)"] + core_vectors(corner, CLOCK_NETS)
-
-    # codes 15 and 16, then the best code and its neighbours
-    search = sweeps.Search([15, 16], offset_error=OFFSET_SPAN, step_error=STEP_SPAN)
-    runs = Core(corner, "search")
-    sweeps.run_search(search, runs, advance=sweeps.BestCode())
-    thresholds = search.thresholds()
-    codes = sorted(thresholds)
-    index, threshold = measure.best_code([thresholds[code] for code in codes])
-    code = codes[index]
-    cycles = runs.cycles
-
-    # both signs at 5 mV beyond the best code's threshold
-    bits = [0] * bench.WARMUP + PATTERN
-    plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
-            for bit in bits]
-    waves, found = simulate(corner, "resolve", plan, step=FINE_STEP, saved=VECTORS + clocks)
+    latch = core_vectors(corner, LATCH_NETS)
+    initial = {vector[2:-1]: 0.0 for vector in latch[:2]}
+    waves, found = simulate(corner, "resolve", plan, step=FINE_STEP, unresolved=True,
+                            initial=initial, saved=VECTORS + clocks + latch[:2])
     cycles += len(plan)
-    errors = measure.count_errors([decision for _, _, decision in found[bench.WARMUP:]], PATTERN)
-    if errors:
-        raise measure.MeasureError(f"{errors} wrong decisions at 5 mV beyond the threshold")
+    for vector in latch[:2]:
+        if abs(waves[vector][0]) > 0.05:
+            raise measure.MeasureError(f"{vector} starts at {waves[vector][0]:g} V, not at vss")
+    decisions = [evaluation[2] for evaluation in found[1:len(START)]]
+    figures["first_correct_cycle"] = 1 + core.first_correct(decisions, START[1:])
+    figures.update(resolve_figures(corner, waves, found, clocks, latch, len(START)))
 
-    start = bench.edge_time(bench.WARMUP) - bench.INPUT_LEAD
-    window = waves["time"] >= start
-    worst, count = core.resolve_time(waves["time"][window], waves["v(ckg)"][window],
-                                     waves["v(outp)"][window], waves["v(outn)"][window],
-                                     corner.vdd)
-    if count != len(PATTERN):
-        raise measure.MeasureError(f"{count} evaluations timed, {len(PATTERN)} driven")
-
-    # window and latch clocks over the same evaluations
-    clk, ckp, cks = (waves[vector][window] for vector in clocks)
-    timing, count = core.worst_clock_timing(waves["time"][window], clk, waves["v(ckg)"][window],
-                                            ckp, cks, waves["v(outp)"][window],
-                                            waves["v(outn)"][window], corner.vdd)
-    if count != len(PATTERN):
-        raise measure.MeasureError(f"{count} windows timed, {len(PATTERN)} driven")
-
-    figures = {
-        "resolve_ns":       worst * 1e9,
-        "window_start_ns":  timing["window_start"] * 1e9,
-        "window_ns":        timing["window"] * 1e9,
-        "dac_window_ns":    timing["dac_window"] * 1e9,
-        "dac_window_ratio": timing["dac_window_ratio"],
-        "latch_ns":         timing["latch"] * 1e9,
-        "best_code":        code,
-        "threshold_mv":     threshold * 1e3,
-        "offset_mv":        (thresholds[15] + thresholds[16]) / 2 * 1e3,
-    }
-
-    # gain, code changes, DAC headroom and the latch input floor
+    # gain, code changes, DAC headroom and the latch input floor, then a pd
+    # pulse of one cycle at the best code
     nets = dict(zip(NODE_NETS, core_vectors(corner, NODE_NETS)))
     devices = {**nets, **device_vectors(corner, SATURATED, "vdsat"),
                **device_vectors(corner, THRESHOLDS, "vth")}
     level_cycles, read, late = levels_plan(thresholds)
-    saved = VECTORS + list(nets.values()) + [devices[key] for key in {**SATURATED, **THRESHOLDS}]
-    waves, _ = simulate(corner, "levels", level_cycles, unresolved=True, saved=saved, late=late)
-    cycles += len(level_cycles)
+    plan = level_cycles + release_plan(code, threshold)
+    saved = (VECTORS + list(nets.values()) + [devices[key] for key in {**SATURATED, **THRESHOLDS}]
+             + ["v(vcas)", "v(pd)"])
+    waves, _ = simulate(corner, "levels", plan, unresolved=True, saved=saved, late=late)
+    cycles += len(plan)
     figures.update(level_figures(corner, waves, level_cycles, read, devices))
-
-    # vcas after a pd release
-    release, count = release_figures(corner, code, threshold)
+    release, running = release_figures(waves["time"], waves["v(vcas)"], waves["v(pd)"], vdd)
     figures.update(release)
-    cycles += count
 
-    # threshold at the best code off the nominal duty
-    for duty in DUTIES:
-        value, count = duty_threshold(corner, code, threshold, duty)
-        figures[f"threshold_mv_duty{round(duty * 100)}"] = value * 1e3
-        cycles += count
-
-    # first correct decision from integration nodes at vss
-    figures["first_correct_cycle"], count = startup_figure(corner, code, threshold)
-    cycles += count
+    # release from a settled power-down against the same running level
+    plan = settled_plan(code, threshold)
+    waves, _ = simulate(corner, "settled", plan, unresolved=True,
+                        saved=VECTORS + ["v(vcas)", "v(pd)"])
+    cycles += len(plan)
+    release, _ = release_figures(waves["time"], waves["v(vcas)"], waves["v(pd)"], vdd,
+                                 running=running, suffix="_settled")
+    figures.update(release)
 
     figures["cycles"] = cycles
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -7,6 +7,11 @@
 * each net, rounded, so that schematic runs of the core see integration
 * nodes of the same capacitance. Without them the nodes drop about 0.9 V at
 * tt and the StrongArm cannot resolve.
+*
+* The instance lines must stay those of slicer_core.sp, and the power bench
+* fails where they differ. The estimates sit on nets inside the core, which
+* neither ngspice nor signoff lets a file add to a subcircuit defined in
+* another, so the lines are repeated rather than included.
 
 .subckt slicer_core ckg pd inp inn ntail ndac vcas trim0 trim1 trim2 trim3 trim4 trimh outp outn vdd vss
 xwindow  ckg pd ckgb ckgd ends cks ckp vdd vss                                slicer_window

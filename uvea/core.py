@@ -351,7 +351,7 @@ class LatchSearch:
     SPAN         = 5e-3
     SHARED       = 0.1e-3
     FIT          = 0.02e-3
-    REGENERATION = 0.15e-3
+    REGENERATION = 0.1e-3
     FAR          = 20e-3
     SCAN         = 401
     LADDER       = 4
@@ -487,14 +487,11 @@ class LatchSearch:
                 best = (residual, float(offset), float(fitted))
         return None if best is None else best[1:]
 
-    def predict(self, key):
-        """(centre, error) of the threshold at key."""
-        prior, spread, _, _ = self.priors[key]
-        fit = self.fit(key)
-        if fit is None:
-            return prior, spread
-        zero, gain = fit
-        family, source, shared = self.families[key]
+    def _bounds(self, key, gain):
+        """(lower, upper, borrowed) offset bounds of key: its own reads',
+        the source family's where its own leave a side open, and SPAN past
+        that."""
+        _, source, _ = self.families[key]
         own, pooled = self.offset(key=key), self.offset(family=source)
         bounds, borrowed = [], False
         for side, limit in ((0, -self.SPAN * gain), (1, self.SPAN * gain)):
@@ -505,7 +502,17 @@ class LatchSearch:
                 borrowed = True
             else:
                 bounds.append(limit)
-        lower, upper = min(bounds), max(bounds)
+        return min(bounds), max(bounds), borrowed
+
+    def predict(self, key):
+        """(centre, error) of the threshold at key."""
+        prior, spread, _, _ = self.priors[key]
+        fit = self.fit(key)
+        if fit is None:
+            return prior, spread
+        zero, gain = fit
+        _, source, shared = self.families[key]
+        lower, upper, borrowed = self._bounds(key, gain)
         centre, half = (lower + upper) / 2, (upper - lower) / 2
         error = half / gain + shared * borrowed + self.FIT
         if error <= self.REGENERATION:
@@ -513,15 +520,21 @@ class LatchSearch:
 
         # The delay grows as the log of the latch input's distance from the
         # offset, which the delays of a few reads place well inside bounds
-        # that decisions alone leave wide. A condition of a family of its own
-        # fits its own reads with the slope of its source family.
-        members = [other for other in self.keys if self.families[other][0] == source]
-        if family == source:
-            found = self.regeneration(members, (lower, upper))
-        else:
-            pooled_fit = self.regeneration(members, pooled if all(np.isfinite(pooled))
-                                           else (lower, upper))
-            found = pooled_fit and self.regeneration([key], (lower, upper), pooled_fit[1])
+        # that decisions alone leave wide. Each condition has an offset of its
+        # own, so a condition with too few reads of its own takes only the
+        # slope from the others of its source family.
+        found = self.regeneration([key], (lower, upper))
+        if found is None:
+            slopes = []
+            for other in self.keys:
+                if other == key or self.families[other][0] != source or self.fit(other) is None:
+                    continue
+                other_lower, other_upper, _ = self._bounds(other, self.fit(other)[1])
+                other_found = self.regeneration([other], (other_lower, other_upper))
+                if other_found is not None:
+                    slopes.append(other_found[1])
+            if slopes:
+                found = self.regeneration([key], (lower, upper), float(np.median(slopes)))
         if found is None:
             return zero + centre / gain, error
         return zero + found[0] / gain, self.REGENERATION

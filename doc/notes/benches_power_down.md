@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Two benches cover the power-down rows of the slice. The wake bench (benches/wake.py, a command bench) drives the whole slice through power-down entry and release with a PRBS7 at its input and prints `wake_ns` and `pd_out_v`. The pdcurrent deck (benches/pdcurrent.sp, a plain ngspice deck) holds pd high with the clock running and prints the settled supply current `idd_ua`. Both use the same stimulus as the testbench library: a 50 ohm source per input side at vcm, the clock at 500 MHz through 50 ohm with 30 ps edges, pd and trim from 1 kohm drivers, and q and qb loaded by sky130_fd_sc_hd__dfxtp_1 on a supply of their own.
+Two benches cover the power-down rows of the slice. The wake bench (benches/wake.py, a command bench) drives the whole slice through power-down entry and release with a PRBS7 at its input and prints `wake_ns` and `pd_out_v`. The pdcurrent deck (benches/pdcurrent.sp, a plain ngspice deck) holds pd high with the clock running and prints the settled supply current `idd_ua`. The core bench reads vcas, the DAC's cascode gate, after two releases of its own (section 7). The wake bench and the pdcurrent deck use the same stimulus as the testbench library: a 50 ohm source per input side at vcm, the clock at 500 MHz through 50 ohm with 30 ps edges, pd and trim from 1 kohm drivers, and q and qb loaded by sky130_fd_sc_hd__dfxtp_1 on a supply of their own.
 
 The rows are listed below.
 
@@ -128,3 +128,54 @@ The power-down current meets its limit with 0.46 uA to spare, but it is above th
 ### 6.3 Wake-up
 
 If `wake_ns` misses, the errors after release show what is slow. Errors that are all 0 bits read as 1 at code 31 mean that the DAC reference ndac has not recovered, so the bias start-up and the settling of ndac after the kick must be faster. Errors only in the sample read 2 ns after release mean that the SR latch still shows the decision from before entry, so its reset by pd does not hold.
+
+## 7. Release runs of the core bench
+
+### 7.1 Runs
+
+The core bench (benches/core.py) drives the drawn core through the schematic clock gate and bias and reads vcas after two releases at the best code, with the input at that code's threshold. Both runs have a fixed count of cycles, so a vcas that has not returned costs no further cycles. The runs are listed below.
+
+| Run | Before release | pd | After release |
+|---|---|---|---|
+| pulse | the 23 cycles of the level run, then 3 cycles at the best code, from an operating point with pd low | high for one cycle, from 0.5 ns after a rising edge to 0.5 ns after the next | 20 cycles |
+| settled | none, the operating point is taken with pd high, so every bias node starts where a long sleep leaves it | falls 0.5 ns after the first rising edge | 20 cycles |
+
+vcas ripples at the clock through the cascodes' gates, so it is read as its mean over each period. Its running level is its value at the pulse run's operating point, with pd low and the clock still low. At tt, ss_cold and ff_cold that level lay within 0.2 mV of the level to which vcas settled after 60 to 140 ns of clocking. The mean over the period before pd rises is printed beside it, because the level run's changes to codes 31 and 0 leave vcas about 12 mV low at tt 3 cycles later.
+
+Both releases are read against the same running level. The figures of each are the largest distance from it after release, the largest rise above it, and the time after release from which vcas stays within 10 mV of it (Slicer architecture, section 5.3, asks for 30 ns). Each record ends 41.4 ns after release. Where vcas is still outside the band at the end, the settling figure is that length, a lower bound, the back figure reads 0 and the bench prints a note. The figures are listed below.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| vcas_running_v | pulse | running level, vcas at the operating point with pd low |
+| vcas_before_v | pulse | mean over the period before pd rises |
+| vcas_end_v | pulse | mean over the last period of the record |
+| vcas_excursion_mv, vcas_excursion_settled_mv | pulse, settled | largest distance from the running level after release |
+| vcas_overshoot_mv, vcas_overshoot_settled_mv | pulse, settled | largest rise above the running level after release |
+| vcas_settle_ns, vcas_settle_settled_ns | pulse, settled | time after release from which vcas stays within 10 mV, or 41.4 ns where it does not |
+| vcas_back, vcas_back_settled | pulse, settled | 1 where vcas is within 10 mV at the record's end |
+| vcas_asleep_settled_v | settled | vcas at release |
+
+The bench reads only the ports of slicer_bias (pd, ntail, ndac, vcas), so it runs on any bias with the same ports.
+
+### 7.2 Figures
+
+The figures below come from `signoff sim signoff/core.toml core` on the drawn core's extraction, one corner a run on 2026-12-21 (run folders /tmp/corebench/tt3, ss_cold1 and ff_cold1). A settling time of 41.4 ns is the record's length, a lower bound.
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| vcas_running_v | 1.3754 | 1.2953 | 1.2977 |
+| vcas_before_v | 1.3632 | 1.2851 | 1.2854 |
+| vcas_end_v | 1.4418 | 0.7600 | 1.3447 |
+| vcas_excursion_mv | 262.0 | 535.4 | 416.4 |
+| vcas_overshoot_mv | 262.0 | 0 | 416.4 |
+| vcas_settle_ns | 41.4, not back | 41.4, not back | 41.4, not back |
+| vcas_asleep_settled_v | 0.170 | 0.309 | 0.272 |
+| vcas_excursion_settled_mv | 1205.3 | 986.7 | 1026.2 |
+| vcas_overshoot_settled_mv | 57.2 | 0 | 130.5 |
+| vcas_settle_settled_ns | 41.4, not back | 41.4, not back | 41.4, not back |
+
+### 7.3 Failures met
+
+1. **vcas does not return within 30 ns.** After the one-cycle pulse vcas overshoots its running level by 262 mV at tt and 416 mV at ff_cold and decays with a time constant of about 20 ns, so it is still 66 and 47 mV off 41 ns after release. At ss_cold the bias does not restart after the pulse (slicer_pd_short_pulse in `signoff/pending`) and vcas falls to 0.76 V. From a settled power-down vcas starts at 0.17 to 0.31 V and overshoots by up to 131 mV at ff_cold, or still climbs 75 mV below its level at ss_cold, at the record's end. The cause is the bias: in a probe of the pulse at ff_cold, with the bias nodes saved, the start-up pulled pgate from 0.65 to 0.22 V within 3 ns of release, the mirror branch of vcas drove it to 1.71 V, and its replica then brought it back on I0 alone. The fix is the bias of the Slicer architecture, section 5.3: a start-up that pd arms, a one-shot kick of ndac and a vcas drive of about 10 uA or a kick of its own, which this bench reads on the same ports.
+2. **A window in the preroll at ff_cold.** With a nodeset of the clock gate's enable, the operating point at ff_cold left the enable latch halfway and ckg at 1.39 V, so the window stayed open for 0.9 ns of the preroll, an extra evaluation appeared and vcas rose from 1.298 to 1.406 V before any cycle, taking some 60 ns to come back. The bench read that as a running level 34 mV above the true one and ran 500 cycles looking for it. The enable is now held in its reset state by an .ic through the operating point, ckg starts at 0 V, and vcas stays at its operating level through the preroll at ff_cold. Every evaluation of a record must then lie within a quarter period of its cycle's edge, so an edge in the preroll fails the run rather than being cropped.
+

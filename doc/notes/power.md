@@ -2,27 +2,47 @@
 
 ## 1. Design
 
-The power bench (`benches/power.py`) takes the slice testbench of `uvea.bench` as it is and opens the slice into its seven blocks, each on its own supply source at the corner's vdd. The blocks are wired from the instance lines of `circuit/slicer.sp` and `circuit/slicer_core.sp`, so a port change in either file reaches the bench without an edit. The clock, input, trim and power-down sources and the two load flip-flops on their own supply are those of the decide bench. The bench drives a PRBS7 of 127 bits at 5 mV either side of a fixed threshold of 0.5 mV at code 16, after three warm-up cycles, and averages each supply's power over the same 127 cycles as the decide bench. No threshold search is run, because the split is a design figure. Every decision is checked against the pattern, and a wrong one fails the run.
+The power bench (`benches/power.py`) takes the slice testbench of `uvea.bench` as it is and opens the slice into its blocks, each on its own supply source at the corner's vdd. The clock, input, trim and power-down sources and the two load flip-flops on their own supply are those of the decide bench. The bench drives a PRBS7 of 127 bits at 5 mV either side of a threshold at code 16, after three warm-up cycles, and averages each supply's power over the same 127 cycles as the decide bench. Every decision is checked against the pattern, and a wrong one fails the run.
 
-The window, sampler, DAC and StrongArm are included from their schematic files, so the split stays a schematic figure once the configuration lists the drawn core as one cell. These four blocks carry no wire estimates, which were taken out ahead of the layout, so their wiring belongs to the extraction allowance of the Slicer architecture, section 5.3.
+The design configuration holds the bench twice, as listed below.
 
-Power is booked to the supply through which it enters. A driver pays for the gates it switches, so the window block carries the tail switch, the DAC side switches and the latch clock, and the clock gate carries ckg. Charge that the tail and the DAC take from the integration nodes during the window is restored by the precharge devices, so it falls to the sampler. The SR latch carries its two buffers and the flip-flop D pins they drive.
+| Entry | Make target | Core | Figures |
+|---|---|---|---|
+| power | `make power` | opened into slicer_window, slicer_sampler, slicer_dac and slicer_strongarm from their schematics, with the wire estimates of `circuit/slicer_core_estimated.sp` | bias_uw, clock_uw, window_uw, sampler_uw, dac_uw, strongarm_uw, srlatch_uw, total_mw, and core_uw as the sum of the core's four blocks |
+| power_extracted | `make power-extracted` | one block, the extraction of the layout that the slice's sign-off lists | bias_uw, clock_uw, core_uw, srlatch_uw, total_mw, threshold_mv |
+
+The schematic entry runs at a fixed threshold of 0.5 mV, which holds for the schematic core only. The extracted entry first searches the threshold at code 16 and prints it. The bias, the clock gate and the SR latch are schematics with their own wire estimates in both entries.
+
+The blocks are wired from the instance lines of `circuit/slicer.sp` and `circuit/slicer_core.sp`, so a port change in either file reaches the bench without an edit. The estimated core repeats the four instance lines of `slicer_core.sp` with its capacitors beside them, because the capacitors sit on nets inside the core. The bench fails where the two files differ in their ports or instances, and each capacitor keeps its leading c once the core is opened.
+
+Power is booked to the supply through which it enters. A driver pays for the gates and the wiring it switches, so the window block carries the tail switch, the DAC's clocked switches and the latch clock, and the clock gate carries ckg. Charge that the tail and the DAC take from the integration nodes during the window is restored by the precharge devices, so it falls to the sampler. The SR latch carries its two buffers and the flip-flop D pins they drive.
 
 ## 2. Split at tt
 
-The table gives each block's average supply power against the budget of the Slicer architecture, section 5.3. The figures come from the power bench at tt (`make power`, 2026-12-19 10:46 UTC, 131 cycles, 158 s of CPU), on the schematic of the circuit files that the sign-off run of the README used.
+The figures come from one run of each make target at tt on 2026-12-21, on the circuits and layout of commit c4d520c with the bench of section 4.1: `make power` (131 cycles, 234 s of CPU, run folder build/design/power) and `make power-extracted` (162 cycles with its threshold search, 371 s of CPU, run folder build/design/power_extracted, threshold 2.31 mV at code 16). Each line is set against the budget of the Slicer architecture, section 5.3, schematic against schematic and extraction against extraction.
 
-| Budget line | Block | Power | Line total | Budget |
+| Budget line | Schematic | Schematic budget | Extracted | Extracted budget |
 |---|---|---|---|---|
-| clock gate, window and clock buffers | slicer_clock | 36.6 uW | 185.1 uW | 150 uW |
-| | slicer_window | 148.5 uW | | |
-| sampler | slicer_sampler | 21.5 uW | 21.5 uW | 30 uW |
-| DAC, its bit buffers and win2 | slicer_dac | 101.9 uW | 101.9 uW | 80 uW |
-| StrongArm | slicer_strongarm | 56.9 uW | 56.9 uW | 60 uW |
-| SR latch, buffers and flip-flop input, bias | slicer_srlatch | 42.9 uW | 82.7 uW | 100 uW |
-| | slicer_bias | 39.8 uW | | |
-| schematic total | | | 448.1 uW | 420 uW |
+| clock gate | 48.7 uW | 35 uW | 53.8 uW | 45 uW |
+| window drivers | 139.4 uW | 55 uW | | 80 uW |
+| sampler | 40.3 uW | 20 uW | | 25 uW |
+| DAC | 60.2 uW | 75 uW | | 80 uW |
+| StrongArm | 53.1 uW | 45 uW | | 55 uW |
+| core, the four lines above | 292.9 uW | 195 uW | 334.1 uW | 240 uW |
+| SR latch, buffers and flip-flop inputs | 42.7 uW | 40 uW | 42.8 uW | 45 uW |
+| bias | 63.2 uW | 35 uW | 63.2 uW | 35 uW |
+| total | 447.5 uW | 305 uW | 493.9 uW | 365 uW |
 
-The total agrees with the decide bench's power_mw of 0.448 mW at tt in the sign-off run. It is 28 uW over its 420 uW line. The DAC's static current is 32 units of 1.25 uA, about 72 uW, and most of the rest of the DAC line and of the window line is the charge of the 36 clocked switch gates of the DAC (a window switch and two vdd-path devices on every real and twin group node), which the twins need so that each integration node sees the same switching at every code. The window block and the DAC are therefore where power must be found, together with the drawn core's wiring, which the first two cuts put at about 62 to 71 fF on the switching nets (layout note).
+The extracted total agrees with the 0.494 mW of active_power in the slice's sign-off run, and the extracted lines with those of the Slicer architecture, section 5.5. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
 
-An earlier run of the same bench (130 s of CPU, before the DAC reference of the bias was rebuilt with the larger DAC unit) gave 376.3 uW, because the DAC units then carried about a third of their design current.
+## 3. The core's lines
+
+The window drivers take 139.4 uW against 55 uW and are the largest overrun. They switch the tail switch, the DAC's window switches, vdd paths and equaliser, the latch's tail and resets and the precharge every cycle. The estimates of `slicer_core_estimated.sp` put 37 fF on ckg, ckgb, ends, cks and ckp, about 59 uW at 1.6 uW a femtofarad, so the drivers' own gate and diffusion loads carry the rest. The sampler's 40.3 uW against 20 uW is mostly its tail, whose units conduct at all times into the pair, its replica or the precharged nodes, so it draws Itail from vdd through the whole cycle and not only the charge 2 C dVcm on which the budget line was set. The precharge also restores the charge that the DAC takes from the nodes. The DAC's 60.2 uW is under its line: its 40 units conduct at all times, and two thirds of their current flows through the divider's wide branches to vdd. The StrongArm is 8 uW over, and the bias, with 13.5 I0 in its branches, is 28 uW over.
+
+The lines to cut are therefore the window drivers' sizes against their loads and the switching nets' wiring on the drawn core, then the bias's DAC reference feed, whose cut must be checked against the wake from a settled power-down (Slicer architecture, section 5.5).
+
+## 4. Failures met
+
+### 4.1 The schematic split did not run
+
+`make power` stopped in ngspice with `unknown subckt: xcore_cw_intp xcore_intp 0 7.5f`. Opening the estimated core put the instance's name ahead of each capacitor's, so every wire estimate began with x and ngspice read it as an instance. An opened capacitor now keeps its leading c (cxcore_cw_intp), and the unit tests of the power bench check the capacitor lines of the opened core.

@@ -159,23 +159,23 @@ The bench reads only the ports of slicer_bias (pd, ntail, ndac, vcas), so it run
 
 ### 7.2 Figures
 
-The figures below come from `signoff sim signoff/core.toml core` on the drawn core's extraction, one corner a run on 2026-12-21 (run folders /tmp/corebench/tt3, ss_cold1 and ff_cold1). A settling time of 41.4 ns is the record's length, a lower bound.
+The figures below come from `signoff sim signoff/core.toml core` on the drawn core's extraction, one corner a run on 2026-12-21 (run folders tt3, ss_cold1, ss_hot1, ff_cold1 and ff_hot1 under /tmp/corebench). A settling time of 41.4 ns is the record's length, a lower bound, and vcas was back within 10 mV at no corner.
 
-| Figure | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| vcas_running_v | 1.3754 | 1.2953 | 1.2977 |
-| vcas_before_v | 1.3632 | 1.2851 | 1.2854 |
-| vcas_end_v | 1.4418 | 0.7600 | 1.3447 |
-| vcas_excursion_mv | 262.0 | 535.4 | 416.4 |
-| vcas_overshoot_mv | 262.0 | 0 | 416.4 |
-| vcas_settle_ns | 41.4, not back | 41.4, not back | 41.4, not back |
-| vcas_asleep_settled_v | 0.170 | 0.309 | 0.272 |
-| vcas_excursion_settled_mv | 1205.3 | 986.7 | 1026.2 |
-| vcas_overshoot_settled_mv | 57.2 | 0 | 130.5 |
-| vcas_settle_settled_ns | 41.4, not back | 41.4, not back | 41.4, not back |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vcas_running_v | 1.3754 | 1.2953 | 1.4409 | 1.2977 | 1.4884 |
+| vcas_before_v | 1.3632 | 1.2851 | 1.4292 | 1.2854 | 1.4745 |
+| vcas_end_v | 1.4418 | 0.7600 | 1.4654 | 1.3447 | 1.5275 |
+| vcas_excursion_mv | 262.0 | 535.4 | 123.6 | 416.4 | 222.5 |
+| vcas_overshoot_mv | 262.0 | 0 | 83.2 | 416.4 | 222.5 |
+| vcas_settle_ns | 41.4 | 41.4 | 41.4 | 41.4 | 41.4 |
+| vcas_asleep_settled_v | 0.170 | 0.309 | 0.068 | 0.272 | 0.043 |
+| vcas_excursion_settled_mv | 1205.3 | 986.7 | 1372.6 | 1026.2 | 1445.6 |
+| vcas_overshoot_settled_mv | 57.2 | 0 | 12.8 | 130.5 | 97.1 |
+| vcas_settle_settled_ns | 41.4 | 41.4 | 41.4 | 41.4 | 41.4 |
 
 ### 7.3 Failures met
 
-1. **vcas does not return within 30 ns.** After the one-cycle pulse vcas overshoots its running level by 262 mV at tt and 416 mV at ff_cold and decays with a time constant of about 20 ns, so it is still 66 and 47 mV off 41 ns after release. At ss_cold the bias does not restart after the pulse (slicer_pd_short_pulse in `signoff/pending`) and vcas falls to 0.76 V. From a settled power-down vcas starts at 0.17 to 0.31 V and overshoots by up to 131 mV at ff_cold, or still climbs 75 mV below its level at ss_cold, at the record's end. The cause is the bias: in a probe of the pulse at ff_cold, with the bias nodes saved, the start-up pulled pgate from 0.65 to 0.22 V within 3 ns of release, the mirror branch of vcas drove it to 1.71 V, and its replica then brought it back on I0 alone. The fix is the bias of the Slicer architecture, section 5.3: a start-up that pd arms, a one-shot kick of ndac and a vcas drive of about 10 uA or a kick of its own, which this bench reads on the same ports.
+1. **vcas does not return within 30 ns.** After the one-cycle pulse vcas overshoots its running level by 83 mV (ss_hot) to 416 mV (ff_cold) and decays with a time constant of about 20 ns, so it is still 24 to 66 mV off 41 ns after release. At ss_cold the bias does not restart after the pulse (slicer_pd_short_pulse in `signoff/pending`) and vcas falls to 0.76 V. From a settled power-down vcas starts at 0.04 to 0.31 V and overshoots by 13 to 131 mV, or at ss_cold still climbs 75 mV below its level at the record's end. The cause is the bias: in a probe of the pulse at ff_cold, with the bias nodes saved, the start-up pulled pgate from 0.65 to 0.22 V within 3 ns of release, the mirror branch of vcas drove it to 1.71 V, and its replica then brought it back on I0 alone. The fix is the bias of the Slicer architecture, section 5.3: a start-up that pd arms, a one-shot kick of ndac and a vcas drive of about 10 uA or a kick of its own, which this bench reads on the same ports.
 2. **A window in the preroll at ff_cold.** With a nodeset of the clock gate's enable, the operating point at ff_cold left the enable latch halfway and ckg at 1.39 V, so the window stayed open for 0.9 ns of the preroll, an extra evaluation appeared and vcas rose from 1.298 to 1.406 V before any cycle, taking some 60 ns to come back. The bench read that as a running level 34 mV above the true one and ran 500 cycles looking for it. The enable is now held in its reset state by an .ic through the operating point, ckg starts at 0 V, and vcas stays at its operating level through the preroll at ff_cold. Every evaluation of a record must then lie within a quarter period of its cycle's edge, so an edge in the preroll fails the run rather than being cropped.
 

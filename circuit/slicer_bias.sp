@@ -174,7 +174,8 @@ Xmvpb    vkickn    pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * weak pull-up loses to the copy until vgs has fallen well below its level,
 * so a short pulse leaves the kick tripped and only a long sleep arms it.
 Xmvd     vdet      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmvl     vdet      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmvl     vdeta     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmvs     vdet      varmb   vdeta   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmvr     vdet      pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmvtn    vtrip     vdet    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmvtp    vtrip     vdet    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -261,7 +262,7 @@ Xmps_15  kstop     kstop   vdd     vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 
 
 * ngate lift while uparm is high, about 20 uA through rnl, with copies of
 * mn1 switched onto ngate as its stop, a little under I0 each
-Xmlpa    nla       pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmlpa    nla       pd      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmlpb    nlb       uparmb  nla     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrnl     nlb       ngate   vss          sky130_fd_pr__res_high_po w=0.69 l=120
 Xmls     ngate     uparm   nstop   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -280,8 +281,9 @@ Xmld_11  nstop     nstop   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.4
 
 * caught-up sense, a mirror unit against a copy of mn1, low once the
 * diode side carries more than half the mirror's current; pd holds it at its
-* zero-current level (high)
-Xmpsu    usense    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* zero-current level (high), and mpsa cuts its current once disarmed
+Xmpsu    usensa    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xmpsa    usense    uparmb  usensa  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmnsu    usense    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xmpsr    usense    pdf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmutn    utrip     usense  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -20,32 +20,33 @@ The bench first searches the threshold at code 31, where the differential DAC cu
 
 ### 2.2 Pattern
 
-The input is a PRBS7 at 5 mV either side of that threshold at code 31, and it keeps toggling through power-down. A constant input would read correct for almost any DAC current at release, and a stale SR latch state would pass unseen (Design review of the slicer plan, finding R5). The cycles of the run are listed below.
+The input is a PRBS7 at 5 mV either side of that threshold at code 31, and it keeps toggling through every power-down. A constant input would read correct for almost any DAC current at release, and a stale SR latch state would pass unseen (Design review of the slicer plan, finding R5). One run holds two releases and one sleep, as the table shows.
 
-| Stretch | Cycles | Input | pd |
-|---|---|---|---|
-| warm-up | 3 | threshold - 5 mV | low |
-| active | 20 | PRBS7 | low |
-| power-down | 21 (42 ns) | PRBS7 | high, clock running |
-| after release | 177 | PRBS7 | low |
+| Stretch | Cycles | pd |
+|---|---|---|
+| settled power-down | 2, from an operating point taken with pd high | high |
+| after the first release | 177 | low |
+| one-period pulse | 1 | high for 2 ns, from 0.85 ns after a rising edge to 0.85 ns after the next |
+| after the second release | 177 | low |
+| sleep for the outputs' level | 21 (42 ns) | high to the end of the run |
 
-pd changes 0.8 ns before a rising clock edge, while clk is low, as the library drives it. The 177 cycles after release are 50 cycles (100 ns, the limit) plus 127, so any wake-up within the limit is followed by a whole PRBS7 period of correct decisions in the record.
+The operating point with pd high leaves every bias node where a long sleep leaves it (`vgs` and `ndac` at vss, and vcas at 0.04 to 0.31 V over the corners in the core bench's settled run), so the first release is the wake from a settled power-down. The pulse ends late in the high phase, 0.15 ns before the clock falls, which is the shortest time the clock gate's enable has to open before the window. The first release's pd edge comes 1.5 ns before a rising edge, as the library drives pd. The 177 cycles after each release are 50 cycles (100 ns, the limit) plus 127, so any wake-up within the limit is followed by a whole PRBS7 period of correct decisions in the record.
 
 ### 2.3 Measurements
 
-Release and entry are the falling and rising 50% crossings of v(pd) at the slice pin, and each must occur exactly once. The decision of cycle i is the load flip-flop's Q sampled 1.2 ns after the clock edge of cycle i + 1, as `bench.run_cycles` reads it. A cycle in power-down is expected to read 0, because q is held low. The last power-down cycle is sampled 2 ns after release, so a decision from before entry that reappears at release counts as an error. `wake_ns` is `measure.wake_time` on these samples, the time from release to the first sample after which every sample is correct. A perfect wake-up therefore reads 2.0 ns, and the first decision of a cycle clocked after release is sampled 4.0 ns after release.
+Releases and entries are the 50% crossings of v(pd) at the slice pin, and there must be exactly two of each. The decision of cycle i is the load flip-flop's Q sampled 1.2 ns after the clock edge of cycle i + 1. A cycle whose decision edge or load sample falls while pd is high is expected to read 0, because q is held low, so a decision from before entry that reappears at release counts as an error. Each release is timed by `measure.wake_time` over its own samples, from its release to the next entry, as the time from release to the first sample after which every sample is correct. `wake_settled_ns` and `wake_pulse_ns` are the two figures, and `wake_ns`, the row's figure, is the larger.
 
-`pd_out_v` is the highest level of v(q) and v(qb) from 5 ns after entry until release, the interval ends included.
+`pd_out_v` is the highest level of v(q) and v(qb) from 5 ns after the last entry to the end of the run.
 
-The bench prints `threshold_mv`, `active_errors` (errors over the active stretch, the last active cycle excluded since its decision is read after entry) and `cycles` as well.
+The bench prints `threshold_mv` and `cycles` as well.
 
 ### 2.4 Failure handling
 
-The bench exits non-zero when the slice is still wrong at the last sample, when a simulation or a flip-flop sample fails, or when pd stays high for less than 40 ns. When the last error comes more than 100 ns after release, fewer than 127 correct samples can follow it. The figure is then printed as a lower bound with a note on stderr, and it fails the row.
+The bench exits non-zero when the slice is still wrong at the last sample of either stretch, when a simulation or a flip-flop sample fails, or when pd does not cross half supply exactly twice each way. When the last error of a release comes more than 100 ns after it, fewer than 127 correct samples can follow it. The figure is then printed as a lower bound with a note on stderr, and it fails the row.
 
 ### 2.5 Cost
 
-One run of the wake bench is 254 cycles, 33 in the threshold search (3 rounds of 11, each with 3 warm-up cycles) and 221 in the power-down run. Each ngspice run also simulates 10 ns before the first edge and one padding cycle, so the simulated time is 3 x 35.4 ns plus 455.4 ns, 562 ns in all. The wall time was 169 s at tt and 174 s at ss_cold, with the two corners running side by side. This is 54 cycles more than the 200 of Slicer architecture, section 5.4, for the 100 ns allowance after release and the 21 power-down cycles.
+One run of the wake bench is the threshold search (3 or 4 rounds of 11 cycles) and 378 cycles in the power-down run, 414 cycles in all at ss_hot and ss_cold (scratch runs of 2026-12-21 through signoff sim, `/tmp/wake3_*`). Two releases each need 50 + 127 cycles, so the 300 cycles of the Slicer architecture, section 5.4, cannot hold both under the rule of a whole PRBS7 behind the last error, and the bench is over its count (slicer_ci_time in signoff/pending).
 
 ## 3. pdcurrent deck
 

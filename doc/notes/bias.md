@@ -33,9 +33,17 @@ The devices and the reason for each size are listed below. Currents are at tt.
 | rb | res_high_po w=0.69 l=305 | 143 kohm | same width as r0, sets Iu |
 | mn4, mn5 | nfet W=8 L=2 | 1.42 uA (0.34 to 3.1 uA over the corners) | clamp on `vgs` and its copy, W/L 4 at 16 um2 |
 | mn6a to mn6d | four DAC units, nfet W=0.42 L=5 | 5.0 uA | ratio 32 to 4 against the DAC |
-| mnj, mnx | nfet W=1.4 L=0.5 | off | kick of about 160 uA (section 6) |
-| mpsen, mng | one PMOS unit, nfet W=1 L=0.5 | off | zero-state detector (section 6) |
-| mpl, mnl, mpi, mni | inverters, L=0.5 | off | kick polarity and pdb |
+| mnj, mnju, mnk, mnku, mnx | nfet W=2 L=0.15 (mnx L=0.5) | off | pull-down of `pgate` into the stop node, on while start or uparm is high (section 6) |
+| rk | res_high_po w=0.69 l=13.5 | off | sink of about 80 uA, which follows the resistor as I0 does |
+| mps_0 to mps_15 | pfet W=4 L=1, diode-connected | off | stop level of the pull-down, near the running `pgate` |
+| rnl, mld_0 to mld_11, mls | res_high_po w=0.69 l=120, copies of mn1 | off | lift of `ngate` while uparm is high, about 20 uA into its own stop |
+| mpsu, mnsu, mpsa | one PMOS unit against a copy of mn1 | off once disarmed | caught-up sense `usense` of the start-up arm |
+| mpsen, mng | one PMOS unit, nfet W=1 L=0.5 | off | zero-state detector for the supply ramp (section 6) |
+| uparm, armed, varm latches | minimum devices | off | arms of the start-up, the ndac kick and the vgs kick, set by pd |
+| mdet_0 to mdet_7, rdet | eight DAC units, res_high_po w=0.35 l=235 | off once disarmed | trip of the ndac kick near 0.7 of the running unit current |
+| mvk, mvd, mvl, mvr | pfet W=0.42 L=2, copy of mn4, pfet W=0.5 L=8, pfet W=0.42 L=16 | off | kick of `vgs` and its level sense |
+| mp6c to mp6h, mcas2, rcas2 | three replicas of the vcas branch | off | vcas boost while uparm is high |
+| mpl, mnl, mpi, mni, mpf, mnf | inverters, L=0.5 (mpf, mnf L=0.15) | off | kick polarity, pdb, and the fast pdf of the arms' reset terms |
 | msp, msn, mst, msd | W=0.42 L=0.5 | off | power-down clamps of pgate, ngate, ntail and ndac |
 
 The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=1 L=2, which halves their current mismatch against L=1 at twice the gate area. Longer units, and larger multiplier devices, slow the release (section 6 and the bias failures note).
@@ -70,25 +78,21 @@ Weak inversion puts the gain near 1/(1 + ln 8) with some body effect.
 
 ## 6. Start-up and release
 
-mng compares `pgate` with `ngate`, and mpsen, one mirror unit, opposes it. In the zero-current state at full supply `pgate` sits 0.88 V or more above `ngate` (0.89 V at tt, 0.94 V at ss_cold and 1.06 V at ff_cold with the start-up branch cut), so mng holds `startn` low, `start` is high and mnj pulls `pgate` down. At the operating point `pgate` is at most 0.15 V above `ngate` (ff_hot), mng is off and mpsen holds `startn` at vdd, so the branch draws no static current. pd clamps `pgate` to vdd and `ngate` to vss, which is the zero-current state, so `start` is already high at release and the kick begins with the falling edge of pd. mnx keeps the kick path open while pd is high.
+The start-up is armed two ways. pd sets the arm `uparm` directly, and the zero-state detector sets it on a supply ramp with pd low, where there is no release. While `uparm` or `start` is high and pd is low, mnj and mnju pull `pgate` into the stop node `kstop`, where the sink resistor rk and the 16 stop diodes hold it near the gate voltage of a mirror unit at its running current, and rnl lifts `ngate` into copies of mn1 switched onto it, a little under I0 each. The pull-down therefore leaves the mirror near its running current however late its sense trips, instead of taking `pgate` to vss. The arm is reset by `usense` only while pd and the zero-state detector are both low. `usense` compares one mirror unit with a copy of mn1 on `ngate` and falls once the diode side carries more than half the mirror's current, which is the loop's own state and needs no timer. pd returns `usense` to its zero-current level (high) through a switch of its own, so a short pulse cannot leave the running state on it at release, and mpsa cuts its current once the arm is reset.
 
-The detector acts on the state of the gates and not on the pd edge. In the startup bench, with pd low, the switches of the testbench hold both gates at their zero-current levels from 15.5 to 16 us. mnj then carries the kick current throughout, and the bias restarts when the switches open.
+mng compares `pgate` with `ngate`, and mpsen, one mirror unit, opposes it. In the zero-current state `pgate` sits about 0.9 V or more above `ngate`, so `start` is high. This detector alone armed the landed start-up, which a pd pulse of one cycle at ss_cold did not reach (bias failures note, entry 19), so it now serves only the ramp and the zero-state restart of the startup bench.
 
-The capacitance of the gate lines at the operating point was read from an AC impedance at 1 GHz (scratch deck through signoff sim, tt, ss_cold and ff_hot). It is 0.216 to 0.228 pF on `pgate`, 0.448 to 0.456 pF on `ndac` and 0.644 to 0.651 pF on `ntail`.
+The ndac kick and the vgs kick follow the same rule. pd sets each arm directly, each ends at its first trip and stays off until the next power-down, and each trip resets its arm only while pd is low. The ndac kick trips when eight DAC units on `ndac` sink more than the quarter-length rdet gives, near 0.7 of their running current, and pd returns `det` to vdd. The vgs kick trips when a copy of mn4 on `vgs` outruns an eighth of a mirror unit. pd returns its sense node only through a weak pull-up that loses to the copy until `vgs` has fallen well below its level, so a pulse too short to move `vgs` leaves the kick tripped, and a long sleep, after which `vgs` sits at vss and the ndac diode would take the whole feed, arms it. While `uparm` is high, three more replicas of the vcas branch run beside it, so vcas slews about four times faster toward the same level.
 
-The figures below come from the startup bench at the five corners (signoff sim, 2026-12-19, run started 20:56 UTC, output folder `final_startup`), with rb at l=305. pd is high from 13 to 15 us and is released with a 0.1 ns edge through 100 ohm. The kick is the current of mnj, its length is the time until it falls below a tenth of its peak, and the release and restart times run to the later of Itail and Iu within 2% of their values before power-down.
+The arms take their reset terms from pdf, a fast inverter of their own, because pdb drives the clamps and switches of the whole bias and had not fallen within a 0.5 ns pulse (bias failures note, entry 20).
 
-| Corner | Kick peak (uA) | Kick length (ns) | Release to 2% (ns) | Kick with the gates held (uA) | Restart to 2% (ns) | Branch current after settling (uA) |
-|---|---|---|---|---|---|---|
-| tt | 163.3 | 3.40 | 99.3 | 168.5 | 100.4 | 1.1e-7 |
-| ss_cold | 164.2 | 3.57 | 104.1 | 169.9 | 105.4 | 1.4e-10 |
-| ss_hot | 107.0 | 4.64 | 113.0 | 109.8 | 108.6 | 4.0e-6 |
-| ff_cold | 252.2 | 2.39 | 88.6 | 261.0 | 88.9 | 6.3e-10 |
-| ff_hot | 162.0 | 3.31 | 91.1 | 166.8 | 90.9 | 1.9e-5 |
+The startup bench applies pd pulses of 0.5, 1, 2, 5 and 20 ns 0.5 us apart after its supply ramp, release and zero-state restart, and prints for each whether both the start-up arm and the ndac kick's arm were set and the restart's settling of Itail and Iu to 2% of their values before power-down. A restart slower than 0.4 us turns settle_ns into its failure value. The figures below come from the startup bench on the bias alone (signoff sim, one corner at a time, runs from 17:52 UTC on 2026-12-21, `/tmp/su16_*`).
 
-The kick is 72 uA or more per 0.1 pF of `pgate`, against the 2 uA of the Slicer architecture, section 5.3. The mirrors take 88.6 to 113.0 ns to settle to 2%, against the 50 ns of the same section, so that target is not met. In the release-only scratch deck of the bias failures note, entry 18, Itail settles last at tt, ss_cold, ff_cold and ff_hot and Iu at ss_hot. `ndac` starts from vss and approaches its level with a time constant of about 16 ns at tt (the bench's waveform), the capacitance of 36 gates of the W=0.42 L=5 unit over the transconductance of the four-unit reference. With the earlier W=0.5 L=2 unit the same bench released in 37.6 ns. Itail is held back by `pgate` as well. Its pole is about 19 ns (0.21 pF of mirror gates on the two diode units of mp2, slowed by the loop gain of 0.35), and Itail moves about 7% for each 10 mV on `pgate`, so `pgate` must land within about 25 mV of its level in the first 10 ns to bring Itail within 2% by 50 ns. A weaker kick, switched copies of the `ntail` and `ndac` references, and switched copies of the multiplier core during a 30 ns pulse after release did not bring the release under 50 ns at every corner, and the bias was left unchanged (bias failures note, entry 18). Itail also overshoots by up to 20% at tt while `pgate` recovers from the kick with a time constant of about 20 ns. The wake bench on the schematic, with this bias and the W=0.42 L=5 DAC, gave a wake time of 52.0 ns at tt and 54.0 ns at ss_cold against the specification's 100 ns (signoff sim with --schematic, 2026-12-19, runs started at 07:36 and 07:43 UTC).
+RESTART_TABLE
 
-On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up, so its peak during the ramp is only 0.60 to 3.0 uA.
+The mirrors do not settle to 2% within the 50 ns of the Slicer architecture, section 5.3, after the release or any pulse. The slow part is Iu at the cold corners, where `vgs` discharges only through rb and ndac's reference settles with a time constant of several tens of nanoseconds. The slice's wake figure, which follows Iu/Itail within about a tenth, is far shorter (section 10).
+
+On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up.
 
 ## 7. Power-down and leakage
 

@@ -77,3 +77,19 @@ Three changes were tried to bring the release to 2% within 50 ns at every corner
 3. The same copies together with one or two switched copies of the multiplier core (mp1, mp2, mn1, mn2 and a second r0), so that `pgate` has more diode transconductance during the pulse. The best sizes gave 49.8 ns (Itail) and 72.0 ns (Iu) at tt, but 102 to 169 ns at ss_cold and ss_hot. A change of the kick width from 0.42 to 0.7 moved Itail at tt from 49.8 to 94.1 ns, so none of these sizes was robust. When the pulse ended `pgate` stepped by 40 to 55 mV, from the channel charge of the copies and because the boosted loop had not yet reached the running level.
 
 The cause is the pole of `pgate`. Its 19 mirror-unit gates (about 0.21 pF) are driven by the two diode units of mp2 (17.9 uS at tt), and the positive loop gain of 0.35 slows that pole to about 19 ns. Itail moves 7% for each 10 mV on `pgate`, so `pgate` must be within about 3 mV by 45 ns, which needs a landing within about 25 mV of its level in the first 10 ns. The kick does not land that closely, and `ndac` adds a pole of about 19 ns of its own (0.46 pF on 24.7 uS). A boost will need to land `pgate` on a reference of the loop's own current and fade out without moving `pgate`, and this was not found. The release stays at 88.6 to 113.0 ns (bias design note, section 6).
+
+## 19. Start-up armed only by the gates' difference
+
+The landed start-up fired only while `pgate` sat 0.9 V or more above `ngate`. After a pd pulse of one clock cycle at ss_cold the clamps had raised `pgate` only from 0.46 to 0.66 V while `ngate` fell to vss, so the start-up did not fire and the multiplier crept back from near zero current (ntail 0.19 V against 0.71 V 62 ns after release). pd now sets the arm `uparm` directly, and the arm holds the pull-down on until the diode side has caught up with the mirror, whatever state the pulse left the gates in. The zero-state detector stays for the supply ramp and sets the same arm.
+
+## 20. Arm reset that outran its set
+
+The first pd-set arm took its reset term from pdb. pdb drives the clamps and switches of the whole bias through an L=0.5 inverter and had not fallen within a 0.5 ns pulse, so the reset still held and the arm was never set (arms 0 for the 0.5 ns pulse at ss_cold, restart 184 ns). A fast inverter of its own (pdf) now feeds the arms' reset terms and the pull-ups that return the sense nodes to their zero-current levels. A second slip of the same arm let the reset win while the zero-state detector held `pgate` at vdd, where `usense` reads the running state: the supply-ramp restart ran out to 0.4 us. The reset now waits for both pd and the detector to be low.
+
+## 21. Stop level from an nfet sink
+
+The pull-down first ran into its stop diodes through an nfet sink. The sink's drive fell hot and rose fast, so the stop level sat 45 to 86 mV above the running `pgate` at ss_hot, where the kick then barely moved the mirror, and 66 mV below it at ff_cold, where Itail overshot. The sink is now a res_high_po resistor through wide switches, and the stop diodes are 16 pfets of W=4 L=1, which leaves the stop within 5 to 63 mV of the running level over the five corners (startup bench, waveform of the release from 15 us, scratch probes of 2026-12-21).
+
+## 22. vgs kick against a slow level sense
+
+A kick of `vgs` that ended when a copy of mn4 outran a quarter-unit load overshot by 44 to 68 mV, because the copy pulls its sense node down with a fraction of a microampere and lags the kick by several nanoseconds. At ss_cold, where `vgs` discharges only through rb (about 130 ns), the overshoot set the release. With the sense node reset to vdd by pd, a 0.5 ns pulse also fired the kick while `vgs` still sat at its level. The kick is now slower (W=0.42 L=2), its load an eighth of a unit, and pd returns the sense node only through a weak pull-up that loses to the copy until `vgs` has fallen well below its level, so a short pulse leaves the kick tripped.

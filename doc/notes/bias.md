@@ -86,9 +86,17 @@ The ndac kick and the vgs kick follow the same rule. pd sets each arm directly, 
 
 The arms take their reset terms from pdf, a fast inverter of their own, because pdb drives the clamps and switches of the whole bias and had not fallen within a 0.5 ns pulse (bias failures note, entry 20).
 
-The startup bench applies pd pulses of 0.5, 1, 2, 5 and 20 ns 0.5 us apart after its supply ramp, release and zero-state restart, and prints for each whether both the start-up arm and the ndac kick's arm were set and the restart's settling of Itail and Iu to 2% of their values before power-down. A restart slower than 0.4 us turns settle_ns into its failure value. The figures below come from the startup bench on the bias alone (signoff sim, one corner at a time, runs from 17:52 UTC on 2026-12-21, `/tmp/su16_*`).
+The startup bench applies pd pulses of 0.5, 1, 2, 5 and 20 ns 0.5 us apart after its supply ramp, release and zero-state restart, and prints for each whether both the start-up arm and the ndac kick's arm were set and the restart's settling of Itail and Iu to 2% of their values before power-down. A restart slower than 0.4 us turns settle_ns into its failure value. The figures below come from the startup bench on the bias alone (signoff sim, one corner at a time, runs from 17:52 UTC on 2026-12-21), one step before the ngate lift's pd switch went from L=0.15 to L=0.5 to cut its leakage, which moved ff_hot's release to 71.0 ns and its slowest restart to 106.8 ns in a run at that corner alone.
 
-RESTART_TABLE
+The table gives, at each corner, the release after 2 us of power-down, the restart after each pulse, the count of arms set by each pulse (2 is both), the zero-state restart with pd low, the ramp's settle_ns and the bias's own power.
+
+| Corner | Release (ns) | 0.5 ns | 1 ns | 2 ns | 5 ns | 20 ns | Arms set | Zero-state restart (ns) | settle_ns | Power (uW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 55.3 | 55.4 | 77.4 | 86.3 | 96.9 | 118.1 | 2, 2, 2, 2, 2 | 140.8 | 8229 | 63.2 |
+| ss_cold | 119.5 | 55.3 | 81.6 | 94.0 | 111.4 | 154.0 | 2, 2, 2, 2, 2 | 187.7 | 8503 | 44.5 |
+| ss_hot | 82.8 | 72.5 | 75.3 | 85.3 | 111.7 | 137.4 | 2, 2, 2, 2, 2 | 156.5 | 8098 | 60.7 |
+| ff_cold | 74.1 | 56.7 | 61.7 | 67.2 | 77.5 | 33.4 | 2, 2, 2, 2, 2 | 128.3 | 8487 | 67.3 |
+| ff_hot | 72.0 | 72.6 | 74.9 | 82.4 | 92.9 | 107.0 | 2, 2, 2, 2, 2 | 111.3 | 8134 | 91.5 |
 
 The mirrors do not settle to 2% within the 50 ns of the Slicer architecture, section 5.3, after the release or any pulse. The slow part is Iu at the cold corners, where `vgs` discharges only through rb and ndac's reference settles with a time constant of several tens of nanoseconds. The slice's wake figure, which follows Iu/Itail within about a tenth, is far shorter (section 10).
 

@@ -5,25 +5,25 @@
 import resource
 import sys
 
-
 sys.path.insert(0, ".")
 from uvea import bench, measure, sweeps
 
 OVERDRIVE = 5e-3
 BITS      = 127
-SPAN      = 20e-3
-ROUNDS    = sweeps.ROUNDS + 3 * measure.TRIM_CODES // 2
+SPAN      = 3e-3
+WARMUP    = 2
 
 
 def main():
     corner = bench.Corner.from_env()
 
-    # trimmed code, searched outwards from 15 and 16 to the one nearest zero
-    search = sweeps.Search([15, 16], offset_error=SPAN)
-    runs = sweeps.Slice(corner, "search")
-    sweeps.run_search(search, runs, rounds=ROUNDS, advance=sweeps.Outward())
-    thresholds, searched = search.thresholds(), runs.cycles
-    code, threshold = min(thresholds.items(), key=lambda item: (abs(item[1]), item[0]))
+    # code predicted nearest zero, then its threshold from the prediction
+    search = sweeps.Timed()
+    runs = sweeps.Probe(corner, "search", warmup=WARMUP)
+    nearest = sweeps.Nearest(error=SPAN)
+    sweeps.run_timed(search, runs, advance=nearest)
+    code = nearest.code
+    threshold, searched = search.thresholds()[code], runs.cycles
 
     # PRBS7 either side of the threshold
     pattern = measure.prbs7(BITS)

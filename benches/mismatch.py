@@ -8,16 +8,16 @@ sys.path.insert(0, ".")
 from uvea import bench, measure, sweeps
 
 OFFSET_SPAN = 20e-3
-STEP_SPAN   = 0.5e-3
+WARMUP      = 2
 
 
 def main():
     corner = bench.Corner.from_env()
 
     # codes 15 and 16, then the predicted best code and its neighbours
-    search = sweeps.Search([15, 16], offset_error=OFFSET_SPAN, step_error=STEP_SPAN)
-    slice_runs = sweeps.Slice(corner, "mismatch")
-    sweeps.run_search(search, slice_runs, advance=sweeps.BestCode())
+    search = sweeps.Timed()
+    slice_runs = sweeps.Probe(corner, "mismatch", warmup=WARMUP)
+    sweeps.run_timed(search, slice_runs, advance=sweeps.Beside(error=OFFSET_SPAN))
     thresholds = search.thresholds()
 
     codes = sorted(thresholds)

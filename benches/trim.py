@@ -23,6 +23,12 @@ LEAD         = 5e-3
 AMPLITUDES   = (2e-3, 5e-3, 10e-3)
 LATCH_LEVEL  = 0.7
 CORE         = "xdut.xcore"
+READ_NEAR    = 0.5e-3
+
+# search
+SPAN         = 3e-3
+HALF_ERROR   = 1e-3
+WARMUP       = 2
 
 
 # ----------------------------------------------------------------------------
@@ -250,6 +256,77 @@ def fit_blocks(corner, searched=None, noise_parts=True):
     return found
 
 
+def fit_readings(readings, searched, balanced=BALANCED, gain_codes=FIRST, swing=SWING,
+                 near=READ_NEAR):
+    """Parameters of the model from the node readings of the trim search,
+    each (code, input, sampling delay, node difference), and its searched
+    thresholds.
+
+    Each balanced code is read at the search's trial nearest its threshold,
+    and each gain code also at the trials nearest swing either side of it.
+    The local gains give the small-signal gain and the input pair's bend,
+    the balanced codes' own voltages give the delivered voltages by least
+    squares, and the thresholds at codes 15 and 16 add the StrongArm's own
+    offset, as in fit_blocks.
+    """
+    def nearest(code, value):
+        found = [(abs(x - value), x, voltage, delay) for who, x, delay, voltage in readings
+                 if who == code]
+        if not found:
+            raise measure.MeasureError(f"no reading at code {code}")
+        distance, x, voltage, delay = min(found)
+        if distance > near:
+            raise measure.MeasureError(f"no reading within {near * 1e3:g} mV of "
+                                       f"{value * 1e3:.3f} mV at code {code}")
+        return x, voltage, delay
+
+    centres, local = [], []
+    for code in gain_codes:
+        low_input, low_voltage, _ = nearest(code, searched[code] - swing)
+        high_input, high_voltage, _ = nearest(code, searched[code] + swing)
+        centres.append((low_input + high_input) / 2)
+        local.append(model.gain(low_input, low_voltage, high_input, high_voltage))
+    if len(gain_codes) >= 3:
+        gain, bend = model.input_bend(centres, local)
+    else:
+        gain, bend = float(np.mean(local)), (0.0, 0.0)
+
+    own, delays = {}, []
+    for code in balanced:
+        x, voltage, delay = nearest(code, searched[code])
+        own[code] = voltage - gain * float(model.transfer(x, bend))
+        delays.append(delay)
+    implied = {code: -voltage / gain for code, voltage in own.items()}
+    delivered, middle_voltage = model.delivered_voltages(list(own), list(own.values()))
+    shift = np.mean([float(model.transfer(searched[code], bend)) - implied[code] for code in MIDDLE])
+    return {
+        "gain": gain,
+        "bend": bend,
+        "delivered": delivered,
+        "nodes_offset": float(model.inverse_transfer(-middle_voltage / gain, bend)[0]),
+        "implied": implied,
+        "moment": float(np.mean(delays)),
+        "latch_offset": float(shift),
+        "offset": float(model.inverse_transfer(-middle_voltage / gain + shift, bend)[0]),
+    }
+
+
+def decision_times(corner, searched, gain):
+    """(t_0, tau, cycles) from decision times beyond the searched code-16
+    threshold, in a run that starts below it and alternates in sign, so
+    that every decision changes."""
+    lead = (16, searched[16] - AMPLITUDES[0])
+    tail = [(16, searched[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
+    timed = Readings(corner, "model_decision", [lead], tail)
+    amplitudes, times = [], []
+    for position in range(timed.read, len(timed.states)):
+        _, value = timed.states[position]
+        amplitudes.append(abs(value - searched[16]))
+        times.append(timed.decision_time(position))
+    start, tau = model.regeneration(amplitudes, times, gain, corner.vdd / 2)
+    return start, tau, timed.cycles
+
+
 def model_report(corner, found, transistors):
     """Figures of the model, and its agreement with the transistors'
     thresholds where they are given."""
@@ -301,27 +378,41 @@ def model_report(corner, found, transistors):
 def main():
     corner = bench.Corner.from_env()
 
-    # ends and middle first, every other code from its neighbours
-    search = sweeps.Search(range(measure.TRIM_CODES), first=ENDS)
-    slice_runs = sweeps.Slice(corner, "trim")
-    sweeps.run_search(search, slice_runs)
+    # every code from its prediction, the nodes read in every trial
+    search = sweeps.Timed()
+    slice_runs = sweeps.Probe(corner, "trim", warmup=WARMUP)
+    sweeps.run_timed(search, slice_runs, advance=sweeps.Every(error=SPAN, swing=SWING,
+                                                             gain_codes=FIRST))
     thresholds = search.thresholds()
     values = [thresholds[code] for code in range(measure.TRIM_CODES)]
     figures = measure.trim_figures(values)
 
     # half-step unit at the middle codes, predicted half a step above the
-    # plain thresholds, so the line passes code 15.5 at the code-16 threshold
+    # plain thresholds, with the regeneration law of the search above
     below, above = thresholds[MIDDLE[0]], thresholds[MIDDLE[1]]
-    half = sweeps.Search(MIDDLE, offset=above, step=above - below,
-                         offset_error=1.5e-3, step_error=0.5e-3)
-    half_runs = sweeps.Slice(corner, "trimh", half=1)
-    sweeps.run_search(half, half_runs)
+    predicted = {code: value + (above - below) / 2 for code, value in zip(MIDDLE, (below, above))}
+    half = sweeps.Timed(law=search.regeneration())
+    for code in MIDDLE:
+        half.probe(code, predicted[code])
+
+    def searched_after_probe(search):
+        if search.low and not search.wanted and not search.probes:
+            for code in MIDDLE:
+                search.want(code, predicted[code], HALF_ERROR)
+
+    half_runs = sweeps.Probe(corner, "trimh", half=1, warmup=WARMUP)
+    sweeps.run_timed(half, half_runs, advance=searched_after_probe)
     raised = half.thresholds()
 
-    # model from its own block runs and the searched middle codes, compared
-    # with the thresholds above
+    # model from the search's node readings, its decision times and the
+    # noise estimate, compared with the thresholds above
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    found = fit_blocks(corner, searched={code: thresholds[code] for code in MIDDLE})
+    found = fit_readings(slice_runs.readings, thresholds)
+    found["start"], found["tau"], timed_cycles = decision_times(corner, thresholds, found["gain"])
+    schematic = noise.schematic_corner(corner, os.path.join(corner.folder, "model_noise"))
+    parts = noise.estimate(schematic)
+    found["sigma"] = model.noise_sigma([parts["sampler"], parts["precharge"], parts["latch"]])
+    found["cycles"] = timed_cycles
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used
     print(noise.LABEL.replace("Schematic estimate", "model_noise_mv is a schematic estimate"))
 
@@ -341,9 +432,11 @@ def main():
     }
     for code, value in enumerate(values):
         report[f"threshold_{code}_mv"] = value * 1e3
-    report["cycles"] = slice_runs.cycles + half_runs.cycles
+    report["cycles"] = slice_runs.cycles + half_runs.cycles + timed_cycles
+    report["search_cycles"] = slice_runs.cycles + half_runs.cycles
     report.update(model_report(corner, found, values))
     report["model_cpu_s"] = model_cpu
+    report["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bench.report(report)
 
 

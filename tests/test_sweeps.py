@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from uvea.measure import TRIM_CODES, MeasureError
-from uvea.sweeps import (BestCode, Outward, Search, boxcar_rms, ktc_rms, predicted_code,
-                         run_search)
+from uvea.sweeps import (TOLERANCE, BestCode, Beside, Nearest, Outward, Search, Timed,
+                         boxcar_rms, ktc_rms, predicted_code, run_search, run_timed)
 
 MILLI = 1e-3
 STEP  = 2.25e-3
@@ -310,3 +310,175 @@ def test_best_code_past_a_falling_step():
     code, found = best_of(truth)
     assert code == int(abs(truth).argmin())
     assert code - 1 in found and code + 1 in found
+
+
+# ----------------------------------------------------------------------------
+# Timed search
+# ----------------------------------------------------------------------------
+
+CONSTANT = 460e-12
+TAU      = 58e-12
+
+
+class TimedOracle:
+    """A noise-free slice whose StrongArm parts its outputs at
+    CONSTANT - TAU ln(|x - t| / 1 mV), with a seeded jitter, counting the
+    cycles of each run as a Probe plans them."""
+
+    def __init__(self, thresholds, jitter=2e-12, warmup=2, seed=1):
+        self.thresholds = thresholds
+        self.jitter = jitter
+        self.warmup = warmup
+        self.random = np.random.default_rng(seed)
+        self.rounds = 0
+        self.cycles = 0
+
+    def __call__(self, trials):
+        order = sorted(trials)
+        changes = sum(1 for first, second in zip(order, order[1:]) if first[0] != second[0])
+        self.cycles += self.warmup + len(order) + changes
+        self.rounds += 1
+        decisions = [int(value > self.thresholds[code]) for code, value in trials]
+        times = []
+        for code, value in trials:
+            distance = max(abs(value - self.thresholds[code]), 1e-9)
+            time = CONSTANT - TAU * math.log(distance / MILLI) + self.random.normal(0, self.jitter)
+            times.append(time if time < 1e-9 else None)
+        return decisions, times
+
+
+def nearest_of(truth, error=3 * MILLI):
+    search = Timed()
+    oracle = TimedOracle(truth)
+    nearest = Nearest(error=error)
+    run_timed(search, oracle, advance=nearest)
+    return nearest.code, search.thresholds(), oracle
+
+
+def beside_of(truth, seed=1):
+    search = Timed()
+    oracle = TimedOracle(truth, seed=seed)
+    run_timed(search, oracle, advance=Beside())
+    return search.thresholds(), oracle
+
+
+def test_timed_law_known_answer():
+    # four trials on the law put the threshold where they meet
+    search = Timed()
+    search.want(15, 0.0, 3 * MILLI)
+    trials = [(15, value * MILLI) for value in (-2, -0.5, 0.5, 2)]
+    oracle = TimedOracle({15: 0.3 * MILLI}, jitter=0.0)
+    search.update(trials, *oracle(trials))
+    centre, error = search.estimate(15)
+    assert centre == pytest.approx(0.3 * MILLI, abs=0.01 * MILLI)
+    assert error == pytest.approx(max(Timed.NEAREST, Timed.SHARE * 0.2 * MILLI))
+
+
+def test_timed_regeneration_from_a_resolved_code():
+    search = Timed()
+    search.want(15, 0.0, 3 * MILLI)
+    trials = [(15, value * MILLI) for value in (-3, -1, 0.25, 0.33, 1, 3)]
+    oracle = TimedOracle({15: 0.3 * MILLI}, jitter=0.0)
+    search.update(trials, *oracle(trials))
+    assert search.resolved(15)
+    constant, tau = search.regeneration()
+    assert tau == pytest.approx(TAU, rel=0.05)
+    assert constant - tau * math.log(MILLI) == pytest.approx(CONSTANT, rel=0.01)
+
+
+def test_timed_one_trial_predicts_once_the_law_is_known():
+    search = Timed()
+    search.want(15, 0.0, 3 * MILLI)
+    truth = {15: 0.3 * MILLI, 16: 2.6 * MILLI}
+    trials = [(15, value * MILLI) for value in (-3, -1, 0.25, 0.33, 1, 3)] + [(16, 1.5 * MILLI)]
+    search.probe(16, 1.5 * MILLI)
+    search.update(trials, *TimedOracle(truth, jitter=0.0)(trials))
+    centre, _ = search.estimate(16)
+    assert centre == pytest.approx(2.6 * MILLI, abs=0.03 * MILLI)
+
+
+def test_timed_ladder_spacing_within_tolerance():
+    search = Timed()
+    search.want(15, 0.0, 0.3 * MILLI)
+    levels = [value for _, value in search.plan()]
+    assert max(np.diff(levels)) <= TOLERANCE
+    assert levels[0] == pytest.approx(-0.3 * MILLI) and levels[-1] == pytest.approx(0.3 * MILLI)
+
+
+def test_timed_misses_widen_the_next_round():
+    search = Timed()
+    search.want(15, 0.0, 0.1 * MILLI)
+    trials = search.plan()
+    search.update(trials, [0] * len(trials), [None] * len(trials))
+    assert not search.closed(15)
+    later = [value for _, value in search.plan()]
+    assert min(later) > 0.1 * MILLI
+    assert max(later) == pytest.approx(0.2 * MILLI)
+
+
+def test_timed_refuses_garbled_input():
+    search = Timed()
+    search.want(15, 0.0, MILLI)
+    with pytest.raises(MeasureError):
+        search.update([(15, 0.0)], [1], [])
+    with pytest.raises(MeasureError):
+        search.update([(15, 0.0)], [2], [None])
+    with pytest.raises(MeasureError):
+        search.update([(15, -2 * MILLI), (15, 2 * MILLI)], [1, 0], [None, None])
+    with pytest.raises(MeasureError):
+        Timed(tolerance=0.0)
+    with pytest.raises(MeasureError):
+        Timed().want(32, 0.0, MILLI)
+
+
+@pytest.mark.parametrize("offset, step, code", [(1.23 * MILLI, 2.16 * MILLI, 15),
+                                                (2.51 * MILLI, 2.44 * MILLI, 15),
+                                                (-1.5 * MILLI, 2.2 * MILLI, 16),
+                                                (3.6 * MILLI, 2.2 * MILLI, 14)])
+def test_nearest_known_answer(offset, step, code):
+    truth = binary_thresholds(offset, step, weights=(1.01, 0.99, 1.02, 0.98, 1.01))
+    found_code, found, oracle = nearest_of(truth)
+    assert found_code == code == int(np.abs(truth).argmin())
+    assert sorted(found) == [code]
+    assert abs(found[code] - truth[code]) <= 0.05 * MILLI
+    assert found[code] - truth[code] != 0
+
+
+def test_nearest_within_its_count_on_the_corners_untrimmed_thresholds():
+    # decide's budget leaves 30 cycles before the PRBS
+    for offset, step in [(1.23, 2.21), (2.51, 2.34), (1.47, 2.21), (0.99, 2.26), (0.33, 2.08)]:
+        _, _, oracle = nearest_of(binary_thresholds(offset * MILLI, step * MILLI))
+        assert oracle.cycles <= 30
+
+
+def test_nearest_goes_outwards_past_a_far_prediction():
+    # zero lies at code 11.5, beyond codes 14 to 16 of the first round
+    truth = binary_thresholds(9 * MILLI, 2.25 * MILLI)
+    code, found, _ = nearest_of(truth)
+    assert code in (11, 12) and abs(abs(found[code]) - np.abs(truth).min()) < 0.1 * MILLI
+
+
+def test_beside_known_answer():
+    truth = binary_thresholds(7 * MILLI, STEP)
+    found, _ = beside_of(truth)
+    assert {11, 12, 13, 15, 16} <= set(found)
+    best = min(found, key=lambda code: abs(found[code]))
+    assert best == 12
+    for code, value in found.items():
+        assert abs(value - truth[code]) <= 0.05 * MILLI
+
+
+def test_beside_count_on_thirty_samples():
+    # the mismatch budget is 60 cycles a sample, here on the mean of 30
+    random = np.random.default_rng(7)
+    counts = []
+    for sample in range(30):
+        truth = binary_thresholds(random.normal(0, 7.7 * MILLI), random.uniform(2.0, 2.5) * MILLI,
+                                  weights=random.normal(1, 0.02, 5))
+        found, oracle = beside_of(truth, seed=sample)
+        best = min(found, key=lambda code: abs(found[code]))
+        assert best == int(np.abs(truth).argmin())
+        assert best - 1 in found or best == 0
+        assert best + 1 in found or best == TRIM_CODES - 1
+        counts.append(oracle.cycles)
+    assert np.mean(counts) <= 60

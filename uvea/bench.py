@@ -224,11 +224,11 @@ def run_deck(corner, name, text):
     return measure.read_wrdata(waves)
 
 
-def run_cycles(corner, name, cycles, extra=""):
+def run_cycles(corner, name, cycles, extra="", saved=SAVED):
     """Simulates the slice over the given cycles and reads each decision
     from the load flip-flop one cycle later."""
     padded = list(cycles) + [cycles[-1]]
-    waves = run_deck(corner, name, slice_deck(corner, padded, name, extra=extra))
+    waves = run_deck(corner, name, slice_deck(corner, padded, name, extra=extra, saved=saved))
     times = np.array([edge_time(index + 1) + FF_SAMPLE for index in range(len(cycles))])
     decisions = measure.sample(waves["time"], waves["v(qff)"], times, corner.vdd)
     edges = np.array([edge_time(index) for index in range(len(cycles))])

@@ -347,6 +347,576 @@ class Outward:
 
 
 # ----------------------------------------------------------------------------
+# Search on decisions and regeneration times
+# ----------------------------------------------------------------------------
+
+class Timed:
+    """Thresholds searched from predictions, with the StrongArm's
+    regeneration timed in every trial beside its decision.
+
+    The latch's outputs part by half a supply s = c - tau ln|x - t| after cks
+    rises, for an input x a few millivolts either side of the threshold t,
+    with the same c and tau at every code of one corner. A code's timed
+    trials therefore predict its threshold, to a few percent of their
+    distance from it, and a code with one timed trial is predicted from c
+    and tau of the codes already bracketed. Each round places levels across
+    the predicted interval no more than the tolerance apart, so a code whose
+    prediction holds is resolved in that round. A code with no timed trial
+    starts from the prior that the bench gives it.
+    """
+
+    LADDER   = 8
+    BLUR     = 0.5e-3
+    SPAN     = 12e-3
+    CLOSE    = 0.3e-3
+    NEAREST  = 0.05e-3
+    SHARE    = 0.1
+    MARGIN   = 0.98
+    GRID     = 400
+
+    def __init__(self, tolerance=TOLERANCE, ladder=None, law=None):
+        self.tolerance = _number("tolerance", tolerance)
+        if self.tolerance <= 0:
+            raise MeasureError(f"tolerance must be positive, got {self.tolerance}")
+        self.law = None if law is None else (_number("c", law[0]), _number("tau", law[1]))
+        self.ladder = self.LADDER if ladder is None else int(ladder)
+        if self.ladder < 2:
+            raise MeasureError(f"a ladder needs two levels or more, got {self.ladder}")
+        self.low, self.high, self.grow = {}, {}, {}
+        self.prior, self.timed, self.probes = {}, {}, {}
+        self.wanted, self.blurred = set(), set()
+
+    def _enter(self, code):
+        if code not in self.low:
+            self.low[code], self.high[code], self.grow[code] = -math.inf, math.inf, 1.0
+            self.timed[code] = []
+
+    def want(self, code, centre=None, error=None):
+        """Searches code from the next round on, from the prior (centre,
+        error) until its own trials predict it."""
+        code = _code(code)
+        self._enter(code)
+        self.wanted.add(code)
+        if centre is not None:
+            self.prior[code] = (_number("centre", centre), _number("error", error))
+
+    def drop(self, code):
+        self.wanted.discard(_code(code))
+
+    def probe(self, code, centre):
+        """One timed trial at code in the next round, at centre."""
+        code = _code(code)
+        self._enter(code)
+        self.probes.setdefault(code, []).append(_number("centre", centre))
+
+    # brackets
+    def closed(self, code):
+        return math.isfinite(self.low[code]) and math.isfinite(self.high[code])
+
+    def resolved(self, code):
+        return code in self.blurred or self.high[code] - self.low[code] <= self.tolerance
+
+    @property
+    def codes(self):
+        return sorted(self.wanted)
+
+    @property
+    def done(self):
+        return all(self.resolved(code) for code in self.wanted) and not self.probes
+
+    def thresholds(self):
+        open_codes = [code for code in self.codes if not self.resolved(code)]
+        if open_codes:
+            raise MeasureError(f"threshold search not resolved at codes {open_codes}")
+        return {code: (self.low[code] + self.high[code]) / 2 for code in self.codes}
+
+    # regeneration
+    def _usable(self, code):
+        return [(x, time, bit) for x, time, bit in self.timed[code] if time is not None]
+
+    def _joint(self, code):
+        """Threshold of a bracketed code with three timed trials or more,
+        with c and tau fitted at each candidate, or None."""
+        if not self.closed(code):
+            return None
+        low, high = self.low[code], self.high[code]
+        middle = (low + high) / 2
+        found = [(x, time) for x, time, _ in self._usable(code) if abs(x - middle) <= self.SPAN]
+        if len(found) < 3:
+            return None
+        inputs = np.array([x for x, _ in found])
+        times = np.array([time for _, time in found])
+        candidates = low + (high - low) * (np.arange(self.GRID) + 0.5) / self.GRID
+        best, score = None, math.inf
+        for candidate in candidates:
+            design = np.column_stack([np.ones(inputs.size),
+                                      -np.log(np.maximum(np.abs(inputs - candidate), 1e-7))])
+            solution, *_ = np.linalg.lstsq(design, times, rcond=None)
+            if solution[1] <= 0:
+                continue
+            total = float(np.sum((times - design @ solution) ** 2))
+            if total < score:
+                best, score = float(candidate), total
+        return best
+
+    def regeneration(self):
+        """(c, tau) from the timed trials of the bracketed codes, or the law
+        given, or None."""
+        distances, times = [], []
+        for code in self.low:
+            if self.resolved(code):
+                centre = (self.low[code] + self.high[code]) / 2
+            else:
+                centre = self._joint(code)
+                if centre is None:
+                    continue
+            for x, time, _ in self._usable(code):
+                if 1.5 * self.tolerance <= abs(x - centre) <= self.SPAN:
+                    distances.append(abs(x - centre))
+                    times.append(time)
+        if len(distances) < 3 or np.ptp(np.log(distances)) <= 0:
+            return self.law
+        design = np.column_stack([np.ones(len(distances)), -np.log(distances)])
+        (constant, tau), *_ = np.linalg.lstsq(design, np.array(times), rcond=None)
+        return (float(constant), float(tau)) if tau > 0 else self.law
+
+    def estimate(self, code):
+        """(threshold, error) of code from its own timed trials, or None.
+
+        With c and tau known, each trial puts the threshold at its own
+        distance on the side that its decision gives, and the trials are
+        weighted by the inverse square of that distance. A trial whose outputs
+        never part lies within CLOSE of the threshold, and its decision gives
+        the side. Without c and tau the code needs three timed trials and a
+        closed bracket."""
+        known = self.regeneration()
+        if known is None and self.law is None and not self._usable(code):
+            return None
+        if known is None:
+            centre = self._joint(code)
+            if centre is None:
+                return None
+            nearest = min(abs(x - centre) for x, _, _ in self._usable(code))
+            return centre, max(self.NEAREST, self.SHARE * nearest)
+        constant, tau = known
+        places, weights = [], []
+        for x, time, bit in self.timed[code]:
+            distance = self.CLOSE / 2 if time is None else math.exp((constant - time) / tau)
+            if distance > self.SPAN:
+                continue
+            places.append(x + distance if bit == 0 else x - distance)
+            weights.append(1 / max(distance, self.NEAREST) ** 2)
+        if not places:
+            return None
+        centre = float(np.average(places, weights=weights))
+        centre = min(max(centre, self.low[code]), self.high[code])
+        nearest = 1 / math.sqrt(max(weights))
+        return centre, max(self.NEAREST, self.SHARE * nearest)
+
+    def predict(self, code):
+        """(low, high) that the threshold at code is expected to lie in."""
+        found = self.estimate(code)
+        if found is not None:
+            centre, error = found
+        elif code in self.prior:
+            centre, error = self.prior[code]
+        elif self.closed(code):
+            centre, error = (self.low[code] + self.high[code]) / 2, (self.high[code] - self.low[code]) / 2
+        else:
+            raise MeasureError(f"code {code} has no prediction")
+        error *= self.grow[code]
+        return centre - error, centre + error
+
+    # rounds
+    def _interval(self, code):
+        low, high = self.predict(code)
+        width = high - low
+        if high <= self.low[code]:
+            low, high = self.low[code], self.low[code] + width
+        elif low >= self.high[code]:
+            low, high = self.high[code] - width, self.high[code]
+        return max(low, self.low[code]), min(high, self.high[code])
+
+    def plan(self):
+        trials = []
+        for code in self.codes:
+            if self.resolved(code):
+                continue
+            start, stop = self._interval(code)
+            if stop - start < self.MARGIN * self.tolerance:
+                middle = (start + stop) / 2
+                start, stop = (middle - self.MARGIN * self.tolerance / 2,
+                               middle + self.MARGIN * self.tolerance / 2)
+            count = math.ceil((stop - start) / (self.MARGIN * self.tolerance)) + 1
+            found = self.estimate(code)
+            tried = [x for x, _, _ in self.timed[code]]
+            if count > self.ladder and found is not None and \
+                    min([abs(found[0] - x) for x in tried] + [math.inf]) > 1e-9:
+                # One timed trial at the prediction narrows it more than a
+                # ladder too coarse to resolve the code.
+                trials.append((code, float(found[0])))
+                continue
+            levels = np.linspace(start, stop, max(2, min(self.ladder, count)))
+            levels = [level for level in levels if self.low[code] < level < self.high[code]]
+            trials += [(code, float(level)) for level in levels]
+        for code, centres in self.probes.items():
+            if code not in self.wanted or self.resolved(code):
+                trials += [(code, centre) for centre in centres]
+        return sorted(trials)
+
+    def update(self, trials, decisions, times):
+        if not len(trials) == len(decisions) == len(times):
+            raise MeasureError(f"{len(trials)} trials against {len(decisions)} decisions "
+                               f"and {len(times)} times")
+        for (code, value), time, bit in zip(trials, times, decisions):
+            self.timed[code].append((value, None if time is None else _number("time", time), bit))
+        for code in list(self.low):
+            mine = [(value, bit) for (who, value), bit in zip(trials, decisions) if who == code]
+            if not mine:
+                continue
+            if any(bit not in (0, 1) for _, bit in mine):
+                raise MeasureError(f"code {code} holds a decision other than 0 and 1")
+            low = max([self.low[code]] + [value for value, bit in mine if bit == 0])
+            high = min([self.high[code]] + [value for value, bit in mine if bit == 1])
+            if low >= high:
+                # As in Search, a crossing blurred by less than BLUR is taken whole.
+                if low - high > self.BLUR:
+                    raise MeasureError(f"code {code}: decided 0 at {low:g} and 1 at {high:g}")
+                low, high = high, low
+                self.blurred.add(code)
+            self.low[code], self.high[code] = low, high
+            if code in self.wanted and not self.resolved(code):
+                self.grow[code] *= 2
+        self.probes = {}
+
+
+def run_timed(search, probe, rounds=ROUNDS, advance=None):
+    """Runs rounds of a Timed search until it is done. probe takes the
+    trials of a round and returns their decisions and regeneration times."""
+    for _ in range(rounds):
+        if advance is not None:
+            advance(search)
+        if search.done:
+            return
+        trials = search.plan()
+        search.update(trials, *probe(trials))
+    if advance is not None:
+        advance(search)
+    if not search.done:
+        raise MeasureError(f"threshold search not resolved in {rounds} rounds")
+
+
+def design_line(code, offset=0.0, step=DESIGN_STEP):
+    return offset + step * (code - MIDDLE)
+
+
+class Nearest:
+    """Picks the code predicted nearest zero for a Timed search and searches
+    that code alone.
+
+    Code 15 is searched from the design line within error, and codes 14 and
+    16 get one timed trial each on the same line. Once code 15 is predicted,
+    the code of least predicted magnitude is taken, after more codes
+    outwards while that code is an end of the timed codes and the
+    predictions there do not change sign.
+    """
+
+    def __init__(self, error=3e-3, step=DESIGN_STEP):
+        self.error = _number("error", error)
+        self.step = _number("step", step)
+        if self.error <= 0 or self.step <= 0:
+            raise MeasureError("error and step must be positive")
+        self.code = None
+
+    def __call__(self, search):
+        if not search.low:
+            search.want(15, design_line(15, step=self.step), self.error)
+            for code in (14, 16):
+                search.probe(code, design_line(code, step=self.step))
+            return
+        if self.code is not None:
+            return
+        predicted = predictions(search, self.step)
+        if predicted is None:
+            return
+        code = min(predicted, key=lambda code: (abs(predicted[code]), code))
+        outward = outward_code(predicted, code)
+        if outward is not None:
+            search.probe(outward, predicted[code] + self.step * (outward - code))
+            return
+        self.code = code
+        for other in list(search.wanted):
+            if other != code:
+                search.drop(other)
+        search.want(code)
+
+
+class Beside:
+    """Searches codes 15 and 16 and the code predicted nearest zero with its
+    two neighbours, for a Timed search.
+
+    Code 15 is searched from the design line within error and code 16 gets
+    one timed trial on the same line. Once both are predicted, the codes
+    about the one of least predicted magnitude get a timed trial each, and
+    once those are predicted every one of them is searched. When the least
+    searched magnitude then lies at an end of the searched codes, the next
+    code outwards is added.
+    """
+
+    STEP_ERROR = 1e-3
+
+    def __init__(self, error=20e-3, step=DESIGN_STEP):
+        self.error = _number("error", error)
+        self.step = _number("step", step)
+        if self.error <= 0 or self.step <= 0:
+            raise MeasureError("error and step must be positive")
+        self.stage = 0
+
+    def __call__(self, search):
+        if not search.low:
+            search.want(15, design_line(15, step=self.step), self.error)
+            search.probe(16, design_line(16, step=self.step))
+            return
+        predicted = predictions(search, self.step)
+        if predicted is None:
+            return
+        if self.stage == 0:
+            above = predicted.get(16, predicted[15] + self.step)
+            search.want(16, above, self.STEP_ERROR)
+            step = above - predicted[15] if above > predicted[15] else self.step
+            best = predicted_code((predicted[15] + above) / 2, step)
+            for code in (best - 1, best, best + 1):
+                if 0 <= code < TRIM_CODES and code not in predicted:
+                    search.probe(code, predicted[15] + step * (code - 15))
+            self.stage = 1
+            return
+        if self.stage == 1:
+            code = min(predicted, key=lambda code: (abs(predicted[code]), code))
+            for near in (code - 1, code, code + 1):
+                if 0 <= near < TRIM_CODES:
+                    search.want(near, predicted.get(near, predicted[code] + self.step * (near - code)),
+                                self.STEP_ERROR)
+            self.stage = 2
+            return
+        if not search.done:
+            return
+        thresholds = search.thresholds()
+        code = min(thresholds, key=lambda code: (abs(thresholds[code]), code))
+        for near in (code - 1, code + 1):
+            if 0 <= near < TRIM_CODES and near not in thresholds:
+                search.want(near, predicted.get(near, thresholds[code] + self.step * (near - code)),
+                            self.STEP_ERROR)
+
+
+class Every:
+    """Searches every code for a Timed search.
+
+    Code 15 is searched from the design line within error, and codes 0, 16
+    and 31 get one timed trial each on the same line. Once those four are
+    predicted, every other code gets one timed trial at the line through
+    them in its half of the range, the gain codes get one more reading
+    swing either side of their prediction, and every code is then searched
+    from its own prediction.
+    """
+
+    def __init__(self, error=3e-3, step=DESIGN_STEP, swing=3e-3, gain_codes=(0, 15, 16, 31)):
+        self.error = _number("error", error)
+        self.step = _number("step", step)
+        self.swing = _number("swing", swing)
+        if self.error <= 0 or self.step <= 0 or self.swing <= 0:
+            raise MeasureError("error, step and swing must be positive")
+        self.gain_codes = [_code(code) for code in gain_codes]
+        self.stage = 0
+
+    ENDS = (0, 15, 16, 31)
+
+    def __call__(self, search):
+        if not search.low:
+            search.want(15, design_line(15, step=self.step), self.error)
+            for code in (0, 16, 31):
+                search.probe(code, design_line(code, step=self.step))
+            return
+        predicted = predictions(search, self.step)
+        if predicted is None:
+            return
+        missing = [code for code in self.ENDS if code not in predicted]
+        if missing:
+            for code in missing:
+                search.probe(code, predicted[15] + self.step * (code - 15))
+            return
+        if self.stage == 0:
+            for code in range(TRIM_CODES):
+                if code in self.ENDS:
+                    search.want(code)
+                    continue
+                low, high = (0, 15) if code < 15 else (16, 31)
+                share = (code - low) / (high - low)
+                search.probe(code, predicted[low] + share * (predicted[high] - predicted[low]))
+            self.stage = 1
+            return
+        if self.stage == 1:
+            for code in range(TRIM_CODES):
+                if code in predicted:
+                    search.want(code)
+                else:
+                    search.probe(code, predicted[15] + self.step * (code - 15))
+            for code in self.gain_codes:
+                for sign in (-1, 1):
+                    search.probe(code, predicted[code] + sign * self.swing)
+            self.stage = 2
+            return
+        for code in range(TRIM_CODES):
+            if code not in search.wanted and code in predicted:
+                search.want(code)
+
+
+def predictions(search, step):
+    """Predicted threshold of every timed code, once code 15 is predicted,
+    or None."""
+    if search.estimate(15) is None:
+        return None
+    predicted = {}
+    for code in search.low:
+        found = search.estimate(code)
+        if found is not None:
+            predicted[code] = found[0]
+    return predicted
+
+
+def outward_code(predicted, code):
+    """The next code outwards from code where code is an end of the
+    predicted codes and zero lies beyond it, or None."""
+    codes = sorted(predicted)
+    if code == codes[-1] and all(value < 0 for value in predicted.values()):
+        outward = code + 1
+    elif code == codes[0] and all(value > 0 for value in predicted.values()):
+        outward = code - 1
+    else:
+        return None
+    return outward if 0 <= outward < TRIM_CODES else None
+
+
+class Probe:
+    """Decides the trials of a round on the whole slice in one ngspice run,
+    and times the StrongArm's regeneration in each trial's cycle.
+
+    The trials run code by code in rising order of code, each code's trials
+    in order of rising input, after warm-up cycles at the first of them. The
+    integration nodes are read in every trial as well and kept in readings,
+    as (code, input, sampling delay, node difference).
+    """
+
+    def __init__(self, corner, name, half=0, warmup=None):
+        from uvea import bench
+
+        self.corner = corner
+        self.name = name
+        self.half = half
+        self.warmup = bench.WARMUP if warmup is None else warmup
+        self.cycles = 0
+        self.runs = 0
+        self.readings = []
+
+    def __call__(self, trials):
+        from uvea import bench
+
+        order = sorted(range(len(trials)), key=lambda index: trials[index])
+        cycles = [bench.Cycle(vd=trials[index][1], code=trials[index][0], half=self.half)
+                  for index in order]
+        plan, read = held(cycles, self.warmup)
+        name = f"{self.name}_round{self.runs}"
+        record = bench.run_cycles(self.corner, name, plan, saved=probe_vectors(self.corner))
+        times = regeneration_times(self.corner, record.waves, read)
+        moments = node_moments(self.corner, record.waves, read, name)
+        self.cycles += len(plan)
+        self.runs += 1
+        decisions, regenerations = [None] * len(trials), [None] * len(trials)
+        for position, index in enumerate(order):
+            code, value = trials[index]
+            decisions[index] = record.decisions[read[position]]
+            regenerations[index] = times[position]
+            self.readings.append((code, value, *moments[position]))
+        return decisions, regenerations
+
+
+# ----------------------------------------------------------------------------
+# Integration nodes at the StrongArm's sampling moment
+# ----------------------------------------------------------------------------
+
+CORE        = "xdut.xcore"
+LATCH_LEVEL = 0.7
+
+
+def latch_nodes(corner):
+    """StrongArm inner nodes as ngspice names them, flat in an extraction
+    and hierarchical in the schematic."""
+    import re
+
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    if re.search(r"^\.subckt\s+slicer_core\s", text, re.MULTILINE | re.IGNORECASE) is None:
+        raise MeasureError(f"{corner.netlist} does not define slicer_core")
+    if re.search(r"\bxlatch_dp\b", text):
+        return f"v({CORE}.xlatch_dp)", f"v({CORE}.xlatch_dn)"
+    return f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"
+
+
+def probe_vectors(corner):
+    from uvea import bench
+
+    return " ".join([bench.SAVED, f"v({CORE}.intp)", f"v({CORE}.intn)", f"v({CORE}.cks)",
+                     *latch_nodes(corner), "v(xdut.outp)", "v(xdut.outn)"])
+
+
+def regeneration_times(corner, waves, positions):
+    """Delay from cks rising to the StrongArm's outputs half a supply apart
+    in each plan cycle of positions, or None where they never part that far
+    within half a period."""
+    from uvea import bench
+    from uvea import measure
+
+    time = waves["time"]
+    rises = measure.crossings(time, waves[f"v({CORE}.cks)"], corner.vdd / 2, "rise")
+    apart = np.abs(waves["v(xdut.outp)"] - waves["v(xdut.outn)"])
+    parted = measure.crossings(time, apart, corner.vdd / 2, "rise")
+    found = []
+    for index in positions:
+        start = bench.edge_time(index)
+        clock = rises[(rises > start) & (rises < start + bench.PERIOD / 2)]
+        if clock.size != 1:
+            raise MeasureError(f"cks rises {clock.size} times in cycle {index}")
+        after = parted[(parted > clock[0]) & (parted < clock[0] + bench.PERIOD / 2)]
+        found.append(float(after[0] - clock[0]) if after.size else None)
+    return found
+
+
+def node_moments(corner, waves, positions, name):
+    """(moment, difference) in each plan cycle of positions: the moment
+    when the mean of the StrongArm's inner nodes has fallen to LATCH_LEVEL
+    after cks rises, and intp - intn then."""
+    from uvea import bench
+    from uvea import measure
+
+    time, half = waves["time"], corner.vdd / 2
+    inner = latch_nodes(corner)
+    mean = (waves[inner[0]] + waves[inner[1]]) / 2
+    rises = measure.crossings(time, waves[f"v({CORE}.cks)"], half, "rise")
+    falls = measure.crossings(time, mean, LATCH_LEVEL, "fall")
+    difference = waves[f"v({CORE}.intp)"] - waves[f"v({CORE}.intn)"]
+    found = []
+    for index in positions:
+        start = bench.edge_time(index)
+        clock = rises[(rises > start) & (rises < start + bench.PERIOD / 2)]
+        if clock.size != 1:
+            raise MeasureError(f"{name}: cks rises {clock.size} times in cycle {index}")
+        moment = falls[(falls > clock[0]) & (falls < clock[0] + bench.PERIOD / 2)]
+        if moment.size == 0:
+            raise MeasureError(f"{name}: the StrongArm's inner nodes never fall in cycle {index}")
+        found.append((float(moment[0] - clock[0]), float(np.interp(moment[0], time, difference))))
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Noise over a window
 # ----------------------------------------------------------------------------
 

@@ -270,3 +270,84 @@ def test_delivered_voltages_need_every_group():
         model.delivered_voltages(CODES_READ[:-1] + (0,), [0.0] * 8)
     with pytest.raises(MeasureError):
         model.delivered_voltages(None, [0.0] * 8)
+
+
+# ----------------------------------------------------------------------------
+# Model from the trim search's own readings
+# ----------------------------------------------------------------------------
+
+def trim_bench():
+    import os
+    import sys
+
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(__file__)), "benches"))
+    import trim
+
+    return trim
+
+
+def search_readings(trim, gain=6.0, bend=(2.0, 0.0), middle=3 * MILLI, latch=12 * MILLI,
+                    miss=0.03 * MILLI):
+    """Readings (code, input, delay, nodes) of a slice whose nodes read
+    A g(x) + middle - sum V_i (b_i - 1/2), whose StrongArm decides at
+    latch on the nodes, and the thresholds that follow, read miss beside
+    each threshold and swing either side of it at the gain codes."""
+    delivered = [gain * 2.1 * MILLI * units * (1 + 0.01 * group)
+                 for group, units in enumerate(model.UNITS)]
+    own = {code: middle - float(np.dot(delivered, model.code_bits(code) - 0.5))
+           for code in range(TRIM_CODES)}
+    thresholds = {code: float(model.inverse_transfer((latch - own[code]) / gain, bend)[0])
+                  for code in range(TRIM_CODES)}
+
+    def nodes(code, value):
+        return gain * float(model.transfer(value, bend)) + own[code]
+
+    readings = []
+    for code in range(TRIM_CODES):
+        for value in (thresholds[code] - miss, thresholds[code] + miss):
+            readings.append((code, value, 90e-12, nodes(code, value)))
+    for code in trim.FIRST:
+        for sign in (-1, 1):
+            value = thresholds[code] + sign * trim.SWING
+            readings.append((code, value, 90e-12, nodes(code, value)))
+    return readings, thresholds, delivered
+
+
+def test_readings_fit_known_answer():
+    trim = trim_bench()
+    readings, thresholds, delivered = search_readings(trim)
+    found = trim.fit_readings(readings, thresholds)
+    assert found["gain"] == pytest.approx(6.0, rel=1e-6)
+    assert found["bend"][0] == pytest.approx(2.0, rel=1e-4)
+    assert found["bend"][1] == pytest.approx(0.0, abs=1e-3)
+    assert found["delivered"] == pytest.approx(delivered, rel=1e-6)
+    assert found["latch_offset"] == pytest.approx(12 * MILLI / 6.0, rel=1e-4)
+    assert found["moment"] == pytest.approx(90e-12)
+
+    # with every parameter recovered the model meets each searched threshold
+    values = model.thresholds(found["offset"], model.weights(found["delivered"], found["gain"]),
+                              found["bend"])
+    assert values == pytest.approx([thresholds[code] for code in range(TRIM_CODES)], abs=1e-6)
+
+
+def test_readings_fit_catches_a_short_group():
+    # a group one unit in eight short moves its weight by an eighth
+    trim = trim_bench()
+    readings, thresholds, delivered = search_readings(trim)
+    short = [(code, value, delay, voltage + (0.5 - model.code_bits(code)[3]) * delivered[3] / -8
+              if code in trim.BALANCED else voltage)
+             for code, value, delay, voltage in readings]
+    found = trim.fit_readings(short, thresholds)
+    assert found["delivered"][3] == pytest.approx(delivered[3] * 7 / 8, rel=0.01)
+
+
+def test_readings_fit_needs_a_reading_near_each_threshold():
+    trim = trim_bench()
+    readings, thresholds, _ = search_readings(trim)
+    kept = [reading for reading in readings if reading[0] != 7]
+    with pytest.raises(MeasureError):
+        trim.fit_readings(kept, thresholds)
+    far = dict(thresholds)
+    far[7] += 2 * trim.READ_NEAR
+    with pytest.raises(MeasureError):
+        trim.fit_readings(readings, far)

@@ -482,3 +482,79 @@ def test_beside_count_on_thirty_samples():
         assert best + 1 in found or best == TRIM_CODES - 1
         counts.append(oracle.cycles)
     assert np.mean(counts) <= 60
+
+
+# ----------------------------------------------------------------------------
+# Regeneration times and node readings on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def synthetic_cycles(tmp_path, delays, differences, vdd=1.8):
+    """Waveforms of len(delays) cycles: cks rising 120 ps after each edge,
+    the outputs parting by delay after it (None keeps them together), the
+    inner nodes' mean falling through 0.7 V 90 ps after cks, and the
+    integration nodes apart by difference."""
+    from uvea import bench
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer_core a b\nX1 xlatch_dp xlatch_dn a b nfet\n.ends\n")
+    corner = bench.Corner(name="tt", vdd=vdd, temp=27, vcm=1.2, header="", netlist=str(netlist),
+                          folder=str(tmp_path))
+    time = np.arange(0, bench.edge_time(len(delays) + 1), 1e-12)
+    waves = {name: np.zeros_like(time) for name in ("cks", "outp", "outn", "mean", "intp", "intn")}
+    waves["outp"][:] = waves["outn"][:] = vdd
+    waves["mean"][:] = vdd
+    for index, (delay, difference) in enumerate(zip(delays, differences)):
+        clock = bench.edge_time(index) + 120e-12
+        high = (time >= clock) & (time < clock + 0.8e-9)
+        waves["cks"][high] = vdd
+        fall = (time >= clock) & (time < clock + 0.8e-9)
+        waves["mean"][fall] = vdd - (time[fall] - clock) * (vdd - 0.7) / 90e-12
+        if delay is not None:
+            parted = fall & (time >= clock + delay)
+            waves["outn"][parted] = 0.0
+        window = (time > bench.edge_time(index)) & (time < bench.edge_time(index) + bench.PERIOD)
+        waves["intp"][window] = 1.0 + difference / 2
+        waves["intn"][window] = 1.0 - difference / 2
+    mean = np.clip(waves["mean"], 0.0, vdd)
+    named = {
+        "time": time,
+        "v(xdut.xcore.cks)": waves["cks"],
+        "v(xdut.outp)": waves["outp"],
+        "v(xdut.outn)": waves["outn"],
+        "v(xdut.xcore.xlatch_dp)": mean + 0.01,
+        "v(xdut.xcore.xlatch_dn)": mean - 0.01,
+        "v(xdut.xcore.intp)": waves["intp"],
+        "v(xdut.xcore.intn)": waves["intn"],
+    }
+    return corner, named
+
+
+def test_regeneration_times_known_answer(tmp_path):
+    from uvea import sweeps
+
+    corner, waves = synthetic_cycles(tmp_path, [300e-12, None, 450e-12], [0.0, 0.0, 0.0])
+    found = sweeps.regeneration_times(corner, waves, [0, 1, 2])
+    assert found[0] == pytest.approx(300e-12, abs=1.5e-12)
+    assert found[1] is None
+    assert found[2] == pytest.approx(450e-12, abs=1.5e-12)
+
+
+def test_node_moments_known_answer(tmp_path):
+    from uvea import sweeps
+
+    corner, waves = synthetic_cycles(tmp_path, [300e-12] * 3, [5e-3, -2e-3, 0.0])
+    found = sweeps.node_moments(corner, waves, [0, 1, 2], "synthetic")
+    for (delay, difference), expected in zip(found, [5e-3, -2e-3, 0.0]):
+        assert delay == pytest.approx(90e-12, abs=1.5e-12)
+        assert difference == pytest.approx(expected, abs=1e-9)
+
+
+def test_regeneration_times_need_one_latch_clock(tmp_path):
+    from uvea import sweeps
+
+    corner, waves = synthetic_cycles(tmp_path, [300e-12] * 2, [0.0, 0.0])
+    waves["v(xdut.xcore.cks)"][:] = 0.0
+    with pytest.raises(MeasureError):
+        sweeps.regeneration_times(corner, waves, [0])
+    with pytest.raises(MeasureError):
+        sweeps.node_moments(corner, waves, [0], "synthetic")

@@ -368,9 +368,9 @@ class Timed:
     LADDER   = 8
     BLUR     = 0.5e-3
     SPAN     = 12e-3
-    CLOSE    = 0.3e-3
+    CLOSE    = 0.15e-3
     NEAREST  = 0.05e-3
-    SHARE    = 0.1
+    SHARE    = 0.08
     MARGIN   = 0.98
     GRID     = 400
 
@@ -560,8 +560,7 @@ class Timed:
             levels = [level for level in levels if self.low[code] < level < self.high[code]]
             trials += [(code, float(level)) for level in levels]
         for code, centres in self.probes.items():
-            if code not in self.wanted or self.resolved(code):
-                trials += [(code, centre) for centre in centres]
+            trials += [(code, centre) for centre in centres]
         return sorted(trials)
 
     def update(self, trials, decisions, times):

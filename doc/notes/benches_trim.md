@@ -2,13 +2,39 @@
 
 ## 1. Design
 
-The trim and mismatch benches find thresholds of the whole slice on transistors, with the clocked transient testbench of `uvea.bench`. Each round of a search is one ngspice run, and every code that is still open gets its trial levels in that run, side by side. The search itself is `uvea.sweeps.Search`, which has unit tests against a noise-free slice model in tests/test_sweeps.py. The noise bench is an estimate from `.noise` and is labelled as one in its output.
+The decide, trim and mismatch benches find thresholds of the whole slice on transistors, with the clocked transient testbench of `uvea.bench`. Each round of a search is one ngspice run, and every code that is still open gets its trial levels in that run, side by side. Every decision is read through the load flip-flop, and a code is resolved when its bracket between a 0 and a 1 is 0.1 mV wide or less, its threshold being the middle of the bracket. The noise bench is an estimate from `.noise` and is labelled as one in its output.
 
-A round runs its trials in order of rising input, after three warm-up cycles at the first trial. The slice keeps a small share of the previous cycle's input (about 0.5 mV of threshold after a 30 mV cycle at tt), so consecutive cycles are kept close.
+These three benches search with `uvea.sweeps.Timed`, which starts each code from a prediction. Beside its decision, every trial times the StrongArm's regeneration, the delay s from cks rising to the outputs half a supply apart. For an input x within about 12 mV of the threshold t it follows
 
-The threshold of a code is predicted from the codes already bracketed. Between two bracketed codes it is interpolated, which is the threshold of the code below plus the step between them. Beyond the last bracketed code it is that code's threshold plus the design step of 2.25 mV per code, and with nothing bracketed it is the design line 2.25 mV x (code - 15.5). The codes that a bench names start at once, with a ladder of levels over the prediction and its error. Every other code waits until its predicted error is 0.4 mV or less, so that it starts from a narrow interval. A code is resolved when its bracket is 0.1 mV wide or less, and its threshold is the middle of the bracket.
+s = c - tau ln|x - t|,
 
-The search parameters are listed below.
+with the same c and tau at every code of a corner. On the drawn core at tt, codes 15 and 16 gave tau of 58.5 and 58.3 ps and c within 1 ps of each other over inputs 0.1 to 3 mV from their thresholds. A ladder of trials across a code therefore places its threshold to a few hundredths of a millivolt, and once one code is resolved a single trial at any other code places that code's threshold to about a tenth of the trial's distance from it, on the side that its decision gives. A trial within about 0.15 mV of the threshold regenerates too slowly for its outputs to part within half a period, and it is taken to lie within CLOSE of the threshold. Each round places its levels across the predicted interval no more than 0.098 mV apart, so a code whose prediction holds is resolved in that round, and a prediction that misses is widened two times and tried again. The regeneration time is used only to place trials.
+
+The wake, core and power benches and calsim keep `uvea.sweeps.Search`, the bisection of section 1.1.
+
+A Timed round runs code by code in rising order of code, each code's trials in order of rising input, after two warm-up cycles at the first trial, and every change of code is held one window before it is read (`sweeps.held`). The first evaluated window after the preroll reads the nodes 0.35 mV off the input, and the second within 0.02 mV of the third, so two warm-up cycles serve. The parameters of Timed are listed below.
+
+| Parameter | Value | Use |
+|---|---|---|
+| tolerance | 0.1 mV | bracket width of a resolved code |
+| MARGIN | 0.98 | levels at most 0.98 of the tolerance apart |
+| LADDER | 8 | most levels a code a round |
+| SPAN | 12 mV | farthest trial that the regeneration law places |
+| SHARE | 0.1 | predicted error as a share of the nearest trial's distance |
+| NEAREST | 0.05 mV | least predicted error |
+| CLOSE | 0.3 mV | where a trial whose outputs never part lies |
+| BLUR | 0.5 mV | widest contradiction taken whole |
+| rounds | 16 | at most, then the bench fails |
+
+A code with no timed trial starts from the prior that its bench gives it. Where a prediction is too wide for a ladder of 8 to resolve, one timed trial is placed at it instead, since its time narrows the prediction more than a coarse ladder does.
+
+### 1.1 Bisection
+
+A Search round runs its trials in order of rising input, after three warm-up cycles at the first trial. The slice keeps a small share of the previous cycle's input (about 0.5 mV of threshold after a 30 mV cycle at tt), so consecutive cycles are kept close.
+
+The threshold of a code is predicted from the codes already bracketed. Between two bracketed codes it is interpolated, which is the threshold of the code below plus the step between them. Beyond the last bracketed code it is that code's threshold plus the design step of 2.25 mV per code, and with nothing bracketed it is the design line 2.25 mV x (code - 15.5). The codes that a bench names start at once, with a ladder of levels over the prediction and its error. Every other code waits until its predicted error is 0.4 mV or less, so that it starts from a narrow interval.
+
+The Search parameters are listed below.
 
 | Parameter | Value | Use |
 |---|---|---|
@@ -30,11 +56,24 @@ At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions
 
 ## 3. Mismatch bench
 
-`benches/mismatch.py` searches codes 15 and 16 from the design line with an offset error of 20 mV. Once both are known to 0.5 mV, the best code is predicted from their mean and the design step, and it and its two neighbours are added. When the least threshold magnitude then lies at the edge of the searched codes, the zero crossing is extrapolated with the step beside it and the codes around it are added. It prints offset_mv (the mean of the thresholds at codes 15 and 16), residual_mv (the magnitude of the threshold at `measure.best_code` over the searched codes), best_code and cycles.
+`benches/mismatch.py` searches code 15 with a ladder of 8 levels over 20 mV either side of the design line and gives code 16 one timed trial on the same line (`uvea.sweeps.Beside`). Once both are predicted, the code of least predicted magnitude and its two neighbours get one timed trial each, and the round after searches every one of them from its own prediction. When the least searched magnitude then lies at an end of the searched codes, the next code outwards is searched as well. It prints offset_mv (the mean of the thresholds at codes 15 and 16), residual_mv (the magnitude of the threshold at `measure.best_code` over the searched codes), best_code, step_beside_mv (the larger step beside the best code), each searched threshold and cycles.
 
 A sample keeps its mismatch draw across the runs of one bench run. This was checked in two ways at tt with `signoff sim ... --samples 2` on a scratch bench. First, the model threshold and drain current of four devices (two input-pair halves, a StrongArm input and a DAC unit) were printed from two decks of one sample whose stimuli differ, and they agree to every printed digit, while the two samples differ by up to 10 mV in threshold voltage. Second, the threshold at code 15 was searched twice in one sample with different ladders, and the two results (5.129 and 5.174 mV) agree within the resolution. An identical deck run twice gives identical waveforms.
 
-At tt a sample took 66 to 136 cycles, and 74 to 107 in 5 to 8 runs in the run of section 6. That is above the 40 to 80 aimed at, because codes 15 and 16 are found from 20 mV either side and the best code adds up to three more codes. On noise-free models with an offset sigma of 6 mV it takes 80 cycles on average with the design step and about 150 with a step of 0.63 mV, where the first predicted code is far off and the search has to extend.
+The two samples of `signoff sim signoff/slicer.toml mismatch --corner tt --samples 2` (run /tmp/counts/mm_new2, 2026-12-21) took 45 and 59 cycles against the budget of 60, in 3 and 4 runs. The sign-off run's bisection took 119 cycles a sample on average. The figures are compared below with the same samples of that run (tests/cases/cal_thresholds.csv).
+
+| Sample | Figure | Sign-off run | Timed search |
+|---|---|---|---|
+| 1 | offset_mv | 5.624 | 5.635 |
+| 1 | residual_mv, best_code | 0.100, 13 | 0.094, 13 |
+| 1 | step_beside_mv | 2.262 | 2.259 |
+| 1 | thresholds at codes 12 to 16 (mV) | -2.103, 0.100, 2.363, 4.499, 6.749 | -2.090, 0.094, 2.353, 4.501, 6.769 |
+| 2 | offset_mv | -15.264 | -15.273 |
+| 2 | residual_mv, best_code | 0.548, 22 | 0.490, 22 |
+| 2 | step_beside_mv | 2.336 | 2.350 |
+| 2 | thresholds at codes 15, 16, 21, 22, 23 (mV) | -16.474, -14.055, -2.805, -0.548, 1.788 | -16.502, -14.044, -2.840, -0.490, 1.785 |
+
+Every threshold agrees within 0.06 mV, the reach of the slice's memory of its previous cycles (section 7.3).
 
 ## 4. Noise bench
 
@@ -58,7 +97,21 @@ The sampler, DAC, bias and StrongArm are instantiated with their ports read from
 
 ## 5. Decide, core and power benches
 
-`benches/decide.py` searches codes 15 and 16 as the mismatch bench does, and then adds the next code outwards for as long as the code of least threshold magnitude is an end of the searched codes and every searched threshold has the same sign (`uvea.sweeps.Outward`). The thresholds rise with the code, so zero then lies beyond that end. A new code is predicted from the step beside the end with an error of 0.5 mV and costs two rounds of about 8 trials, or 14 cycles with the warm-up. The search stops at code 0 or 31, and the bench allows 64 rounds. It prints the chosen code as code, and the trim bench prints the untrimmed threshold (the mean of codes 15 and 16) as untrimmed_mv.
+`benches/decide.py` takes the code predicted nearest zero and searches that code alone (`uvea.sweeps.Nearest`). Code 15 is searched with a ladder of 8 levels over 3 mV either side of the design line, and codes 14 and 16 get one timed trial each on the same line. Once code 15 is predicted, the code of least predicted magnitude among the timed codes is taken, after one more timed code outwards for as long as that code is an end of the timed codes and every prediction has the same sign. Its threshold is then searched from its prediction, and the PRBS7 runs at 5 mV either side of it. It prints the chosen code as code, and the trim bench prints the untrimmed threshold (the mean of codes 15 and 16) as untrimmed_mv.
+
+At tt the search took 18 cycles in two runs (run /tmp/counts/decide_new1, 2026-12-21), 14 for the ladder and the two timed codes and 4 for the bracket, and the bench 148 cycles with the PRBS against the budget of 160. The bisection of the sign-off run's commit took 88 cycles for the same search (run /tmp/counts/decide_base, the same day, which reproduces the sign-off run's figures). The figures are compared below.
+
+| Figure | Bisection | Timed search |
+|---|---|---|
+| errors | 0 | 0 |
+| decision_time_ns | 0.44768 | 0.44833 |
+| power_mw | 0.49391 | 0.49391 |
+| threshold_mv, code | 0.14338, 15 | 0.20322, 15 |
+| changes | 63 | 63 |
+| cycles | 218 | 148 |
+| cpu_s | 460.3 | 319.9 |
+
+The two searches read code 15 0.06 mV apart, and the decision time at 5 mV beyond each differs by 0.65 ps.
 
 The core bench prints the figures below beside resolve_ns, each taken over the 8 evaluations on which resolve_ns is timed, with every crossing at half supply. No row judges them, but the bench fails if any of them cannot be measured.
 

@@ -26,22 +26,22 @@ The residual r is half the model's own largest step at that corner, the worst th
 
 ## 2. Block runs
 
-The trim bench makes three block runs at each corner, each a transient of the whole slice with the same sources and loads as its threshold search, and takes the StrongArm's own offset from its threshold search.
+The trim bench takes the model's node figures from its own threshold search, which reads the integration nodes in every trial beside the decision (Trim, mismatch and noise benches note, section 2). Those readings are block runs of the extracted core at the corner in every sense that the model needs, and they cost no cycle of their own. Decision times come from one short run, and the StrongArm's own offset from the searched thresholds. The sources are listed below.
 
-| Run | States | What it gives |
+| Source | States | What it gives |
 |---|---|---|
-| first | codes 0, 15, 16 and 31 on the design line | a predicted threshold at every code |
-| balanced | codes 0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31 at their predicted thresholds, codes 0, 15, 16 and 31 also 3 mV either side | V_i by least squares over the twelve codes, A and the bend (a, b) from the local gains |
-| decision | code 16 at 2 mV below its searched threshold, then 2, 5 and 10 mV beyond it, the sign alternating | tau and t_0 |
-| middle | the trim search's own thresholds at codes 15 and 16 | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
+| search trials | codes 0, 7, 11, 13, 14, 15, 16, 17, 18, 20, 24 and 31, each at its trial nearest its searched threshold | V_i by least squares over the twelve codes |
+| search trials | codes 0, 15, 16 and 31 at the trials nearest 3 mV either side of their thresholds | A and the bend (a, b) from the local gains |
+| decision run | code 16 at 2 mV below its searched threshold, then 2, 5 and 10 mV beyond it, the sign alternating | tau and t_0 |
+| middle | the trim search's thresholds at codes 15 and 16 | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
 
-The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen to 0.7 V above vss, 71 to 157 ps after cks rises on the low-phase core (ff_cold earliest, ff_hot latest). The codes are set at their predicted thresholds so that the nodes are nearly balanced when they are read. The noise parts come from two .noise runs on the core's schematics with wire estimates. The block runs take 64 cycles at a corner on the present core, each new code held one window before it is read.
+The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen to 0.7 V above vss, 71 to 157 ps after cks rises on the low-phase core (ff_cold earliest, ff_hot latest). A reading is used only within 0.5 mV of the input that it stands for, and the searched codes' own trials lie within about 0.1 mV of their thresholds, closer to balance than the predicted thresholds of the earlier balanced block run. The noise parts come from two .noise runs on the core's schematics with wire estimates. `trim.fit_readings` has known-answer tests on synthetic readings in tests/test_model.py.
 
-The model is fitted on these runs and on the trim search's thresholds at codes 15 and 16, so the model agrees with the transistors at those two codes by construction, and the other 30 codes of the comparison enter the model nowhere. The level of 0.7 V was chosen on the searched thresholds of the low-phase core at ss_cold, ss_hot and ff_hot (signal-path failure notes, section 27), so the agreement at those corners is not an independent check of it.
+The model is fitted on these readings and on the trim search's thresholds at codes 15 and 16, so the model agrees with the transistors at those two codes by construction, and the other 30 codes of the comparison enter the model only through their node readings, never through their thresholds. The level of 0.7 V was chosen on the searched thresholds of the low-phase core at ss_cold, ss_hot and ff_hot (signal-path failure notes, section 27), so the agreement at those corners is not an independent check of it.
 
 ## 3. Fast test and planted fault
 
-benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about 45 s of CPU) makes the same block runs, fits the model and fails with "model DAC weight error" when the model's own thresholds are not monotonic, a step lies outside 0.5 to 3 mV, or a group's weight is more than 5% off its binary share of the five groups. On the clean design every group lies within 1.0% of its share. The planted fault tests/faults/dac_group3_seven_units.patch leaves one unit out of the 8-unit group, and the fast test fails on it with a step of -0.05 mV at the 7 to 8 transition and group 3 at 0.905 of its binary weight.
+benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about 45 s of CPU) makes the two block runs of `trim.fit_blocks` (codes 0, 15, 16 and 31 on the design line, then the twelve balanced codes at their predicted thresholds), fits the model and fails with "model DAC weight error" when the model's own thresholds are not monotonic, a step lies outside 0.5 to 3 mV, or a group's weight is more than 5% off its binary share of the five groups. On the clean design every group lies within 1.0% of its share. The planted fault tests/faults/dac_group3_seven_units.patch leaves one unit out of the 8-unit group, and the fast test fails on it with a step of -0.05 mV at the 7 to 8 transition and group 3 at 0.905 of its binary weight.
 
 ## 4. Design failures
 

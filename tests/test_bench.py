@@ -4,6 +4,7 @@
 
 import re
 
+import numpy as np
 import pytest
 
 from uvea import bench
@@ -48,3 +49,25 @@ def test_corner_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(bench.BenchError):
         bench.Corner.from_env()
+
+
+def test_deck_runs_one_thread_on_klu_with_bypass():
+    deck = bench.slice_deck(CORNER, [bench.Cycle(vd=0.0, code=0)] * 2, "t")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [".option num_threads=1 klu bypass=1"]
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.split()[1] == f"{bench.STEP:.3e}" and len(tran.split()) == 3
+
+
+def test_run_cycles_saves_the_vectors_asked(monkeypatch):
+    decks = []
+
+    def fake_run(corner, name, text):
+        decks.append(text)
+        time = np.linspace(0, bench.edge_time(3) + 2e-9, 200)
+        return {"time": time, "v(qff)": np.zeros_like(time)}
+
+    monkeypatch.setattr(bench, "run_deck", fake_run)
+    record = bench.run_cycles(CORNER, "t", [bench.Cycle(vd=0.0, code=0)] * 2, saved="v(qff) v(x)")
+    assert "save v(qff) v(x)" in decks[0]
+    assert record.decisions == [0, 0]

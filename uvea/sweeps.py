@@ -369,8 +369,8 @@ class Timed:
     BLUR     = 0.5e-3
     SPAN     = 12e-3
     CLOSE    = 0.15e-3
-    NEAREST  = 0.05e-3
-    SHARE    = 0.08
+    NEAREST  = 0.049e-3
+    SHARE    = 0.06
     MARGIN   = 0.98
     GRID     = 400
 

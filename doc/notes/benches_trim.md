@@ -52,7 +52,7 @@ Two levels of one code that contradict each other (a 0 above a 1) by up to 0.5 m
 
 `benches/trim.py` starts codes 0, 15, 16 and 31, and every other code follows once its neighbours bracket it. It prints the locked figures from `measure.trim_figures` (range_down_mv, range_up_mv, monotonic, step_min_mv, step_max_mv), with untrimmed_mv, threshold_CODE_mv for each code 0 to 31, and cycles. It also prints the error model's figures, model_error_mv and model_sensitivity_mvpp (error model note).
 
-At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions it met, and 246 in 6 runs in the run of section 6. The cycles above 200 go to the ladders of codes 0 and 31, which assume nothing about the step, and to codes whose prediction misses by more than the DNL allowance. On noise-free slice models with offsets of -2 to 2.5 mV, steps of 0.6 to 2.9 mV and group weights 0.5% to 2% off, the search takes 197 to 248 cycles and 5 to 7 runs, and recovers every threshold to 0.05 mV. It does not depend on the step being close to the design step, because the ends and the middle are found first with ladders.
+At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions it met, and 246 in 6 runs in the run of section 7. The cycles above 200 go to the ladders of codes 0 and 31, which assume nothing about the step, and to codes whose prediction misses by more than the DNL allowance. On noise-free slice models with offsets of -2 to 2.5 mV, steps of 0.6 to 2.9 mV and group weights 0.5% to 2% off, the search takes 197 to 248 cycles and 5 to 7 runs, and recovers every threshold to 0.05 mV. It does not depend on the step being close to the design step, because the ends and the middle are found first with ladders.
 
 ## 3. Mismatch bench
 
@@ -73,7 +73,7 @@ The two samples of `signoff sim signoff/slicer.toml mismatch --corner tt --sampl
 | 2 | step_beside_mv | 2.336 | 2.350 |
 | 2 | thresholds at codes 15, 16, 21, 22, 23 (mV) | -16.474, -14.055, -2.805, -0.548, 1.788 | -16.502, -14.044, -2.840, -0.490, 1.785 |
 
-Every threshold agrees within 0.06 mV, the reach of the slice's memory of its previous cycles (section 7.3).
+Every threshold agrees within 0.06 mV, the reach of the slice's memory of its previous cycles (section 8.3).
 
 ## 4. Noise bench
 
@@ -136,7 +136,35 @@ The extraction is one flat subcircuit, so power_extracted cannot split the core.
 
 On the present drawn core at tt the core bench read the window 0.149 ns after the falling ckg, 0.215 ns long, the DAC window 0.381 ns long (a ratio of 1.77) and the latch 0.201 ns from cks to its outputs apart, beside a resolve time of 0.563 ns (`signoff sim signoff/core.toml core --corner tt`, 2026-12-19, 85 cycles). power_extracted read 0.599 mW in all, 470 uW of it in the extracted core, 44.5 uW in the clock gate, 44.0 uW in the SR latch and 39.8 uW in the bias, and power read 0.457 mW with 338 uW in the core's schematic blocks (the same day, `make power-extracted` and `make power` with their own output folders).
 
-## 6. Results at tt
+## 6. Cost of a cycle
+
+A cycle of the whole slice with the extracted core costs its Newton iterations, and most of each iteration is the evaluation of the transistor models. The decide bench's PRBS deck at tt (131 cycles after the preroll, from run /tmp/counts/decide_base) was run on its own with ngspice's `rusage all` and gave 132 accepted time points a cycle over the PRBS, 1666 rejected points in the run, and 73346 iterations, 4.1 an accepted point. Of every cycle's 132 points 88 are steps of 15 to 25 ps, held at TSTEP, through the quiet integration and the high phase after the SR latch has switched. The model evaluation (matrix load) took 78% of the analysis, the factorisation 11% and the solution 3%.
+
+The slice holds 344 transistors, shared among its blocks as listed below. Every one is a BSIM4 instance of similar cost, so each block's share of the model evaluation follows its count, an estimate from the netlist and not a measurement.
+
+| Block | Transistors | Share |
+|---|---|---|
+| slicer_core (extracted, with 521 wiring capacitors) | 175 | 51% |
+| slicer_bias | 86 | 25% |
+| load flip-flops, two sky130_fd_sc_hd__dfxtp_1 | 40 | 12% |
+| slicer_srlatch | 23 | 7% |
+| slicer_clock | 20 | 6% |
+
+The bias and the flip-flops hold a third of the transistors and are quiet for most of every cycle. Device bypass skips the model evaluation of a device whose terminal voltages have not moved beyond the tolerances, and KLU factors the matrix in less time than Sparse. The same deck was run with each setting on its own and with both, and the table below gives the cost and every figure that the bench prints, from the same waveform code as the bench. User times were taken with other simulations sharing the machine, so the iterations are the firmer measure.
+
+| Setting | Iterations | Accepted, rejected points | User time | errors | decision_time_ns | power_mw | changes |
+|---|---|---|---|---|---|---|---|
+| as signed off (TSTEP 20 ps) | 73346 | 17876, 1666 | 258 s and 279 s | 0 | 0.447682 | 0.493908 | 63 |
+| KLU | 73350 | 17868, 1674 | 230 s | 0 | 0.447682 | 0.493909 | 63 |
+| bypass | 73917 | 17908, 1662 | 233 s | 0 | 0.447926 | 0.493945 | 63 |
+| KLU and bypass | 74007 | 17931, 1650 | 201 s and 213 s | 0 | 0.447929 | 0.494000 | 63 |
+| tmax 50 ps | 69915 | 13768, 4079 | 267 s | 0 | 0.447050 | 0.494222 | 63 |
+| tmax 100 ps | 69864 | 13407, 4228 | 226 s | 0 | 0.447138 | 0.494191 | 63 |
+| tmax 200 ps | 68051 | 12879, 4058 | 259 s | 0 | 0.447223 | 0.494328 | 63 |
+
+KLU with bypass costs 2.7 to 2.9 ms an iteration against 3.5 to 3.8 ms. Each of its two runs shared the machine as one of the two plain runs did, and took 22% and 24% less than that run. It leaves every figure at its printed resolution (0 errors, 0.448 ns, 0.494 mW, 63 changes). A tmax above TSTEP cut the accepted points by a quarter, but the rejected points rose 2.5 times and the iterations fell only 5% to 7%, and the decision time moved by 0.5 ps, to 0.447 ns at that resolution. The slice decks (`bench.slice_deck`) therefore run on KLU with bypass and keep tran's TSTEP without a tmax. reltol stays 1e-4. The noise bench writes its own decks on Sparse, which `.noise` needs.
+
+## 7. Results at tt
 
 The figures below come from one run of each command at tt on 2026-12-19, from 03:33 to 03:43 UTC, with the real bias and the circuit files as they stood at 03:32 UTC, which are also the committed ones. No other corner was run. The configuration was a scratch file (build/scratch/benches_trim.toml) with the cell lists of the sign-off configuration, seven leaf cells and the load flip-flop for trim and mismatch and five leaf cells for noise. The commands and their wall times are listed below.
 
@@ -185,38 +213,54 @@ The noise bench gave the figures below.
 
 The total is close to the 0.6 mV budget of Slicer architecture, section 5.1, and its split is similar (0.5, 0.3 and 0.15 mV there). It is higher mainly because the integration ends at `cks`, after 125 ps, with a gain of 2.4 rather than 4 or more. The noise figures were repeated with the final bench code, with a copy of the committed window as the window cell, and agree to every digit. A run on the window revised at 03:43 UTC gave 0.736 mV with a window of 193 ps, an integration of 119 ps and a gain of 2.23.
 
-## 7. Failures met
+## 8. Failures met
 
-### 7.1 A step of a third of the predicted one on earlier circuits
+### 8.1 A step of a third of the predicted one on earlier circuits
 
 With the bias stand-in and the first DAC, the trim bench measured a step of 0.63 mV at tt (1.22 mV from 15 to 16), and with the real bias and the first revision of the DAC 0.81 mV, a range of about 12.5 mV each way. Trim step tracking, section 2, predicts 2.27 mV at tt from the current ratio. The DAC and window revisions of 03:16 to 03:21 UTC brought the step to 2.06 to 2.61 mV, which shows that the early figure came from the DAC's charge delivery and timing, not from the bias.
 
-### 7.2 The latch decides before the window closes
+### 8.2 The latch decides before the window closes
 
 At tt, `cks` rose about 110 ps before `win` fell on the first window and still 92 ps before it in the run of section 6 (Slicer architecture, section 4, allows 40 ps). At the moment the StrongArm takes its decision the integration gain was 1.5 to 3 (2.4 in section 6), not the 4 or more of Slicer architecture, section 5.1, so the StrongArm's own offset and noise weigh more. The noise bench integrates up to `cks` for this reason, and its estimate rises with any further shift of `cks`.
 
-### 7.3 Decisions that depend on the previous cycle
+### 8.3 Decisions that depend on the previous cycle
 
 At the ends of the trim range the slice repeats its previous decision over a band of inputs. With the bias stand-in at tt, code 30 gave 9.575 mV after some preceding cycles and 9.825 mV after others, and code 31 a band of more than 0.3 mV. Within the band, decisions are not even monotonic in the input. A threshold there is known only to about half the band, and the search takes contradictions of up to 0.5 mV whole.
 
-With mismatch the effect is much larger. On the circuits of 03:05 UTC with the bias stand-in, sample 1 at tt gave a threshold at code 15 of -1 mV after a cycle at +30 mV and +9 mV after a cycle at -30 mV, and sample 2 3.5 and 6.5 mV. At a constant input the decision of sample 1 followed a pattern of period three, and its StrongArm outputs stayed near 0.85 V for about 150 ps before resolving. The mismatch bench fails for such a sample with a contradiction wider than 0.5 mV, which is the correct outcome, because the sample has no threshold to 0.1 mV. The cause lies in the StrongArm and its timing (section 7.2) and is left to its design. On the circuits of section 6 the three samples resolved without such a contradiction.
+With mismatch the effect is much larger. On the circuits of 03:05 UTC with the bias stand-in, sample 1 at tt gave a threshold at code 15 of -1 mV after a cycle at +30 mV and +9 mV after a cycle at -30 mV, and sample 2 3.5 and 6.5 mV. At a constant input the decision of sample 1 followed a pattern of period three, and its StrongArm outputs stayed near 0.85 V for about 150 ps before resolving. The mismatch bench fails for such a sample with a contradiction wider than 0.5 mV, which is the correct outcome, because the sample has no threshold to 0.1 mV. The cause lies in the StrongArm and its timing (section 8.2) and is left to its design. On the circuits of section 7 the three samples resolved without such a contradiction.
 
-### 7.4 A step of -0.3 mV from code 15 to 16
+### 8.4 A step of -0.3 mV from code 15 to 16
 
-On the circuits of 03:25 UTC, where the DAC's switches had been made narrower, the trim bench gave +0.15 mV at code 15 and -0.15 mV at code 16, so monotonic 0 and step_min_mv -0.30, while the range was 37.2 mV each way. The largest group then delivered less than the other four together. The DAC revision of 03:32 UTC, with wider switches in the largest group, gave the monotonic result of section 6.
+On the circuits of 03:25 UTC, where the DAC's switches had been made narrower, the trim bench gave +0.15 mV at code 15 and -0.15 mV at code 16, so monotonic 0 and step_min_mv -0.30, while the range was 37.2 mV each way. The largest group then delivered less than the other four together. The DAC revision of 03:32 UTC, with wider switches in the largest group, gave the monotonic result of section 7.
 
-### 7.5 Timestep too small at a 2 ps step
+### 8.5 Timestep too small at a 2 ps step
 
 The noise bench's transient of the whole slice first used a maximum step of 2 ps, and ngspice stopped at the first clock edge with a timestep too small at `vtrim4#branch`. A maximum step of 5 ps runs and resolves the window edges to about 1 ps, so the bench uses 5 ps.
 
-### 7.6 Noise bench cells
+### 8.6 Noise bench cells
 
 The sign-off configuration gives the noise bench only the bias, window, sampler, DAC and StrongArm, so its first transient of the whole slice could not run there. The transient now covers the core and the bias alone (section 4).
 
-### 7.7 A run broken by a circuit change
+### 8.7 A run broken by a circuit change
 
 A mismatch run failed with "Too many parameters for subcircuit type slicer_dac", because slicer_core.sp changed its DAC instance while the run was in progress. `bench.slice_deck` includes slicer_core.sp and slicer.sp from the working tree, while the leaf cells come from the copy that signoff makes at the start of the run. The run was repeated once the circuits had settled.
 
-### 7.8 First search schedules
+### 8.8 First search schedules
 
 A bisection from the design prediction took about 300 cycles and 10 runs on the noise-free models, and about 390 cycles when the step was far from 2.25 mV, because the codes far from the middle were galloping towards a wrong prediction. Starting the ends and the middle first and holding the other codes until their neighbours predict them to 0.4 mV brought it to about 200 cycles in 5 or 6 runs at any step.
+
+### 8.9 Outputs that never part near the threshold
+
+A trial within about 0.07 mV of its threshold regenerates so slowly that the StrongArm's outputs are not half a supply apart when it resets, although the SR latch still takes the decision. On the second mismatch sample at tt the three timed trials of codes 21 to 23 all fell that close, and the search had no time to place them by. Such a trial is now taken to lie within CLOSE (0.15 mV) of the threshold on the side of its decision.
+
+### 8.10 A schedule that stopped on codes it could not place
+
+The first mismatch schedule searched only the codes whose timed trial gave a prediction. With the three codes of section 8.9 unplaced, it searched codes 15 to 17 and stopped, and the second sample reported code 17 at -11.8 mV as its best code. Every code about the predicted best code is now searched from its prior, whatever its timed trial gave, and that sample reads code 22 at -0.49 mV, as the sign-off run did.
+
+### 8.11 A timed trial repeated at one input
+
+A code of the decide bench's 4 mV test case, whose only usable trial lay 4 mV off, was probed at the same input round after round until the round limit, because its outputs never parted there (section 8.9) and that trial was not counted. Such trials now place the code, and no timed trial is repeated at an input already tried.
+
+### 8.12 Gain readings left out while their code was open
+
+The trim bench's readings 3 mV either side of codes 0, 15, 16 and 31 were dropped in a round where their code was still searched, and the model's fit stopped with "no reading within 0.5 mV of 32.471 mV at code 31". Every requested reading now runs in its round.

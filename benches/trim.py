@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import resource
 import sys
 
@@ -36,15 +35,8 @@ WARMUP       = 2
 # ----------------------------------------------------------------------------
 
 def latch_nodes(corner):
-    """StrongArm inner nodes as ngspice names them, flat in an extraction
-    and hierarchical in the schematic."""
-    with open(corner.netlist) as handle:
-        text = handle.read()
-    if re.search(r"^\.subckt\s+slicer_core\s", text, re.MULTILINE | re.IGNORECASE) is None:
-        raise measure.MeasureError(f"{corner.netlist} does not define slicer_core")
-    if re.search(r"\bxlatch_dp\b", text):
-        return f"v({CORE}.xlatch_dp)", f"v({CORE}.xlatch_dn)"
-    return f"v({CORE}.xlatch.dp)", f"v({CORE}.xlatch.dn)"
+    """StrongArm inner nodes as ngspice names them."""
+    return sweeps.latch_nodes(corner)
 
 
 def block_deck(corner, cycles, title):

@@ -51,10 +51,12 @@ def test_corner_needs_its_environment(monkeypatch):
         bench.Corner.from_env()
 
 
-def test_deck_runs_one_thread_on_klu_with_bypass():
+def test_deck_runs_one_thread_on_sparse_at_tstep():
+    # KLU let the clock gate's enable settle set and open the window
+    # through the preroll, so the deck names no solver.
     deck = bench.slice_deck(CORNER, [bench.Cycle(vd=0.0, code=0)] * 2, "t")
     options = [line for line in deck.splitlines() if line.startswith(".option")]
-    assert options == [".option num_threads=1 klu bypass=1"]
+    assert options == [".option num_threads=1"]
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert tran.split()[1] == f"{bench.STEP:.3e}" and len(tran.split()) == 3
 

@@ -24,12 +24,6 @@ WARMUP       = 3
 STEP         = 20e-12
 SAVED        = "v(clk) v(q) v(qb) v(qff) v(pd) i(vdd)"
 
-# KLU and device bypass take a fifth off each time point of the slice
-# decks and move no figure of the decide bench's PRBS run at tt beyond its
-# printed resolution. A larger tmax than STEP saved 5% of the Newton
-# iterations, but it moved decision_time_ns by 0.5 ps.
-OPTIONS      = "num_threads=1 klu bypass=1"
-
 
 class BenchError(RuntimeError):
     """A simulation that did not run to the end or wrote no waveforms."""
@@ -152,7 +146,7 @@ def slice_deck(corner, cycles, title, stop=None, extra="", saved=SAVED):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {_root()}/circuit/slicer.sp",
-        f".option {OPTIONS}",
+        ".option num_threads=1",
         "",
         "* supplies, the load flip-flops on their own",
         f"vdd    vdd   0 {vdd}",

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -547,7 +548,7 @@ class Timed:
                 middle = (start + stop) / 2
                 start, stop = (middle - self.MARGIN * self.tolerance / 2,
                                middle + self.MARGIN * self.tolerance / 2)
-            count = math.ceil((stop - start) / (self.MARGIN * self.tolerance)) + 1
+            count = math.ceil((stop - start) / (self.MARGIN * self.tolerance) - 1e-6) + 1
             found = self.estimate(code)
             tried = [x for x, _, _ in self.timed[code]]
             if count > self.ladder and found is not None and \
@@ -710,13 +711,16 @@ class Beside:
 class Every:
     """Searches every code for a Timed search.
 
-    Code 15 is searched from the design line within error, and codes 0, 16
-    and 31 get one timed trial each on the same line. Once those four are
-    predicted, every other code gets one timed trial at the line through
-    them in its half of the range, the gain codes get one more reading
-    swing either side of their prediction, and every code is then searched
-    from its own prediction.
+    Code 15 is searched from the design line within error, and code 0, the
+    codes of a single DAC group (1, 2, 4, 8 and 16) and code 31 get one
+    timed trial each on the same line. Once those are predicted, every other
+    code gets one timed trial at the sum of the group weights that they
+    give, with the misfit at code 31 spread along the range, the gain codes
+    get one more reading swing either side of their prediction, and every
+    code is then searched from its own prediction.
     """
+
+    FIRST = (0, 1, 2, 4, 8, 16, 31)
 
     def __init__(self, error=3e-3, step=DESIGN_STEP, swing=3e-3, gain_codes=(0, 15, 16, 31)):
         self.error = _number("error", error)
@@ -727,46 +731,50 @@ class Every:
         self.gain_codes = [_code(code) for code in gain_codes]
         self.stage = 0
 
-    ENDS = (0, 15, 16, 31)
-
     def __call__(self, search):
         if not search.low:
             search.want(15, design_line(15, step=self.step), self.error)
-            for code in (0, 16, 31):
+            for code in self.FIRST:
                 search.probe(code, design_line(code, step=self.step))
             return
         predicted = predictions(search, self.step)
         if predicted is None:
             return
-        missing = [code for code in self.ENDS if code not in predicted]
+        missing = [code for code in self.FIRST if code not in predicted]
         if missing:
             for code in missing:
                 search.probe(code, predicted[15] + self.step * (code - 15))
             return
         if self.stage == 0:
+            line = binary_line(predicted)
             for code in range(TRIM_CODES):
-                if code in self.ENDS:
+                if code in self.FIRST or code == 15:
                     search.want(code)
-                    continue
-                low, high = (0, 15) if code < 15 else (16, 31)
-                share = (code - low) / (high - low)
-                search.probe(code, predicted[low] + share * (predicted[high] - predicted[low]))
+                else:
+                    search.probe(code, line[code])
             self.stage = 1
             return
         if self.stage == 1:
+            line = binary_line(predicted)
             for code in range(TRIM_CODES):
                 if code in predicted:
                     search.want(code)
                 else:
-                    search.probe(code, predicted[15] + self.step * (code - 15))
+                    search.want(code, line[code], self.error)
             for code in self.gain_codes:
                 for sign in (-1, 1):
                     search.probe(code, predicted[code] + sign * self.swing)
             self.stage = 2
-            return
-        for code in range(TRIM_CODES):
-            if code not in search.wanted and code in predicted:
-                search.want(code)
+
+
+def binary_line(predicted):
+    """Threshold of every code from codes 0, 1, 2, 4, 8 and 16 as group
+    weights, with the misfit at code 31 spread in proportion to the code."""
+    weights = [predicted[1 << group] - predicted[0] for group in range(5)]
+    line = [predicted[0] + sum(weight for group, weight in enumerate(weights) if code >> group & 1)
+            for code in range(TRIM_CODES)]
+    misfit = predicted[TRIM_CODES - 1] - line[-1]
+    return [value + misfit * code / (TRIM_CODES - 1) for code, value in enumerate(line)]
 
 
 def predictions(search, step):
@@ -849,8 +857,6 @@ LATCH_LEVEL = 0.7
 def latch_nodes(corner):
     """StrongArm inner nodes as ngspice names them, flat in an extraction
     and hierarchical in the schematic."""
-    import re
-
     with open(corner.netlist) as handle:
         text = handle.read()
     if re.search(r"^\.subckt\s+slicer_core\s", text, re.MULTILINE | re.IGNORECASE) is None:

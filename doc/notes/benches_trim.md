@@ -8,7 +8,7 @@ These three benches search with `uvea.sweeps.Timed`, which starts each code from
 
 s = c - tau ln|x - t|,
 
-with the same c and tau at every code of a corner. On the drawn core at tt, codes 15 and 16 gave tau of 58.5 and 58.3 ps and c within 1 ps of each other over inputs 0.1 to 3 mV from their thresholds. A ladder of trials across a code therefore places its threshold to a few hundredths of a millivolt, and once one code is resolved a single trial at any other code places that code's threshold to about a tenth of the trial's distance from it, on the side that its decision gives. A trial within about 0.15 mV of the threshold regenerates too slowly for its outputs to part within half a period, and it is taken to lie within CLOSE of the threshold. Each round places its levels across the predicted interval no more than 0.098 mV apart, so a code whose prediction holds is resolved in that round, and a prediction that misses is widened two times and tried again. The regeneration time is used only to place trials.
+with the same c and tau at every code of a corner. On the drawn core at tt, codes 15 and 16 gave tau of 58.5 and 58.3 ps and c within 1 ps of each other over inputs 0.1 to 3 mV from their thresholds. A ladder of trials across a code therefore places its threshold to a few hundredths of a millivolt, and once one code is resolved a single trial at any other code places that code's threshold to a few percent of the trial's distance from it, on the side that its decision gives. In the trim search at tt the law fitted the timed trials within 4.2 ps rms, and it placed half of them within 3.7% of their distance and nine in ten within 14%, the worst of these at 0.15 to 0.3 mV, where the timing's own scatter sets the error. A trial within about 0.07 mV of the threshold regenerates too slowly for its outputs to part within half a period, and it is taken to lie within CLOSE of the threshold. Each round places its levels across the predicted interval no more than 0.098 mV apart, so a code whose prediction holds is resolved in that round, and a prediction that misses is widened two times and tried again. The regeneration time is used only to place trials.
 
 The wake, core and power benches and calsim keep `uvea.sweeps.Search`, the bisection of section 1.1.
 
@@ -20,9 +20,9 @@ A Timed round runs code by code in rising order of code, each code's trials in o
 | MARGIN | 0.98 | levels at most 0.98 of the tolerance apart |
 | LADDER | 8 | most levels a code a round |
 | SPAN | 12 mV | farthest trial that the regeneration law places |
-| SHARE | 0.1 | predicted error as a share of the nearest trial's distance |
-| NEAREST | 0.05 mV | least predicted error |
-| CLOSE | 0.3 mV | where a trial whose outputs never part lies |
+| SHARE | 0.06 | predicted error as a share of the nearest trial's distance |
+| NEAREST | 0.049 mV | least predicted error, so that two levels span it |
+| CLOSE | 0.15 mV | where a trial whose outputs never part lies |
 | BLUR | 0.5 mV | widest contradiction taken whole |
 | rounds | 16 | at most, then the bench fails |
 
@@ -150,7 +150,7 @@ The slice holds 344 transistors, shared among its blocks as listed below. Every 
 | slicer_srlatch | 23 | 7% |
 | slicer_clock | 20 | 6% |
 
-The bias and the flip-flops hold a third of the transistors and are quiet for most of every cycle. Device bypass skips the model evaluation of a device whose terminal voltages have not moved beyond the tolerances, and KLU factors the matrix in less time than Sparse. The same deck was run with each setting on its own and with both, and the table below gives the cost and every figure that the bench prints, from the same waveform code as the bench. User times were taken with other simulations sharing the machine, so the iterations are the firmer measure.
+The bias and the flip-flops hold a third of the transistors and are quiet for most of every cycle. Device bypass skips the model evaluation of a device whose terminal voltages have not moved beyond the tolerances, and KLU factors the matrix in less time than Sparse. The same deck was run with each setting on its own and with both, and with a tmax above TSTEP, and the table below gives the cost and every figure that the bench prints, from the same waveform code as the bench. User times were taken with other simulations sharing the machine, so the iterations are the firmer measure.
 
 | Setting | Iterations | Accepted, rejected points | User time | errors | decision_time_ns | power_mw | changes |
 |---|---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ The bias and the flip-flops hold a third of the transistors and are quiet for mo
 | tmax 100 ps | 69864 | 13407, 4228 | 226 s | 0 | 0.447138 | 0.494191 | 63 |
 | tmax 200 ps | 68051 | 12879, 4058 | 259 s | 0 | 0.447223 | 0.494328 | 63 |
 
-KLU with bypass costs 2.7 to 2.9 ms an iteration against 3.5 to 3.8 ms. Each of its two runs shared the machine as one of the two plain runs did, and took 22% and 24% less than that run. It leaves every figure at its printed resolution (0 errors, 0.448 ns, 0.494 mW, 63 changes). A tmax above TSTEP cut the accepted points by a quarter, but the rejected points rose 2.5 times and the iterations fell only 5% to 7%, and the decision time moved by 0.5 ps, to 0.447 ns at that resolution. The slice decks (`bench.slice_deck`) therefore run on KLU with bypass and keep tran's TSTEP without a tmax. reltol stays 1e-4. The noise bench writes its own decks on Sparse, which `.noise` needs.
+KLU with bypass cost 2.7 to 2.9 ms an iteration against 3.5 to 3.8 ms, 22% and 24% less than the plain run that shared the machine alike, and it left every figure of this deck at its printed resolution (0 errors, 0.448 ns, 0.494 mW, 63 changes). It failed on the threshold searches, so neither setting is used (sections 8.13 and 8.14). A tmax above TSTEP cut the accepted points by a quarter, but the rejected points rose 2.5 times and the iterations fell only 5% to 7%, and the decision time moved by 0.5 ps, to 0.447 ns at that resolution. The slice decks therefore keep Sparse, no bypass and tran's TSTEP without a tmax, with reltol at 1e-4. No setting tried made the cycle cheaper while leaving every figure in place, and the benches' cost falls with their cycles alone.
 
 ## 7. Results at tt
 
@@ -264,3 +264,11 @@ A code of the decide bench's 4 mV test case, whose only usable trial lay 4 mV of
 ### 8.12 Gain readings left out while their code was open
 
 The trim bench's readings 3 mV either side of codes 0, 15, 16 and 31 were dropped in a round where their code was still searched, and the model's fit stopped with "no reading within 0.5 mV of 32.471 mV at code 31". Every requested reading now runs in its round.
+
+### 8.13 KLU and the clock gate's enable
+
+With KLU the slice deck's operating point set the clock gate's enable (xclock.en at 1.8 V against 0.56 uV on Sparse), the state that the deck's nodeset is there to avoid, so the window stood open through the preroll. A trim run that began at code 1 then read its threshold 0.6 mV above the Sparse run of the same deck (-29.97 against about -30.59 mV, trim bench at tt, run /tmp/counts/trim_new3, round 5 replayed on each solver). The PRBS deck at code 15 and 5 mV beyond the threshold showed nothing, because a threshold near the middle of the range barely moves with the DAC's state. KLU is not used in the slice decks.
+
+### 8.14 Bypass and the regeneration time
+
+The same replay with bypass alone took the same decisions as Sparse in every read cycle, but the StrongArm's regeneration times moved by 5 to 10 ps, as much as the timing's own scatter in the law of section 1. Bypass is not used, because the searches place their trials by those times and the decisions near the threshold need the full tolerance of reltol 1e-4.

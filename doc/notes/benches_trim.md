@@ -50,9 +50,26 @@ Two levels of one code that contradict each other (a 0 above a 1) by up to 0.5 m
 
 ## 2. Trim bench
 
-`benches/trim.py` starts codes 0, 15, 16 and 31, and every other code follows once its neighbours bracket it. It prints the locked figures from `measure.trim_figures` (range_down_mv, range_up_mv, monotonic, step_min_mv, step_max_mv), with untrimmed_mv, threshold_CODE_mv for each code 0 to 31, and cycles. It also prints the error model's figures, model_error_mv and model_sensitivity_mvpp (error model note).
+`benches/trim.py` searches every code with `uvea.sweeps.Every`. Code 15 gets a ladder of 8 levels over 3 mV either side of the design line, and codes 0, 1, 2, 4, 8, 16 and 31 one timed trial each on the same line. Codes 1 to 16 then give the five group weights, and every other code gets one timed trial at the sum of its groups' weights, with the misfit at code 31 spread along the range in proportion to the code (sweeps.binary_line). The round after searches every code from its own prediction and reads codes 0, 15, 16 and 31 3 mV either side of theirs for the model's gain. The half-step thresholds (trimh high at codes 15 and 16) get one timed trial each at half the 15 to 16 step above the plain thresholds, with the regeneration law of the main search, and are then searched from that trial. Every trial's node readings are kept, and the error model is fitted from them (error model note, section 2), with one short run of its own for the decision times.
 
-At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions it met, and 246 in 6 runs in the run of section 7. The cycles above 200 go to the ladders of codes 0 and 31, which assume nothing about the step, and to codes whose prediction misses by more than the DNL allowance. On noise-free slice models with offsets of -2 to 2.5 mV, steps of 0.6 to 2.9 mV and group weights 0.5% to 2% off, the search takes 197 to 248 cycles and 5 to 7 runs, and recovers every threshold to 0.05 mV. It does not depend on the step being close to the design step, because the ends and the middle are found first with ladders.
+It prints the locked figures from `measure.trim_figures` (range_down_mv, range_up_mv, monotonic, step_min_mv, step_max_mv), with untrimmed_mv, threshold_CODE_mv for each code 0 to 31, the half-step thresholds, cycles (the search, the half-step search and the decision run), search_cycles and cpu_s. It also prints the error model's figures, model_error_mv and model_sensitivity_mvpp (error model note).
+
+At tt the bench took 214 cycles against the budget of 240 (run /tmp/counts/trim_new5, 2026-12-21), 196 for the search in 4 runs, 11 for the half-step search in 2 runs and 7 for the decision run, and 544 s of CPU. The bisection and the model's block runs of the sign-off run's commit took 399 and 64 cycles (run /tmp/counts/trim_base, the same day, which gives the sign-off run's figures). The figures are compared below.
+
+| Figure | Bisection and block runs | Timed search and its readings |
+|---|---|---|
+| range_down_mv | 34.173 | 34.136 |
+| range_up_mv | 34.289 | 34.265 |
+| monotonic | 1 | 1 |
+| step_min_mv | 2.087 | 2.089 |
+| step_max_mv | 2.395 | 2.383 |
+| model_error_mv (code) | 0.232 (0) | 0.123 (4) |
+| model_sensitivity_mvpp | 9.065 | 9.046 |
+| untrimmed_mv | 1.230 | 1.199 |
+| threshold_15h_mv, threshold_16h_mv | 1.192, 3.347 | 1.212, 3.313 |
+| cycles | 399 and 64 | 214 |
+
+The two searches agree within 0.081 mV at every code (0.040 mV rms).
 
 ## 3. Mismatch bench
 
@@ -60,20 +77,20 @@ At tt it took 195 to 246 simulated cycles in 5 or 6 runs on the circuit versions
 
 A sample keeps its mismatch draw across the runs of one bench run. This was checked in two ways at tt with `signoff sim ... --samples 2` on a scratch bench. First, the model threshold and drain current of four devices (two input-pair halves, a StrongArm input and a DAC unit) were printed from two decks of one sample whose stimuli differ, and they agree to every printed digit, while the two samples differ by up to 10 mV in threshold voltage. Second, the threshold at code 15 was searched twice in one sample with different ladders, and the two results (5.129 and 5.174 mV) agree within the resolution. An identical deck run twice gives identical waveforms.
 
-The two samples of `signoff sim signoff/slicer.toml mismatch --corner tt --samples 2` (run /tmp/counts/mm_new2, 2026-12-21) took 45 and 59 cycles against the budget of 60, in 3 and 4 runs. The sign-off run's bisection took 119 cycles a sample on average. The figures are compared below with the same samples of that run (tests/cases/cal_thresholds.csv).
+The two samples of `signoff sim signoff/slicer.toml mismatch --corner tt --samples 2` (run /tmp/counts/mm_new4, 2026-12-21) took 47 and 51 cycles against the budget of 60, in 3 and 4 runs, and 274 s of user time for both. The sign-off run's bisection took 119 cycles a sample on average, about 290 s. The figures are compared below with the same samples of that run (tests/cases/cal_thresholds.csv).
 
 | Sample | Figure | Sign-off run | Timed search |
 |---|---|---|---|
-| 1 | offset_mv | 5.624 | 5.635 |
-| 1 | residual_mv, best_code | 0.100, 13 | 0.094, 13 |
-| 1 | step_beside_mv | 2.262 | 2.259 |
-| 1 | thresholds at codes 12 to 16 (mV) | -2.103, 0.100, 2.363, 4.499, 6.749 | -2.090, 0.094, 2.353, 4.501, 6.769 |
-| 2 | offset_mv | -15.264 | -15.273 |
-| 2 | residual_mv, best_code | 0.548, 22 | 0.490, 22 |
-| 2 | step_beside_mv | 2.336 | 2.350 |
-| 2 | thresholds at codes 15, 16, 21, 22, 23 (mV) | -16.474, -14.055, -2.805, -0.548, 1.788 | -16.502, -14.044, -2.840, -0.490, 1.785 |
+| 1 | offset_mv | 5.624 | 5.680 |
+| 1 | residual_mv, best_code | 0.100, 13 | 0.060, 13 |
+| 1 | step_beside_mv | 2.262 | 2.318 |
+| 1 | thresholds at codes 12 to 16 (mV) | -2.103, 0.100, 2.363, 4.499, 6.749 | -2.126, 0.060, 2.378, 4.554, 6.806 |
+| 2 | offset_mv | -15.264 | -15.267 |
+| 2 | residual_mv, best_code | 0.548, 22 | 0.527, 22 |
+| 2 | step_beside_mv | 2.336 | 2.276 |
+| 2 | thresholds at codes 15, 16, 21, 22, 23 (mV) | -16.474, -14.055, -2.805, -0.548, 1.788 | -16.440, -14.094, -2.803, -0.527, 1.723 |
 
-Every threshold agrees within 0.06 mV, the reach of the slice's memory of its previous cycles (section 8.3).
+Every threshold agrees within 0.07 mV, the reach of the slice's memory of its previous cycles (section 8.3), and so the steps beside the best code within 0.06 mV.
 
 ## 4. Noise bench
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The error model (uvea/model.py) gives the slice's threshold at every trim code, its input-referred noise, its decision time against input amplitude and, from these, its bit error rate against input amplitude. Its parameters come from block runs that the trim bench makes at each corner in the same run as its threshold search, on the same netlist (the drawn core's extraction with the schematic bias, clock gate and SR latch). The trim bench then compares the model's thresholds with the transistors' at all 32 codes (model_threshold) and prints the sensitivity at an error rate of 1e-12 (the stretch row sensitivity).
+The error model (uvea/model.py) gives the slice's threshold at every trim code, its input-referred noise, its decision time against input amplitude and, from these, its bit error rate against input amplitude. Its parameters come from the node readings of the trim bench's threshold search and from one short block run of that bench at each corner, on the same netlist (the drawn core's extraction with the schematic bias, clock gate and SR latch). The trim bench then compares the model's thresholds with the transistors' at all 32 codes (model_threshold) and prints the sensitivity at an error rate of 1e-12 (the stretch row sensitivity).
 
 ### 1.1 Threshold
 

@@ -41,7 +41,7 @@ The model is fitted on these readings and on the trim search's thresholds at cod
 
 ## 3. Fast test and planted fault
 
-benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about 45 s of CPU) makes the two block runs of `trim.fit_blocks` (codes 0, 15, 16 and 31 on the design line, then the twelve balanced codes at their predicted thresholds), fits the model and fails with "model DAC weight error" when the model's own thresholds are not monotonic, a step lies outside 0.5 to 3 mV, or a group's weight is more than 5% off its binary share of the five groups. On the clean design every group lies within 1.0% of its share. The planted fault tests/faults/dac_group3_seven_units.patch leaves one unit out of the 8-unit group, and the fast test fails on it with a step of -0.05 mV at the 7 to 8 transition and group 3 at 0.905 of its binary weight.
+benches/modelcheck.py (`make model-check`, on the core's schematics at tt, about 45 s of CPU) makes the two block runs of `trim.fit_blocks` (codes 0, 15, 16 and 31 on the design line, then the twelve balanced codes at their predicted thresholds), fits the model and fails with "model DAC weight error" when the model's own thresholds are not monotonic, a step lies outside 0.5 to 3 mV, or a group's weight is more than 5% off its binary share of the five groups. On the clean design every group lies within 1.0% of its share. The planted fault tests/faults/dac_group3_seven_units.patch leaves one unit out of the 8-unit group, and the fast test fails on it with a step of -0.05 mV at the 7 to 8 transition and group 3 at 0.905 of its binary weight. With the trim bench searching by its timed search, the fast test was run again on a clean and on a patched copy of the tree (`make model-check`, 2026-12-21). The clean copy passed in 59 cycles with every group within 0.13% of its share, and the patched copy failed with "model DAC weight error", a step of -0.002 mV and group 3 at 0.904 of its binary weight.
 
 ## 4. Design failures
 
@@ -64,6 +64,8 @@ The table gives the model's agreement and its figures at each corner from the si
 | ff_hot | 0.163 mV (31) | 3.05 | 2.40 mV | 20.5 ps | 0.648 mV | 1.25 mV | 11.50 mVppd |
 
 The model's decision time at 5 mV beyond the threshold is 0.671, 0.872, 0.890, 0.513 and 0.553 ns in the order of the table, against 0.673, 0.869, 0.891, 0.516 and 0.555 ns from the decide bench, which the model does not see. The slowest amplitude decided within the period is under 0.02 uV at every corner, so the error rate is set by the noise and the residual. The block runs cost 88 to 98 s of CPU a corner. The trim bench's threshold search resolves each threshold to about 0.1 mV and reads the same code up to 0.27 mV apart when it reaches it in another order (error model study, scratch searches at tt and ss_cold), which bounds the agreement that any model can show.
+
+With the model fitted from the timed search's own readings, the trim bench at tt gave a largest error of 0.123 mV at code 4 and a sensitivity of 9.046 mVppd (run /tmp/counts/trim_new5, 2026-12-21), against 0.232 mV at code 0 and 9.065 mVppd from the block runs on the same commit.
 5. On the low-phase core the old moment, a fall of 0.74 V below the supply, read the thresholds at ff_hot up to 2.14 mV off, with the model's weights about 6% heavy, because the input pair goes on passing its source node's charge after the window and the StrongArm follows the nodes for longer than that moment (signal-path failure notes, section 27). The nodes are now read at a fixed level of the inner nodes, 0.7 V above vss.
 6. The middle run's own search at codes 15 and 16 read code 15 at ff_hot 0.43 mV from the trim search's figure, with the history of its runs, and moved every code of the model by about 0.3 mV. The model now takes the trim search's thresholds at those codes.
 7. Decision times placed about the nodes' prediction of the code-16 threshold never changed the decision at ss_hot, where the searched threshold lay more than 2 mV from the prediction. They now have a run of their own about the searched threshold.

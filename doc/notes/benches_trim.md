@@ -71,6 +71,25 @@ At tt the bench took 214 cycles against the budget of 240 (run /tmp/counts/trim_
 
 The two searches agree within 0.081 mV at every code (0.040 mV rms).
 
+The bench was checked once at ff_hot and once at ss_cold (runs /tmp/counts/trim_ff_hot and /tmp/counts/trim_ss_cold, 2026-12-21), where it is not yet within its count. The figures are compared below with the sign-off run's (datasheet, section 4.2).
+
+| Figure | ff_hot, sign-off run | ff_hot, timed | ss_cold, sign-off run | ss_cold, timed |
+|---|---|---|---|---|
+| range_down_mv | 32.05 | 31.87 | 35.79 | 35.90 |
+| range_up_mv | 32.54 | 32.13 | 36.67 | 36.45 |
+| monotonic | 1 | 1 | 1 | 1 |
+| step_min_mv | 1.31 | 1.30 | 2.09 | 2.11 |
+| step_max_mv | 2.76 | 2.73 | 2.89 | 2.85 |
+| model_error_mv (code) | 0.442 (17) | 0.470 (12) | 0.262 (3) | 0.295 (31) |
+| model_sensitivity_mvpp | 9.07 | 9.04 | 9.07 | 8.98 |
+| untrimmed_mv | 0.33 | 0.16 | 2.51 | 2.53 |
+| half step at codes 15 and 16 (mV) | 1.54, 0.33 | 1.39, 1.29 | 1.11, 1.03 | 0.94, 1.07 |
+| cycles | 399 to 481 and 64 | 368 | 399 to 481 and 64 | 297 |
+| cpu_s | | 837 | | 661 |
+
+At both corners the round that searched every code from its own prediction left about half the codes open, against one code in thirty at tt. At ss_cold the regeneration law fits the timed trials to 32 ps rms against 4.2 ps at tt (tau 132 against 58 ps), and trials up to 0.6 mV from their thresholds have outputs that never part, against 0.07 mV at tt, so SHARE and CLOSE, chosen at tt, are too narrow there. At ff_hot the half-step search took 5 runs, and the end codes and the half steps moved by up to 0.4 mV and 1 mV from the sign-off run's, which is the slice's memory of its previous cycles at the ends of the range (section 8.3) read in another order.
+
+
 ## 3. Mismatch bench
 
 `benches/mismatch.py` searches code 15 with a ladder of 8 levels over 20 mV either side of the design line and gives code 16 one timed trial on the same line (`uvea.sweeps.Beside`). Once both are predicted, the code of least predicted magnitude and its two neighbours get one timed trial each, and the round after searches every one of them from its own prediction. When the least searched magnitude then lies at an end of the searched codes, the next code outwards is searched as well. It prints offset_mv (the mean of the thresholds at codes 15 and 16), residual_mv (the magnitude of the threshold at `measure.best_code` over the searched codes), best_code, step_beside_mv (the larger step beside the best code), each searched threshold and cycles.

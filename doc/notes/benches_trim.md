@@ -135,17 +135,17 @@ The sampler, DAC, bias and StrongArm are instantiated with their ports read from
 
 `benches/decide.py` takes the code predicted nearest zero and searches that code alone (`uvea.sweeps.Nearest`). Code 15 is searched with a ladder of 8 levels over 3 mV either side of the design line, and codes 14 and 16 get one timed trial each on the same line. Once code 15 is predicted, the code of least predicted magnitude among the timed codes is taken, after one more timed code outwards for as long as that code is an end of the timed codes and every prediction has the same sign. Its threshold is then searched from its prediction, and the PRBS7 runs at 5 mV either side of it. It prints the chosen code as code, and the trim bench prints the untrimmed threshold (the mean of codes 15 and 16) as untrimmed_mv.
 
-At tt the search took 18 cycles in two runs (run /tmp/counts/decide_new1, 2026-12-21), 14 for the ladder and the two timed codes and 4 for the bracket, and the bench 148 cycles with the PRBS against the budget of 160. The bisection of the sign-off run's commit took 88 cycles for the same search (run /tmp/counts/decide_base, the same day, which reproduces the sign-off run's figures). The figures are compared below.
+At tt the search took 18 cycles in two runs (run /tmp/counts/decide_final, 2026-12-21), 14 for the ladder and the two timed codes and 4 for the bracket, and the bench 148 cycles with the PRBS against the budget of 160. The bisection of the sign-off run's commit took 88 cycles for the same search (run /tmp/counts/decide_base, the same day, which reproduces the sign-off run's figures). The figures are compared below.
 
 | Figure | Bisection | Timed search |
 |---|---|---|
 | errors | 0 | 0 |
 | decision_time_ns | 0.44768 | 0.44833 |
 | power_mw | 0.49391 | 0.49391 |
-| threshold_mv, code | 0.14338, 15 | 0.20322, 15 |
+| threshold_mv, code | 0.14338, 15 | 0.20356, 15 |
 | changes | 63 | 63 |
 | cycles | 218 | 148 |
-| cpu_s | 460.3 | 319.9 |
+| cpu_s | 460.3 | 303.9 |
 
 The two searches read code 15 0.06 mV apart, and the decision time at 5 mV beyond each differs by 0.65 ps.
 

@@ -149,6 +149,18 @@ At tt the search took 18 cycles in two runs (run /tmp/counts/decide_final, 2026-
 
 The two searches read code 15 0.06 mV apart, and the decision time at 5 mV beyond each differs by 0.65 ps.
 
+The bench was also run once at ss_cold and at ff_hot (runs /tmp/counts/decide_ss_cold and /tmp/counts/decide_ff_hot, 2026-12-21), and the figures are compared below with the sign-off run's (datasheet, section 4.1).
+
+| Figure | ss_cold, sign-off run | ss_cold, timed | ff_hot, sign-off run | ff_hot, timed |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 |
+| decision_time_ns | 0.546 | 0.546 | 0.475 | 0.476 |
+| power_mw | 0.414 | 0.414 | 0.599 | 0.599 |
+| code, threshold_mv | | 14, -0.890 | | 15, -0.329 |
+| cycles | 204 to 218 | 155 | 204 to 218 | 158 |
+| cpu_s | 455 to 530 | 319 | 455 to 530 | 338 |
+
+
 The core bench prints the figures below beside resolve_ns, each taken over the 8 evaluations on which resolve_ns is timed, with every crossing at half supply. No row judges them, but the bench fails if any of them cannot be measured.
 
 | Figure | Start | End | Worst |

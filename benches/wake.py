@@ -10,8 +10,8 @@ sys.path.insert(0, ".")
 from uvea import bench, measure, sweeps
 
 CODE       = 31
-CENTRE     = 35e-3
-SPAN       = 28e-3
+SPAN       = 8e-3
+WARMUP     = 2
 OVERDRIVE  = 5e-3
 BITS       = 127
 LIMIT      = 50
@@ -79,11 +79,11 @@ def release_wake(samples, decisions, expected, release, label):
 def main():
     corner = bench.Corner.from_env()
 
-    # threshold at code 31
-    search = sweeps.Search([CODE], offset=CENTRE - sweeps.DESIGN_STEP * (CODE - sweeps.MIDDLE),
-                           offset_error=SPAN)
-    runs = sweeps.Slice(corner, "search")
-    sweeps.run_search(search, runs)
+    # threshold at code 31, from the design line
+    search = sweeps.Timed()
+    search.want(CODE, sweeps.design_line(CODE), SPAN)
+    runs = sweeps.Probe(corner, "search", warmup=WARMUP)
+    sweeps.run_timed(search, runs)
     threshold = search.thresholds()[CODE]
 
     # settled release, one-period pulse, then the sleep for the outputs' level

@@ -16,7 +16,7 @@ The rows are listed below.
 
 ### 2.1 Threshold at code 31
 
-The bench first searches the threshold at code 31, where the differential DAC current is largest, so that a DAC current that is still low after release moves the threshold most. The search is the library's `bench.search` with one code, a centre of +35 mV and a span of 28 mV, so the first round tries 8 levels from 7 to 63 mV. A span of 28 mV is the widest that still reaches the 0.1 mV resolution in three rounds. A threshold outside that range costs one more round of 11 cycles for each widening of the bracket.
+The bench first searches the threshold at code 31, where the differential DAC current is largest, so that a DAC current that is still low after release moves the threshold most. The search is the timed search of the trim bench note (`sweeps.Timed`), started from the design line at code 31 (34.9 mV) within 8 mV, with two warm-up cycles a round. Every threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop.
 
 ### 2.2 Pattern
 
@@ -46,7 +46,7 @@ The bench exits non-zero when the slice is still wrong at the last sample of eit
 
 ### 2.5 Cost
 
-One run of the wake bench is the threshold search (3 or 4 rounds of 11 cycles) and 378 cycles in the power-down run, 414 cycles in all at ss_hot and ss_cold (scratch runs of 2026-12-21 through signoff sim, `/tmp/wake3_*`). Two releases each need 50 + 127 cycles, so the 300 cycles of the Slicer architecture, section 5.4, cannot hold both under the rule of a whole PRBS7 behind the last error, and the bench is over its count (slicer_ci_time in signoff/pending).
+One run of the wake bench is the threshold search and 378 cycles in the power-down run. With the earlier bisection the search took 36 cycles, 414 in all at ss_hot and ss_cold (scratch runs of 2026-12-21 through signoff sim); the sign-off run of the README gives the timed search's count. Two releases each need 50 + 127 cycles, so the 300 cycles of the Slicer architecture, section 5.4, cannot hold both under the rule of a whole PRBS7 behind the last error, and the bench is over its count (slicer_ci_time in signoff/pending).
 
 ## 3. pdcurrent deck
 

@@ -497,6 +497,37 @@ figures named below come from that attempt.
      - A one-shot kick, armed by pd and latched off at its first trip.
      - wake at five corners; the first attempt woke in 48.7 to 86.7 ns on
        its extraction; not built in the project
+   * - R38
+     - A pd pulse of 1 or 2 ns could not arm the start-up or the ndac kick,
+       because the kick's arm was the NOR of its latch and a trip that lags
+       by nanoseconds, and a start-up sensed through about 1 Mohm would read
+       the running state at release.
+     - serious
+     - pd sets both arms directly, their trips reset them only while pd is
+       low, pd returns each sense node to its zero-current level through a
+       switch of its own, and the pull-down of pgate stops at a set level.
+     - startup bench: pd pulses of 0.5, 1, 2, 5 and 20 ns at five corners
+       with each arm's state, a restart slower than 0.4 us failing
+       bias_startup; the planted fault bias_pd_arm_open; the wake bench's
+       one-period pulse
+   * - R39
+     - The wake bench slept 42 ns, so no run measured the wake after a long
+       power-down, when vgs and vcas have fallen and the ndac diode takes the
+       whole feed.
+     - serious
+     - A second release from an operating point taken with pd high, a
+       one-shot kick of vgs, a vcas boost during the start-up; the 42 ns
+       sleep stays for pd_out_v.
+     - wake at five corners (wake_settled_ns and wake_pulse_ns under
+       wake_time); the core bench's vcas from the settled power-down
+   * - R40
+     - The benches' cycle counts were below what their own rules need, and
+       about 6,400 cycles would cost 225 to 255 CPU minutes.
+     - serious
+     - Each count built from its bench's minimum, searches from predictions,
+       CI bounded at 45 minutes on 8 cores and 200 CPU minutes.
+     - each bench's printed cycles and the clean-clone CI's printed wall
+       time and CPU
 
 The landed core
 ===============

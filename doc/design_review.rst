@@ -631,3 +631,39 @@ made of them.
 For R33 the logic bench now runs on the low-phase core's mismatch samples,
 from the sign-off run of 2026-12-21 from 02:45 UTC: a worst calibrated
 residual of 1.134 mV (sample 16) and no sample over 1.5 mV.
+
+The start-up armed by pd and the benches' counts
+================================================
+
+The sixth round's findings R38 to R40 were built as the plan gives them
+(bias design note, section 6; power-down benches note, section 2; trim bench
+note). The list gives the run or test that covers each and its figure. The
+runs are the clean-clone CI run of commit 39aa581 from 18:42 UTC on
+2026-12-21 (`signoff run signoff/core.toml` and
+`signoff run signoff/slicer.toml`, both SIGNOFF PASS); no review was made of
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Finding
+     - Covered by, with its figure
+   * - R38
+     - startup bench at five corners: both arms set by every pulse of 0.5, 1,
+       2, 5 and 20 ns, restarts to 2% in 32.6 to 154.6 ns (ss_cold slowest,
+       20 ns pulse), bias_startup 8097 to 8503 ns; the planted fault
+       bias_pd_arm_open (the arm's pd input tied to vss) caught by
+       bias_startup at two corners; wake at five corners after a one-period
+       pulse ending 0.85 ns after a rising edge, 36.3 to 50.3 ns.
+   * - R39
+     - wake at five corners from an operating point taken with pd high,
+       28.7 to 56.7 ns (ss_hot slowest), under wake_time with the pulse's
+       figure; core bench: vcas from the settled power-down back within
+       10 mV in 40.7 ns at tt and not within the run's 41.4 ns at the other
+       corners (slicer_vcas_release in signoff/pending).
+   * - R40
+     - the benches' printed cycles: decide 148 to 158, trim 211 to 391,
+       mismatch 27 to 65 a sample, wake 394 to 415, core 117 to 135; CI
+       3440 s and 340.7 minutes of user CPU on 8 cores, over the 45 minutes
+       and 200 minutes of the plan (slicer_ci_time in signoff/pending).

@@ -61,29 +61,29 @@ The decide bench searches the trim code nearest zero, then drives a PRBS7 at 5 m
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | wrong decisions of 127 | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.546 | 0.574 | 0.356 | 0.475 | extracted |
-| decision time at 5 mV (ns) | | 0.446 | 0.547 | 0.572 | 0.354 | 0.471 | model |
+| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.546 | 0.575 | 0.356 | 0.479 | extracted |
+| decision time at 5 mV (ns) | | 0.446 | 0.548 | 0.573 | 0.354 | 0.477 | model |
 | supply power (mW) | 0.5 or less at tt | 0.494 | 0.414 | 0.455 | 0.539 | 0.599 | extracted |
-| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.366 | 0.410 | 0.252 | 0.371 | extracted |
+| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.365 | 0.411 | 0.252 | 0.373 | extracted |
 
-The decision time meets 0.8 ns at every corner, with 0.226 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 6 uW.
+The decision time meets 0.8 ns at every corner, with 0.225 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 6 uW.
 
 ### 4.2 Trim
 
-The trim bench searches the threshold at every code to about 0.1 mV, so a step is known to about 0.2 mV.
+The trim bench searches the threshold at every code to 0.1 mV or better from its predicted value, so a step is known to about 0.2 mV.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| range below the untrimmed threshold (mV) | 30 or more | 34.17 | 35.79 | 34.14 | 34.89 | 32.05 | extracted |
-| range above the untrimmed threshold (mV) | 30 or more | 34.29 | 36.67 | 34.32 | 35.07 | 32.54 | extracted |
+| range below the untrimmed threshold (mV) | 30 or more | 34.10 | 35.90 | 34.20 | 34.97 | 31.67 | extracted |
+| range above the untrimmed threshold (mV) | 30 or more | 34.29 | 36.43 | 34.32 | 35.04 | 32.01 | extracted |
 | monotonic | yes | yes | yes | yes | yes | yes | extracted |
-| smallest step (mV) | 0.5 or more | 2.09 | 2.09 | 2.07 | 2.08 | 1.31 | extracted |
-| largest step (mV) | 3 or less | 2.40 | 2.89 | 2.36 | 2.43 | 2.76 | extracted |
-| mean step (mV) | | 2.21 | 2.34 | 2.21 | 2.26 | 2.08 | extracted |
-| 15 to 16 step (mV) | | 2.16 | 2.44 | 2.25 | 2.25 | 2.25 | extracted |
-| untrimmed threshold (mV) | | +1.23 | +2.51 | +1.47 | +0.99 | +0.33 | extracted |
-| half step at codes 15 and 16 (mV) | | 1.04, 1.04 | 1.11, 1.03 | 1.16, 1.01 | 1.09, 1.01 | 1.54, 0.33 | extracted |
-| model threshold error, worst code (mV) | 0.5 or less | 0.232 (0) | 0.262 (3) | 0.161 (23) | 0.119 (21) | 0.442 (17) | model |
+| smallest step (mV) | 0.5 or more | 2.10 | 2.01 | 2.12 | 2.10 | 1.36 | extracted |
+| largest step (mV) | 3 or less | 2.35 | 2.67 | 2.37 | 2.43 | 2.85 | extracted |
+| mean step (mV) | | 2.21 | 2.33 | 2.21 | 2.26 | 2.05 | extracted |
+| 15 to 16 step (mV) | | 2.16 | 2.25 | 2.16 | 2.22 | 1.64 | extracted |
+| untrimmed threshold (mV) | | +1.20 | +2.57 | +1.47 | +1.06 | +0.16 | extracted |
+| half step at codes 15 and 16 (mV) | | 1.09, 1.03 | 0.97, 0.99 | 1.13, 1.02 | 0.95, 1.00 | 1.48, 1.29 | extracted |
+| model threshold error, worst code (mV) | 0.5 or less | 0.105 (22) | 0.291 (14) | 0.236 (8) | 0.166 (31) | 0.400 (11) | model |
 
 ### 4.3 Offset, noise and sensitivity
 
@@ -91,24 +91,28 @@ The mismatch bench draws 30 fixed-seed samples at tt and finds each sample's unt
 
 | Parameter | Limit | Value | From |
 |---|---|---|---|
-| offset sigma before trim, 30 samples | 8 mV or less | 7.69 mV | extracted |
-| largest offset after trim, 30 samples | 1.5 mV or less | 1.134 mV (sample 16) | extracted |
-| larger step beside the best code | | 1.98 to 2.50 mV | extracted |
-| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.593 mV rms (ss_hot, 0.389 to 0.593 over the corners) | schematic |
-| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.56 mVppd (ss_hot, 7.82 to 10.56 over the corners) | model |
+| offset sigma before trim, 30 samples | 8 mV or less | 5.64 mV (a new draw of the same seeds, see below) | extracted |
+| largest offset after trim, 30 samples | 1.5 mV or less | 1.119 mV (sample 3) | extracted |
+| larger step beside the best code | | 1.93 to 2.55 mV | extracted |
+| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.592 mV rms (ss_hot, 0.389 to 0.592 over the corners) | schematic |
+| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.66 mVppd (ss_hot, 7.83 to 10.66 over the corners) | model |
+
+The bias gained devices ahead of the core in the netlist, so the kit's mismatch draws of the same seeds fall on other devices and the 30 samples are a new draw. The previous sign-off's draw read 7.69 mV, so the sigma of the core is known to the spread between two draws of 30, not to either figure.
 
 ### 4.4 Power-down and wake-up
 
-The wake bench finds the code-31 threshold, then drives a PRBS7 at 5 mV either side of it through power-down entry and release, and times release to the first load flip-flop sample after which 127 samples are correct.
+pd sets the bias's start-up arm and the one-shot kicks of ndac and vgs directly, so every pd pulse, however short, restarts the bias. The wake bench finds the code-31 threshold, then drives a PRBS7 at 5 mV either side of it through two releases, one from an operating point taken with pd high, as a long sleep leaves the slice, and one after a pd pulse of one clock period that ends 0.85 ns after a rising edge, late in the high phase. Each release is timed to the first load flip-flop sample after which 127 samples are correct, and the wake-up figure is the later of the two.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| wake-up from release (ns) | 100 or less | 62.67 | 76.67 | 80.67 | 48.67 | 62.67 | extracted |
-| q and qb in power-down (mV) | 100 or less | 3.6 | 2.6 | 3.4 | 3.9 | 4.0 | extracted |
+| wake-up from a settled power-down (ns) | 100 or less | 28.66 | 38.66 | 56.66 | 30.66 | 42.66 | extracted |
+| wake-up after a one-period pd pulse (ns) | 100 or less | 50.31 | 50.31 | 50.31 | 36.31 | 50.31 | extracted |
+| q and qb in power-down (mV) | 100 or less | 3.6 | 2.8 | 3.5 | 3.8 | 4.0 | extracted |
 | supply current in power-down, clock running (uA) | 2 or less at ff_hot | | | | | 1.46 | extracted |
-| bias start-up to 5% of its operating point (ns) | 11000 or less | 8231 | 9982 | 8095 | 8489 | 8087 | schematic |
-| bias mirrors to 2% after release (ns) | | 101.9 | 129.6 | 130.5 | 74.9 | 100.3 | schematic |
-| bias loop gain | 0.8 or less | 0.348 | 0.360 | 0.342 | 0.356 | 0.340 | schematic |
+| bias start-up to 5% of its operating point (ns) | 11000 or less | 8230 | 8503 | 8097 | 8488 | 8133 | schematic |
+| bias mirrors to 2% after release (ns) | | 54.6 | 120.1 | 78.6 | 74.2 | 71.0 | schematic |
+| slowest bias restart to 2% after pd pulses of 0.5 to 20 ns (ns) | 400 or less | 118.8 | 154.6 | 138.6 | 77.1 | 106.8 | schematic |
+| bias loop gain | 0.8 or less | 0.348 | 0.360 | 0.342 | 0.356 | 0.337 | schematic |
 
 ### 4.5 Window, gain and headroom
 
@@ -118,16 +122,17 @@ The window is the clock's low phase: ckg, the gated clock, is high while clk is 
 |---|---|---|---|---|---|---|---|
 | window, ckg high (ns) | | 0.785 | 0.698 | 0.730 | 0.828 | 0.834 | extracted |
 | DAC window against the tail's | 1 within 2% | 1.22 | 1.33 | 1.31 | 1.17 | 1.17 | extracted |
-| integration gain A | 5.5 or more | 6.32 | 4.65 | 5.24 | 7.32 | 7.71 | extracted |
-| common-mode drop at cks (V) | | 0.578 | 0.361 | 0.487 | 0.680 | 0.863 | extracted |
-| DAC units' margin above saturation (mV) | 100 or more | 125.7 | 102.9 | 119.3 | 112.8 | 151.4 | extracted |
-| narrow cascodes' margin above saturation (mV) | 100 or more | 415.5 | 666.4 | 332.2 | 499.6 | 74.4 | extracted |
-| latch inputs above their threshold after the kick (mV) | 100 or more | 216.8 | 281.3 | 258.8 | 174.4 | 104.2 | extracted |
-| threshold at 45% clock duty (mV) | | -0.23 | -1.33 | +0.03 | -0.39 | -0.78 | extracted |
-| threshold at 55% clock duty (mV) | | +0.78 | -0.14 | +1.13 | +0.35 | -0.51 | extracted |
-| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 68.7 | none, settled at 0.56 V | 55.7 | 58.0 | 58.2 | extracted |
+| integration gain A | 5.5 or more | 6.32 | 4.65 | 5.24 | 7.32 | 7.73 | extracted |
+| common-mode drop at cks (V) | | 0.578 | 0.361 | 0.487 | 0.681 | 0.866 | extracted |
+| DAC units' margin above saturation (mV) | 100 or more | 125.7 | 102.8 | 119.3 | 112.3 | 153.8 | extracted |
+| narrow cascodes' margin above saturation (mV) | 100 or more | 418.2 | 664.2 | 330.6 | 498.3 | 63.9 | extracted |
+| latch inputs above their threshold after the kick (mV) | 100 or more | 204.3 | 285.3 | 265.6 | 170.5 | 118.0 | extracted |
+| threshold at 45% clock duty (mV) | | -0.19 | -1.36 | -0.02 | -0.40 | -0.78 | extracted |
+| threshold at 55% clock duty (mV) | | +0.77 | -0.14 | +1.04 | +0.42 | -0.45 | extracted |
+| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 34.6 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
+| vcas back within 10 mV after a settled power-down (ns) | 30 or less | 40.7 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
 
-The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. At ss_cold the bias does not restart after a pd pulse as short as one cycle (section 10).
+The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. The bench reads codes 0 and 31 at inputs extrapolated from the searched codes, so its margins there can differ from the previous bench's within the search's resolution.
 
 ## 5. Trim and calibration
 
@@ -142,7 +147,7 @@ The table below gives the calibration results.
 | Parameter | Value | From |
 |---|---|---|
 | calibrated code, controller driving the transistor slice at tt, input at zero | code 15, threshold +0.138 mV, busy low 779 cycles after the start cycle | extracted, with the controller in d_cosim (`make calsim`, run from 07:45 UTC on 2026-12-21, commit 85397e1) |
-| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of this core's mismatch samples (sign-off run of 2026-12-21 from 02:45 UTC) |
+| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of the previous draw of this core's mismatch samples (sign-off run of 2026-12-21 from 02:45 UTC) |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 
 ## 6. Error model
@@ -151,14 +156,14 @@ The error model (uvea/model.py, error model note) computes the threshold at ever
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| integration gain A at the sampling moment | 6.89 | 5.07 | 5.65 | 8.26 | 9.33 |
-| LSB weight w_0 (mV) | 2.10 | 2.21 | 2.11 | 2.13 | 1.99 |
-| regeneration time constant tau (ps) | 35.2 | 54.8 | 47.1 | 26.7 | 47.3 |
-| t_0 (ps) | 331 | 354 | 412 | 271 | 329 |
-| noise sigma, estimate (mV rms) | 0.482 | 0.464 | 0.593 | 0.389 | 0.496 |
-| residual, half the largest step (mV) | 1.19 | 1.31 | 1.17 | 1.22 | 1.09 |
-| sensitivity at 1e-12 (mVppd) | 9.06 | 9.07 | 10.56 | 7.82 | 9.07 |
-| block-run cycles | 64 | 64 | 64 | 64 | 64 |
+| integration gain A at the sampling moment | 6.89 | 5.07 | 5.62 | 8.26 | 9.35 |
+| LSB weight w_0 (mV) | 2.12 | 2.16 | 2.07 | 2.16 | 1.99 |
+| regeneration time constant tau (ps) | 36.0 | 55.4 | 47.7 | 26.3 | 54.5 |
+| t_0 (ps) | 329 | 353 | 410 | 272 | 313 |
+| noise sigma, estimate (mV rms) | 0.482 | 0.464 | 0.592 | 0.389 | 0.495 |
+| residual, half the largest step (mV) | 1.17 | 1.28 | 1.22 | 1.22 | 1.08 |
+| sensitivity at 1e-12 (mVppd) | 9.03 | 9.01 | 10.66 | 7.83 | 9.03 |
+| cycles of the model's own run, the node readings coming from the trim search | 7 | 7 | 7 | 7 | 7 |
 
 The decision time against the input beyond the threshold, from the model, is drawn below with the decide bench's figure at 5 mV.
 
@@ -176,7 +181,7 @@ slicer_cal is the controller of section 5, on sky130_fd_sc_hd. Its ports are lis
 |---|---|---|---|
 | clk | input | 1 | free-running slice clock |
 | reset | input | 1 | asynchronous, active high |
-| pd | input | 1 | power-down, synchronised by two flip-flops |
+| pd | input | 1 | power-down, caught by a flip-flop that it sets asynchronously, then synchronised by two flip-flops |
 | start | input | 1 | one-cycle calibration request |
 | busy | output | 1 | high from start until two edges after the code is stored |
 | q | input | 1 | decision from the load flip-flop |
@@ -203,22 +208,23 @@ The controller responds to the events below.
 | start, pd low | busy high at the start edge, 64-cycle wait, calibration |
 | start, pd high | held with busy high, acted on at release |
 | pd rises | calibration abandoned at the sixth or seventh edge after pd, the code before start restored and trimh low, busy low two edges later, the clock gate closed after the seventh edge |
-| pd falls | a held start begins its 64-cycle wait at the seventh or eighth edge, otherwise the stored code is kept |
+| pd falls | the clock gate opens at the fifth edge, a held start begins its 64-cycle wait at the eighth or ninth edge, otherwise the stored code is kept |
+| pd pulse between two rising edges | caught and treated as a power-down, the clock gate left open |
 
-The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of CI's clean-clone run of commit de1855f (2026-12-21 from 09:56 UTC)).
+The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of the clean-clone CI run of commit 39aa581, 2026-12-21 from 18:42 UTC).
 
 | Parameter | Limit | Value |
 |---|---|---|
 | routing violations | 0 | 0 |
-| setup slack at ss_100C_1v60 | 0 or more | 0.128 ns |
-| hold slack at ss_100C_1v60 | 0 or more | 0.286 ns |
-| setup slack at ff_n40C_1v95 | 0 or more | 0.839 ns |
-| hold slack at ff_n40C_1v95 | 0 or more | 0.122 ns |
+| setup slack at ss_100C_1v60 | 0 or more | 0.085 ns |
+| hold slack at ss_100C_1v60 | 0 or more | 0.289 ns |
+| setup slack at ff_n40C_1v95 | 0 or more | 0.831 ns |
+| hold slack at ff_n40C_1v95 | 0 or more | 0.123 ns |
 | calibration testbench failures | 0 | 0, with 1 listed miss |
 | unknown output bits after reset | 0 | 0 |
 | gate-level run of both testbenches | 0 failures, 0 unknown bits | 0 and 0 (`make gate-sim`) |
 
-The synthesised controller holds 97 flip-flops (95 sky130_fd_sc_hd__dfrtp_1 and 2 sky130_fd_sc_hd__dfstp_1) and two clock gates in 478 cells and 4906 um2, and the routed block 691 cells and 5741 um2 on a die of 14495 um2. Seven of the flip-flops run on the root net and six on the ungated clock, so only their clock load is drawn in power-down.
+The flow's synthesised controller holds 98 flip-flops, the pd catch (sky130_fd_sc_hd__dfstp_1) among them, and two clock gates in 490 cells and 4928 um2, and the routed block 703 cells and 5859 um2 on a die of 14560 um2 (calibration controller note, section 5). Eight of the flip-flops run on the root net and six on the ungated clock, so only their clock load is drawn in power-down.
 
 ## 8. Layout
 
@@ -228,11 +234,12 @@ The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a 
 
 ## 9. Verification
 
-The figures of this datasheet come from the last sign-off runs on 2026-12-21. The slice's are from `signoff run signoff/slicer.toml` from 07:45 UTC on commit 85397e1, SIGNOFF PASS with every row, apart from the controller's flow figures, which come from CI's clean-clone run of commit de1855f (2026-12-21 from 09:56 UTC) (also SIGNOFF PASS), and whose analog figures equal those of the previous run on commit 614f443 (02:45 UTC). The core's are from `signoff run signoff/core.toml` from 02:34 UTC on commit 614f443, SIGNOFF PASS, and the core has not changed since. Each run simulates every bench at the five corners of section 3, with 30 fixed-seed mismatch samples at tt for the mismatch bench, and judges every row against the specification's limits. The planted faults below were caught in those runs.
+The figures of this datasheet come from the clean-clone CI run of commit 39aa581 from 18:42 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, which name their own runs. The planted faults below were each caught in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bias_startup_open | start-up pull-down on a misspelled net | bias start-up row |
+| bias_startup_open | the zero-state detector's nfet on a misspelled net | bias start-up row, on the supply ramp |
+| bias_pd_arm_open | the start-up arm's pd input tied to vss | bias start-up row, through the restarts after pd pulses of 1 and 2 ns |
 | layout_ckp_open | precharge gates left off the ckp line in the layout script | LVS of the core |
 | dac_group3_seven_units | the 8-unit DAC group netlisted with 7 units | the error model's fast test at tt (`make model-check`) |
 | cal_final_inverted | the controller's final choice inverted | calibration testbench |
@@ -243,15 +250,15 @@ The following are not met. Each stands in signoff/pending with its reason and at
 
 | Item | Figure | Limit or target |
 |---|---|---|
-| mean trim step spread over the corners | 11% (2.08 mV at ff_hot to 2.34 mV at ss_cold) | 7% (architecture target) |
-| every step between 1.94 and 3 mV | 1.31 mV at ff_hot, 2.89 mV at ss_cold | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
-| offset sigma before trim | 7.69 mV | 5.5 mV (architecture budget; the specification's 8 mV is met) |
-| wake-up from release | 80.7 ns at ss_hot | 60 ns (architecture target; the specification's 100 ns is met) |
-| vcas back within 10 mV after release | 55.7 to 68.7 ns at four corners | 30 ns (architecture target) |
-| bias restart after a pd pulse of one cycle | none at ss_cold within 62 ns | a restart at every corner |
+| mean trim step spread over the corners | 13% (2.05 mV at ff_hot to 2.33 mV at ss_cold) | 7% (architecture target) |
+| every step between 1.94 and 3 mV | 1.36 mV at ff_hot | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
+| offset sigma before trim | 5.64 mV | 5.5 mV (architecture budget; the specification's 8 mV is met) |
+| bias mirrors to 2% after release | 54.6 to 120.1 ns, and up to 154.6 ns after the pd pulses | 50 ns (architecture target; the wake-up's 60 ns target is met) |
+| vcas back within 10 mV after release | 34.6 ns at tt, not within 41.4 ns at the other corners | 30 ns (architecture target) |
 | integration gain | 4.65 at ss_cold, 5.24 at ss_hot | 5.5 or more (architecture target) |
-| narrow cascodes' margin at ff_hot | 74.4 mV | 100 mV (architecture target) |
-| untrimmed threshold of the nominal die | +0.33 to +2.51 mV | 0.5 mV (architecture target) |
+| narrow cascodes' margin at ff_hot | 63.9 mV | 100 mV (architecture target) |
+| untrimmed threshold of the nominal die | +0.16 to +2.57 mV | 0.5 mV (architecture target) |
 | StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
 | DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
+| CI time on 8 cores | 3440 s and 340.7 minutes of user CPU | 45 minutes and 200 minutes (architecture target) |
 | calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on this core's thresholds | a unique stored code |

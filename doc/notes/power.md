@@ -19,7 +19,7 @@ Power is booked to the supply through which it enters. A driver pays for the gat
 
 ## 2. Split at tt
 
-The figures come from one run of each make target at tt on 2026-12-21, on the circuits and layout of commit c4d520c with the bench of section 4.1: `make power` (131 cycles, 234 s of CPU, run folder build/design/power) and `make power-extracted` (162 cycles with its threshold search, 371 s of CPU, run folder build/design/power_extracted, threshold 2.31 mV at code 16). Each line is set against the budget of the Slicer architecture, section 5.3, schematic against schematic and extraction against extraction.
+The figures come from one run of each make target at tt on 2026-12-21, on the circuits and layout of commit c4d520c with the bench of section 4.1: `make power` (131 cycles, 234 s of CPU, run folder build/design/power) and `make power-extracted` (162 cycles with its threshold search, 371 s of CPU, run folder build/design/power_extracted, threshold 2.31 mV at code 16). Each line is set against the budget of the Slicer architecture, section 5.3, schematic against schematic and extraction against extraction. Both targets were run again at tt from 19:45 UTC the same day on commit 10cfc65, with the bias armed by pd, and gave the same split: the bias 63.16 uW, the schematic total 0.447 mW and the extracted total 0.494 mW (267 and 402 s of CPU), since the added start-up devices draw no current once the arms are reset.
 
 | Budget line | Schematic | Schematic budget | Extracted | Extracted budget |
 |---|---|---|---|---|

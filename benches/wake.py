@@ -24,7 +24,7 @@ SETTLE     = 5e-9
 def pd_plan(vdd, pulse, sleep):
     """pd's PWL points: high from the operating point until the release
     before cycle SETTLED, one period high ending PULSE_END after the rising
-    edge of cycle pulse, and high again from the lead before cycle sleep."""
+    edge of cycle pulse, and high again from PD_LEAD ahead of cycle sleep."""
     edge = bench.EDGE
     release = bench.edge_time(SETTLED) - bench.PD_LEAD
     rise = bench.edge_time(pulse - 1) + PULSE_END

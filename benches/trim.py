@@ -230,16 +230,8 @@ def fit_blocks(corner, searched=None, noise_parts=True):
     # to the first attempt at the tail on its gain floor, they never changed
     # the decision at ss_hot, where the searched threshold lay more than the
     # smallest amplitude from that prediction.
-    lead = (16, searched[16] - AMPLITUDES[0])
-    tail = [(16, searched[16] + (-1) ** index * amplitude) for index, amplitude in enumerate(AMPLITUDES)]
-    timed = Readings(corner, "model_decision", [lead], tail)
-    amplitudes, times = [], []
-    for position in range(timed.read, len(timed.states)):
-        _, value = timed.states[position]
-        amplitudes.append(abs(value - searched[16]))
-        times.append(timed.decision_time(position))
-    found["cycles"] += timed.cycles
-    found["start"], found["tau"] = model.regeneration(amplitudes, times, gain, corner.vdd / 2)
+    found["start"], found["tau"], cycles = decision_times(corner, searched, gain)
+    found["cycles"] += cycles
 
     if noise_parts:
         schematic = noise.schematic_corner(corner, os.path.join(corner.folder, "model_noise"))

@@ -36,7 +36,24 @@ def predicted_code(offset, step):
 # Side-by-side threshold search
 # ----------------------------------------------------------------------------
 
-class Search:
+class Brackets:
+    """Decision brackets of a threshold search, one a code, with the codes
+    blurred at a crossing taken whole."""
+
+    def closed(self, code):
+        return math.isfinite(self.low[code]) and math.isfinite(self.high[code])
+
+    def resolved(self, code):
+        return code in self.blurred or self.high[code] - self.low[code] <= self.tolerance
+
+    def thresholds(self):
+        open_codes = [code for code in self.codes if not self.resolved(code)]
+        if open_codes:
+            raise MeasureError(f"threshold search not resolved at codes {open_codes}")
+        return {code: (self.low[code] + self.high[code]) / 2 for code in self.codes}
+
+
+class Search(Brackets):
     """Thresholds at several trim codes, searched side by side, one run a round.
 
     A code is predicted from the nearest bracketed codes on either side, as the
@@ -83,22 +100,9 @@ class Search:
             self._enter(code)
         self.first.add(code)
 
-    # brackets
-    def closed(self, code):
-        return math.isfinite(self.low[code]) and math.isfinite(self.high[code])
-
-    def resolved(self, code):
-        return code in self.blurred or self.high[code] - self.low[code] <= self.tolerance
-
     @property
     def done(self):
         return all(self.resolved(code) for code in self.codes)
-
-    def thresholds(self):
-        open_codes = [code for code in self.codes if not self.resolved(code)]
-        if open_codes:
-            raise MeasureError(f"threshold search not resolved at codes {open_codes}")
-        return {code: (self.low[code] + self.high[code]) / 2 for code in self.codes}
 
     def _middle(self, code):
         return (self.low[code] + self.high[code]) / 2
@@ -170,21 +174,28 @@ class Search:
             mine = [(value, bit) for (who, value), bit in zip(trials, decisions) if who == code]
             if not mine:
                 continue
-            if any(bit not in (0, 1) for _, bit in mine):
-                raise MeasureError(f"code {code} holds a decision other than 0 and 1")
-            low = max([self.low[code]] + [value for value, bit in mine if bit == 0])
-            high = min([self.high[code]] + [value for value, bit in mine if bit == 1])
-            if low >= high:
-                # Near the ends of the trim range the slice can repeat its
-                # previous decision over a narrow band of inputs. A crossing
-                # blurred by less than BLUR is taken whole.
-                if low - high > self.BLUR:
-                    raise MeasureError(f"code {code}: decided 0 at {low:g} and 1 at {high:g}")
-                low, high = high, low
+            self.low[code], self.high[code], blurred = bracket(code, self.low[code], self.high[code],
+                                                               mine, self.BLUR)
+            if blurred:
                 self.blurred.add(code)
-            self.low[code], self.high[code] = low, high
             if not self.closed(code):
                 self.grow[code] *= 2
+
+
+def bracket(code, low, high, decisions, blur):
+    """(low, high, blurred) of a code's bracket after its (input, decision)
+    pairs. Near the ends of the trim range the slice can repeat its previous
+    decision over a narrow band of inputs, so a crossing blurred by less than
+    blur is taken whole."""
+    if any(bit not in (0, 1) for _, bit in decisions):
+        raise MeasureError(f"code {code} holds a decision other than 0 and 1")
+    low = max([low] + [value for value, bit in decisions if bit == 0])
+    high = min([high] + [value for value, bit in decisions if bit == 1])
+    if low < high:
+        return low, high, False
+    if low - high > blur:
+        raise MeasureError(f"code {code}: decided 0 at {low:g} and 1 at {high:g}")
+    return high, low, True
 
 
 def run_search(search, decide, rounds=ROUNDS, advance=None):
@@ -351,7 +362,7 @@ class Outward:
 # Search on decisions and regeneration times
 # ----------------------------------------------------------------------------
 
-class Timed:
+class Timed(Brackets):
     """Thresholds searched from predictions, with the StrongArm's
     regeneration timed in every trial beside its decision.
 
@@ -410,13 +421,6 @@ class Timed:
         self._enter(code)
         self.probes.setdefault(code, []).append(_number("centre", centre))
 
-    # brackets
-    def closed(self, code):
-        return math.isfinite(self.low[code]) and math.isfinite(self.high[code])
-
-    def resolved(self, code):
-        return code in self.blurred or self.high[code] - self.low[code] <= self.tolerance
-
     @property
     def codes(self):
         return sorted(self.wanted)
@@ -424,12 +428,6 @@ class Timed:
     @property
     def done(self):
         return all(self.resolved(code) for code in self.wanted) and not self.probes
-
-    def thresholds(self):
-        open_codes = [code for code in self.codes if not self.resolved(code)]
-        if open_codes:
-            raise MeasureError(f"threshold search not resolved at codes {open_codes}")
-        return {code: (self.low[code] + self.high[code]) / 2 for code in self.codes}
 
     # regeneration
     def _usable(self, code):
@@ -574,17 +572,10 @@ class Timed:
             mine = [(value, bit) for (who, value), bit in zip(trials, decisions) if who == code]
             if not mine:
                 continue
-            if any(bit not in (0, 1) for _, bit in mine):
-                raise MeasureError(f"code {code} holds a decision other than 0 and 1")
-            low = max([self.low[code]] + [value for value, bit in mine if bit == 0])
-            high = min([self.high[code]] + [value for value, bit in mine if bit == 1])
-            if low >= high:
-                # As in Search, a crossing blurred by less than BLUR is taken whole.
-                if low - high > self.BLUR:
-                    raise MeasureError(f"code {code}: decided 0 at {low:g} and 1 at {high:g}")
-                low, high = high, low
+            self.low[code], self.high[code], blurred = bracket(code, self.low[code], self.high[code],
+                                                               mine, self.BLUR)
+            if blurred:
                 self.blurred.add(code)
-            self.low[code], self.high[code] = low, high
             if code in self.wanted and not self.resolved(code):
                 self.grow[code] *= 2
         self.probes = {}

@@ -93,3 +93,7 @@ The pull-down first ran into its stop diodes through an nfet sink. The sink's dr
 ## 22. vgs kick against a slow level sense
 
 A kick of `vgs` that ended when a copy of mn4 outran a quarter-unit load overshot by 44 to 68 mV, because the copy pulls its sense node down with a fraction of a microampere and lags the kick by several nanoseconds. At ss_cold, where `vgs` discharges only through rb (about 130 ns), the overshoot set the release. With the sense node reset to vdd by pd, a 0.5 ns pulse also fired the kick while `vgs` still sat at its level. The kick is now slower (W=0.42 L=2), its load an eighth of a unit, and pd returns the sense node only through a weak pull-up that loses to the copy until `vgs` has fallen well below its level, so a short pulse leaves the kick tripped.
+
+## 23. Wake from a settled power-down without a vgs kick
+
+With the arms set by pd but no kick of `vgs` and the stop level on an nfet sink, the wake bench's release from an operating point taken with pd high read 106.7 ns at ss_hot against the specification's 100 ns, while its one-period pulse woke in 76.3 ns (scratch run through signoff sim, 2026-12-21). After a long sleep `vgs` sits at vss, the ndac diode takes the whole feed and vcas starts from near 0.2 V. The vgs kick (entry 22), the resistor sink of the stop level (entry 21), the ngate lift and the vcas boost brought the same release to 38.7 ns at ss_hot and ss_cold in scratch runs, and to 28.7 to 56.7 ns over the corners in the sign-off.

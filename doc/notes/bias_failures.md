@@ -96,4 +96,4 @@ A kick of `vgs` that ended when a copy of mn4 outran a quarter-unit load oversho
 
 ## 23. Wake from a settled power-down without a vgs kick
 
-With the arms set by pd but no kick of `vgs` and the stop level on an nfet sink, the wake bench's release from an operating point taken with pd high read 106.7 ns at ss_hot against the specification's 100 ns, while its one-period pulse woke in 76.3 ns (scratch run through signoff sim, 2026-12-21). After a long sleep `vgs` sits at vss, the ndac diode takes the whole feed and vcas starts from near 0.2 V. The vgs kick (entry 22), the resistor sink of the stop level (entry 21), the ngate lift and the vcas boost brought the same release to 38.7 ns at ss_hot and ss_cold in scratch runs, and to 28.7 to 56.7 ns over the corners in the sign-off.
+With the arms set by pd but no kick of `vgs` and the stop level on an nfet sink, the wake bench's release from an operating point taken with pd high read 106.7 ns at ss_hot against the specification's 100 ns, while its one-period pulse woke in 76.3 ns (scratch run through signoff sim, 2026-12-21). After a long sleep `vgs` sits at vss, the ndac diode takes the whole feed and vcas starts from 0.04 to 0.31 V (core bench, settled run). The vgs kick (entry 22), the resistor sink of the stop level (entry 21), the ngate lift and the vcas boost brought the same release to 38.7 ns at ss_hot and ss_cold in scratch runs, and to 28.7 to 56.7 ns over the corners in the sign-off.

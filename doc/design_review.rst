@@ -638,7 +638,7 @@ The start-up armed by pd and the benches' counts
 The sixth round's findings R38 to R40 were built as the plan gives them
 (bias design note, section 6; power-down benches note, section 2; trim bench
 note). The list gives the run or test that covers each and its figure. The
-runs are the clean-clone CI run of commit 39aa581 from 18:42 UTC on
+runs are the clean-clone CI run of commit 4a3ecd3 from 20:01 UTC on
 2026-12-21 (`signoff run signoff/core.toml` and
 `signoff run signoff/slicer.toml`, both SIGNOFF PASS); no review was made of
 them.
@@ -665,5 +665,5 @@ them.
    * - R40
      - the benches' printed cycles: decide 148 to 158, trim 211 to 391,
        mismatch 27 to 65 a sample, wake 394 to 415, core 117 to 135; CI
-       3440 s and 340.7 minutes of user CPU on 8 cores, over the 45 minutes
+       3405 s and 359.1 minutes of user CPU on 8 cores, over the 45 minutes
        and 200 minutes of the plan (slicer_ci_time in signoff/pending).

@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 39aa581 from 18:42 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows and all four of its faults. The commits after it change documents and the pending list only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 4a3ecd3 from 20:01 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows and all four of its faults. Its 1517 printed figures equal, one for one, those of the CI run of commit 39aa581 from 18:42 UTC, which the search refactoring of commit 4fedfe2 separates from it; the commits after 4a3ecd3 change documents only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.831 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.123 ns | ff_n40C_1v95 | logic |
 
-Every row of the specification is met. The bias now restarts after every pd pulse of the startup bench (0.5 to 20 ns) at every corner, and the wake bench measures two releases at code 31, one from an operating point taken with pd high and one after a pd pulse of one clock period that ends 0.85 ns after a rising edge. The bias gained devices ahead of the core in the netlist, so the 30 mismatch samples are a new draw of the same seeds: 5.64 mV here against 7.69 mV on the previous draw, which is the draw's change and not the core's. The design targets that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (13% against 7%), the step band of 1.94 to 3 mV (1.36 mV at ff_hot), the offset budget (5.64 mV against 5.5 mV), the bias mirrors' settling to 2% against 50 ns (54.6 to 154.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (63.9 mV against 100 mV), the untrimmed threshold (+0.16 to +2.57 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time (3440 s and 340.7 CPU minutes against 45 and 200), and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.93 to 2.55 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup at three corners, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup at two corners through the restarts after the 1 and 2 ns pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
+Every row of the specification is met. The bias now restarts after every pd pulse of the startup bench (0.5 to 20 ns) at every corner, and the wake bench measures two releases at code 31, one from an operating point taken with pd high and one after a pd pulse of one clock period that ends 0.85 ns after a rising edge. The bias gained devices ahead of the core in the netlist, so the 30 mismatch samples are a new draw of the same seeds: 5.64 mV here against 7.69 mV on the previous draw, which is the draw's change and not the core's. The design targets that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (13% against 7%), the step band of 1.94 to 3 mV (1.36 mV at ff_hot), the offset budget (5.64 mV against 5.5 mV), the bias mirrors' settling to 2% against 50 ns (54.6 to 154.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (63.9 mV against 100 mV), the untrimmed threshold (+0.16 to +2.57 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time (3405 s and 359.1 CPU minutes against 45 and 200), and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.93 to 2.55 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup at three corners, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup at two corners through the restarts after the 1 and 2 ns pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
 
 ## 3. Layout
 
@@ -118,7 +118,7 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit 39aa581, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.6 to 3.1 s of CPU (decide, 2202 s for 759 cycles over the five corners, 2.9 s a cycle). The table gives each bench's cycle count in that run and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit 4a3ecd3, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.6 to 3.1 s of CPU (decide, 2202 s for 759 cycles over the five corners, 2.9 s a cycle). The table gives each bench's cycle count in that run and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | |
 | faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 318 s of wall time for the slice's four (measured) |
 
-The core's spec benches took 359 s of wall time and the slice's 2664 s, on 8 cores. The whole CI run took 3440 s of wall time and 340.7 minutes of user CPU (printed by `.ci/run`), against 45 minutes and 200 minutes in the Slicer architecture, section 5.4, so slicer_ci_time stays in `signoff/pending`. The cycle counts came down from about 9,900 to about 6,000, but a cycle did not get cheaper: solver and step changes that would have cut its cost moved a printed figure (trim bench note, section 6). On a machine of 2 cores, with less contention, the same work would take an estimated 100 minutes or more of wall time, near the 120 minutes allowed; that figure is derived from the CPU time, not measured.
+The core's spec benches took 359 s of wall time and the slice's 2664 s, on 8 cores. The whole CI run took 3405 s of wall time and 359.1 minutes of user CPU (printed by `.ci/run`), against 45 minutes and 200 minutes in the Slicer architecture, section 5.4, so slicer_ci_time stays in `signoff/pending`. The cycle counts came down from about 9,900 to about 6,000, but a cycle did not get cheaper: solver and step changes that would have cut its cost moved a printed figure (trim bench note, section 6). On a machine of 2 cores, with less contention, the same work would take an estimated 100 minutes or more of wall time, near the 120 minutes allowed; that figure is derived from the CPU time, not measured.
 
 ## 7. Repository
 

@@ -211,7 +211,7 @@ The controller responds to the events below.
 | pd falls | the clock gate opens at the fifth edge, a held start begins its 64-cycle wait at the eighth or ninth edge, otherwise the stored code is kept |
 | pd pulse between two rising edges | caught and treated as a power-down, the clock gate left open |
 
-The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of the clean-clone CI run of commit 39aa581, 2026-12-21 from 18:42 UTC).
+The controller was taken through the stock OpenROAD flow on sky130hd with a 2.0 ns clock and a 5% derate, with the results below (flow bench of the clean-clone CI run of commit 4a3ecd3, 2026-12-21 from 20:01 UTC).
 
 | Parameter | Limit | Value |
 |---|---|---|
@@ -234,7 +234,7 @@ The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a 
 
 ## 9. Verification
 
-The figures of this datasheet come from the clean-clone CI run of commit 39aa581 from 18:42 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, which name their own runs. The planted faults below were each caught in that run.
+The figures of this datasheet come from the clean-clone CI run of commit 4a3ecd3 from 20:01 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, which name their own runs. The planted faults below were each caught in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -260,5 +260,5 @@ The following are not met. Each stands in signoff/pending with its reason and at
 | untrimmed threshold of the nominal die | +0.16 to +2.57 mV | 0.5 mV (architecture target) |
 | StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
 | DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
-| CI time on 8 cores | 3440 s and 340.7 minutes of user CPU | 45 minutes and 200 minutes (architecture target) |
+| CI time on 8 cores | 3405 s and 359.1 minutes of user CPU | 45 minutes and 200 minutes (architecture target) |
 | calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on this core's thresholds | a unique stored code |

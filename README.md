@@ -132,7 +132,7 @@ Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 
 | flow | once | synthesis to routing and two timing sessions | |
 | faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 318 s of wall time for the slice's four (measured) |
 
-The core's spec benches took 359 s of wall time and the slice's 2664 s, on 8 cores. The whole CI run took 3405 s of wall time and 359.1 minutes of user CPU (printed by `.ci/run`), against 45 minutes and 200 minutes in the Slicer architecture, section 5.4, so slicer_ci_time stays in `signoff/pending`. The cycle counts came down from about 9,900 to about 6,000, but a cycle did not get cheaper: solver and step changes that would have cut its cost moved a printed figure (trim bench note, section 6). On a machine of 2 cores, with less contention, the same work would take an estimated 100 minutes or more of wall time, near the 120 minutes allowed; that figure is derived from the CPU time, not measured.
+The core's spec benches took 411 s of wall time and the slice's 2685 s, on 8 cores. The whole CI run took 3405 s of wall time and 359.1 minutes of user CPU (printed by `.ci/run`), against 45 minutes and 200 minutes in the Slicer architecture, section 5.4, so slicer_ci_time stays in `signoff/pending`. The cycle counts came down from about 9,900 to about 6,000, but a cycle did not get cheaper: solver and step changes that would have cut its cost moved a printed figure (trim bench note, section 6). On a machine of 2 cores, with less contention, the same work would take an estimated 100 minutes or more of wall time, near the 120 minutes allowed; that figure is derived from the CPU time, not measured.
 
 ## 7. Repository
 

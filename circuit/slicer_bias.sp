@@ -54,69 +54,74 @@ Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.8
 * Flat voltage and DAC reference
 * ----------------------------------------------------------------------------
 * 1.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
-* Three copies of the diode current come out of a 6.5 I0 feed, so the DAC
-* reference carries 3 vgs/rb plus 2 I0, flat enough in temperature for a
-* step that follows n kT/q of the input pair. The PTAT share of 2 I0, not
-* 1.5 I0, holds the trim range over 30 mV at ff_hot, where the step is the
-* smallest of the corners.
+* 1.4 copies of the diode current come out of a 3 I0 feed, so the DAC
+* reference carries 1.4 vgs/rb plus 0.9 I0 into six diode units. That is
+* six thirteenths of the 3 vgs/rb plus 2 I0 that 13 units had, at the same
+* current density, so the unit current and its temperature law stay. The
+* PTAT share of 2 I0 in 13 units, not 1.5 I0, holds the trim range over
+* 30 mV at ff_hot, where the step is the smallest of the corners.
 
 * PTAT feed of the flat node, 3 units (1.5 I0)
 Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp4b    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp4c    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* 240 kohm, same width as r0 so that the ratio holds at every corner
-Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=512
+* 242 kohm, same width as r0 so that the ratio holds at every corner. The
+* split clamp sits 6 to 13 mV above a single W=8 device, so rb is 0.7% longer
+* than the 512 um that the single clamp had.
+Xrb      vgs       vss     vss          sky130_fd_pr__res_high_po w=0.69 l=515.6
 
-* gate-source clamp and three copies, W/L 4 at 16 um2 for a threshold
-* sigma of 0.9 mV
-Xmn4     vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn5a    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn5b    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn5c    ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate-source clamp and its copies, units of W=1.6 L=2 so that a ratio of 7
+* to 5 can be drawn, 16 um2 in the clamp for a threshold sigma near 0.9 mV.
+* The ratio of 1.4 against the ideal 1.385 leaves the unit current within
+* 0.6% of the 13-unit reference at every corner.
+Xmn4_0   vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn4_1   vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn4_2   vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn4_3   vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn4_4   vgs       vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_0   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_1   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_2   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_3   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_4   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_5   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmn5_6   ndac      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* DAC reference feed, 13 units (6.5 I0)
+* DAC reference feed, 6 units (3 I0)
 Xmp5_0   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_1   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_2   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_3   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_4   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_5   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_6   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_7   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_8   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_9   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_10  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_11  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmp5_12  ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* DAC reference diode, 13 DAC units, which sets the unit current near 0.92 uA
-* at tt (startup bench, iu_end, on 40 stand-in units at 0.55 V)
+* DAC reference diode, six DAC units at the current density of the 40 in the
+* DAC, which sets the unit current near 0.92 uA at tt (startup bench, iu_end,
+* on 40 stand-in units at 0.55 V)
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_3   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_4   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_5   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_6   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_7   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_8   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_9   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_10  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_11  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_12  ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ndac kick at release
 * ----------------------------------------------------------------------------
 * ndac carries about 2 pF of unit gates, so its reference alone would take
 * about 100 ns to lift it after release. pd arms the kick, and the first time
-* that eight units on ndac sink more than the load resistor gives, near 0.7
-* of their running current, the kick ends and stays off until the next
-* power-down. The load is a resistor and not a mirror, because pgate
-* overshoots during the start-up and would move the trip with it. Eight
-* units on a quarter of the resistor trip at the same current with a
-* sixteenth of the lag that two units on the whole resistor had.
+* that the detector's units on ndac sink more than the load resistor gives,
+* the kick ends and stays off until the next power-down. The load is a
+* resistor and not a mirror, because pgate overshoots during the start-up
+* and would move the trip with it.
+*
+* The detector lags the ramp, since the gate-drain charge of its long units
+* holds det up while ndac rises. Eight units let the kick run on to 130 to
+* 150 mV above the running level, which 13 diode units drained in time but
+* six do not. Sixteen units halve the lag, and ndac then peaks 40 to 105 mV
+* above its level. Twenty left ndac short of its level at ss_hot and
+* ss_cold, where the six diode units filled it more slowly still.
 
 * kick, on while armed and pd is low
 Xmkick   ndac      kickn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -125,7 +130,7 @@ Xmknb    kickm     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 Xmkpa    kickn     armed   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkpb    kickn     pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trip detector, eight DAC units against the load, cut off once disarmed
+* trip detector, sixteen DAC units against the load, cut off once disarmed
 Xmdet_0  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_1  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_2  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,6 +139,14 @@ Xmdet_4  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 Xmdet_5  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_6  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_7  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_8  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_9  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_10 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_11 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_12 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_13 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_14 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdet_15 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=235
 Xmdsw    detr      armedb  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmtrn    trip      det     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -158,10 +171,10 @@ Xmbpb    armedb    armed   bmid    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 * ----------------------------------------------------------------------------
 * vgs kick at release
 * ----------------------------------------------------------------------------
-* vgs holds the gates of mn4 and its three copies, about 0.55 pF, and a long
+* vgs holds the gates of mn4, its copies and mvd, about 0.4 pF, and a long
 * power-down leaves it at vss, where the ndac diode takes the whole feed.
-* pd arms the kick, and the first time that the copy mnvd of mn4 sinks more
-* than a quarter-unit mirror load the kick ends until the next power-down.
+* pd arms the kick, and the first time that mvd sinks more than an
+* eighth-unit mirror load the kick ends until the next power-down.
 
 * kick, on while varm and pdb are high
 Xmvk     vgs       vkickn  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -170,8 +183,8 @@ Xmvnb    vkickm    pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 Xmvpa    vkickn    varm    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmvpb    vkickn    pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* level sense, a copy of mn4 against an eighth of a unit. While pd is high a
-* weak pull-up loses to the copy until vgs has fallen well below its level,
+* level sense, one device of mn4's size against an eighth of a unit. While pd
+* is high a weak pull-up loses to it until vgs has fallen well below its level,
 * so a short pulse leaves the kick tripped and only a long sleep arms it.
 Xmvd     vdet      vgs     vss     vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmvl     vdeta     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58

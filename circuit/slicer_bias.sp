@@ -117,11 +117,11 @@ Xmn6_5   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 * and would move the trip with it.
 *
 * The detector lags the ramp, since the gate-drain charge of its long units
-* holds det up while ndac rises. Eight units let the kick run on to 130 to
-* 150 mV above the running level, which 13 diode units drained in time but
-* six do not. Sixteen units halve the lag, and ndac then peaks 40 to 105 mV
-* above its level. Twenty left ndac short of its level at ss_hot and
-* ss_cold, where the six diode units filled it more slowly still.
+* holds det up while ndac rises. Eight units let the kick run on to 120 to
+* 155 mV above the running level, which 13 diode units drained in time but
+* six do not. Sixteen units trip earlier, and ndac then peaks 43 to 108 mV
+* above its level. Twenty slowed the ratio Iu/Itail again at ss_hot and
+* ss_cold.
 
 * kick, on while armed and pd is low
 Xmkick   ndac      kickn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

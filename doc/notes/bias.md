@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`slicer_bias` is a beta multiplier on res_high_po. The diode mn1 and the eight degenerated units mn2a to mn2h run at the same current I0, so r0 carries n kT/q ln 8, and a PMOS mirror of identical units feeds both branches and every output. Four units (2 I0) drive one tail unit as a diode, which sets `ntail` for the 23 tail units of the sampler, so Itail is PTAT over the resistance. Four units (2 I0) feed the node `vgs`, where rb and the diode mn4 share the current, and the copy mn5 takes the diode current out of five units (2.5 I0) that feed `ndac`. The DAC reference diode (four DAC units) therefore carries the current of rb plus 0.5 I0, a voltage flat in temperature over rb. This is the Vflat of the Slicer architecture, section 5.2, and it is made from the multiplier's own current with no second loop. Its weights are fitted in the trim tracking note.
+`slicer_bias` is a beta multiplier on res_high_po. The diode mn1 and the eight degenerated units mn2a to mn2h run at the same current I0, so r0 carries n kT/q ln 8, and a PMOS mirror of identical units feeds both branches and every output. Four units (2 I0) drive one tail unit as a diode, which sets `ntail` for the 23 tail units of the sampler, so Itail is PTAT over the resistance. Three units (1.5 I0) feed the node `vgs`, where rb and the clamp mn4 share the current, and the copies mn5, 1.4 times mn4, take the clamp current out of six units (3 I0) that feed `ndac`. The DAC reference diode (six DAC units) therefore carries 1.4 vgs/rb plus 0.9 I0, a PTAT part and a part flat in temperature over rb. This is the Vflat of the Slicer architecture, section 5.2, and it is made from the multiplier's own current with no second loop. Its weights are fitted in the trim tracking note.
 
 The start-up branch pulls `pgate` down while the bias is in its zero-current state and lets go as soon as the mirror conducts. With pd high every branch is cut, the gates of both mirrors are clamped, and `ntail` and `ndac` are held at vss.
 
@@ -28,11 +28,11 @@ The devices and the reason for each size are listed below. Currents are at tt.
 | mn1 | nfet W=5 L=0.5 | 2.60 uA | weak to moderate inversion, small gate area for the release time |
 | mn2a to mn2h | 8 units as mn1 | 2.60 uA | ratio 8, 76 mV across r0 at tt |
 | r0 | res_high_po w=0.69 l=60.7 | 29.2 kohm | sets I0 and with it Itail |
-| mp1, mp2, mp3, mp4, mp5 | 2, 2, 4, 4, 5 units of pfet W=1 L=2 | I0/2 per unit, VSG 1.23 V | identical units keep the ratios exact, L=2 for matching |
+| mp1, mp2, mp3, mp4, mp5, mp6 | 2, 2, 5, 3, 6, 2 units of pfet W=0.5 L=1 | I0/2 per unit | identical units keep the ratios exact |
 | mn3 | one tail unit, nfet W=3 L=1.5 | 5.2 uA | same device as the 23 loads, 1.7 mV of threshold sigma |
-| rb | res_high_po w=0.69 l=305 | 143 kohm | same width as r0, sets Iu |
-| mn4, mn5 | nfet W=8 L=2 | 1.42 uA (0.34 to 3.1 uA over the corners) | clamp on `vgs` and its copy, W/L 4 at 16 um2 |
-| mn6a to mn6d | four DAC units, nfet W=0.42 L=5 | 5.0 uA | ratio 32 to 4 against the DAC |
+| rb | res_high_po w=0.69 l=515.6 | 242 kohm | same width as r0, sets the flat part of Iu |
+| mn4_0 to mn4_4, mn5_0 to mn5_6 | 5 and 7 units of nfet W=1.6 L=2 | 1.52 uA in mn4 (0.58 to 2.89 uA over the corners) | clamp on `vgs` at 16 um2 and its copies, a ratio of 1.4 for six diode units |
+| mn6_0 to mn6_5 | six DAC units, nfet W=0.42 L=8 | 0.92 uA per unit | the DAC's current density, fewest units whose release holds the wake figure (bias failures note, entries 24 and 25) |
 | mnj, mnju, mnk, mnku, mnx | nfet W=2 L=0.15 (mnx L=0.5) | off | pull-down of `pgate` into the stop node, on while start or uparm is high (section 6) |
 | rk | res_high_po w=0.69 l=13.5 | off | sink of about 80 uA, which follows the resistor as I0 does |
 | mps_0 to mps_15 | pfet W=4 L=1, diode-connected | off | stop level of the pull-down, near the running `pgate` |
@@ -40,13 +40,13 @@ The devices and the reason for each size are listed below. Currents are at tt.
 | mpsu, mnsu, mpsa | one PMOS unit against a copy of mn1 | off once disarmed | caught-up sense `usense` of the start-up arm |
 | mpsen, mng | one PMOS unit, nfet W=1 L=0.5 | off | zero-state detector for the supply ramp (section 6) |
 | uparm, armed, varm latches | minimum devices | off | arms of the start-up, the ndac kick and the vgs kick, set by pd |
-| mdet_0 to mdet_7, rdet | eight DAC units, res_high_po w=0.35 l=235 | off once disarmed | trip of the ndac kick near 0.7 of the running unit current |
-| mvk, mvd, mvl, mvr | pfet W=0.42 L=2, copy of mn4, pfet W=0.5 L=8, pfet W=0.42 L=16 | off | kick of `vgs` and its level sense |
+| mdet_0 to mdet_15, rdet | sixteen DAC units, res_high_po w=0.35 l=235 | off once disarmed | trip of the ndac kick, which leaves `ndac` 43 to 108 mV above its level at its peak |
+| mvk, mvd, mvl, mvr | pfet W=0.42 L=2, nfet W=8 L=2, pfet W=0.5 L=8, pfet W=0.42 L=16 | off | kick of `vgs` and its level sense |
 | mp6c to mp6h, mcas2, rcas2 | three replicas of the vcas branch | off | vcas boost while uparm is high |
 | mpl, mnl, mpi, mni, mpf, mnf | inverters, L=0.5 (mpf, mnf L=0.15) | off | kick polarity, pdb, and the fast pdf of the arms' reset terms |
 | msp, msn, mst, msd | W=0.42 L=0.5 | off | power-down clamps of pgate, ngate, ntail and ndac |
 
-The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=1 L=2, which halves their current mismatch against L=1 at twice the gate area. Longer units, and larger multiplier devices, slow the release (section 6 and the bias failures note).
+The PMOS units were first drawn with a wider device for each ratio. The narrow-width term of the threshold then put the ratios 13% off, so every branch is a count of one unit. The units are W=0.5 L=1. With W=1 L=2 units the gates on `pgate` held it for a time constant of about 40 ns after the start-up kick, and longer units and larger multiplier devices slow the release further (section 6 and the bias failures note).
 
 rb and r0 were set so that the startup bench gives Itail = 115.8 uA and Iu = 1.251 uA at tt with the DAC drains at 0.95 V, which keeps the predicted trim step of the bench at 2.81 mV, as before the change of the DAC unit. The shorter rb leaves mn4 with 0.34 uA at ss_cold, 9% of its feed. rb was then shortened again, from l=322 to l=300 (141 kohm), which raises Iu by about 7%, because the trim range of the slice at ff_cold was 29.6 mV on transistors (DAC note, section 3). With the drawn core in the slice, rb went first to l=347 (163 kohm), because the extraction's trim steps came out about 10% larger than the schematic's, and then to l=305 (143 kohm), when a longer window lowered the steps again (DAC note, section 5, and signal-path failure notes, section 19). The other figures of this note were taken at l=322 or l=300; the sign-off run of the README gives the bias rows at l=305.
 
@@ -63,6 +63,36 @@ The operating point at each corner is given below. Itail, Iu and the power come 
 | ff_hot | 3.55 | 158.8 | 1.421 | 1.177 | 0.620 | 3.07 | 57.0 | 2.847 |
 
 The power is the bias's own supply current times vdd, loads apart. It is 39.8 uW at tt against the 40 uW of the Slicer architecture, section 5.3. The predicted step is 4 (Iu/Itail) (ID/gm) of the bench's input-pair stand-in, so it spreads by 2.2% over the corners. The step on transistors is the trim bench's.
+
+### 4.1 Supply current by branch
+
+The DAC reference feed was 13 units (6.5 I0) into 13 diode units and is now six units (3 I0) into six, at the same current density, with the clamp's copies cut from three to 1.4 (bias failures note, entries 24 and 25). The table gives the bias's supply current by branch at tt from an operating point of the startup deck, the loads apart, on commit bd33247 and on commit 7bef0a3 (scratch decks run directly in ngspice, 2026-12-21). The start-up, the kicks, the vcas boost and the level senses carry under 0.1 nA together once their arms are reset.
+
+| Branch | Units | 13 diode units (uA) | Six diode units (uA) |
+|---|---|---|---|
+| multiplier, mp1 and mp2 | 4 | 5.24 | 5.24 |
+| tail reference, mp3 | 5 | 6.54 | 6.54 |
+| flat node feed, mp4 | 3 | 3.94 | 3.94 |
+| DAC reference feed, mp5 | 13, then 6 | 16.84 | 7.77 |
+| vcas replica, mp6a and mp6b | 2 | 2.52 | 2.52 |
+| total | 27, then 20 | 35.09 | 26.02 |
+
+At 1.8 V that is 63.2 uW before and 46.8 uW after. The unit current and the clamp's own current over the corners are given below, with iu_end from the startup bench (run folders build/work/base_startup_CORNER and build/work/h1_startup_CORNER) and the current of mn4 from the same operating points. The clamp keeps 20% of its feed at ss_cold, as before.
+
+| Corner | Iu, 13 units (uA) | Iu, six units (uA) | Change | mn4, 13 units (uA) | mn4, six units (uA) |
+|---|---|---|---|---|---|
+| tt | 0.9169 | 0.9180 | +0.12% | 1.538 | 1.518 |
+| ss_cold | 0.8049 | 0.8092 | +0.53% | 0.607 | 0.583 |
+| ss_hot | 0.8183 | 0.8200 | +0.21% | 2.031 | 2.002 |
+| ff_cold | 1.0540 | 1.0541 | +0.01% | 1.036 | 1.025 |
+| ff_hot | 1.0791 | 1.0739 | -0.49% | 2.898 | 2.889 |
+
+The wake bench at code 31 on the extracted core gave the releases below with six diode units and sixteen detector units (signoff sim, commit 7bef0a3, run folders build/work/h1_wake_CORNER). The sign-off run of the README read 56.66 ns at ss_hot, its worst corner, on 13 units.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settled power-down (ns) | 28.66 | 46.66 | 28.66 | 14.66 | 26.66 |
+| one-cycle pulse (ns) | 22.31 | 30.31 | 30.31 | 22.31 | 22.31 |
 
 ## 5. Loop gain
 
@@ -82,23 +112,23 @@ The start-up is armed two ways. pd sets the arm `uparm` directly, and the zero-s
 
 mng compares `pgate` with `ngate`, and mpsen, one mirror unit, opposes it. In the zero-current state `pgate` sits about 0.9 V or more above `ngate`, so `start` is high. This detector alone armed the landed start-up, which a pd pulse of one cycle at ss_cold did not reach (bias failures note, entry 19), so it now serves only the ramp and the zero-state restart of the startup bench.
 
-The ndac kick and the vgs kick follow the same rule. pd sets each arm directly, each ends at its first trip and stays off until the next power-down, and each trip resets its arm only while pd is low. The ndac kick trips when eight DAC units on `ndac` sink more than the quarter-length rdet gives, near 0.7 of their running current, and pd returns `det` to vdd. The vgs kick trips when a copy of mn4 on `vgs` outruns an eighth of a mirror unit. pd returns its sense node only through a weak pull-up that loses to the copy until `vgs` has fallen well below its level, so a pulse too short to move `vgs` leaves the kick tripped, and a long sleep, after which `vgs` sits at vss and the ndac diode would take the whole feed, arms it. While `uparm` is high, three more replicas of the vcas branch run beside it, so vcas slews about four times faster toward the same level.
+The ndac kick and the vgs kick follow the same rule. pd sets each arm directly, each ends at its first trip and stays off until the next power-down, and each trip resets its arm only while pd is low. The ndac kick trips when sixteen DAC units on `det` sink more than rdet gives, and pd returns `det` to vdd. The ramp of `ndac` couples into `det` through the units' gate-drain charge, so the trip lags and `ndac` peaks above its running level. Sixteen units keep that overshoot to 43 to 108 mV, which the six diode units drain within the wake figure (bias failures note, entry 25). The vgs kick trips when mvd, one device of mn4's size on `vgs`, outruns an eighth of a mirror unit. pd returns its sense node only through a weak pull-up that loses to the copy until `vgs` has fallen well below its level, so a pulse too short to move `vgs` leaves the kick tripped, and a long sleep, after which `vgs` sits at vss and the ndac diode would take the whole feed, arms it. While `uparm` is high, three more replicas of the vcas branch run beside it, so vcas slews about four times faster toward the same level.
 
 The arms take their reset terms from pdf, a fast inverter of their own, because pdb drives the clamps and switches of the whole bias and had not fallen within a 0.5 ns pulse (bias failures note, entry 20).
 
-The startup bench applies pd pulses of 0.5, 1, 2, 5 and 20 ns 0.5 us apart after its supply ramp, release and zero-state restart, and prints for each whether both the start-up arm and the ndac kick's arm were set and the restart's settling of Itail and Iu to 2% of their values before power-down. A restart slower than 0.4 us turns settle_ns into its failure value. The figures below come from the startup bench on the bias alone (signoff sim, one corner at a time, runs from 17:52 UTC on 2026-12-21), one step before the ngate lift's pd switch went from L=0.15 to L=0.5 to cut its leakage, which moved ff_hot's release to 71.0 ns and its slowest restart to 106.8 ns in a run at that corner alone.
+The startup bench applies pd pulses of 0.5, 1, 2, 5 and 20 ns 0.5 us apart after its supply ramp, release and zero-state restart, and prints for each whether both the start-up arm and the ndac kick's arm were set and the restart's settling of Itail and Iu to 2% of their values before power-down. A restart slower than 0.4 us turns settle_ns into its failure value. The figures below come from the startup bench on the bias alone with the DAC reference on six diode units (signoff sim, one corner at a time, commit 7bef0a3, run folders build/work/h1_startup_CORNER).
 
 The table gives, at each corner, the release after 2 us of power-down, the restart after each pulse, the count of arms set by each pulse (2 is both), the zero-state restart with pd low, the ramp's settle_ns and the bias's own power.
 
 | Corner | Release (ns) | 0.5 ns | 1 ns | 2 ns | 5 ns | 20 ns | Arms set | Zero-state restart (ns) | settle_ns | Power (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.3 | 55.4 | 77.4 | 86.3 | 96.9 | 118.1 | 2, 2, 2, 2, 2 | 140.8 | 8229 | 63.2 |
-| ss_cold | 119.5 | 55.3 | 81.6 | 94.0 | 111.4 | 154.0 | 2, 2, 2, 2, 2 | 187.7 | 8503 | 44.5 |
-| ss_hot | 82.8 | 72.5 | 75.3 | 85.3 | 111.7 | 137.4 | 2, 2, 2, 2, 2 | 156.5 | 8098 | 60.7 |
-| ff_cold | 74.1 | 56.7 | 61.7 | 67.2 | 77.5 | 33.4 | 2, 2, 2, 2, 2 | 128.3 | 8487 | 67.3 |
-| ff_hot | 72.0 | 72.6 | 74.9 | 82.4 | 92.9 | 107.0 | 2, 2, 2, 2, 2 | 111.3 | 8134 | 91.5 |
+| tt | 83.0 | 101.4 | 144.0 | 60.7 | 129.6 | 163.5 | 2, 2, 2, 2, 2 | 229.8 | 8229 | 46.8 |
+| ss_cold | 52.7 | 111.0 | 146.3 | 69.7 | 123.0 | 174.6 | 2, 2, 2, 2, 2 | 219.8 | 8501 | 33.0 |
+| ss_hot | 98.3 | 112.2 | 158.9 | 164.2 | 140.5 | 131.6 | 2, 2, 2, 2, 2 | 291.7 | 8129 | 45.0 |
+| ff_cold | 93.6 | 95.0 | 77.5 | 112.0 | 126.8 | 76.0 | 2, 2, 2, 2, 2 | 173.3 | 8487 | 49.9 |
+| ff_hot | 108.4 | 99.6 | 55.2 | 57.1 | 134.6 | 160.1 | 2, 2, 2, 2, 2 | 232.2 | 8133 | 67.8 |
 
-The mirrors do not settle to 2% within the 50 ns of the Slicer architecture, section 5.3, after the release or any pulse. The slow part is Iu at the cold corners, where `vgs` discharges only through rb and ndac's reference settles with a time constant of several tens of nanoseconds. The slice's wake figure, which follows Iu/Itail within about a tenth, is far shorter (section 10).
+The mirrors do not settle to 2% within the 50 ns of the Slicer architecture, section 5.3, after the release or any pulse. The slow part is the last few percent of Iu, which six diode units settle with a time constant near 80 ns (about 2 pF on six units of 4.1 uS at tt). On 13 units the release took 54.6 to 120.1 ns, the slowest restart after a pulse 154.6 ns and the zero-state restart 113 to 188 ns (run folders build/work/base_startup_CORNER, commit bd33247), so six units lengthen the 2% figures at four corners. The slice's wake figure follows Iu/Itail within about a tenth, which six units with sixteen detector units reach sooner than 13 units did (section 4.1).
 
 On the 10 us ramp the branch conducts from about 0.9 V of supply and the loop follows the supply up.
 

@@ -97,3 +97,11 @@ A kick of `vgs` that ended when a copy of mn4 outran a quarter-unit load oversho
 ## 23. Wake from a settled power-down without a vgs kick
 
 With the arms set by pd but no kick of `vgs` and the stop level on an nfet sink, the wake bench's release from an operating point taken with pd high read 106.7 ns at ss_hot against the specification's 100 ns, while its one-period pulse woke in 76.3 ns (scratch run through signoff sim, 2026-12-21). After a long sleep `vgs` sits at vss, the ndac diode takes the whole feed and vcas starts from 0.04 to 0.31 V (core bench, settled run). The vgs kick (entry 22), the resistor sink of the stop level (entry 21), the ngate lift and the vcas boost brought the same release to 38.7 ns at ss_hot and ss_cold in scratch runs, and to 28.7 to 56.7 ns over the corners in the sign-off.
+
+## 24. One whole clamp copy for a four-unit DAC reference
+
+The DAC reference feed was first cut to four units (2 I0) into four diode units, with one whole copy of mn4 in place of three. One copy against four units is 0.25 of the clamp current for each unit, against 3/13 (0.231) before, so the flat share was taken too far. The operating point of the startup deck put Iu 1.5 to 5.0% below the 13-unit reference over the corners, the most at the hot corners where mn4 carries the most current (scratch decks run directly in ngspice, 2026-12-21). A ratio close to 3/13 needs the clamp split into equal units. Five units of W=1.6 L=2 in mn4 and seven in the copies give 1.4 copies for six diode units (0.233 a unit). The split clamp sits 6 to 13 mV above the single W=8 device at the same current, through the narrow-width term, so rb is 0.7% longer. Iu then lies within 0.6% of the 13-unit reference at every corner (bias design note, section 4.1).
+
+## 25. Six diode units behind the eight-unit ndac detector
+
+With the DAC reference on six diode units and the ndac kick unchanged, the ratio Iu/Itail took 84 ns at tt, 78 ns at ss_cold and 93 ns at ss_hot after a release from 2 us of power-down to come within 10% of its value before power-down, against 32, 38 and 56 ns on 13 units (startup deck with an added measure, run directly in ngspice, 2026-12-21). That would have taken the wake figure past 80 ns. The kick ends late because the detector's long units couple the ramp of ndac into det, which rises about 0.5 V above vdd before the units can pull it down. ndac therefore runs 120 to 155 mV past its running level at tt, ss_cold and ss_hot, and six diode units drain the excess at less than half the rate of 13. A longer rdet, which trips at a lower current, slows det as well: l=350 moved the ratio by less than 1 ns and l=500 slowed it by 4 to 8 ns. Sixteen detector units on the same rdet end the kick earlier, and the ratio comes within 10% in 19 to 37 ns at the five corners. Twenty units brought the ss_cold and ss_hot figures back to 53 and 45 ns, so sixteen were kept.

@@ -19,7 +19,7 @@ Power is booked to the supply through which it enters. A driver pays for the gat
 
 ## 2. Split at tt
 
-The figures come from one run of each make target at tt on 2026-12-21, on the circuits and layout of commit c4d520c with the bench of section 4.1: `make power` (131 cycles, 234 s of CPU, run folder build/design/power) and `make power-extracted` (162 cycles with its threshold search, 371 s of CPU, run folder build/design/power_extracted, threshold 2.31 mV at code 16). Each line is set against the budget of the Slicer architecture, section 5.3, schematic against schematic and extraction against extraction. Both targets were run again at tt from 19:45 UTC the same day on commit 10cfc65, with the bias armed by pd, and gave the same split: the bias 63.16 uW, the schematic total 0.447 mW and the extracted total 0.494 mW (267 and 402 s of CPU), since the added start-up devices draw no current once the arms are reset.
+The figures come from one run of each make target at tt on 2026-12-21, on the circuits and layout of commit c4d520c with the bench of section 4.1: `make power` (131 cycles, 234 s of CPU, run folder build/design/power) and `make power-extracted` (162 cycles with its threshold search, 371 s of CPU, run folder build/design/power_extracted, threshold 2.31 mV at code 16). Each line is set against the budget of the Slicer architecture, section 5.3, schematic against schematic and extraction against extraction. Both targets were run again at tt from 19:45 UTC the same day on commit 10cfc65, with the bias armed by pd, and gave the same split: the bias 63.16 uW, the schematic total 0.447 mW and the extracted total 0.494 mW (267 and 402 s of CPU), since the added start-up devices draw no current once the arms are reset. The bias line and the totals below come from a third run of both targets at tt on commit 7bef0a3, with the DAC reference on six diode units (bias design note, section 4.1), which gave 46.83 uW for the bias, a schematic total of 0.431 mW and an extracted total of 0.478 mW (run folders build/design/power and build/design/power_extracted in the worktree of branch biaspower-a1, 71 and 104 s of CPU). Every other line read as in the table within 0.1 uW.
 
 | Budget line | Schematic | Schematic budget | Extracted | Extracted budget |
 |---|---|---|---|---|
@@ -30,16 +30,16 @@ The figures come from one run of each make target at tt on 2026-12-21, on the ci
 | StrongArm | 53.1 uW | 45 uW | | 55 uW |
 | core, the four lines above | 292.9 uW | 195 uW | 334.1 uW | 240 uW |
 | SR latch, buffers and flip-flop inputs | 42.7 uW | 40 uW | 42.8 uW | 45 uW |
-| bias | 63.2 uW | 35 uW | 63.2 uW | 35 uW |
-| total | 447.5 uW | 305 uW | 493.9 uW | 365 uW |
+| bias | 46.8 uW | 35 uW | 46.8 uW | 35 uW |
+| total | 431.2 uW | 305 uW | 477.7 uW | 365 uW |
 
-The extracted total agrees with the 0.494 mW of active_power in the slice's sign-off run, and the extracted lines with those of the Slicer architecture, section 5.5. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
+The extracted total of the second run agreed with the 0.494 mW of active_power in the slice's sign-off run, and its lines with those of the Slicer architecture, section 5.5. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
 
 ## 3. The core's lines
 
-The window drivers take 139.4 uW against 55 uW and are the largest overrun. They switch the tail switch, the DAC's window switches, vdd paths and equaliser, the latch's tail and resets and the precharge every cycle. The estimates of `slicer_core_estimated.sp` put 37 fF on ckg, ckgb, ends, cks and ckp, about 59 uW at 1.6 uW a femtofarad, so the drivers' own gate and diffusion loads carry the rest. The sampler's 40.3 uW against 20 uW is mostly its tail, whose units conduct at all times into the pair, its replica or the precharged nodes, so it draws Itail from vdd through the whole cycle and not only the charge 2 C dVcm on which the budget line was set. The precharge also restores the charge that the DAC takes from the nodes. The DAC's 60.2 uW is under its line: its 40 units conduct at all times, and two thirds of their current flows through the divider's wide branches to vdd. The StrongArm is 8 uW over, and the bias, with 13.5 I0 in its branches, is 28 uW over.
+The window drivers take 139.4 uW against 55 uW and are the largest overrun. They switch the tail switch, the DAC's window switches, vdd paths and equaliser, the latch's tail and resets and the precharge every cycle. The estimates of `slicer_core_estimated.sp` put 37 fF on ckg, ckgb, ends, cks and ckp, about 59 uW at 1.6 uW a femtofarad, so the drivers' own gate and diffusion loads carry the rest. The sampler's 40.3 uW against 20 uW is mostly its tail, whose units conduct at all times into the pair, its replica or the precharged nodes, so it draws Itail from vdd through the whole cycle and not only the charge 2 C dVcm on which the budget line was set. The precharge also restores the charge that the DAC takes from the nodes. The DAC's 60.2 uW is under its line: its 40 units conduct at all times, and two thirds of their current flows through the divider's wide branches to vdd. The StrongArm is 8 uW over, and the bias, with 10 I0 in its branches, is 11.8 uW over.
 
-The lines to cut are therefore the window drivers' sizes against their loads and the switching nets' wiring on the drawn core, then the bias's DAC reference feed, whose cut must be checked against the wake from a settled power-down (Slicer architecture, section 5.5).
+The lines to cut are therefore the window drivers' sizes against their loads and the switching nets' wiring on the drawn core. The bias's DAC reference feed has been cut from 6.5 to 3 I0, and the wake from a settled power-down stayed at 46.7 ns or less at every corner (bias design note, section 4.1).
 
 ## 4. Failures met
 

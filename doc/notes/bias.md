@@ -94,6 +94,14 @@ The wake bench at code 31 on the extracted core gave the releases below with six
 | settled power-down (ns) | 28.66 | 46.66 | 28.66 | 14.66 | 26.66 |
 | one-cycle pulse (ns) | 22.31 | 30.31 | 30.31 | 22.31 | 22.31 |
 
+Fewer units in the DAC reference widen the spread of Iu. Thirty fixed-seed mismatch samples of the startup bench at tt gave the figures below on the two commits (signoff sim with 30 samples, run folders build/work/base_startup_mc_tt and build/work/h1_startup_mc_tt). Start-up and every restart held on every sample of both.
+
+| Figure | 13 diode units, sigma | Six diode units, sigma | Six diode units, range |
+|---|---|---|---|
+| Iu (uA) | 0.0362 (3.9%) | 0.0436 (4.7%) | 0.823 to 0.994 |
+| Iu/Itail (%) | 0.261 (5.5%) | 0.282 (5.9%) | 4.10 to 5.25 |
+| predicted step (mV) | 0.113 | 0.124 | 1.95 to 2.47 |
+
 ## 5. Loop gain
 
 The loop testbench breaks the loop at the gate of mp1a and mp1b. In a copy of the bias (`slicer_bias_loop`) that gate is driven by a source, the copy's own `pgate` carries a replica of the gate load that the break removed, and the source is iterated from the closed bias's `pgate` until the copy sits at its own closed-loop point. The gain is the small-signal ratio of the copy's `pgate` to the source at 1 Hz.

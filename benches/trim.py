@@ -366,7 +366,7 @@ def main():
     search = sweeps.Timed()
     slice_runs = sweeps.Probe(corner, "trim", warmup=WARMUP)
     sweeps.run_timed(search, slice_runs, advance=sweeps.Every(error=SPAN, swing=SWING,
-                                                             gain_codes=FIRST))
+                                                             gain_codes=FIRST, near=READ_NEAR))
     thresholds = search.thresholds()
     values = [thresholds[code] for code in range(measure.TRIM_CODES)]
     figures = measure.trim_figures(values)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from uvea.measure import TRIM_CODES, MeasureError
-from uvea.sweeps import (TOLERANCE, BestCode, Beside, Nearest, Outward, Search, Timed,
+from uvea.sweeps import (TOLERANCE, BestCode, Beside, Every, Nearest, Outward, Search, Timed,
                          boxcar_rms, ktc_rms, predicted_code, run_search, run_timed)
 
 MILLI = 1e-3
@@ -558,3 +558,40 @@ def test_regeneration_times_need_one_latch_clock(tmp_path):
         sweeps.regeneration_times(corner, waves, [0])
     with pytest.raises(MeasureError):
         sweeps.node_moments(corner, waves, [0], "synthetic")
+
+
+def resolved_gain_codes(readings):
+    """A Timed search with codes 0, 15, 16 and 31 bracketed to 0.04 mV about
+    their thresholds, each with the timed trials given."""
+    search = Timed()
+    for code, (threshold, inputs) in readings.items():
+        search.want(code)
+        search.low[code], search.high[code] = threshold - 0.04 * MILLI, threshold + 0.04 * MILLI
+        search.timed[code] = [(x, 400e-12, int(x > threshold)) for x in inputs]
+    return search
+
+
+def test_every_reads_a_missed_gain_code_again():
+    swing = 3 * MILLI
+    readings = {code: (code * MILLI, [code * MILLI - swing, code * MILLI + swing])
+                for code in (0, 15, 16)}
+    readings[31] = (41.8 * MILLI, [38.0 * MILLI, 44.6 * MILLI])
+    search = resolved_gain_codes(readings)
+    every = Every(swing=swing)
+    every.stage = 2
+    every(search)
+    assert list(search.probes) == [31]
+    assert search.probes[31] == [pytest.approx(38.8 * MILLI)]
+    assert every.stage == 3
+
+
+def test_every_adds_nothing_when_the_readings_hold():
+    swing = 3 * MILLI
+    readings = {code: (code * MILLI, [code * MILLI - swing + 0.4 * MILLI, code * MILLI + swing])
+                for code in (0, 15, 16, 31)}
+    search = resolved_gain_codes(readings)
+    every = Every(swing=swing)
+    every.stage = 2
+    every(search)
+    assert search.probes == {}
+    assert search.done

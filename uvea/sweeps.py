@@ -708,17 +708,21 @@ class Every:
     code gets one timed trial at the sum of the group weights that they
     give, with the misfit at code 31 spread along the range, the gain codes
     get one more reading swing either side of their prediction, and every
-    code is then searched from its own prediction.
+    code is then searched from its own prediction. A gain code whose
+    threshold lies more than near from its prediction gets its two readings
+    again at swing either side of the threshold found.
     """
 
     FIRST = (0, 1, 2, 4, 8, 16, 31)
 
-    def __init__(self, error=3e-3, step=DESIGN_STEP, swing=3e-3, gain_codes=(0, 15, 16, 31)):
+    def __init__(self, error=3e-3, step=DESIGN_STEP, swing=3e-3, gain_codes=(0, 15, 16, 31),
+                 near=0.5e-3):
         self.error = _number("error", error)
         self.step = _number("step", step)
         self.swing = _number("swing", swing)
-        if self.error <= 0 or self.step <= 0 or self.swing <= 0:
-            raise MeasureError("error, step and swing must be positive")
+        self.near = _number("near", near)
+        if self.error <= 0 or self.step <= 0 or self.swing <= 0 or self.near <= 0:
+            raise MeasureError("error, step, swing and near must be positive")
         self.gain_codes = [_code(code) for code in gain_codes]
         self.stage = 0
 
@@ -727,6 +731,10 @@ class Every:
             search.want(15, design_line(15, step=self.step), self.error)
             for code in self.FIRST:
                 search.probe(code, design_line(code, step=self.step))
+            return
+        if self.stage == 2:
+            if search.done:
+                self._read_again(search)
             return
         predicted = predictions(search, self.step)
         if predicted is None:
@@ -756,6 +764,16 @@ class Every:
                 for sign in (-1, 1):
                     search.probe(code, predicted[code] + sign * self.swing)
             self.stage = 2
+
+    def _read_again(self, search):
+        for code in self.gain_codes:
+            found = (search.low[code] + search.high[code]) / 2
+            tried = [x for x, _, _ in search.timed[code]]
+            for sign in (-1, 1):
+                level = found + sign * self.swing
+                if not any(abs(x - level) <= self.near for x in tried):
+                    search.probe(code, level)
+        self.stage = 3
 
 
 def binary_line(predicted):

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables plots slice unit check cpu clean power power-extracted match model-check flow calsim
+.PHONY: all tables plots slice unit check cpu clean power power-extracted offset-split match model-check flow calsim
 
 all: tables
 
@@ -47,6 +47,11 @@ power-extracted: layout
 	signoff sim benches/design.toml power_extracted --corner tt -D core_layout=build/layout/slicer_core.gds \
 	    -D core_schematic=circuit/slicer_core.sp \
 	    --out build/design/power_extracted
+
+offset-split: layout
+	signoff sim benches/design.toml offsetsplit --corner tt -D core_layout=build/layout/slicer_core.gds \
+	    -D core_schematic=circuit/slicer_core.sp \
+	    --out build/design/offset_split
 
 match:
 	signoff sim benches/design.toml vtmatch unitmatch --corner tt --samples 30 --out build/design/match

@@ -528,6 +528,17 @@ figures named below come from that attempt.
        CI bounded at 45 minutes on 8 cores and 200 CPU minutes.
      - each bench's printed cycles and the clean-clone CI's printed wall
        time and CPU
+   * - R41
+     - A longer input pair alone cannot reach the offset margin: in moderate
+       inversion a longer channel at the same width costs gm/ID, the gain
+       floor and the largest step, and the 5.3 mV from outside the pair
+       leaves little room.
+     - serious
+     - Split the offset by source on the extraction, cut the largest sources
+       with W and L scaled together, hold 6.5 mV on the sign-off's 30
+       samples and 8 mV on a second draw.
+     - the offset split bench (`make offset-split`) and the mismatch bench
+       on two draws, with the gain and the steps at five corners
 
 The landed core
 ===============

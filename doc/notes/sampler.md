@@ -20,17 +20,34 @@ The gain is 3.87 or more and the drop lies between 0.438 and 0.471 V at every co
 
 ## 3. Offset by source
 
-The threshold spread of each device kind in the offset path was read from the kit's mismatch models with the vtmatch deck (`make match`, eight separate devices of each kind in each of 30 samples at tt, 2026-12-19 10:13 UTC). Each figure is the root mean square of the 30 samples' sigmas. The input-referred share of each source follows from it, the StrongArm's divided by the integration gain at tt.
+The untrimmed offset is split by device group on the extraction with the offset split bench (`make offset-split`, benches/offset_split.py). The kit's continuous FET models draw mismatch only as a threshold shift (delvto), so a voltage source in series with a group's gates is the same perturbation. The bench applies +dvt to every device of one side and -dvt to the other, searches the threshold at code 16 to 0.03 mV, and takes half the shift over dvt as each side's sensitivity. A group's input-referred sigma is that sensitivity times the kit's threshold sigma of one device and the square root of the sum of 1/n over the sides, where n is a side's number of devices. The extraction draws every finger as its own instance, so n counts fingers. Signoff draws mismatch on every device of a sample at once and has no setting for one group alone, so the mismatch bench cannot give this split.
 
-| Source | Device | Threshold sigma | Input-referred sigma |
-|---|---|---|---|
-| input pair | nfet W=4 L=0.2, two a side | 5.59 mV | 5.6 mV |
-| StrongArm inputs | nfet W=4 L=0.15 | 7.54 mV | 2.4 mV (10.7 mV / 4.39) |
-| StrongArm cross-coupled nfets | nfet W=2 L=0.15 | 11.50 mV | under 1.9 mV (16.3 mV / 4.39, less the pair's gain) |
-| StrongArm cross-coupled pfets | pfet W=1 L=0.15 | 15.43 mV | under 5.0 mV, taken mostly after the inputs have resolved |
-| precharge | pfet W=1 L=0.15 | 14.30 mV | small, both nodes are precharged to vdd |
+The table gives the split of the drawn core (its circuit and layout files as at commit bd33247, extraction at tt, run build/work/split_landed of branch offset-a1, 323 cycles). Each device's threshold sigma is 3.356 mV um / sqrt(WL) for the nfet, times the model's three geometry factors, and 5.856 mV um / sqrt(WL) for the pfet.
 
-The input pair and the StrongArm inputs alone give sqrt(5.6^2 + 2.4^2) = 6.1 mV. The cross-coupled devices add a share that depends on when they take over from the inputs, which this split does not resolve, so the 30-seed total of the mismatch bench is the figure of record.
+| Group | Devices on the extraction | Device sigma (mV) | Sensitivity | Input-referred sigma (mV) |
+|---|---|---|---|---|
+| input pair | 8 fingers, nfet W=2 L=0.2 | 8.62 | 1.000 | 6.10 |
+| StrongArm inputs | 4 fingers, nfet W=1.5 L=0.15 | 14.13 | 0.135 | 1.91 |
+| DAC narrow cascodes | 2, nfet W=2 L=1 | 2.80 | -0.167 | 0.66 |
+| StrongArm cross-coupled nfets | 2, nfet W=2 L=0.15 | 11.21 | 0.033 | 0.52 |
+| DAC wide cascodes | 4, nfet W=2 L=1 | 2.80 | 0.168 | 0.47 |
+| DAC units and keepers at code 16 | 20 and 19, nfet W=0.42 L=8 | 2.88 | -0.094 | 0.09 |
+| DAC vdd paths | 2, pfet W=0.42 L=0.15 | 23.33 | -0.0023 | 0.08 |
+| StrongArm cross-coupled pfets | 2, pfet W=1 L=0.15 | 15.12 | 0.0033 | 0.07 |
+| precharge | 2, pfet W=1 L=0.15 | 15.12 | -0.0024 | 0.05 |
+| StrongArm resets of outp, outn, dp and dn | 4, pfet W=0.5 L=0.15 | 21.38 | 0.0010 | 0.02 |
+| precharge equaliser | 1, pfet W=0.5 L=0.15 | 21.38 | 0.0005 | 0.01 |
+| tail switch | 2 fingers, nfet W=1 L=0.15 | 20.41 | 0.0007 | 0.01 |
+| DAC window switches | 2, pfet W=0.42 L=0.15 | 23.33 | 0.0002 | 0.01 |
+| root sum of squares | | | | 6.46 |
+
+The input pair carries 89% of the variance and the StrongArm's inputs 9%. The pair's sensitivity is one, as it must be, and the StrongArm inputs' 0.135 is the inverse of an integration gain of 7.4 at tt. The DAC's cascodes matter more than their size suggests, because the narrow branch's share of each summing node's current moves with the gate difference between the narrow and wide devices at a gm/ID near the weak-inversion limit, and at code 16 each side carries about 20 units. The switches, resets and precharge devices move the threshold by under 0.1 mV each, since they act on both nodes alike or after the decision. The tail units, the dump replica, the window drivers and the DAC's side switches and bit buffers were not run.
+
+The extraction gives the pair more spread than its schematic. The kit's width factor (1 + 0.035 x 7 / W in um) penalises narrow devices, and each W=4 half is drawn as two fingers of W=2 that draw mismatch independently, so the pair's 6.10 mV compares with 5.40 mV for four W=4 devices.
+
+The root sum of squares, 6.46 mV, lies between the mismatch bench's 5.64 mV over the sign-off's 30 samples of commit 4a3ecd3 and 7.69 mV over the draw before the bias gained devices. A sigma from 30 samples has a standard error of about 13%, so both draws agree with the split, about one standard error under it and 1.5 over it, and the two pooled give 6.74 mV. Nothing is left unexplained at that resolution. The split is linear to first order only, and the sensitivities were read at one dvt a group (5 mV for the pair, the cascodes and the units, 10 mV for the StrongArm's inputs and cross-coupled devices, 20 mV for the rest).
+
+Two cuts of the pair and the StrongArm's inputs with W and L scaled together brought the split to 4.59 and 4.89 mV and the mismatch bench to 5.11 and 5.18 mV, but each moved the error model over the specification's 0.5 mV at one corner or more, so neither has landed (signal-path failure notes, section 28).
 
 ## 4. On the drawn core
 

@@ -416,3 +416,18 @@ The failures met on the way were these.
 6. **No restart after a short pd pulse.** The core bench's release run at ss_cold, a pd pulse of one cycle, left vcas at 0.56 V against 1.29 V. A probe of that run showed the cause: in 2 ns the clamps raised pgate only from 0.46 to 0.66 V while ngate fell to vss, so at release pgate sat 0.63 V above ngate, under the 0.9 V at which the start-up fires, and the multiplier crept back from near zero current (ntail 0.19 V against 0.71 V 62 ns after release). The wake bench's longer power-down restarts it. It is open (slicer_pd_short_pulse in `signoff/pending`).
 
 This attempt meets every row of the specification that main met before it, and decision_time (0.574 ns at ss_hot) and active_power (0.494 mW at tt) with them, on its extraction in a sign-off run, so it landed on main as the drawn core. It is the second of this plan's three recorded attempts. Its own design targets that stay open are listed in `signoff/pending` with their figures: the gain floor (4.65 at ss_cold), the narrow cascodes' margin at ff_hot (74.4 mV), the mean step's spread (11%), the untrimmed threshold (up to +2.51 mV), the wake and vcas release times, the StrongArm outputs' wiring and the DAC's window.
+
+## 28. Margins of the Slicer architecture, section 5.5: attempts that did not land
+
+Two changes of the drawn core were tried for the design margins, each on a branch of its own, and neither has landed, because each moved a row of the specification off its limit at one corner. Their full notes, with every run, stand on the branches.
+
+The first cut the offset (branch offset-a1). The offset split (sampler note, section 3) put 89% of the variance in the input pair and 9% in the StrongArm's inputs, so both were scaled with W and L together.
+
+| Pair halves | StrongArm inputs | Split at tt | Mismatch bench, sign-off seeds, second draw | Error model, worst |
+|---|---|---|---|---|
+| W=5 L=0.25 | W=4 L=0.2 | 4.59 mV | 5.11 mV, 3.24 mV | 0.537 mV at ss_hot |
+| W=4.5 L=0.25 | W=4 L=0.2 | 4.89 mV | 5.18 mV, 4.22 mV | 0.661 mV at ff_hot |
+
+Both sizes met the offset margins, the largest step's 2.7 mV and the narrow cascodes' 100 mV at every corner, and missed the specification's 0.5 mV on the error model. The model's thresholds lay 0.2 to 0.3 mV above the transistors' at most codes at ff_hot, and the two sizes moved the error in opposite directions at different corners, so the model's fit of the pair's bend from local gains near the threshold does not carry to the end codes of a resized pair. The cause was not isolated. It is open, and the fit must hold at every corner before the cut can land.
+
+The second brought the DAC's window to the tail's (branch window-a1). The DAC's window switches moved to a NAND of ckg and ckp, and the core bench now times each window at its switch's threshold. The ratio came to 0.984 to 1.018 over the corners, but the DAC's charge then counted over a whole window, the common-mode drop at ff_hot deepened from 0.866 to 0.932 V, and the narrow cascodes' margin there fell to -4.2 mV. On the bias of this landing the trim bench read mean steps of 1.98 to 2.49 mV (23% spread), a largest step of 3.40 mV and a model error of 0.80 mV at ss_cold (run build/work/trim_m1 of branch margins-a1). The DAC reference was then fitted again to the steps of that run and the bias's own currents (a PTAT share of 1.6 I0 and 0.6 of the flat current on six diode units, branch refit-a1). The four corners other than ff_hot came to mean steps of 2.10 to 2.28 mV with the largest step 2.61 mV and model errors of 0.453 mV or less, but at ff_hot the search placed most codes on its design line in 898 cycles and the model missed by 1.95 mV, since the heavier DAC current at ff_hot deepened the drop further (run build/work/trim_r1 of that branch). The trim search's gain readings, which missed code 31 at ss_cold on the first of those runs, are now taken again about the found threshold when a prediction misses. It is open, and the DAC's window needs the drop at ff_hot brought back, by the DAC reference's own law or by a tail that follows the capacitance (Slicer architecture, section 5.1), before it can land.

@@ -677,4 +677,31 @@ them.
      - the benches' printed cycles: decide 148 to 158, trim 211 to 391,
        mismatch 27 to 65 a sample, wake 394 to 415, core 117 to 135; CI
        3405 s and 359.1 minutes of user CPU on 8 cores, over the 45 minutes
-       and 200 minutes of the plan (slicer_ci_time in signoff/pending).
+       and 200 minutes of the plan. The clean-clone CI run of commit aff7b94
+       from 23:38 UTC, with the same counts within a few cycles, took 787 s
+       and 77.8 minutes on a faster machine, within both bounds, and
+       slicer_ci_time left signoff/pending (README, section 6).
+
+The margins
+===========
+
+R41 was taken as the plan gives it (sampler design note, section 3;
+signal-path failure notes, section 28). The runs are the clean-clone CI run
+of commit aff7b94 from 23:38 UTC on 2026-12-21 (`signoff run
+signoff/slicer.toml`, SIGNOFF PASS) and the runs that the notes name; no
+review was made of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Finding
+     - Covered by, with its figure
+   * - R41
+     - the offset split bench on the extraction at tt (`make offset-split`):
+       6.46 mV in all, the input pair 6.10 mV and the StrongArm's inputs
+       1.91 mV; the mismatch bench on the sign-off's 30 samples, 6.08 mV,
+       and on a second draw (`--seed 2`), 6.30 mV, against the margins of
+       6.5 and 8 mV; two cuts with W and L scaled together read 5.11 and
+       5.18 mV but moved the error model over 0.5 mV at one corner each, and
+       did not land (branch offset-a1).

@@ -47,30 +47,30 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 4a3ecd3 from 20:01 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows and all four of its faults. Its 1517 printed figures equal, one for one, those of the CI run of commit 39aa581 from 18:42 UTC, which the search refactoring of commit 4fedfe2 separates from it; the commits after 4a3ecd3 change documents only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit aff7b94 from 23:38 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows and all four of its faults. The commits after aff7b94 change documents only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
 | function_typical | decide | 0 errors | 0 of 127 | tt | extracted core |
 | function_corners | decide | 0 errors | 0 of 127 at each corner | all five | extracted core |
 | decision_time | decide | 0.8 ns or less | 0.575 ns (ss_cold 0.546, tt 0.448) | ss_hot | extracted core |
-| offset_sigma | mismatch | 8 mV or less | 5.64 mV over 30 samples | tt | extracted core |
-| trim_range_down | trim | 30 mV or more | 31.67 mV | ff_hot | extracted core |
-| trim_range_up | trim | 30 mV or more | 32.01 mV | ff_hot | extracted core |
+| offset_sigma | mismatch | 8 mV or less | 6.08 mV over 30 samples | tt | extracted core |
+| trim_range_down | trim | 30 mV or more | 31.61 mV | ff_hot | extracted core |
+| trim_range_up | trim | 30 mV or more | 31.95 mV | ff_hot | extracted core |
 | trim_monotonic | trim | 1 | 1 | all five | extracted core |
-| trim_step_min | trim | 0.5 mV or more | 1.36 mV | ff_hot | extracted core |
-| trim_step_max | trim | 3 mV or less | 2.85 mV | ff_hot | extracted core |
-| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.119 mV on sample 3 | tt | extracted core |
-| wake_time | wake | 100 ns or less | 56.66 ns, the later of the settled release (56.66) and the one-period pulse (50.31) | ss_hot | extracted core |
+| trim_step_min | trim | 0.5 mV or more | 1.64 mV | ff_hot | extracted core |
+| trim_step_max | trim | 3 mV or less | 2.85 mV | ss_cold | extracted core |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.041 mV on sample 15 | tt | extracted core |
+| wake_time | wake | 100 ns or less | 46.66 ns, the later of the settled release (46.66) and the one-period pulse (30.31) | ss_cold | extracted core |
 | pd_outputs_low | wake | 0.1 V or less | 4.0 mV | ff_hot | extracted core |
 | pd_current | pdcurrent | 2 uA or less | 1.46 uA | ff_hot | extracted core |
-| active_power | decide | 0.5 mW or less | 0.494 mW | tt | extracted core |
-| bias_startup | startup | 11000 ns or less | 8503 ns, with every restart after the pd pulses within 0.4 us | ss_cold | schematic (bias alone) |
+| active_power | decide | 0.5 mW or less | 0.478 mW | tt | extracted core |
+| bias_startup | startup | 11000 ns or less | 8501 ns, with every restart after the pd pulses within 0.4 us | ss_cold | schematic (bias alone) |
 | bias_loop_gain | loop | 0.8 or less | 0.360 | ss_cold | schematic (bias alone) |
 | core_resolve (core) | core | 0.8 ns or less | 0.411 ns (tt 0.317) | ss_hot | extracted core |
-| model_threshold | trim | 0.5 mV or less | 0.400 mV (tt 0.105) | ff_hot | model against extracted core |
-| input_noise (stretch) | noise | 0.8 mV rms or less | 0.592 mV rms, a schematic estimate from .noise | ss_hot | schematic |
-| sensitivity (stretch) | trim | 20 mVppd or less | 10.66 mVppd (7.83 to 10.66) | ss_hot | model |
+| model_threshold | trim | 0.5 mV or less | 0.361 mV (tt 0.131) | ss_cold | model against extracted core |
+| input_noise (stretch) | noise | 0.8 mV rms or less | 0.593 mV rms, a schematic estimate from .noise | ss_hot | schematic |
+| sensitivity (stretch) | trim | 20 mVppd or less | 10.66 mVppd (7.84 to 10.66) | ss_hot | model |
 | logic_bench | logic | 0 failures | 0, with 1 listed miss (tie) | no corner | logic |
 | logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
 | flow_routing | flow | 0 violations | 0 | no corner | logic |
@@ -79,7 +79,7 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.831 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.123 ns | ff_n40C_1v95 | logic |
 
-Every row of the specification is met. The bias now restarts after every pd pulse of the startup bench (0.5 to 20 ns) at every corner, and the wake bench measures two releases at code 31, one from an operating point taken with pd high and one after a pd pulse of one clock period that ends 0.85 ns after a rising edge. The bias gained devices ahead of the core in the netlist, so the 30 mismatch samples are a new draw of the same seeds: 5.64 mV here against 7.69 mV on the previous draw, which is the draw's change and not the core's. The design targets that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the mean step's spread over the corners (13% against 7%), the step band of 1.94 to 3 mV (1.36 mV at ff_hot), the offset budget (5.64 mV against 5.5 mV), the bias mirrors' settling to 2% against 50 ns (54.6 to 154.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (63.9 mV against 100 mV), the untrimmed threshold (+0.16 to +2.57 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, CI's time (3405 s and 359.1 CPU minutes against 45 and 200), and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.93 to 2.55 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup at three corners, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup at two corners through the restarts after the 1 and 2 ns pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
+Every row of the specification is met. The bias's DAC reference now runs on six diode units from a 3 I0 feed, at the same current density as the 13 units before, which takes 16.4 uW off the bias (bias design note, section 4.1), and the wake reads 14.7 to 46.7 ns over both releases at every corner. The bias gained and lost devices ahead of the core in the netlist, so the 30 mismatch samples are again a new draw of the same seeds: 6.08 mV here, against 5.64 and 7.69 mV on the two draws before, and a second draw of 30 (`signoff sim signoff/slicer.toml mismatch --corner tt --samples 30 --seed 2 -j 6`, run from 23:34 UTC on commit aae4353, whose circuits and benches equal aff7b94's) read 6.30 mV with a worst trimmed residual of 1.181 mV (sample 20010). The datasheet, section 4.7, sets every row against the design margins of the Slicer architecture, section 5.5. The design targets and margins that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the active power against 0.45 mW (0.478 mW), the largest step against 2.7 mV (2.85 mV at ss_cold), the range against 32 mV (31.61 mV at ff_hot), the step beside a sample's best code against 2.6 mV (2.626 mV), the mean step's spread over the corners (13.4% against 7%), the step band of 1.94 to 3 mV (1.64 mV at ff_hot), the offset budget (6.08 mV against 5.5 mV), the bias mirrors' settling to 2% against 50 ns (52.7 to 174.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (66.7 mV against 100 mV), the untrimmed threshold (+0.16 to +2.57 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. Two changes of the core tried for the margins did not land, an offset cut and the DAC's window on the tail's, each because the error model or the trim search missed at one corner (signal-path failure notes, section 28, with their branches). The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.81 to 2.63 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup at three corners, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup at two corners through the restarts after the pd pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
 
 ## 3. Layout
 
@@ -114,25 +114,25 @@ The unit tests and the whole sign-off on every configuration in `signoff/` run b
 make check
 ```
 
-which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice and `signoff/core.toml` the drawn core. `make tables` writes the gm/ID and delay tables under `build/tables`, `python3 -m uvea.budget build/tables` prints the decision-time budget of the clock path and the SR latch, `make plots` redraws `doc/plots/gmid.png`, `make power` prints the supply power of each block at tt on the schematic and `make power-extracted` that of the bias, clock gate, SR latch and extracted core, `make match` runs the device-matching decks of the design notes, `make model-check` runs the error model's fast test, `make flow` the controller's flow, `make calsim` the calibration of the transistor slice, and `make datasheet-plots` redraws the datasheet's curves from the sign-off run in `build/signoff/slicer`.
+which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice and `signoff/core.toml` the drawn core. `make tables` writes the gm/ID and delay tables under `build/tables`, `python3 -m uvea.budget build/tables` prints the decision-time budget of the clock path and the SR latch, `make plots` redraws `doc/plots/gmid.png`, `make power` prints the supply power of each block at tt on the schematic and `make power-extracted` that of the bias, clock gate, SR latch and extracted core, `make match` runs the device-matching decks of the design notes, `make offset-split` splits the untrimmed offset by device group on the extraction at tt (sampler design note, section 3), `make model-check` runs the error model's fast test, `make flow` the controller's flow, `make calsim` the calibration of the transistor slice, and `make datasheet-plots` redraws the datasheet's curves from the sign-off run in `build/signoff/slicer`.
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit 4a3ecd3, with every core busy, one simulated cycle of the whole slice with the extracted core cost 2.6 to 3.1 s of CPU (decide, 2202 s for 759 cycles over the five corners, 2.9 s a cycle). The table gives each bench's cycle count in that run and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit aff7b94, one simulated cycle of the whole slice with the extracted core cost 0.57 to 0.73 s of CPU (decide, 486 s for 759 cycles over the five corners, 0.64 s a cycle). The table gives each bench's cycle count in that run and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 148 to 158 | 411 to 484 s (measured) |
-| trim | 5 corners | 211 to 391 (240 at tt, 295 at ss_cold, 391 at ff_hot), the model's node readings taken from the search | 659 to 1195 s (measured) |
-| mismatch | tt, 30 samples | 27 to 65, 1240 in all | about 3600 s in all |
-| wake | 5 corners | 394 to 415, two releases of 177 cycles each | about 1150 to 1200 s |
-| core (drawn core) | 5 corners | 117 to 135 | 293 to 349 s (measured) |
+| decide | 5 corners | 148 to 158 | 85 to 109 s (measured) |
+| trim | 5 corners | 212 to 404 (212 at tt, 299 at ss_cold, 404 at ff_hot), the model's node readings taken from the search | 144 to 260 s (measured) |
+| mismatch | tt, 30 samples | 28 to 56, 1232 in all | about 790 s in all |
+| wake | 5 corners | 393 to 415, two releases of 177 cycles each | about 250 to 270 s |
+| core (drawn core) | 5 corners | 117 to 131 | 76 to 92 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | logic | once | Icarus | |
 | flow | once | synthesis to routing and two timing sessions | |
-| faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 318 s of wall time for the slice's four (measured) |
+| faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 71 s of wall time for the slice's four (measured) |
 
-The core's spec benches took 411 s of wall time and the slice's 2685 s, on 8 cores. The whole CI run took 3405 s of wall time and 359.1 minutes of user CPU (printed by `.ci/run`), against 45 minutes and 200 minutes in the Slicer architecture, section 5.4, so slicer_ci_time stays in `signoff/pending`. The cycle counts came down from about 9,900 to about 6,000, but a cycle did not get cheaper: solver and step changes that would have cut its cost moved a printed figure (trim bench note, section 6). On a machine of 2 cores, with less contention, the same work would take an estimated 100 minutes or more of wall time, near the 120 minutes allowed; that figure is derived from the CPU time, not measured.
+The core's spec benches took 95 s of wall time and the slice's 582 s, on 8 cores. The whole CI run took 787 s of wall time and 77.8 minutes of user CPU (printed by `.ci/run`), within the 45 minutes and 200 minutes of the Slicer architecture, section 5.4. The cycle counts are those of the CI run of commit 4a3ecd3 (3405 s and 359.1 minutes), within a few cycles; the cost of a cycle fell about fourfold with the machine, not with the circuits: the trim bench at ss_cold on the circuits of commit bd33247 took 211 s of CPU for 295 cycles on this machine (branch offset-a1, run build/work/trim_landed), against 197 s for 299 cycles in the run above. On a machine of 2 cores the same CPU would take about 40 minutes of wall time, against CI's 120 minutes; that figure is derived from the CPU time, not measured.
 
 ## 7. Repository
 

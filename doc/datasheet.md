@@ -61,12 +61,12 @@ The decide bench searches the trim code nearest zero, then drives a PRBS7 at 5 m
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | wrong decisions of 127 | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.546 | 0.575 | 0.356 | 0.479 | extracted |
-| decision time at 5 mV (ns) | | 0.446 | 0.548 | 0.573 | 0.354 | 0.477 | model |
-| supply power (mW) | 0.5 or less at tt | 0.494 | 0.414 | 0.455 | 0.539 | 0.599 | extracted |
-| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.365 | 0.411 | 0.252 | 0.373 | extracted |
+| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.545 | 0.575 | 0.356 | 0.477 | extracted |
+| decision time at 5 mV (ns) | | 0.446 | 0.548 | 0.573 | 0.355 | 0.475 | model |
+| supply power (mW) | 0.5 or less at tt | 0.478 | 0.403 | 0.439 | 0.522 | 0.575 | extracted |
+| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.365 | 0.411 | 0.252 | 0.372 | extracted |
 
-The decision time meets 0.8 ns at every corner, with 0.225 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 6 uW.
+The decision time meets 0.8 ns at every corner, with 0.225 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 22 uW, short of the design margin of 0.45 mW (section 4.6).
 
 ### 4.2 Trim
 
@@ -74,16 +74,16 @@ The trim bench searches the threshold at every code to 0.1 mV or better from its
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| range below the untrimmed threshold (mV) | 30 or more | 34.10 | 35.90 | 34.20 | 34.97 | 31.67 | extracted |
-| range above the untrimmed threshold (mV) | 30 or more | 34.29 | 36.43 | 34.32 | 35.04 | 32.01 | extracted |
+| range below the untrimmed threshold (mV) | 30 or more | 34.25 | 36.11 | 34.25 | 35.03 | 31.61 | extracted |
+| range above the untrimmed threshold (mV) | 30 or more | 34.30 | 36.64 | 34.40 | 35.05 | 31.95 | extracted |
 | monotonic | yes | yes | yes | yes | yes | yes | extracted |
-| smallest step (mV) | 0.5 or more | 2.10 | 2.01 | 2.12 | 2.10 | 1.36 | extracted |
-| largest step (mV) | 3 or less | 2.35 | 2.67 | 2.37 | 2.43 | 2.85 | extracted |
-| mean step (mV) | | 2.21 | 2.33 | 2.21 | 2.26 | 2.05 | extracted |
-| 15 to 16 step (mV) | | 2.16 | 2.25 | 2.16 | 2.22 | 1.64 | extracted |
-| untrimmed threshold (mV) | | +1.20 | +2.57 | +1.47 | +1.06 | +0.16 | extracted |
-| half step at codes 15 and 16 (mV) | | 1.09, 1.03 | 0.97, 0.99 | 1.13, 1.02 | 0.95, 1.00 | 1.48, 1.29 | extracted |
-| model threshold error, worst code (mV) | 0.5 or less | 0.105 (22) | 0.291 (14) | 0.236 (8) | 0.166 (31) | 0.400 (11) | model |
+| smallest step (mV) | 0.5 or more | 2.08 | 2.08 | 2.12 | 2.11 | 1.64 | extracted |
+| largest step (mV) | 3 or less | 2.41 | 2.85 | 2.38 | 2.50 | 2.52 | extracted |
+| mean step (mV) | | 2.21 | 2.35 | 2.21 | 2.26 | 2.05 | extracted |
+| 15 to 16 step (mV) | | 2.08 | 2.26 | 2.15 | 2.21 | 1.64 | extracted |
+| untrimmed threshold (mV) | | +1.24 | +2.57 | +1.46 | +1.04 | +0.16 | extracted |
+| half step at codes 15 and 16 (mV) | | 0.99, 1.05 | 0.98, 0.96 | 1.12, 1.03 | 0.97, 1.05 | 1.48, 1.29 | extracted |
+| model threshold error, worst code (mV) | 0.5 or less | 0.131 (0) | 0.361 (31) | 0.226 (8) | 0.219 (1) | 0.320 (17) | model |
 
 ### 4.3 Offset, noise and sensitivity
 
@@ -91,13 +91,14 @@ The mismatch bench draws 30 fixed-seed samples at tt and finds each sample's unt
 
 | Parameter | Limit | Value | From |
 |---|---|---|---|
-| offset sigma before trim, 30 samples | 8 mV or less | 5.64 mV (a new draw of the same seeds, see below) | extracted |
-| largest offset after trim, 30 samples | 1.5 mV or less | 1.119 mV (sample 3) | extracted |
-| larger step beside the best code | | 1.93 to 2.55 mV | extracted |
-| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.592 mV rms (ss_hot, 0.389 to 0.592 over the corners) | schematic |
-| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.66 mVppd (ss_hot, 7.83 to 10.66 over the corners) | model |
+| offset sigma before trim, 30 samples | 8 mV or less | 6.08 mV (a new draw of the same seeds, see below) | extracted |
+| largest offset after trim, 30 samples | 1.5 mV or less | 1.041 mV (sample 15) | extracted |
+| offset sigma and largest offset after trim, second draw of 30 (`--seed 2`) | 8 mV and 1.5 mV or less | 6.30 mV, 1.181 mV (sample 20010) | extracted |
+| larger step beside the best code | | 1.81 to 2.63 mV, and 1.86 to 2.55 mV on the second draw | extracted |
+| input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.593 mV rms (ss_hot, 0.389 to 0.593 over the corners) | schematic |
+| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.66 mVppd (ss_hot, 7.84 to 10.66 over the corners) | model |
 
-The bias gained devices ahead of the core in the netlist, so the kit's mismatch draws of the same seeds fall on other devices and the 30 samples are a new draw. The previous sign-off's draw read 7.69 mV, so the sigma of the core is known to the spread between two draws of 30, not to either figure.
+The bias's devices ahead of the core in the netlist changed again, so the kit's mismatch draws of the same seeds fall on other devices and the 30 samples are a new draw. The draws of this core have read 7.69, 5.64 and 6.08 mV on the sign-off's seeds and 6.30 mV on the second draw, which ran once outside CI (`signoff sim signoff/slicer.toml mismatch --corner tt --samples 30 --seed 2 -j 6`, from 23:34 UTC on 2026-12-21, on commit aae4353, whose circuits and benches equal those of the sign-off run). A sigma from 30 samples is known to about 13%, and the offset split of the sampler design note, section 3, gives 6.46 mV at tt.
 
 ### 4.4 Power-down and wake-up
 
@@ -105,13 +106,13 @@ pd sets the bias's start-up arm and the one-shot kicks of ndac and vgs directly,
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| wake-up from a settled power-down (ns) | 100 or less | 28.66 | 38.66 | 56.66 | 30.66 | 42.66 | extracted |
-| wake-up after a one-period pd pulse (ns) | 100 or less | 50.31 | 50.31 | 50.31 | 36.31 | 50.31 | extracted |
+| wake-up from a settled power-down (ns) | 100 or less | 28.66 | 46.66 | 28.66 | 14.66 | 26.66 | extracted |
+| wake-up after a one-period pd pulse (ns) | 100 or less | 22.31 | 30.31 | 30.31 | 22.31 | 22.31 | extracted |
 | q and qb in power-down (mV) | 100 or less | 3.6 | 2.8 | 3.5 | 3.8 | 4.0 | extracted |
 | supply current in power-down, clock running (uA) | 2 or less at ff_hot | | | | | 1.46 | extracted |
-| bias start-up to 5% of its operating point (ns) | 11000 or less | 8230 | 8503 | 8097 | 8488 | 8133 | schematic |
-| bias mirrors to 2% after release (ns) | | 54.6 | 120.1 | 78.6 | 74.2 | 71.0 | schematic |
-| slowest bias restart to 2% after pd pulses of 0.5 to 20 ns (ns) | 400 or less | 118.8 | 154.6 | 138.6 | 77.1 | 106.8 | schematic |
+| bias start-up to 5% of its operating point (ns) | 11000 or less | 8229 | 8501 | 8129 | 8487 | 8133 | schematic |
+| bias mirrors to 2% after release (ns) | | 83.0 | 52.7 | 98.3 | 93.6 | 108.4 | schematic |
+| slowest bias restart to 2% after pd pulses of 0.5 to 20 ns (ns) | 400 or less | 163.5 | 174.6 | 164.2 | 126.8 | 160.1 | schematic |
 | bias loop gain | 0.8 or less | 0.348 | 0.360 | 0.342 | 0.356 | 0.337 | schematic |
 
 ### 4.5 Window, gain and headroom
@@ -124,15 +125,55 @@ The window is the clock's low phase: ckg, the gated clock, is high while clk is 
 | DAC window against the tail's | 1 within 2% | 1.22 | 1.33 | 1.31 | 1.17 | 1.17 | extracted |
 | integration gain A | 5.5 or more | 6.32 | 4.65 | 5.24 | 7.32 | 7.73 | extracted |
 | common-mode drop at cks (V) | | 0.578 | 0.361 | 0.487 | 0.681 | 0.866 | extracted |
-| DAC units' margin above saturation (mV) | 100 or more | 125.7 | 102.8 | 119.3 | 112.3 | 153.8 | extracted |
-| narrow cascodes' margin above saturation (mV) | 100 or more | 418.2 | 664.2 | 330.6 | 498.3 | 63.9 | extracted |
-| latch inputs above their threshold after the kick (mV) | 100 or more | 204.3 | 285.3 | 265.6 | 170.5 | 118.0 | extracted |
-| threshold at 45% clock duty (mV) | | -0.19 | -1.36 | -0.02 | -0.40 | -0.78 | extracted |
-| threshold at 55% clock duty (mV) | | +0.77 | -0.14 | +1.04 | +0.42 | -0.45 | extracted |
-| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 34.6 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
-| vcas back within 10 mV after a settled power-down (ns) | 30 or less | 40.7 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
+| DAC units' margin above saturation (mV) | 100 or more | 125.6 | 101.8 | 118.8 | 112.5 | 155.6 | extracted |
+| narrow cascodes' margin above saturation (mV) | 100 or more | 412.9 | 662.8 | 330.2 | 498.7 | 66.7 | extracted |
+| latch inputs above their threshold after the kick (mV) | 100 or more | 222.7 | 284.6 | 265.1 | 172.7 | 118.3 | extracted |
+| threshold at 45% clock duty (mV) | | -0.24 | -1.37 | -0.03 | -0.40 | -0.77 | extracted |
+| threshold at 55% clock duty (mV) | | +0.80 | -0.16 | +1.04 | +0.45 | -0.44 | extracted |
+| vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 33.6 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
+| vcas back within 10 mV after a settled power-down (ns) | 30 or less | not within 41.4 | 41.1 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
 
 The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. The bench reads codes 0 and 31 at inputs extrapolated from the searched codes, so its margins there can differ from the previous bench's within the search's resolution.
+
+### 4.6 Power by block
+
+The power bench opens the slice into its blocks, each on its own supply, and averages each supply's power at tt over the decide bench's 127 cycles at code 16. The table gives the split on the schematic with its wire estimates (`make power`) and with the drawn core's extraction (`make power-extracted`), both run at tt on commit 7bef0a3, whose circuits equal those of the sign-off run, against the budget of the Slicer architecture, section 5.3 (power design note, section 2).
+
+| Block | Schematic (uW) | Extracted (uW) | Extracted budget (uW) |
+|---|---|---|---|
+| bias | 46.8 | 46.8 | 35 |
+| clock gate | 48.7 | 53.8 | 45 |
+| core: window drivers, sampler, DAC, StrongArm | 292.9 | 334.1 | 240 |
+| SR latch, buffers and flip-flop inputs | 42.7 | 42.8 | 45 |
+| total | 431.2 | 477.7 | 365 |
+
+The extracted total equals the 0.478 mW of active_power in the sign-off run. On the schematic the core's 292.9 uW divides into the window drivers' 139.4 uW, the sampler's 40.3 uW, the DAC's 60.2 uW and the StrongArm's 53.1 uW.
+
+### 4.7 Design margins
+
+The Slicer architecture, section 5.5, asks every row to be met with a design margin, since the rest of the slice drawn adds wiring, a capacitance-only extraction reads delays about 10% fast, and a sigma from 30 samples is known to about 13%. The table sets each row's figure from the sign-off run of section 9 against its limit and its design margin. Each margin that is not held stands in section 10.
+
+| Row | Limit | Figure | Left to the limit | Design margin | Held |
+|---|---|---|---|---|---|
+| active_power | 0.5 mW at tt | 0.478 mW | 22 uW, 4.5% | 0.45 mW or less | no |
+| offset_sigma | 8 mV | 6.08 mV, and 6.30 mV on the second draw | 1.92 mV, 24% | 6.5 mV or less, and 8 mV or less on a second draw | yes |
+| trim_step_max | 3 mV | 2.85 mV (ss_cold) | 0.15 mV, 4.9% | 2.7 mV or less at every corner | no |
+| trim_range_down | 30 mV | 31.61 mV (ff_hot) | 1.61 mV, 5.4% | 32 mV or more at every corner | no |
+| trim_range_up | 30 mV | 31.95 mV (ff_hot) | 1.95 mV, 6.5% | 32 mV or more at every corner | no |
+| model_threshold | 0.5 mV | 0.361 mV (ss_cold) | 0.139 mV, 28% | 0.4 mV or less at every corner | yes |
+| wake_time | 100 ns | 46.66 ns (ss_cold) | 53.3 ns, 53% | 80 ns or less after both releases | yes |
+| decision_time | 0.8 ns | 0.575 ns (ss_hot) | 0.225 ns, 28% | 12% or more | yes |
+| trim_step_min | 0.5 mV | 1.64 mV (ff_hot) | 1.14 mV | 12% or more | yes |
+| trimmed_offset | 1.5 mV | 1.041 mV, and 1.181 mV on the second draw | 0.459 mV, 31% | 12% or more | yes |
+| pd_outputs_low | 0.1 V | 4.0 mV (ff_hot) | 96 mV | 12% or more | yes |
+| pd_current | 2 uA at ff_hot | 1.46 uA | 0.54 uA, 27% | 12% or more | yes |
+| bias_startup | 11000 ns | 8501 ns (ss_cold) | 2499 ns, 23% | 12% or more | yes |
+| bias_loop_gain | 0.8 | 0.360 (ss_cold) | 0.44, 55% | 12% or more | yes |
+| core_resolve | 0.8 ns | 0.411 ns (ss_hot) | 0.389 ns, 49% | 12% or more | yes |
+| input_noise | 0.8 mV rms | 0.593 mV rms (ss_hot) | 0.207 mV, 26% | 12% or more | yes |
+| sensitivity | 20 mVppd | 10.66 mVppd (ss_hot) | 9.34 mVppd, 47% | 12% or more | yes |
+
+The rows of wrong decisions, monotonicity, the logic bench and the flow's routing are counts met at zero, and the flow's four slack rows (0.085, 0.289, 0.831 and 0.123 ns) are margins of their own. Section 5.2 of the Slicer architecture adds two trim margins: the step beside each sample's best code reads 2.626 mV at tt against 2.6 mV, and the mean step spreads 13.4% over the corners against 7%.
 
 ## 5. Trim and calibration
 
@@ -156,13 +197,13 @@ The error model (uvea/model.py, error model note) computes the threshold at ever
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| integration gain A at the sampling moment | 6.89 | 5.07 | 5.62 | 8.26 | 9.35 |
-| LSB weight w_0 (mV) | 2.12 | 2.16 | 2.07 | 2.16 | 1.99 |
-| regeneration time constant tau (ps) | 36.0 | 55.4 | 47.7 | 26.3 | 54.5 |
-| t_0 (ps) | 329 | 353 | 410 | 272 | 313 |
-| noise sigma, estimate (mV rms) | 0.482 | 0.464 | 0.592 | 0.389 | 0.495 |
-| residual, half the largest step (mV) | 1.17 | 1.28 | 1.22 | 1.22 | 1.08 |
-| sensitivity at 1e-12 (mVppd) | 9.03 | 9.01 | 10.66 | 7.83 | 9.03 |
+| integration gain A at the sampling moment | 6.91 | 5.07 | 5.62 | 8.27 | 9.34 |
+| LSB weight w_0 (mV) | 2.10 | 2.20 | 2.07 | 2.17 | 1.99 |
+| regeneration time constant tau (ps) | 36.0 | 55.2 | 48.0 | 26.5 | 54.0 |
+| t_0 (ps) | 329 | 353 | 409 | 272 | 313 |
+| noise sigma, estimate (mV rms) | 0.482 | 0.465 | 0.593 | 0.389 | 0.495 |
+| residual, half the largest step (mV) | 1.18 | 1.28 | 1.22 | 1.22 | 1.07 |
+| sensitivity at 1e-12 (mVppd) | 9.05 | 9.00 | 10.66 | 7.84 | 9.01 |
 | cycles of the model's own run, the node readings coming from the trim search | 7 | 7 | 7 | 7 | 7 |
 
 The decision time against the input beyond the threshold, from the model, is drawn below with the decide bench's figure at 5 mV.
@@ -234,12 +275,12 @@ The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a 
 
 ## 9. Verification
 
-The figures of this datasheet come from the clean-clone CI run of commit 4a3ecd3 from 20:01 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, which name their own runs. The planted faults below were each caught in that run.
+The figures of this datasheet come from the clean-clone CI run of commit aff7b94 from 23:38 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, the power split of section 4.6 and the second mismatch draw of section 4.3, which name their own runs. The planted faults below were each caught in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_startup_open | the zero-state detector's nfet on a misspelled net | bias start-up row, on the supply ramp |
-| bias_pd_arm_open | the start-up arm's pd input tied to vss | bias start-up row, through the restarts after pd pulses of 1 and 2 ns |
+| bias_pd_arm_open | the start-up arm's pd input tied to vss | bias start-up row, through the restarts after the pd pulses |
 | layout_ckp_open | precharge gates left off the ckp line in the layout script | LVS of the core |
 | dac_group3_seven_units | the 8-unit DAC group netlisted with 7 units | the error model's fast test at tt (`make model-check`) |
 | cal_final_inverted | the controller's final choice inverted | calibration testbench |
@@ -250,15 +291,18 @@ The following are not met. Each stands in signoff/pending with its reason and at
 
 | Item | Figure | Limit or target |
 |---|---|---|
-| mean trim step spread over the corners | 13% (2.05 mV at ff_hot to 2.33 mV at ss_cold) | 7% (architecture target) |
-| every step between 1.94 and 3 mV | 1.36 mV at ff_hot | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
-| offset sigma before trim | 5.64 mV | 5.5 mV (architecture budget; the specification's 8 mV is met) |
-| bias mirrors to 2% after release | 54.6 to 120.1 ns, and up to 154.6 ns after the pd pulses | 50 ns (architecture target; the wake-up's 60 ns target is met) |
-| vcas back within 10 mV after release | 34.6 ns at tt, not within 41.4 ns at the other corners | 30 ns (architecture target) |
+| active power at tt | 0.478 mW | 0.45 mW (design margin; the specification's 0.5 mW is met) |
+| largest trim step | 2.85 mV at ss_cold | 2.7 mV (design margin; the specification's 3 mV is met) |
+| trim range at ff_hot | 31.61 and 31.95 mV | 32 mV (design margin; the specification's 30 mV is met) |
+| step beside each sample's best code at tt | 2.626 mV | 2.6 mV (design margin) |
+| mean trim step spread over the corners | 13.4% (2.05 mV at ff_hot to 2.35 mV at ss_cold) | 7% (architecture target and design margin) |
+| every step between 1.94 and 3 mV | 1.64 mV at ff_hot | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
+| offset sigma before trim | 6.08 mV, 6.30 mV on the second draw | 5.5 mV (architecture budget; the specification's 8 mV and the design margins are met) |
+| bias mirrors to 2% after release | 52.7 to 108.4 ns, and up to 174.6 ns after the pd pulses | 50 ns (architecture target; the wake-up's 60 ns target is met) |
+| vcas back within 10 mV after release | 33.6 ns at tt after the pulse, 41.1 ns at ss_cold from the settled power-down, not within 41.4 ns otherwise | 30 ns (architecture target) |
 | integration gain | 4.65 at ss_cold, 5.24 at ss_hot | 5.5 or more (architecture target) |
-| narrow cascodes' margin at ff_hot | 63.9 mV | 100 mV (architecture target) |
+| narrow cascodes' margin at ff_hot | 66.7 mV | 100 mV (architecture target) |
 | untrimmed threshold of the nominal die | +0.16 to +2.57 mV | 0.5 mV (architecture target) |
 | StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
 | DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
-| CI time on 8 cores | 3405 s and 359.1 minutes of user CPU | 45 minutes and 200 minutes (architecture target) |
 | calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on this core's thresholds | a unique stored code |

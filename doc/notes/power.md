@@ -33,7 +33,7 @@ The figures come from one run of each make target at tt on 2026-12-21, on the ci
 | bias | 46.8 uW | 35 uW | 46.8 uW | 35 uW |
 | total | 431.2 uW | 305 uW | 477.7 uW | 365 uW |
 
-The extracted total of the second run agreed with the 0.494 mW of active_power in the slice's sign-off run, and its lines with those of the Slicer architecture, section 5.5. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
+The extracted total of the second run agreed with the 0.494 mW of active_power in the slice's sign-off run of commit 4a3ecd3, and that of the third with the 0.478 mW of the clean-clone CI run of commit aff7b94. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
 
 ## 3. The core's lines
 

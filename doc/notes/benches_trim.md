@@ -212,6 +212,8 @@ The bias and the flip-flops hold a third of the transistors and are quiet for mo
 
 KLU with bypass cost 2.7 to 2.9 ms an iteration against 3.5 to 3.8 ms, 22% and 24% less than the plain run that shared the machine alike, and it left every figure of this deck at its printed resolution (0 errors, 0.448 ns, 0.494 mW, 63 changes). It failed on the threshold searches, so neither setting is used (sections 8.13 and 8.14). A tmax above TSTEP cut the accepted points by a quarter, but the rejected points rose 2.5 times and the iterations fell only 5% to 7%, and the decision time moved by 0.5 ps, to 0.447 ns at that resolution. The slice decks therefore keep Sparse, no bypass and tran's TSTEP without a tmax, with reltol at 1e-4. No setting tried made the cycle cheaper while leaving every figure in place, and the benches' cost falls with their cycles alone.
 
+The clean-clone CI run of commit aff7b94 (2026-12-21 from 23:38 UTC) ran on a faster machine, where the decide bench's five runs cost 0.57 to 0.73 s of CPU a cycle, about a quarter of the figures above, with the cycle counts unchanged within a few cycles. The trim bench at ss_cold on the circuits of commit bd33247 cost 211 s for 295 cycles on that machine (branch offset-a1, run build/work/trim_landed), so the fall is the machine's and not the circuits'.
+
 ## 7. Results at tt
 
 The figures below come from one run of each command at tt on 2026-12-19, from 03:33 to 03:43 UTC, with the real bias and the circuit files as they stood at 03:32 UTC, which are also the committed ones. No other corner was run. The configuration was a scratch file (build/scratch/benches_trim.toml) with the cell lists of the sign-off configuration, seven leaf cells and the load flip-flop for trim and mismatch and five leaf cells for noise. The commands and their wall times are listed below.

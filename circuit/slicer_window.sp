@@ -37,18 +37,20 @@ xe4pa  ends  e3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=
 xe4pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch clock, NOR of ckg and ends, series pull-ups wide for the rising edge
-* into the StrongArm tail, its resets and the tail dump switch. The fall only
-* resets the latch, so the pull-downs are minimum width.
-xcsna  cks   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcsnb  cks   ends  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* into the StrongArm tail, its resets and the tail dump switch. Minimum
+* pull-downs saved 1 uW here and cost 2.3 uW of crowbar in the StrongArm,
+* whose tail then stays on into its reset.
+xcsna  cks   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcsnb  cks   ends  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcspa  csm   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcspb  cks   ckg   csm  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * precharge, NAND of ends and ckgb into the three precharge gates. ckp's
 * rise through xckpb opens the window, and xckpa only holds ckp high
-* through the evaluation.
+* through the evaluation. xcknb keeps its width, because ckgb's load sets
+* when the window opens.
 xckna  ckp   ends  cpm  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xcknb  cpm   ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xcknb  cpm   ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckpa  ckp   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckpb  ckp   ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

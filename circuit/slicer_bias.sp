@@ -55,11 +55,11 @@ Xmn3b    ntail     ntail   vss     vss  sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.8
 * ----------------------------------------------------------------------------
 * 1.5 I0 into rb in parallel with the diode mn4 sets the flat voltage at vgs.
 * 1.4 copies of the diode current come out of a 3 I0 feed, so the DAC
-* reference carries 1.4 vgs/rb plus 0.9 I0 into nine diode units. That is
-* six thirteenths of the 3 vgs/rb plus 2 I0 that 13 units had, so its
-* temperature law stays. The PTAT share of 2 I0 in 13 units, not 1.5 I0,
-* holds the trim range over 30 mV at ff_hot, where the step is the smallest
-* of the corners.
+* reference carries 1.4 vgs/rb plus 0.9 I0 into six diode units. That is
+* six thirteenths of the 3 vgs/rb plus 2 I0 that 13 units had, at the same
+* current density, so the unit current and its temperature law stay. The
+* PTAT share of 2 I0 in 13 units, not 1.5 I0, holds the trim range over
+* 30 mV at ff_hot, where the step is the smallest of the corners.
 
 * PTAT feed of the flat node, 3 units (1.5 I0)
 Xmp4a    vgs       pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -96,18 +96,15 @@ Xmp5_3   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.1
 Xmp5_4   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmp5_5   ndac      pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* DAC reference diode, nine DAC units, so each of the 40 in the DAC carries a
-* ninth of the reference. Six units set 0.92 uA at tt (startup bench, iu_end,
-* on 40 stand-in units at 0.55 V), which the DAC's 1 to 2 divider needed.
+* DAC reference diode, six DAC units at the current density of the 40 in the
+* DAC, which sets the unit current near 0.92 uA at tt (startup bench, iu_end,
+* on 40 stand-in units at 0.55 V)
 Xmn6_0   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_1   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_2   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_3   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_4   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn6_5   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_6   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_7   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmn6_8   ndac      ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * ndac kick at release
@@ -133,9 +130,7 @@ Xmknb    kickm     pdb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 Xmkpa    kickn     armed   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkpb    kickn     pdb     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trip detector, sixteen DAC units against the load, cut off once disarmed.
-* rdet is 1.5 times the 235 um that units at six diodes' density tripped on,
-* so the trip stays at the same share of the running unit current.
+* trip detector, sixteen DAC units against the load, cut off once disarmed
 Xmdet_0  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_1  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_2  det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -152,7 +147,7 @@ Xmdet_12 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 Xmdet_13 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_14 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmdet_15 det       ndac    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=352.5
+Xrdet    det       detr    vss          sky130_fd_pr__res_high_po w=0.35 l=235
 Xmdsw    detr      armedb  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmtrn    trip      det     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmtrp    trip      det     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,7 +5,7 @@
 * Every unit conducts at all times. Static side switches join each group to
 * the summing node sp (threshold up) or sn (down), four keepers hold each
 * summing node in conduction at codes 0 and 31, and each summing node feeds a
-* divider of two cascodes on vcas. Only the narrow branch's drain is
+* divider of three cascodes on vcas. Only the narrow branch's drain is
 * switched: onto its integration node while ckgb is low, onto vdd while ckgd
 * is low, and onto the other side's drain by an equaliser while ckp is low.
 * All three are PMOS.
@@ -115,18 +115,14 @@ xkn1    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0
 xkn2    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn3    sn    ndac  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dividers, one narrow and one wide cascode a side, about 1 to 1. L=1 holds
-* the narrow branch's share as its drain falls over the window. The units
-* run at two thirds of the current that a 1 to 2 divider needs for the same
-* step, and the cascodes keep that divider's current density, so the
-* summing nodes sit where they did and the DAC draws a third less. The wide
-* branch is 4% wider, because at an even 1 to 1 the narrow share lost less
-* to its lower drain voltage than at 1 to 2, and the drop at ff_hot
-* deepened by 7 mV.
+* dividers, one narrow and two wide cascodes a side, 1 to 2. L=1 holds
+* the narrow branch's share as its drain falls over the window.
 xcnp    dp    vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcwp0   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2.08 l=1 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+xcwp0   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcwp1   vdd   vcas  sp    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcnn    dn    vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcwn0   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2.08 l=1 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+xcwn0   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcwn1   vdd   vcas  sn    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * window switches, vdd paths and drain equaliser
 xwp     dp    ckgb  intp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

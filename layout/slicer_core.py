@@ -998,8 +998,8 @@ def dac_rows(plan):
     plan.add("buffers_n", "n", buffer_n, buffer_levels)
     plan.add("buffers_p", "p", buffer_p, buffer_levels)
 
-    plan.add("cascodes", "n", [(d("cwp0", "cnp"), "vdd"),
-                               (d("cnn", "cwn0"), "xdac.dn")], {"vcas": 0})
+    plan.add("cascodes", "n", [(d("cwp1", "cwp0", "cnp"), "xdac.sp"),
+                               (d("cnn", "cwn0", "cwn1"), "xdac.dn")], {"vcas": 0})
 
 
 def sampler_rows(plan):

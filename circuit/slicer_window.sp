@@ -29,29 +29,23 @@ xe3n   e3    e2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xe3p   e3    e2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ends, NAND of e3 and pdb, sized for the latch clock, the precharge and the
-* tail switch it drives. Its fall only has to come before ckg falls, so the
-* pull-downs are half the pull-up.
-xe4na  ends  e3    em   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe4nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe4pa  ends  e3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* tail switch it drives
+xe4na  ends  e3    em   vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xe4nb  em    pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xe4pa  ends  e3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xe4pb  ends  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch clock, NOR of ckg and ends, series pull-ups wide for the rising edge
-* into the StrongArm tail, its resets and the tail dump switch. Minimum
-* pull-downs saved 1 uW here and cost 2.3 uW of crowbar in the StrongArm,
-* whose tail then stays on into its reset.
+* into the StrongArm tail, its resets and the tail dump switch
 xcsna  cks   ckg   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcsnb  cks   ends  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcspa  csm   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcspb  cks   ckg   csm  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* precharge, NAND of ends and ckgb into the three precharge gates. ckp's
-* rise through xckpb opens the window, and xckpa only holds ckp high
-* through the evaluation. xcknb keeps its width, because ckgb's load sets
-* when the window opens.
-xckna  ckp   ends  cpm  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* precharge, NAND of ends and ckgb into the three precharge gates
+xckna  ckp   ends  cpm  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcknb  cpm   ckgb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckpa  ckp   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckpa  ckp   ends  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckpb  ckp   ckgb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends slicer_window

@@ -105,3 +105,7 @@ The DAC reference feed was first cut to four units (2 I0) into four diode units,
 ## 25. Six diode units behind the eight-unit ndac detector
 
 With the DAC reference on six diode units and the ndac kick unchanged, the ratio Iu/Itail took 84 ns at tt, 78 ns at ss_cold and 93 ns at ss_hot after a release from 2 us of power-down to come within 10% of its value before power-down, against 32, 38 and 56 ns on 13 units (startup deck with an added measure, run directly in ngspice, 2026-12-21). That would have taken the wake figure past 80 ns. The kick ends late because the detector's long units couple the ramp of ndac into det, which rises about 0.5 V above vdd before the units can pull it down. ndac therefore runs 120 to 155 mV past its running level at tt, ss_cold and ss_hot, and six diode units drain the excess at less than half the rate of 13. A longer rdet, which trips at a lower current, slows det as well: l=350 moved the ratio by less than 1 ns and l=500 slowed it by 4 to 8 ns. Sixteen detector units on the same rdet end the kick earlier, and the ratio comes within 10% in 19 to 37 ns at the five corners. Twenty units brought the ss_cold and ss_hot figures back to 53 and 45 ns, so sixteen were kept.
+
+## 26. Nine diode units and a longer rdet for a lighter DAC
+
+Nine DAC reference diode units in place of six put the DAC units at two thirds of their current for a 1 to 1 divider, and rdet went from l=235 to l=352.5 so that the ndac kick would trip at the same share of the running current. On the extracted core the wake bench read 70.7 ns at ss_hot from a settled power-down and 54.3 ns at ss_cold after the one-cycle pulse, against 28.7 and 30.3 ns on six units (signoff sim, commit 6dff904, run folders build/work/wake_ss_hot and build/work/wake_ss_cold). Both stay under the 80 ns margin, but the longer rdet slows det as entry 25 found, and the trim steps at ff_hot missed (power note, section 5.3). The bias stays on six diode units with rdet at l=235. Twenty-four detector units on the same rdet are the other way to keep the trip's share, and were not tried.

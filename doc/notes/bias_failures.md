@@ -108,4 +108,4 @@ With the DAC reference on six diode units and the ndac kick unchanged, the ratio
 
 ## 26. Nine diode units and a longer rdet for a lighter DAC
 
-Nine DAC reference diode units in place of six put the DAC units at two thirds of their current for a 1 to 1 divider, and rdet went from l=235 to l=352.5 so that the ndac kick would trip at the same share of the running current. On the extracted core the wake bench read 70.7 ns at ss_hot from a settled power-down and 54.3 ns at ss_cold after the one-cycle pulse, against 28.7 and 30.3 ns on six units (signoff sim, commit 6dff904, run folders build/work/wake_ss_hot and build/work/wake_ss_cold). Both stay under the 80 ns margin, but the longer rdet slows det as entry 25 found, and the trim steps at ff_hot missed (power note, section 5.3). The bias stays on six diode units with rdet at l=235. Twenty-four detector units on the same rdet are the other way to keep the trip's share, and were not tried.
+Nine DAC reference diode units in place of six put the DAC units at two thirds of their current for a 1 to 1 divider, and rdet went from l=235 to l=352.5 so that the ndac kick would trip at the same share of the running current. On the extracted core the wake bench read 70.7 ns at ss_hot from a settled power-down and 54.3 ns at ss_cold after the one-cycle pulse, against 28.7 and 30.3 ns on six units (signoff sim, commit 6dff904, run folders build/work/wake_ss_hot and build/work/wake_ss_cold). Both stay under the 80 ns margin. Entry 25 read less than 1 ns from l=350 on six units, so most of the change probably comes with the lower unit current on ndac, which was not separated here. The trim steps at ff_hot missed as well (power note, section 5.3). The bias stays on six diode units with rdet at l=235. Twenty-four detector units on the same rdet are the other way to keep the trip's share, and were not tried.

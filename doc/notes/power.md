@@ -93,7 +93,7 @@ The cks NOR's pull-downs were cut from W=0.84 to W=0.42, since cks falling only 
 
 The DAC's 40 units draw about 37 uA from vdd at tt (0.92 uA each), two thirds of it through the divider's wide branches. With nine DAC reference diode units in place of six, the units ran at two thirds of their current, and a divider of one narrow W=2 and one wide W=2.08 cascode a side kept the step and the cascodes' current density. rdet was made 1.5 times longer, so that the ndac kick tripped at the same share of the running unit current. The extracted total fell to 445.5 uW at tt (`make power-extracted`, commit 6dff904, run folder build/design/power_extracted), and the core bench at ff_hot kept its margins (run folder build/work/core_v3_ff_hot). An even 1 to 1 divider had deepened the drop at ff_hot by 7 mV and cut the narrow cascodes' margin from 66.7 to 58.4 mV (run folder build/work/core_v2_ff_hot), probably because the narrow branch loses less of its share to its lower drain voltage at 1 to 1 than at 1 to 2. The wide branch at W=2.08 brought the drop and the margin back.
 
-The slice benches then missed on the same commit, which also held the window drivers of section 4, as the table shows against the landed core (trim bench at ff_hot of commit aff7b94, run folder build/basetree/build/work/trim_ff_hot, and the figures of the README).
+The slice benches then missed on the same commit, which also held the window drivers of section 4, as the table shows against the landed core (trim bench at ff_hot of commit aff7b94, run folder build/basetree/build/work/trim_ff_hot, the largest step at ss_cold of the README, the wake of the bias design note, section 4.1, and the core bench of commit aff7b94 at ff_hot, run folder build/basetree/build/work/core_ff_hot).
 
 | Figure | Landed core | Units at two thirds |
 |---|---|---|
@@ -101,12 +101,11 @@ The slice benches then missed on the same commit, which also held the window dri
 | smallest step, ff_hot | 1.64 mV | 1.14 mV, code 2 to 3 |
 | model error, ff_hot | 0.32 mV | 0.76 mV |
 | largest step, ss_cold | 2.85 mV | 2.90 mV, code 30 to 31 |
-| untrimmed threshold, ss_cold | 2.57 mV | 3.02 mV |
 | wake, ss_hot, settled power-down | 28.7 ns | 70.7 ns |
 | wake, ss_cold, one-cycle pulse | 30.3 ns | 54.3 ns |
 | second window after 16 to 31, ff_hot | 0.21 mV | 0.67 mV |
 
-The runs were `signoff sim signoff/slicer.toml trim` at ff_hot and ss_cold (run folders build/work/trim_ff_hot and build/work/trim_ss_cold) and the wake bench at ss_hot and ss_cold (build/work/wake_ss_hot and build/work/wake_ss_cold). The steps into codes 2, 4, 8 and 12 are the ones that moved, so the error follows the codes at which the heavy side's groups change and not the end codes. The DAC change alone on the landed window drivers read a largest step of 2.93 mV, a smallest of 1.17 mV and a model error of 0.56 mV at ff_hot (run folder build/dactree/build/work/trim_ff_hot). The longer rdet slows det, as bias failure 25 found at l=350. The cause of the steps was not isolated. The DAC divider, the reference's six diode units and rdet stay as landed, and the cut is open.
+The runs were `signoff sim signoff/slicer.toml trim` at ff_hot and ss_cold (run folders build/work/trim_ff_hot and build/work/trim_ss_cold) and the wake bench at ss_hot and ss_cold (build/work/wake_ss_hot and build/work/wake_ss_cold). The steps into codes 2, 4, 8 and 12 moved the most, and the untrimmed threshold at ss_cold read 3.02 mV. The DAC change alone on the landed window drivers read a largest step of 2.93 mV, a smallest of 1.17 mV and a model error of 0.56 mV at ff_hot (run folder build/dactree/build/work/trim_ff_hot). The slower wake was not split between the lower unit current and the longer rdet (bias failure 26), and the cause of the steps was not isolated. The DAC divider, the reference's six diode units and rdet stay as landed, and the cut is open.
 
 ### 5.4 Window drivers sized against the model's error at ff_hot
 

@@ -431,3 +431,5 @@ The first cut the offset (branch offset-a1). The offset split (sampler note, sec
 Both sizes met the offset margins, the largest step's 2.7 mV and the narrow cascodes' 100 mV at every corner, and missed the specification's 0.5 mV on the error model. The model's thresholds lay 0.2 to 0.3 mV above the transistors' at most codes at ff_hot, and the two sizes moved the error in opposite directions at different corners, so the model's fit of the pair's bend from local gains near the threshold does not carry to the end codes of a resized pair. The cause was not isolated. It is open, and the fit must hold at every corner before the cut can land.
 
 The second brought the DAC's window to the tail's (branch window-a1). The DAC's window switches moved to a NAND of ckg and ckp, and the core bench now times each window at its switch's threshold. The ratio came to 0.984 to 1.018 over the corners, but the DAC's charge then counted over a whole window, the common-mode drop at ff_hot deepened from 0.866 to 0.932 V, and the narrow cascodes' margin there fell to -4.2 mV. On the bias of this landing the trim bench read mean steps of 1.98 to 2.49 mV (23% spread), a largest step of 3.40 mV and a model error of 0.80 mV at ss_cold (run build/work/trim_m1 of branch margins-a1). The DAC reference was then fitted again to the steps of that run and the bias's own currents (a PTAT share of 1.6 I0 and 0.6 of the flat current on six diode units, branch refit-a1). The four corners other than ff_hot came to mean steps of 2.10 to 2.28 mV with the largest step 2.61 mV and model errors of 0.453 mV or less, but at ff_hot the search placed most codes on its design line in 898 cycles and the model missed by 1.95 mV, since the heavier DAC current at ff_hot deepened the drop further (run build/work/trim_r1 of that branch). The trim search's gain readings, which missed code 31 at ss_cold on the first of those runs, are now taken again about the found threshold when a prediction misses. It is open, and the DAC's window needs the drop at ff_hot brought back, by the DAC reference's own law or by a tail that follows the capacitance (Slicer architecture, section 5.1), before it can land.
+
+Two more changes were tried and did not land. The window drivers' untimed edges sized to their loads, and the DAC's units at two thirds of their current behind a 1 to 1 divider, took the extraction at tt to 0.467 and 0.446 mW, but each moved the trim bench's model error at ff_hot past 0.5 mV (power design note, sections 4 and 5, branch power-a1). The error model was then read again on the saved trim runs (branch model-a1). At ff_hot the StrongArm remembers its previous decision: one boundary in the node difference, the input and the previous decision separates every trial within 2 mV of the thresholds, with a memory of 0.80 mV at the input on the landed core and 0.38 mV on the offset cut. A threshold search that brackets some codes after a 0 and others after a 1 therefore reads them up to half the memory apart, which is why small changes of the core move the model's error at ff_hot by 0.2 mV or more. A model with the latch's tilt and memory fitted from the search's decisions met 0.4 mV at every corner on the offset cut, but read 0.444 mV at ff_hot on the landed core, and it takes the latch's offset from the decisions of every code rather than from codes 15 and 16 alone, which leaves less of the comparison independent, so it has not landed. The latch's memory at ff_hot, or a search that reads every code after the same previous decision, is the next thing to mend, before any of the changes above.

@@ -433,3 +433,5 @@ Both sizes met the offset margins, the largest step's 2.7 mV and the narrow casc
 The second brought the DAC's window to the tail's (branch window-a1). The DAC's window switches moved to a NAND of ckg and ckp, and the core bench now times each window at its switch's threshold. The ratio came to 0.984 to 1.018 over the corners, but the DAC's charge then counted over a whole window, the common-mode drop at ff_hot deepened from 0.866 to 0.932 V, and the narrow cascodes' margin there fell to -4.2 mV. On the bias of this landing the trim bench read mean steps of 1.98 to 2.49 mV (23% spread), a largest step of 3.40 mV and a model error of 0.80 mV at ss_cold (run build/work/trim_m1 of branch margins-a1). The DAC reference was then fitted again to the steps of that run and the bias's own currents (a PTAT share of 1.6 I0 and 0.6 of the flat current on six diode units, branch refit-a1). The four corners other than ff_hot came to mean steps of 2.10 to 2.28 mV with the largest step 2.61 mV and model errors of 0.453 mV or less, but at ff_hot the search placed most codes on its design line in 898 cycles and the model missed by 1.95 mV, since the heavier DAC current at ff_hot deepened the drop further (run build/work/trim_r1 of that branch). The trim search's gain readings, which missed code 31 at ss_cold on the first of those runs, are now taken again about the found threshold when a prediction misses. It is open, and the DAC's window needs the drop at ff_hot brought back, by the DAC reference's own law or by a tail that follows the capacitance (Slicer architecture, section 5.1), before it can land.
 
 Two more changes were tried and did not land. The window drivers' untimed edges sized to their loads, and the DAC's units at two thirds of their current behind a 1 to 1 divider, took the extraction at tt to 0.467 and 0.446 mW, but each moved the trim bench's model error at ff_hot past 0.5 mV (power design note, sections 4 and 5, branch power-a1). The error model was then read again on the saved trim runs (branch model-a1). At ff_hot the StrongArm remembers its previous decision: one boundary in the node difference, the input and the previous decision separates every trial within 2 mV of the thresholds, with a memory of 0.80 mV at the input on the landed core and 0.38 mV on the offset cut. A threshold search that brackets some codes after a 0 and others after a 1 therefore reads them up to half the memory apart, which is why small changes of the core move the model's error at ff_hot by 0.2 mV or more. A model with the latch's tilt and memory fitted from the search's decisions met 0.4 mV at every corner on the offset cut, but read 0.444 mV at ff_hot on the landed core, and it takes the latch's offset from the decisions of every code rather than from codes 15 and 16 alone, which leaves less of the comparison independent, so it has not landed. The latch's memory at ff_hot, or a search that reads every code after the same previous decision, is the next thing to mend, before any of the changes above.
+
+The DAC's window on the NAND was last tried with the offset cut's larger devices, whose capacitance takes part of the drop at ff_hot back, and two refits of the DAC reference (branch window2-a1, its section 30). The narrow cascodes' margin at ff_hot came to 50.9 mV and the DAC window ratio to 0.990 to 1.037. The step followed the DAC's unit current within 0.9% at every corner, but the slow corners sat 13% (hot) and 18% (cold) above the fast ones at the same temperature, tracking the drop, so no blend of I0 and vgs/rb brings the mean step's spread under about 17%, and the largest step at ss_cold reached 2.97 to 3.10 mV. That spread needs a current that follows the node capacitance (Slicer architecture, section 5.1), not a refit of the reference.

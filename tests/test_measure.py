@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from uvea.measure import (MeasureError, average, best_code, count_errors,
+from uvea.measure import (MeasureError, average, band, best_code, count_errors,
                           crossings, decision_time, parse_figures, prbs7,
                           read_figures, read_wrdata, sample, settling_time,
                           threshold, trim_figures, wake_time)
@@ -395,6 +395,62 @@ def test_threshold_refuses(levels, decisions):
     with pytest.raises(MeasureError) as error:
         threshold(levels, decisions)
     assert error.value.side is None
+
+
+# ----------------------------------------------------------------------------
+# band
+# ----------------------------------------------------------------------------
+
+def staircase(span=4e-3, step=0.5e-3):
+    up = list(np.arange(-span, span + step / 2, step))
+    return up + up[-2::-1]
+
+
+def slicer(levels, centre, hold):
+    """Decisions of a slicer that keeps its previous decision within hold of centre."""
+    state, decisions = 0, []
+    for level in levels:
+        if level > centre + hold:
+            state = 1
+        elif level < centre - hold:
+            state = 0
+        decisions.append(state)
+    return decisions
+
+
+def test_band_without_memory_is_one_step():
+    levels = staircase()
+    assert band(levels, slicer(levels, 0.2e-3, 0.0)) == pytest.approx(0.5e-3)
+    assert band(levels, slicer(levels, -1.3e-3, 0.0)) == pytest.approx(0.5e-3)
+
+
+def test_band_with_memory():
+    levels = staircase()
+    assert band(levels, slicer(levels, 0.2e-3, 1.2e-3)) == pytest.approx(2.5e-3)
+    assert band(levels, slicer(levels, 0.2e-3, 0.6e-3)) == pytest.approx(1.5e-3)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    ([-level for level in staircase()], slicer([-level for level in staircase()], 0.0, 0.0)),
+    (staircase(), [1 - bit for bit in slicer(staircase(), 0.0, 0.0)]),
+    (staircase(), slicer(staircase(), 5e-3, 0.0)),
+    (staircase(), slicer(staircase(), 0.0, 0.0)[:-1]),
+    (staircase()[:9], [0] * 8 + [1]),
+    ([0.0, 1e-3, float("nan"), 0.0], [0, 1, 1, 0]),
+    (staircase(), [0, 1] * 8 + [0]),
+])
+def test_band_refuses(levels, decisions):
+    with pytest.raises(MeasureError):
+        band(levels, decisions)
+
+
+@pytest.mark.parametrize("centre, side", [(5e-3, "above"), (-5e-3, "below")])
+def test_band_wider_than_the_staircase(centre, side):
+    levels = staircase()
+    decisions = slicer(levels, centre, 0.0) if side == "above" else [1] * len(levels)
+    with pytest.raises(MeasureError) as error:
+        band(levels, decisions)
+    assert error.value.side == side
 
 
 # ----------------------------------------------------------------------------

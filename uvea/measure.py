@@ -359,6 +359,32 @@ def threshold(levels, decisions):
     return float((highest_zero + lowest_one) / 2)
 
 
+def band(levels, decisions):
+    """Span of input over which a staircase up and then down keeps the previous
+    decision: the level of the first 1 on the way up less the level of the
+    first 0 on the way down. A slicer with no memory reads one step."""
+    inputs = _vector("levels", levels, minimum=4)
+    outputs = _bits("decisions", decisions)
+    if inputs.size != outputs.size:
+        raise MeasureError(f"{inputs.size} levels against {outputs.size} decisions")
+    peak = int(np.argmax(inputs))
+    rising, falling = np.diff(inputs[:peak + 1]), np.diff(inputs[peak:])
+    if peak == 0 or peak == inputs.size - 1 or np.any(rising <= 0) or np.any(falling >= 0):
+        raise MeasureError("levels must rise to one peak and then fall")
+
+    found = []
+    for part, target in ((slice(0, peak + 1), 1), (slice(peak + 1, None), 0)):
+        bits = outputs[part]
+        hits = np.flatnonzero(bits == target)
+        if hits.size == 0:
+            raise MeasureError(f"no decision of {target} on the way {'up' if target else 'down'}",
+                               side="above" if target else "below")
+        if np.any(bits[hits[0]:] != target):
+            raise MeasureError(f"decisions on the way {'up' if target else 'down'} are not monotonic")
+        found.append(inputs[part][hits[0]])
+    return float(found[0] - found[1])
+
+
 def trim_figures(thresholds):
     """Range, steps and monotonicity of the thresholds at codes 0 to 31."""
     values = _vector("thresholds", thresholds)

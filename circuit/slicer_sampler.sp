@@ -41,7 +41,7 @@ xprn   intn  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.
 xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integration capacitors, bottom plate to vss
-xcp    intp  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcn    intn  vss   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcp    intp  cks   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcn    intn  cks   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 .ends slicer_sampler

@@ -1094,27 +1094,38 @@ def draw_core(files):
     bottom, top = plan.rows[0].level_y(0), plan.top
     taken = list(plan.lanes.values())
 
-    # integration capacitors beside the pair row, clear of every lane
+    # integration capacitors beside the pair row, clear of every lane, their
+    # bottom plates on cks so that its rising edge offsets the latch's kick
     vss_y = dict(plan.tracks["pair"])["vss"]
     cap = devices["xsampler.xcp"]
+    bottom_net = devices["xsampler.xcp"].nets[1]
+    if devices["xsampler.xcn"].nets[1] != bottom_net or bottom_net not in plan.lanes:
+        raise ValueError("the integration capacitors' bottom plates must share one laned net")
     layout.take("xsampler.xcp", "c")
     layout.take("xsampler.xcn", "c")
     capm_y = vss_y + 700
     low, high = capm_y - CAPM_HALO, capm_y + cap.l + CAPM_HALO
     reach = max(abs(x) for x, a, b in taken if not (b + 185 < low or a - 185 > high) and abs(x) < right)
+    plate_y = vss_y + 350
+    arms = []
     for side, net in ((-1, "intp"), (1, "intn")):
         inner = reach + 170 + CAPM_HALO
         x0 = inner if side > 0 else -inner - cap.w
-        box = mim(canvas, x0, capm_y, cap.w, cap.l, net, "vss")
+        box = mim(canvas, x0, capm_y, cap.w, cap.l, net, bottom_net)
         middle = snap((box[1] + box[3]) / 2)
         near = box[0] if side > 0 else box[2]
         lane = plan.lanes[net][0]
         canvas.rect("met4", min(near, lane) - 170 * (side < 0), middle - 170, max(near, lane) + 170 * (side > 0), middle + 170, net)
         via3(canvas, lane, middle, net)
         arm = x0 + cap.w // 2
-        canvas.rect("met3", arm - 170, vss_y - 185, arm + 170, capm_y, "vss")
-        via2(canvas, arm, vss_y, "vss")
+        canvas.rect("met3", arm - 170, plate_y - 190, arm + 170, capm_y, bottom_net)
+        via3(canvas, arm, plate_y, bottom_net)
+        arms.append(arm)
         points[net].append((middle, []))
+    lane = plan.lanes[bottom_net][0]
+    canvas.rect("met4", min(arms) - 190, plate_y - 170, max(arms) + 190, plate_y + 170, bottom_net)
+    via3(canvas, lane, plate_y, bottom_net)
+    points[bottom_net].append((plate_y, []))
 
     # tracks and gate levels out to their lanes and rails, a net's pieces in one group joined
     joined = defaultdict(list)

@@ -20,12 +20,12 @@ xdac     ndac vcas ckgb ckgd ckp trim0 trim1 trim2 trim3 trim4 trimh intp intn v
 xlatch   cks intp intn outp outn vdd vss                                      slicer_strongarm
 
 * wire estimates
-cw_intp  intp  vss  7.5f
-cw_intn  intn  vss  7.5f
+cw_intp  intp  vss  8f
+cw_intn  intn  vss  8f
 cw_ckg   ckg   vss  6f
 cw_ckgb  ckgb  vss  9.5f
 cw_ends  ends  vss  8f
-cw_cks   cks   vss  7.5f
+cw_cks   cks   vss  11.5f
 cw_ckp   ckp   vss  6f
 cw_outp  outp  vss  5.5f
 cw_outn  outn  vss  5.5f

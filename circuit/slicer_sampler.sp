@@ -40,7 +40,10 @@ xprp   intp  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.
 xprn   intn  ckp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeq    intp  ckp   intn vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* integration capacitors, bottom plate to vss
+* integration capacitors, bottom plates on cks, which is held low through
+* the window, so that its rising edge returns the charge that the StrongArm's
+* inputs draw as its tail turns on. On vss they left the latch too little
+* drive to resolve within its pulse at fast transistors, 1.71 V and 100 C.
 xcp    intp  cks   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcn    intn  cks   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 

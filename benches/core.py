@@ -582,6 +582,7 @@ def resolve_figures(corner, waves, found, clocks, latch, first):
         "dac_window_ns":    timing["dac_window"] * 1e9,
         "dac_window_ratio": timing["dac_window_ratio"],
         "latch_ns":         timing["latch"] * 1e9,
+        "latch_margin_ns":  timing["latch_margin"] * 1e9,
         "latch_input_mv":   float(held[0].min()) * 1e3,
         "latch_input_late_mv": float(held[1].min()) * 1e3,
     }

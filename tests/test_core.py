@@ -227,6 +227,7 @@ def test_clock_timing_known_answer():
     assert len(found) == 1
     for name, value in TIMING.items():
         assert found[0][name] == pytest.approx(value, abs=PICO), name
+    assert found[0]["latch_margin"] == pytest.approx(ENDS - CKS - TIMING["latch"], abs=PICO)
     assert found[0]["dac_window_ratio"] == pytest.approx(0.88 / 0.85, abs=1e-3)
 
 
@@ -235,6 +236,11 @@ def test_clock_timing_takes_either_output():
     found = clock_timing(*clock_waves(cycles), VDD)
     assert [cycle["latch"] for cycle in found] == pytest.approx([0.18 * NANO, 0.26 * NANO],
                                                                abs=PICO)
+
+
+def test_clock_timing_refuses_a_latch_reset_before_it_resolves():
+    with pytest.raises(MeasureError):
+        clock_timing(*clock_waves([dict(TIMING, latch=ENDS)]), VDD)
 
 
 def test_clock_timing_starts_from_the_falling_ckg_edge():
@@ -264,6 +270,7 @@ def test_worst_clock_timing_takes_the_largest(cycles):
     assert count == 2
     for name in TIMING:
         assert worst[name] == pytest.approx(LATE[name], abs=PICO), name
+    assert worst["latch_margin"] == pytest.approx(ENDS - CKS - LATE["latch"], abs=PICO)
 
 
 @pytest.mark.parametrize("cycles", [[TIMING, HIGH], [HIGH, TIMING]],

@@ -52,7 +52,7 @@ def evaluations(t, ckg, outp, outn, vdd, unresolved=False):
             found.append((float(start), np.inf, int(widest > 0)))
             continue
         if inside.size == 0:
-            raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
+            raise MeasureError(f"evaluation at {start:g} s: outputs not half a supply apart before cks falls")
         sign = np.interp(inside[0], time, plus - minus)
         found.append((float(start), float(inside[0] - start), int(sign > 0)))
     return found
@@ -80,13 +80,14 @@ def _once(times, start, end, what):
 
 def clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
     """Window and latch timing of each evaluation, one a falling ckg edge, as
-    a dict of times (window_start, window, dac_window, latch) and
-    dac_window_ratio, every crossing taken at vdd/2.
+    a dict of times (window_start, window, dac_window, latch, latch_margin)
+    and dac_window_ratio, every crossing taken at vdd/2.
 
     The window runs from the precharge release (ckp rising) to the falling
     ckg, and starts that long after the falling clk. The DAC's window is the
     high phase of ckg. The latch time runs from the rising cks after the
-    falling ckg until |outp - outn| reaches vdd/2. Every edge is looked for
+    falling ckg until |outp - outn| reaches vdd/2, and the latch margin from
+    then until cks falls and resets the latch. Every edge is looked for
     between the previous falling ckg and this one, so the record must hold
     the falling clk ahead of its first evaluation.
     """
@@ -102,6 +103,7 @@ def clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
     gate_rises = measure.crossings(time, gate, half, "rise")
     releases = measure.crossings(time, release, half, "rise")
     fires = measure.crossings(time, latch, half, "rise")
+    resets = measure.crossings(time, latch, half, "fall")
     apart = np.abs(plus - minus)
     parted = measure.crossings(time, apart, half, "rise")
 
@@ -113,13 +115,14 @@ def clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
         rose = _once(gate_rises, before, start, "ckg rises")
         released = _once(releases, before, start, "ckp rises")
         fired = _once(fires, start, end, "cks rises")
+        reset = _once(resets, fired, end, "cks falls")
         if not fell < rose < released:
             raise MeasureError(f"evaluation at {start:g} s: clk, ckg and ckp out of order")
         if np.interp(fired, time, apart) >= half:
             raise MeasureError(f"evaluation at {start:g} s: outputs apart before cks rises")
-        resolved = parted[(parted > fired) & (parted < end)]
+        resolved = parted[(parted > fired) & (parted < reset)]
         if resolved.size == 0:
-            raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
+            raise MeasureError(f"evaluation at {start:g} s: outputs not half a supply apart before cks falls")
         window = float(start) - released
         found.append({
             "window_start":     released - fell,
@@ -127,15 +130,17 @@ def clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
             "dac_window":       float(start) - rose,
             "dac_window_ratio": (float(start) - rose) / window,
             "latch":            float(resolved[0]) - fired,
+            "latch_margin":     reset - float(resolved[0]),
         })
     return found
 
 
 def worst_clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd):
-    """Largest of each time over the evaluations in the record, the ratio
-    farthest from 1, and the number of evaluations."""
+    """Largest of each time over the evaluations in the record, the least
+    latch margin, the ratio farthest from 1, and the number of evaluations."""
     found = clock_timing(t, clk, ckg, ckp, cks, outp, outn, vdd)
     worst = {name: max(cycle[name] for cycle in found) for name in TIMES}
+    worst["latch_margin"] = min(cycle["latch_margin"] for cycle in found)
     worst["dac_window_ratio"] = max((cycle["dac_window_ratio"] for cycle in found),
                                     key=lambda ratio: abs(ratio - 1))
     return worst, len(found)

@@ -20,7 +20,7 @@ FIRST        = (0, 15, 16, 31)
 SWING        = 3e-3
 LEAD         = 5e-3
 AMPLITUDES   = (2e-3, 5e-3, 10e-3)
-LATCH_LEVEL  = 0.7
+LATCH_LEVEL  = sweeps.LATCH_LEVEL
 CORE         = "xdut.xcore"
 READ_NEAR    = 0.5e-3
 
@@ -62,14 +62,16 @@ class Readings:
     switch, the input pair goes on passing the charge of its source node
     after the window, and the StrongArm integrates the nodes until its
     cross-coupled pair takes over. The moment is therefore taken when the
-    mean of the inner nodes has fallen to LATCH_LEVEL above vss. The rule
-    before the low-phase core with the tail at its gain floor, a fall of
-    0.74 V below the supply, read that core's searched thresholds at ff_hot
-    up to 1.5 mV off; the fixed level read them within 0.41 mV at ff_hot,
-    0.23 mV at ss_cold and 0.17 mV at ss_hot (scratch replays of the block
-    runs on the drawn core, 2026-12-21). The level was chosen on those
-    searched thresholds, so the model's agreement at those three corners is
-    not an independent check of it.
+    mean of the inner nodes has fallen to LATCH_LEVEL above vss. Once the
+    integration capacitors' bottom plates moved onto cks, the level of
+    0.7 V read the searched thresholds at ss_cold up to 0.51 mV off. Scratch
+    replays of the trim bench's saved search rounds at levels of 0.3 to
+    1.2 V (run trim_k1 of branch kick-a1 at tt, ss_cold and ff_hot,
+    2026-12-22) read them within
+    0.21, 0.36 and 0.18 mV at 1.0 V, flat within 0.05 mV from 0.95 to 1.1 V
+    at ss_cold. The level was chosen on those three corners, so the model's
+    agreement there is not an independent check of it; ss_hot and ff_cold
+    were not used to choose it.
     """
 
     def __init__(self, corner, name, states, tail=()):

@@ -491,9 +491,9 @@ def test_beside_count_on_thirty_samples():
 def synthetic_cycles(tmp_path, delays, differences, vdd=1.8):
     """Waveforms of len(delays) cycles: cks rising 120 ps after each edge,
     the outputs parting by delay after it (None keeps them together), the
-    inner nodes' mean falling through 0.7 V 90 ps after cks, and the
-    integration nodes apart by difference."""
-    from uvea import bench
+    inner nodes' mean falling through the reading level 90 ps after cks, and
+    the integration nodes apart by difference."""
+    from uvea import bench, sweeps
 
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt slicer_core a b\nX1 xlatch_dp xlatch_dn a b nfet\n.ends\n")
@@ -508,7 +508,7 @@ def synthetic_cycles(tmp_path, delays, differences, vdd=1.8):
         high = (time >= clock) & (time < clock + 0.8e-9)
         waves["cks"][high] = vdd
         fall = (time >= clock) & (time < clock + 0.8e-9)
-        waves["mean"][fall] = vdd - (time[fall] - clock) * (vdd - 0.7) / 90e-12
+        waves["mean"][fall] = vdd - (time[fall] - clock) * (vdd - sweeps.LATCH_LEVEL) / 90e-12
         if delay is not None:
             parted = fall & (time >= clock + delay)
             waves["outn"][parted] = 0.0

@@ -860,7 +860,7 @@ class Probe:
 # ----------------------------------------------------------------------------
 
 CORE        = "xdut.xcore"
-LATCH_LEVEL = 0.7
+LATCH_LEVEL = 1.0
 
 
 def latch_nodes(corner):

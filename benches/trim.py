@@ -67,11 +67,10 @@ class Readings:
     0.7 V read the searched thresholds at ss_cold up to 0.51 mV off. Scratch
     replays of the trim bench's saved search rounds at levels of 0.3 to
     1.2 V (run trim_k1 of branch kick-a1 at tt, ss_cold and ff_hot,
-    2026-12-22) read them within
-    0.21, 0.36 and 0.18 mV at 1.0 V, flat within 0.05 mV from 0.95 to 1.1 V
-    at ss_cold. The level was chosen on those three corners, so the model's
-    agreement there is not an independent check of it; ss_hot and ff_cold
-    were not used to choose it.
+    2026-12-22) read them within 0.21, 0.36 and 0.18 mV at 1.0 V, flat
+    within 0.05 mV from 0.95 to 1.1 V at ss_cold. The level was chosen on
+    those three corners, so the model's agreement there is not an
+    independent check of it; ss_hot and ff_cold were not used to choose it.
     """
 
     def __init__(self, corner, name, states, tail=()):

@@ -2,6 +2,7 @@
 # test_core.py    Known-answer tests of the core measurements
 # ----------------------------------------------------------------------------
 
+import math
 import pathlib
 
 import numpy as np
@@ -907,9 +908,10 @@ class Latch:
     """Latch input gain (input - zero) for each key, deciding 1 above an
     offset of the key's own, and the number of trials it has run."""
 
-    def __init__(self, zeros, gain=7.2, offset=11.5 * MILLI, offsets=None):
+    def __init__(self, zeros, gain=7.2, offset=11.5 * MILLI, offsets=None, timed=False):
         self.zeros, self.gain = zeros, gain
         self.offsets = offsets or {key: offset for key in zeros}
+        self.timed = timed
         self.trials = 0
 
     def threshold(self, key):
@@ -920,7 +922,12 @@ class Latch:
         results = []
         for key, value in trials:
             difference = self.gain * (value - self.zeros[key])
-            results.append((difference, int(difference > self.offsets[key])))
+            result = (difference, int(difference > self.offsets[key]))
+            if self.timed:
+                # regeneration of 50 ps a neper from 1 V
+                apart = max(abs(difference - self.offsets[key]), 1e-9)
+                result += (0.1e-9 - 50e-12 * math.log(apart),)
+            results.append(result)
         return results
 
 
@@ -966,6 +973,22 @@ def test_latch_search_borrows_the_offset_of_a_family():
 
     # the duties' reads stay out of the codes' offset
     assert search.offset(family="codes") == codes
+
+
+@pytest.mark.parametrize("shift", [+7 * MILLI, -7 * MILLI], ids=["above", "below"])
+def test_latch_search_leaves_a_family_offset_that_its_reads_pass(shift):
+    # a duty whose offset lies beyond the codes' by more than the shared error
+    zeros = {15: -1.46 * MILLI, 16: 0.78 * MILLI, (16, 0.55): 0.4 * MILLI}
+    latch = Latch(zeros, gain=5.3, offsets={15: 26.5 * MILLI, 16: 26.0 * MILLI,
+                                            (16, 0.55): 26.0 * MILLI + shift}, timed=True)
+    search = LatchSearch()
+    for key in (15, 16):
+        search.add(key, (key - 15.5) * 2.25 * MILLI, 4 * MILLI, 4, family="codes")
+    run_latch_search(search, latch, 8)
+    search.add((16, 0.55), search.thresholds()[16], 1 * MILLI, source="codes", shared=0.4 * MILLI)
+    run_latch_search(search, latch, 8)
+    value = search.thresholds()[(16, 0.55)]
+    assert value == pytest.approx(latch.threshold((16, 0.55)), abs=0.05 * MILLI)
 
 
 def test_latch_search_reads_the_prior_before_a_fit():

@@ -499,14 +499,18 @@ class LatchSearch:
         _, source, _ = self.families[key]
         own, pooled = self.offset(key=key), self.offset(family=source)
         bounds, borrowed = [], False
-        for side, limit in ((0, -self.SPAN * gain), (1, self.SPAN * gain)):
+        for side, sign in ((0, -1), (1, 1)):
+            other = own[1 - side]
             if np.isfinite(own[side]):
                 bounds.append(own[side])
-            elif np.isfinite(pooled[side]):
+            elif np.isfinite(pooled[side]) and not (np.isfinite(other) and sign * (pooled[side] - other) <= 0):
                 bounds.append(pooled[side])
                 borrowed = True
             else:
-                bounds.append(limit)
+                # A family bound that the key's own reads have passed is no
+                # bound of its own offset, so the side opens by SPAN from them.
+                base = other if np.isfinite(other) else 0.0
+                bounds.append(sign * max(self.SPAN * gain, sign * base + self.SPAN * gain))
         return min(bounds), max(bounds), borrowed
 
     def predict(self, key):

@@ -1034,6 +1034,13 @@ def test_latch_search_takes_a_blurred_crossing_whole():
     search.record(16, 1.0e-3, 1e-3, 1)
     search.record(16, 1.04e-3, 2e-3, 0)
     assert search.bracket(16) == (pytest.approx(1.0e-3), pytest.approx(1.04e-3))
+    assert search.resolved(16)
+
+    # wider than the tolerance, still within the blur
+    search.record(16, 1.3e-3, 2.5e-3, 0)
+    assert search.bracket(16) == (pytest.approx(1.0e-3), pytest.approx(1.3e-3))
+    assert search.resolved(16) and search.done
+    assert search.thresholds()[16] == pytest.approx(1.15e-3)
     search.record(16, 2e-3, 3e-3, 0)
     with pytest.raises(MeasureError):
         search.bracket(16)

@@ -433,21 +433,26 @@ class LatchSearch:
         upper = min([difference for _, difference, bit in reads if bit == 1], default=np.inf)
         return float(lower), float(upper)
 
-    def bracket(self, key):
+    def _crossing(self, key):
+        """(low, high, blurred) of the reads of key."""
         reads = self.reads[key]
         low = max([value for value, _, bit in reads if bit == 0], default=-np.inf)
         high = min([value for value, _, bit in reads if bit == 1], default=np.inf)
-        if low >= high:
-            # A crossing blurred by less than BLUR is taken whole, as the
-            # trim-code search takes it.
-            if low - high > self.BLUR:
-                raise MeasureError(f"condition {key!r}: decided 0 at {low:g} and 1 at {high:g}")
-            low, high = high, low
-        return float(low), float(high)
+        if low < high:
+            return float(low), float(high), False
+        # A crossing blurred by less than BLUR is taken whole and resolved, as
+        # the trim-code search takes it.
+        if low - high > self.BLUR:
+            raise MeasureError(f"condition {key!r}: decided 0 at {low:g} and 1 at {high:g}")
+        return float(high), float(low), True
+
+    def bracket(self, key):
+        low, high, _ = self._crossing(key)
+        return low, high
 
     def resolved(self, key):
-        low, high = self.bracket(key)
-        return high - low <= self.tolerance * (1 + 1e-9)
+        low, high, blurred = self._crossing(key)
+        return blurred or high - low <= self.tolerance * (1 + 1e-9)
 
     @property
     def done(self):

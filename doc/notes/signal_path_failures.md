@@ -435,3 +435,26 @@ The second brought the DAC's window to the tail's (branch window-a1). The DAC's 
 Two more changes were tried and did not land. The window drivers' untimed edges sized to their loads, and the DAC's units at two thirds of their current behind a 1 to 1 divider, took the extraction at tt to 0.467 and 0.446 mW, but each moved the trim bench's model error at ff_hot past 0.5 mV (power design note, sections 4 and 5, branch power-a1). The error model was then read again on the saved trim runs (branch model-a1). At ff_hot the StrongArm remembers its previous decision: one boundary in the node difference, the input and the previous decision separates every trial within 2 mV of the thresholds, with a memory of 0.80 mV at the input on the landed core and 0.38 mV on the offset cut. A threshold search that brackets some codes after a 0 and others after a 1 therefore reads them up to half the memory apart, which is why small changes of the core move the model's error at ff_hot by 0.2 mV or more. A model with the latch's tilt and memory fitted from the search's decisions met 0.4 mV at every corner on the offset cut, but read 0.444 mV at ff_hot on the landed core, and it takes the latch's offset from the decisions of every code rather than from codes 15 and 16 alone, which leaves less of the comparison independent, so it has not landed. The latch's memory at ff_hot, or a search that reads every code after the same previous decision, is the next thing to mend, before any of the changes above.
 
 The DAC's window on the NAND was last tried with the offset cut's larger devices, whose capacitance takes part of the drop at ff_hot back, and two refits of the DAC reference (branch window2-a1, its section 30). The narrow cascodes' margin at ff_hot came to 50.9 mV and the DAC window ratio to 0.990 to 1.037. The step followed the DAC's unit current within 0.9% at every corner, but the slow corners sat 13% (hot) and 18% (cold) above the fast ones at the same temperature, tracking the drop, so no blend of I0 and vgs/rb brings the mean step's spread under about 17%, and the largest step at ss_cold reached 2.97 to 3.10 mV. That spread needs a current that follows the node capacitance (Slicer architecture, section 5.1), not a refit of the reference.
+
+## 29. StrongArm short of drive at fast transistors, 1.71 V and 100 C
+
+The sign-off corners paired fast transistors with 1.89 V only, so the lowest level of the integration nodes that the stated ranges give, at fast transistors, 1.71 V and 100 C, had never been simulated. The decide bench there (`signoff sim signoff/slicer.toml decide --corner ff_hot --at vdd=1.71`, commit d871221, 2026-12-22) read 57 of 127 wrong decisions at code 16, whose searched threshold was 9.76 mV, and the same bench at ff_hot on 8 mismatch samples read bands of 0.5 to 3 mV over which the slice keeps its previous decision (run decide_ffhot_base on commit a4d119b).
+
+A probe of the PRBS deck at code 15 (scratch deck from the bench's sources, extracted core) showed the cause. The nodes sat at 0.96 V at the clock edge, the StrongArm's inputs drew them down a further 0.13 V as its tail turned on, and at about 0.8 V an input device of W = 3 um and L = 0.15 um carries some 50 uA at that corner (DC sweep of the device, 84 uA at a gate of 0.8 V against 288 uA at 1.0 V). The lower output had reached only 0.75 to 0.77 V when cks fell 0.44 ns after rising, so the SR latch saw no set or reset and kept the previous decision. At ff_hot the same mechanism, with the nodes 0.14 V higher, left the losing output at 1.5 V and read as the memory of section 28.
+
+Three changes were tried, each on a branch of its own.
+
+| Branch | Change | Result |
+|---|---|---|
+| kick-a1 | integration capacitors' bottom plates on cks, so that its rising edge lifts both nodes by about the latch's own kick; cks reaches them on a met4 strap from the x = 0 lane | 0 errors at every crossing of tt, ss_hot and ff_hot and on the 8 samples at ff_hot, band 0 to 0.5 mV, 0.458 ns at fast, 1.71 V and 100 C; trim at ff_hot 34.49 mV of range and steps of 2.12 to 2.34 mV; but the error model read 0.514 mV at code 0 at ss_cold (run trim_k1) |
+| kick-a2 | capacitors back on vss, an NMOS of W = 2 um and L = 0.6 um on each node with its gate on cks in the StrongArm's n row, whose channel forms only where the node sits low | on its extraction intp and intn carried 9.85 and 9.75 fF and outn 0.6 fF more than outp, and a PRBS deck at code 15 about 0 mV read 0.62 ns at tt and no change of decision at ss_cold, whose code-15 threshold had moved below -5 mV (scratch probes of the bench's sources); the devices on the previous extraction without their wiring read the error model 0.548 mV at ss_cold (scratch netlist, trim bench) |
+| kick-a3 | kick-a1's circuit, the model reading the nodes when the StrongArm's inner nodes have fallen to 1.0 V, and the core bench's latch search fixed twice | landed |
+
+On kick-a1 the 0.7 V reading level of the model, chosen on the previous core, read the ss_cold thresholds up to 0.51 mV off. Replays of that run's saved search rounds at levels from 0.3 to 1.2 V (a scratch script outside the project) gave 0.36, 0.21 and 0.18 mV at 1.0 V at ss_cold, tt and ff_hot, and the level was taken there, so only ss_hot and ff_cold check it independently (trim bench, run trim_k3: 0.373 and 0.195 mV).
+
+The core bench's latch search then stopped at ss_cold in two ways, each a fault of the search that the capacitors on cks exposed.
+
+1. **A family bound passed by the condition's own reads.** At 55% duty the latch input at the threshold lay 3.5 mV above the codes' at ss_cold, so the duty condition's own decisions of 0 passed the codes' upper bound, and the search kept reading between two bounds that both lay below the offset. A family bound that the condition's own reads pass is now dropped, and the side opens by the search span from the condition's own bound.
+2. **A blurred crossing wider than the tolerance.** At ss_cold code 14 decided 1 at 0.286 mV and 0 at 0.430 mV, and repeated reads at 0.358 mV gave both decisions, so the slice keeps its previous decision over about 0.14 mV there. The search took the crossing whole but kept it open, and read the same input until its rounds ran out. It now resolves a crossing blurred by less than its BLUR, as the trim search does.
+
+The capacitors add 3.4 fF of wiring to cks, most of it the met4 strap over the lanes, and 0.26 and 0.23 fF to intp and intn, and the supply power at tt rose from 0.478 to 0.492 mW (decide bench on branch kick-a1). The untrimmed threshold moved up by about 1.2 mV at every corner, and the largest step at ss_cold from 2.85 to 2.91 mV.

@@ -306,3 +306,21 @@ Density and antenna rules were not run, since the configuration runs neither on 
 ### 8.6 Drain equaliser on ckp
 
 The second attempt at the tail on its gain floor (signal-path failure notes, section 27) moved the gate of the DAC's drain equaliser xeqd from ckgd to ckp. The script itself did not change: the precharge row already carried a ckp gate level for the sampler's precharge devices, and xeqd's gate now lands on it. The layout was built again by `make layout` and checked by `signoff run signoff/core.toml --only drc,lvs,pex -j 2` at 01:18 UTC on 2026-12-21: no errors in Magic, no markers in KLayout, and netgen matched 144 devices. On its extraction ckp carries 6.50 fF against 6.27 fF before and ckgd 7.56 fF against 7.79 fF; intp and intn (7.98 and 7.97 fF), the DAC drains (4.45 and 4.42 fF), tl (4.94 fF) and the StrongArm's nets are unchanged to 0.01 fF, and the area stays 3032.7 um2. The drains now couple 0.060 and 0.042 fF to ckp and 0.050 fF each to ckgd. `make layout-plot` redrew `doc/plots/core_layout.png` from this layout at 02:53 UTC.
+
+### 8.7 Integration capacitors on cks
+
+The capacitors' bottom plates moved from vss onto cks (signal-path failure notes, section 29). Each plate's met3 arm now stops 350 nm above the pair row's vss track, a via3 takes it to a met4 strap that runs between the two arms through x = 0, and a second via3 joins that strap to the cks lane, which reaches down to it. The strap lies 510 nm below the met4 straps of intp and intn. The script checks that both bottom plates share one net with a lane of its own.
+
+The table gives the wiring capacitance of the nets that moved, each the sum of every extracted capacitor touching the net, from `signoff extract signoff/core.toml slicer_core` on 2026-12-22 (branch kick-a1, commit fb8d2c7), against the layout of section 8.6.
+
+| Net | Section 8.6 (fF) | Capacitors on cks (fF) | Budget (fF) |
+|---|---|---|---|
+| intp | 7.98 | 8.24 | 8 |
+| intn | 7.97 | 8.20 | 8 |
+| intn against intp | -0.08 % | -0.53 % | within 0.7 % |
+| cks | 8.38 | 11.81 | |
+| xdac.dp, xdac.dn | 4.45, 4.42 | 4.60, 4.58 | as small as possible |
+| switching nets, counted once | 42.10 | 45.51 | 25 |
+| all wiring | 362.8 | 365.0 | |
+
+cks gained 0.86 fF to vss, 0.58 and 0.56 fF to intp and intn and 0.37 and 0.34 fF to the DAC drains, most of it under the strap. The coupling of cks to intp and intn acts with the capacitors themselves. The area stays 3032.7 um2. `signoff run signoff/core.toml --only drc,lvs` passed on this layout (no errors in Magic, no markers in KLayout, netgen matched), and `make layout-plot` redrew `doc/plots/core_layout.png` from it.

@@ -35,9 +35,9 @@ The trim bench takes the model's node figures from its own threshold search, whi
 | decision run | code 16 at 2 mV below its searched threshold, then 2, 5 and 10 mV beyond it, the sign alternating | tau and t_0 |
 | middle | the trim search's thresholds at codes 15 and 16 | the StrongArm's own offset, which the integration nodes cannot show, and with it t_u |
 
-The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen to 0.7 V above vss, 71 to 157 ps after cks rises on the low-phase core (ff_cold earliest, ff_hot latest). A reading is used only within 0.5 mV of the input that it stands for, and the searched codes' own trials lie within about 0.1 mV of their thresholds, closer to balance than the predicted thresholds of the earlier balanced block run. The noise parts come from two .noise runs on the core's schematics with wire estimates. `trim.fit_readings` has known-answer tests on synthetic readings in tests/test_model.py.
+The integration nodes are read in every cycle when the mean of the StrongArm's inner nodes has fallen to 1.0 V above vss, 44 to 81 ps after cks rises on the core with its capacitors on cks (ff_cold earliest, ss_cold latest, trim bench, run trim_k3 of branch kick-a3). A reading is used only within 0.5 mV of the input that it stands for, and the searched codes' own trials lie within about 0.1 mV of their thresholds, closer to balance than the predicted thresholds of the earlier balanced block run. The noise parts come from two .noise runs on the core's schematics with wire estimates. `trim.fit_readings` has known-answer tests on synthetic readings in tests/test_model.py.
 
-The model is fitted on these readings and on the trim search's thresholds at codes 15 and 16, so the model agrees with the transistors at those two codes by construction, and the other 30 codes of the comparison enter the model only through their node readings, never through their thresholds. The level of 0.7 V was chosen on the searched thresholds of the low-phase core at ss_cold, ss_hot and ff_hot (signal-path failure notes, section 27), so the agreement at those corners is not an independent check of it.
+The model is fitted on these readings and on the trim search's thresholds at codes 15 and 16, so the model agrees with the transistors at those two codes by construction, and the other 30 codes of the comparison enter the model only through their node readings, never through their thresholds. The level of 1.0 V was chosen on replays of the trim bench's saved search rounds at tt, ss_cold and ff_hot (signal-path failure notes, section 29), so the agreement at those corners is not an independent check of it, and ss_hot and ff_cold, which were not used, are.
 
 ## 3. Fast test and planted fault
 
@@ -70,3 +70,4 @@ With the model fitted from the timed search's own readings, the trim bench at tt
 6. The middle run's own search at codes 15 and 16 read code 15 at ff_hot 0.43 mV from the trim search's figure, with the history of its runs, and moved every code of the model by about 0.3 mV. The model now takes the trim search's thresholds at those codes.
 7. Decision times placed about the nodes' prediction of the code-16 threshold never changed the decision at ss_hot, where the searched threshold lay more than 2 mV from the prediction. They now have a run of their own about the searched threshold.
 8. With a cubic term of about -35 per V^2 at ss_cold, the input transfer turned over at 97 mV, inside the ±0.1 V over which it was asked to rise, and the fit stopped. It is now asked to rise over ±60 mV, half again beyond the fitted range of about ±40 mV.
+9. With the integration capacitors' bottom plates on cks, the 0.7 V level read the thresholds at ss_cold up to 0.514 mV off, at code 0 (trim bench, run trim_k1 of branch kick-a1). Replays of that run's saved rounds at levels of 0.3 to 1.2 V gave 0.36 mV at ss_cold at 1.0 V, and the nodes are now read there (signal-path failure notes, section 29).

@@ -539,6 +539,23 @@ figures named below come from that attempt.
        samples and 8 mV on a second draw.
      - the offset split bench (`make offset-split`) and the mismatch bench
        on two draws, with the gain and the steps at five corners
+   * - R42
+     - The sign-off corners pair fast transistors with 1.89 V only. At fast
+       transistors, 1.71 V and 100 C the integration nodes stand 0.14 V
+       lower, the StrongArm's inputs draw them down 0.13 V more as its tail
+       turns on, the latch does not resolve 5 mV within its pulse, and the
+       SR latch keeps the previous decision: 57 of 127 wrong. At ff_hot the
+       same shortfall keeps the previous decision over a band of up to 3 mV
+       on mismatch samples.
+     - serious
+     - The integration capacitors' bottom plates on cks, whose rising edge
+       lifts both nodes by about the latch's kick; the decide bench at every
+       crossing of 1.71 and 1.89 V with -40 and 100 C at tt, ss_hot and
+       ff_hot, and on 8 samples at ff_hot with a staircase that reads the
+       band; the model's reading level chosen again.
+     - function_crossings, decision_time_crossings, function_mismatch_fast
+       and latch_band (decide bench); the core bench's latch margin at five
+       corners
 
 The landed core
 ===============
@@ -705,3 +722,25 @@ review was made of them.
        6.5 and 8 mV; two cuts with W and L scaled together read 5.11 and
        5.18 mV but moved the error model over 0.5 mV at one corner each, and
        did not land (branch offset-a1).
+
+The lowest node level
+=====================
+
+R42 was taken as the table gives it (signal-path failure notes, section 29).
+The run is the clean-clone CI run of commit 5c3114f from 11:58 UTC on
+2026-12-22 (`signoff run signoff/core.toml` and `signoff run
+signoff/slicer.toml`, SIGNOFF PASS); no review was made of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Finding
+     - Covered by, with the figure of the sign-off run
+   * - R42
+     - decide at the 12 crossings: 0 errors at each, 0.582 ns at slow
+       transistors, 1.71 V and -40 C and 0.458 ns at fast transistors,
+       1.71 V and 100 C; decide on 8 samples at ff_hot: 0 errors on each,
+       bands of 0 to 0.5 mV (latch_band); core bench: the latch resolved
+       0.226 ns (ff_hot) to 0.424 ns (ss_hot) before cks falls, and the
+       latch inputs 368.4 mV or more above their threshold after the kick.

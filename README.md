@@ -47,30 +47,33 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit aff7b94 from 23:38 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows and all four of its faults. The commits after aff7b94 change documents only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 5c3114f from 11:58 UTC on 2026-12-22 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 28 of its rows and all four of its faults. The commits after 5c3114f change documents only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|
 | function_typical | decide | 0 errors | 0 of 127 | tt | extracted core |
 | function_corners | decide | 0 errors | 0 of 127 at each corner | all five | extracted core |
-| decision_time | decide | 0.8 ns or less | 0.575 ns (ss_cold 0.546, tt 0.448) | ss_hot | extracted core |
-| offset_sigma | mismatch | 8 mV or less | 6.08 mV over 30 samples | tt | extracted core |
-| trim_range_down | trim | 30 mV or more | 31.61 mV | ff_hot | extracted core |
-| trim_range_up | trim | 30 mV or more | 31.95 mV | ff_hot | extracted core |
+| function_crossings | decide | 0 errors | 0 of 127 at each of the 12 crossings | 1.71 and 1.89 V with -40 and 100 C at tt, ss_hot and ff_hot | extracted core |
+| function_mismatch_fast | decide | 0 errors | 0 of 127 on each of 8 samples | ff_hot | extracted core |
+| decision_time | decide | 0.8 ns or less | 0.582 ns (ss_hot 0.568, tt 0.434) | ss_cold | extracted core |
+| decision_time_crossings | decide | 0.8 ns or less | 0.582 ns (fast, 1.71 V, 100 C 0.458) | slow, 1.71 V, -40 C | extracted core |
+| offset_sigma | mismatch | 8 mV or less | 6.18 mV over 30 samples | tt | extracted core |
+| trim_range_down | trim | 30 mV or more | 34.49 mV | ff_hot | extracted core |
+| trim_range_up | trim | 30 mV or more | 34.55 mV | ff_hot | extracted core |
 | trim_monotonic | trim | 1 | 1 | all five | extracted core |
-| trim_step_min | trim | 0.5 mV or more | 1.64 mV | ff_hot | extracted core |
-| trim_step_max | trim | 3 mV or less | 2.85 mV | ss_cold | extracted core |
-| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.041 mV on sample 15 | tt | extracted core |
+| trim_step_min | trim | 0.5 mV or more | 2.05 mV | tt | extracted core |
+| trim_step_max | trim | 3 mV or less | 2.91 mV | ss_cold | extracted core |
+| trimmed_offset | mismatch | 1.5 mV or less on every sample | 1.111 mV on sample 6 | tt | extracted core |
 | wake_time | wake | 100 ns or less | 46.66 ns, the later of the settled release (46.66) and the one-period pulse (30.31) | ss_cold | extracted core |
 | pd_outputs_low | wake | 0.1 V or less | 4.0 mV | ff_hot | extracted core |
 | pd_current | pdcurrent | 2 uA or less | 1.46 uA | ff_hot | extracted core |
-| active_power | decide | 0.5 mW or less | 0.478 mW | tt | extracted core |
+| active_power | decide | 0.5 mW or less | 0.492 mW | tt | extracted core |
 | bias_startup | startup | 11000 ns or less | 8501 ns, with every restart after the pd pulses within 0.4 us | ss_cold | schematic (bias alone) |
 | bias_loop_gain | loop | 0.8 or less | 0.360 | ss_cold | schematic (bias alone) |
-| core_resolve (core) | core | 0.8 ns or less | 0.411 ns (tt 0.317) | ss_hot | extracted core |
-| model_threshold | trim | 0.5 mV or less | 0.361 mV (tt 0.131) | ss_cold | model against extracted core |
+| core_resolve (core) | core | 0.8 ns or less | 0.405 ns (tt 0.306) | ss_hot | extracted core |
+| model_threshold | trim | 0.5 mV or less | 0.373 mV (tt 0.211) | ss_hot | model against extracted core |
 | input_noise (stretch) | noise | 0.8 mV rms or less | 0.593 mV rms, a schematic estimate from .noise | ss_hot | schematic |
-| sensitivity (stretch) | trim | 20 mVppd or less | 10.66 mVppd (7.84 to 10.66) | ss_hot | model |
+| sensitivity (stretch) | trim | 20 mVppd or less | 10.68 mVppd (7.96 to 10.68) | ss_hot | model |
 | logic_bench | logic | 0 failures | 0, with 1 listed miss (tie) | no corner | logic |
 | logic_reset | logic | 0 unknown bits | 0 | no corner | logic |
 | flow_routing | flow | 0 violations | 0 | no corner | logic |
@@ -79,7 +82,9 @@ The table gives every row of the specification with its bench, its limit and its
 | flow_setup_fast | flow | 0 ns or more | 0.831 ns | ff_n40C_1v95 | logic |
 | flow_hold_fast | flow | 0 ns or more | 0.123 ns | ff_n40C_1v95 | logic |
 
-Every row of the specification is met. The bias's DAC reference now runs on six diode units from a 3 I0 feed, at the same current density as the 13 units before, which takes 16.4 uW off the bias (bias design note, section 4.1), and the wake reads 14.7 to 46.7 ns over both releases at every corner. The bias gained and lost devices ahead of the core in the netlist, so the 30 mismatch samples are again a new draw of the same seeds: 6.08 mV here, against 5.64 and 7.69 mV on the two draws before, and a second draw of 30 (`signoff sim signoff/slicer.toml mismatch --corner tt --samples 30 --seed 2 -j 6`, run from 23:34 UTC on commit aae4353, whose circuits and benches equal aff7b94's) read 6.30 mV with a worst trimmed residual of 1.181 mV (sample 20010). The datasheet, section 4.7, sets every row against the design margins of the Slicer architecture, section 5.5. The design targets and margins that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the active power against 0.45 mW (0.478 mW), the largest step against 2.7 mV (2.85 mV at ss_cold), the range against 32 mV (31.61 mV at ff_hot), the step beside a sample's best code against 2.6 mV (2.626 mV), the mean step's spread over the corners (13.4% against 7%), the step band of 1.94 to 3 mV (1.64 mV at ff_hot), the offset budget (6.08 mV against 5.5 mV), the bias mirrors' settling to 2% against 50 ns (52.7 to 174.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.65 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (66.7 mV against 100 mV), the untrimmed threshold (+0.16 to +2.57 mV against 0.5 mV), the StrongArm outputs' and switching nets' wiring, the DAC's window against the tail's, and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. Two changes of the core tried for the margins did not land, an offset cut and the DAC's window on the tail's, each because the error model or the trim search missed at one corner (signal-path failure notes, section 28, with their branches). The signal-path failure notes open with a table of the topologies tried and why each stopped; this core is the second attempt of the last (section 27 of those notes). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.81 to 2.63 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup at three corners, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup at two corners through the restarts after the pd pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
+The supply power is the slice's alone. It excludes slicer_cal, whose clocks run whenever pd is low and whose power is not measured.
+
+Every row of the specification is met. The integration capacitors' bottom plates sit on cks, whose rising edge lifts both integration nodes by about the charge that the StrongArm's inputs draw as its tail turns on, so the latch resolves at the lowest node level that the stated ranges give, at fast transistors, 1.71 V and 100 C, where it had missed 57 of 127 decisions (signal-path failure notes, section 29). The decide bench also reads, after its PRBS7, a staircase of 0.5 mV steps up and down about the threshold, and the project's own row latch_band holds the band over which the slice keeps its previous decision to 1 mV on 8 samples at ff_hot: it reads 0 to 0.5 mV there, one step or less, against up to 3 mV before. The datasheet, section 4.7, sets every row against the design margins of the Slicer architecture, section 5.5. The design targets and margins that are missed and two listed misses of the calibration testbench are listed in `signoff/pending` with their figures, which CI prints: the active power against 0.45 mW (0.492 mW), the largest step against 2.7 mV (2.91 mV at ss_cold), the step beside a sample's best code against 2.6 mV (2.789 mV), the mean step's spread over the corners (7.8% against 7%), the offset budget (6.18 mV against 5.5 mV), the second mismatch draw, not run on this core, the bias mirrors' settling to 2% against 50 ns (52.7 to 174.6 ns), vcas's return after release (back within 30 ns at no corner), the gain floor (4.72 at ss_cold against 5.5), the narrow cascodes' margin at ff_hot (90.2 mV against 100 mV), the untrimmed threshold (+0.74 to +3.93 mV against 0.5 mV), the core's wiring, the DAC's window against the tail's, CI's time (3763 s and 403.5 CPU minutes against 45 and 200 minutes), and the testbench's tie and +33.1 mV cases, whose final-trial boundary lies within the noise of 256 votes. The signal-path failure notes open with a table of the topologies tried and why each stopped, and record the attempts at the margins that did not land (section 28) and the three attempts at the latch's drive (section 29, branches kick-a1, kick-a2 and kick-a3, the last landed). The trim bench also prints the thresholds with trimh high at codes 15 and 16 at every corner, the mismatch bench the larger step beside each sample's best code (1.87 to 2.79 mV), and the core bench the window's start and length, the DAC window against the tail's, the latch time from cks and its margin to the fall of cks, the DAC's headroom margins, vcas after both releases and the threshold at 45% and 55% clock duty. The planted faults are `tests/faults/bias_startup_open.patch` (the zero-state detector's nfet on a misspelled net), caught by bias_startup, `tests/faults/bias_pd_arm_open.patch` (the start-up arm's pd input tied to vss), caught by bias_startup through the restarts after the pd pulses, `tests/faults/layout_ckp_open.patch` (the precharge gates left off the ckp line in the layout script), caught by LVS of the core, `tests/faults/dac_group3_seven_units.patch` (the 8-unit DAC group netlisted with 7 units), caught by the error model's fast test at tt (`make model-check`), and `tests/faults/cal_final_inverted.patch` (the controller's final choice inverted), caught by logic_bench. All five were caught in the run above.
 
 ## 3. Layout
 
@@ -87,15 +92,15 @@ The core (window, sampler, DAC and StrongArm) is drawn as one flat cell by one g
 
 ![core layout](doc/plots/core_layout.png)
 
-The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS (142 devices and 17 ports in signoff's count, 3033 um2), and its extraction meets the core's own row (core_resolve) at every corner. `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. On the extraction intp and intn carry 7.98 and 7.97 fF of wiring against the 8 fF of the Slicer architecture, section 8, tl 4.94 fF against 5 fF, and the StrongArm's outputs 5.55 and 5.36 fF against 3 fF (layout note, section 8.6).
+The drawn core is clean in Magic's full DRC and the kit's KLayout deck and matches its schematic in netgen LVS (142 devices and 17 ports in signoff's count, 3033 um2), and its extraction meets the core's own row (core_resolve) at every corner. The integration capacitors' bottom plates reach cks on a met4 strap through the centre line (layout note, section 8.7). `signoff/slicer.toml` lists it with its layout, so every whole-slice bench but noise simulates the extraction of the same run. On the extraction intp and intn carry 8.24 and 8.20 fF of wiring against the 8 fF of the Slicer architecture, section 8, tl 4.94 fF against 5 fF, and the StrongArm's outputs 5.55 and 5.36 fF against 3 fF (layout note, sections 8.6 and 8.7).
 
 ## 4. Calibration and error model
 
-slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from the 30 mismatch samples of the previous draw on this core, from its sign-off run on commit 614f443 (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit (as a test of CI's clean-clone runs of commits c33a786 and de1855f); it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack. pd sets a catch flip-flop asynchronously ahead of the synchroniser, so a pd pulse shorter than a clock period is seen as a power-down, and the calibration testbench drives pulses of 0.5 and 1.4 ns between two rising edges during trials and while idle (calibration controller note, sections 2 and 6).
+slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from 30 mismatch samples of the core before its capacitors moved onto cks, from its sign-off run on commit 614f443 (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit (as a test of CI's clean-clone runs of commits c33a786 and de1855f); it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack. pd sets a catch flip-flop asynchronously ahead of the synchroniser, so a pd pulse shorter than a clock period is seen as a power-down, and the calibration testbench drives pulses of 0.5 and 1.4 ns between two rising edges during trials and while idle (calibration controller note, sections 2 and 6).
 
-The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 2420 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 07:45 UTC on 2026-12-21, on commit 85397e1 with the half-rate controller and this core, stored code 15, whose threshold is +0.138 mV, and busy fell 779 cycles after the start cycle. It was not run again on the controller with the pd catch or on the bias armed by pd.
+The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 2420 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 07:45 UTC on 2026-12-21, on commit 85397e1 with the half-rate controller and the core of that time, stored code 15, whose threshold is +0.138 mV, and busy fell 779 cycles after the start cycle. It was not run again on the controller with the pd catch, on the bias armed by pd or on the core with its capacitors on cks.
 
-The error model (`uvea/model.py`, error model note) takes its parameters at each corner from the trim search's own runs on the extracted core (the integration nodes read at the StrongArm's sampling moment in every trial, and a short run of its own for the decision times beyond the code-16 threshold), from the trim search's thresholds at codes 15 and 16, and from a .noise estimate on the schematic, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
+The error model (`uvea/model.py`, error model note) takes its parameters at each corner from the trim search's own runs on the extracted core (the integration nodes read in every trial when the StrongArm's inner nodes have fallen to 1.0 V, and a short run of its own for the decision times beyond the code-16 threshold), from the trim search's thresholds at codes 15 and 16, and from a .noise estimate on the schematic, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
 
 ## 5. Getting started
 
@@ -118,21 +123,21 @@ which is the command that `.ci/run` calls. `signoff/slicer.toml` holds the slice
 
 ## 6. Simulation time
 
-Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit aff7b94, one simulated cycle of the whole slice with the extracted core cost 0.57 to 0.73 s of CPU (decide, 486 s for 759 cycles over the five corners, 0.64 s a cycle). The table gives each bench's cycle count in that run and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
+Each ngspice run uses one thread and a fixed seed, with a relative tolerance of 1e-4 (see the signal-path failure notes, section 8). Every threshold search starts from a prediction and places its next trials by the time the StrongArm takes to regenerate (trim bench note), while each threshold is still a bracket of decisions 0.1 mV wide or less, read through the load flip-flop. In the clean-clone CI run of commit 5c3114f, one simulated cycle of the whole slice with the extracted core cost 1.8 to 2.5 s of CPU with every core busy (decide, 10102 s for 4857 cycles over its 25 runs, 2.08 s a cycle), against 0.57 to 0.73 s in the CI run of commit aff7b94 of 2026-12-21, whose core had its capacitors on vss. The table gives each bench's cycle count in the run of 5c3114f and its CPU where the bench prints it, and otherwise its cost at the decide bench's rate.
 
 | Bench | Runs | Cycles a run | CPU a run |
 |---|---|---|---|
-| decide | 5 corners | 148 to 158 | 85 to 109 s (measured) |
-| trim | 5 corners | 212 to 404 (212 at tt, 299 at ss_cold, 404 at ff_hot), the model's node readings taken from the search | 144 to 260 s (measured) |
-| mismatch | tt, 30 samples | 28 to 56, 1232 in all | about 790 s in all |
-| wake | 5 corners | 393 to 415, two releases of 177 cycles each | about 250 to 270 s |
-| core (drawn core) | 5 corners | 117 to 131 | 76 to 92 s (measured) |
+| decide | 5 corners, 12 crossings (3 of them equal to corners) and 8 samples at ff_hot | 181 to 234, the staircase's 33 cycles included | 332 to 576 s (measured) |
+| trim | 5 corners | 205 to 319 (278 at tt, 319 at ss_cold, 205 at ff_hot), the model's node readings taken from the search | 542 to 734 s (measured) |
+| mismatch | tt, 30 samples | 28 to 90, 1391 in all | about 2900 s in all |
+| wake | 5 corners | 394 to 400, two releases of 177 cycles each | about 820 to 830 s |
+| core (drawn core) | 5 corners | 116 to 160 | 230 to 282 s (measured) |
 | noise, startup, loop, pdcurrent | 5 corners, ff_hot for pdcurrent | a few cycles of the core and bias, or the bias alone | not derived, smaller netlists |
 | logic | once | Icarus | |
 | flow | once | synthesis to routing and two timing sessions | |
-| faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 71 s of wall time for the slice's four (measured) |
+| faults | startup deck at 5 corners twice, LVS of the core, the model's fast test at tt twice, the logic bench | | 234 s of wall time for the slice's four (measured) |
 
-The core's spec benches took 95 s of wall time and the slice's 582 s, on 8 cores. The whole CI run took 787 s of wall time and 77.8 minutes of user CPU (printed by `.ci/run`), within the 45 minutes and 200 minutes of the Slicer architecture, section 5.4. The cycle counts are those of the CI run of commit 4a3ecd3 (3405 s and 359.1 minutes), within a few cycles; the cost of a cycle fell about fourfold with the machine, not with the circuits: the trim bench at ss_cold on the circuits of commit bd33247 took 211 s of CPU for 295 cycles on this machine (branch offset-a1, run build/work/trim_landed), against 197 s for 299 cycles in the run above. On a machine of 2 cores the same CPU would take about 40 minutes of wall time, against CI's 120 minutes; that figure is derived from the CPU time, not measured.
+The core's spec benches took 291 s of wall time and the slice's 3155 s, on 8 cores. The whole CI run took 3763 s of wall time and 403.5 minutes of user CPU (printed by `.ci/run`), over the 45 minutes and 200 minutes of the Slicer architecture, section 5.4 (slicer_ci_time in `signoff/pending`). The crossing and fast-mismatch rows add 20 decide runs. On a machine of 2 cores the same CPU would take about 200 minutes of wall time, over CI's 120 minutes; that figure is derived from the CPU time, not measured.
 
 ## 7. Repository
 

@@ -32,7 +32,7 @@ The slice is the subcircuit `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4
 
 ## 3. Operating conditions
 
-The slice is specified over the conditions below and characterised at the five corners of the table that follows.
+The slice is specified over the conditions below and characterised at the five corners of the table that follows. The main function is run as well at every crossing of 1.71 and 1.89 V with -40 and 100 C, with typical, slow and fast transistors and the passives of the tt, ss_hot and ff_hot corners (section 4.1).
 
 | Parameter | Value |
 |---|---|
@@ -61,12 +61,24 @@ The decide bench searches the trim code nearest zero, then drives a PRBS7 at 5 m
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | wrong decisions of 127 | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| decision time at 5 mV (ns) | 0.8 or less | 0.448 | 0.545 | 0.575 | 0.356 | 0.477 | extracted |
-| decision time at 5 mV (ns) | | 0.446 | 0.548 | 0.573 | 0.355 | 0.475 | model |
-| supply power (mW) | 0.5 or less at tt | 0.478 | 0.403 | 0.439 | 0.522 | 0.575 | extracted |
-| core alone, ckg to decision (ns) | 0.8 or less | 0.317 | 0.365 | 0.411 | 0.252 | 0.372 | extracted |
+| decision time at 5 mV (ns) | 0.8 or less | 0.434 | 0.582 | 0.568 | 0.339 | 0.371 | extracted |
+| decision time at 5 mV (ns) | | 0.432 | 0.585 | 0.567 | 0.338 | 0.370 | model |
+| supply power (mW) | 0.5 or less at tt | 0.492 | 0.417 | 0.455 | 0.536 | 0.598 | extracted |
+| core alone, ckg to decision (ns) | 0.8 or less | 0.306 | 0.401 | 0.405 | 0.238 | 0.268 | extracted |
 
-The decision time meets 0.8 ns at every corner, with 0.225 ns to spare at ss_hot, and the power meets 0.5 mW at tt by 22 uW, short of the design margin of 0.45 mW (section 4.6).
+The supply power is the slice's alone. It excludes slicer_cal, whose clocks run whenever pd is low and whose power is not measured.
+
+The same bench runs at each crossing of 1.71 and 1.89 V with -40 and 100 C, with the transistors and passives of the tt, ss_hot and ff_hot corners, and on 8 mismatch samples at ff_hot, each sample at its own trimmed threshold. After the PRBS7 it reads a staircase of 0.5 mV steps up and down about the threshold, whose first 1 on the way up less its first 0 on the way down is the band over which the slice keeps its previous decision, one step where it keeps none.
+
+| Parameter | Limit | Typical | Slow | Fast | From |
+|---|---|---|---|---|---|
+| wrong decisions of 127 at the four crossings | 0 | 0 | 0 | 0 | extracted |
+| decision time at 5 mV, worst crossing (ns) | 0.8 or less | 0.486 (1.71 V, 100 C) | 0.582 (1.71 V, -40 C) | 0.458 (1.71 V, 100 C) | extracted |
+| wrong decisions of 127 on 8 mismatch samples at ff_hot | 0 | | | 0 on each | extracted |
+| band on 8 mismatch samples at ff_hot (mV) | 1 or less (design row) | | | 0 to 0.5 | extracted |
+| band on the nominal die at the five corners (mV) | | 1.0 (tt) | 0 (ss_cold), 0.5 (ss_hot) | 0.5 (ff_cold), 0.5 (ff_hot) | extracted |
+
+The decision time meets 0.8 ns at every corner and crossing, with 0.218 ns to spare at slow transistors, 1.71 V and -40 C. The power meets 0.5 mW at tt by 8 uW, short of the design margin of 0.45 mW (section 4.6).
 
 ### 4.2 Trim
 
@@ -74,16 +86,16 @@ The trim bench searches the threshold at every code to 0.1 mV or better from its
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| range below the untrimmed threshold (mV) | 30 or more | 34.25 | 36.11 | 34.25 | 35.03 | 31.61 | extracted |
-| range above the untrimmed threshold (mV) | 30 or more | 34.30 | 36.64 | 34.40 | 35.05 | 31.95 | extracted |
+| range below the untrimmed threshold (mV) | 30 or more | 35.56 | 36.75 | 35.11 | 36.57 | 34.49 | extracted |
+| range above the untrimmed threshold (mV) | 30 or more | 35.84 | 37.89 | 35.52 | 36.89 | 34.55 | extracted |
 | monotonic | yes | yes | yes | yes | yes | yes | extracted |
-| smallest step (mV) | 0.5 or more | 2.08 | 2.08 | 2.12 | 2.11 | 1.64 | extracted |
-| largest step (mV) | 3 or less | 2.41 | 2.85 | 2.38 | 2.50 | 2.52 | extracted |
-| mean step (mV) | | 2.21 | 2.35 | 2.21 | 2.26 | 2.05 | extracted |
-| 15 to 16 step (mV) | | 2.08 | 2.26 | 2.15 | 2.21 | 1.64 | extracted |
-| untrimmed threshold (mV) | | +1.24 | +2.57 | +1.46 | +1.04 | +0.16 | extracted |
-| half step at codes 15 and 16 (mV) | | 0.99, 1.05 | 0.98, 0.96 | 1.12, 1.03 | 0.97, 1.05 | 1.48, 1.29 | extracted |
-| model threshold error, worst code (mV) | 0.5 or less | 0.131 (0) | 0.361 (31) | 0.226 (8) | 0.219 (1) | 0.320 (17) | model |
+| smallest step (mV) | 0.5 or more | 2.05 | 2.16 | 2.15 | 2.19 | 2.12 | extracted |
+| largest step (mV) | 3 or less | 2.47 | 2.91 | 2.64 | 2.61 | 2.34 | extracted |
+| mean step (mV) | | 2.30 | 2.41 | 2.28 | 2.37 | 2.23 | extracted |
+| 15 to 16 step (mV) | | 2.24 | 2.33 | 2.20 | 2.37 | 2.27 | extracted |
+| untrimmed threshold (mV) | | +2.37 | +3.93 | +3.11 | +1.64 | +0.74 | extracted |
+| half step at codes 15 and 16 (mV) | | 1.09, 0.91 | 1.10, 1.06 | 1.15, 1.06 | 1.14, 1.11 | 1.09, 1.03 | extracted |
+| model threshold error, worst code (mV) | 0.5 or less | 0.211 (2) | 0.347 (10) | 0.373 (30) | 0.195 (5) | 0.163 (30) | model |
 
 ### 4.3 Offset, noise and sensitivity
 
@@ -91,14 +103,13 @@ The mismatch bench draws 30 fixed-seed samples at tt and finds each sample's unt
 
 | Parameter | Limit | Value | From |
 |---|---|---|---|
-| offset sigma before trim, 30 samples | 8 mV or less | 6.08 mV (a new draw of the same seeds, see below) | extracted |
-| largest offset after trim, 30 samples | 1.5 mV or less | 1.041 mV (sample 15) | extracted |
-| offset sigma and largest offset after trim, second draw of 30 (`--seed 2`) | 8 mV and 1.5 mV or less | 6.30 mV, 1.181 mV (sample 20010) | extracted |
-| larger step beside the best code | | 1.81 to 2.63 mV, and 1.86 to 2.55 mV on the second draw | extracted |
+| offset sigma before trim, 30 samples | 8 mV or less | 6.18 mV | extracted |
+| largest offset after trim, 30 samples | 1.5 mV or less | 1.111 mV (sample 6) | extracted |
+| larger step beside the best code | | 1.87 to 2.79 mV | extracted |
 | input-referred noise, estimate from .noise over the window, worst corner | 0.8 mV rms or less | 0.593 mV rms (ss_hot, 0.389 to 0.593 over the corners) | schematic |
-| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.66 mVppd (ss_hot, 7.84 to 10.66 over the corners) | model |
+| sensitivity at an error rate of 1e-12, worst corner | 20 mVppd or less | 10.68 mVppd (ss_hot, 7.96 to 10.68 over the corners) | model |
 
-The bias's devices ahead of the core in the netlist changed again, so the kit's mismatch draws of the same seeds fall on other devices and the 30 samples are a new draw. The draws of this core have read 7.69, 5.64 and 6.08 mV on the sign-off's seeds and 6.30 mV on the second draw, which ran once outside CI (`signoff sim signoff/slicer.toml mismatch --corner tt --samples 30 --seed 2 -j 6`, from 23:34 UTC on 2026-12-21, on commit aae4353, whose circuits and benches equal those of the sign-off run). A sigma from 30 samples is known to about 13%, and the offset split of the sampler design note, section 3, gives 6.46 mV at tt.
+The draws of this core and its bias have read 7.69, 5.64, 6.08 and 6.18 mV on the sign-off's seeds. A second draw of 30 (`--seed 2`) read 6.30 mV with a worst trimmed residual of 1.181 mV on the core before its capacitors moved onto cks (`signoff sim signoff/slicer.toml mismatch --corner tt --samples 30 --seed 2 -j 6`, from 23:34 UTC on 2026-12-21, commit aae4353), and it was not run on this core. A sigma from 30 samples is known to about 13%, and the offset split of the sampler design note, section 3, gives 6.46 mV at tt on the previous core.
 
 ### 4.4 Power-down and wake-up
 
@@ -117,23 +128,24 @@ pd sets the bias's start-up arm and the one-shot kicks of ndac and vgs directly,
 
 ### 4.5 Window, gain and headroom
 
-The window is the clock's low phase: ckg, the gated clock, is high while clk is low, the tail and the DAC integrate while it is high, and cks starts the StrongArm one gate after ckg falls. The integration gain is A = gm T / C, the tail's transconductance times the window over the node capacitance, so it follows the clock's low phase: at 500 MHz and 50% duty the window lasts about 0.70 to 0.83 ns over the corners, a duty of 45% or 55% moves the low phase by 0.1 ns, and a lower clock rate lengthens it and raises A and the common-mode drop in proportion. The core bench reads the figures below on the drawn core alone, driven through the schematic clock gate and bias and loaded by the SR latch, from the core's sign-off run of section 9. The margins are read at cks at codes 0, 16 and 31, for each side on its own, and the worst is given.
+The window is the clock's low phase: ckg, the gated clock, is high while clk is low, the tail and the DAC integrate while it is high, and cks starts the StrongArm one gate after ckg falls. The integration capacitors' bottom plates sit on cks, so its rising edge lifts both nodes by about the charge that the StrongArm's inputs draw as its tail turns on. The integration gain is A = gm T / C, the tail's transconductance times the window over the node capacitance, so it follows the clock's low phase: at 500 MHz and 50% duty the window lasts about 0.70 to 0.83 ns over the corners, a duty of 45% or 55% moves the low phase by 0.1 ns, and a lower clock rate lengthens it and raises A and the common-mode drop in proportion. The core bench reads the figures below on the drawn core alone, driven through the schematic clock gate and bias and loaded by the SR latch, from the core's sign-off run of section 9. The margins are read at cks at codes 0, 16 and 31, for each side on its own, and the worst is given.
 
 | Parameter | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | window, ckg high (ns) | | 0.785 | 0.698 | 0.730 | 0.828 | 0.834 | extracted |
 | DAC window against the tail's | 1 within 2% | 1.22 | 1.33 | 1.31 | 1.17 | 1.17 | extracted |
-| integration gain A | 5.5 or more | 6.32 | 4.65 | 5.24 | 7.32 | 7.73 | extracted |
-| common-mode drop at cks (V) | | 0.578 | 0.361 | 0.487 | 0.681 | 0.866 | extracted |
-| DAC units' margin above saturation (mV) | 100 or more | 125.6 | 101.8 | 118.8 | 112.5 | 155.6 | extracted |
-| narrow cascodes' margin above saturation (mV) | 100 or more | 412.9 | 662.8 | 330.2 | 498.7 | 66.7 | extracted |
-| latch inputs above their threshold after the kick (mV) | 100 or more | 222.7 | 284.6 | 265.1 | 172.7 | 118.3 | extracted |
-| threshold at 45% clock duty (mV) | | -0.24 | -1.37 | -0.03 | -0.40 | -0.77 | extracted |
-| threshold at 55% clock duty (mV) | | +0.80 | -0.16 | +1.04 | +0.45 | -0.44 | extracted |
+| integration gain A | 5.5 or more | 6.29 | 4.72 | 5.27 | 7.26 | 7.68 | extracted |
+| common-mode drop at cks (V) | | 0.575 | 0.366 | 0.490 | 0.672 | 0.848 | extracted |
+| DAC units' margin above saturation (mV) | 100 or more | 125.2 | 101.3 | 118.2 | 112.4 | 155.4 | extracted |
+| narrow cascodes' margin above saturation (mV) | 100 or more | 426.5 | 676.1 | 336.6 | 519.2 | 90.2 | extracted |
+| latch inputs above their threshold after the kick (mV) | 100 or more | 470.1 | 508.1 | 531.7 | 404.6 | 368.4 | extracted |
+| latch resolved before cks falls, least (ns) | | 0.305 | 0.417 | 0.424 | 0.232 | 0.226 | extracted |
+| threshold at 45% clock duty (mV) | | -1.55 | -0.17 | -0.82 | +0.12 | -0.65 | extracted |
+| threshold at 55% clock duty (mV) | | -0.49 | +1.79 | +0.77 | +1.08 | +0.17 | extracted |
 | vcas back within 10 mV after a one-cycle pd pulse (ns) | 30 or less | 33.6 | not within 41.4 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
 | vcas back within 10 mV after a settled power-down (ns) | 30 or less | not within 41.4 | 41.1 | not within 41.4 | not within 41.4 | not within 41.4 | extracted |
 
-The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. The bench reads codes 0 and 31 at inputs extrapolated from the searched codes, so its margins there can differ from the previous bench's within the search's resolution.
+The latch row is the least time from the StrongArm's outputs parting by half a supply to the fall of cks that resets it, over the bench's evaluations. At ss_cold the core decided 1 at 0.286 mV and 0 at 0.430 mV at code 14, so it keeps its previous decision over about 0.14 mV there, and the bench's search takes that crossing whole. The duty rows give the threshold at the best code, found at 50% duty, with the clock's duty changed. The gain at the slow corners, the narrow cascodes' margin at ff_hot, the DAC's window and vcas's return are under their targets of the Slicer architecture and stand in section 10. The bench reads codes 0 and 31 at inputs extrapolated from the searched codes, so its margins there can differ from the previous bench's within the search's resolution.
 
 ### 4.6 Power by block
 
@@ -155,25 +167,26 @@ The Slicer architecture, section 5.5, asks every row to be met with a design mar
 
 | Row | Limit | Figure | Left to the limit | Design margin | Held |
 |---|---|---|---|---|---|
-| active_power | 0.5 mW at tt | 0.478 mW | 22 uW, 4.5% | 0.45 mW or less | no |
-| offset_sigma | 8 mV | 6.08 mV, and 6.30 mV on the second draw | 1.92 mV, 24% | 6.5 mV or less, and 8 mV or less on a second draw | yes |
-| trim_step_max | 3 mV | 2.85 mV (ss_cold) | 0.15 mV, 4.9% | 2.7 mV or less at every corner | no |
-| trim_range_down | 30 mV | 31.61 mV (ff_hot) | 1.61 mV, 5.4% | 32 mV or more at every corner | no |
-| trim_range_up | 30 mV | 31.95 mV (ff_hot) | 1.95 mV, 6.5% | 32 mV or more at every corner | no |
-| model_threshold | 0.5 mV | 0.361 mV (ss_cold) | 0.139 mV, 28% | 0.4 mV or less at every corner | yes |
+| active_power | 0.5 mW at tt | 0.492 mW | 8 uW, 1.6% | 0.45 mW or less | no |
+| offset_sigma | 8 mV | 6.18 mV | 1.82 mV, 23% | 6.5 mV or less, and 8 mV or less on a second draw | yes on the sign-off's draw; the second draw was not run on this core |
+| trim_step_max | 3 mV | 2.91 mV (ss_cold) | 0.09 mV, 3.0% | 2.7 mV or less at every corner | no |
+| trim_range_down | 30 mV | 34.49 mV (ff_hot) | 4.49 mV, 15% | 32 mV or more at every corner | yes |
+| trim_range_up | 30 mV | 34.55 mV (ff_hot) | 4.55 mV, 15% | 32 mV or more at every corner | yes |
+| model_threshold | 0.5 mV | 0.373 mV (ss_hot) | 0.127 mV, 25% | 0.4 mV or less at every corner | yes |
 | wake_time | 100 ns | 46.66 ns (ss_cold) | 53.3 ns, 53% | 80 ns or less after both releases | yes |
-| decision_time | 0.8 ns | 0.575 ns (ss_hot) | 0.225 ns, 28% | 12% or more | yes |
-| trim_step_min | 0.5 mV | 1.64 mV (ff_hot) | 1.14 mV | 12% or more | yes |
-| trimmed_offset | 1.5 mV | 1.041 mV, and 1.181 mV on the second draw | 0.459 mV, 31% | 12% or more | yes |
+| decision_time | 0.8 ns | 0.582 ns (ss_cold) | 0.218 ns, 27% | 12% or more | yes |
+| decision_time_crossings | 0.8 ns | 0.582 ns (slow, 1.71 V, -40 C) | 0.218 ns, 27% | 12% or more | yes |
+| trim_step_min | 0.5 mV | 2.05 mV (tt) | 1.55 mV | 12% or more | yes |
+| trimmed_offset | 1.5 mV | 1.111 mV | 0.389 mV, 26% | 12% or more | yes |
 | pd_outputs_low | 0.1 V | 4.0 mV (ff_hot) | 96 mV | 12% or more | yes |
 | pd_current | 2 uA at ff_hot | 1.46 uA | 0.54 uA, 27% | 12% or more | yes |
 | bias_startup | 11000 ns | 8501 ns (ss_cold) | 2499 ns, 23% | 12% or more | yes |
 | bias_loop_gain | 0.8 | 0.360 (ss_cold) | 0.44, 55% | 12% or more | yes |
-| core_resolve | 0.8 ns | 0.411 ns (ss_hot) | 0.389 ns, 49% | 12% or more | yes |
+| core_resolve | 0.8 ns | 0.405 ns (ss_hot) | 0.395 ns, 49% | 12% or more | yes |
 | input_noise | 0.8 mV rms | 0.593 mV rms (ss_hot) | 0.207 mV, 26% | 12% or more | yes |
-| sensitivity | 20 mVppd | 10.66 mVppd (ss_hot) | 9.34 mVppd, 47% | 12% or more | yes |
+| sensitivity | 20 mVppd | 10.68 mVppd (ss_hot) | 9.32 mVppd, 47% | 12% or more | yes |
 
-The rows of wrong decisions, monotonicity, the logic bench and the flow's routing are counts met at zero, and the flow's four slack rows (0.085, 0.289, 0.831 and 0.123 ns) are margins of their own. Section 5.2 of the Slicer architecture adds two trim margins: the step beside each sample's best code reads 2.626 mV at tt against 2.6 mV, and the mean step spreads 13.4% over the corners against 7%.
+The rows of wrong decisions (at the corners, the crossings and the fast mismatch samples), monotonicity, the logic bench and the flow's routing are counts met at zero, and the flow's four slack rows (0.085, 0.289, 0.831 and 0.123 ns) are margins of their own. Section 5.2 of the Slicer architecture adds two trim margins: the step beside each sample's best code reads 2.789 mV at tt against 2.6 mV, and the mean step spreads 7.8% over the corners against 7%.
 
 ## 5. Trim and calibration
 
@@ -188,22 +201,22 @@ The table below gives the calibration results.
 | Parameter | Value | From |
 |---|---|---|
 | calibrated code, controller driving the transistor slice at tt, input at zero | code 15, threshold +0.138 mV, busy low 779 cycles after the start cycle | extracted, with the controller in d_cosim (`make calsim`, run from 07:45 UTC on 2026-12-21, commit 85397e1) |
-| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of the previous draw of this core's mismatch samples (sign-off run of 2026-12-21 from 02:45 UTC) |
+| worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of a mismatch draw of the core before its capacitors moved onto cks (sign-off run of 2026-12-21 from 02:45 UTC) |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 
 ## 6. Error model
 
-The error model (uvea/model.py, error model note) computes the threshold at every code from the untrimmed threshold and the differential voltage that each DAC group delivers, over the integration gain and through the input pair's bend. Its noise is the estimate from .noise, its decision time t_0 + tau ln(V_ref / (A v)), and its error rate the Gaussian tail of the margin left by half the model's largest step. The parameters below come from block runs on the extracted core at each corner and from the trim search's thresholds at codes 15 and 16; the integration gain is read at the StrongArm's sampling moment, when its inner nodes have fallen to 0.7 V, and so differs from the core bench's gain of section 4.5.
+The error model (uvea/model.py, error model note) computes the threshold at every code from the untrimmed threshold and the differential voltage that each DAC group delivers, over the integration gain and through the input pair's bend. Its noise is the estimate from .noise, its decision time t_0 + tau ln(V_ref / (A v)), and its error rate the Gaussian tail of the margin left by half the model's largest step. The parameters below come from block runs on the extracted core at each corner and from the trim search's thresholds at codes 15 and 16; the integration gain is read at the StrongArm's sampling moment, when its inner nodes have fallen to 1.0 V, and so differs from the core bench's gain of section 4.5.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| integration gain A at the sampling moment | 6.91 | 5.07 | 5.62 | 8.27 | 9.34 |
-| LSB weight w_0 (mV) | 2.10 | 2.20 | 2.07 | 2.17 | 1.99 |
-| regeneration time constant tau (ps) | 36.0 | 55.2 | 48.0 | 26.5 | 54.0 |
-| t_0 (ps) | 329 | 353 | 409 | 272 | 313 |
-| noise sigma, estimate (mV rms) | 0.482 | 0.465 | 0.593 | 0.389 | 0.495 |
-| residual, half the largest step (mV) | 1.18 | 1.28 | 1.22 | 1.22 | 1.07 |
-| sensitivity at 1e-12 (mVppd) | 9.05 | 9.00 | 10.66 | 7.84 | 9.01 |
+| integration gain A at the sampling moment | 6.18 | 4.75 | 5.20 | 7.01 | 7.29 |
+| LSB weight w_0 (mV) | 2.14 | 2.18 | 2.13 | 2.25 | 2.13 |
+| regeneration time constant tau (ps) | 28.6 | 48.7 | 42.8 | 22.4 | 22.9 |
+| t_0 (ps) | 336 | 411 | 418 | 264 | 296 |
+| noise sigma, estimate (mV rms) | 0.483 | 0.464 | 0.593 | 0.389 | 0.496 |
+| residual, half the largest step (mV) | 1.26 | 1.38 | 1.23 | 1.28 | 1.19 |
+| sensitivity at 1e-12 (mVppd) | 9.22 | 9.19 | 10.68 | 7.96 | 9.27 |
 | cycles of the model's own run, the node readings coming from the trim search | 7 | 7 | 7 | 7 | 7 |
 
 The decision time against the input beyond the threshold, from the model, is drawn below with the decide bench's figure at 5 mV.
@@ -269,13 +282,13 @@ The flow's synthesised controller holds 98 flip-flops, the pd catch (sky130_fd_s
 
 ## 8. Layout
 
-The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a grid quantized to the poly pitch and the metal tracks, with one vertical strap per finger, an ABBA input pair with end dummies, the DAC's units interleaved about the centre line, and the StrongArm and the window drivers facing each other across one channel. It measures 58.4 um by 51.9 um (3033 um2), is clean in Magic DRC and the PDK's KLayout deck, and matches its schematic in netgen LVS (144 devices). On its extraction each integration node carries 7.98 fF of wiring, intn 0.08% under intp.
+The core (window, sampler, DAC and StrongArm) is drawn by one gdstk script on a grid quantized to the poly pitch and the metal tracks, with one vertical strap per finger, an ABBA input pair with end dummies, the DAC's units interleaved about the centre line, and the StrongArm and the window drivers facing each other across one channel. It measures 58.4 um by 51.9 um (3033 um2), is clean in Magic DRC and the PDK's KLayout deck, and matches its schematic in netgen LVS (144 devices). On its extraction intp and intn carry 8.24 and 8.20 fF of wiring, intn 0.53% under intp, and the integration capacitors' bottom plates reach cks on a met4 strap.
 
 ![core layout](plots/core_layout.png)
 
 ## 9. Verification
 
-The figures of this datasheet come from the clean-clone CI run of commit aff7b94 from 23:38 UTC on 2026-12-21 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 24 of its rows, apart from the calibration results of section 5, the power split of section 4.6 and the second mismatch draw of section 4.3, which name their own runs. The planted faults below were each caught in that run.
+The figures of this datasheet come from the clean-clone CI run of commit 5c3114f from 11:58 UTC on 2026-12-22 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 28 of its rows, apart from the calibration results of section 5, the power split of section 4.6 and the second mismatch draw of section 4.3, which name their own runs. The planted faults below were each caught in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -291,18 +304,18 @@ The following are not met. Each stands in signoff/pending with its reason and at
 
 | Item | Figure | Limit or target |
 |---|---|---|
-| active power at tt | 0.478 mW | 0.45 mW (design margin; the specification's 0.5 mW is met) |
-| largest trim step | 2.85 mV at ss_cold | 2.7 mV (design margin; the specification's 3 mV is met) |
-| trim range at ff_hot | 31.61 and 31.95 mV | 32 mV (design margin; the specification's 30 mV is met) |
-| step beside each sample's best code at tt | 2.626 mV | 2.6 mV (design margin) |
-| mean trim step spread over the corners | 13.4% (2.05 mV at ff_hot to 2.35 mV at ss_cold) | 7% (architecture target and design margin) |
-| every step between 1.94 and 3 mV | 1.64 mV at ff_hot | 1.94 to 3 mV (architecture target; the specification's 0.5 to 3 mV is met) |
-| offset sigma before trim | 6.08 mV, 6.30 mV on the second draw | 5.5 mV (architecture budget; the specification's 8 mV and the design margins are met) |
+| active power at tt | 0.492 mW | 0.45 mW (design margin; the specification's 0.5 mW is met) |
+| largest trim step | 2.91 mV at ss_cold | 2.7 mV (design margin; the specification's 3 mV is met) |
+| step beside each sample's best code at tt | 2.789 mV | 2.6 mV (design margin) |
+| mean trim step spread over the corners | 7.8% (2.23 mV at ff_hot to 2.41 mV at ss_cold) | 7% (architecture target and design margin) |
+| offset sigma before trim | 6.18 mV | 5.5 mV (architecture budget; the specification's 8 mV and the design margin of 6.5 mV are met) |
+| offset sigma on a second draw | not run on this core | 8 mV (design margin) |
 | bias mirrors to 2% after release | 52.7 to 108.4 ns, and up to 174.6 ns after the pd pulses | 50 ns (architecture target; the wake-up's 60 ns target is met) |
 | vcas back within 10 mV after release | 33.6 ns at tt after the pulse, 41.1 ns at ss_cold from the settled power-down, not within 41.4 ns otherwise | 30 ns (architecture target) |
-| integration gain | 4.65 at ss_cold, 5.24 at ss_hot | 5.5 or more (architecture target) |
-| narrow cascodes' margin at ff_hot | 66.7 mV | 100 mV (architecture target) |
-| untrimmed threshold of the nominal die | +0.16 to +2.57 mV | 0.5 mV (architecture target) |
-| StrongArm output wiring | 5.55 and 5.36 fF | 3 fF (architecture target) |
+| integration gain | 4.72 at ss_cold, 5.27 at ss_hot | 5.5 or more (architecture target) |
+| narrow cascodes' margin at ff_hot | 90.2 mV | 100 mV (architecture target) |
+| untrimmed threshold of the nominal die | +0.74 to +3.93 mV | 0.5 mV (architecture target) |
+| integration node and StrongArm output wiring | 8.24 and 8.20 fF, 5.55 and 5.36 fF | 8 fF and 3 fF (architecture target) |
 | DAC window against the tail's | 1.17 to 1.33 | 1 within 2% (architecture target) |
-| calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on this core's thresholds | a unique stored code |
+| CI time | 3763 s and 403.5 minutes of user CPU on 8 cores | 45 minutes and 200 minutes (architecture target) |
+| calibration testbench cases tie and offset +33.1 mV | listed misses: the final trial's boundary lies 0.03 to 0.04 mV from zero on the per-code thresholds of the testbench, which come from the core before its capacitors moved onto cks | a unique stored code |

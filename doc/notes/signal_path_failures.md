@@ -7,7 +7,7 @@ The slice went through four topologies, and the table gives for each the section
 | delay-chain window after the rising edge, group-cascoded DAC, 23-unit tail | 1 to 19 | every trim row met on the extraction, 0.891 ns at ss_hot and 0.599 mW at tt (sign-off run of 2026-12-19) | the window and its chain sit inside the decision time and cost about 150 uW, three attempts |
 | shared-cascode DAC with a shorter delay-chain window | 20 to 22 | 0.684 ns at ss_hot and 0.625 mW at tt on the extraction | power over 0.5 mW, searches lost after code changes, three attempts |
 | window on the clock's low phase, PTAT tail above the gain floor | 23 to 25 | 0.331 to 0.532 ns and 0.469 mW at tt on the extraction | trim range, error model and wake time at ff_hot, where the drop took the DAC's headroom, three attempts |
-| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC (the drawn core in the project) | 26, 27 | every row met but the controller's flow_setup_slow on the extraction, 0.574 ns at ss_hot and 0.494 mW at tt (sign-off run of 2026-12-21) | the first attempt missed the trim range at ff_hot; the second landed |
+| window on the clock's low phase, tail at the gain floor, PMOS-switched divider DAC (the drawn core in the project, with its integration capacitors on cks since section 29) | 26, 27, 29 | every row met but the controller's flow_setup_slow on the extraction, 0.574 ns at ss_hot and 0.494 mW at tt (sign-off run of 2026-12-21) | the first attempt missed the trim range at ff_hot; the second landed |
 
 ## 1. DAC side switches held the integration nodes at vdd
 
@@ -458,3 +458,16 @@ The core bench's latch search then stopped at ss_cold in two ways, each a fault 
 2. **A blurred crossing wider than the tolerance.** At ss_cold code 14 decided 1 at 0.286 mV and 0 at 0.430 mV, and repeated reads at 0.358 mV gave both decisions, so the slice keeps its previous decision over about 0.14 mV there. The search took the crossing whole but kept it open, and read the same input until its rounds ran out. It now resolves a crossing blurred by less than its BLUR, as the trim search does.
 
 The capacitors add 3.4 fF of wiring to cks, most of it the met4 strap over the lanes, and 0.26 and 0.23 fF to intp and intn, and the supply power at tt rose from 0.478 to 0.492 mW (decide bench on branch kick-a1). The untrimmed threshold moved up by about 1.2 mV at every corner, and the largest step at ss_cold from 2.85 to 2.91 mV.
+
+The clean-clone CI run of commit 5c3114f from 11:58 UTC on 2026-12-22 (`.ci/run`, exit 0) ended SIGNOFF PASS on both configurations, the slice with all 28 of its rows. The table gives the figures of this section's repair from that run.
+
+| Bench | Corners | Figure |
+|---|---|---|
+| decide | 12 crossings of tt, ss_hot and ff_hot | 0 errors at each, 0.339 to 0.582 ns, 0.458 ns at fast, 1.71 V and 100 C |
+| decide | ff_hot, 8 samples | 0 errors on each, bands of 0 to 0.5 mV |
+| decide | five corners | 0 errors, 0.339 ns at ff_cold to 0.582 ns at ss_cold, 0.492 mW at tt, bands of 0 to 1 mV |
+| trim | five corners | range 34.49 and 34.55 mV at ff_hot and 35.1 mV or more elsewhere, steps 2.05 to 2.91 mV, mean steps 2.23 to 2.41 mV, untrimmed +0.74 to +3.93 mV, model 0.163 to 0.373 mV |
+| mismatch | tt, 30 samples | offset sigma 6.18 mV, largest trimmed residual 1.111 mV (sample 6) |
+| core bench | five corners | resolve 0.238 to 0.405 ns, latch margin to the fall of cks 0.226 to 0.424 ns, latch inputs 368.4 mV or more above their threshold, narrow cascodes 90.2 mV at ff_hot |
+
+This third attempt landed on main. It meets every row that main met before it, at the corners where it met them, and the three new rows of the specification.

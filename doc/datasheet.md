@@ -149,17 +149,17 @@ The latch row is the least time from the StrongArm's outputs parting by half a s
 
 ### 4.6 Power by block
 
-The power bench opens the slice into its blocks, each on its own supply, and averages each supply's power at tt over the decide bench's 127 cycles at code 16. The table gives the split on the schematic with its wire estimates (`make power`) and with the drawn core's extraction (`make power-extracted`), both run at tt on commit 7bef0a3, whose circuits equal those of the sign-off run, against the budget of the Slicer architecture, section 5.3 (power design note, section 2).
+The power bench opens the slice into its blocks, each on its own supply, and averages each supply's power at tt over the decide bench's 127 cycles at code 16. The table gives the split on the schematic with its wire estimates (`make power`) and with the drawn core's extraction (`make power-extracted`), both run at tt on commit 9f6dd29, whose circuits equal those of the sign-off run, against the budget of the Slicer architecture, section 5.3 (power design note, section 2).
 
 | Block | Schematic (uW) | Extracted (uW) | Extracted budget (uW) |
 |---|---|---|---|
 | bias | 46.8 | 46.8 | 35 |
 | clock gate | 48.7 | 53.8 | 45 |
-| core: window drivers, sampler, DAC, StrongArm | 292.9 | 334.1 | 240 |
-| SR latch, buffers and flip-flop inputs | 42.7 | 42.8 | 45 |
-| total | 431.2 | 477.7 | 365 |
+| core: window drivers, sampler, DAC, StrongArm | 303.2 | 348.8 | 240 |
+| SR latch, buffers and flip-flop inputs | 42.6 | 42.8 | 45 |
+| total | 441.3 | 492.3 | 365 |
 
-The extracted total equals the 0.478 mW of active_power in the sign-off run. On the schematic the core's 292.9 uW divides into the window drivers' 139.4 uW, the sampler's 40.3 uW, the DAC's 60.2 uW and the StrongArm's 53.1 uW.
+The extracted total equals the 0.492 mW of active_power in the sign-off run. On the schematic the core's 303.2 uW divides into the window drivers' 148.5 uW, the sampler's 40.3 uW, the DAC's 60.2 uW and the StrongArm's 54.2 uW. The integration capacitors on cks added 9.1 uW to the window drivers on the schematic and 14.7 uW to the extracted core.
 
 ### 4.7 Design margins
 

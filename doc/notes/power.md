@@ -35,6 +35,8 @@ The figures come from one run of each make target at tt on 2026-12-21, on the ci
 
 The extracted total of the second run agreed with the 0.494 mW of active_power in the slice's sign-off run of commit 4a3ecd3, and that of the third with the 0.478 mW of the clean-clone CI run of commit aff7b94. Only the SR latch meets its line. The extraction adds 41.2 uW to the core and 5.1 uW to the clock gate over the schematic with its estimates, the equivalent of about 29 fF of full-swing net at 1.6 uW a femtofarad beyond the estimates.
 
+Both targets were run again at tt on 2026-12-22 on commit 9f6dd29, with the integration capacitors' bottom plates on cks (signal-path failure notes, section 29), from run folders build/design/power and build/design/power_extracted (131 and 162 cycles, 291 and 295 s of CPU). The window drivers read 148.5 uW on the schematic, 9.1 uW more, the StrongArm 54.2 uW, the core 303.2 uW and the schematic total 0.441 mW; on the extraction the core reads 348.8 uW, 14.7 uW more, and the total 0.492 mW, equal to active_power in the clean-clone CI run of commit 5c3114f. The other lines read as in the table within 0.2 uW.
+
 ## 3. The core's lines
 
 The window drivers take 139.4 uW against 55 uW and are the largest overrun. They switch the tail switch, the DAC's window switches, vdd paths and equaliser, the latch's tail and resets and the precharge every cycle. The estimates of `slicer_core_estimated.sp` put 37 fF on ckg, ckgb, ends, cks and ckp, about 59 uW at 1.6 uW a femtofarad, so the drivers' own gate and diffusion loads carry the rest. The sampler's 40.3 uW against 20 uW is mostly its tail, whose units conduct at all times into the pair, its replica or the precharged nodes, so it draws Itail from vdd through the whole cycle and not only the charge 2 C dVcm on which the budget line was set. The precharge also restores the charge that the DAC takes from the nodes. The DAC's 60.2 uW is under its line: its 40 units conduct at all times, and two thirds of their current flows through the divider's wide branches to vdd. The StrongArm is 8 uW over, and the bias, with 10 I0 in its branches, is 11.8 uW over.

@@ -52,7 +52,7 @@ def evaluations(t, ckg, outp, outn, vdd, unresolved=False):
             found.append((float(start), np.inf, int(widest > 0)))
             continue
         if inside.size == 0:
-            raise MeasureError(f"evaluation at {start:g} s: outputs not half a supply apart before cks falls")
+            raise MeasureError(f"evaluation at {start:g} s: outputs never half a supply apart")
         sign = np.interp(inside[0], time, plus - minus)
         found.append((float(start), float(inside[0] - start), int(sign > 0)))
     return found

@@ -31,7 +31,8 @@ def main():
     pattern = measure.prbs7(BITS)
     plan = [bench.Cycle(vd=threshold + (OVERDRIVE if bit else -OVERDRIVE), code=code)
             for bit in [0] * bench.WARMUP + list(pattern)]
-    rising = [step * BAND_STEP for step in range(-round(BAND_SPAN / BAND_STEP), round(BAND_SPAN / BAND_STEP) + 1)]
+    steps = round(BAND_SPAN / BAND_STEP)
+    rising = [BAND_STEP * step for step in range(-steps, steps + 1)]
     levels = rising + rising[-2::-1]
     plan += [bench.Cycle(vd=threshold + level, code=code) for level in levels]
     record = bench.run_cycles(corner, "prbs", plan)

@@ -47,7 +47,7 @@ The top subcircuit is `slicer inp inn clk pd trim0 trim1 trim2 trim3 trim4 trimh
 
 ## 2. Results
 
-The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 5c3114f from 11:58 UTC on 2026-12-22 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 28 of its rows and all four of its faults. The commits after 5c3114f change documents, the project's own rows of the pending list and the text of one error message of the core bench only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
+The table gives every row of the specification with its bench, its limit and its figure from the last sign-off runs, the worst over the corners that the row names. Every figure comes from the clean-clone CI run of commit 5c3114f from 11:58 UTC on 2026-12-22 (`.ci/run`, exit 0), whose `signoff run signoff/core.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS, the slice with all 28 of its rows and all four of its faults. The commits after 5c3114f change documents, the project's own rows of the pending list, comments, the text of one error message of the core bench and the form of the decide bench's staircase levels, which are the same levels, only. The column From says where the figure comes from: "extracted core" is the slice with the drawn core's extraction and the other blocks (bias, clock gate, SR latch) as schematics with junction areas and wire estimates, which signoff's own table labels "schematic" because those blocks are; "schematic" is a bench that simulates no drawn block, "model" is the error model with its parameters from block runs on the extracted core, and "logic" is the controller in Icarus or through the OpenROAD flow.
 
 | Row | Bench | Limit | Figure | Corner of the figure | From |
 |---|---|---|---|---|---|

@@ -98,7 +98,7 @@ The drawn core is clean in Magic's full DRC and the kit's KLayout deck and match
 
 slicer_cal (`rtl/slicer_cal.sv`) runs a 64-cycle wait after start, five successive-approximation trials of 16 votes, a trial at code 0 where the search ends there, and a final trial at the lower code of the crossing with trimh high and 256 votes. Its datapath runs at half rate: copies of one enable load its registers at every other edge of one clock tree, two-cycle constraints cover the paths between them, and a trial holds its code for 38 cycles, so a calibration takes 777 or 778 cycles (1.56 us at 500 MHz) from start to busy low, or 815 or 816 with the code-0 trial. The code leaves its register on the rising edge, so it reaches the DAC in the clock's high phase, and the two votes after a change are discarded. The pd synchroniser and the clock gate's enable sit on the gates' own clock net, ahead of the trees. pd aborts a calibration and restores the code held before it, and a start with pd high is held. The self-checking testbench `tests/logic/slicer_cal_tb.sv` runs it around a slice model whose per-code thresholds come from 30 mismatch samples of the core before its capacitors moved onto cks, from its sign-off run on commit 614f443 (`tests/cases/cal_thresholds.csv`, written by `tests/cases/make_cal_cases.py`), and gives a worst calibrated residual of 1.134 mV (sample 16) with no sample over 1.5 mV. Two cases whose final-trial boundary lies within the noise of 256 votes on these thresholds are listed misses, which the bench prints and counts apart from its failures (calibration controller note, section 6). `make gate-sim` runs both testbenches on the netlist that Yosys synthesises, with no failure and no unknown output bit (as a test of CI's clean-clone runs of commits c33a786 and de1855f); it takes about 6 s and runs in CI through pytest. `flow/` takes the controller through the stock OpenROAD flow on sky130hd with a 2.0 ns clock (`make flow`, also a bench of the sign-off). The calibration note gives its sequences, its constraints and the attempts at the slow corner's setup slack. pd sets a catch flip-flop asynchronously ahead of the synchroniser, so a pd pulse shorter than a clock period is seen as a power-down, and the calibration testbench drives pulses of 0.5 and 1.4 ns between two rising edges during trials and while idle (calibration controller note, sections 2 and 6).
 
-The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 2420 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 07:45 UTC on 2026-12-21, on commit 85397e1 with the half-rate controller and the core of that time, stored code 15, whose threshold is +0.138 mV, and busy fell 779 cycles after the start cycle. It was not run again on the controller with the pd catch, on the bias armed by pd or on the core with its capacitors on cks.
+The whole circuit with the logic acting is `make calsim`: at tt, the controller in ngspice's d_cosim (Icarus) drives the slice with the extracted core from reset through start to the stored code with the input held at zero, and a threshold search then reads that code's threshold. It takes 871 cycles and 949 s of CPU, too long for CI's budget, so it is a make target whose result is recorded here. Its run from 17:02 UTC on 2026-12-22, on commit 02c59cc with the controller with the pd catch, the bias armed by pd and the core with its capacitors on cks, stored code 15, whose threshold is +1.146 mV, and busy fell 780 cycles after the start cycle.
 
 The error model (`uvea/model.py`, error model note) takes its parameters at each corner from the trim search's own runs on the extracted core (the integration nodes read in every trial when the StrongArm's inner nodes have fallen to 1.0 V, and a short run of its own for the decision times beyond the code-16 threshold), from the trim search's thresholds at codes 15 and 16, and from a .noise estimate on the schematic, and the trim bench compares its thresholds with the transistors' at all 32 codes. Its fast test at tt is `make model-check`.
 

@@ -200,7 +200,7 @@ The table below gives the calibration results.
 
 | Parameter | Value | From |
 |---|---|---|
-| calibrated code, controller driving the transistor slice at tt, input at zero | code 15, threshold +0.138 mV, busy low 779 cycles after the start cycle | extracted, with the controller in d_cosim (`make calsim`, run from 07:45 UTC on 2026-12-21, commit 85397e1) |
+| calibrated code, controller driving the transistor slice at tt, input at zero | code 15, threshold +1.146 mV, busy low 780 cycles after the start cycle | extracted, with the controller in d_cosim (`make calsim`, run from 17:02 UTC on 2026-12-22, commit 02c59cc, on the core with its capacitors on cks) |
 | worst calibrated residual over the 30 mismatch samples, 0.65 mV rms of seeded noise | 1.134 mV (sample 16) | logic bench on per-code thresholds of a mismatch draw of the core before its capacitors moved onto cks (sign-off run of 2026-12-21 from 02:45 UTC) |
 | samples over 1.5 mV after calibration | 0 of 30 | logic bench |
 
